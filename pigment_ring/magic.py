@@ -1,0 +1,195 @@
+"""Magic 8.3 Tcl writing and the batch runner of `make views`.
+
+Each cell's Tcl script draws one cell with Magic's sky130 device generators (magic::gencell) and Magic's own
+painting and via procedures, labels its ports on metal in the top cell, and writes build/mag/CELL.mag and
+build/gds/CELL.gds. The runner starts one `magic -dnull -noconsole` process a cell, as many at once as cores,
+each in its own run folder, children before the cells that place them. It fails a cell (design review DR6) on:
+- any line on Magic's stderr (the generators clamp an out-of-range size with only a stderr line and exit 0);
+- any stdout line that says error or warning;
+- a Tcl error (the script body runs inside `catch` and exits 3);
+- a non-zero exit, or a run that never printed its end marker;
+- an output file that this run did not write (missing, or older than the run's start).
+Magic runs under `ulimit -n 1024`, which removes its one start-up warning (RLIMIT_NOFILE), so every warning left
+means something.
+"""
+from __future__ import annotations
+
+import os
+import re
+import resource
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+END_MARKER = "pigment_ring: cell written"
+ERROR_WORDS = re.compile(r"error|warning", re.IGNORECASE)
+
+
+class MagicError(RuntimeError):
+    """A Magic run that failed, with the cell and the lines that show why."""
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MagicError("PDK_ROOT is not set: the kit's sky130A.tcl and magicrc are found through it")
+    return Path(root)
+
+
+def kit_tcl() -> Path:
+    path = pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.tcl"
+    if not path.is_file():
+        raise MagicError(f"the kit's device generator file is missing: {path}")
+    return path
+
+
+def magicrc() -> Path:
+    path = pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    if not path.is_file():
+        raise MagicError(f"the kit's magicrc is missing: {path}")
+    return path
+
+
+def _tcl_list(text: str) -> list[str]:
+    """Split a flat Tcl list whose elements may be brace-quoted (one level is enough for the defaults)."""
+    items, i = [], 0
+    while i < len(text):
+        c = text[i]
+        if c.isspace() or c == "\\":
+            i += 1
+        elif c == "{":
+            depth, j = 1, i + 1
+            while depth:
+                if j >= len(text):
+                    raise ValueError("unbalanced braces in a Tcl list")
+                depth += {"{": 1, "}": -1}.get(text[j], 0)
+                j += 1
+            items.append(text[i + 1:j - 1])
+            i = j
+        else:
+            j = i
+            while j < len(text) and not text[j].isspace():
+                j += 1
+            items.append(text[i:j])
+            i = j
+    return items
+
+
+def generator_defaults(device: str, tcl_text: str | None = None) -> dict[str, str]:
+    """The default parameter dictionary of the kit's generator for `device`, read from sky130A.tcl now."""
+    text = kit_tcl().read_text() if tcl_text is None else tcl_text
+    m = re.search(r"proc sky130::%s_defaults \{\} \{\s*return \{(.*?)\}\s*\}" % re.escape(device), text, re.S)
+    if not m:
+        raise ValueError(f"device: {device!r} has no generator defaults in the kit's sky130A.tcl")
+    items = _tcl_list(m.group(1))
+    if len(items) % 2:
+        raise ValueError(f"device: the generator defaults of {device!r} are not key/value pairs")
+    return dict(zip(items[0::2], items[1::2]))
+
+
+def um(x: float) -> str:
+    """A length for a Magic command, in microns, on the 5 nm grid."""
+    nm = round(x * 1000)
+    if nm % 5:
+        raise ValueError(f"length {x} um is off the 5 nm manufacturing grid")
+    return f"{nm / 1000:.3f}um"
+
+
+def box(x1: float, y1: float, x2: float, y2: float) -> str:
+    return f"box {um(x1)} {um(y1)} {um(x2)} {um(y2)}"
+
+
+def script(cell: str, body: list[str], gds_dir: str = "build/gds", mag_dir: str = "build/mag",
+           read_paths: tuple[str, ...] = ()) -> str:
+    """A whole Magic batch script: the body inside `catch`, then save, GDS and the end marker."""
+    lines = [
+        f"# Magic 8.3 batch script for cell {cell}, written by pigment_ring (python -m pigment_ring views).",
+        "drc off",
+        "snap internal",
+    ]
+    lines += [f"addpath {p}" for p in read_paths]
+    lines += [
+        "if {[catch {",
+        f"load {cell} -silent",
+        *body,
+        f"select top cell",
+        f"save {mag_dir}/{cell}.mag",
+        f"gds write {gds_dir}/{cell}.gds",
+        "} err]} {",
+        '    puts stderr "Tcl error: $err"',
+        "    exit 3",
+        "}",
+        f'puts "{END_MARKER}: {cell}"',
+        "quit -noprompt",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Job:
+    cell: str
+    tcl: Path
+    outputs: list[Path]
+    children: list[str] = field(default_factory=list)
+
+
+def _limit_files():
+    resource.setrlimit(resource.RLIMIT_NOFILE, (1024, 1024))
+
+
+def run_one(job: Job, root: Path, run_dir: Path, timeout_s: int = 600) -> list[str]:
+    """Run Magic on one script; return the list of findings (empty when the cell was written cleanly)."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    start = time.time()
+    cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(job.tcl.resolve())]
+    try:
+        proc = subprocess.run(cmd, cwd=root, capture_output=True, text=True, timeout=timeout_s,
+                              preexec_fn=_limit_files, stdin=subprocess.DEVNULL,
+                              env={**os.environ, "PIGMENT_RUN_DIR": str(run_dir)})
+    except FileNotFoundError:
+        return [f"{job.cell}: magic is not on PATH"]
+    except subprocess.TimeoutExpired:
+        return [f"{job.cell}: magic did not finish within {timeout_s} s"]
+    (run_dir / "magic.stdout").write_text(proc.stdout)
+    (run_dir / "magic.stderr").write_text(proc.stderr)
+    findings = [f"{job.cell}: stderr: {line}" for line in proc.stderr.splitlines() if line.strip()]
+    findings += [f"{job.cell}: stdout: {line}" for line in proc.stdout.splitlines() if ERROR_WORDS.search(line)]
+    if proc.returncode != 0:
+        findings.append(f"{job.cell}: magic exited with {proc.returncode}")
+    if f"{END_MARKER}: {job.cell}" not in proc.stdout:
+        findings.append(f"{job.cell}: the script did not reach its end marker")
+    for out in job.outputs:
+        path = root / out
+        if not path.is_file() or path.stat().st_size == 0:
+            findings.append(f"{job.cell}: {out} was not written")
+        elif path.stat().st_mtime < start - 1:
+            findings.append(f"{job.cell}: {out} is older than this run (stale output)")
+    return findings
+
+
+def run_jobs(jobs: list[Job], root: Path, run_root: Path, workers: int | None = None) -> list[str]:
+    """Run every job, children first, as many at once as cores; return all findings."""
+    workers = workers or os.cpu_count() or 1
+    by_cell = {j.cell: j for j in jobs}
+    for j in jobs:
+        for c in j.children:
+            if c not in by_cell:
+                raise MagicError(f"{j.cell}: child cell {c} has no job")
+    done: set[str] = set()
+    findings: list[str] = []
+    pending = list(jobs)
+    while pending:
+        ready = [j for j in pending if all(c in done for c in j.children)]
+        if not ready:
+            raise MagicError("cells place each other in a loop: " + ", ".join(j.cell for j in pending))
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            results = list(pool.map(lambda j: run_one(j, root, run_root / j.cell), ready))
+        for j, f in zip(ready, results):
+            findings += f
+            done.add(j.cell)
+        pending = [j for j in pending if j.cell not in done]
+        if findings:
+            break
+    return findings
