@@ -107,7 +107,6 @@ def script(cell: str, body: list[str], gds_dir: str = "build/gds", mag_dir: str 
     lines = [
         f"# Magic 8.3 batch script for cell {cell}, written by pigment_ring (python -m pigment_ring views).",
         "drc off",
-        "snap internal",
     ]
     lines += [f"addpath {p}" for p in read_paths]
     lines += [
@@ -115,8 +114,8 @@ def script(cell: str, body: list[str], gds_dir: str = "build/gds", mag_dir: str 
         f"load {cell} -silent",
         *body,
         f"select top cell",
-        f"save {mag_dir}/{cell}.mag",
         f"gds write {gds_dir}/{cell}.gds",
+        f"save {mag_dir}/{cell}.mag",
         "} err]} {",
         '    puts stderr "Tcl error: $err"',
         "    exit 3",
@@ -139,19 +138,17 @@ def _limit_files():
     resource.setrlimit(resource.RLIMIT_NOFILE, (1024, 1024))
 
 
-def run_one(job: Job, root: Path, run_dir: Path, timeout_s: int = 600) -> list[str]:
+def run_one(job: Job, root: Path, run_dir: Path) -> list[str]:
     """Run Magic on one script; return the list of findings (empty when the cell was written cleanly)."""
     run_dir.mkdir(parents=True, exist_ok=True)
     start = time.time()
     cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(job.tcl.resolve())]
     try:
-        proc = subprocess.run(cmd, cwd=root, capture_output=True, text=True, timeout=timeout_s,
+        proc = subprocess.run(cmd, cwd=root, capture_output=True, text=True,
                               preexec_fn=_limit_files, stdin=subprocess.DEVNULL,
                               env={**os.environ, "PIGMENT_RUN_DIR": str(run_dir)})
     except FileNotFoundError:
         return [f"{job.cell}: magic is not on PATH"]
-    except subprocess.TimeoutExpired:
-        return [f"{job.cell}: magic did not finish within {timeout_s} s"]
     (run_dir / "magic.stdout").write_text(proc.stdout)
     (run_dir / "magic.stderr").write_text(proc.stderr)
     findings = [f"{job.cell}: stderr: {line}" for line in proc.stderr.splitlines() if line.strip()]

@@ -1,8 +1,9 @@
 * {{ cell.name }}: common-centroid PMOS mirror (pigment_ring mirror_pmos_cc), written from templates/mirror_pmos_cc.spice.j2.
 * Units {{ cell.device }} W = {{ cell.w }} um, L = {{ cell.l }} um, nf = 1; branches {% for b in cell.branches %}{{ b }} {{ cell.units[loop.index0] }}{{ ", " if not loop.last }}{% endfor %} units.
-* Active row pattern {{ cell.row_pattern }} (D: dummy); {{ cell.dummy_count }} dummies in all, every terminal on the well {{ cell.well_port }}.
+* Middle row {{ cell.row_pattern }} (D: dummy), a row of {{ cell.columns }} dummies above and below;
+* {{ cell.dummy_count }} dummies in all, each with drain, gate and source on the well {{ cell.well_port }}.
 .subckt {{ cell.name }} {{ cell.ports | join(" ") }}
 {% for u in cell.unit_list %}
-X{{ u.inst }} {{ u.drain }} {{ u.gate }} {{ u.source }} {{ cell.well_port }} {{ cell.device }} w={{ cell.w }} l={{ cell.l }} nf=1 m=1
+X{{ u.inst }} {{ u.drain }} {{ u.gate }} {{ u.source }} {{ cell.well_port }} {{ cell.device }} w={{ cell.w }} l={{ cell.l }}
 {% endfor %}
 .ends {{ cell.name }}

@@ -1,0 +1,69 @@
+"""Command line of pigment_ring: `python -m pigment_ring views` draws every cell of designs/*.toml.
+
+views: empties build/netlists, build/tcl, build/mag and build/gds (design review DR6), renders each cell's
+netlist from its template into build/netlists/CELL.spice, writes its Magic script to build/tcl/CELL.tcl, and
+runs Magic on every script (children first, as many at once as cores, a run folder each under build/runs/views/).
+It exits 1 on any finding of the runner (pigment_ring/magic.py says which) and on a design file that does not
+validate.
+"""
+from __future__ import annotations
+
+import argparse
+import shutil
+import sys
+import time
+from pathlib import Path
+
+from . import designs, magic
+
+VIEW_DIRS = ("netlists", "tcl", "mag", "gds")
+
+
+def views(root: Path, design_dir: Path, build: Path, workers: int | None) -> int:
+    start = time.time()
+    try:
+        cells = designs.load_all(design_dir)
+    except ValueError as err:
+        print(f"views: FAIL {err}")
+        return 1
+    if not cells:
+        print(f"views: FAIL no cells in {design_dir}/*.toml")
+        return 1
+    for d in VIEW_DIRS:
+        shutil.rmtree(build / d, ignore_errors=True)
+        (build / d).mkdir(parents=True)
+    shutil.rmtree(build / "runs" / "views", ignore_errors=True)
+    jobs = []
+    for cell in cells:
+        (build / "netlists" / f"{cell.name}.spice").write_text(cell.netlist())
+        tcl = build / "tcl" / f"{cell.name}.tcl"
+        tcl.write_text(cell.tcl())
+        outputs = [build / "gds" / f"{cell.name}.gds", build / "mag" / f"{cell.name}.mag"]
+        jobs.append(magic.Job(cell.name, tcl, [o.relative_to(root) if o.is_absolute() else o for o in outputs],
+                              list(getattr(cell, "children", []))))
+    try:
+        findings = magic.run_jobs(jobs, root, build / "runs" / "views", workers)
+    except magic.MagicError as err:
+        findings = [str(err)]
+    for f in findings:
+        print(f"views: FAIL {f}")
+    took = time.time() - start
+    print(f"views: {len(cells)} cells, {len(findings)} findings, {took:.1f} s wall")
+    return 1 if findings else 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m pigment_ring")
+    sub = parser.add_subparsers(dest="command", required=True)
+    v = sub.add_parser("views", help="render every netlist and draw every cell of designs/*.toml")
+    v.add_argument("--designs", default="designs")
+    v.add_argument("--build", default="build")
+    v.add_argument("--jobs", type=int, default=None, help="Magic processes at once (default: cores)")
+    args = parser.parse_args(argv)
+    if args.command == "views":
+        return views(Path("."), Path(args.designs), Path(args.build), args.jobs)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

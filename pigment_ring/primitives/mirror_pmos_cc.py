@@ -1,0 +1,294 @@
+"""mirror_pmos_cc: a common-centroid PMOS current mirror inside an n-well guard ring (architecture section 3).
+
+The mirror of the bandgap's branches (A CMOS Bandgap Reference Voltage Generator for a CMOS Active Pixel Sensor
+Imager, section 2, Fig. 1: MP1, MP2, MP3 carry kI, I and kI). Every unit is one pfet_01v8 of the same W, L and
+nf = 1, drawn by the kit's generator; the units of all branches share one row in a common-centroid order, with a
+dummy at each row end and a full row of dummies above and below. Gates and sources are common, each branch has
+its own drain. Dummies have gate, drain and source on the well (NW), tied on metal1 to the ring's metal1.
+
+Routing: every unit has its source on its left diffusion strip and its drain on its right one (one orientation
+for all units). Metal2 tracks run along the row over the units: S first, then one drain track per branch; a via1
+joins each strip to its track. The active units' poly-contact strips are joined on metal1 along the bottom and
+top of the row (G), with a metal2 G track over the bottom one. Ports: D<branch> for each branch, G, S, NW.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from fractions import Fraction
+
+from .. import magic
+from ..spice import render
+from .mos_units import UnitGeometry, check_size, gencell_call
+from .rings import MET1_HALF, RingNwell
+
+ROW_GAP = 0.3            # between rows: keeps the n-poly-contact implant (npc) 0.29 um apart, over 0.27
+RING_CLEARANCE = 0.6     # from the unit array's edge to the ring's centre line
+TRACK_WIDTH = 0.3        # metal2 tracks
+TRACK_PITCH_MIN = 0.45   # metal2 width 0.3 plus more than the 0.14 um spacing
+VIA = 0.26               # Magic's via1 contact (0.15 um cut with its metal enclosure)
+VIA_PAD = 0.035          # metal1 past the contact in one direction (via.5a asks 0.03 um more than the contact)
+DUMMY = "D"
+
+
+def snap(x: float) -> float:
+    """The nearest point of the 5 nm manufacturing grid."""
+    return round(round(x / 0.005) * 0.005, 3)
+
+
+def centroid_pattern(branches: tuple[str, ...], units: tuple[int, ...]) -> list[str]:
+    """A row of branch names whose every branch has its unit centroid at the row's centre.
+
+    Each branch's units are halved between the two halves of the row; a branch with an odd count puts its odd
+    unit in the middle, so at most one count may be odd. Within a half the branches are interleaved as evenly
+    as their counts allow, and the right half mirrors the left, so each branch is symmetric about the centre.
+    """
+    odd = [b for b, n in zip(branches, units) if n % 2]
+    if len(odd) > 1:
+        raise ValueError(f"units: {list(units)} has {len(odd)} odd counts ({', '.join(odd)}); a common-centroid "
+                         f"row allows at most one odd count")
+    halves = {b: n // 2 for b, n in zip(branches, units)}
+    total = sum(halves.values())
+    placed = {b: 0 for b in branches}
+    half: list[str] = []
+    for j in range(total):
+        # pick the branch furthest behind its even share at this position; ties go to the larger count, then
+        # to the name, so the pattern does not depend on the order the branches are given in
+        def lag(b):
+            return Fraction(halves[b] * (j + 1), total) - placed[b]
+        candidates = [b for b in branches if placed[b] < halves[b]]
+        best = max(candidates, key=lambda b: (lag(b), halves[b], b))
+        placed[best] += 1
+        half.append(best)
+    middle = odd[:1]
+    return half + middle + half[::-1]
+
+
+@dataclass(frozen=True)
+class Unit:
+    inst: str
+    branch: str          # branch name or DUMMY
+    col: int
+    row: int             # 0 bottom dummy row, 1 the active row, 2 top dummy row
+    drain: str
+    gate: str
+    source: str
+
+
+@dataclass(frozen=True)
+class MirrorPmosCC:
+    name: str = "mirror_pmos_cc"
+    device: str = "sky130_fd_pr__pfet_01v8"
+    w: float = 4.0
+    l: float = 8.0
+    branches: tuple[str, ...] = ("A", "B")
+    units: tuple[int, ...] = (2, 4)
+    well_port: str = "NW"
+    geometry: UnitGeometry = field(init=False, repr=False, compare=False)
+
+    def __post_init__(self):
+        if not isinstance(self.name, str) or not self.name.isidentifier():
+            raise ValueError(f"name: {self.name!r} is not a cell name; allowed: letters, digits and _")
+        if self.device != "sky130_fd_pr__pfet_01v8":
+            raise ValueError(f"device: {self.device!r} is not drawn by this primitive; allowed: "
+                             f"sky130_fd_pr__pfet_01v8")
+        check_size("", self.device, self.w, self.l)
+        object.__setattr__(self, "branches", tuple(self.branches))
+        object.__setattr__(self, "units", tuple(self.units))
+        if not self.branches:
+            raise ValueError("branches: empty; allowed: one or more branch names")
+        if len(self.branches) != len(self.units):
+            raise ValueError(f"units: {len(self.units)} counts for {len(self.branches)} branches; allowed: one "
+                             f"count per branch")
+        if len(set(self.branches)) != len(self.branches):
+            raise ValueError(f"branches: {list(self.branches)} repeats a name; allowed: distinct names")
+        for b in self.branches:
+            if not isinstance(b, str) or not b.isalnum() or not b.isupper() or b == DUMMY:
+                raise ValueError(f"branches: {b!r} is not a branch name; allowed: upper-case letters and digits, "
+                                 f"not {DUMMY!r} (the dummy)")
+        for b, n in zip(self.branches, self.units):
+            if not isinstance(n, int) or isinstance(n, bool) or n < 1:
+                raise ValueError(f"units: branch {b} has {n!r} units; allowed: whole numbers >= 1")
+        centroid_pattern(self.branches, self.units)   # raises when no common-centroid row fits
+        w_min = round(TRACK_PITCH_MIN * (len(self.branches) + 1), 3)
+        if self.w < w_min - 1e-9:
+            raise ValueError(f"w: {self.w} um leaves no room for {len(self.branches) + 1} metal2 tracks "
+                             f"(S and one drain per branch) over the unit; allowed: >= {w_min} um")
+        object.__setattr__(self, "geometry", UnitGeometry(self.w, self.l))
+
+    # ---- the pattern -------------------------------------------------------------------------------------
+    @property
+    def ratio(self) -> list[Fraction]:
+        """Each branch's current over the first branch's, as drawn."""
+        return [Fraction(n, self.units[0]) for n in self.units]
+
+    @property
+    def active_pattern(self) -> list[str]:
+        return centroid_pattern(self.branches, self.units)
+
+    @property
+    def row_pattern(self) -> str:
+        return " ".join([DUMMY] + self.active_pattern + [DUMMY])
+
+    @property
+    def columns(self) -> int:
+        return len(self.active_pattern) + 2
+
+    @property
+    def ports(self) -> list[str]:
+        return [f"D{b}" for b in self.branches] + ["G", "S", self.well_port]
+
+    @property
+    def unit_list(self) -> list[Unit]:
+        out, nw = [], self.well_port
+        for row in range(3):
+            for col in range(self.columns):
+                if row == 1 and 0 < col < self.columns - 1:
+                    b = self.active_pattern[col - 1]
+                    count = sum(1 for u in out if u.branch == b)
+                    out.append(Unit(f"M{b}{count + 1}", b, col, row, f"D{b}", "G", "S"))
+                else:
+                    count = sum(1 for u in out if u.branch == DUMMY)
+                    out.append(Unit(f"MD{count + 1}", DUMMY, col, row, nw, nw, nw))
+        return out
+
+    @property
+    def dummy_count(self) -> int:
+        return sum(1 for u in self.unit_list if u.branch == DUMMY)
+
+    # ---- geometry (um; the unit array's lower-left corner at the origin) --------------------------------
+    @property
+    def pitch_y(self) -> float:
+        return round(self.geometry.height + ROW_GAP, 3)
+
+    def origin(self, col: int, row: int) -> tuple[float, float]:
+        return (round(col * self.geometry.width, 3), round(row * self.pitch_y, 3))
+
+    @property
+    def array_size(self) -> tuple[float, float]:
+        return (round(self.columns * self.geometry.width, 3), round(2 * self.pitch_y + self.geometry.height, 3))
+
+    @property
+    def ring(self) -> RingNwell:
+        aw, ah = self.array_size
+        return RingNwell(self.name + "_ring", round(aw + 2 * RING_CLEARANCE, 3),
+                         round(ah + 2 * RING_CLEARANCE, 3), port=self.well_port)
+
+    @property
+    def bbox(self) -> tuple[float, float, float, float]:
+        return self.ring.outer(-RING_CLEARANCE, -RING_CLEARANCE)
+
+    def unit_centre(self, unit: Unit) -> tuple[float, float]:
+        x, y = self.origin(unit.col, unit.row)
+        return (x + self.geometry.width / 2, y + self.geometry.height / 2)
+
+    def tracks(self) -> dict[str, float]:
+        """Centre y of each metal2 track within a unit: S, then one per branch, spread over the drain strips."""
+        names = ["S"] + [f"D{b}" for b in self.branches]
+        pitch = self.w / len(names)
+        return {n: round(round((0.5 + pitch * (i + 0.5)) / 0.005) * 0.005, 3) for i, n in enumerate(names)}
+
+    def _track_span(self) -> tuple[float, float]:
+        x1 = self.origin(1, 1)[0]
+        x2 = self.origin(self.columns - 1, 1)[0]
+        return (x1 + 0.1, x2 - 0.1)
+
+    def pins(self) -> dict[str, tuple[str, tuple[float, float, float, float]]]:
+        """Each port's pin: its layer and rectangle in the cell's own um."""
+        g = self.geometry
+        y1 = self.origin(1, 1)[1]
+        x1, x2 = self._track_span()
+        out = {}
+        for name, yc in self.tracks().items():
+            h = TRACK_WIDTH / 2
+            out[name] = ("metal2", (x1, round(y1 + yc - h, 3), x2, round(y1 + yc + h, 3)))
+        gy = (g.gate_strip("B")[1] + g.gate_strip("B")[3]) / 2
+        out["G"] = ("metal2", (x1, round(y1 + gy - TRACK_WIDTH / 2, 3), x2, round(y1 + gy + TRACK_WIDTH / 2, 3)))
+        ring = self.ring
+        rx1, ry1, rx2, ry2 = ring.sides(-RING_CLEARANCE, -RING_CLEARANCE, MET1_HALF)[0]
+        out[self.well_port] = ("metal1", (rx1, ry1, rx2, ry2))
+        return {p: out[p] for p in self.ports}
+
+    # ---- views --------------------------------------------------------------------------------------------
+    def netlist(self) -> str:
+        return render("mirror_pmos_cc.spice.j2", cell=self)
+
+    def _via(self, xc: float, yc: float, along: str) -> list[str]:
+        """A via1 at (xc, yc) with a metal1 pad 0.03 um past the contact along the metal1 strip under it
+        ('x' or 'y'), since the strip (0.23 um) is narrower than Magic's via1 contact (0.26 um)."""
+        xc, yc, h = snap(xc), snap(yc), VIA / 2
+        px, py = (h + VIA_PAD, h) if along == "x" else (h, h + VIA_PAD)
+        return [magic.box(round(xc - px, 3), round(yc - py, 3), round(xc + px, 3), round(yc + py, 3)),
+                "paint metal1",
+                magic.box(round(xc - h, 3), round(yc - h, 3), round(xc + h, 3), round(yc + h, 3)), "paint via1"]
+
+    def body(self) -> list[str]:
+        g = self.geometry
+        lines = ["# units, drawn by the kit's generator"]
+        for u in self.unit_list:
+            x, y = self.origin(u.col, u.row)
+            lines += [magic.box(x, y, x, y), gencell_call(self.device, u.inst, self.w, self.l)]
+        c = RING_CLEARANCE
+        lines.append("# one n-well over the whole array and ring")
+        lines += [magic.box(*self.bbox), "paint nwell"]
+        lines.append("# the ring (n+ tap, licon, li, mcon, metal1 all round)")
+        lines += self.ring.paint(-c, -c, label=False)
+        aw, ah = self.array_size
+        ring_left, ring_right = -c, round(aw + c, 3)
+        lines.append("# dummies: drain and source strips joined to the poly-contact strips, rails to the ring")
+        for u in self.unit_list:
+            if u.branch != DUMMY:
+                continue
+            x, y = self.origin(u.col, u.row)
+            for (sx1, sy1, sx2, sy2) in (g.sd_strip("L"), g.sd_strip("R")):
+                for edge in ("B", "T"):
+                    gx1, gy1, gx2, gy2 = g.gate_strip(edge)
+                    bx1, bx2 = (sx1, gx1 + 0.1) if sx1 < gx1 else (gx2 - 0.1, sx2)
+                    by1, by2 = (gy1, sy1 + 0.1) if edge == "B" else (sy2 - 0.1, gy2)
+                    lines += [magic.box(round(x + bx1, 3), round(y + by1, 3), round(x + bx2, 3), round(y + by2, 3)),
+                              "paint metal1"]
+        for row in (0, 2):
+            y = self.origin(0, row)[1]
+            for edge in ("B", "T"):
+                _, gy1, _, gy2 = g.gate_strip(edge)
+                lines += [magic.box(ring_left, round(y + gy1, 3), ring_right, round(y + gy2, 3)), "paint metal1"]
+        y = self.origin(0, 1)[1]
+        for edge in ("B", "T"):
+            gx1, gy1, gx2, gy2 = g.gate_strip(edge)
+            lines += [magic.box(ring_left, round(y + gy1, 3), gx2, round(y + gy2, 3)), "paint metal1"]
+            xr = self.origin(self.columns - 1, 1)[0]
+            lines += [magic.box(round(xr + gx1, 3), round(y + gy1, 3), ring_right, round(y + gy2, 3)),
+                      "paint metal1"]
+        lines.append("# common gate: the active units' poly-contact strips joined along the row, bottom and top")
+        xa = self.origin(1, 1)[0]
+        xb = self.origin(self.columns - 2, 1)[0]
+        for edge in ("B", "T"):
+            gx1, gy1, gx2, gy2 = g.gate_strip(edge)
+            lines += [magic.box(round(xa + gx1, 3), round(y + gy1, 3), round(xb + gx2, 3), round(y + gy2, 3)),
+                      "paint metal1"]
+        lines.append("# metal2 tracks: S, one drain per branch, and G over the bottom gate strip")
+        pins = self.pins()
+        for port in self.ports:
+            layer, rect = pins[port]
+            if layer == "metal2":
+                lines += [magic.box(*rect), "paint metal2"]
+        lines.append("# via1: source strip (left) to S, drain strip (right) to its branch, gate strip to G")
+        tracks = self.tracks()
+        gyc = (g.gate_strip("B")[1] + g.gate_strip("B")[3]) / 2
+        for u in self.unit_list:
+            if u.branch == DUMMY:
+                continue
+            x, y = self.origin(u.col, u.row)
+            left, right = g.sd_strip("L"), g.sd_strip("R")
+            lines += self._via(x + (left[0] + left[2]) / 2, y + tracks["S"], "y")
+            lines += self._via(x + (right[0] + right[2]) / 2, y + tracks[u.drain], "y")
+            lines += self._via(x + g.width / 2, y + gyc, "x")
+        lines.append("# ports, labelled on metal in the top cell, in the subcircuit's order")
+        for index, port in enumerate(self.ports, start=1):
+            layer, (x1, y1, x2, y2) = pins[port]
+            xm = snap((x1 + x2) / 2) if port != self.well_port else snap(aw / 2)
+            lx1, lx2 = round(xm - 0.1, 3), round(xm + 0.1, 3)
+            lines += [magic.box(lx1, y1, lx2, y2), f"label {port} c {layer}", f"port make {index}"]
+        return lines
+
+    def tcl(self) -> str:
+        return magic.script(self.name, self.body())
