@@ -1,0 +1,134 @@
+"""The batch runner of `make views` against Magic itself (design review DR6), and the kit generator's unit
+geometry that mos_units.py relies on. Every test here runs Magic (marker `magic`); without magic on PATH
+they fail, they never skip."""
+import os
+import subprocess
+import time
+
+import klayout.db as kdb
+import pytest
+
+from pathlib import Path
+
+from pigment_ring import magic
+from pigment_ring.__main__ import views
+from pigment_ring.primitives.mos_units import UnitGeometry, place_unit
+from pigment_ring.primitives.rings import RingNwell
+
+pytestmark = pytest.mark.magic
+
+
+def run(tmp_path, cell, text, outputs=None):
+    tcl = tmp_path / f"{cell}.tcl"
+    tcl.write_text(text)
+    (tmp_path / "gds").mkdir(exist_ok=True)
+    (tmp_path / "mag").mkdir(exist_ok=True)
+    outs = outputs if outputs is not None else [f"gds/{cell}.gds", f"mag/{cell}.mag"]
+    job = magic.Job(cell, tcl, [Path(p) for p in outs])
+    return magic.run_one(job, tmp_path, tmp_path / "runs" / cell)
+
+
+def cell_script(cell, body):
+    return magic.script(cell, body, gds_dir="gds", mag_dir="mag")
+
+
+def test_clean_script_passes(tmp_path):
+    assert run(tmp_path, "ok", cell_script("ok", [magic.box(0, 0, 1, 1), "paint metal1"])) == []
+
+
+def test_tcl_error_in_the_body_fails(tmp_path):
+    findings = run(tmp_path, "bad", cell_script("bad", ["nosuchcommand_pigment 1 2 3"]))
+    assert any("Tcl error" in f for f in findings), findings
+    assert any("end marker" in f for f in findings), findings
+
+
+def test_garbled_script_fails(tmp_path):
+    text = cell_script("garbled", [magic.box(0, 0, 1, 1), "paint metal1"]).replace("} err]} {", "} err]} {{{", 1)
+    findings = run(tmp_path, "garbled", text)
+    assert findings, "a script with unbalanced braces was taken"
+    assert any("end marker" in f for f in findings), findings
+
+
+def test_out_of_range_generator_call_fails(tmp_path):
+    # w 0.2 um is under the pfet generator's wmin 0.42 um: Magic clamps it, says so on stderr and exits 0
+    body = place_unit("sky130_fd_pr__pfet_01v8", "XU", 0.2, 0.15, 0.0, 0.0)
+    findings = run(tmp_path, "clamped", cell_script("clamped", body))
+    assert any("stderr" in f for f in findings), findings
+
+
+def test_stale_gds_is_not_taken_for_this_runs_output(tmp_path):
+    stale = tmp_path / "gds" / "stale.gds"
+    stale.parent.mkdir(parents=True)
+    stale.write_bytes(b"an earlier run's GDS")
+    old = time.time() - 3600
+    os.utime(stale, (old, old))
+    # this run writes its GDS elsewhere, so the old file is all that stands at the expected path
+    text = magic.script("stale", [magic.box(0, 0, 1, 1), "paint metal1"], gds_dir="mag", mag_dir="mag")
+    findings = run(tmp_path, "stale", text, outputs=["gds/stale.gds"])
+    assert any("stale output" in f for f in findings), findings
+
+
+def test_views_empties_the_build_folders_first(tmp_path, root, monkeypatch):
+    designs = tmp_path / "designs"
+    designs.mkdir()
+    designs.joinpath("rings.toml").write_text('[ring_a]\nprimitive = "ring_nwell"\nwidth = 2.0\nheight = 1.0\n')
+    build = tmp_path / "build"
+    (build / "gds").mkdir(parents=True)
+    (build / "gds" / "gone_cell.gds").write_bytes(b"left from an earlier run")
+    monkeypatch.chdir(tmp_path)
+    assert views(tmp_path, designs, build, 2) == 0
+    assert sorted(p.name for p in (build / "gds").iterdir()) == ["ring_a.gds"]
+    assert (build / "netlists" / "ring_a.spice").is_file()
+
+
+def test_views_fails_on_a_clamped_size(tmp_path, monkeypatch):
+    # a ring under the generator's 0.6 um is refused by validation before Magic runs
+    designs = tmp_path / "designs"
+    designs.mkdir()
+    designs.joinpath("rings.toml").write_text('[ring_a]\nprimitive = "ring_nwell"\nwidth = 0.5\nheight = 1.0\n')
+    monkeypatch.chdir(tmp_path)
+    assert views(tmp_path, designs, tmp_path / "build", 2) == 1
+
+
+def boxes(layout, cell, layer, datatype):
+    li = layout.find_layer(layer, datatype)
+    assert li is not None, f"no layer {layer}/{datatype}"
+    region = kdb.Region(cell.begin_shapes_rec(li)).merged()
+    out = []
+    for poly in region.each():
+        b = poly.bbox()
+        out.append(tuple(round(v / 1000, 3) for v in (b.left, b.bottom, b.right, b.top)))
+    return sorted(out)
+
+
+@pytest.mark.parametrize("w,l", [(6.0, 12.0), (1.5, 0.5)])
+def test_unit_geometry_matches_generator(tmp_path, w, l):
+    body = place_unit("sky130_fd_pr__pfet_01v8", "XU", w, l, 0.0, 0.0)
+    assert run(tmp_path, "unit", cell_script("unit", body)) == []
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "gds" / "unit.gds"))
+    top = layout.cell("unit")
+    g = UnitGeometry(w, l)
+    assert boxes(layout, top, 64, 20) == [(0.0, 0.0, g.width, g.height)]     # n-well: the unit's outline
+    expected = sorted([g.sd_strip("L"), g.sd_strip("R"), g.gate_strip("B"), g.gate_strip("T")])
+    assert boxes(layout, top, 68, 20) == expected      # metal1
+
+
+def test_ring_nwell_extracts_to_its_port(tmp_path):
+    """Stand-in for signoff's lvs of ring_nwell (a tool: row in signoff/pending): Magic extracts the ring's GDS
+    to a subcircuit with the one port NW, no device, and no net but NW."""
+    ring = RingNwell("ring_nwell", 20.0, 10.0)
+    assert run(tmp_path, "ring_nwell", magic.script("ring_nwell", ring.paint(), gds_dir="gds", mag_dir="mag")) == []
+    extract = tmp_path / "extract.tcl"
+    extract.write_text("\n".join([
+        "gds read gds/ring_nwell.gds", "load ring_nwell", "select top cell",
+        "extract path ext", "extract all", "ext2spice lvs", "ext2spice -p ext -o ext/ring_nwell.spice",
+        "quit -noprompt", ""]))
+    (tmp_path / "ext").mkdir()
+    proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magic.magicrc()), str(extract)],
+                          cwd=tmp_path, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert proc.returncode == 0, proc.stderr
+    text = (tmp_path / "ext" / "ring_nwell.spice").read_text()
+    lines = [ln for ln in text.replace("\n+", " ").splitlines() if ln.strip() and not ln.startswith("*")]
+    assert lines[0].split() == [".subckt", "ring_nwell", "NW"], lines
+    assert lines[1:] == [".ends"], lines

@@ -1,0 +1,224 @@
+"""Parameter validation, the common-centroid pattern and the templates of mirror_pmos_cc and ring_nwell.
+
+No Magic here. The kit's generator defaults are read from $PDK_ROOT's sky130A.tcl, as the library does.
+"""
+from fractions import Fraction
+
+import pytest
+
+from pigment_ring import designs, magic
+from pigment_ring.primitives.mirror_pmos_cc import DUMMY, MirrorPmosCC, centroid_pattern
+from pigment_ring.primitives.rings import RingNwell
+from pigment_ring.spice import device_lines, subckt_ports
+
+PFET = "sky130_fd_pr__pfet_01v8"
+
+
+def kit_minimum(key):
+    return float(magic.generator_defaults(PFET)[key])
+
+
+# ---- validation, just past each limit ------------------------------------------------------------------------
+
+def test_w_just_below_kit_minimum_is_refused():
+    wmin = kit_minimum("wmin")
+    with pytest.raises(ValueError, match=r"^w: .*below the kit's minimum.*>= 0.42"):
+        MirrorPmosCC(w=round(wmin - 0.005, 3), branches=("A",), units=(1,))
+
+
+def test_l_just_below_015_is_refused_and_015_is_taken():
+    assert kit_minimum("lmin") == 0.15
+    with pytest.raises(ValueError, match=r"^l: 0.145 um is below the kit's minimum; allowed: >= 0.15 um"):
+        MirrorPmosCC(l=0.145)
+    assert MirrorPmosCC(l=0.15).l == 0.15
+
+
+def test_w_just_below_the_track_room_is_refused():
+    # two branches need three metal2 tracks over the unit: w >= 3 x 0.45 um
+    assert MirrorPmosCC(w=1.35).w == 1.35
+    with pytest.raises(ValueError, match=r"^w: 1.345 um leaves no room for 3 metal2 tracks.*>= 1.35 um"):
+        MirrorPmosCC(w=1.345)
+
+
+def test_off_grid_size_is_refused():
+    with pytest.raises(ValueError, match=r"^w: 4.002 um is off the 5 nm grid"):
+        MirrorPmosCC(w=4.002)
+
+
+@pytest.mark.parametrize("units", [(0, 2), (2, 0), (-1, 2), (2, -2)])
+def test_zero_or_negative_units_are_refused(units):
+    with pytest.raises(ValueError, match=r"^units: branch [AB] has -?\d+ units; allowed: whole numbers >= 1"):
+        MirrorPmosCC(units=units)
+
+
+def test_one_unit_is_taken():
+    assert MirrorPmosCC(branches=("A",), units=(1,)).row_pattern == "D A D"
+
+
+@pytest.mark.parametrize("units", [(1, 1), (3, 3), (1, 3), (1, 1, 2)])
+def test_ratio_list_with_two_odd_counts_fits_no_pattern(units):
+    branches = tuple("ABC"[: len(units)])
+    with pytest.raises(ValueError, match=r"^units: .* odd counts .* at most one odd count"):
+        MirrorPmosCC(branches=branches, units=units)
+
+
+def test_ratio_list_with_one_odd_count_is_taken():
+    assert MirrorPmosCC(units=(1, 2)).row_pattern == "D B A B D"
+    assert MirrorPmosCC(units=(3, 2)).row_pattern == "D B A A A B D"
+
+
+def test_dummy_name_and_repeated_branch_are_refused():
+    with pytest.raises(ValueError, match=r"^branches: 'D' is not a branch name"):
+        MirrorPmosCC(branches=("A", "D"))
+    with pytest.raises(ValueError, match=r"^branches: \['A', 'A'\] repeats a name"):
+        MirrorPmosCC(branches=("A", "A"))
+
+
+def test_unit_count_list_of_wrong_length_is_refused():
+    with pytest.raises(ValueError, match=r"^units: 3 counts for 2 branches"):
+        MirrorPmosCC(units=(2, 4, 2))
+
+
+def test_other_device_is_refused():
+    with pytest.raises(ValueError, match=r"^device: 'sky130_fd_pr__nfet_01v8' is not drawn by this primitive"):
+        MirrorPmosCC(device="sky130_fd_pr__nfet_01v8")
+
+
+def test_ring_side_just_below_minimum_is_refused():
+    assert RingNwell("r", 0.6, 0.6).width == 0.6
+    with pytest.raises(ValueError, match=r"^height: 0.595 um is below the ring's minimum; allowed: >= 0.6 um"):
+        RingNwell("r", 1.0, 0.595)
+
+
+# ---- the common-centroid pattern ------------------------------------------------------------------------------
+
+def centroids(pattern):
+    cols = {}
+    for i, b in enumerate(pattern):
+        cols.setdefault(b, []).append(i)
+    return {b: Fraction(sum(c), len(c)) for b, c in cols.items()}
+
+
+def test_signed_off_pattern_is_the_issue_row():
+    m = MirrorPmosCC(branches=("A", "B"), units=(2, 4))
+    assert m.row_pattern == "D B A B B A B D"
+    assert m.ratio == [1, 2]
+
+
+@pytest.mark.parametrize("branches,units", [
+    (("A", "B"), (2, 4)), (("B", "A"), (4, 2)), (("A", "B"), (4, 2)), (("B", "A"), (2, 4)),
+    (("A", "B", "C"), (2, 1, 2)), (("C", "B", "A"), (2, 1, 2)), (("A", "B", "C"), (1, 2, 4)),
+    (("A", "B", "C"), (4, 2, 1)), (("A", "B"), (3, 8)), (("B", "A"), (8, 3)),
+])
+def test_every_branch_centroid_is_the_array_centre(branches, units):
+    m = MirrorPmosCC(branches=branches, units=units)
+    centre = Fraction(m.columns - 1, 2)
+    row = m.row_pattern.split()
+    for b, c in centroids(row).items():
+        if b != DUMMY:
+            assert c == centre, (b, row)
+    # and in the drawn unit positions (x and y of each unit's centre)
+    for b in branches:
+        us = [m.unit_centre(u) for u in m.unit_list if u.branch == b]
+        xs, ys = [x for x, _ in us], [y for _, y in us]
+        aw, ah = m.array_size
+        assert abs(sum(xs) / len(xs) - aw / 2) < 1e-9
+        assert abs(sum(ys) / len(ys) - ah / 2) < 1e-9
+
+
+def test_pattern_does_not_depend_on_the_order_branches_are_given():
+    a = centroid_pattern(("A", "B", "C"), (2, 1, 4))
+    b = centroid_pattern(("C", "B", "A"), (4, 1, 2))
+    assert a == b
+
+
+def test_a_side_by_side_row_is_off_centre():
+    # the check above is not vacuous: A A B B B B puts A's centroid 2 columns left of the centre
+    c = centroids(["A", "A", "B", "B", "B", "B"])
+    assert c["A"] != Fraction(5, 2) and c["B"] != Fraction(5, 2)
+
+
+# ---- the templates --------------------------------------------------------------------------------------------
+
+def test_mirror_template_port_order_and_device_count():
+    m = MirrorPmosCC(branches=("A", "B"), units=(2, 4))
+    text = m.netlist()
+    assert subckt_ports(text, m.name) == ["DA", "DB", "G", "S", "NW"]
+    devices = device_lines(text, m.name)
+    assert len(devices) == 3 * 8          # 6 active units, 2 row-end dummies, 2 rows of 8 dummies
+    drains = [d.split()[1] for d in devices]
+    assert drains.count("DA") == 2 and drains.count("DB") == 4 and drains.count("NW") == 18
+    for d in devices:
+        words = d.split()
+        assert words[5] == PFET and "w=4.0" in words and "l=8.0" in words
+        if words[1] == "NW":
+            assert words[1:5] == ["NW"] * 4       # dummies tied off on the well
+
+
+def test_mirror_template_for_three_branches():
+    m = MirrorPmosCC(branches=("A", "B", "C"), units=(2, 1, 2), w=6.0, l=12.0)
+    text = m.netlist()
+    assert subckt_ports(text, m.name) == ["DA", "DB", "DC", "G", "S", "NW"]
+    assert len(device_lines(text, m.name)) == 3 * 7
+
+
+def test_ring_template_has_its_port_and_no_device():
+    r = RingNwell("ring_nwell", 20.0, 10.0)
+    assert subckt_ports(r.netlist(), "ring_nwell") == ["NW"]
+    assert device_lines(r.netlist(), "ring_nwell") == []
+
+
+def test_pins_name_every_port_in_order():
+    m = MirrorPmosCC()
+    assert list(m.pins()) == m.ports
+    layers = {p: layer for p, (layer, _) in m.pins().items()}
+    assert layers == {"DA": "metal2", "DB": "metal2", "G": "metal2", "S": "metal2", "NW": "metal1"}
+
+
+# ---- the kit's defaults and the design files ------------------------------------------------------------------
+
+def test_generator_defaults_are_read_from_the_kit():
+    d = magic.generator_defaults(PFET)
+    assert d["wmin"] == "0.42" and d["lmin"] == "0.15"
+
+
+def test_generator_defaults_of_an_unknown_device_fail():
+    with pytest.raises(ValueError, match=r"^device: 'nokit_fet' has no generator defaults"):
+        magic.generator_defaults("nokit_fet")
+
+
+def test_garbled_generator_defaults_fail():
+    text = "proc sky130::x_defaults {} {\n    return {w 0.42 l {0.15}\n}"
+    with pytest.raises(ValueError):
+        magic.generator_defaults("x", text)
+    with pytest.raises(ValueError, match="not key/value pairs"):
+        magic.generator_defaults("x", "proc sky130::x_defaults {} {\n return {w 0.42 l}\n}")
+
+
+def test_missing_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(magic.MagicError, match="PDK_ROOT is not set"):
+        MirrorPmosCC()
+
+
+def test_design_file_of_the_project_loads(root):
+    names = [c.name for c in designs.load_all(root / "designs")]
+    assert "mirror_pmos_cc" in names and "ring_nwell" in names
+
+
+@pytest.mark.parametrize("text,message", [
+    ('[m]\nprimitive = "mirror_pmos_cc"\nwidth = 3\n', r"\[m\] width is not a parameter of mirror_pmos_cc"),
+    ('[m]\nprimitive = "nokit"\n', r"\[m\] primitive = 'nokit'; allowed: mirror_pmos_cc, ring_nwell"),
+    ('[m]\nprimitive = "mirror_pmos_cc"\nunits = [2, 0]\n', r"\[m\] units: branch B has 0 units"),
+    ('[m\nprimitive = "mirror_pmos_cc"\n', r"is not TOML"),
+])
+def test_bad_design_file_fails_naming_the_field(tmp_path, text, message):
+    path = tmp_path / "bad.toml"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        designs.load(path)
+
+
+def test_missing_design_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="does not exist"):
+        designs.load(tmp_path / "none.toml")
