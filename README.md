@@ -1,0 +1,46 @@
+# pigment-ring
+
+A Python library of matched SKY130 (sky130A, 1.8 V devices) layout primitives, and the blocks built from them
+for X-ray pixel test chips. Each primitive takes one parameter set and gives two views of it: a SPICE
+subcircuit rendered from a Jinja2 template (`pigment_ring/templates/`) and a Magic 8.3 Tcl script that draws the
+cell with Magic's sky130 device generators. Release 1 proves the library on the cascode-mirror current-mode
+bandgap of *A CMOS Bandgap Reference Voltage Generator for a CMOS Active Pixel Sensor Imager* (Kim, Cho, Kim),
+section 2, redrawn for sky130A, with a Pierce oscillator amplifier. `../shared/architecture.md` is the plan.
+
+## Set-up on a fresh machine
+
+    pip install -e '.[test]'     # jinja2, klayout (Python module), pytest
+    make test                    # the tests, every view, signoff on all three configurations, the open items
+    make bandgap                 # the main job: views and the bandgap's sign-off
+
+They need Magic 8.3, netgen, ngspice, KLayout, the sky130A kit under `$PDK_ROOT`, and **signoff**, the
+project's sign-off tool, on PATH. `.ci/run` checks them, installs the Python packages and runs `make test`.
+
+## Sign-off
+
+`signoff run signoff/NAME.toml` judges a configuration (primitives, bandgap, pierce): DRC in Magic and KLayout,
+LVS with Magic and netgen against the template, extraction, the specification rows of the locked
+`signoff/NAME.limits.toml` over corners and mismatch, and the planted faults. Its last line is the verdict, and
+only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means all that failed stands in `signoff/pending`,
+the one list of open items, which `make test` prints.
+
+## What is built
+
+| cell | what | state |
+|---|---|---|
+| mirror_pmos_cc | pfet_01v8 units in a common-centroid row (D B A B B A B D for A 2, B 4 units), dummy rows above and below, in an n-well ring | drc, lvs, pex and mirror_ratio pass in `signoff run signoff/primitives.toml` |
+| ring_nwell | closed n+ tap ring in n-well, licon, li, mcon and metal1 all round, port NW | drc and pex pass; lvs stays open on a `tool:` row of signoff/pending (signoff refuses a cell with no device) |
+
+Everything else of the specification (the other primitives, the bandgap, the Pierce amplifier, the geometry
+check) stands in `signoff/pending`. Figures and the runs that made them: `docs/mirror_pmos_cc.md`;
+the review table of the plan's findings: `docs/review.md`; the second review's cases: `doc/design_review.rst`.
+
+## Layout of the repository
+
+    designs/      parameter sets (designs/primitives.toml)
+    pigment_ring/ primitives/, templates/, magic.py (Tcl writing and the batch runner), spice.py, __main__.py
+    benches/      ngspice decks (benches/primitives/mirror.sp)
+    signoff/      configurations, the locked limits copies, pending
+    docs/, doc/   design notes and review tables
+    tests/        pytest (tests marked magic run Magic)
+    build/        everything generated (never committed)
