@@ -1,0 +1,34 @@
+# Review table of the plan's findings
+
+One row for each finding DR1..DR11 of the plan's design review (`../shared/design-review.md`): the finding, the
+test or run that covers it, and its status. A row is *covered* once that test or run exists in the project and
+passes in `.ci/run`; until then it is *open* and names the part, issue-sized, that will cover it. Findings that
+arose here go at the end (N1, ...).
+
+| # | finding | covered by | status |
+|---|---|---|---|
+| DR1 | sizing misses zero TC and disarms the R2 fault | the sizing script (`make size`) with its hand-against-ngspice print and its 20 ppm/C refusal; bandgap faults r2_scaled_1p3 | open: the sizing script and the bandgap (own:sizing-script, bandgap:faults:r2_scaled_1p3) |
+| DR2 | noise and 1 us settling fight over R4 C | bandgap rows noise and settle_ramp_1us; schematic `.noise` and 1 us ramp before layout; doc/design_review.rst case 3 | open: the bandgap schematic and its noise and start-up benches |
+| DR3 | start-up can release in the core's blind region | bandgap row settle_ramp_1ms; +-5 mV schematic start-up runs at every corner and temperature of the settle rows (doc/design_review.rst case 2) | open: the bandgap and its start-up benches |
+| DR4 | the settle bench starts the core by itself | bench switch on VBIASU/VBIASL in benches/bandgap/startup_*.sp; fault startup_deleted | open: the bandgap's start-up benches |
+| DR5 | operating-point benches accept the zero-current state | the operating check (Vref in 675..825 mV) in every dc, temp, line, noise and ac bench | open: the bandgap benches |
+| DR6 | make views trusts Magic | tests/test_magic.py: test_tcl_error_in_the_body_fails, test_garbled_script_fails, test_out_of_range_generator_call_fails, test_stale_gds_is_not_taken_for_this_runs_output, test_views_empties_the_build_folders_first, test_views_fails_on_a_clamped_size; tests/test_primitives.py validation tests (ranges read from sky130A.tcl: test_generator_defaults_are_read_from_the_kit); children before parents: pigment_ring/magic.py run_jobs | covered for the primitives; the geometry check's cell list from designs/ and signoff/ (a cell with no GDS is a finding) stays open with own:geometry-check |
+| DR7 | the CI budget can't hold on 2 cores | measured times in core-minutes, below; every closing note gives them | covered for what is built (primitives); the bandgap and Pierce budgets stay open until their benches exist |
+| DR8 | the paper's level shifter leaves no headroom at 1.62 V | the bandgap design note's headroom inequality at ss, sf, fs, -20 C, 1.5 V; row lowest_supply | open: the bandgap (see also N1) |
+| DR9 | the mismatch budget gives all of 1 % to the amplifier | stretch rows mirror_mismatch (met, below), pair_mismatch, mismatch_sigma; the bandgap's sigma table | partly: the mirror's ratio sigma is measured (0.42 % at tt, 40 samples, near the 0.4 % budget); pair, resistors and the bandgap open |
+| DR10 | a MIM beside R4 breaks 0.03 mm2 | stretch row area; the bandgap floorplan with the MIM on met3/met4 | open: the bandgap layout |
+| DR11 | no PTAT branch to bias the oscillator | the bandgap's IPTAT output in its template and benches; the datasheet's IPTAT TC | open: the bandgap |
+| N1 | the plan's headroom stack takes VSG(MP1a) = 0.75 V, but a pfet_01v8 mirror unit (W/L = 6/12 um) at 1 uA has VSG = 1.27 V (vth 1.05 V) at tt, 27 C; a pfet_01v8_lvt unit of the same size has 0.77 V | a one-point ngspice `.op` of one diode-connected unit of each kind (sky130.lib.spice tt, 27 C, 1.8 V, run on 2026-12-24), figures in docs/mirror_pmos_cc.md | open: the bandgap's headroom inequality must use the measured VSG, or the mirror must gain an lvt option |
+
+## Measured times (design review DR7)
+
+Run of 2026-12-24 on an 8-core machine, commit named in docs/mirror_pmos_cc.md; core-minutes are user plus
+system CPU time.
+
+| what | measured | budget (architecture section 9) |
+|---|---|---|
+| `make views` (2 cells) | 1.2 s wall, about 0.03 core-minutes | under 2 core-minutes |
+| one mirror bench run (extracted mirror_pmos_cc, one point) | 0.40 core-seconds a run (46 runs, 18.4 core-seconds, `signoff sim ... mirror --corner tt -j 1`) | within the primitives' 20 core-minutes |
+| `signoff run signoff/primitives.toml` | 7.3 s wall, 0.56 core-minutes | under 20 core-minutes |
+| `signoff run signoff/bandgap.toml`, `signoff/pierce.toml` | under 1 s each: nothing to simulate yet | bandgap 60 + 40, Pierce 30 core-minutes |
+| `.ci/run` whole, clean clone, empty HOME | 0.87 core-minutes (52 s CPU) | under 160 core-minutes |
