@@ -64,7 +64,7 @@ HOME), parameter set of designs/primitives.toml (W 6 um, L 12 um, A 2, B 4 units
 | pex wiring capacitance | 350.3 fF | `c` extraction |
 | mirror_ratio, ratio_err_pct | worst 4.2e-10 % (bound 1 %) | fs, 27 C, VDD 1.98 V; 30 points (5 corners x -20/27/85 C x 1.62/1.98 V) from 1.3e-11 % to 4.2e-10 % |
 | mirror_mismatch (stretch), 3sigma | 0.96 % (bound +-1.5 %) | tt, 40 samples |
-| cell area | 2455.5 um2 (73.3 x 33.5 um, ring included) | signoff's lvs figure mirror_pmos_cc.area_um2 |
+| cell area | 2455.5 um2 (105.25 x 23.33 um, ring included) | signoff's lvs figure mirror_pmos_cc.area_um2 |
 
 The ratio error of the extracted cell is at the level of ngspice's arithmetic: all units have one size and
 orientation and the drains sit at one voltage, and `c` extraction adds no wire resistance, so the row measures
