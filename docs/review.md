@@ -31,4 +31,4 @@ system CPU time.
 | one mirror bench run (extracted mirror_pmos_cc, one point) | 0.40 core-seconds a run (46 runs, 18.4 core-seconds, `signoff sim ... mirror --corner tt -j 1`) | within the primitives' 20 core-minutes |
 | `signoff run signoff/primitives.toml` | 7.3 s wall, 0.56 core-minutes | under 20 core-minutes |
 | `signoff run signoff/bandgap.toml`, `signoff/pierce.toml` | under 1 s each: nothing to simulate yet | bandgap 60 + 40, Pierce 30 core-minutes |
-| `.ci/run` whole, clean clone, empty HOME | 0.87 core-minutes (52 s CPU) | under 160 core-minutes |
+| `.ci/run` whole, clean clone, empty HOME | 1.29 core-minutes (77 s CPU, 49.5 s wall; commit ac56420) | under 160 core-minutes |
