@@ -13,7 +13,7 @@ from pathlib import Path
 from pigment_ring import magic
 from pigment_ring.__main__ import views
 from pigment_ring.primitives.mos_units import UnitGeometry, place_unit
-from pigment_ring.primitives.rings import RingNwell
+from pigment_ring.primitives.rings import RingNwell, RingPtap
 
 pytestmark = pytest.mark.magic
 
@@ -101,34 +101,41 @@ def boxes(layout, cell, layer, datatype):
     return sorted(out)
 
 
-@pytest.mark.parametrize("w,l", [(6.0, 12.0), (1.5, 0.5)])
-def test_unit_geometry_matches_generator(tmp_path, w, l):
-    body = place_unit("sky130_fd_pr__pfet_01v8", "XU", w, l, 0.0, 0.0)
+@pytest.mark.parametrize("device,w,l", [
+    ("sky130_fd_pr__pfet_01v8", 6.0, 12.0), ("sky130_fd_pr__pfet_01v8", 1.5, 0.5),
+    ("sky130_fd_pr__nfet_01v8", 5.0, 10.0), ("sky130_fd_pr__nfet_01v8", 1.5, 0.5),
+])
+def test_unit_geometry_matches_generator(tmp_path, device, w, l):
+    body = place_unit(device, "XU", w, l, 0.0, 0.0)
     assert run(tmp_path, "unit", cell_script("unit", body)) == []
     layout = kdb.Layout()
     layout.read(str(tmp_path / "gds" / "unit.gds"))
     top = layout.cell("unit")
-    g = UnitGeometry(w, l)
-    assert boxes(layout, top, 64, 20) == [(0.0, 0.0, g.width, g.height)]     # n-well: the unit's outline
+    g = UnitGeometry(w, l, device)
+    if device.startswith("sky130_fd_pr__pfet"):
+        assert boxes(layout, top, 64, 20) == [(0.0, 0.0, g.width, g.height)]  # n-well: the unit's outline
+    else:
+        assert boxes(layout, top, 65, 20) == [(0.0, round(g._o["sd_y"], 3), g.width, round(g._o["sd_y"] + w, 3))]
     expected = sorted([g.sd_strip("L"), g.sd_strip("R"), g.gate_strip("B"), g.gate_strip("T")])
     assert boxes(layout, top, 68, 20) == expected      # metal1
 
 
-def test_ring_nwell_extracts_to_its_port(tmp_path):
-    """Stand-in for signoff's lvs of ring_nwell (a tool: row in signoff/pending): Magic extracts the ring's GDS
-    to a subcircuit with the one port NW, no device, and no net but NW."""
-    ring = RingNwell("ring_nwell", 20.0, 10.0)
-    assert run(tmp_path, "ring_nwell", magic.script("ring_nwell", ring.paint(), gds_dir="gds", mag_dir="mag")) == []
+@pytest.mark.parametrize("ring", [RingNwell("ring_nwell", 20.0, 10.0), RingPtap("ring_ptap", 20.0, 10.0)],
+                         ids=["ring_nwell", "ring_ptap"])
+def test_ring_extracts_to_its_port(tmp_path, ring):
+    """Stand-in for signoff's lvs of ring_nwell and ring_ptap (tool: rows in signoff/pending): Magic extracts the
+    ring's GDS to a subcircuit with its one port, no device, and no net but the port."""
+    assert run(tmp_path, ring.name, magic.script(ring.name, ring.paint(), gds_dir="gds", mag_dir="mag")) == []
     extract = tmp_path / "extract.tcl"
     extract.write_text("\n".join([
-        "gds read gds/ring_nwell.gds", "load ring_nwell", "select top cell",
-        "extract path ext", "extract all", "ext2spice lvs", "ext2spice -p ext -o ext/ring_nwell.spice",
+        f"gds read gds/{ring.name}.gds", f"load {ring.name}", "select top cell",
+        "extract path ext", "extract all", "ext2spice lvs", f"ext2spice -p ext -o ext/{ring.name}.spice",
         "quit -noprompt", ""]))
     (tmp_path / "ext").mkdir()
     proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magic.magicrc()), str(extract)],
                           cwd=tmp_path, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert proc.returncode == 0, proc.stderr
-    text = (tmp_path / "ext" / "ring_nwell.spice").read_text()
+    text = (tmp_path / "ext" / f"{ring.name}.spice").read_text()
     lines = [ln for ln in text.replace("\n+", " ").splitlines() if ln.strip() and not ln.startswith("*")]
-    assert lines[0].split() == [".subckt", "ring_nwell", "NW"], lines
+    assert lines[0].split() == [".subckt", ring.name, ring.port], lines
     assert lines[1:] == [".ends"], lines

@@ -1,8 +1,11 @@
 """The layout primitives of pigment_ring (architecture section 3), by the name a design file gives them."""
 from .mirror_pmos_cc import MirrorPmosCC
-from .rings import RingNwell
+from .pair_nmos import PairNmos
+from .rings import RingNwell, RingPtap
 
 PRIMITIVES = {
     "mirror_pmos_cc": MirrorPmosCC,
+    "pair_nmos": PairNmos,
     "ring_nwell": RingNwell,
+    "ring_ptap": RingPtap,
 }

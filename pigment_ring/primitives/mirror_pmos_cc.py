@@ -18,21 +18,14 @@ from fractions import Fraction
 
 from .. import magic
 from ..spice import render
-from .mos_units import UnitGeometry, check_size, gencell_call
+from .mos_units import UnitGeometry, check_size, gencell_call, snap, via1
 from .rings import MET1_HALF, RingNwell
 
 ROW_GAP = 0.3            # between rows: keeps the n-poly-contact implant (npc) 0.29 um apart, over 0.27
 RING_CLEARANCE = 0.6     # from the unit array's edge to the ring's centre line
 TRACK_WIDTH = 0.3        # metal2 tracks
 TRACK_PITCH_MIN = 0.45   # metal2 width 0.3 plus more than the 0.14 um spacing
-VIA = 0.26               # Magic's via1 contact (0.15 um cut with its metal enclosure)
-VIA_PAD = 0.035          # metal1 past the contact in one direction (via.5a asks 0.03 um more than the contact)
 DUMMY = "D"
-
-
-def snap(x: float) -> float:
-    """The nearest point of the 5 nm manufacturing grid."""
-    return round(round(x / 0.005) * 0.005, 3)
 
 
 def centroid_pattern(branches: tuple[str, ...], units: tuple[int, ...]) -> list[str]:
@@ -113,7 +106,7 @@ class MirrorPmosCC:
         if self.w < w_min - 1e-9:
             raise ValueError(f"w: {self.w} um leaves no room for {len(self.branches) + 1} metal2 tracks "
                              f"(S and one drain per branch) over the unit; allowed: >= {w_min} um")
-        object.__setattr__(self, "geometry", UnitGeometry(self.w, self.l))
+        object.__setattr__(self, "geometry", UnitGeometry(self.w, self.l, self.device))
 
     # ---- the pattern -------------------------------------------------------------------------------------
     @property
@@ -213,13 +206,7 @@ class MirrorPmosCC:
         return render("mirror_pmos_cc.spice.j2", cell=self)
 
     def _via(self, xc: float, yc: float, along: str) -> list[str]:
-        """A via1 at (xc, yc) with a metal1 pad 0.03 um past the contact along the metal1 strip under it
-        ('x' or 'y'), since the strip (0.23 um) is narrower than Magic's via1 contact (0.26 um)."""
-        xc, yc, h = snap(xc), snap(yc), VIA / 2
-        px, py = (h + VIA_PAD, h) if along == "x" else (h, h + VIA_PAD)
-        return [magic.box(round(xc - px, 3), round(yc - py, 3), round(xc + px, 3), round(yc + py, 3)),
-                "paint metal1",
-                magic.box(round(xc - h, 3), round(yc - h, 3), round(xc + h, 3), round(yc + h, 3)), "paint via1"]
+        return via1(xc, yc, along)
 
     def body(self) -> list[str]:
         g = self.geometry

@@ -1,4 +1,4 @@
-"""MOS unit placement shared by mirror_pmos_cc and, later, pair_nmos (architecture section 3).
+"""MOS unit placement shared by mirror_pmos_cc and pair_nmos (architecture section 3).
 
 A unit is one sky130_fd_pr MOSFET drawn by Magic's generator (magic::gencell) with nf = 1, no guard ring of its
 own and full metal: the gate runs along y, its poly contacts sit in a metal1 strip along the top and the bottom
@@ -19,33 +19,53 @@ def on_grid(value: float) -> bool:
     return abs(round(value / GRID) * GRID - value) < 1e-9
 
 
+# Offsets of the kit generator's nf = 1 unit (guard 0, topc 1, botc 1, full_metal 1), in um from the unit's
+# lower-left corner (its n-well edge for a pfet, its diffusion edge for an nfet):
+#   dx, dy   extra width and height over L and W;  sd_x   the source/drain metal1 strip's inner and outer x;
+#   sd_y     where the strips start in y (they run W up);  g_x  the gate strips' inset in x;
+#   g_y      the bottom gate strip's y range (the top one mirrors it).
+OFFSETS = {
+    "sky130_fd_pr__pfet_01v8": dict(dx=0.94, dy=1.0, sd_x=(0.21, 0.44), sd_y=0.5, g_x=0.49, g_y=(0.065, 0.295)),
+    "sky130_fd_pr__nfet_01v8": dict(dx=0.58, dy=0.88, sd_x=(0.03, 0.26), sd_y=0.44, g_x=0.31, g_y=(0.05, 0.28)),
+}
+
+
 @dataclass(frozen=True)
 class UnitGeometry:
     """Where the metal of one generator unit lies, relative to the unit's lower-left corner (um)."""
     w: float
     l: float
+    device: str = "sky130_fd_pr__pfet_01v8"
+
+    @property
+    def _o(self) -> dict:
+        return OFFSETS[self.device]
 
     @property
     def width(self) -> float:
-        return round(self.l + 0.94, 3)
+        return round(self.l + self._o["dx"], 3)
 
     @property
     def height(self) -> float:
-        return round(self.w + 1.0, 3)
+        return round(self.w + self._o["dy"], 3)
 
     def sd_strip(self, side: str) -> tuple[float, float, float, float]:
         """Metal1 strip over the left ('L') or right ('R') diffusion contacts."""
-        y1, y2 = 0.5, round(0.5 + self.w, 3)
+        a, b = self._o["sd_x"]
+        y1 = self._o["sd_y"]
+        y2 = round(y1 + self.w, 3)
         if side == "L":
-            return (0.21, y1, 0.44, y2)
-        return (round(self.width - 0.44, 3), y1, round(self.width - 0.21, 3), y2)
+            return (a, y1, b, y2)
+        return (round(self.width - b, 3), y1, round(self.width - a, 3), y2)
 
     def gate_strip(self, edge: str) -> tuple[float, float, float, float]:
         """Metal1 strip over the poly contacts at the bottom ('B') or top ('T') edge."""
-        x1, x2 = 0.49, round(self.width - 0.49, 3)
+        gx = self._o["g_x"]
+        x1, x2 = gx, round(self.width - gx, 3)
+        y1, y2 = self._o["g_y"]
         if edge == "B":
-            return (x1, 0.065, x2, 0.295)
-        return (x1, round(self.height - 0.295, 3), x2, round(self.height - 0.065, 3))
+            return (x1, y1, x2, y2)
+        return (x1, round(self.height - y2, 3), x2, round(self.height - y1, 3))
 
 
 def check_size(field_prefix: str, device: str, w: float, l: float) -> dict[str, str]:
@@ -75,3 +95,31 @@ def gencell_call(device: str, inst: str, w: float, l: float) -> str:
 def place_unit(device: str, inst: str, w: float, l: float, x: float, y: float) -> list[str]:
     """Tcl lines that draw a unit with its lower-left corner at (x, y)."""
     return [magic.box(x, y, x, y), gencell_call(device, inst, w, l)]
+
+
+VIA1 = 0.26        # Magic's via1 contact (0.15 um cut with its metal enclosure)
+VIA1_PAD = 0.035   # metal1 past the contact in one direction (via.5a asks 0.03 um more than the contact)
+VIA2 = 0.28        # Magic's via2 contact (0.2 um cut with its metal2 enclosure)
+
+
+def snap(x: float) -> float:
+    """The nearest point of the 5 nm manufacturing grid."""
+    return round(round(x / GRID) * GRID, 3)
+
+
+def via1(xc: float, yc: float, along: str) -> list[str]:
+    """A via1 at (xc, yc) with a metal1 pad 0.035 um past the contact along the metal1 strip under it ('x' or
+    'y'), since a 0.23 um strip is narrower than Magic's via1 contact (0.26 um)."""
+    xc, yc, h = snap(xc), snap(yc), VIA1 / 2
+    px, py = (h + VIA1_PAD, h) if along == "x" else (h, h + VIA1_PAD)
+    return [magic.box(round(xc - px, 3), round(yc - py, 3), round(xc + px, 3), round(yc + py, 3)), "paint metal1",
+            magic.box(round(xc - h, 3), round(yc - h, 3), round(xc + h, 3), round(yc + h, 3)), "paint via1"]
+
+
+def via2(xc: float, yc: float) -> list[str]:
+    """A via2 at (xc, yc) between a horizontal metal2 track and a vertical metal3 strap, with metal3 0.065 um
+    round the cut."""
+    xc, yc, h = snap(xc), snap(yc), VIA2 / 2
+    return [magic.box(round(xc - 0.2, 3), round(yc - 0.205, 3), round(xc + 0.2, 3), round(yc + 0.205, 3)),
+            "paint metal3",
+            magic.box(round(xc - h, 3), round(yc - h, 3), round(xc + h, 3), round(yc + h, 3)), "paint via2"]

@@ -1,9 +1,11 @@
-"""Guard rings (architecture section 3): ring_nwell, a closed n+ tap ring in n-well.
+"""Guard rings (architecture section 3): ring_nwell, a closed n+ tap ring in n-well, and ring_ptap, a closed
+p+ tap ring on the p-substrate.
 
-The ring is drawn on a centre-line rectangle with the kit's own procedure sky130::nwell_draw (n-well, n+ tap
-with licon and li all round), then mcon and metal1 all round on top of the li band, and a port label on metal1.
-A cell that sits inside a ring (mirror_pmos_cc) paints the same shapes into its own top cell through
-`RingNwell.paint()`; the ring is also a cell of its own, signed off alone.
+Each ring is drawn on a centre-line rectangle with the kit's own procedure (sky130::nwell_draw: n-well, n+ tap
+with licon and li all round; sky130::subconn_guard_draw: p+ tap with licon and li all round), then mcon and
+metal1 all round on top of the li band, and a port label on metal1. A cell that sits inside a ring
+(mirror_pmos_cc, pair_nmos) paints the same shapes into its own top cell through `paint()`; each ring is also a
+cell of its own, signed off alone.
 """
 from __future__ import annotations
 
@@ -16,6 +18,7 @@ from ..spice import render
 LI_HALF = 0.085
 MET1_HALF = 0.115
 NWELL_HALF = 0.265
+PSDM_HALF = 0.21          # p+ implant about the centre line of a p-tap ring (tap 0.085 plus 0.125)
 END_SHRINK = 0.3          # contacts stop this far from each corner, as in sky130::guard_ring_draw
 MIN_SIDE = 0.6            # sky130::nwell_draw refuses a smaller centre-line box
 
@@ -27,6 +30,9 @@ class RingNwell:
     width: float
     height: float
     port: str = "NW"
+    draw_proc = "sky130::nwell_draw"
+    outer_half = NWELL_HALF
+    template = "ring_nwell.spice.j2"
 
     def __post_init__(self):
         for fname in ("width", "height"):
@@ -38,14 +44,17 @@ class RingNwell:
             magic.um(value)  # raises when off the 5 nm grid
         if not self.name.isidentifier():
             raise ValueError(f"name: {self.name!r} is not a cell name; allowed: letters, digits and _")
+        if not self.port.isidentifier():
+            raise ValueError(f"port: {self.port!r} is not a port name; allowed: letters, digits and _")
 
     @property
     def ports(self) -> list[str]:
         return [self.port]
 
     def outer(self, x0: float = 0.0, y0: float = 0.0) -> tuple[float, float, float, float]:
-        """The ring's outer edge (its n-well) when its centre line starts at (x0, y0)."""
-        return (x0 - NWELL_HALF, y0 - NWELL_HALF, x0 + self.width + NWELL_HALF, y0 + self.height + NWELL_HALF)
+        """The ring's outer edge (its n-well or its implant) when its centre line starts at (x0, y0)."""
+        h = self.outer_half
+        return (round(x0 - h, 3), round(y0 - h, 3), round(x0 + self.width + h, 3), round(y0 + self.height + h, 3))
 
     def inner_clear(self, x0: float = 0.0, y0: float = 0.0) -> tuple[float, float, float, float]:
         """The hole inside the ring's metal1, where devices go."""
@@ -60,7 +69,7 @@ class RingNwell:
 
     def paint(self, x0: float = 0.0, y0: float = 0.0, label: bool = True) -> list[str]:
         """Tcl lines that paint the ring with its centre line's lower-left corner at (x0, y0)."""
-        lines = [magic.box(x0, y0, x0 + self.width, y0 + self.height), "sky130::nwell_draw"]
+        lines = [magic.box(x0, y0, x0 + self.width, y0 + self.height), self.draw_proc]
         x1, y1, x2, y2 = x0, y0, x0 + self.width, y0 + self.height
         s = END_SHRINK
         # mcon along each side on the li band, stopping short of the corners like the licons
@@ -81,7 +90,16 @@ class RingNwell:
         return {self.port: ("metal1", self.sides(0.0, 0.0, MET1_HALF)[0])}
 
     def netlist(self) -> str:
-        return render("ring_nwell.spice.j2", cell=self)
+        return render(self.template, cell=self)
 
     def tcl(self) -> str:
         return magic.script(self.name, self.paint())
+
+
+@dataclass(frozen=True)
+class RingPtap(RingNwell):
+    """A closed p+ tap ring on the p-substrate round a centre-line rectangle of width x height (um)."""
+    port: str = "SUB"
+    draw_proc = "sky130::subconn_guard_draw"
+    outer_half = PSDM_HALF
+    template = "ring_ptap.spice.j2"

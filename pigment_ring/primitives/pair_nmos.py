@@ -1,0 +1,297 @@
+"""pair_nmos: the cross-coupled NMOS input pair of the bandgap's error amplifier, inside a p-tap ring
+(architecture section 3).
+
+The amplifier of A CMOS Bandgap Reference Voltage Generator for a CMOS Active Pixel Sensor Imager, section 2,
+holds Va = Vb; here its NMOS input pair sees Va and Vb directly (design review DR8). Every unit is one nfet_01v8 of
+the same W, L and nf = 1, drawn by the kit's generator. Each pair row holds two units of each side in the order
+A B B A; more units per side add rows, alternately B A A B and A B B A, so each side's centroid stays at the
+array's centre in x and y. An optional tail row below the pair rows holds the tail units (T) at its centre. Every
+active row has a dummy at each end, and a full row of dummies lies above and below; dummies have gate, drain and
+source on the substrate (SUB), tied on metal1 to the ring.
+
+Routing: every unit has its source on its left diffusion strip and its drain on its right one. Metal2 tracks run
+along each row: over a pair row S, DA, DB across the unit and GA along the bottom poly-contact strip, GB along the
+top one (A units' gates via the bottom strip, B units' via the top); over the tail row S (tail drains), SUB
+(tail sources, run out to the ring's metal1) and GT along the bottom. With more than one active row, metal3 straps
+over the right-hand end dummies join each net's tracks through via2. Ports: DA, DB, GA, GB, S, GT (with a tail),
+SUB.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from .. import magic
+from ..spice import render
+from .mirror_pmos_cc import Unit
+from .mos_units import UnitGeometry, check_size, gencell_call, snap, via1, via2
+from .rings import MET1_HALF, RingPtap
+
+COL_GAP = 0.3            # between units in a row: diffusions 0.3 um apart, over the 0.27 um rule
+ROW_GAP = 0.32           # between rows: the n-poly-contact implant (npc) 0.28 um apart, over 0.27
+RING_CLEARANCE = 0.6     # from the unit array's edge to the ring's centre line
+TRACK_WIDTH = 0.3        # metal2 tracks
+TRACK_PITCH_MIN = 0.45   # metal2 width 0.3 plus more than the 0.14 um spacing
+STRAP_WIDTH = 0.4        # metal3 straps between rows
+STRAP_PITCH = 0.8        # metal3 0.4 wide, 0.4 apart (rule 0.3)
+DUMMY = "D"
+TAIL_UNITS = (0, 2, 4)
+LATCHUP_MAX = 15.0       # LU.2: every n-diffusion within 15 um of a p-tap; the ring is the only tap here
+
+
+@dataclass(frozen=True)
+class PairNmos:
+    name: str = "pair_nmos"
+    device: str = "sky130_fd_pr__nfet_01v8"
+    w: float = 5.0
+    l: float = 10.0
+    units: int = 2              # units of each side
+    tail_units: int = 0
+    sub_port: str = "SUB"
+    geometry: UnitGeometry = field(init=False, repr=False, compare=False)
+
+    def __post_init__(self):
+        if not isinstance(self.name, str) or not self.name.isidentifier():
+            raise ValueError(f"name: {self.name!r} is not a cell name; allowed: letters, digits and _")
+        if self.device != "sky130_fd_pr__nfet_01v8":
+            raise ValueError(f"device: {self.device!r} is not drawn by this primitive; allowed: "
+                             f"sky130_fd_pr__nfet_01v8")
+        check_size("", self.device, self.w, self.l)
+        if not isinstance(self.units, int) or isinstance(self.units, bool) or self.units < 2 or self.units % 2:
+            raise ValueError(f"units: {self.units!r} units a side; allowed: even whole numbers >= 2 (rows of "
+                             f"A B B A)")
+        if self.tail_units not in TAIL_UNITS or isinstance(self.tail_units, bool):
+            raise ValueError(f"tail_units: {self.tail_units!r}; allowed: {', '.join(map(str, TAIL_UNITS))} "
+                             f"(centred in one row of four)")
+        w_min = round(TRACK_PITCH_MIN * 3, 3)
+        if self.w < w_min - 1e-9:
+            raise ValueError(f"w: {self.w} um leaves no room for 3 metal2 tracks (S, DA, DB) over the unit; "
+                             f"allowed: >= {w_min} um")
+        object.__setattr__(self, "geometry", UnitGeometry(self.w, self.l, self.device))
+        aw, ah = self.array_size
+        reach = round(min(aw, ah) / 2 + RING_CLEARANCE - 0.085, 3)
+        if reach >= LATCHUP_MAX:
+            raise ValueError(f"units: {self.units} a side (w {self.w} um) puts the array's middle {reach} um from "
+                             f"the ring's tap; allowed: under {LATCHUP_MAX} um (LU.2), so fewer rows or a smaller w")
+        if len(self.active_rows) > 1:
+            need = round(STRAP_PITCH * len(self.strap_nets) + 0.2, 3)
+            if self.geometry.width < need - 1e-9:
+                raise ValueError(f"l: {self.l} um makes the end dummy {self.geometry.width} um wide, too narrow for "
+                                 f"{len(self.strap_nets)} metal3 straps between rows; allowed: l >= "
+                                 f"{round(need - (self.geometry.width - self.l), 3)} um with more than one row")
+
+    # ---- the pattern -------------------------------------------------------------------------------------
+    @property
+    def pair_rows(self) -> list[str]:
+        return ["ABBA" if r % 2 == 0 else "BAAB" for r in range(self.units // 2)]
+
+    @property
+    def tail_row(self) -> str:
+        return {0: "", 2: "DTTD", 4: "TTTT"}[self.tail_units]
+
+    @property
+    def active_rows(self) -> list[str]:
+        return ([self.tail_row] if self.tail_units else []) + self.pair_rows
+
+    @property
+    def columns(self) -> int:
+        return 6
+
+    @property
+    def rows(self) -> int:
+        return len(self.active_rows) + 2
+
+    @property
+    def row_patterns(self) -> list[str]:
+        """Every row from the bottom, dummies included, as letters."""
+        full = [DUMMY * self.columns]
+        full += [DUMMY + r + DUMMY for r in self.active_rows]
+        full += [DUMMY * self.columns]
+        return full
+
+    @property
+    def ports(self) -> list[str]:
+        return ["DA", "DB", "GA", "GB", "S"] + (["GT"] if self.tail_units else []) + [self.sub_port]
+
+    @property
+    def unit_list(self) -> list[Unit]:
+        sub, out, counts = self.sub_port, [], {}
+        for row, pattern in enumerate(self.row_patterns):
+            for col, letter in enumerate(pattern):
+                counts[letter] = counts.get(letter, 0) + 1
+                inst = f"M{letter}{counts[letter]}"
+                if letter == DUMMY:
+                    out.append(Unit(inst, DUMMY, col, row, sub, sub, sub))
+                elif letter == "T":
+                    out.append(Unit(inst, "T", col, row, "S", "GT", sub))
+                else:
+                    out.append(Unit(inst, letter, col, row, f"D{letter}", f"G{letter}", "S"))
+        return out
+
+    @property
+    def dummy_count(self) -> int:
+        return sum(1 for u in self.unit_list if u.branch == DUMMY)
+
+    # ---- geometry (um; the unit array's lower-left corner at the origin) --------------------------------
+    @property
+    def pitch_x(self) -> float:
+        return round(self.geometry.width + COL_GAP, 3)
+
+    @property
+    def pitch_y(self) -> float:
+        return round(self.geometry.height + ROW_GAP, 3)
+
+    def origin(self, col: int, row: int) -> tuple[float, float]:
+        return (round(col * self.pitch_x, 3), round(row * self.pitch_y, 3))
+
+    @property
+    def array_size(self) -> tuple[float, float]:
+        return (round((self.columns - 1) * self.pitch_x + self.geometry.width, 3),
+                round((self.rows - 1) * self.pitch_y + self.geometry.height, 3))
+
+    @property
+    def ring(self) -> RingPtap:
+        aw, ah = self.array_size
+        return RingPtap(self.name + "_ring", round(aw + 2 * RING_CLEARANCE, 3), round(ah + 2 * RING_CLEARANCE, 3),
+                        port=self.sub_port)
+
+    @property
+    def bbox(self) -> tuple[float, float, float, float]:
+        return self.ring.outer(-RING_CLEARANCE, -RING_CLEARANCE)
+
+    def unit_centre(self, unit: Unit) -> tuple[float, float]:
+        x, y = self.origin(unit.col, unit.row)
+        return (x + self.geometry.width / 2, y + self.geometry.height / 2)
+
+    def row_tracks(self, pattern: str) -> dict[str, float]:
+        """Centre y of each metal2 track of an active row, relative to the row's origin."""
+        g = self.geometry
+        names = ["S", "DA", "DB"] if "T" not in pattern else ["S", self.sub_port]
+        sd_y = g.sd_strip("L")[1]
+        pitch = self.w / len(names)
+        out = {n: snap(sd_y + pitch * (i + 0.5)) for i, n in enumerate(names)}
+        bottom = g.gate_strip("B")
+        top = g.gate_strip("T")
+        if "T" in pattern:
+            out["GT"] = snap((bottom[1] + bottom[3]) / 2)
+        else:
+            out["GA"] = snap((bottom[1] + bottom[3]) / 2)
+            out["GB"] = snap((top[1] + top[3]) / 2)
+        return out
+
+    @property
+    def strap_nets(self) -> list[str]:
+        nets: dict[str, int] = {}
+        for pattern in self.active_rows:
+            for n in self.row_tracks(pattern):
+                if n != self.sub_port:
+                    nets[n] = nets.get(n, 0) + 1
+        return [n for n, c in nets.items() if c > 1]
+
+    def strap_x(self, net: str) -> float:
+        x0 = self.origin(self.columns - 1, 1)[0]
+        i = self.strap_nets.index(net)
+        return snap(x0 + 0.1 + STRAP_PITCH * i + STRAP_WIDTH / 2 + 0.1)
+
+    def track_rect(self, row: int, pattern: str, net: str) -> tuple[float, float, float, float]:
+        y0 = self.origin(0, row)[1]
+        yc = self.row_tracks(pattern)[net]
+        x1 = self.origin(1, row)[0] - 0.1
+        if net == self.sub_port:
+            x2 = round(self.array_size[0] + RING_CLEARANCE + 0.2, 3)
+        elif net in self.strap_nets:
+            x2 = round(self.strap_x(net) + 0.2, 3)
+        else:
+            x2 = self.origin(self.columns - 1, row)[0] - 0.1
+        h = TRACK_WIDTH / 2
+        return (x1, round(y0 + yc - h, 3), round(x2, 3), round(y0 + yc + h, 3))
+
+    def pins(self) -> dict[str, tuple[str, tuple[float, float, float, float]]]:
+        """Each port's pin: its layer and rectangle in the cell's own um (the lowest row that carries it)."""
+        out = {}
+        for i, pattern in enumerate(self.active_rows):
+            for net in self.row_tracks(pattern):
+                if net != self.sub_port and net not in out:
+                    out[net] = ("metal2", self.track_rect(i + 1, pattern, net))
+        c = RING_CLEARANCE
+        out[self.sub_port] = ("metal1", self.ring.sides(-c, -c, MET1_HALF)[0])
+        return {p: out[p] for p in self.ports}
+
+    # ---- views --------------------------------------------------------------------------------------------
+    def netlist(self) -> str:
+        return render("pair_nmos.spice.j2", cell=self)
+
+    def body(self) -> list[str]:
+        g = self.geometry
+        c = RING_CLEARANCE
+        aw, ah = self.array_size
+        ring_left, ring_right = -c, round(aw + c, 3)
+        lines = ["# units, drawn by the kit's generator"]
+        for u in self.unit_list:
+            x, y = self.origin(u.col, u.row)
+            lines += [magic.box(x, y, x, y), gencell_call(self.device, u.inst, self.w, self.l)]
+        lines.append("# the ring (p+ tap, licon, li, mcon, metal1 all round)")
+        lines += self.ring.paint(-c, -c, label=False)
+        lines.append("# dummies: drain and source strips joined to the poly-contact strips, rails to the ring")
+        for u in self.unit_list:
+            if u.branch != DUMMY:
+                continue
+            x, y = self.origin(u.col, u.row)
+            for (sx1, sy1, sx2, sy2) in (g.sd_strip("L"), g.sd_strip("R")):
+                for edge in ("B", "T"):
+                    gx1, gy1, gx2, gy2 = g.gate_strip(edge)
+                    bx1, bx2 = (sx1, gx1 + 0.1) if sx1 < gx1 else (gx2 - 0.1, sx2)
+                    by1, by2 = (gy1, sy1 + 0.1) if edge == "B" else (sy2 - 0.1, gy2)
+                    lines += [magic.box(round(x + bx1, 3), round(y + by1, 3), round(x + bx2, 3), round(y + by2, 3)),
+                              "paint metal1"]
+        for row in (0, self.rows - 1):
+            y = self.origin(0, row)[1]
+            for edge in ("B", "T"):
+                _, gy1, _, gy2 = g.gate_strip(edge)
+                lines += [magic.box(ring_left, round(y + gy1, 3), ring_right, round(y + gy2, 3)), "paint metal1"]
+        for row in range(1, self.rows - 1):
+            y = self.origin(0, row)[1]
+            xr = self.origin(self.columns - 1, row)[0]
+            for edge in ("B", "T"):
+                gx1, gy1, gx2, gy2 = g.gate_strip(edge)
+                lines += [magic.box(ring_left, round(y + gy1, 3), gx2, round(y + gy2, 3)), "paint metal1",
+                          magic.box(round(xr + gx1, 3), round(y + gy1, 3), ring_right, round(y + gy2, 3)),
+                          "paint metal1"]
+        lines.append("# metal2 tracks of each active row")
+        for i, pattern in enumerate(self.active_rows):
+            for net in self.row_tracks(pattern):
+                lines += [magic.box(*self.track_rect(i + 1, pattern, net)), "paint metal2"]
+        lines.append("# via1: source strip (left), drain strip (right), gate strip (A bottom, B top, T bottom)")
+        for u in self.unit_list:
+            if u.branch == DUMMY:
+                continue
+            x, y = self.origin(u.col, u.row)
+            tracks = self.row_tracks(self.active_rows[u.row - 1])
+            left, right = g.sd_strip("L"), g.sd_strip("R")
+            lines += via1(x + (left[0] + left[2]) / 2, y + tracks[u.source], "y")
+            lines += via1(x + (right[0] + right[2]) / 2, y + tracks[u.drain], "y")
+            lines += via1(x + g.width / 2, y + tracks[u.gate], "x")
+        if self.tail_units:
+            lines.append("# the tail sources' track down to the ring's metal1 on the right")
+            y = self.origin(0, 1)[1] + self.row_tracks(self.tail_row)[self.sub_port]
+            lines += via1(ring_right, y, "y")
+        if self.strap_nets:
+            lines.append("# metal3 straps over the right-hand end dummies join each net's tracks between rows")
+            for net in self.strap_nets:
+                xs = self.strap_x(net)
+                ys = [self.origin(0, i + 1)[1] + self.row_tracks(p)[net]
+                      for i, p in enumerate(self.active_rows) if net in self.row_tracks(p)]
+                lines += [magic.box(round(xs - STRAP_WIDTH / 2, 3), snap(min(ys) - 0.25),
+                                    round(xs + STRAP_WIDTH / 2, 3), snap(max(ys) + 0.25)), "paint metal3"]
+                for yv in ys:
+                    lines += via2(xs, yv)
+        lines.append("# ports, labelled on metal in the top cell, in the subcircuit's order")
+        pins = self.pins()
+        for index, port in enumerate(self.ports, start=1):
+            layer, (x1, y1, x2, y2) = pins[port]
+            xm = snap((x1 + x2) / 2) if port != self.sub_port else snap(aw / 2)
+            lines += [magic.box(round(xm - 0.1, 3), y1, round(xm + 0.1, 3), y2), f"label {port} c {layer}",
+                      f"port make {index}"]
+        return lines
+
+    def tcl(self) -> str:
+        return magic.script(self.name, self.body())
