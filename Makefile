@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := primitives bandgap pierce
 
-.PHONY: views signoff test bandgap clean pending
+.PHONY: views check-geometry signoff test bandgap clean pending
 
 # Empties build/{netlists,tcl,mag,gds}, renders every netlist and draws every cell of designs/*.toml with Magic.
 views:
@@ -26,6 +26,7 @@ pending:
 test:
 	$(PYTHON) -m pytest -q
 	$(MAKE) views
+	$(MAKE) check-geometry
 	$(MAKE) signoff
 	$(MAKE) pending
 
@@ -35,3 +36,7 @@ bandgap: views
 
 clean:
 	rm -rf build
+
+# Rings, dummies and centroids in each cell's GDS (architecture section 4).
+check-geometry:
+	$(PYTHON) -m pigment_ring check-geometry build/gds

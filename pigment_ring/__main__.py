@@ -1,4 +1,6 @@
-"""Command line of pigment_ring: `python -m pigment_ring views` draws every cell of designs/*.toml.
+"""Command line of pigment_ring: `python -m pigment_ring views` draws every cell of designs/*.toml;
+`python -m pigment_ring check-geometry build/gds` checks rings, dummies and centroids in each cell's GDS
+(pigment_ring/checks/geometry.py says how).
 
 views: empties build/netlists, build/tcl, build/mag and build/gds (design review DR6), renders each cell's
 netlist from its template into build/netlists/CELL.spice, writes its Magic script to build/tcl/CELL.tcl, and
@@ -52,6 +54,19 @@ def views(root: Path, design_dir: Path, build: Path, workers: int | None) -> int
     return 1 if findings else 0
 
 
+def check_geometry(gds_dir: Path, design_dir: Path, signoff_dir: Path) -> int:
+    from .checks import geometry
+    try:
+        cells = designs.load_all(design_dir)
+    except ValueError as err:
+        print(f"check-geometry: FAIL {err}")
+        return 1
+    lines, findings = geometry.run(gds_dir, cells, signoff_dir, signoff_dir / "pending")
+    for line in lines:
+        print(line)
+    return 1 if findings else 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m pigment_ring")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -59,7 +74,13 @@ def main(argv: list[str] | None = None) -> int:
     v.add_argument("--designs", default="designs")
     v.add_argument("--build", default="build")
     v.add_argument("--jobs", type=int, default=None, help="Magic processes at once (default: cores)")
+    g = sub.add_parser("check-geometry", help="rings, dummies and centroids in each cell's GDS")
+    g.add_argument("gds_dir", nargs="?", default="build/gds")
+    g.add_argument("--designs", default="designs")
+    g.add_argument("--signoff", default="signoff")
     args = parser.parse_args(argv)
+    if args.command == "check-geometry":
+        return check_geometry(Path(args.gds_dir), Path(args.designs), Path(args.signoff))
     if args.command == "views":
         return views(Path("."), Path(args.designs), Path(args.build), args.jobs)
     return 2

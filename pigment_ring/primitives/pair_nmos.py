@@ -249,11 +249,18 @@ class PairNmos:
                 _, gy1, _, gy2 = g.gate_strip(edge)
                 lines += [magic.box(ring_left, round(y + gy1, 3), ring_right, round(y + gy2, 3)), "paint metal1"]
         for row in range(1, self.rows - 1):
+            # the dummies at each end of an active row (one, or two where the tail row has D D T T D D) are
+            # joined along the poly-contact strips and run out to the ring
+            pattern = self.row_patterns[row]
+            left_run = len(pattern) - len(pattern.lstrip(DUMMY))
+            right_run = len(pattern) - len(pattern.rstrip(DUMMY))
             y = self.origin(0, row)[1]
-            xr = self.origin(self.columns - 1, row)[0]
+            xl = self.origin(left_run - 1, row)[0]
+            xr = self.origin(self.columns - right_run, row)[0]
             for edge in ("B", "T"):
                 gx1, gy1, gx2, gy2 = g.gate_strip(edge)
-                lines += [magic.box(ring_left, round(y + gy1, 3), gx2, round(y + gy2, 3)), "paint metal1",
+                lines += [magic.box(ring_left, round(y + gy1, 3), round(xl + gx2, 3), round(y + gy2, 3)),
+                          "paint metal1",
                           magic.box(round(xr + gx1, 3), round(y + gy1, 3), ring_right, round(y + gy2, 3)),
                           "paint metal1"]
         lines.append("# metal2 tracks of each active row")

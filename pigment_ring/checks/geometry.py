@@ -1,0 +1,301 @@
+"""The geometry check of rings, dummies and centroids (architecture section 4; design review DR6).
+
+`python -m pigment_ring check-geometry build/gds` reads each cell's GDS with the klayout module and, from the drawn
+shapes and labels alone (never from the generator's placement list), finds:
+- ring: the cell's guard ring (n+ tap in n-well, or p+ tap) is one closed band, its tap region has a hole, and
+  that hole holds every device of the cell;
+- dummy: the devices lie on the grid that the parameter set's pattern names, and a device is tied off (gate and
+  both diffusions on the tie net: the well or the substrate) exactly where the pattern puts a dummy;
+- centroid: for each matched group (the branches of a mirror, the two sides of a pair), the mean positions of the
+  members' units coincide, in x and in y, closer than one 5 nm grid step, so they sit at the group's centre; a
+  member one step off fails.
+A device is a gate (diffusion under poly); its nets come from KLayout's connectivity of the drawn layers
+(diffusion, poly, licon, li, mcon, metal1, via1, metal2, via2, metal3) named by the labels on them.
+
+The parameter set gives only what is expected: the ring's kind, the tie net, the pattern and the groups. The list
+of cells comes from designs/*.toml and from the cells of signoff/*.toml, so a cell with no GDS is a finding,
+unless its layout is still an open row of signoff/pending (NAME:drc:CELL), which is printed as OPEN.
+"""
+from __future__ import annotations
+
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from ..primitives import MirrorPmosCC, PairNmos, RingNwell, RingPtap
+
+GDS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+       "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+       "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20)}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+GRID_STEP = 0.005        # um: the manufacturing grid; members of a group this far apart fail
+SAME_LINE = 0.01         # um: unit centres closer than this share a row or a column
+
+
+@dataclass
+class Expect:
+    """What a cell's parameter set says its layout holds."""
+    ring: str | None                     # "n" (n+ tap in n-well), "p" (p+ tap) or None
+    tie: str = ""                        # the net every dummy terminal sits on
+    pattern: list[str] = field(default_factory=list)    # rows from the bottom, one letter a unit, D a dummy
+    groups: list[list[str]] = field(default_factory=list)   # matched groups, members named by drain net
+
+
+@dataclass
+class Device:
+    x: float
+    y: float
+    gate: str
+    diffusions: tuple[str, str]
+
+    def on(self, net: str) -> bool:
+        return net in self.diffusions
+
+
+def expect(cell) -> Expect:
+    """The expectation of one primitive's parameter set."""
+    if isinstance(cell, MirrorPmosCC):
+        pattern = [("D" * cell.columns), "".join(cell.row_pattern.split()), "D" * cell.columns]
+        return Expect("n", cell.well_port, pattern, [[f"D{b}" for b in cell.branches]])
+    if isinstance(cell, PairNmos):
+        return Expect("p", cell.sub_port, list(cell.row_patterns), [["DA", "DB"]])
+    if isinstance(cell, RingPtap):
+        return Expect("p", cell.port)
+    if isinstance(cell, RingNwell):
+        return Expect("n", cell.port)
+    raise ValueError(f"cell: {type(cell).__name__} has no geometry expectation; allowed: mirror_pmos_cc, "
+                     f"pair_nmos, ring_nwell, ring_ptap")
+
+
+class GdsError(RuntimeError):
+    """A GDS that is missing, empty or unreadable, or lacks the cell."""
+
+
+def read_layout(path: Path, cell: str) -> tuple[kdb.Layout, kdb.Cell]:
+    if not path.is_file():
+        raise GdsError(f"no GDS at {path}")
+    if path.stat().st_size == 0:
+        raise GdsError(f"{path} is empty")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as err:
+        raise GdsError(f"{path} is not readable GDS: {str(err).splitlines()[0]}") from None
+    top = layout.cell(cell)
+    if top is None or top.bbox().empty():
+        raise GdsError(f"{path} has no cell {cell} with shapes")
+    return layout, top
+
+
+def extract(layout: kdb.Layout, top: kdb.Cell) -> tuple[list[Device], kdb.Region, kdb.Region, kdb.Region]:
+    """Devices with their nets, and the tap, n-well and p+ implant regions, in the top cell's coordinates."""
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    l2n.threads = 1
+    reg = {}
+    for name, (layer, datatype) in GDS.items():
+        reg[name] = l2n.make_polygon_layer(layout.layer(layer, datatype), name)
+    text = {name: l2n.make_text_layer(layout.layer(*ld), name + "_label") for name, ld in LABELS.items()}
+    gate = reg["diff"] & reg["poly"]
+    sd = reg["diff"] - reg["poly"]
+    l2n.register(gate, "gate")
+    l2n.register(sd, "sd")
+    for r in (sd, reg["tap"], reg["poly"], reg["licon"], reg["li"], reg["mcon"], reg["met1"], reg["via1"],
+              reg["met2"], reg["via2"], reg["met3"]):
+        l2n.connect(r)
+    for lower, upper in (("licon", "li"), ("li", "mcon"), ("mcon", "met1"), ("met1", "via1"), ("via1", "met2"),
+                         ("met2", "via2"), ("via2", "met3")):
+        l2n.connect(reg[lower], reg[upper])
+    l2n.connect(sd, reg["licon"])
+    l2n.connect(reg["tap"], reg["licon"])
+    l2n.connect(reg["poly"], reg["licon"])
+    for name, t in text.items():
+        l2n.connect(reg[name], t)
+    l2n.extract_netlist()
+    dbu = layout.dbu
+
+    def net_at(region, box) -> str:
+        net = l2n.probe_net(region, kdb.DPoint(box.center().x * dbu, box.center().y * dbu))
+        if net is None:
+            return "?"
+        return net.name or f"unnamed{net.cluster_id}"
+
+    devices = []
+    sd_plain = flat(sd)
+    for poly in flat(gate).merged().each():
+        box = poly.bbox()
+        pieces = list(sd_plain.interacting(kdb.Region(poly)).each())
+        if len(pieces) != 2:
+            nets = tuple(sorted(net_at(sd, p.bbox()) for p in pieces))
+            nets = (nets + ("?", "?"))[:2]
+        else:
+            nets = tuple(sorted(net_at(sd, p.bbox()) for p in pieces))
+        devices.append(Device(round(box.center().x * dbu, 4), round(box.center().y * dbu, 4),
+                              net_at(reg["poly"], box), nets))
+    return devices, flat(reg["tap"]), flat(reg["nwell"]), flat(reg["psdm"])
+
+
+def flat(region: kdb.Region) -> kdb.Region:
+    """A flat copy of a (deep) region, in the top cell's coordinates."""
+    return kdb.Region([p for p in region.dup().flatten().each()])
+
+
+def lines_of(values: list[float]) -> list[float]:
+    """The distinct rows (or columns) among unit centres, from the lowest."""
+    out: list[float] = []
+    for v in sorted(values):
+        if not out or v - out[-1] > SAME_LINE:
+            out.append(v)
+    return out
+
+
+def check_ring(name: str, want: Expect, devices: list[Device], tap: kdb.Region, nwell: kdb.Region,
+               psdm: kdb.Region, dbu: float) -> list[str]:
+    kind = "n+ tap in n-well" if want.ring == "n" else "p+ tap"
+    band = (tap & nwell) if want.ring == "n" else (tap & psdm)
+    holes = []
+    for poly in band.merged().each():
+        for h in range(poly.holes()):
+            holes.append(kdb.Polygon([p for p in poly.each_point_hole(h)]))
+    if not holes:
+        return [f"FAIL {name}: ring: the {kind} band is not closed (its tap region has no hole)"]
+    hole = max(holes, key=lambda p: p.area())
+    out = []
+    for d in devices:
+        if not hole.inside(kdb.Point(round(d.x / dbu), round(d.y / dbu))):
+            out.append(f"FAIL {name}: ring: the device at ({d.x:.3f}, {d.y:.3f}) um lies outside the ring's hole")
+    return out
+
+
+def check_dummies(name: str, want: Expect, devices: list[Device]) -> list[str]:
+    if not want.pattern:
+        if devices:
+            return [f"FAIL {name}: dummy: {len(devices)} devices found where the parameter set has none"]
+        return []
+    rows, cols = lines_of([d.y for d in devices]), lines_of([d.x for d in devices])
+    need_rows, need_cols = len(want.pattern), max(len(r) for r in want.pattern)
+    if (len(rows), len(cols)) != (need_rows, need_cols):
+        return [f"FAIL {name}: dummy: the units lie on {len(rows)} rows x {len(cols)} columns; the pattern asks "
+                f"{need_rows} x {need_cols}"]
+    at = {}
+    for d in devices:
+        r = min(range(len(rows)), key=lambda i: abs(rows[i] - d.y))
+        c = min(range(len(cols)), key=lambda i: abs(cols[i] - d.x))
+        at.setdefault((r, c), []).append(d)
+    out = []
+    expected = found = 0
+    for r, row in enumerate(want.pattern):
+        for c, letter in enumerate(row):
+            here = at.get((r, c), [])
+            tied = [d for d in here if d.gate == want.tie and d.diffusions == (want.tie, want.tie)]
+            if letter == "D":
+                expected += 1
+                found += len(tied)
+                if not here:
+                    out.append(f"FAIL {name}: dummy: no unit at row {r} column {c}, where the pattern puts a dummy")
+                elif not tied:
+                    d = here[0]
+                    out.append(f"FAIL {name}: dummy: the unit at row {r} column {c} is not tied off to {want.tie} "
+                               f"(gate {d.gate}, diffusions {', '.join(d.diffusions)})")
+            elif tied:
+                out.append(f"FAIL {name}: dummy: the unit at row {r} column {c} is tied off, where the pattern puts "
+                           f"{letter}")
+            if len(here) > 1:
+                out.append(f"FAIL {name}: dummy: {len(here)} units at row {r} column {c}")
+    if found != expected and not out:
+        out.append(f"FAIL {name}: dummy: {found} dummies found, {expected} expected")
+    return out
+
+
+def check_centroids(name: str, want: Expect, devices: list[Device]) -> list[str]:
+    """Each member's unit centroid against the group's centre (the mean of the members' centroids): the members
+    must coincide, so two members one grid step (5 nm) apart, in x or y, fail."""
+    out = []
+    for group in want.groups:
+        members = {m: [d for d in devices if d.on(m)] for m in group}
+        missing = [m for m, ds in members.items() if not ds]
+        if missing:
+            out.append(f"FAIL {name}: centroid: no unit drains to {', '.join(missing)}")
+            continue
+        cents = {m: (sum(d.x for d in ds) / len(ds), sum(d.y for d in ds) / len(ds)) for m, ds in members.items()}
+        cx = sum(x for x, _ in cents.values()) / len(cents)
+        cy = sum(y for _, y in cents.values()) / len(cents)
+        spread_x = max(x for x, _ in cents.values()) - min(x for x, _ in cents.values())
+        spread_y = max(y for _, y in cents.values()) - min(y for _, y in cents.values())
+        if spread_x > GRID_STEP - 1e-6 or spread_y > GRID_STEP - 1e-6:
+            for m in sorted(cents):
+                mx, my = cents[m]
+                out.append(f"FAIL {name}: centroid: {m} ({len(members[m])} units) at ({mx:.4f}, {my:.4f}) um, "
+                           f"off the group centre ({cx:.4f}, {cy:.4f}) by ({mx - cx:+.4f}, {my - cy:+.4f}) um")
+    return out
+
+
+def check_cell(name: str, want: Expect, gds: Path) -> list[str]:
+    """Every finding of one cell; a missing, empty or unreadable GDS is one."""
+    try:
+        layout, top = read_layout(gds, name)
+    except GdsError as err:
+        return [f"FAIL {name}: gds: {err}"]
+    devices, tap, nwell, psdm = extract(layout, top)
+    out = []
+    if want.ring:
+        out += check_ring(name, want, devices, tap, nwell, psdm, layout.dbu)
+    out += check_dummies(name, want, devices)
+    out += check_centroids(name, want, devices)
+    return out
+
+
+def signoff_cells(folder: Path) -> list[str]:
+    names = []
+    for path in sorted(folder.glob("*.toml")):
+        if path.name.endswith(".limits.toml"):
+            continue
+        data = tomllib.loads(path.read_text())
+        names += data.get("library", {}).get("cells", [])
+        names += [c["name"] for c in data.get("cell", []) if "name" in c]
+    return names
+
+
+def pending_layouts(path: Path) -> dict[str, str]:
+    """Cells whose layout is an open row of signoff/pending (NAME:drc:CELL), with the row's key."""
+    out = {}
+    if not path.is_file():
+        return out
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        parts = words[0].split(":")
+        if len(parts) == 3 and parts[1] == "drc":
+            out[parts[2]] = words[0]
+    return out
+
+
+def run(gds_dir: Path, cells: list, signoff_dir: Path, pending: Path) -> tuple[list[str], int]:
+    """All findings and OPEN lines, and the number of findings."""
+    by_name = {c.name: c for c in cells}
+    names = list(by_name)
+    for n in signoff_cells(signoff_dir):
+        if n not in names:
+            names.append(n)
+    open_rows = pending_layouts(pending)
+    lines, findings = [], 0
+    for n in names:
+        gds = gds_dir / f"{n}.gds"
+        if n not in by_name:
+            if not gds.is_file() and n in open_rows:
+                lines.append(f"OPEN {n}: no GDS; its layout is the open row {open_rows[n]}")
+            else:
+                lines.append(f"FAIL {n}: gds: a cell of signoff/ with no parameter set in designs/")
+                findings += 1
+            continue
+        want = expect(by_name[n])
+        out = check_cell(n, want, gds)
+        lines += out or [f"PASS {n}: " + ", ".join(
+            (["ring closed round every device"] if want.ring else [])
+            + ([f"{sum(r.count('D') for r in want.pattern)} dummies in place"] if want.pattern else [])
+            + ([f"centroids of {' '.join('/'.join(g) for g in want.groups)} coincide"] if want.groups else []))]
+        findings += len(out)
+    lines.append(f"{len(names)} cells, {findings} findings")
+    return lines, findings

@@ -1,0 +1,183 @@
+"""The geometry check (pigment_ring/checks/geometry.py) on small layouts built with klayout.db in a temporary
+folder, and on every cell that `make views` draws."""
+import shutil
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from pigment_ring import designs
+from pigment_ring.__main__ import views
+from pigment_ring.checks import geometry
+from pigment_ring.checks.geometry import Expect, check_cell
+
+L = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "li_label": (67, 5),
+     "psdm": (94, 20), "nsdm": (93, 44), "nwell": (64, 20)}
+PITCH = 3.0                                    # um between unit centres
+PATTERN = ["DDDDDD", "DABBAD", "DDDDDD"]       # rows from the bottom
+NETS = {"D": ("SUB", "SUB", "SUB"), "A": ("GA", "DA", "S"), "B": ("GB", "DB", "S")}
+
+
+def um(v):
+    return round(v * 1000)
+
+
+def box(cell, layout, layer, x1, y1, x2, y2):
+    cell.shapes(layout.layer(*L[layer])).insert(kdb.Box(um(x1), um(y1), um(x2), um(y2)))
+
+
+def label(cell, layout, text, x, y):
+    cell.shapes(layout.layer(*L["li_label"])).insert(kdb.Text(text, kdb.Trans(um(x), um(y))))
+
+
+def nmos(cell, layout, x, y, gate, drain, source):
+    """An nfet unit centred at (x, y): diffusion 2 x 1 um, a vertical poly gate, li pads on source, drain and gate,
+    each with a licon and a label naming its net."""
+    box(cell, layout, "diff", x - 1.0, y - 0.5, x + 1.0, y + 0.5)
+    box(cell, layout, "nsdm", x - 1.2, y - 0.7, x + 1.2, y + 0.7)
+    box(cell, layout, "poly", x - 0.25, y - 0.9, x + 0.25, y + 1.3)
+    for (x1, x2, net) in ((x - 0.9, x - 0.45, source), (x + 0.45, x + 0.9, drain)):
+        box(cell, layout, "licon", x1 + 0.1, y - 0.1, x1 + 0.27, y + 0.07)
+        box(cell, layout, "li", x1, y - 0.3, x2, y + 0.3)
+        label(cell, layout, net, (x1 + x2) / 2, y)
+    box(cell, layout, "licon", x - 0.085, y + 0.95, x + 0.085, y + 1.12)
+    box(cell, layout, "li", x - 0.2, y + 0.9, x + 0.2, y + 1.25)
+    label(cell, layout, gate, x, y + 1.1)
+
+
+def build(tmp_path, pattern=PATTERN, skip=(), shift=None, ring=(-2.0, -2.0, 17.0, 8.0), gap=False,
+          name="pair_test"):
+    """A GDS of units on the pattern's grid inside a closed p+ tap ring (centre-line box `ring`)."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    for r, row in enumerate(pattern):
+        for c, letter in enumerate(row):
+            if (r, c) in skip:
+                continue
+            x, y = c * PITCH, r * PITCH
+            if shift and letter == shift[0]:
+                x += shift[1]
+            gate, drain, source = NETS[letter]
+            nmos(cell, layout, x, y, gate, drain, source)
+    if ring:
+        x1, y1, x2, y2 = ring
+        h = 0.2
+        sides = [(x1 - h, y1 - h, x2 + h, y1 + h), (x1 - h, y2 - h, x2 + h, y2 + h),
+                 (x1 - h, y1 - h, x1 + h, y2 + h), (x2 - h, y1 - h, x2 + h, y2 + h)]
+        if gap:   # the right side stops 5 nm short of the top side
+            sides[3] = (x2 - h, y1 - h, x2 + h, y2 - h - 0.005)
+        for s in sides:
+            box(cell, layout, "tap", *s)
+            box(cell, layout, "psdm", s[0] - 0.1, s[1] - 0.1, s[2] + 0.1, s[3] + 0.1)
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+def want(groups=(("DA", "DB"),)):
+    return Expect("p", "SUB", list(PATTERN), [list(g) for g in groups])
+
+
+def kinds(findings):
+    return sorted({f.split(":")[1].strip() for f in findings})
+
+
+def test_closed_ring_with_everything_in_place_passes(tmp_path):
+    assert check_cell("pair_test", want(), build(tmp_path)) == []
+
+
+def test_ring_with_one_5_nm_gap_fails(tmp_path):
+    findings = check_cell("pair_test", want(), build(tmp_path, gap=True))
+    assert findings and kinds(findings) == ["ring"], findings
+    assert findings[0].startswith("FAIL pair_test: ring")
+
+
+def test_ring_whose_hole_misses_one_device_fails(tmp_path):
+    # the ring's right side passes between the last two columns: the three right-hand dummies lie outside it
+    findings = check_cell("pair_test", want(), build(tmp_path, ring=(-2.0, -2.0, 13.5, 8.0)))
+    assert kinds(findings) == ["ring"], findings
+    assert len(findings) == 3 and all("(15.000," in f for f in findings), findings
+
+
+def test_missing_dummy_fails(tmp_path):
+    findings = check_cell("pair_test", want(), build(tmp_path, skip={(0, 2)}))
+    assert findings == ["FAIL pair_test: dummy: no unit at row 0 column 2, where the pattern puts a dummy"]
+
+
+def test_missing_row_end_dummy_fails(tmp_path):
+    findings = check_cell("pair_test", want(), build(tmp_path, skip={(1, 0)}))
+    assert findings == ["FAIL pair_test: dummy: no unit at row 1 column 0, where the pattern puts a dummy"]
+
+
+def test_dummy_not_tied_off_fails(tmp_path):
+    pattern = ["DDDDDD", "AABBAD", "DDDDDD"]      # a unit wired as A where the pattern puts a dummy
+    findings = check_cell("pair_test", want(), build(tmp_path, pattern=pattern))
+    assert any("dummy: the unit at row 1 column 0 is not tied off" in f for f in findings), findings
+
+
+def test_group_one_grid_step_off_centre_fails(tmp_path):
+    findings = check_cell("pair_test", want(), build(tmp_path, shift=("A", 0.005)))
+    assert kinds(findings) == ["centroid"], findings
+    assert "DA (2 units)" in findings[0] and "+0.0025" in findings[0], findings
+
+
+def test_group_exactly_on_centre_passes(tmp_path):
+    # every unit moved by the same step: the members still coincide
+    path = build(tmp_path, shift=None)
+    assert check_cell("pair_test", want(), path) == []
+    assert check_cell("pair_test", want(), build(tmp_path, shift=("B", 0.0))) == []
+
+
+@pytest.mark.parametrize("shift", [None, ("A", 0.005), ("B", -0.005)])
+def test_groups_in_both_orders_give_the_same_verdict(tmp_path, shift):
+    path = build(tmp_path, shift=shift)
+    a = check_cell("pair_test", want([("DA", "DB")]), path)
+    b = check_cell("pair_test", want([("DB", "DA")]), path)
+    assert a == b
+    assert bool(a) == (shift is not None)
+
+
+def test_side_by_side_row_fails_centroid(tmp_path):
+    pattern = ["DDDDDD", "DAABBD", "DDDDDD"]
+    findings = check_cell("pair_test", want(), build(tmp_path, pattern=pattern))
+    assert kinds(findings) == ["centroid"], findings
+
+
+def test_empty_garbled_and_missing_gds_fail(tmp_path):
+    empty = tmp_path / "empty.gds"
+    empty.write_bytes(b"")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58 this is not a stream of GDS records" * 3)
+    for path, words in ((empty, "is empty"), (garbled, "not readable GDS"), (tmp_path / "none.gds", "no GDS")):
+        findings = check_cell("pair_test", want(), path)
+        assert len(findings) == 1 and findings[0].startswith("FAIL pair_test: gds:") and words in findings[0], \
+            findings
+
+
+def test_gds_without_the_cell_fails(tmp_path):
+    path = build(tmp_path, name="other_cell")
+    findings = check_cell("pair_test", want(), path)
+    assert findings == [f"FAIL pair_test: gds: {path} has no cell pair_test with shapes"]
+
+
+def test_cell_list_takes_signoff_cells_and_pending_rows(tmp_path):
+    signoff = tmp_path / "signoff"
+    signoff.mkdir()
+    (signoff / "x.toml").write_text('[library]\ncells = ["drawn_later", "forgotten"]\n')
+    (signoff / "pending").write_text("x:drc:drawn_later   not drawn yet\n")
+    lines, findings = geometry.run(tmp_path, [], signoff, signoff / "pending")
+    assert lines == ["OPEN drawn_later: no GDS; its layout is the open row x:drc:drawn_later",
+                     "FAIL forgotten: gds: a cell of signoff/ with no parameter set in designs/",
+                     "2 cells, 1 findings"]
+    assert findings == 1
+
+
+@pytest.mark.magic
+def test_every_cell_that_views_draws_passes(tmp_path, root, monkeypatch):
+    shutil.copytree(root / "designs", tmp_path / "designs")
+    monkeypatch.chdir(tmp_path)
+    assert views(tmp_path, tmp_path / "designs", tmp_path / "build", None) == 0
+    for cell in designs.load_all(tmp_path / "designs"):
+        findings = check_cell(cell.name, geometry.expect(cell), tmp_path / "build" / "gds" / f"{cell.name}.gds")
+        assert findings == [], findings
