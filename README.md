@@ -30,16 +30,24 @@ the one list of open items, which `make test` prints.
 |---|---|---|
 | mirror_pmos_cc | pfet_01v8 units in a common-centroid row (D B A B B A B D for A 2, B 4 units), dummy rows above and below, in an n-well ring | drc, lvs, pex and mirror_ratio pass in `signoff run signoff/primitives.toml` |
 | ring_nwell | closed n+ tap ring in n-well, licon, li, mcon and metal1 all round, port NW | drc and pex pass; lvs stays open on a `tool:` row of signoff/pending (signoff refuses a cell with no device) |
+| pair_nmos | nfet_01v8 input pair, row D A B B A D, dummy rows above and below, in a p-tap ring | drc, lvs, pex and pair_balance pass |
+| pair_nmos_grid | the pair's grid form: rows A B B A / B A A B over a tail row, metal3 straps between rows | drc, lvs and pex pass |
+| ring_ptap | closed p+ tap ring, licon, li, mcon and metal1 all round, port SUB | drc and pex pass; lvs open on a `tool:` row, as ring_nwell |
 
-Everything else of the specification (the other primitives, the bandgap, the Pierce amplifier, the geometry
-check) stands in `signoff/pending`. Figures and the runs that made them: `docs/mirror_pmos_cc.md`;
+`make check-geometry` (`python -m pigment_ring check-geometry build/gds`) checks in each GDS that the ring is
+closed round every device, that every dummy is in place and tied off, and that matched groups share one
+centroid; it runs in `make test`.
+
+Everything else of the specification (the other primitives, the bandgap, the Pierce amplifier)
+stands in `signoff/pending`. Figures and the runs that made them: `docs/mirror_pmos_cc.md`, `docs/pair_nmos.md`;
 the review table of the plan's findings: `docs/review.md`; the second review's cases: `doc/design_review.rst`.
 
 ## Layout of the repository
 
     designs/      parameter sets (designs/primitives.toml)
-    pigment_ring/ primitives/, templates/, magic.py (Tcl writing and the batch runner), spice.py, __main__.py
-    benches/      ngspice decks (benches/primitives/mirror.sp)
+    pigment_ring/ primitives/, templates/, checks/geometry.py, magic.py (Tcl writing and the batch runner),
+                  spice.py, designs.py, __main__.py
+    benches/      ngspice decks (benches/primitives/, benches/review/)
     signoff/      configurations, the locked limits copies, pending
     docs/, doc/   design notes and review tables
     tests/        pytest (tests marked magic run Magic)
