@@ -23,13 +23,13 @@ arose here go at the end (N1, ...).
 
 ## Measured times (design review DR7)
 
-Run of 2026-12-24 on an 8-core machine, commit named in docs/mirror_pmos_cc.md; core-minutes are user plus
-system CPU time.
+Runs of 2026-12-24 on an 8-core machine; core-minutes are user plus system CPU time (/usr/bin/time).
 
 | what | measured | budget (architecture section 9) |
 |---|---|---|
-| `make views` (2 cells) | 1.2 s wall, about 0.03 core-minutes | under 2 core-minutes |
+| `make views` (5 cells) | 1.3 to 1.6 s wall, about 0.04 core-minutes | under 2 core-minutes |
 | one mirror bench run (extracted mirror_pmos_cc, one point) | 0.40 core-seconds a run (46 runs, 18.4 core-seconds, `signoff sim ... mirror --corner tt -j 1`) | within the primitives' 20 core-minutes |
-| `signoff run signoff/primitives.toml` | 7.3 s wall, 0.56 core-minutes | under 20 core-minutes |
-| `signoff run signoff/bandgap.toml`, `signoff/pierce.toml` | under 1 s each: nothing to simulate yet | bandgap 60 + 40, Pierce 30 core-minutes |
-| `.ci/run` whole, clean clone, empty HOME | 1.29 core-minutes (77 s CPU, 49.5 s wall; commit ac56420) | under 160 core-minutes |
+| one pair bench run (extracted pair_nmos, one point, a 4001-point .dc) | 46 runs in 17.4 s wall, 110 core-seconds: 2.4 core-seconds a run | within the primitives' 20 core-minutes |
+| `signoff run signoff/primitives.toml` (rows, mismatch, the mirror_side_by_side fault) | 36 s wall, 3.5 core-minutes | under 20 core-minutes |
+| `signoff run signoff/bandgap.toml`, `signoff/pierce.toml` | about 1 s each: nothing to simulate yet | bandgap 60 + 40, Pierce 30 core-minutes |
+| `.ci/run` whole, clean clone, empty HOME (commit 8e8d89b) | 87.7 s wall, 4.6 core-minutes (277 s CPU) | under 160 core-minutes |
