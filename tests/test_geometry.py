@@ -56,7 +56,7 @@ def build(tmp_path, pattern=PATTERN, skip=(), shift=None, ring=(-2.0, -2.0, 17.0
             if (r, c) in skip:
                 continue
             x, y = c * PITCH, r * PITCH
-            if shift and letter == shift[0]:
+            if shift and letter in shift[0]:
                 x += shift[1]
             gate, drain, source = NETS[letter]
             nmos(cell, layout, x, y, gate, drain, source)
@@ -75,8 +75,8 @@ def build(tmp_path, pattern=PATTERN, skip=(), shift=None, ring=(-2.0, -2.0, 17.0
     return path
 
 
-def want(groups=(("DA", "DB"),)):
-    return Expect("p", "SUB", list(PATTERN), [list(g) for g in groups])
+def want(groups=(("DA", "DB"),), centred=False):
+    return Expect("p", "SUB", list(PATTERN), [list(g) for g in groups], centred=centred)
 
 
 def kinds(findings):
@@ -136,6 +136,20 @@ def test_groups_in_both_orders_give_the_same_verdict(tmp_path, shift):
     b = check_cell("pair_test", want([("DB", "DA")]), path)
     assert a == b
     assert bool(a) == (shift is not None)
+
+
+@pytest.mark.parametrize("step", [0.005, -0.005])
+def test_group_one_step_off_the_grid_centre_fails_where_centred(tmp_path, step):
+    # both members moved together by one grid step, either way: they still coincide, but off the grid's centre
+    path = build(tmp_path, shift=("AB", step))
+    assert check_cell("pair_test", want(), path) == []
+    findings = check_cell("pair_test", want(centred=True), path)
+    assert kinds(findings) == ["centre"], findings
+    assert f"by ({step:+.4f}, +0.0000) um" in findings[0], findings
+
+
+def test_group_at_the_grid_centre_passes_where_centred(tmp_path):
+    assert check_cell("pair_test", want(centred=True), build(tmp_path)) == []
 
 
 def test_side_by_side_row_fails_centroid(tmp_path):

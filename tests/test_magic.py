@@ -13,6 +13,7 @@ from pathlib import Path
 from pigment_ring import magic
 from pigment_ring.__main__ import views
 from pigment_ring.primitives.mos_units import UnitGeometry, place_unit
+from pigment_ring.primitives.pnp_array import BASE_LI, COLLECTOR_LI, DEVICE, EMITTER_MET1, UNIT_SIZE, RingPnp
 from pigment_ring.primitives.rings import RingNwell, RingPtap
 
 pytestmark = pytest.mark.magic
@@ -120,10 +121,29 @@ def test_unit_geometry_matches_generator(tmp_path, device, w, l):
     assert boxes(layout, top, 68, 20) == expected      # metal1
 
 
-@pytest.mark.parametrize("ring", [RingNwell("ring_nwell", 20.0, 10.0), RingPtap("ring_ptap", 20.0, 10.0)],
-                         ids=["ring_nwell", "ring_ptap"])
+def test_pnp_unit_matches_generator(tmp_path):
+    """The PNP unit's outline, emitter metal1, and the bottom sides of its base and collector li rings, as
+    pnp_array.py takes them, against a unit drawn by the kit's generator."""
+    body = [magic.box(0, 0, 0, 0), f"magic::gencell sky130::{DEVICE} Q nx 1 ny 1"]
+    assert run(tmp_path, "unit", cell_script("unit", body)) == []
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "gds" / "unit.gds"))
+    top = layout.cell("unit")
+    b = top.bbox()
+    assert [round(v / 1000, 3) for v in (b.left, b.bottom, b.right, b.top)] == [0.0, 0.0, UNIT_SIZE, UNIT_SIZE]
+    e1, e2 = EMITTER_MET1
+    assert boxes(layout, top, 68, 20) == [(e1, e1, e2, e2)]
+    li = kdb.Region(top.begin_shapes_rec(layout.find_layer(67, 20))).merged()
+    cut = li & kdb.Region(kdb.Box(3300, 0, 3400, 1500))          # a thin vertical cut below the emitter's li
+    spans = sorted((round(p.bbox().bottom / 1000, 3), round(p.bbox().top / 1000, 3)) for p in cut.each())
+    assert spans == [COLLECTOR_LI, BASE_LI], spans
+
+
+@pytest.mark.parametrize("ring", [RingNwell("ring_nwell", 20.0, 10.0), RingPtap("ring_ptap", 20.0, 10.0),
+                                  RingPnp("ring_pnp", 34.06, 34.06)],
+                         ids=["ring_nwell", "ring_ptap", "ring_pnp"])
 def test_ring_extracts_to_its_port(tmp_path, ring):
-    """Stand-in for signoff's lvs of ring_nwell and ring_ptap (tool: rows in signoff/pending): Magic extracts the
+    """Stand-in for signoff's lvs of ring_nwell, ring_ptap and ring_pnp (tool: rows in signoff/pending): Magic extracts the
     ring's GDS to a subcircuit with its one port, no device, and no net but the port."""
     assert run(tmp_path, ring.name, magic.script(ring.name, ring.paint(), gds_dir="gds", mag_dir="mag")) == []
     extract = tmp_path / "extract.tcl"

@@ -9,8 +9,13 @@ shapes and labels alone (never from the generator's placement list), finds:
 - centroid: for each matched group (the branches of a mirror, the two sides of a pair), the mean positions of the
   members' units coincide, in x and in y, closer than one 5 nm grid step, so they sit at the group's centre; a
   member one step off fails.
-A device is a gate (diffusion under poly); its nets come from KLayout's connectivity of the drawn layers
-(diffusion, poly, licon, li, mcon, metal1, via1, metal2, via2, metal3) named by the labels on them.
+- centre (where the parameter set asks it: mirror_pmos_cc, pair_nmos without a tail row, pnp_array): the
+  group's centre lies at the centre of the unit grid, closer than one grid step; for pnp_array, Q1 at the tile's
+  centre.
+A MOS device is a gate (diffusion under poly); a vertical PNP is an emitter (diffusion with no poly) in an n-well,
+its base the net of the n+ tap in that well, its position the emitter's centre, and its "diffusions" the emitter
+twice. Nets come from KLayout's connectivity of the drawn layers (diffusion, tap, poly, licon, li, mcon, metal1,
+via1, metal2, via2, metal3) named by the labels on them.
 
 The parameter set gives only what is expected: the ring's kind, the tie net, the pattern and the groups. The list
 of cells comes from designs/*.toml and from the cells of signoff/*.toml, so a cell with no GDS is a finding,
@@ -24,7 +29,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from ..primitives import MirrorPmosCC, PairNmos, RingNwell, RingPtap
+from ..primitives import MirrorPmosCC, PairNmos, PnpArray, RingNwell, RingPtap
 
 GDS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
        "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
@@ -41,6 +46,7 @@ class Expect:
     tie: str = ""                        # the net every dummy terminal sits on
     pattern: list[str] = field(default_factory=list)    # rows from the bottom, one letter a unit, D a dummy
     groups: list[list[str]] = field(default_factory=list)   # matched groups, members named by drain net
+    centred: bool = False                # each group's centre at the centre of the unit grid
 
 
 @dataclass
@@ -58,15 +64,17 @@ def expect(cell) -> Expect:
     """The expectation of one primitive's parameter set."""
     if isinstance(cell, MirrorPmosCC):
         pattern = [("D" * cell.columns), "".join(cell.row_pattern.split()), "D" * cell.columns]
-        return Expect("n", cell.well_port, pattern, [[f"D{b}" for b in cell.branches]])
+        return Expect("n", cell.well_port, pattern, [[f"D{b}" for b in cell.branches]], centred=True)
     if isinstance(cell, PairNmos):
-        return Expect("p", cell.sub_port, list(cell.row_patterns), [["DA", "DB"]])
+        return Expect("p", cell.sub_port, list(cell.row_patterns), [["DA", "DB"]], centred=not cell.tail_units)
+    if isinstance(cell, PnpArray):
+        return Expect("p", "C", list(cell.row_patterns), [["E1", "E2"]], centred=True)
     if isinstance(cell, RingPtap):
         return Expect("p", cell.port)
     if isinstance(cell, RingNwell):
         return Expect("n", cell.port)
     raise ValueError(f"cell: {type(cell).__name__} has no geometry expectation; allowed: mirror_pmos_cc, "
-                     f"pair_nmos, ring_nwell, ring_ptap")
+                     f"pair_nmos, pnp_array, ring_nwell, ring_ptap, ring_pnp")
 
 
 class GdsError(RuntimeError):
@@ -123,6 +131,19 @@ def extract(layout: kdb.Layout, top: kdb.Cell) -> tuple[list[Device], kdb.Region
 
     devices = []
     sd_plain = flat(sd)
+    poly_plain = flat(reg["poly"])
+    nwell_plain = flat(reg["nwell"]).merged()
+    base_tap = flat(reg["tap"]) & nwell_plain
+    for emitter in flat(reg["diff"]).merged().not_interacting(poly_plain).each():
+        box = emitter.bbox()
+        well = nwell_plain.interacting(kdb.Region(emitter))
+        taps = list(base_tap.interacting(well).each())
+        base = "?"
+        if taps:
+            piece = taps[0].decompose_trapezoids()[0]
+            base = net_at(reg["tap"], piece.bbox())
+        e = net_at(sd, box)
+        devices.append(Device(round(box.center().x * dbu, 4), round(box.center().y * dbu, 4), base, (e, e)))
     for poly in flat(gate).merged().each():
         box = poly.bbox()
         pieces = list(sd_plain.interacting(kdb.Region(poly)).each())
@@ -210,8 +231,10 @@ def check_dummies(name: str, want: Expect, devices: list[Device]) -> list[str]:
 
 def check_centroids(name: str, want: Expect, devices: list[Device]) -> list[str]:
     """Each member's unit centroid against the group's centre (the mean of the members' centroids): the members
-    must coincide, so two members one grid step (5 nm) apart, in x or y, fail."""
+    must coincide, so two members one grid step (5 nm) apart, in x or y, fail. Where the expectation is centred,
+    the group's centre must also lie within less than one grid step of the unit grid's centre."""
     out = []
+    grid_x, grid_y = lines_of([d.x for d in devices]), lines_of([d.y for d in devices])
     for group in want.groups:
         members = {m: [d for d in devices if d.on(m)] for m in group}
         missing = [m for m, ds in members.items() if not ds]
@@ -228,6 +251,11 @@ def check_centroids(name: str, want: Expect, devices: list[Device]) -> list[str]
                 mx, my = cents[m]
                 out.append(f"FAIL {name}: centroid: {m} ({len(members[m])} units) at ({mx:.4f}, {my:.4f}) um, "
                            f"off the group centre ({cx:.4f}, {cy:.4f}) by ({mx - cx:+.4f}, {my - cy:+.4f}) um")
+        elif want.centred and grid_x and grid_y:
+            gx, gy = (grid_x[0] + grid_x[-1]) / 2, (grid_y[0] + grid_y[-1]) / 2
+            if abs(cx - gx) > GRID_STEP - 1e-6 or abs(cy - gy) > GRID_STEP - 1e-6:
+                out.append(f"FAIL {name}: centre: the centre of {'/'.join(group)} ({cx:.4f}, {cy:.4f}) um is off "
+                           f"the unit grid's centre ({gx:.4f}, {gy:.4f}) by ({cx - gx:+.4f}, {cy - gy:+.4f}) um")
     return out
 
 
@@ -295,7 +323,8 @@ def run(gds_dir: Path, cells: list, signoff_dir: Path, pending: Path) -> tuple[l
         lines += out or [f"PASS {n}: " + ", ".join(
             (["ring closed round every device"] if want.ring else [])
             + ([f"{sum(r.count('D') for r in want.pattern)} dummies in place"] if want.pattern else [])
-            + ([f"centroids of {' '.join('/'.join(g) for g in want.groups)} coincide"] if want.groups else []))]
+            + ([f"centroids of {' '.join('/'.join(g) for g in want.groups)} coincide"] if want.groups else [])
+            + (["at the grid's centre"] if want.centred and want.groups else []))]
         findings += len(out)
     lines.append(f"{len(names)} cells, {findings} findings")
     return lines, findings
