@@ -33,13 +33,16 @@ the one list of open items, which `make test` prints.
 | pair_nmos | nfet_01v8 input pair, row D A B B A D, dummy rows above and below, in a p-tap ring | drc, lvs, pex and pair_balance pass |
 | pair_nmos_grid | the pair's grid form: rows A B B A / B A A B over a tail row, metal3 straps between rows | drc, lvs and pex pass |
 | ring_ptap | closed p+ tap ring, licon, li, mcon and metal1 all round, port SUB | drc and pex pass; lvs open on a `tool:` row, as ring_nwell |
+| pnp_array | pnp_05v5_W3p40L3p40 units: Q1 at the centre of a 3 x 3 tile, 5 Q2 units round it (centroid on Q1), 3 + 16 dummies, in ring_pnp | drc, lvs, pex and pnp_dvbe_slope pass; faults q2_unit_dropped and pnp_ring_removed caught |
+| ring_pnp | the p+ tap ring round the PNP field, port C | drc and pex pass; lvs open on a `tool:` row, as ring_nwell |
 
 `make check-geometry` (`python -m pigment_ring check-geometry build/gds`) checks in each GDS that the ring is
 closed round every device, that every dummy is in place and tied off, and that matched groups share one
-centroid; it runs in `make test`.
+centroid (at the unit grid's centre where the cell asks it); it runs in `make test`.
 
 Everything else of the specification (the other primitives, the bandgap, the Pierce amplifier)
-stands in `signoff/pending`. Figures and the runs that made them: `docs/mirror_pmos_cc.md`, `docs/pair_nmos.md`;
+stands in `signoff/pending`. Figures and the runs that made them: `docs/mirror_pmos_cc.md`, `docs/pair_nmos.md`,
+`docs/pnp_array.md`;
 the review table of the plan's findings: `docs/review.md`; the second review's cases: `doc/design_review.rst`.
 
 ## Layout of the repository
