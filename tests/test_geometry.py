@@ -195,3 +195,45 @@ def test_every_cell_that_views_draws_passes(tmp_path, root, monkeypatch):
     for cell in designs.load_all(tmp_path / "designs"):
         findings = check_cell(cell.name, geometry.expect(cell), tmp_path / "build" / "gds" / f"{cell.name}.gds")
         assert findings == [], findings
+
+
+def draw(tmp_path, cell):
+    """Draw one primitive with Magic into tmp_path/gds/CELL.gds."""
+    from pigment_ring import magic
+    (tmp_path / "gds").mkdir(exist_ok=True)
+    (tmp_path / "mag").mkdir(exist_ok=True)
+    tcl = tmp_path / f"{cell.name}.tcl"
+    tcl.write_text(magic.script(cell.name, cell.body(), gds_dir="gds", mag_dir="mag"))
+    job = magic.Job(cell.name, tcl, [Path("gds") / f"{cell.name}.gds", Path("mag") / f"{cell.name}.mag"])
+    assert magic.run_one(job, tmp_path, tmp_path / "runs" / cell.name) == []
+    return tmp_path / "gds" / f"{cell.name}.gds"
+
+
+@pytest.mark.magic
+def test_resistors_side_by_side_fail_centroid(tmp_path, monkeypatch):
+    """A string drawn with R1's segments all left of R3's (template and layout agree): the resistors' centroids,
+    found from the series chains in the GDS alone, are apart."""
+    from pigment_ring.primitives import ResString, res_string
+    monkeypatch.setattr(res_string, "centroid_pattern", lambda names, counts: sorted(
+        [n for n, c in zip(names, counts) for _ in range(c)]))
+    cell = ResString()
+    assert cell.row[1:5] == ["R1"] * 4
+    findings = check_cell(cell.name, geometry.expect(cell), draw(tmp_path, cell))
+    assert kinds(findings) == ["centroid"], findings
+    assert any("R1_1 (4 units)" in f for f in findings) and any("R3_1 (8 units)" in f for f in findings), findings
+
+
+@pytest.mark.magic
+@pytest.mark.parametrize("wrong,words", [
+    (["DDDD", "DCCD", "DCDD", "DDDD"], "the unit at row 2 column 2 is not tied off to CB (gate CT, diffusions CB"),
+    (["DDDD", "DCCD", "DCCD", "DDDC"], "the unit at row 3 column 3 is tied off, where the pattern puts C"),
+])
+def test_mim_dummies_against_a_wrong_pattern(tmp_path, wrong, words):
+    """The drawn mim_array against a pattern with one place changed either way: the pattern puts a dummy where an
+    active unit is drawn, and an active unit where a dummy is drawn."""
+    from pigment_ring.primitives import MimArray
+    cell = MimArray()
+    gds = draw(tmp_path, cell)
+    assert check_cell(cell.name, Expect(None, "CB", cell.row_patterns), gds) == []
+    findings = check_cell(cell.name, Expect(None, "CB", list(wrong)), gds)
+    assert any(words in f for f in findings), findings

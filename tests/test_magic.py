@@ -14,6 +14,8 @@ from pigment_ring import magic
 from pigment_ring.__main__ import views
 from pigment_ring.primitives.mos_units import UnitGeometry, place_unit
 from pigment_ring.primitives.pnp_array import BASE_LI, COLLECTOR_LI, DEVICE, EMITTER_MET1, UNIT_SIZE, RingPnp
+from pigment_ring.primitives.mim_array import CAPM_SHIFT, MET3_X, MET3_Y, STRIP_X, STRIP_Y, TOP_INSET
+from pigment_ring.primitives.res_string import HEAD, HEAD_MET1, RES_SPACING
 from pigment_ring.primitives.rings import RingNwell, RingPtap
 
 pytestmark = pytest.mark.magic
@@ -137,6 +139,48 @@ def test_pnp_unit_matches_generator(tmp_path):
     cut = li & kdb.Region(kdb.Box(3300, 0, 3400, 1500))          # a thin vertical cut below the emitter's li
     spans = sorted((round(p.bbox().bottom / 1000, 3), round(p.bbox().top / 1000, 3)) for p in cut.each())
     assert spans == [COLLECTOR_LI, BASE_LI], spans
+
+
+@pytest.mark.parametrize("w,l", [(1.41, 20.0), (2.85, 5.0), (5.73, 3.0)])
+def test_res_segments_match_generator(tmp_path, w, l):
+    """Three segments of one generator row: pitch w + 0.48 um, the poly from the box's corner, each head's metal1
+    where res_string.py takes it."""
+    dev = {1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}[w]
+    body = [magic.box(0, 0, 0, 0), f"magic::gencell sky130::sky130_fd_pr__res_xhigh_po_{dev} R w {w} l {l} m 1 nx 3 "
+                                   f"guard 0"]
+    assert run(tmp_path, "res", cell_script("res", body)) == []
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "gds" / "res.gds"))
+    top = layout.cell("res")
+    pitch = round(w + RES_SPACING, 3)
+    yc = l / 2 + HEAD
+    assert boxes(layout, top, 66, 13) == [(round(i * pitch, 3), HEAD, round(i * pitch + w, 3), round(HEAD + l, 3))
+                                          for i in range(3)]                       # the resistor bodies
+    inset, a, b = HEAD_MET1[w]
+    expected = []
+    for i in range(3):
+        x1, x2 = round(i * pitch + inset, 3), round(i * pitch + w - inset, 3)
+        expected += [(x1, round(yc - l / 2 - b, 3), x2, round(yc - l / 2 - a, 3)),
+                     (x1, round(yc + l / 2 + a, 3), x2, round(yc + l / 2 + b, 3))]
+    assert boxes(layout, top, 68, 20) == sorted(expected)
+
+
+@pytest.mark.parametrize("w,l", [(20.0, 20.0), (10.0, 6.0)])
+def test_mim_unit_matches_generator(tmp_path, w, l):
+    """The MIM unit's metal3, capm, top-plate metal4 and bottom-plate strip where mim_array.py takes them."""
+    body = [magic.box(0, 0, 0, 0), f"magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C w {w} l {l} nx 1 ny 1"]
+    assert run(tmp_path, "mim", cell_script("mim", body)) == []
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "gds" / "mim.gds"))
+    top = layout.cell("mim")
+    xc, yc = w / 2 + MET3_X, l / 2 + MET3_Y
+    r = lambda *v: tuple(round(x, 3) for x in v)
+    assert boxes(layout, top, 70, 20) == [(0.0, 0.0, r(2 * xc)[0], r(2 * yc)[0])]
+    cx1, cx2 = xc - w / 2 - CAPM_SHIFT, xc + w / 2 - CAPM_SHIFT
+    assert boxes(layout, top, 89, 44) == [r(cx1, yc - l / 2, cx2, yc + l / 2)]
+    assert boxes(layout, top, 71, 20) == sorted([
+        r(cx1 + TOP_INSET, yc - l / 2 + TOP_INSET, cx2 - TOP_INSET, yc + l / 2 - TOP_INSET),
+        r(xc + w / 2 + STRIP_X[0], yc - l / 2 - STRIP_Y, xc + w / 2 + STRIP_X[1], yc + l / 2 + STRIP_Y)])
 
 
 @pytest.mark.parametrize("ring", [RingNwell("ring_nwell", 20.0, 10.0), RingPtap("ring_ptap", 20.0, 10.0),

@@ -2,16 +2,15 @@
 ports and devices, and the slope arithmetic of benches/primitives/pnp.sp run by ngspice on made-up straight
 lines (ngspice must be on PATH: without it the slope tests fail, they never skip)."""
 import math
-import re
-import subprocess
 
 import pytest
+
+from bench_lines import marked_lines, run_ngspice
 
 from pigment_ring.primitives import PnpArray, RingPnp
 from pigment_ring.primitives.pnp_array import q2_offsets
 
 SLOPE_TARGET = 8.617333e-5 * math.log(10)        # (k/q) ln(kN) for k = 2, N = 5: 198.42 uV/K
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
 
 
 @pytest.mark.parametrize("field,value,allowed", [
@@ -77,31 +76,18 @@ def test_ring_pnp_port_and_template():
 # ---- the slope arithmetic of the bench --------------------------------------------------------------------
 
 def slope_lines(root) -> list[str]:
-    text = (root / "benches" / "primitives" / "pnp.sp").read_text().splitlines()
-    begin = [i for i, ln in enumerate(text) if ln.startswith("* slope: begin")]
-    end = [i for i, ln in enumerate(text) if ln.startswith("* slope: end")]
-    assert len(begin) == 1 and len(end) == 1 and begin[0] < end[0], "the bench lost its slope markers"
-    return text[begin[0] + 1:end[0]]
+    return marked_lines(root / "benches" / "primitives" / "pnp.sp", "slope")
 
 
 def run_slope(root, tmp_path, source: str) -> dict[str, float]:
     """The bench's slope lines, run on the V(E1) - V(E2) that `source` makes, over the bench's own sweep."""
-    deck = tmp_path / "slope.sp"
-    deck.write_text("\n".join([".title slope arithmetic of benches/primitives/pnp.sp", source,
-                               "VE2 e2 0 0.6", "BTEMP tc 0 V = temper", "RTEMP tc 0 1meg", ".control",
-                               "set num_threads=1", "dc temp -20 85 5", *slope_lines(root),
-                               "print dvbe_slope_err_pct", "print dvbe_slope_uv_k", ".endc", ".end", ""]))
-    proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
-    figures = {}
-    for line in proc.stdout.splitlines():
-        m = FIGURE.match(line.strip())
-        if m:
-            figures[m.group(1)] = float(m.group(2))
-    if proc.returncode != 0 or "dvbe_slope_err_pct" not in figures or re.search(r"^Error", proc.stdout + proc.stderr,
-                                                                                 re.M):
-        raise RuntimeError(f"the slope lines did not run: {proc.stdout[-800:]} {proc.stderr[-800:]}")
-    return figures
+    f = run_ngspice(tmp_path, [".title slope arithmetic of benches/primitives/pnp.sp", source, "VE2 e2 0 0.6",
+                               "BTEMP tc 0 V = temper", "RTEMP tc 0 1meg", ".control", "set num_threads=1",
+                               "dc temp -20 85 5", *slope_lines(root), "print dvbe_slope_err_pct",
+                               "print dvbe_slope_uv_k", ".endc", ".end"])
+    if "dvbe_slope_err_pct" not in f:
+        raise RuntimeError("the slope lines did not run: no dvbe_slope_err_pct")
+    return f
 
 
 def line(slope: float) -> str:
@@ -130,5 +116,5 @@ def test_deck_without_markers_fails(root, tmp_path):
     bench = tmp_path / "benches" / "primitives"
     bench.mkdir(parents=True)
     (bench / "pnp.sp").write_text("* pnp bench with its markers lost\n.end\n")
-    with pytest.raises(AssertionError, match="slope markers"):
+    with pytest.raises(AssertionError, match="lost its slope markers"):
         slope_lines(tmp_path)

@@ -208,7 +208,7 @@ def test_design_file_of_the_project_loads(root):
 
 @pytest.mark.parametrize("text,message", [
     ('[m]\nprimitive = "mirror_pmos_cc"\nwidth = 3\n', r"\[m\] width is not a parameter of mirror_pmos_cc"),
-    ('[m]\nprimitive = "nokit"\n', r"\[m\] primitive = 'nokit'; allowed: mirror_pmos_cc, pair_nmos, pnp_array, ring_nwell, ring_pnp, ring_ptap"),
+    ('[m]\nprimitive = "nokit"\n', r"\[m\] primitive = 'nokit'; allowed: mim_array, mirror_pmos_cc, pair_nmos, pnp_array, res_string, ring_nwell, ring_pnp, ring_ptap"),
     ('[m]\nprimitive = "mirror_pmos_cc"\nunits = [2, 0]\n', r"\[m\] units: branch B has 0 units"),
     ('[m\nprimitive = "mirror_pmos_cc"\n', r"is not TOML"),
 ])

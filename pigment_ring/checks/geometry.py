@@ -14,8 +14,11 @@ shapes and labels alone (never from the generator's placement list), finds:
   centre.
 A MOS device is a gate (diffusion under poly); a vertical PNP is an emitter (diffusion with no poly) in an n-well,
 its base the net of the n+ tap in that well, its position the emitter's centre, and its "diffusions" the emitter
-twice. Nets come from KLayout's connectivity of the drawn layers (diffusion, tap, poly, licon, li, mcon, metal1,
-via1, metal2, via2, metal3) named by the labels on them.
+twice; a resistor segment is a poly resistor body (poly.res marker), its "diffusions" the nets of its two heads,
+and the segments joined through unlabelled nets form one resistor, named by its labelled ends; a MIM unit is a
+capm plate, its "gate" the top plate's net (metal4 through via3 on capm) and its "diffusions" the metal3 bottom
+plate's. Nets come from KLayout's connectivity of the drawn layers (diffusion, tap, poly outside resistor bodies,
+licon, li, mcon, metal1, via1, metal2, via2, metal3, via3, metal4, capm) named by the labels on them.
 
 The parameter set gives only what is expected: the ring's kind, the tie net, the pattern and the groups. The list
 of cells comes from designs/*.toml and from the cells of signoff/*.toml, so a cell with no GDS is a finding,
@@ -29,12 +32,13 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from ..primitives import MirrorPmosCC, PairNmos, PnpArray, RingNwell, RingPtap
+from ..primitives import MimArray, MirrorPmosCC, PairNmos, PnpArray, ResString, RingNwell, RingPtap
 
-GDS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-       "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-       "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20)}
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+GDS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
+       "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+       "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+       "nsdm": (93, 44), "psdm": (94, 20)}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 GRID_STEP = 0.005        # um: the manufacturing grid; members of a group this far apart fail
 SAME_LINE = 0.01         # um: unit centres closer than this share a row or a column
 
@@ -55,9 +59,17 @@ class Device:
     y: float
     gate: str
     diffusions: tuple[str, str]
+    kind: str = "mos"                    # mos, pnp, res (a resistor segment) or cap (a MIM unit)
+    chain: tuple[str, ...] = ()          # res: the labelled nets of the series chain the segment is part of
 
     def on(self, net: str) -> bool:
-        return net in self.diffusions
+        return net in self.diffusions or net in self.chain
+
+    def tied(self, net: str) -> bool:
+        """Tied off to `net`: every terminal on it (a resistor segment has no gate: both its ends)."""
+        if self.kind == "res":
+            return self.diffusions == (net, net)
+        return self.gate == net and self.diffusions == (net, net)
 
 
 def expect(cell) -> Expect:
@@ -69,12 +81,17 @@ def expect(cell) -> Expect:
         return Expect("p", cell.sub_port, list(cell.row_patterns), [["DA", "DB"]], centred=not cell.tail_units)
     if isinstance(cell, PnpArray):
         return Expect("p", "C", list(cell.row_patterns), [["E1", "E2"]], centred=True)
+    if isinstance(cell, ResString):
+        row = "".join("D" if r == "D" else "R" for r in cell.row)
+        return Expect("p", "SUB", [row], [[f"{r}_1" for r in cell.resistors]], centred=True)
+    if isinstance(cell, MimArray):
+        return Expect(None, "CB", list(cell.row_patterns))
     if isinstance(cell, RingPtap):
         return Expect("p", cell.port)
     if isinstance(cell, RingNwell):
         return Expect("n", cell.port)
     raise ValueError(f"cell: {type(cell).__name__} has no geometry expectation; allowed: mirror_pmos_cc, "
-                     f"pair_nmos, pnp_array, ring_nwell, ring_ptap, ring_pnp")
+                     f"pair_nmos, pnp_array, res_string, mim_array, ring_nwell, ring_ptap, ring_pnp")
 
 
 class GdsError(RuntimeError):
@@ -107,17 +124,25 @@ def extract(layout: kdb.Layout, top: kdb.Cell) -> tuple[list[Device], kdb.Region
     text = {name: l2n.make_text_layer(layout.layer(*ld), name + "_label") for name, ld in LABELS.items()}
     gate = reg["diff"] & reg["poly"]
     sd = reg["diff"] - reg["poly"]
-    l2n.register(gate, "gate")
-    l2n.register(sd, "sd")
-    for r in (sd, reg["tap"], reg["poly"], reg["licon"], reg["li"], reg["mcon"], reg["met1"], reg["via1"],
-              reg["met2"], reg["via2"], reg["met3"]):
+    poly_c = reg["poly"] - reg["polyres"]        # a resistor body does not join its two heads
+    via3_top = reg["via3"] & reg["capm"]         # via3 on a MIM plate reaches the top plate, not metal3
+    via3_m3 = reg["via3"] - reg["capm"]
+    for name, r in (("gate", gate), ("sd", sd), ("poly_conductor", poly_c), ("via3_top", via3_top),
+                    ("via3_m3", via3_m3)):
+        l2n.register(r, name)
+    for r in (sd, reg["tap"], poly_c, reg["licon"], reg["li"], reg["mcon"], reg["met1"], reg["via1"],
+              reg["met2"], reg["via2"], reg["met3"], via3_top, via3_m3, reg["met4"], reg["capm"]):
         l2n.connect(r)
     for lower, upper in (("licon", "li"), ("li", "mcon"), ("mcon", "met1"), ("met1", "via1"), ("via1", "met2"),
                          ("met2", "via2"), ("via2", "met3")):
         l2n.connect(reg[lower], reg[upper])
+    l2n.connect(reg["met3"], via3_m3)
+    l2n.connect(via3_m3, reg["met4"])
+    l2n.connect(reg["capm"], via3_top)
+    l2n.connect(via3_top, reg["met4"])
     l2n.connect(sd, reg["licon"])
     l2n.connect(reg["tap"], reg["licon"])
-    l2n.connect(reg["poly"], reg["licon"])
+    l2n.connect(poly_c, reg["licon"])
     for name, t in text.items():
         l2n.connect(reg[name], t)
     l2n.extract_netlist()
@@ -153,8 +178,53 @@ def extract(layout: kdb.Layout, top: kdb.Cell) -> tuple[list[Device], kdb.Region
         else:
             nets = tuple(sorted(net_at(sd, p.bbox()) for p in pieces))
         devices.append(Device(round(box.center().x * dbu, 4), round(box.center().y * dbu, 4),
-                              net_at(reg["poly"], box), nets))
+                              net_at(poly_c, box), nets))
+    segments = []
+    poly_plain_c = flat(poly_c)
+    for body in flat(reg["polyres"]).merged().each():
+        box = body.bbox()
+        heads = list(poly_plain_c.interacting(kdb.Region(body)).each())
+        nets = tuple(sorted(net_at(poly_c, h.decompose_trapezoids()[0].bbox()) for h in heads))
+        nets = (nets + ("?", "?"))[:2]
+        segments.append(Device(round(box.center().x * dbu, 4), round(box.center().y * dbu, 4), "", nets, "res"))
+    devices += chained(segments)
+    for plate in flat(reg["capm"]).merged().each():
+        box = plate.bbox()
+        bottom = net_at(reg["met3"], box)
+        devices.append(Device(round(box.center().x * dbu, 4), round(box.center().y * dbu, 4),
+                              net_at(reg["capm"], box), (bottom, bottom), "cap"))
     return devices, flat(reg["tap"]), flat(reg["nwell"]), flat(reg["psdm"])
+
+
+def labelled(net: str) -> bool:
+    return net != "?" and not net.startswith("unnamed")
+
+
+def chained(segments: list[Device]) -> list[Device]:
+    """Resistor segments with the labelled nets of their series chain: segments that share an unlabelled net
+    belong to one resistor."""
+    parent = list(range(len(segments)))
+
+    def root(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    by_net: dict[str, int] = {}
+    for i, d in enumerate(segments):
+        for net in d.diffusions:
+            if labelled(net):
+                continue
+            if net in by_net:
+                parent[root(i)] = root(by_net[net])
+            else:
+                by_net[net] = i
+    names: dict[int, set[str]] = {}
+    for i, d in enumerate(segments):
+        names.setdefault(root(i), set()).update(n for n in d.diffusions if labelled(n))
+    return [Device(d.x, d.y, d.gate, d.diffusions, d.kind, tuple(sorted(names[root(i)])))
+            for i, d in enumerate(segments)]
 
 
 def flat(region: kdb.Region) -> kdb.Region:
@@ -209,7 +279,7 @@ def check_dummies(name: str, want: Expect, devices: list[Device]) -> list[str]:
     for r, row in enumerate(want.pattern):
         for c, letter in enumerate(row):
             here = at.get((r, c), [])
-            tied = [d for d in here if d.gate == want.tie and d.diffusions == (want.tie, want.tie)]
+            tied = [d for d in here if d.tied(want.tie)]
             if letter == "D":
                 expected += 1
                 found += len(tied)
