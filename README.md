@@ -35,14 +35,16 @@ the one list of open items, which `make test` prints.
 | ring_ptap | closed p+ tap ring, licon, li, mcon and metal1 all round, port SUB | drc and pex pass; lvs open on a `tool:` row, as ring_nwell |
 | pnp_array | pnp_05v5_W3p40L3p40 units: Q1 at the centre of a 3 x 3 tile, 5 Q2 units round it (centroid on Q1), 3 + 16 dummies, in ring_pnp | drc, lvs, pex and pnp_dvbe_slope pass; faults q2_unit_dropped and pnp_ring_removed caught |
 | ring_pnp | the p+ tap ring round the PNP field, port C | drc and pex pass; lvs open on a `tool:` row, as ring_nwell |
+| res_string | res_xhigh_po_1p41 segments (1.41 x 20 um), R1 4 and R3 8 interleaved about the centre, a dummy at each end, series joins on metal2, in a p-tap ring | drc, lvs, pex and res_ratio pass |
+| mim_array | cap_mim_m3_1 units (20 x 20 um), 2 x 2 active in a ring of 12 dummies, plates joined on metal3 and metal4 | drc, lvs, pex and mim_value pass |
 
 `make check-geometry` (`python -m pigment_ring check-geometry build/gds`) checks in each GDS that the ring is
 closed round every device, that every dummy is in place and tied off, and that matched groups share one
 centroid (at the unit grid's centre where the cell asks it); it runs in `make test`.
 
-Everything else of the specification (the other primitives, the bandgap, the Pierce amplifier)
-stands in `signoff/pending`. Figures and the runs that made them: `docs/mirror_pmos_cc.md`, `docs/pair_nmos.md`,
-`docs/pnp_array.md`;
+Every primitive of the library is drawn; the rings' lvs rows and the project's own `tool:` rows stay open in
+`signoff/pending`, with the bandgap and the Pierce amplifier, which are not built yet. Figures and the runs that made them: `docs/mirror_pmos_cc.md`, `docs/pair_nmos.md`,
+`docs/pnp_array.md`, `docs/res_string.md`, `docs/mim_array.md`;
 the review table of the plan's findings: `docs/review.md`; the second review's cases: `doc/design_review.rst`.
 
 ## Layout of the repository
