@@ -36,4 +36,4 @@ Runs of 2026-12-24 on an 8-core machine; core-minutes are user plus system CPU t
 | res and mim bench runs (extracted res_string, mim_array) | res: 15 runs (5 corners x 3 temperatures) in 1.3 s wall, 4.2 core-seconds; mim: one run in 1.3 s wall, 2.0 core-seconds (`signoff sim signoff/primitives.toml res`, `... mim`, with the extraction) | within the primitives' 20 core-minutes |
 | `signoff run signoff/primitives.toml` (rows, mismatch, three faults; commit 1b4dcf0) | 26.9 s wall, 2.4 core-minutes (144 s CPU) | under 20 core-minutes |
 | `signoff run signoff/bandgap.toml`, `signoff/pierce.toml` | about 1 s each: nothing to simulate yet | bandgap 60 + 40, Pierce 30 core-minutes |
-| `.ci/run` whole, clean clone, empty HOME (commit 8e8d89b) | 87.7 s wall, 4.6 core-minutes (277 s CPU) | under 160 core-minutes |
+| `.ci/run` whole, clean clone, empty HOME (commit da86b30) | 64.1 s wall, 3.2 core-minutes (192 s CPU) | under 160 core-minutes |
