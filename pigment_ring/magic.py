@@ -101,6 +101,23 @@ def box(x1: float, y1: float, x2: float, y2: float) -> str:
     return f"box {um(x1)} {um(y1)} {um(x2)} {um(y2)}"
 
 
+def snap(x: float) -> float:
+    """The nearest point of the 5 nm manufacturing grid."""
+    return round(round(x / 0.005) * 0.005, 3)
+
+
+def port_labels(ports: list[str], pins: dict, label_x: dict[str, float] | None = None) -> list[str]:
+    """Tcl lines that label each port on its pin in the top cell, numbered in the subcircuit's order: a label
+    box 0.2 um wide across the pin (layer, rectangle) at the middle of the pin, or at label_x[port]."""
+    lines = ["# ports, labelled on metal in the top cell, in the subcircuit's order"]
+    for index, port in enumerate(ports, start=1):
+        layer, (x1, y1, x2, y2) = pins[port]
+        xm = snap((label_x or {}).get(port, (x1 + x2) / 2))
+        lines += [box(round(xm - 0.1, 3), y1, round(xm + 0.1, 3), y2), f"label {port} c {layer}",
+                  f"port make {index}"]
+    return lines
+
+
 def script(cell: str, body: list[str], gds_dir: str = "build/gds", mag_dir: str = "build/mag",
            read_paths: tuple[str, ...] = ()) -> str:
     """A whole Magic batch script: the body inside `catch`, then save, GDS and the end marker."""
@@ -113,7 +130,7 @@ def script(cell: str, body: list[str], gds_dir: str = "build/gds", mag_dir: str 
         "if {[catch {",
         f"load {cell} -silent",
         *body,
-        f"select top cell",
+        "select top cell",
         f"gds write {gds_dir}/{cell}.gds",
         f"save {mag_dir}/{cell}.mag",
         "} err]} {",

@@ -154,6 +154,15 @@ def extract(layout: kdb.Layout, top: kdb.Cell) -> tuple[list[Device], kdb.Region
             return "?"
         return net.name or f"unnamed{net.cluster_id}"
 
+    def at(box) -> tuple[float, float]:
+        return round(box.center().x * dbu, 4), round(box.center().y * dbu, 4)
+
+    def two(nets) -> tuple[str, str]:
+        """The two terminal nets, sorted; a device with other than two terminal pieces shows '?' for the gap
+        (or keeps only its first two), so it ties off nothing and matches no member."""
+        nets = tuple(sorted(nets))
+        return (nets + ("?", "?"))[:2] if len(nets) != 2 else nets
+
     devices = []
     sd_plain = flat(sd)
     poly_plain = flat(reg["poly"])
@@ -168,31 +177,24 @@ def extract(layout: kdb.Layout, top: kdb.Cell) -> tuple[list[Device], kdb.Region
             piece = taps[0].decompose_trapezoids()[0]
             base = net_at(reg["tap"], piece.bbox())
         e = net_at(sd, box)
-        devices.append(Device(round(box.center().x * dbu, 4), round(box.center().y * dbu, 4), base, (e, e)))
+        devices.append(Device(*at(box), base, (e, e), "pnp"))
     for poly in flat(gate).merged().each():
         box = poly.bbox()
         pieces = list(sd_plain.interacting(kdb.Region(poly)).each())
-        if len(pieces) != 2:
-            nets = tuple(sorted(net_at(sd, p.bbox()) for p in pieces))
-            nets = (nets + ("?", "?"))[:2]
-        else:
-            nets = tuple(sorted(net_at(sd, p.bbox()) for p in pieces))
-        devices.append(Device(round(box.center().x * dbu, 4), round(box.center().y * dbu, 4),
-                              net_at(poly_c, box), nets))
+        nets = two(net_at(sd, p.bbox()) for p in pieces)
+        devices.append(Device(*at(box), net_at(poly_c, box), nets))
     segments = []
     poly_plain_c = flat(poly_c)
     for body in flat(reg["polyres"]).merged().each():
         box = body.bbox()
         heads = list(poly_plain_c.interacting(kdb.Region(body)).each())
-        nets = tuple(sorted(net_at(poly_c, h.decompose_trapezoids()[0].bbox()) for h in heads))
-        nets = (nets + ("?", "?"))[:2]
-        segments.append(Device(round(box.center().x * dbu, 4), round(box.center().y * dbu, 4), "", nets, "res"))
+        nets = two(net_at(poly_c, h.decompose_trapezoids()[0].bbox()) for h in heads)
+        segments.append(Device(*at(box), "", nets, "res"))
     devices += chained(segments)
     for plate in flat(reg["capm"]).merged().each():
         box = plate.bbox()
         bottom = net_at(reg["met3"], box)
-        devices.append(Device(round(box.center().x * dbu, 4), round(box.center().y * dbu, 4),
-                              net_at(reg["capm"], box), (bottom, bottom), "cap"))
+        devices.append(Device(*at(box), net_at(reg["capm"], box), (bottom, bottom), "cap"))
     return devices, flat(reg["tap"]), flat(reg["nwell"]), flat(reg["psdm"])
 
 

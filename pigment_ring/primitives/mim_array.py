@@ -20,6 +20,7 @@ from dataclasses import dataclass
 
 from .. import magic
 from ..spice import render
+from .params import check_name, check_whole
 from .mos_units import on_grid, snap
 
 DEVICE = "sky130_fd_pr__cap_mim_m3_1"
@@ -60,8 +61,7 @@ class MimArray:
     dummy_rings: int = 1
 
     def __post_init__(self):
-        if not isinstance(self.name, str) or not self.name.isidentifier():
-            raise ValueError(f"name: {self.name!r} is not a cell name; allowed: letters, digits and _")
+        check_name(self.name)
         if self.device != DEVICE:
             raise ValueError(f"device: {self.device!r} is not drawn by this primitive; allowed: {DEVICE}")
         d = magic.generator_defaults(self.device)
@@ -75,10 +75,9 @@ class MimArray:
                                  f"({self.device})")
             if not on_grid(value):
                 raise ValueError(f"{fname}: {value} um is off the 5 nm grid; allowed: multiples of 0.005 um")
-        for fname, low, high in (("nx", 1, 12), ("ny", 1, 12), ("dummy_rings", 0, 2)):
-            value = getattr(self, fname)
-            if not isinstance(value, int) or isinstance(value, bool) or not low <= value <= high:
-                raise ValueError(f"{fname}: {value!r}; allowed: whole numbers {low}..{high}")
+        check_whole("nx", self.nx, 1, 12)
+        check_whole("ny", self.ny, 1, 12)
+        check_whole("dummy_rings", self.dummy_rings, 0, 2)
 
     # ---- the pattern -------------------------------------------------------------------------------------
     @property
@@ -211,14 +210,7 @@ class MimArray:
                     ux1, uy1, ux2, uy2 = self.top_metal4(c, r + 1)
                     lines += [magic.box(round(sx - STUB / 2, 3), ry2, round(sx + STUB / 2, 3), round(uy1 + 0.5, 3)),
                               "paint metal4"]
-        lines.append("# ports, labelled on metal in the top cell, in the subcircuit's order")
-        pins = self.pins()
-        for index, port in enumerate(self.ports, start=1):
-            layer, (x1, y1, x2, y2) = pins[port]
-            xm = snap((x1 + x2) / 2)
-            lines += [magic.box(round(xm - 0.1, 3), y1, round(xm + 0.1, 3), y2), f"label {port} c {layer}",
-                      f"port make {index}"]
-        return lines
+        return lines + magic.port_labels(self.ports, self.pins())
 
     def tcl(self) -> str:
         return magic.script(self.name, self.body())

@@ -18,7 +18,8 @@ from fractions import Fraction
 
 from .. import magic
 from ..spice import render
-from .mos_units import UnitGeometry, check_size, gencell_call, snap, via1
+from .params import check_name
+from .mos_units import UnitGeometry, check_size, dummy_row_rails, dummy_ties, gencell_call, via1
 from .rings import MET1_HALF, RingNwell
 
 ROW_GAP = 0.3            # between rows: keeps the n-poly-contact implant (npc) 0.29 um apart, over 0.27
@@ -79,8 +80,7 @@ class MirrorPmosCC:
     geometry: UnitGeometry = field(init=False, repr=False, compare=False)
 
     def __post_init__(self):
-        if not isinstance(self.name, str) or not self.name.isidentifier():
-            raise ValueError(f"name: {self.name!r} is not a cell name; allowed: letters, digits and _")
+        check_name(self.name)
         if self.device != "sky130_fd_pr__pfet_01v8":
             raise ValueError(f"device: {self.device!r} is not drawn by this primitive; allowed: "
                              f"sky130_fd_pr__pfet_01v8")
@@ -225,19 +225,9 @@ class MirrorPmosCC:
         for u in self.unit_list:
             if u.branch != DUMMY:
                 continue
-            x, y = self.origin(u.col, u.row)
-            for (sx1, sy1, sx2, sy2) in (g.sd_strip("L"), g.sd_strip("R")):
-                for edge in ("B", "T"):
-                    gx1, gy1, gx2, gy2 = g.gate_strip(edge)
-                    bx1, bx2 = (sx1, gx1 + 0.1) if sx1 < gx1 else (gx2 - 0.1, sx2)
-                    by1, by2 = (gy1, sy1 + 0.1) if edge == "B" else (sy2 - 0.1, gy2)
-                    lines += [magic.box(round(x + bx1, 3), round(y + by1, 3), round(x + bx2, 3), round(y + by2, 3)),
-                              "paint metal1"]
+            lines += dummy_ties(g, *self.origin(u.col, u.row))
         for row in (0, 2):
-            y = self.origin(0, row)[1]
-            for edge in ("B", "T"):
-                _, gy1, _, gy2 = g.gate_strip(edge)
-                lines += [magic.box(ring_left, round(y + gy1, 3), ring_right, round(y + gy2, 3)), "paint metal1"]
+            lines += dummy_row_rails(g, self.origin(0, row)[1], ring_left, ring_right)
         y = self.origin(0, 1)[1]
         for edge in ("B", "T"):
             gx1, gy1, gx2, gy2 = g.gate_strip(edge)
@@ -269,13 +259,7 @@ class MirrorPmosCC:
             lines += self._via(x + (left[0] + left[2]) / 2, y + tracks["S"], "y")
             lines += self._via(x + (right[0] + right[2]) / 2, y + tracks[u.drain], "y")
             lines += self._via(x + g.width / 2, y + gyc, "x")
-        lines.append("# ports, labelled on metal in the top cell, in the subcircuit's order")
-        for index, port in enumerate(self.ports, start=1):
-            layer, (x1, y1, x2, y2) = pins[port]
-            xm = snap((x1 + x2) / 2) if port != self.well_port else snap(aw / 2)
-            lx1, lx2 = round(xm - 0.1, 3), round(xm + 0.1, 3)
-            lines += [magic.box(lx1, y1, lx2, y2), f"label {port} c {layer}", f"port make {index}"]
-        return lines
+        return lines + magic.port_labels(self.ports, pins, {self.well_port: aw / 2})
 
     def tcl(self) -> str:
         return magic.script(self.name, self.body())

@@ -68,6 +68,30 @@ class UnitGeometry:
         return (x1, round(self.height - y2, 3), x2, round(self.height - y1, 3))
 
 
+def dummy_ties(g: UnitGeometry, x: float, y: float) -> list[str]:
+    """Metal1 that joins a dummy unit's two diffusion strips to its poly-contact strips (the unit's lower-left
+    corner at (x, y)), so drain, source and gate are one net."""
+    lines = []
+    for (sx1, sy1, sx2, sy2) in (g.sd_strip("L"), g.sd_strip("R")):
+        for edge in ("B", "T"):
+            gx1, gy1, gx2, gy2 = g.gate_strip(edge)
+            bx1, bx2 = (sx1, gx1 + 0.1) if sx1 < gx1 else (gx2 - 0.1, sx2)
+            by1, by2 = (gy1, sy1 + 0.1) if edge == "B" else (sy2 - 0.1, gy2)
+            lines += [magic.box(round(x + bx1, 3), round(y + by1, 3), round(x + bx2, 3), round(y + by2, 3)),
+                      "paint metal1"]
+    return lines
+
+
+def dummy_row_rails(g: UnitGeometry, y: float, x1: float, x2: float) -> list[str]:
+    """Metal1 along both poly-contact strips of a row of dummies (the row's lower edge at y), from x1 to x2: the
+    ring's sides, so the whole row sits on the ring's net."""
+    lines = []
+    for edge in ("B", "T"):
+        _, gy1, _, gy2 = g.gate_strip(edge)
+        lines += [magic.box(x1, round(y + gy1, 3), x2, round(y + gy2, 3)), "paint metal1"]
+    return lines
+
+
 def check_size(field_prefix: str, device: str, w: float, l: float) -> dict[str, str]:
     """Validate a unit's W and L against the kit generator's own minimums, read from sky130A.tcl now.
 
@@ -102,9 +126,7 @@ VIA1_PAD = 0.035   # metal1 past the contact in one direction (via.5a asks 0.03 
 VIA2 = 0.28        # Magic's via2 contact (0.2 um cut with its metal2 enclosure)
 
 
-def snap(x: float) -> float:
-    """The nearest point of the 5 nm manufacturing grid."""
-    return round(round(x / GRID) * GRID, 3)
+snap = magic.snap   # the nearest point of the 5 nm manufacturing grid
 
 
 def via1(xc: float, yc: float, along: str) -> list[str]:

@@ -22,8 +22,10 @@ from dataclasses import dataclass, field
 
 from .. import magic
 from ..spice import render
+from .params import check_name
 from .mirror_pmos_cc import Unit
-from .mos_units import UnitGeometry, check_size, gencell_call, snap, via1, via2
+from .mos_units import (UnitGeometry, check_size, dummy_row_rails, dummy_ties, gencell_call, snap, via1,
+                        via2)
 from .rings import MET1_HALF, RingPtap
 
 COL_GAP = 0.3            # between units in a row: diffusions 0.3 um apart, over the 0.27 um rule
@@ -50,8 +52,7 @@ class PairNmos:
     geometry: UnitGeometry = field(init=False, repr=False, compare=False)
 
     def __post_init__(self):
-        if not isinstance(self.name, str) or not self.name.isidentifier():
-            raise ValueError(f"name: {self.name!r} is not a cell name; allowed: letters, digits and _")
+        check_name(self.name)
         if self.device != "sky130_fd_pr__nfet_01v8":
             raise ValueError(f"device: {self.device!r} is not drawn by this primitive; allowed: "
                              f"sky130_fd_pr__nfet_01v8")
@@ -235,19 +236,9 @@ class PairNmos:
         for u in self.unit_list:
             if u.branch != DUMMY:
                 continue
-            x, y = self.origin(u.col, u.row)
-            for (sx1, sy1, sx2, sy2) in (g.sd_strip("L"), g.sd_strip("R")):
-                for edge in ("B", "T"):
-                    gx1, gy1, gx2, gy2 = g.gate_strip(edge)
-                    bx1, bx2 = (sx1, gx1 + 0.1) if sx1 < gx1 else (gx2 - 0.1, sx2)
-                    by1, by2 = (gy1, sy1 + 0.1) if edge == "B" else (sy2 - 0.1, gy2)
-                    lines += [magic.box(round(x + bx1, 3), round(y + by1, 3), round(x + bx2, 3), round(y + by2, 3)),
-                              "paint metal1"]
+            lines += dummy_ties(g, *self.origin(u.col, u.row))
         for row in (0, self.rows - 1):
-            y = self.origin(0, row)[1]
-            for edge in ("B", "T"):
-                _, gy1, _, gy2 = g.gate_strip(edge)
-                lines += [magic.box(ring_left, round(y + gy1, 3), ring_right, round(y + gy2, 3)), "paint metal1"]
+            lines += dummy_row_rails(g, self.origin(0, row)[1], ring_left, ring_right)
         for row in range(1, self.rows - 1):
             # the dummies at each end of an active row (one, or two where the tail row has D D T T D D) are
             # joined along the poly-contact strips and run out to the ring
@@ -291,14 +282,7 @@ class PairNmos:
                                     round(xs + STRAP_WIDTH / 2, 3), snap(max(ys) + 0.25)), "paint metal3"]
                 for yv in ys:
                     lines += via2(xs, yv)
-        lines.append("# ports, labelled on metal in the top cell, in the subcircuit's order")
-        pins = self.pins()
-        for index, port in enumerate(self.ports, start=1):
-            layer, (x1, y1, x2, y2) = pins[port]
-            xm = snap((x1 + x2) / 2) if port != self.sub_port else snap(aw / 2)
-            lines += [magic.box(round(xm - 0.1, 3), y1, round(xm + 0.1, 3), y2), f"label {port} c {layer}",
-                      f"port make {index}"]
-        return lines
+        return lines + magic.port_labels(self.ports, self.pins(), {self.sub_port: aw / 2})
 
     def tcl(self) -> str:
         return magic.script(self.name, self.body())

@@ -20,10 +20,11 @@ li, mcon and metal1 all round) is joined by li spokes to the units' collector ri
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field as dataclass_field
 
 from .. import magic
 from ..spice import render
+from .params import check_name, check_whole
 from .mos_units import snap, via1, via2
 from .rings import MET1_HALF, RingPtap
 
@@ -95,22 +96,21 @@ class PnpArray:
     tile: int = 3
     n: int = 5
     dummy_rings: int = 1
+    pitch: tuple[float, float] = dataclass_field(init=False, repr=False, compare=False)   # the generator's xstep, ystep
 
     def __post_init__(self):
-        if not isinstance(self.name, str) or not self.name.isidentifier():
-            raise ValueError(f"name: {self.name!r} is not a cell name; allowed: letters, digits and _")
+        check_name(self.name)
         if self.device != DEVICE:
             raise ValueError(f"device: {self.device!r} is not drawn by this primitive; allowed: {DEVICE}")
-        for fname, low, high in (("tile", 3, 5), ("dummy_rings", 0, 2)):
-            value = getattr(self, fname)
-            if not isinstance(value, int) or isinstance(value, bool) or not low <= value <= high:
-                raise ValueError(f"{fname}: {value!r}; allowed: whole numbers {low}..{high}")
+        check_whole("tile", self.tile, 3, 5)
+        check_whole("dummy_rings", self.dummy_rings, 0, 2)
         if self.tile % 2 == 0:
             raise ValueError(f"tile: {self.tile}; allowed: odd (3 or 5), so Q1 has a centre place")
         if not isinstance(self.n, int) or isinstance(self.n, bool):
             raise ValueError(f"n: {self.n!r} is not a whole number of Q2 units")
         q2_offsets(self.tile, self.n)
-        magic.generator_defaults(self.device)
+        d = magic.generator_defaults(self.device)
+        object.__setattr__(self, "pitch", (float(d["xstep"]), float(d["ystep"])))
 
     # ---- the pattern -------------------------------------------------------------------------------------
     @property
@@ -156,11 +156,6 @@ class PnpArray:
         return sum(1 for u in self.unit_list if u.role == DUMMY)
 
     # ---- geometry (um; the field's lower-left corner at the origin) -------------------------------------
-    @property
-    def pitch(self) -> tuple[float, float]:
-        d = magic.generator_defaults(self.device)
-        return float(d["xstep"]), float(d["ystep"])
-
     def origin(self, col: int, row: int) -> tuple[float, float]:
         px, py = self.pitch
         return (round(col * px, 3), round(row * py, 3))
@@ -280,14 +275,7 @@ class PnpArray:
                                     round(xs + STRAP_WIDTH / 2, 3), snap(max(ys) + 0.25)), "paint metal3"]
                 for yv in ys:
                     lines += via2(xs, yv)
-        lines.append("# ports, labelled on metal in the top cell, in the subcircuit's order")
-        pins = self.pins()
-        for index, port in enumerate(self.ports, start=1):
-            layer, (x1, y1, x2, y2) = pins[port]
-            xm = snap((x1 + x2) / 2)
-            lines += [magic.box(round(xm - 0.1, 3), y1, round(xm + 0.1, 3), y2), f"label {port} c {layer}",
-                      f"port make {index}"]
-        return lines
+        return lines + magic.port_labels(self.ports, self.pins())
 
     def tcl(self) -> str:
         return magic.script(self.name, self.body())

@@ -21,6 +21,7 @@ from dataclasses import dataclass
 
 from .. import magic
 from ..spice import render
+from .params import check_name
 from .mirror_pmos_cc import centroid_pattern
 from .mos_units import on_grid, snap, via1
 from .rings import MET1_HALF, RingPtap
@@ -68,8 +69,7 @@ class ResString:
     segments: tuple[int, ...] = (4, 8)
 
     def __post_init__(self):
-        if not isinstance(self.name, str) or not self.name.isidentifier():
-            raise ValueError(f"name: {self.name!r} is not a cell name; allowed: letters, digits and _")
+        check_name(self.name)
         if self.w not in WIDTHS or isinstance(self.w, bool):
             raise ValueError(f"w: {self.w!r} um; allowed: {', '.join(map(str, WIDTHS))} um (the kit's res_xhigh_po "
                              f"widths of 1.41 um or more, design review DR9)")
@@ -279,14 +279,9 @@ class ResString:
                 else:
                     lines += [magic.box(snap(xc - f), snap(yc - 0.2), snap(xc + f), hy2), "paint metal1"]
                 lines += via1(xc, yc, "y")
-        lines.append("# ports, labelled on metal in the top cell, in the subcircuit's order")
         pins = self.pins()
-        for index, port in enumerate(self.ports, start=1):
-            layer, (px1, py1, px2, py2) = pins[port]
-            xm = snap(px2 - 0.3) if port != SUB else snap((px1 + px2) / 2)
-            lines += [magic.box(round(xm - 0.1, 3), py1, round(xm + 0.1, 3), py2), f"label {port} c {layer}",
-                      f"port make {index}"]
-        return lines
+        at_right_end = {p: pins[p][1][2] - 0.3 for p in self.ports if p != SUB}
+        return lines + magic.port_labels(self.ports, pins, at_right_end)
 
     def tcl(self) -> str:
         return magic.script(self.name, self.body())

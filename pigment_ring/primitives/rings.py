@@ -13,6 +13,7 @@ from dataclasses import dataclass
 
 from .. import magic
 from ..spice import render
+from .params import check_name
 
 # Half-widths about the centre line, from sky130::guard_ring_draw (li 0.17 um) and mcon_draw (metal1 0.03 um over).
 LI_HALF = 0.085
@@ -42,10 +43,8 @@ class RingNwell:
             if value < MIN_SIDE:
                 raise ValueError(f"{fname}: {value} um is below the ring's minimum; allowed: >= {MIN_SIDE} um")
             magic.um(value)  # raises when off the 5 nm grid
-        if not self.name.isidentifier():
-            raise ValueError(f"name: {self.name!r} is not a cell name; allowed: letters, digits and _")
-        if not self.port.isidentifier():
-            raise ValueError(f"port: {self.port!r} is not a port name; allowed: letters, digits and _")
+        check_name(self.name)
+        check_name(self.port, "port")
 
     @property
     def ports(self) -> list[str]:
