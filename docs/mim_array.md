@@ -43,8 +43,10 @@ metal4-over-metal3 coupling counted through the capm plate would; the capm plate
 field exists on silicon, and the classic kit model (libs.tech/ngspice) gives the real edge term as its own
 perimeter capacitance instead (0.19 fF/um, 15.2 fF at 20 x 20 um). The row's 5 % is thus met with 0.17 % to spare
 after the array's own wiring, which was drawn for it: top-plate rails only between active rows, narrow stubs,
-and no metal3 under metal4 of CT (a full metal3 sheet under the rails gave 4.99 %, a rail above every row and
-wide stubs 5.14 %, runs of 2026-12-24). The finding stays listed in docs/review.md (N4).
+and no metal3 under metal4 of CT. Runs of 2026-12-24 (`signoff sim ... mim`) on earlier drawings: a metal3 sheet
+under the whole field, a rail above every active row and stubs as wide as the plate gave 5.14 %; the same without
+the sheet under the rails (rows 1.1 um apart) 4.99 %, but that drawing broke capm.11 (1.34 um from a plate to
+unrelated metal3), so rows now stand 1.2 um apart. The finding stays listed in docs/review.md (N4).
 
 ## Not done here
 
