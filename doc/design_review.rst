@@ -50,4 +50,4 @@ Rule for the bandgap (pending row ``bandgap:spec:noise``): rebuild the noise bud
 the schematic is sized, and plan the filter with the settle rows in view; one way is the case's larger capacitor
 (tau about 20 us, pole 8.0 kHz, noise bandwidth 11.9 kHz, where 80 uVrms allows 735 nV/rtHz) that the start-up
 precharges to within 10 % of the final Vref and then releases. The mirror primitive as drawn runs at gm/I = 7.8
-(docs/mirror_pmos_cc.md), at the top of the plan's strong-inversion bound.
+(doc/mirror_pmos_cc.md), at the top of the plan's strong-inversion bound.

@@ -5,6 +5,7 @@
 views: empties build/netlists, build/tcl, build/mag and build/gds (design review DR6), renders each cell's
 netlist from its template into build/netlists/CELL.spice, writes its Magic script to build/tcl/CELL.tcl, and
 runs Magic on every script (children first, as many at once as cores, a run folder each under build/runs/views/).
+A block whose layout is not drawn yet (drawn = False: the bandgap until its floorplan exists) gets its netlist only.
 It exits 1 on any finding of the runner (pigment_ring/magic.py says which) and on a design file that does not
 validate.
 """
@@ -38,6 +39,8 @@ def views(root: Path, design_dir: Path, build: Path, workers: int | None) -> int
     jobs = []
     for cell in cells:
         (build / "netlists" / f"{cell.name}.spice").write_text(cell.netlist())
+        if not getattr(cell, "drawn", True):
+            continue        # a block whose layout is not drawn yet: its netlist only
         tcl = build / "tcl" / f"{cell.name}.tcl"
         tcl.write_text(cell.tcl())
         outputs = [build / "gds" / f"{cell.name}.gds", build / "mag" / f"{cell.name}.mag"]

@@ -7,8 +7,8 @@
 * Bias: as the bandgap's branches, about 1 uA a unit: an ideal 2 uA sink pulls the diode-connected input
 *   (DA = G); S and the well NW sit on VDD. A voltage-controlled source holds DB at V(DA), and the 0 V source
 *   VSENSE in series reads the output current (the bench may use ideal sources; the cell has none).
-* Figure: ratio_err_pct = |Iout / (k Iin) - 1| x 100, in %; printed as a magnitude, since the row bounds
-*   it from above only.
+* Figure: ratio_err_pct = (Iout / (k Iin) - 1) x 100, in %, signed: the row bounds it from -1 to +1 %, and the
+*   stretch row mirror_mismatch takes mean +- 3 sigma of the signed values (design review N6).
 .title mirror_pmos_cc ratio bench
 
 VDD vdd 0 {vdd}
@@ -22,7 +22,7 @@ set num_threads=1
 op
 let iin = 2e-6
 let iout = -i(vsense)
-let ratio_err_pct = abs(iout / (2 * iin) - 1) * 100
+let ratio_err_pct = (iout / (2 * iin) - 1) * 100
 print v(da) v(db)
 print ratio_err_pct
 let iout_ua = iout * 1e6

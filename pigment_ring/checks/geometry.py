@@ -22,7 +22,8 @@ licon, li, mcon, metal1, via1, metal2, via2, metal3, via3, metal4, capm) named b
 
 The parameter set gives only what is expected: the ring's kind, the tie net, the pattern and the groups. The list
 of cells comes from designs/*.toml and from the cells of signoff/*.toml, so a cell with no GDS is a finding,
-unless its layout is still an open row of signoff/pending (NAME:drc:CELL), which is printed as OPEN.
+unless its layout is still an open row of signoff/pending (NAME:drc:CELL), which is printed as OPEN; a block of
+designs/ whose layout is not drawn yet (the bandgap) is OPEN on the same terms, and a finding otherwise.
 """
 from __future__ import annotations
 
@@ -383,9 +384,12 @@ def run(gds_dir: Path, cells: list, signoff_dir: Path, pending: Path) -> tuple[l
     lines, findings = [], 0
     for n in names:
         gds = gds_dir / f"{n}.gds"
-        if n not in by_name:
+        if n not in by_name or not getattr(by_name[n], "drawn", True):
             if not gds.is_file() and n in open_rows:
                 lines.append(f"OPEN {n}: no GDS; its layout is the open row {open_rows[n]}")
+            elif n in by_name:
+                lines.append(f"FAIL {n}: gds: a block with no layout writer yet, and its drc row is not open in "
+                             f"signoff/pending")
             else:
                 lines.append(f"FAIL {n}: gds: a cell of signoff/ with no parameter set in designs/")
                 findings += 1

@@ -1,15 +1,19 @@
 """mirror_pmos_cc: a common-centroid PMOS current mirror inside an n-well guard ring (architecture section 3).
 
 The mirror of the bandgap's branches (A CMOS Bandgap Reference Voltage Generator for a CMOS Active Pixel Sensor
-Imager, section 2, Fig. 1: MP1, MP2, MP3 carry kI, I and kI). Every unit is one pfet_01v8 of the same W, L and
-nf = 1, drawn by the kit's generator; the units of all branches share one row in a common-centroid order, with a
-dummy at each row end and a full row of dummies above and below. Gates and sources are common, each branch has
-its own drain. Dummies have gate, drain and source on the well (NW), tied on metal1 to the ring's metal1.
+Imager, section 2, Fig. 1: MP1, MP2, MP3 carry kI, I and kI). Every unit is one pfet_01v8 (or pfet_01v8_lvt, the
+bandgap's device: architecture section 2, review 2 N1) of the same W, L and nf = 1, drawn by the kit's generator;
+the units of all branches share one row in a common-centroid order, with a dummy at each row end and a full row of
+dummies above and below. The gate is common and each branch has its own drain. Sources are common (sources =
+"common", the mirror row MP1a, MP2a, MP3a) or one per branch (sources = "branch", the cascode row MP1b, MP2b,
+MP3b, whose sources sit on the mirror row's drains). Dummies have gate, drain and source on the well (NW), tied on
+metal1 to the ring's metal1.
 
 Routing: every unit has its source on its left diffusion strip and its drain on its right one (one orientation
-for all units). Metal2 tracks run along the row over the units: S first, then one drain track per branch; a via1
-joins each strip to its track. The active units' poly-contact strips are joined on metal1 along the bottom and
-top of the row (G), with a metal2 G track over the bottom one. Ports: D<branch> for each branch, G, S, NW.
+for all units). Metal2 tracks run along the row over the units: the source track(s) first (S, or S<branch> for
+each branch), then one drain track per branch; a via1 joins each strip to its track. The active units'
+poly-contact strips are joined on metal1 along the bottom and top of the row (G), with a metal2 G track over the
+bottom one. Ports: D<branch> for each branch, G, S (or S<branch> for each branch), NW.
 """
 from __future__ import annotations
 
@@ -27,6 +31,8 @@ RING_CLEARANCE = 0.6     # from the unit array's edge to the ring's centre line
 TRACK_WIDTH = 0.3        # metal2 tracks
 TRACK_PITCH_MIN = 0.45   # metal2 width 0.3 plus more than the 0.14 um spacing
 DUMMY = "D"
+DEVICES = ("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt")
+SOURCES = ("common", "branch")
 
 
 def centroid_pattern(branches: tuple[str, ...], units: tuple[int, ...]) -> list[str]:
@@ -77,13 +83,17 @@ class MirrorPmosCC:
     branches: tuple[str, ...] = ("A", "B")
     units: tuple[int, ...] = (2, 4)
     well_port: str = "NW"
+    sources: str = "common"
     geometry: UnitGeometry = field(init=False, repr=False, compare=False)
 
     def __post_init__(self):
         check_name(self.name)
-        if self.device != "sky130_fd_pr__pfet_01v8":
+        if self.device not in DEVICES:
             raise ValueError(f"device: {self.device!r} is not drawn by this primitive; allowed: "
-                             f"sky130_fd_pr__pfet_01v8")
+                             f"{', '.join(DEVICES)}")
+        if self.sources not in SOURCES:
+            raise ValueError(f"sources: {self.sources!r}; allowed: {', '.join(SOURCES)} (one source net, or one "
+                             f"a branch for a cascode row)")
         check_size("", self.device, self.w, self.l)
         object.__setattr__(self, "branches", tuple(self.branches))
         object.__setattr__(self, "units", tuple(self.units))
@@ -102,10 +112,12 @@ class MirrorPmosCC:
             if not isinstance(n, int) or isinstance(n, bool) or n < 1:
                 raise ValueError(f"units: branch {b} has {n!r} units; allowed: whole numbers >= 1")
         centroid_pattern(self.branches, self.units)   # raises when no common-centroid row fits
-        w_min = round(TRACK_PITCH_MIN * (len(self.branches) + 1), 3)
+        n_tracks = len(self.source_nets) + len(self.branches)
+        w_min = round(TRACK_PITCH_MIN * n_tracks, 3)
         if self.w < w_min - 1e-9:
-            raise ValueError(f"w: {self.w} um leaves no room for {len(self.branches) + 1} metal2 tracks "
-                             f"(S and one drain per branch) over the unit; allowed: >= {w_min} um")
+            what = "S" if self.sources == "common" else "one source per branch"
+            raise ValueError(f"w: {self.w} um leaves no room for {n_tracks} metal2 tracks "
+                             f"({what} and one drain per branch) over the unit; allowed: >= {w_min} um")
         object.__setattr__(self, "geometry", UnitGeometry(self.w, self.l, self.device))
 
     # ---- the pattern -------------------------------------------------------------------------------------
@@ -127,8 +139,15 @@ class MirrorPmosCC:
         return len(self.active_pattern) + 2
 
     @property
+    def source_nets(self) -> list[str]:
+        return ["S"] if self.sources == "common" else [f"S{b}" for b in self.branches]
+
+    def source_of(self, branch: str) -> str:
+        return "S" if self.sources == "common" else f"S{branch}"
+
+    @property
     def ports(self) -> list[str]:
-        return [f"D{b}" for b in self.branches] + ["G", "S", self.well_port]
+        return [f"D{b}" for b in self.branches] + ["G"] + self.source_nets + [self.well_port]
 
     @property
     def unit_list(self) -> list[Unit]:
@@ -138,7 +157,7 @@ class MirrorPmosCC:
                 if row == 1 and 0 < col < self.columns - 1:
                     b = self.active_pattern[col - 1]
                     count = sum(1 for u in out if u.branch == b)
-                    out.append(Unit(f"M{b}{count + 1}", b, col, row, f"D{b}", "G", "S"))
+                    out.append(Unit(f"M{b}{count + 1}", b, col, row, f"D{b}", "G", self.source_of(b)))
                 else:
                     count = sum(1 for u in out if u.branch == DUMMY)
                     out.append(Unit(f"MD{count + 1}", DUMMY, col, row, nw, nw, nw))
@@ -175,8 +194,9 @@ class MirrorPmosCC:
         return (x + self.geometry.width / 2, y + self.geometry.height / 2)
 
     def tracks(self) -> dict[str, float]:
-        """Centre y of each metal2 track within a unit: S, then one per branch, spread over the drain strips."""
-        names = ["S"] + [f"D{b}" for b in self.branches]
+        """Centre y of each metal2 track within a unit: the source track(s), then one drain track per branch,
+        spread over the diffusion strips."""
+        names = self.source_nets + [f"D{b}" for b in self.branches]
         pitch = self.w / len(names)
         return {n: round(round((0.5 + pitch * (i + 0.5)) / 0.005) * 0.005, 3) for i, n in enumerate(names)}
 
@@ -242,13 +262,14 @@ class MirrorPmosCC:
             gx1, gy1, gx2, gy2 = g.gate_strip(edge)
             lines += [magic.box(round(xa + gx1, 3), round(y + gy1, 3), round(xb + gx2, 3), round(y + gy2, 3)),
                       "paint metal1"]
-        lines.append("# metal2 tracks: S, one drain per branch, and G over the bottom gate strip")
+        lines.append("# metal2 tracks: the source(s), one drain per branch, and G over the bottom gate strip")
         pins = self.pins()
         for port in self.ports:
             layer, rect = pins[port]
             if layer == "metal2":
                 lines += [magic.box(*rect), "paint metal2"]
-        lines.append("# via1: source strip (left) to S, drain strip (right) to its branch, gate strip to G")
+        lines.append("# via1: source strip (left) to its source track, drain strip (right) to its branch, gate "
+                     "strip to G")
         tracks = self.tracks()
         gyc = (g.gate_strip("B")[1] + g.gate_strip("B")[3]) / 2
         for u in self.unit_list:
@@ -256,7 +277,7 @@ class MirrorPmosCC:
                 continue
             x, y = self.origin(u.col, u.row)
             left, right = g.sd_strip("L"), g.sd_strip("R")
-            lines += self._via(x + (left[0] + left[2]) / 2, y + tracks["S"], "y")
+            lines += self._via(x + (left[0] + left[2]) / 2, y + tracks[u.source], "y")
             lines += self._via(x + (right[0] + right[2]) / 2, y + tracks[u.drain], "y")
             lines += self._via(x + g.width / 2, y + gyc, "x")
         return lines + magic.port_labels(self.ports, pins, {self.well_port: aw / 2})

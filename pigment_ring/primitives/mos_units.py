@@ -26,6 +26,7 @@ def on_grid(value: float) -> bool:
 #   g_y      the bottom gate strip's y range (the top one mirrors it).
 OFFSETS = {
     "sky130_fd_pr__pfet_01v8": dict(dx=0.94, dy=1.0, sd_x=(0.21, 0.44), sd_y=0.5, g_x=0.49, g_y=(0.065, 0.295)),
+    "sky130_fd_pr__pfet_01v8_lvt": dict(dx=0.94, dy=1.0, sd_x=(0.21, 0.44), sd_y=0.5, g_x=0.49, g_y=(0.065, 0.295)),
     "sky130_fd_pr__nfet_01v8": dict(dx=0.58, dy=0.88, sd_x=(0.03, 0.26), sd_y=0.44, g_x=0.31, g_y=(0.05, 0.28)),
 }
 

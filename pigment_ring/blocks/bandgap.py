@@ -1,0 +1,183 @@
+"""bandgap: the cascode-mirror current-mode bandgap reference, composed of the primitives' subcircuits only
+(architecture sections 2 and 5).
+
+The circuit of A CMOS Bandgap Reference Voltage Generator for a CMOS Active Pixel Sensor Imager (Kim, Cho, Kim),
+section 2, Fig. 1 and equations (1) to (3), redrawn for sky130A's 1.8 V devices:
+- branch a: k units of the lvt mirror (MP1a, mirror cell branch A) under k cascode units (MP1b, cascode cell branch
+  A) feed Va, where Q1 (pnp_array E1, one unit) sits in parallel with R1;
+- branch b: one unit (MP2a, MP2b; branch B) feeds Vb, where R2 in series with Q2 (E2, N units) sits in parallel
+  with R3 = k R1;
+- branch 3: k units (MP3a, MP3b; branch C) feed VREF, R4 = R4A + R4B to VSS:
+  Vref = k I R4 = (VBE1 / R1 + VT k ln(kN) / R2) R4 (equation 3);
+- the error amplifier holds Va = Vb: an NMOS pair (pair_nmos, GA = Va, GB = Vb; no level shifter, design review
+  DR8) with an lvt PMOS mirror load (diode on the Vb side), whose Va-side drain drives VBIASU, the mirror gates;
+  its tail is an NMOS mirror (a second pair_nmos, side A diode-connected, side B the tail) fed by one lvt unit on
+  VBIASU (amp_bias), so the tail current is drawn from the core;
+- the cascode gates VBIASL sit at the tap between R4A and R4B: branch 3's own current sets them (k I R4B, about
+  0.28 V), so the cascode bias is drawn from the core and takes no current of its own.
+The mirrors are pfet_01v8_lvt (review 2, N1). VBIASU and VBIASL are ports for the start-up bench (architecture
+section 1, Settling); leave them open in use. IPTAT is the port of the PTAT current output; the output itself and
+the start-up circuit (paper, Fig. 2) are the next step and stand in signoff/pending, so IPTAT is not yet joined to
+any device here.
+
+The layout (tcl) is not drawn yet: `drawn` is False, `make views` renders the netlist only, and the geometry check
+prints the block as OPEN while its drc row stands in signoff/pending.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from fractions import Fraction
+
+from ..primitives import MirrorPmosCC, PairNmos, PnpArray, ResString
+from ..primitives.params import check_name
+from ..spice import render
+
+LVT = "sky130_fd_pr__pfet_01v8_lvt"
+PORTS = ["VDD", "VSS", "VREF", "IPTAT", "VBIASU", "VBIASL"]
+RESISTORS = ("R1", "R2", "R3", "R4A", "R4B")
+R2_MIN_SEGMENTS = 12          # design review DR1: R2 is rounded first, to at least 12 whole segments
+# the children by role: (the primitive class, what the role is, in words)
+ROLES = {
+    "pnp": (PnpArray, "the 1:N PNP array (Q1 at E1, Q2 at E2)"),
+    "res": (ResString, "the resistor string R1, R2, R3 = k R1, R4A and R4B"),
+    "mirror": (MirrorPmosCC, "the lvt mirror row MP1a, MP2a, MP3a (sources common)"),
+    "cascode": (MirrorPmosCC, "the lvt cascode row MP1b, MP2b, MP3b (sources one a branch)"),
+    "amp_pair": (PairNmos, "the amplifier's NMOS input pair"),
+    "amp_load": (MirrorPmosCC, "the amplifier's lvt mirror load"),
+    "amp_tail": (PairNmos, "the amplifier's tail: an NMOS mirror, side A diode-connected"),
+    "amp_bias": (MirrorPmosCC, "the lvt unit on VBIASU that feeds the tail mirror"),
+}
+
+
+@dataclass(frozen=True)
+class Instance:
+    """One child in the block: its instance name, its cell, and the block net on each of its ports."""
+    inst: str
+    cell: object
+    nets: dict[str, str]
+
+    @property
+    def line(self) -> str:
+        return f"X{self.inst} {' '.join(self.nets[p] for p in self.cell.ports)} {self.cell.name}"
+
+
+@dataclass(frozen=True)
+class Bandgap:
+    name: str
+    pnp: PnpArray
+    res: ResString
+    mirror: MirrorPmosCC
+    cascode: MirrorPmosCC
+    amp_pair: PairNmos
+    amp_load: MirrorPmosCC
+    amp_tail: PairNmos
+    amp_bias: MirrorPmosCC
+    vref_target_mv: float = 750.0     # the sizing script's targets (pigment_ring/sizing.py)
+    vbiasl_target_mv: float = 280.0
+    i1_ua: float = 0.45               # the PTAT current dVBE / R2 at 27 C that the sizing starts from
+    drawn = False                     # no layout writer yet
+    roles = tuple(ROLES)              # the fields that name a child cell in designs/bandgap.toml
+
+    def __post_init__(self):
+        check_name(self.name)
+        for role, (cls, what) in ROLES.items():
+            child = getattr(self, role)
+            if not isinstance(child, cls):
+                raise ValueError(f"{role}: {getattr(child, 'name', child)!r} is not a {cls.__name__} cell; allowed: "
+                                 f"{what}")
+        for role in ("mirror", "cascode", "amp_load", "amp_bias"):
+            cell = getattr(self, role)
+            if cell.device != LVT:
+                raise ValueError(f"{role}: device {cell.device!r}; allowed: {LVT} (review 2, N1: the bandgap's "
+                                 f"mirrors are lvt)")
+            want = "branch" if role == "cascode" else "common"
+            if cell.sources != want:
+                raise ValueError(f"{role}: sources {cell.sources!r}; allowed: {want!r}")
+        m, c = self.mirror, self.cascode
+        if m.branches != ("A", "B", "C"):
+            raise ValueError(f"mirror: branches {list(m.branches)}; allowed: ['A', 'B', 'C'] (branches a, b and 3)")
+        ka, kc = Fraction(m.units[0], m.units[1]), Fraction(m.units[2], m.units[1])
+        if ka != kc or ka.denominator != 1 or ka < 2:
+            raise ValueError(f"mirror: units {list(m.units)}; allowed: A and C k times B, k a whole number >= 2 "
+                             f"(paper, section 2: MP1 = MP3 = k MP2)")
+        if (c.branches, c.units, c.w, c.l) != (m.branches, m.units, m.w, m.l):
+            raise ValueError(f"cascode: branches {list(c.branches)}, units {list(c.units)}, w {c.w}, l {c.l}; "
+                             f"allowed: those of the mirror, {list(m.branches)}, {list(m.units)}, w {m.w}, l {m.l} "
+                             f"(paper, section 2: MP1a = MP1b)")
+        if len(self.amp_load.branches) != 2 or self.amp_load.units[0] != self.amp_load.units[1]:
+            raise ValueError(f"amp_load: branches {list(self.amp_load.branches)}, units {list(self.amp_load.units)}; "
+                             f"allowed: two branches of equal units (a 1:1 load)")
+        if len(self.amp_bias.branches) != 1:
+            raise ValueError(f"amp_bias: branches {list(self.amp_bias.branches)}; allowed: one branch")
+        for role in ("amp_pair", "amp_tail"):
+            if getattr(self, role).tail_units:
+                raise ValueError(f"{role}: tail_units {getattr(self, role).tail_units}; allowed: 0 (the tail is "
+                                 f"the amp_tail mirror)")
+        r = self.res
+        if tuple(sorted(r.resistors)) != tuple(sorted(RESISTORS)):
+            raise ValueError(f"res: resistors {list(r.resistors)}; allowed: {', '.join(RESISTORS)} in any order")
+        seg = dict(zip(r.resistors, r.segments))
+        if seg["R3"] != self.k * seg["R1"]:
+            raise ValueError(f"res: R3 has {seg['R3']} segments; allowed: k x R1 = {self.k} x {seg['R1']} = "
+                             f"{self.k * seg['R1']} (R3 = k R1)")
+        if seg["R2"] < R2_MIN_SEGMENTS:
+            raise ValueError(f"res: R2 has {seg['R2']} segments; allowed: >= {R2_MIN_SEGMENTS} (design review DR1)")
+        for fname, value, low, high in (("vref_target_mv", self.vref_target_mv, 720, 780),
+                                        ("vbiasl_target_mv", self.vbiasl_target_mv, 100, 500),
+                                        ("i1_ua", self.i1_ua, 0.05, 2.0)):
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not low <= value <= high:
+                raise ValueError(f"{fname}: {value!r}; allowed: {low} to {high}")
+
+    # ---- the circuit --------------------------------------------------------------------------------------
+    @property
+    def k(self) -> int:
+        return self.mirror.units[0] // self.mirror.units[1]
+
+    @property
+    def n(self) -> int:
+        return self.pnp.n
+
+    @property
+    def segments(self) -> dict[str, int]:
+        return dict(zip(self.res.resistors, self.res.segments))
+
+    @property
+    def ports(self) -> list[str]:
+        return list(PORTS)
+
+    @property
+    def children(self) -> list:
+        return [getattr(self, role) for role in ROLES]
+
+    @property
+    def instances(self) -> list[Instance]:
+        load_a, load_b = self.amp_load.branches
+        (bias,) = self.amp_bias.branches
+        res = {"R1_1": "va", "R1_2": "VSS", "R2_1": "vb", "R2_2": "ve2", "R3_1": "vb", "R3_2": "VSS",
+               "R4A_1": "VREF", "R4A_2": "VBIASL", "R4B_1": "VBIASL", "R4B_2": "VSS", "SUB": "VSS"}
+        return [
+            Instance("pnp", self.pnp, {"E1": "va", "E2": "ve2", "B": "VSS", "C": "VSS"}),
+            Instance("res", self.res, res),
+            Instance("mirror", self.mirror, {"DA": "pa", "DB": "pb", "DC": "pc", "G": "VBIASU", "S": "VDD",
+                                             "NW": "VDD"}),
+            Instance("cascode", self.cascode, {"DA": "va", "DB": "vb", "DC": "VREF", "G": "VBIASL", "SA": "pa",
+                                               "SB": "pb", "SC": "pc", "NW": "VDD"}),
+            Instance("amp_pair", self.amp_pair, {"DA": "VBIASU", "DB": "xm", "GA": "va", "GB": "vb", "S": "tail",
+                                                 "SUB": "VSS"}),
+            Instance("amp_load", self.amp_load, {f"D{load_a}": "xm", f"D{load_b}": "VBIASU", "G": "xm",
+                                                 "S": "VDD", "NW": "VDD"}),
+            Instance("amp_tail", self.amp_tail, {"DA": "nbias", "DB": "tail", "GA": "nbias", "GB": "nbias",
+                                                 "S": "VSS", "SUB": "VSS"}),
+            Instance("amp_bias", self.amp_bias, {f"D{bias}": "nbias", "G": "VBIASU", "S": "VDD", "NW": "VDD"}),
+        ]
+
+    # ---- views --------------------------------------------------------------------------------------------
+    def subckt(self) -> str:
+        return render("bandgap.spice.j2", cell=self)
+
+    def netlist(self) -> str:
+        """The children's subcircuits, then the block's: one file that LVS and the benches read whole."""
+        return "".join(child.netlist() + "\n" for child in self.children) + self.subckt()
+
+    def tcl(self):
+        return None

@@ -43,9 +43,9 @@ closed round every device, that every dummy is in place and tied off, and that m
 centroid (at the unit grid's centre where the cell asks it); it runs in `make test`.
 
 Every primitive of the library is drawn; the rings' lvs rows and the project's own `tool:` rows stay open in
-`signoff/pending`, with the bandgap and the Pierce amplifier, which are not built yet. Figures and the runs that made them: `docs/mirror_pmos_cc.md`, `docs/pair_nmos.md`,
-`docs/pnp_array.md`, `docs/res_string.md`, `docs/mim_array.md`;
-the review table of the plan's findings: `docs/review.md`; the second review's cases: `doc/design_review.rst`.
+`signoff/pending`, with the bandgap and the Pierce amplifier, which are not built yet. Figures and the runs that made them: `doc/mirror_pmos_cc.md`, `doc/pair_nmos.md`,
+`doc/pnp_array.md`, `doc/res_string.md`, `doc/mim_array.md`;
+the review table of the plan's findings: `doc/review.md`; the second review's cases: `doc/design_review.rst`.
 
 ## Layout of the repository
 
@@ -54,6 +54,6 @@ the review table of the plan's findings: `docs/review.md`; the second review's c
                   spice.py, designs.py, __main__.py
     benches/      ngspice decks (benches/primitives/, benches/review/)
     signoff/      configurations, the locked limits copies, pending
-    docs/, doc/   design notes and review tables
+    doc/          design notes, review tables, the second review's cases
     tests/        pytest (tests marked magic run Magic)
     build/        everything generated (never committed)
