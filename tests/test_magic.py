@@ -106,6 +106,7 @@ def boxes(layout, cell, layer, datatype):
 
 @pytest.mark.parametrize("device,w,l", [
     ("sky130_fd_pr__pfet_01v8", 6.0, 12.0), ("sky130_fd_pr__pfet_01v8", 1.5, 0.5),
+    ("sky130_fd_pr__pfet_01v8_lvt", 6.0, 12.0),
     ("sky130_fd_pr__nfet_01v8", 5.0, 10.0), ("sky130_fd_pr__nfet_01v8", 1.5, 0.5),
 ])
 def test_unit_geometry_matches_generator(tmp_path, device, w, l):

@@ -12,10 +12,11 @@ from pigment_ring.primitives.rings import RingNwell
 from pigment_ring.spice import device_lines, subckt_ports
 
 PFET = "sky130_fd_pr__pfet_01v8"
+PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 
 
-def kit_minimum(key):
-    return float(magic.generator_defaults(PFET)[key])
+def kit_minimum(key, device=PFET):
+    return float(magic.generator_defaults(device)[key])
 
 
 # ---- validation, just past each limit ------------------------------------------------------------------------
@@ -82,6 +83,39 @@ def test_unit_count_list_of_wrong_length_is_refused():
 def test_other_device_is_refused():
     with pytest.raises(ValueError, match=r"^device: 'sky130_fd_pr__nfet_01v8' is not drawn by this primitive"):
         MirrorPmosCC(device="sky130_fd_pr__nfet_01v8")
+
+
+def test_unknown_device_is_refused_naming_the_allowed_devices():
+    with pytest.raises(ValueError, match=r"^device: 'sky130_fd_pr__pfet_nokit' is not drawn by this primitive; "
+                                         r"allowed: sky130_fd_pr__pfet_01v8, sky130_fd_pr__pfet_01v8_lvt$"):
+        MirrorPmosCC(device="sky130_fd_pr__pfet_nokit")
+
+
+def test_lvt_l_just_below_its_own_kit_minimum_is_refused_and_035_is_taken():
+    # the lvt generator's lmin (0.35 um) is read from sky130A.tcl, not the pfet_01v8's 0.15 um
+    assert kit_minimum("lmin", PFET_LVT) == 0.35
+    with pytest.raises(ValueError, match=r"^l: 0.345 um is below the kit's minimum; allowed: >= 0.35 um "
+                                         r"\(sky130_fd_pr__pfet_01v8_lvt\)$"):
+        MirrorPmosCC(device=PFET_LVT, l=0.345)
+    assert MirrorPmosCC(device=PFET_LVT, l=0.35).l == 0.35
+
+
+def test_unknown_sources_value_is_refused():
+    with pytest.raises(ValueError, match=r"^sources: 'shared'; allowed: common, branch"):
+        MirrorPmosCC(sources="shared")
+
+
+@pytest.mark.parametrize("branches,units,w_min", [
+    (("A",), (1,), 0.9), (("A", "B"), (2, 4), 1.8), (("A", "B", "C"), (2, 1, 2), 2.7),
+])
+def test_w_just_below_the_track_room_of_a_branch_sources_row_is_refused(branches, units, w_min):
+    # one source and one drain track a branch: w >= 0.45 um x (2 x branches)
+    n = 2 * len(branches)
+    assert MirrorPmosCC(branches=branches, units=units, sources="branch", w=w_min).w == w_min
+    below = round(w_min - 0.005, 3)
+    with pytest.raises(ValueError, match=rf"^w: {below} um leaves no room for {n} metal2 tracks "
+                                         rf"\(one source per branch and one drain per branch\).*>= {w_min} um$"):
+        MirrorPmosCC(branches=branches, units=units, sources="branch", w=below)
 
 
 def test_ring_side_just_below_minimum_is_refused():
@@ -160,6 +194,36 @@ def test_mirror_template_for_three_branches():
     text = m.netlist()
     assert subckt_ports(text, m.name) == ["DA", "DB", "DC", "G", "S", "NW"]
     assert len(device_lines(text, m.name)) == 3 * 7
+
+
+def test_branch_sources_row_has_a_source_port_a_branch_and_each_unit_on_its_own():
+    m = MirrorPmosCC(branches=("A", "B", "C"), units=(2, 1, 2), w=6.0, l=12.0, sources="branch")
+    text = m.netlist()
+    assert m.ports == ["DA", "DB", "DC", "G", "SA", "SB", "SC", "NW"]
+    assert subckt_ports(text, m.name) == ["DA", "DB", "DC", "G", "SA", "SB", "SC", "NW"]
+    active = {}
+    for d in device_lines(text, m.name):
+        drain, gate, source, body = d.split()[1:5]
+        if drain == "NW":
+            assert [gate, source, body] == ["NW"] * 3          # dummies stay tied off on the well
+            continue
+        branch = drain[1:]
+        assert source == f"S{branch}" and gate == "G" and body == "NW", d
+        active[branch] = active.get(branch, 0) + 1
+    assert active == {"A": 2, "B": 1, "C": 2}
+
+
+def test_lvt_cell_of_the_design_file_draws_lvt_units(root):
+    cells = {c.name: c for c in designs.load(root / "designs" / "primitives.toml")}
+    m = cells["mirror_pmos_cc_lvt"]
+    text = m.netlist()
+    assert subckt_ports(text, m.name) == ["DA", "DB", "G", "S", "NW"]
+    devices = device_lines(text, m.name)
+    assert len(devices) == 24
+    for d in devices:
+        words = d.split()
+        assert words[5] == PFET_LVT and "w=6.0" in words and "l=12.0" in words
+    assert m.row_pattern == cells["mirror_pmos_cc"].row_pattern == "D B A B B A B D"
 
 
 def test_ring_template_has_its_port_and_no_device():

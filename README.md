@@ -28,7 +28,8 @@ the one list of open items, which `make test` prints.
 
 | cell | what | state |
 |---|---|---|
-| mirror_pmos_cc | pfet_01v8 units in a common-centroid row (D B A B B A B D for A 2, B 4 units), dummy rows above and below, in an n-well ring | drc, lvs, pex and mirror_ratio pass in `signoff run signoff/primitives.toml` |
+| mirror_pmos_cc | pfet_01v8 units in a common-centroid row (D B A B B A B D for A 2, B 4 units), dummy rows above and below, in an n-well ring | drc, lvs, pex and mirror_ratio (signed error, -1 to +1 %) pass in `signoff run signoff/primitives.toml`; stretch mirror_mismatch met: sigma 0.417 %, mean -+ 3 sigma -1.17 / +1.33 % at tt, 27 C, 1.8 V (bound +-1.5 %); runs of 2026-12-25 in doc/mirror_pmos_cc.md |
+| mirror_pmos_cc_lvt | the same row of pfet_01v8_lvt units, the bandgap's mirror device (review 2, N1) | drc, lvs, pex and the project's row mirror_lvt_ratio (-1 to +1 %) pass; no mismatch row: 40 samples at tt give sigma 0.527 %, mean -+ 3 sigma -1.56 / +1.60 % (tt, 27 C, 1.8 V), over the bandgap's 0.4 % mirror budget; runs of 2026-12-25 in doc/mirror_pmos_cc.md |
 | ring_nwell | closed n+ tap ring in n-well, licon, li, mcon and metal1 all round, port NW | drc and pex pass; lvs stays open on a `tool:` row of signoff/pending (signoff refuses a cell with no device) |
 | pair_nmos | nfet_01v8 input pair, row D A B B A D, dummy rows above and below, in a p-tap ring | drc, lvs, pex and pair_balance pass |
 | pair_nmos_grid | the pair's grid form: rows A B B A / B A A B over a tail row, metal3 straps between rows | drc, lvs and pex pass |

@@ -3,7 +3,8 @@
 The common-centroid PMOS mirror of the bandgap's branches (*A CMOS Bandgap Reference Voltage Generator for a
 CMOS Active Pixel Sensor Imager*, section 2, Fig. 1: MP1, MP2 and MP3 carry kI, I and kI). Module
 `pigment_ring/primitives/mirror_pmos_cc.py`, template `pigment_ring/templates/mirror_pmos_cc.spice.j2`,
-parameter set `designs/primitives.toml`, bench `benches/primitives/mirror.sp`.
+parameter set `designs/primitives.toml`, bench `benches/primitives/mirror.sp`. Its lvt form, the cell
+mirror_pmos_cc_lvt with bench `benches/primitives/mirror_lvt.sp`, has its own section below.
 
 ## What is drawn
 
@@ -54,26 +55,86 @@ the bandgap's own mismatch row will tell whether the sum holds.
 
 ## Figures of the signed-off cell
 
-`signoff run signoff/primitives.toml -v` on a clean clone (commit 0ae6c97, 2026-12-24, `.ci/run` with an empty
-HOME), parameter set of designs/primitives.toml (W 6 um, L 12 um, A 2, B 4 units):
+`signoff run signoff/primitives.toml -v`, started 2026-12-25 01:30 UTC, commit 262520d with uncommitted changes
+(the lvt cell, its bench and row of this note), on the views of `make views` of the same tree; verdict
+`SIGNOFF OPEN primitives (not signed off)`, open only on the rings' lvs rows of signoff/pending. Parameter set of
+designs/primitives.toml (W 6 um, L 12 um, A 2, B 4 units); the bench prints the signed ratio error:
 
 | figure | value | where |
 |---|---|---|
 | drc (Magic full rules and the KLayout deck) | no violation | |
 | lvs (Magic and netgen against the template) | 24 devices and 5 ports match | |
 | pex wiring capacitance | 350.3 fF | `c` extraction |
-| mirror_ratio, ratio_err_pct | worst 4.2e-10 % (bound 1 %) | fs, 27 C, VDD 1.98 V; 30 points (5 corners x -20/27/85 C x 1.62/1.98 V) from 1.3e-11 % to 4.2e-10 % |
-| mirror_mismatch (stretch), 3sigma | 0.96 % (bound +-1.5 %) | tt, 40 samples |
+| mirror_ratio, ratio_err_pct (signed) | worst -4.2e-10 % (bound -1 to +1 %) | fs, 27 C, VDD 1.98 V; 30 points (5 corners x -20/27/85 C x 1.62/1.98 V) from -4.2e-10 % to +2.7e-10 % |
+| mirror_mismatch (stretch), mean -+ 3 sigma of the signed error | -1.17 % and +1.33 % (bound -1.5 to +1.5 %), met | tt, 27 C, VDD 1.8 V, 40 samples |
 | cell area | 2455.5 um2 (105.25 x 23.33 um, ring included) | signoff's lvs figure mirror_pmos_cc.area_um2 |
+
+drc, lvs, pex and the area are the same as in the run of commit 0ae6c97 (2026-12-24) that this table held before.
 
 The ratio error of the extracted cell is at the level of ngspice's arithmetic: all units have one size and
 orientation and the drains sit at one voltage, and `c` extraction adds no wire resistance, so the row measures
 the wiring (a unit on the wrong drain or missing gives tens of %), not a gradient, which ngspice does not model.
 
-## Weakness of the figure (listed, not mended)
+## Mismatch of the signed figure
 
-The bench prints the ratio error as a magnitude, because signoff fails a figure that meets a lone maximum only
-by being negative. The stretch row mirror_mismatch takes its 3 sigma of the same figure: of a magnitude the mean
-is about 0.8 sigma and the spread about 0.6 sigma of the signed error, so mean + 3 sigma of the magnitude is
-about 2.6 sigma of the signed error, not 3. At the measured 0.42 % the signed 3 sigma is 1.26 %, still inside
-1.5 %, so the verdict holds, but the row is milder than its words for a larger spread.
+`signoff sim signoff/primitives.toml mirror --corner tt --samples 40`, 2026-12-25 01:33 UTC, commit 262520d with
+uncommitted changes; the extracted cell, kit models libs.tech/combined, tt, 27 C, VDD 1.8 V, signoff's fixed seeds
+1 to 40. Mean and sigma (n - 1) are taken from the 40 values of ratio_err_pct in the run's logs
+(build/signoff/primitives.sim.mirror/spec/mirror/tt_sample_N/run.log); they give the two values that signoff's
+mirror_mismatch row prints.
+
+| figure (signed ratio error, %) | mirror_pmos_cc |
+|---|---|
+| least and greatest of the 40 samples | -0.759 / +0.925 % |
+| mean | +0.078 % |
+| sigma | 0.417 % |
+| mean - 3 sigma / mean + 3 sigma | -1.172 / +1.328 % (stretch bound -1.5 / +1.5 %: met) |
+| sigma against the bandgap budget (0.4 %, architecture section 2) | 0.017 % over |
+| output current | 3.970 to 4.037 uA, sigma 0.0167 uA |
+
+The bench printed a magnitude until review 2 (finding N6), so mirror_mismatch took its 3 sigma over folded
+values, about 2.6 sigma of the signed error; the bench now prints the signed error, mirror_ratio bounds it at -1
+and +1 %, and the 3 sigma above is taken about the true mean (+0.078 %). The last column of the sizing table
+above (mean + 3 sigma of the magnitude) was taken with the folded bench and is kept as it was run. The sigma
+(0.417 %) is 0.017 % over the 0.4 % that the bandgap's mismatch budget gives the branch-3/branch-b mirror; this
+cell has 2 and 4 units, the bandgap's branches b and 3 have 1 and 2, so the bandgap's own mismatch row (not run
+yet) is the judge.
+
+## mirror_pmos_cc_lvt: the lvt cell
+
+Why it exists (review 2, N1; architecture section 2): review 2 found VSG = 1.33 V for a 6/12 um pfet_01v8 unit
+at 1 uA, tt, -20 C, and 0.83 V for pfet_01v8_lvt of the same size (figures of the review, not rerun here), which
+leaves the amplifier no output range at VDD 1.62 V; so the bandgap's mirrors (bandgap_mirror, bandgap_cascode)
+are lvt, and the lvt form is signed off as a second cell of signoff/primitives.toml.
+
+Parameter set `[mirror_pmos_cc_lvt]` of designs/primitives.toml: the primitive mirror_pmos_cc with device
+sky130_fd_pr__pfet_01v8_lvt, W 6 um, L 12 um (the lvt generator's lmin is 0.35 um, read from the kit's
+sky130A.tcl), A 2 and B 4 units, row `D B A B B A B D`: the drawing of mirror_pmos_cc with the kit generator's lvt
+unit (the same metal, plus lvtn). Bench `benches/primitives/mirror_lvt.sp` (mirror.sp on this cell); row
+`mirror_lvt_ratio`, the project's own [[spec]] in signoff/primitives.toml, bounds the signed error at -1 and
++1 % at the points of the locked mirror_ratio (`signoff validate` accepts it). No mismatch row holds this cell:
+the locked file has none for it and none was added; its mismatch figures are below as run.
+
+| figure | value | run |
+|---|---|---|
+| drc (Magic full rules and the KLayout deck) | no violation | signoff run, above |
+| lvs | 24 devices and 5 ports match | signoff run, above |
+| pex wiring capacitance | 350.3 fF | signoff run, above |
+| cell area | 2455.5 um2 | signoff run, above (mirror_pmos_cc_lvt.area_um2) |
+| make check-geometry | ring closed round every device, 18 dummies in place, centroids of DA/DB coincide, at the grid's centre | 2026-12-25 01:30 UTC, same tree |
+| mirror_lvt_ratio, ratio_err_pct (signed) | -5.9e-10 % to +1.1e-9 % over 30 points (5 corners x -20/27/85 C x 1.62/1.98 V); worst +1.1e-9 % at ss, 27 C, 1.98 V (bound -1 to +1 %): pass | signoff run, above |
+| mismatch, 40 samples (seeds 1 to 40) at tt, 27 C, 1.8 V: least / greatest | -1.247 / +1.195 % | `signoff sim signoff/primitives.toml mirror_lvt --corner tt --samples 40`, 2026-12-25 01:33 UTC, commit 262520d with uncommitted changes; mean and sigma (n - 1) from the run's logs, as above |
+| mean | +0.022 % | same run |
+| sigma | 0.527 % | same run |
+| mean - 3 sigma / mean + 3 sigma | -1.559 / +1.603 % | same run; outside the -1.5 / +1.5 % that mirror_mismatch sets the pfet_01v8 cell (no row judges the lvt cell) |
+| sigma against the bandgap budget (0.4 %) | 0.127 % over | same run |
+| output current | 3.950 to 4.048 uA, sigma 0.0211 uA | same run |
+
+The lvt unit of the same W x L matches worse: sigma 0.527 % against 0.417 % for pfet_01v8, at the same seeds.
+The bandgap's mirrors are lvt units of this size, and this cell's sigma is over the 0.4 % mirror share of the
+Vref mismatch budget; the bandgap's own mismatch row (not run yet) will judge the sum.
+
+The cascode form (sources = "branch", ports D<branch>..., G, S<branch>..., NW) has no standalone cell in
+signoff/primitives.toml; it is drawn only as bandgap_cascode (designs/bandgap.toml), which `make check-geometry`
+passed on the same tree (2026-12-25 01:30 UTC); drc, lvs and pex judge it only inside the bandgap's layout,
+which is not drawn yet (rows bandgap:drc:bandgap, bandgap:lvs:bandgap and bandgap:pex:bandgap of signoff/pending).
