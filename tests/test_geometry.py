@@ -193,6 +193,8 @@ def test_every_cell_that_views_draws_passes(tmp_path, root, monkeypatch):
     monkeypatch.chdir(tmp_path)
     assert views(tmp_path, tmp_path / "designs", tmp_path / "build", None) == 0
     for cell in designs.load_all(tmp_path / "designs"):
+        if not getattr(cell, "drawn", True):
+            continue            # a block with no layout writer yet (the bandgap): OPEN, see the test below
         findings = check_cell(cell.name, geometry.expect(cell), tmp_path / "build" / "gds" / f"{cell.name}.gds")
         assert findings == [], findings
 
@@ -237,3 +239,21 @@ def test_mim_dummies_against_a_wrong_pattern(tmp_path, wrong, words):
     assert check_cell(cell.name, Expect(None, "CB", cell.row_patterns), gds) == []
     findings = check_cell(cell.name, Expect(None, "CB", list(wrong)), gds)
     assert any(words in f for f in findings), findings
+
+
+def test_block_with_no_layout_is_open_only_while_its_drc_row_is_pending(tmp_path, root):
+    """The bandgap has no layout writer yet: the check prints it OPEN while bandgap:drc:bandgap stands in
+    signoff/pending, and a finding once that row is gone."""
+    bandgap = [c for c in designs.load(root / "designs" / "bandgap.toml") if not getattr(c, "drawn", True)]
+    assert [c.name for c in bandgap] == ["bandgap"]
+    signoff_dir = tmp_path / "signoff"
+    signoff_dir.mkdir()
+    (signoff_dir / "bandgap.toml").write_text('[library]\ncells = ["bandgap"]\n')
+    gds = tmp_path / "gds"
+    gds.mkdir()
+    (signoff_dir / "pending").write_text("bandgap:drc:bandgap    the bandgap layout is not drawn yet\n")
+    lines, findings = geometry.run(gds, bandgap, signoff_dir, signoff_dir / "pending")
+    assert findings == 0 and lines[0].startswith("OPEN bandgap:"), lines
+    (signoff_dir / "pending").write_text("# nothing open\n")
+    lines, findings = geometry.run(gds, bandgap, signoff_dir, signoff_dir / "pending")
+    assert findings == 1 and lines[0].startswith("FAIL bandgap: gds:"), lines

@@ -11,6 +11,8 @@
 *   their working point, so that .op does not land in the zero-current state; the operating check still judges
 *   the result.
 .title bandgap dc bench
+* tight tolerances: with ngspice's reltol of 1e-3 the core's solution moves by up to 0.7 mV from point to point
+.options reltol=1e-6 vntol=1e-9 abstol=1e-14
 
 VDD vdd 0 {vdd}
 XDUT vdd 0 vref iptat vbu vbl bandgap

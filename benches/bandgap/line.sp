@@ -13,6 +13,8 @@
 * Until the block has its start-up, .nodeset places the core's inner nodes near their working point at the
 *   sweep's first point (1.98 V); the sweep follows the solution from there, and the operating check judges it.
 .title bandgap line bench
+* tight tolerances: with ngspice's reltol of 1e-3 the core's solution moves by up to 0.7 mV from point to point
+.options reltol=1e-6 vntol=1e-9 abstol=1e-14
 
 VDD vdd 0 1.98
 XDUT vdd 0 vref iptat vbu vbl bandgap
@@ -50,12 +52,13 @@ while i < n
   end
   let i = i + 1
 end
+let vref_ref = ok * vref_1v8 + (1 - ok)
 let vdd_low = 10
-let inside = 1
+let inside = ok
 let i = 0
 while i < n
   if inside > 0.5
-    if abs(vr[i] / vref_1v8 - 1) <= 0.01
+    if abs(vr[i] / vref_ref - 1) <= 0.01
       let vdd_low = vdd_v[i]
     else
       let inside = 0

@@ -15,6 +15,8 @@
 * Until the block has its start-up, .nodeset places the core's inner nodes near their working point at the
 *   sweep's first point (-20 C); the sweep follows the solution from there, and the operating check judges it.
 .title bandgap temperature bench
+* tight tolerances: with ngspice's reltol of 1e-3 the core's solution moves by up to 0.7 mV from point to point
+.options reltol=1e-6 vntol=1e-9 abstol=1e-14
 
 VDD vdd 0 {vdd}
 XDUT vdd 0 vref iptat vbu vbl bandgap
@@ -33,7 +35,7 @@ let vr = v(vref)
 let dv = v(xdut.va) - v(xdut.ve2)
 * figures: begin (tests/test_bandgap_benches.py runs these lines on made-up curves)
 let ok = (vecmin(vr) ge 0.675) and (vecmax(vr) le 0.825)
-let tc_box = (vecmax(vr) - vecmin(vr)) / (mean(vr) * 105) * 1e6
+let tc_box = (vecmax(vr) - vecmin(vr)) / ((ok * mean(vr) + (1 - ok)) * 105) * 1e6
 let dt = t - mean(t)
 let slope = mean(dt * (dv - mean(dv))) / mean(dt * dt)
 let slope_err = abs(slope / (8.617333e-5 * ln(10)) - 1) * 100

@@ -14,7 +14,7 @@ section 2, Fig. 1 and equations (1) to (3), redrawn for sky130A's 1.8 V devices:
   its tail is an NMOS mirror (a second pair_nmos, side A diode-connected, side B the tail) fed by one lvt unit on
   VBIASU (amp_bias), so the tail current is drawn from the core;
 - the cascode gates VBIASL sit at the tap between R4A and R4B: branch 3's own current sets them (k I R4B, about
-  0.28 V), so the cascode bias is drawn from the core and takes no current of its own.
+  0.32 V), so the cascode bias is drawn from the core and takes no current of its own.
 The mirrors are pfet_01v8_lvt (review 2, N1). VBIASU and VBIASL are ports for the start-up bench (architecture
 section 1, Settling); leave them open in use. IPTAT is the port of the PTAT current output; the output itself and
 the start-up circuit (paper, Fig. 2) are the next step and stand in signoff/pending, so IPTAT is not yet joined to
@@ -73,7 +73,7 @@ class Bandgap:
     amp_tail: PairNmos
     amp_bias: MirrorPmosCC
     vref_target_mv: float = 750.0     # the sizing script's targets (pigment_ring/sizing.py)
-    vbiasl_target_mv: float = 280.0
+    vbiasl_target_mv: float = 320.0
     i1_ua: float = 0.45               # the PTAT current dVBE / R2 at 27 C that the sizing starts from
     drawn = False                     # no layout writer yet
     roles = tuple(ROLES)              # the fields that name a child cell in designs/bandgap.toml

@@ -390,6 +390,7 @@ def run(gds_dir: Path, cells: list, signoff_dir: Path, pending: Path) -> tuple[l
             elif n in by_name:
                 lines.append(f"FAIL {n}: gds: a block with no layout writer yet, and its drc row is not open in "
                              f"signoff/pending")
+                findings += 1
             else:
                 lines.append(f"FAIL {n}: gds: a cell of signoff/ with no parameter set in designs/")
                 findings += 1

@@ -1,0 +1,225 @@
+"""The arithmetic of the bandgap's benches (benches/bandgap/dc.sp, temp.sp and line.sp): each deck's lines between
+'* figures: begin' and '* figures: end', run by ngspice on made-up values and curves, against hand figures from
+the definitions of ../shared/architecture.md section 1 (operating check, box TC, dVBE slope, line regulation,
+lowest supply). ngspice must be on PATH: without it these fail, they never skip."""
+import math
+
+import pytest
+
+from bench_lines import marked_lines, run_ngspice
+
+SLOPE_TARGET = 8.617333e-5 * math.log(10)        # (k/q) ln(kN) for k = 2, N = 5: 198.42 uV/K
+T_UP = "let t = vector(106) - 20"                  # the temp bench's sweep, -20..85 C in 1 C steps
+T_DOWN = "let t = 85 - vector(106)"                # the same points in the other order, 85..-20 C
+VDD_DOWN = "let vdd_v = 1.98 - vector(99) * 0.01"  # the line bench's sweep, 1.98 V down to 1.00 V in 10 mV steps
+
+
+def run_figures(root, tmp_path, bench: str, made_up: list[str], figures: list[str]) -> dict[str, float]:
+    """The bench's figures lines on the vectors that `made_up` defines; a dummy .op gives the run its plot."""
+    lines = [f".title figures of benches/bandgap/{bench} on made-up values", "VDUMMY d 0 0", "RDUMMY d 0 1k",
+             ".control", "set num_threads=1", "op", *made_up,
+             *marked_lines(root / "benches" / "bandgap" / bench, "figures"),
+             *(f"print {name}" for name in figures), ".endc", ".end"]
+    f = run_ngspice(tmp_path, lines)
+    missing = [name for name in figures if name not in f]
+    if missing:
+        raise RuntimeError(f"the bench's lines did not run: no {missing}")
+    return f
+
+
+# ---- dc.sp: vref_mv and idd_ua ----------------------------------------------------------------------------
+
+def run_dc(root, tmp_path, vref_v: float, idd_a: float) -> dict[str, float]:
+    return run_figures(root, tmp_path, "dc.sp", [f"let vref_v = {vref_v!r}", f"let idd_a = {idd_a!r}"],
+                       ["vref_mv", "idd_ua"])
+
+
+def test_dc_live_point_gives_vref_and_idd_in_mv_and_ua(root, tmp_path):
+    f = run_dc(root, tmp_path, 0.7612, 7.34e-6)
+    assert f["vref_mv"] == pytest.approx(761.2, rel=1e-6)
+    assert f["idd_ua"] == pytest.approx(7.34, rel=1e-6)
+
+
+@pytest.mark.parametrize("vref_v,live", [(0.6749, False), (0.6751, True), (0.8249, True), (0.8251, False)])
+def test_dc_operating_check_just_past_and_inside_each_limit(root, tmp_path, vref_v, live):
+    """Vref 0.1 mV outside 675..825 mV prints the failing values vref 0 mV and idd 1e3 uA; 0.1 mV inside does not."""
+    f = run_dc(root, tmp_path, vref_v, 6.0e-6)
+    if live:
+        assert f["vref_mv"] == pytest.approx(vref_v * 1000, rel=1e-6)
+        assert f["idd_ua"] == pytest.approx(6.0, rel=1e-6)
+    else:
+        assert f["vref_mv"] == 0 and f["idd_ua"] == pytest.approx(1e3, rel=1e-9)
+
+
+def test_dc_dead_core_prints_failing_values(root, tmp_path):
+    f = run_dc(root, tmp_path, 0.0, 0.0)
+    assert f["vref_mv"] == 0 and f["idd_ua"] == pytest.approx(1e3, rel=1e-9)
+
+
+def test_dc_lines_without_vref_fail(root, tmp_path):
+    with pytest.raises(RuntimeError, match="did not run"):
+        run_figures(root, tmp_path, "dc.sp", ["let idd_a = 6e-6"], ["vref_mv", "idd_ua"])
+
+
+@pytest.mark.parametrize("text", ["* dc bench with its markers lost\n.end\n",
+                                  "* dc bench\n* figures: begin\nlet vref_mv = 0\n.end\n"])
+def test_deck_without_figures_markers_fails(tmp_path, text):
+    deck = tmp_path / "dc.sp"
+    deck.write_text(text)
+    with pytest.raises(AssertionError, match="lost its figures markers"):
+        marked_lines(deck, "figures")
+
+
+# ---- temp.sp: tc_ppm and dvbe_slope_err_pct ---------------------------------------------------------------
+
+def run_temp(root, tmp_path, vr: str, dv: str = f"0.1 + {SLOPE_TARGET!r} * (t - 27)",
+             t: str = T_UP) -> dict[str, float]:
+    return run_figures(root, tmp_path, "temp.sp", [t, f"let vr = {vr}", f"let dv = {dv}"],
+                       ["tc_ppm", "dvbe_slope_err_pct"])
+
+
+@pytest.mark.parametrize("tc_hand,sign,meets", [(40.1, 1, False), (39.9, 1, True), (40.1, -1, False),
+                                                (39.9, -1, True)])
+def test_temp_straight_line_box_tc_just_past_and_inside_40_ppm(root, tmp_path, tc_hand, sign, meets):
+    """vr = 0.75 + s (t - 32.5): mean 0.75 V (32.5 C is the sweep's mean), max - min = |s| x 105 C, so by hand
+    tc = |s| / 0.75 V x 1e6; rising (largest at 85 C) and falling (largest at -20 C)."""
+    s = sign * tc_hand * 1e-6 * 0.75
+    f = run_temp(root, tmp_path, f"0.75 + {s!r} * (t - 32.5)")
+    assert f["tc_ppm"] == pytest.approx(tc_hand, rel=1e-5)
+    assert (f["tc_ppm"] <= 40) is meets
+    assert f["dvbe_slope_err_pct"] == pytest.approx(0, abs=1e-4)
+
+
+@pytest.mark.parametrize("t", [T_UP, T_DOWN])
+def test_temp_parabola_box_tc_in_either_temperature_order(root, tmp_path, t):
+    """vr = 0.76 - a (t - 33)^2: maximum 0.76 V at 33 C, minimum at -20 C (53^2 against 52^2 at 85 C), so
+    max - min = a x 2809; mean of (t - 33)^2 over -20..85 C is 99269 / 106 = 936.5. The sweep given from 85 C
+    down puts the least value at the end instead of the start; the figure is the same."""
+    a = 1e-7
+    hand = a * 2809 / ((0.76 - a * 936.5) * 105) * 1e6      # 3.521 ppm/C
+    f = run_temp(root, tmp_path, f"0.76 - {a!r} * (t - 33) * (t - 33)", t=t)
+    assert f["tc_ppm"] == pytest.approx(hand, rel=1e-5)
+
+
+@pytest.mark.parametrize("t", [T_UP, T_DOWN])
+@pytest.mark.parametrize("factor,hand_pct,meets", [(1.0, 0.0, True), (1.05, 5.0, None), (1.049, 4.9, True),
+                                                   (0.951, 4.9, True), (1.051, 5.1, False), (0.949, 5.1, False)])
+def test_temp_dvbe_slope_against_hand_calculation(root, tmp_path, t, factor, hand_pct, meets):
+    """dv a straight line of slope factor x 198.42 uV/K: the error is |factor - 1| x 100 % by hand, given with
+    temperature rising and falling along the vectors."""
+    f = run_temp(root, tmp_path, "0.75 + 0 * t", dv=f"0.1 + {factor * SLOPE_TARGET!r} * (t - 27)", t=t)
+    assert f["dvbe_slope_err_pct"] == pytest.approx(hand_pct, abs=1e-4)
+    if meets is not None:
+        assert (f["dvbe_slope_err_pct"] <= 5) is meets
+    assert f["tc_ppm"] == pytest.approx(0, abs=1e-6)
+
+
+def test_temp_dead_core_prints_failing_values(root, tmp_path):
+    f = run_temp(root, tmp_path, "0 * t", dv="0 * t")
+    assert f["tc_ppm"] == pytest.approx(1e6, rel=1e-9)
+    assert f["dvbe_slope_err_pct"] == pytest.approx(1e3, rel=1e-9)
+
+
+@pytest.mark.parametrize("value,live", [(0.6749, False), (0.6751, True), (0.8249, True), (0.8251, False)])
+def test_temp_one_point_just_past_and_inside_the_operating_window(root, tmp_path, value, live):
+    """vr = 0.75 V flat but at 50 C: 0.1 mV outside 675..825 mV fails both figures, 0.1 mV inside gives by hand
+    tc = |value - 0.75| / (mean x 105) x 1e6 with mean = 0.75 + (value - 0.75) / 106."""
+    f = run_temp(root, tmp_path, f"0.75 + {value - 0.75!r} * (abs(t - 50) lt 0.5)")
+    if live:
+        mean = 0.75 + (value - 0.75) / 106
+        assert f["tc_ppm"] == pytest.approx(abs(value - 0.75) / (mean * 105) * 1e6, rel=1e-5)
+        assert f["dvbe_slope_err_pct"] == pytest.approx(0, abs=1e-4)
+    else:
+        assert f["tc_ppm"] == pytest.approx(1e6, rel=1e-9)
+        assert f["dvbe_slope_err_pct"] == pytest.approx(1e3, rel=1e-9)
+
+
+# ---- line.sp: reg_mv_per_v and vdd_min_v ------------------------------------------------------------------
+
+def run_line(root, tmp_path, vr: str) -> dict[str, float]:
+    return run_figures(root, tmp_path, "line.sp", [VDD_DOWN, f"let vr = {vr}"], ["reg_mv_per_v", "vdd_min_v"])
+
+
+def at(vdd: float) -> str:
+    """1 at the sweep's point vdd, 0 elsewhere."""
+    return f"(abs(vdd_v - {vdd!r}) lt 0.001)"
+
+
+def test_line_flat_vref_gives_zero_and_the_sweep_end(root, tmp_path):
+    f = run_line(root, tmp_path, "0.75 + 0 * vdd_v")
+    assert f["reg_mv_per_v"] == pytest.approx(0, abs=1e-9)
+    assert f["vdd_min_v"] == pytest.approx(1.00, abs=1e-6)
+
+
+@pytest.mark.parametrize("a,hand,meets", [(5.01e-3, 5.01, False), (4.99e-3, 4.99, True), (-5.01e-3, 5.01, False),
+                                          (-4.99e-3, 4.99, True)])
+def test_line_straight_line_just_past_and_inside_5_mv_per_v(root, tmp_path, a, hand, meets):
+    """vr = 0.75 + a (VDD - 1.8): over 1.62..1.98 V max - min = |a| x 0.36 V, so |a| x 1000 mV/V by hand (the line
+    goes on below 1.62 V, which must not count); largest at 1.98 V or at 1.62 V."""
+    f = run_line(root, tmp_path, f"0.75 + {a!r} * (vdd_v - 1.8)")
+    assert f["reg_mv_per_v"] == pytest.approx(hand, rel=1e-5)
+    assert (f["reg_mv_per_v"] <= 5) is meets
+
+
+@pytest.mark.parametrize("top_mv,bottom_mv", [(0.9, -0.9), (-0.9, 0.9), (1.8, 0.0), (-1.8, 0.0), (0.0, 1.8),
+                                              (0.0, -1.8)])
+def test_line_extremes_at_the_window_ends_in_both_orders(root, tmp_path, top_mv, bottom_mv):
+    """vr = 0.75 V flat but at 1.98 V and at 1.62 V, the window's end points: max - min = 1.8 mV, so 5.0 mV/V."""
+    f = run_line(root, tmp_path, f"0.75 + {top_mv * 1e-3!r} * {at(1.98)} + {bottom_mv * 1e-3!r} * {at(1.62)}")
+    assert f["reg_mv_per_v"] == pytest.approx(5.0, rel=1e-5)
+
+
+@pytest.mark.parametrize("excursion", [0.5, -0.75])
+def test_line_points_below_1v62_do_not_enter_regulation(root, tmp_path, excursion):
+    """vr = 0.75 V down to 1.62 V, then 1.25 V or 0 V from 1.61 V down: regulation 0, lowest supply 1.62 V."""
+    f = run_line(root, tmp_path, f"0.75 + {excursion!r} * (vdd_v lt 1.615)")
+    assert f["reg_mv_per_v"] == pytest.approx(0, abs=1e-9)
+    assert f["vdd_min_v"] == pytest.approx(1.62, abs=1e-6)
+
+
+@pytest.mark.parametrize("offset,hand_v", [(0.0099, 1.40), (-0.0099, 1.40), (0.0101, 1.41), (-0.0101, 1.41)])
+def test_line_lowest_supply_at_the_1_percent_boundary(root, tmp_path, offset, hand_v):
+    """vr = 0.75 V from 1.98 V to 1.41 V, 0.75 (1 + offset) at 1.40 V and 2 % off below: 0.99 % at 1.40 V is still
+    inside (1.40 V), 1.01 % is out (1.41 V), above or below the value at 1.8 V."""
+    sign = 1 if offset > 0 else -1
+    f = run_line(root, tmp_path, f"0.75 * (1 + {offset!r} * {at(1.40)} + {sign * 0.02!r} * (vdd_v lt 1.395))")
+    assert f["vdd_min_v"] == pytest.approx(hand_v, abs=1e-6)
+
+
+def test_line_lowest_supply_needs_every_vdd_above_inside(root, tmp_path):
+    """vr 2 % low from 1.70 V to 1.61 V and back at 0.75 V from 1.60 V down: lowest supply 1.71 V, not 1.00 V;
+    regulation 15 mV / 0.36 V = 41.67 mV/V."""
+    f = run_line(root, tmp_path, "0.75 - 0.015 * (vdd_v lt 1.705) * (vdd_v gt 1.605)")
+    assert f["vdd_min_v"] == pytest.approx(1.71, abs=1e-6)
+    assert f["reg_mv_per_v"] == pytest.approx(15 / 0.36, rel=1e-5)
+
+
+def test_line_sag_that_stays_inside_gives_the_sweep_end(root, tmp_path):
+    """vr falls linearly to 0.9 % under its 1.8 V value at 1.00 V: never out of the band, lowest supply 1.00 V."""
+    f = run_line(root, tmp_path, "0.75 * (1 - 0.009 * (1.8 - vdd_v) / 0.8 * (vdd_v lt 1.8))")
+    assert f["vdd_min_v"] == pytest.approx(1.00, abs=1e-6)
+
+
+def test_line_out_of_band_at_the_top_gives_failing_lowest_supply(root, tmp_path):
+    """vr at 1.98 V already 2 % over its 1.8 V value: no VDD qualifies, vdd_min_v is the failing 10."""
+    f = run_line(root, tmp_path, f"0.75 + 0.015 * {at(1.98)}")
+    assert f["vdd_min_v"] == pytest.approx(10, rel=1e-9)
+
+
+@pytest.mark.parametrize("value,live", [(0.6749, False), (0.6751, True), (0.8249, True), (0.8251, False)])
+def test_line_one_point_just_past_and_inside_the_operating_window(root, tmp_path, value, live):
+    """vr = 0.75 V flat but at 1.70 V: 0.1 mV outside 675..825 mV fails both figures (1e3 mV/V, 10 V); 0.1 mV
+    inside gives |value - 0.75| / 0.36 V by hand, and 1.71 V (the point is 10 % off)."""
+    f = run_line(root, tmp_path, f"0.75 + {value - 0.75!r} * {at(1.70)}")
+    if live:
+        assert f["reg_mv_per_v"] == pytest.approx(abs(value - 0.75) / 0.36 * 1000, rel=1e-5)
+        assert f["vdd_min_v"] == pytest.approx(1.71, abs=1e-6)
+    else:
+        assert f["reg_mv_per_v"] == pytest.approx(1e3, rel=1e-9)
+        assert f["vdd_min_v"] == pytest.approx(10, rel=1e-9)
+
+
+def test_line_dead_core_prints_failing_values(root, tmp_path):
+    f = run_line(root, tmp_path, "0 * vdd_v")
+    assert f["reg_mv_per_v"] == pytest.approx(1e3, rel=1e-9)
+    assert f["vdd_min_v"] == pytest.approx(10, rel=1e-9)
