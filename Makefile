@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := primitives bandgap pierce
 
-.PHONY: views check-geometry signoff test bandgap clean pending
+.PHONY: views check-geometry signoff test bandgap size tc-kit-lib clean pending
 
 # Empties build/{netlists,tcl,mag,gds}, renders every netlist and draws every cell of designs/*.toml with Magic.
 views:
@@ -28,10 +28,23 @@ test:
 	$(MAKE) views
 	$(MAKE) check-geometry
 	$(MAKE) signoff
+	$(MAKE) tc-kit-lib
 	$(MAKE) pending
 
-# The main job: views and the bandgap's sign-off (sizing report and datasheet are still pending rows).
+# The bandgap's k and N sizing (pigment_ring/sizing.py): prints hand and simulated Vref and box TC on both model
+# sets and writes the resistor counts into designs/bandgap.toml, or refuses (exit 1) above 20 ppm/C at tt.
+size:
+	$(PYTHON) -m pigment_ring size
+
+# Stand-in of the tool: row own:res-xhigh-po-tc: the bandgap's temp bench on its schematic with the kit's
+# sky130.lib.spice (res_xhigh_po with its TC) at every corner and VDD of tc_box; fails above 40 ppm/C.
+tc-kit-lib:
+	$(PYTHON) -m pigment_ring tc-kit-lib
+
+# The main job: views, the sizing report (written nowhere; a refusal is printed, not fatal here) and the bandgap's
+# sign-off (the datasheet is still a pending row).
 bandgap: views
+	-$(PYTHON) -m pigment_ring size --dry-run
 	$(SIGNOFF) run signoff/bandgap.toml -v
 
 clean:

@@ -1,6 +1,7 @@
 """Command line of pigment_ring: `python -m pigment_ring views` draws every cell of designs/*.toml;
 `python -m pigment_ring check-geometry build/gds` checks rings, dummies and centroids in each cell's GDS
-(pigment_ring/checks/geometry.py says how).
+(pigment_ring/checks/geometry.py says how); `python -m pigment_ring size` sizes the bandgap's resistor string
+(pigment_ring/sizing.py says how).
 
 views: empties build/netlists, build/tcl, build/mag and build/gds (design review DR6), renders each cell's
 netlist from its template into build/netlists/CELL.spice, writes its Magic script to build/tcl/CELL.tcl, and
@@ -12,6 +13,7 @@ validate.
 from __future__ import annotations
 
 import argparse
+import os
 import shutil
 import sys
 import time
@@ -70,6 +72,33 @@ def check_geometry(gds_dir: Path, design_dir: Path, signoff_dir: Path) -> int:
     return 1 if findings else 0
 
 
+def size(root: Path, design: Path, run_dir: Path, write: bool) -> int:
+    from . import sizing
+    try:
+        report = sizing.size(root, design, run_dir, workers=min(6, os.cpu_count() or 1), write=write)
+    except sizing.SizingError as err:
+        print(f"size: FAIL {err}")
+        return 1
+    for line in report.lines:
+        print(line)
+    if report.refused:
+        print(f"size: REFUSED {report.refused}")
+        return 1
+    return 0
+
+
+def tc_kit_lib(root: Path, design: Path, run_dir: Path) -> int:
+    from . import sizing
+    try:
+        lines = sizing.kit_library_tc(root, design, run_dir, workers=min(6, os.cpu_count() or 1))
+    except sizing.SizingError as err:
+        print(f"tc-kit-lib: FAIL {err}")
+        return 1
+    for line in lines:
+        print(line)
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m pigment_ring")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -81,7 +110,19 @@ def main(argv: list[str] | None = None) -> int:
     g.add_argument("gds_dir", nargs="?", default="build/gds")
     g.add_argument("--designs", default="designs")
     g.add_argument("--signoff", default="signoff")
+    s = sub.add_parser("size", help="the bandgap's k and N sizing: resistor counts into designs/bandgap.toml")
+    s.add_argument("--design", default="designs/bandgap.toml")
+    s.add_argument("--run-dir", default="build/size")
+    s.add_argument("--dry-run", action="store_true", help="print the figures, write nothing")
+    k = sub.add_parser("tc-kit-lib", help="the bandgap's box TC on the kit's sky130.lib.spice at every corner and "
+                                           "VDD of tc_box (stand-in of own:res-xhigh-po-tc)")
+    k.add_argument("--design", default="designs/bandgap.toml")
+    k.add_argument("--run-dir", default="build/tc-kit-lib")
     args = parser.parse_args(argv)
+    if args.command == "tc-kit-lib":
+        return tc_kit_lib(Path("."), Path(args.design), Path(args.run_dir))
+    if args.command == "size":
+        return size(Path("."), Path(args.design), Path(args.run_dir), not args.dry_run)
     if args.command == "check-geometry":
         return check_geometry(Path(args.gds_dir), Path(args.designs), Path(args.signoff))
     if args.command == "views":
