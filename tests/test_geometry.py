@@ -243,7 +243,7 @@ def test_mim_dummies_against_a_wrong_pattern(tmp_path, wrong, words):
 
 def test_block_with_no_layout_is_open_only_while_its_drc_row_is_pending(tmp_path, root):
     """The bandgap has no layout writer yet: the check prints it OPEN while bandgap:drc:bandgap stands in
-    signoff/pending, and a finding once that row is gone."""
+    signoff/pending, and a finding once that row is gone (its configuration names a layout path)."""
     bandgap = [c for c in designs.load(root / "designs" / "bandgap.toml") if not getattr(c, "drawn", True)]
     assert [c.name for c in bandgap] == ["bandgap"]
     signoff_dir = tmp_path / "signoff"
@@ -255,5 +255,23 @@ def test_block_with_no_layout_is_open_only_while_its_drc_row_is_pending(tmp_path
     lines, findings = geometry.run(gds, bandgap, signoff_dir, signoff_dir / "pending")
     assert findings == 0 and lines[0].startswith("OPEN bandgap:"), lines
     (signoff_dir / "pending").write_text("# nothing open\n")
+    lines, findings = geometry.run(gds, bandgap, signoff_dir, signoff_dir / "pending")
+    assert findings == 1 and lines[0].startswith("FAIL bandgap: gds:"), lines
+
+
+def test_block_with_no_layout_is_open_only_while_its_configuration_gives_none(tmp_path, root):
+    """With layout = "" in its signoff configuration (signoff then judges the schematic and fails the rows' layout
+    items) the undrawn bandgap is OPEN; once the configuration names a layout path and no GDS is there, it is a
+    finding."""
+    bandgap = [c for c in designs.load(root / "designs" / "bandgap.toml") if not getattr(c, "drawn", True)]
+    signoff_dir = tmp_path / "signoff"
+    signoff_dir.mkdir()
+    (signoff_dir / "pending").write_text("# nothing open\n")
+    gds = tmp_path / "gds"
+    gds.mkdir()
+    (signoff_dir / "bandgap.toml").write_text('[library]\ncells = ["bandgap"]\nlayout = ""\n')
+    lines, findings = geometry.run(gds, bandgap, signoff_dir, signoff_dir / "pending")
+    assert findings == 0 and lines[0] == 'OPEN bandgap: no GDS; signoff/bandgap.toml gives it no layout yet (layout = "")'
+    (signoff_dir / "bandgap.toml").write_text('[library]\ncells = ["bandgap"]\nlayout = "build/gds/{cell}.gds"\n')
     lines, findings = geometry.run(gds, bandgap, signoff_dir, signoff_dir / "pending")
     assert findings == 1 and lines[0].startswith("FAIL bandgap: gds:"), lines

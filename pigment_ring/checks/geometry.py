@@ -23,7 +23,9 @@ licon, li, mcon, metal1, via1, metal2, via2, metal3, via3, metal4, capm) named b
 The parameter set gives only what is expected: the ring's kind, the tie net, the pattern and the groups. The list
 of cells comes from designs/*.toml and from the cells of signoff/*.toml, so a cell with no GDS is a finding,
 unless its layout is still an open row of signoff/pending (NAME:drc:CELL), which is printed as OPEN; a block of
-designs/ whose layout is not drawn yet (the bandgap) is OPEN on the same terms, and a finding otherwise.
+designs/ whose layout is not drawn yet (the bandgap) is OPEN on the same terms, or while its signoff configuration
+gives it no layout (layout = "", under which signoff judges its rows on the schematic and fails each row's layout
+item, so the rows stand in signoff/pending), and a finding otherwise.
 """
 from __future__ import annotations
 
@@ -358,6 +360,23 @@ def signoff_cells(folder: Path) -> list[str]:
     return names
 
 
+def unlaid_cells(folder: Path) -> dict[str, str]:
+    """Cells to which a signoff configuration gives no layout (layout = ""), with the configuration's file name."""
+    out = {}
+    for path in sorted(folder.glob("*.toml")):
+        if path.name.endswith(".limits.toml"):
+            continue
+        data = tomllib.loads(path.read_text())
+        library = data.get("library", {})
+        for name in library.get("cells", []):
+            if library.get("layout") == "":
+                out[name] = path.name
+        for cell in data.get("cell", []):
+            if "name" in cell and cell.get("layout", library.get("layout")) == "":
+                out[cell["name"]] = path.name
+    return out
+
+
 def pending_layouts(path: Path) -> dict[str, str]:
     """Cells whose layout is an open row of signoff/pending (NAME:drc:CELL), with the row's key."""
     out = {}
@@ -381,15 +400,18 @@ def run(gds_dir: Path, cells: list, signoff_dir: Path, pending: Path) -> tuple[l
         if n not in names:
             names.append(n)
     open_rows = pending_layouts(pending)
+    unlaid = unlaid_cells(signoff_dir)
     lines, findings = [], 0
     for n in names:
         gds = gds_dir / f"{n}.gds"
         if n not in by_name or not getattr(by_name[n], "drawn", True):
             if not gds.is_file() and n in open_rows:
                 lines.append(f"OPEN {n}: no GDS; its layout is the open row {open_rows[n]}")
+            elif not gds.is_file() and n in by_name and n in unlaid:
+                lines.append(f"OPEN {n}: no GDS; signoff/{unlaid[n]} gives it no layout yet (layout = \"\")")
             elif n in by_name:
-                lines.append(f"FAIL {n}: gds: a block with no layout writer yet, and its drc row is not open in "
-                             f"signoff/pending")
+                lines.append(f"FAIL {n}: gds: a block with no layout writer yet, and neither is its drc row open in "
+                             f"signoff/pending nor its layout empty in its signoff configuration")
                 findings += 1
             else:
                 lines.append(f"FAIL {n}: gds: a cell of signoff/ with no parameter set in designs/")
