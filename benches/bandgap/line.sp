@@ -1,7 +1,8 @@
 * line: line regulation and lowest supply of the bandgap (row line_regulation; stretch row lowest_supply)
 *
 * What: the bandgap, VREF unloaded, IPTAT into a diode-connected NMOS bench load (nfet_01v8, 2/1 um), VBIASU and
-*   VBIASL open; a .dc sweep of VDD downward from 1.98 V to 1.00 V in 10 mV steps (99 points).
+*   VBIASL open; a .dc sweep of VDD downward from 1.98 V to 1.00 V in 20 mV steps (50 points; 1.62, 1.8 and 1.98 V are
+*   among them; lowest supply is found to 20 mV).
 * Points: every corner at -20 / 27 / 85 C (the rows' `at`).
 * Figures (architecture section 1):
 *   reg_mv_per_v = (max - min of V(VREF) over VDD 1.62..1.98 V) / 0.36 V, in mV/V;
@@ -24,7 +25,7 @@ XLOAD iptat iptat 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 
 .control
 set num_threads=1
-dc VDD 1.98 1.00 -0.01
+dc VDD 1.98 1.00 -0.02
 let vdd_v = v(vdd)
 let vr = v(vref)
 * figures: begin (tests/test_bandgap_benches.py runs these lines on made-up curves)

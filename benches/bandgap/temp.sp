@@ -1,7 +1,8 @@
 * temp: box temperature coefficient of Vref and the dVBE slope of the bandgap (rows tc_box and dvbe_slope)
 *
 * What: the bandgap on VDD = {vdd}, VREF unloaded, IPTAT into a diode-connected NMOS bench load (nfet_01v8,
-*   2/1 um), VBIASU and VBIASL open; a .dc temp sweep from -20 C to 85 C in 1 C steps (106 points). The B-source
+*   2/1 um), VBIASU and VBIASL open; a .dc temp sweep from -20 C to 85 C in 5 C steps (22 points; the row asks 5 C or finer:
+*   1 C steps move tc_ppm by under 0.001 ppm/C at ff, 1.62 V and take 23 s a run against 4 s). The B-source
 *   BTEMP reads the simulator's own temperature at each point (V(tc) = temper).
 * Points: every corner at VDD 1.62 / 1.8 / 1.98 V (the rows' `at`).
 * Figures (architecture section 1):
@@ -29,7 +30,7 @@ RTEMP tc 0 1meg
 
 .control
 set num_threads=1
-dc temp -20 85 1
+dc temp -20 85 5
 let t = v(tc)
 let vr = v(vref)
 let dv = v(xdut.va) - v(xdut.ve2)
