@@ -22,7 +22,7 @@
 VDD vdd 0 {vdd}
 XDUT vdd 0 vref iptat vbu vbl bandgap
 XLOAD iptat iptat 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-.nodeset v(xdut.va)=0.70 v(xdut.vb)=0.70 v(xdut.ve2)=0.64 v(vref)=0.76 v(vbl)=0.28 v(xdut.tail)=0.15
+.nodeset v(xdut.va)=0.70 v(xdut.vb)=0.70 v(xdut.ve2)=0.64 v(vref)=0.76 v(vbl)=0.40 v(xdut.tail)=0.15
 + v(xdut.nbias)=0.5 v(vbu)={vdd-0.8} v(xdut.xm)={vdd-0.75} v(xdut.pa)={vdd-0.3} v(xdut.pb)={vdd-0.3}
 + v(xdut.pc)={vdd-0.3}
 

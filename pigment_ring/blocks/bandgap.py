@@ -14,7 +14,7 @@ section 2, Fig. 1 and equations (1) to (3), redrawn for sky130A's 1.8 V devices:
   its tail is an NMOS mirror (a second pair_nmos, side A diode-connected, side B the tail) fed by one lvt unit on
   VBIASU (amp_bias), so the tail current is drawn from the core;
 - the cascode gates VBIASL sit at the tap between R4A and R4B: branch 3's own current sets them (k I R4B, about
-  0.32 V), so the cascode bias is drawn from the core and takes no current of its own.
+  0.40 V), so the cascode bias is drawn from the core and takes no current of its own.
 The mirrors are pfet_01v8_lvt (review 2, N1). VBIASU and VBIASL are ports for the start-up bench (architecture
 section 1, Settling); leave them open in use. IPTAT is the port of the PTAT current output; the output itself and
 the start-up circuit (paper, Fig. 2) are the next step and stand in signoff/pending, so IPTAT is not yet joined to
