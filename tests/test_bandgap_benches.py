@@ -11,7 +11,7 @@ from bench_lines import marked_lines, run_ngspice
 SLOPE_TARGET = 8.617333e-5 * math.log(10)        # (k/q) ln(kN) for k = 2, N = 5: 198.42 uV/K
 T_UP = "let t = vector(22) * 5 - 20"              # the temp bench's sweep, -20..85 C in 5 C steps
 T_DOWN = "let t = 85 - vector(22) * 5"             # the same points in the other order, 85..-20 C
-VDD_DOWN = "let vdd_v = 1.98 - vector(50) * 0.02"  # the line bench's sweep, 1.98 V down to 1.00 V in 20 mV steps
+VDD_DOWN = "let vdd_v = 1.98 - vector(99) * 0.01"  # the line bench's sweep, 1.98 V down to 1.00 V in 10 mV steps
 
 
 def run_figures(root, tmp_path, bench: str, made_up: list[str], figures: list[str]) -> dict[str, float]:
@@ -172,26 +172,26 @@ def test_line_extremes_at_the_window_ends_in_both_orders(root, tmp_path, top_mv,
 
 @pytest.mark.parametrize("excursion", [0.5, -0.75])
 def test_line_points_below_1v62_do_not_enter_regulation(root, tmp_path, excursion):
-    """vr = 0.75 V down to 1.62 V, then 1.25 V or 0 V from 1.60 V down: regulation 0, lowest supply 1.62 V."""
+    """vr = 0.75 V down to 1.62 V, then 1.25 V or 0 V from 1.61 V down: regulation 0, lowest supply 1.62 V."""
     f = run_line(root, tmp_path, f"0.75 + {excursion!r} * (vdd_v lt 1.615)")
     assert f["reg_mv_per_v"] == pytest.approx(0, abs=1e-9)
     assert f["vdd_min_v"] == pytest.approx(1.62, abs=1e-6)
 
 
-@pytest.mark.parametrize("offset,hand_v", [(0.0099, 1.40), (-0.0099, 1.40), (0.0101, 1.42), (-0.0101, 1.42)])
+@pytest.mark.parametrize("offset,hand_v", [(0.0099, 1.40), (-0.0099, 1.40), (0.0101, 1.41), (-0.0101, 1.41)])
 def test_line_lowest_supply_at_the_1_percent_boundary(root, tmp_path, offset, hand_v):
-    """vr = 0.75 V from 1.98 V to 1.42 V, 0.75 (1 + offset) at 1.40 V and 2 % off below: 0.99 % at 1.40 V is still
-    inside (1.40 V), 1.01 % is out (1.42 V, the point above), above or below the value at 1.8 V."""
+    """vr = 0.75 V from 1.98 V to 1.41 V, 0.75 (1 + offset) at 1.40 V and 2 % off below: 0.99 % at 1.40 V is still
+    inside (1.40 V), 1.01 % is out (1.41 V), above or below the value at 1.8 V."""
     sign = 1 if offset > 0 else -1
     f = run_line(root, tmp_path, f"0.75 * (1 + {offset!r} * {at(1.40)} + {sign * 0.02!r} * (vdd_v lt 1.395))")
     assert f["vdd_min_v"] == pytest.approx(hand_v, abs=1e-6)
 
 
 def test_line_lowest_supply_needs_every_vdd_above_inside(root, tmp_path):
-    """vr 2 % low from 1.70 V to 1.62 V and back at 0.75 V from 1.60 V down: lowest supply 1.72 V, not 1.00 V;
+    """vr 2 % low from 1.70 V to 1.61 V and back at 0.75 V from 1.60 V down: lowest supply 1.71 V, not 1.00 V;
     regulation 15 mV / 0.36 V = 41.67 mV/V."""
     f = run_line(root, tmp_path, "0.75 - 0.015 * (vdd_v lt 1.705) * (vdd_v gt 1.605)")
-    assert f["vdd_min_v"] == pytest.approx(1.72, abs=1e-6)
+    assert f["vdd_min_v"] == pytest.approx(1.71, abs=1e-6)
     assert f["reg_mv_per_v"] == pytest.approx(15 / 0.36, rel=1e-5)
 
 
@@ -210,11 +210,11 @@ def test_line_out_of_band_at_the_top_gives_failing_lowest_supply(root, tmp_path)
 @pytest.mark.parametrize("value,live", [(0.6749, False), (0.6751, True), (0.8249, True), (0.8251, False)])
 def test_line_one_point_just_past_and_inside_the_operating_window(root, tmp_path, value, live):
     """vr = 0.75 V flat but at 1.70 V: 0.1 mV outside 675..825 mV fails both figures (1e3 mV/V, 10 V); 0.1 mV
-    inside gives |value - 0.75| / 0.36 V by hand, and 1.72 V (the point is 10 % off)."""
+    inside gives |value - 0.75| / 0.36 V by hand, and 1.71 V (the point is 10 % off)."""
     f = run_line(root, tmp_path, f"0.75 + {value - 0.75!r} * {at(1.70)}")
     if live:
         assert f["reg_mv_per_v"] == pytest.approx(abs(value - 0.75) / 0.36 * 1000, rel=1e-5)
-        assert f["vdd_min_v"] == pytest.approx(1.72, abs=1e-6)
+        assert f["vdd_min_v"] == pytest.approx(1.71, abs=1e-6)
     else:
         assert f["reg_mv_per_v"] == pytest.approx(1e3, rel=1e-9)
         assert f["vdd_min_v"] == pytest.approx(10, rel=1e-9)

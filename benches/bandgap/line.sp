@@ -1,8 +1,9 @@
 * line: line regulation and lowest supply of the bandgap (row line_regulation; stretch row lowest_supply)
 *
 * What: the bandgap, VREF unloaded, IPTAT into a diode-connected NMOS bench load (nfet_01v8, 2/1 um), VBIASU and
-*   VBIASL open; a .dc sweep of VDD downward from 1.98 V to 1.00 V in 20 mV steps (50 points; 1.62, 1.8 and 1.98 V are
-*   among them; lowest supply is found to 20 mV).
+*   VBIASL open; a .dc sweep of VDD downward from 1.98 V to 1.00 V in 10 mV steps (99 points). Until the block
+*   has its start-up, the sweep can fall into the core's zero-current state at one point and climb out at the next
+*   (seen in 20 mV steps at sf, 85 C, 1.76 V, commit af9b29b); the operating check then prints the failing value.
 * Points: every corner at -20 / 27 / 85 C (the rows' `at`).
 * Figures (architecture section 1):
 *   reg_mv_per_v = (max - min of V(VREF) over VDD 1.62..1.98 V) / 0.36 V, in mV/V;
@@ -25,7 +26,7 @@ XLOAD iptat iptat 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 
 .control
 set num_threads=1
-dc VDD 1.98 1.00 -0.02
+dc VDD 1.98 1.00 -0.01
 let vdd_v = v(vdd)
 let vr = v(vref)
 * figures: begin (tests/test_bandgap_benches.py runs these lines on made-up curves)

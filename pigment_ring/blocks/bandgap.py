@@ -21,7 +21,7 @@ the start-up circuit (paper, Fig. 2) are the next step and stand in signoff/pend
 any device here.
 
 The layout (tcl) is not drawn yet: `drawn` is False, `make views` renders the netlist only, and the geometry check
-prints the block as OPEN while its drc row stands in signoff/pending.
+prints the block as OPEN while signoff/bandgap.toml gives it no layout (layout = "").
 """
 from __future__ import annotations
 
