@@ -11,7 +11,9 @@ section 2, redrawn for sky130A, with a Pierce oscillator amplifier. `../shared/a
 
     pip install -e '.[test]'     # jinja2, klayout (Python module), pytest
     make test                    # the tests, every view, signoff on all three configurations, the open items
-    make bandgap                 # the main job: views and the bandgap's sign-off
+    make bandgap                 # the main job: views, the sizing report and the bandgap's sign-off
+    make size                    # the bandgap's k and N sizing: writes the resistor counts, or refuses
+    make tc-kit-lib              # the bandgap's TC on the kit's sky130.lib.spice (stand-in of own:res-xhigh-po-tc)
 
 They need Magic 8.3, netgen, ngspice, KLayout, the sky130A kit under `$PDK_ROOT`, and **signoff**, the
 project's sign-off tool, on PATH. `.ci/run` checks them, installs the Python packages and runs `make test`.
@@ -44,16 +46,21 @@ closed round every device, that every dummy is in place and tied off, and that m
 centroid (at the unit grid's centre where the cell asks it); it runs in `make test`.
 
 Every primitive of the library is drawn; the rings' lvs rows and the project's own `tool:` rows stay open in
-`signoff/pending`, with the bandgap and the Pierce amplifier, which are not built yet. Figures and the runs that made them: `doc/mirror_pmos_cc.md`, `doc/pair_nmos.md`,
-`doc/pnp_array.md`, `doc/res_string.md`, `doc/mim_array.md`;
+`signoff/pending`. The bandgap (`pigment_ring/blocks/bandgap.py`, `designs/bandgap.toml`) exists as a schematic
+made of the primitives' subcircuits: `signoff run signoff/bandgap.toml` judges vref_typical, tc_box, dvbe_slope,
+line_regulation and supply_current on it (all met on the schematic, SIGNOFF OPEN; doc/bandgap.md gives the
+figures and runs). Its start-up, filter, IPTAT output, noise, ac and start-up benches, faults, layout and views,
+and the Pierce amplifier, are not built yet and stand in `signoff/pending`. Figures and the runs that made them:
+`doc/bandgap.md`, `doc/mirror_pmos_cc.md`, `doc/pair_nmos.md`, `doc/pnp_array.md`, `doc/res_string.md`,
+`doc/mim_array.md`;
 the review table of the plan's findings: `doc/review.md`; the second review's cases: `doc/design_review.rst`.
 
 ## Layout of the repository
 
-    designs/      parameter sets (designs/primitives.toml)
-    pigment_ring/ primitives/, templates/, checks/geometry.py, magic.py (Tcl writing and the batch runner),
-                  spice.py, designs.py, __main__.py
-    benches/      ngspice decks (benches/primitives/, benches/review/)
+    designs/      parameter sets (designs/primitives.toml, designs/bandgap.toml)
+    pigment_ring/ primitives/, blocks/ (the bandgap), templates/, checks/geometry.py, sizing.py (make size,
+                  make tc-kit-lib), magic.py (Tcl writing and the batch runner), spice.py, designs.py, __main__.py
+    benches/      ngspice decks (benches/primitives/, benches/bandgap/, benches/review/)
     signoff/      configurations, the locked limits copies, pending
     doc/          design notes, review tables, the second review's cases
     tests/        pytest (tests marked magic run Magic)
