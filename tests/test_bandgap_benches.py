@@ -224,3 +224,62 @@ def test_line_dead_core_prints_failing_values(root, tmp_path):
     f = run_line(root, tmp_path, "0 * vdd_v")
     assert f["reg_mv_per_v"] == pytest.approx(1e3, rel=1e-9)
     assert f["vdd_min_v"] == pytest.approx(10, rel=1e-9)
+
+
+# ---- startup_1us.sp and startup_1ms.sp: settle_us -----------------------------------------------------------
+
+T_SETTLE = "let t = vector(2011) * 1e-7"          # 0 to 201 us in 0.1 us steps; the ramp ends at 1 us
+
+
+def run_settle(root, tmp_path, vr: str, bench: str = "startup_1us.sp", t: str = T_SETTLE,
+               t_ramp: float = 1e-6) -> float:
+    f = run_figures(root, tmp_path, bench, [t, f"let t_ramp = {t_ramp!r}", f"let vr = {vr}"], ["settle_us"])
+    return f["settle_us"]
+
+
+@pytest.mark.parametrize("bench", ["startup_1us.sp", "startup_1ms.sp"])
+def test_settle_step_inside_the_band_from_the_ramp_end_is_zero(root, tmp_path, bench):
+    """0 V during the ramp (outside the band, but before its end) and 0.76 V from 1 us on: 0 us."""
+    assert run_settle(root, tmp_path, "0.76 * (t ge 1e-6)", bench) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("tau_us", [5.0, 12.0])
+def test_settle_slow_exponential_against_hand(root, tmp_path, tau_us):
+    """vr = 0.76 (1 - 0.5 exp(-(t - 1 us) / tau)) after the ramp: |vr / final - 1| = 0.01 at tau ln 50 after the
+    ramp's end (19.560 us for tau = 5 us, 46.944 us for 12 us), by hand."""
+    vr = f"0.76 * (1 - 0.5 * exp(-(t - 1e-6) / {tau_us * 1e-6!r})) * (t ge 1e-6)"
+    assert run_settle(root, tmp_path, vr) == pytest.approx(tau_us * math.log(50), abs=0.02)
+
+
+@pytest.mark.parametrize("tau_us,meets", [(50.1 / math.log(50), False), (49.9 / math.log(50), True)])
+def test_settle_just_past_and_inside_50_us(root, tmp_path, tau_us, meets):
+    vr = f"0.76 * (1 - 0.5 * exp(-(t - 1e-6) / {tau_us * 1e-6!r})) * (t ge 1e-6)"
+    settle = run_settle(root, tmp_path, vr)
+    assert (settle <= 50) is meets, settle
+
+
+def test_settle_ringing_that_exits_again_counts_the_last_entry(root, tmp_path):
+    """Inside from 5 us, 2 % high from 40.0 to 42.0 us, inside again from 42.1 us: the deviation falls from 0.02
+    to 0 between 42.0 and 42.1 us, so the entry is at 42.05 us by linear interpolation: 41.05 us after the ramp."""
+    vr = "0.76 * (t ge 1e-6) * (1 + 0.5 * (t lt 5e-6) * (t gt 1e-6) + 0.02 * (t gt 39.95e-6) * (t lt 42.05e-6))"
+    assert run_settle(root, tmp_path, vr) == pytest.approx(41.05, abs=1e-6)
+
+
+def test_settle_that_never_stays_inside_prints_200(root, tmp_path):
+    """vr rings +-2 % at 1 MHz to the end; the final point happens to be inside, the point before it is not."""
+    assert run_settle(root, tmp_path, "0.76 * (1 + 0.02 * sin(2 * pi * t / 1e-6))") == pytest.approx(200)
+
+
+def test_settle_dead_block_prints_200(root, tmp_path):
+    assert run_settle(root, tmp_path, "0 * t") == pytest.approx(200)
+
+
+@pytest.mark.parametrize("final,live", [(0.6749, False), (0.6751, True), (0.8249, True), (0.8251, False)])
+def test_settle_final_value_just_past_and_inside_the_operating_window(root, tmp_path, final, live):
+    settle = run_settle(root, tmp_path, f"{final!r} * (t ge 1e-6)")
+    assert settle == pytest.approx(0 if live else 200, abs=1e-9)
+
+
+def test_settle_lines_without_a_waveform_fail(root, tmp_path):
+    with pytest.raises(RuntimeError, match="did not run"):
+        run_figures(root, tmp_path, "startup_1us.sp", [T_SETTLE, "let t_ramp = 1e-6"], ["settle_us"])

@@ -157,3 +157,44 @@ def test_offset_gain_of_the_mismatch_deck_against_a_second_simulation(bandgap, r
     # Vb is 1 mV below Va, as a +1 mV offset (Va - Vb) in the deck's terms: Vref falls by gain x 1 mV
     assert float(found["dvref_mv"]) == pytest.approx(-gain, rel=0.15)
     assert math.isclose(gain, 6.29, abs_tol=0.01)
+
+
+# ---- the start-up and the filter -------------------------------------------------------------------------------
+
+def test_start_up_and_filter_are_joined_as_drawn_in_the_template(bandgap):
+    lines = {i.inst: i.line for i in bandgap.instances}
+    assert lines["filter"] == "Xfilter VREF VSS bandgap_filter"
+    assert lines["su_sense"] == "Xsu_sense su sd vb ve2 st nbias VSS bandgap_su_sense"
+    assert lines["su_load"] == "Xsu_load su sd sd VDD VDD bandgap_su_load"
+    assert lines["su_pullup"] == "Xsu_pullup su VREF VDD VDD bandgap_su_pullup"
+    assert lines["su_switch"] == "Xsu_switch VBIASU VBIASU su su VSS VSS bandgap_su_switch"
+
+
+def test_a_sensor_without_its_tail_row_is_refused(bandgap):
+    no_tail = dataclasses.replace(bandgap.su_sense, tail_units=0)
+    with pytest.raises(ValueError, match=r"^su_sense: tail_units 0; allowed: 2 or 4"):
+        dataclasses.replace(bandgap, su_sense=no_tail)
+
+
+@pytest.mark.parametrize("units", [(2, 2), (2, 4)])
+def test_a_sensor_load_without_more_units_on_its_output_is_refused(bandgap, units):
+    load = dataclasses.replace(bandgap.su_load, units=units)
+    with pytest.raises(ValueError, match=rf"^su_load: branches \['A', 'B'\], units \[{units[0]}, {units[1]}\]; "
+                                         r"allowed: two branches, the first"):
+        dataclasses.replace(bandgap, su_load=load)
+
+
+def test_a_sensor_load_of_4_to_2_is_taken(bandgap):
+    load = dataclasses.replace(bandgap.su_load, units=(4, 2))
+    assert dataclasses.replace(bandgap, su_load=load).su_load.units == (4, 2)
+
+
+def test_a_switch_with_a_tail_row_is_refused(bandgap):
+    tailed = dataclasses.replace(bandgap.su_switch, tail_units=2)
+    with pytest.raises(ValueError, match=r"^su_switch: tail_units 2; allowed: 0"):
+        dataclasses.replace(bandgap, su_switch=tailed)
+
+
+def test_a_filter_that_is_not_a_mim_array_is_refused(bandgap):
+    with pytest.raises(ValueError, match=r"^filter: 'bandgap_res' is not a MimArray cell"):
+        dataclasses.replace(bandgap, filter=bandgap.res)

@@ -12,8 +12,8 @@
 *   also printed: vref_1v8_mv, V(VREF) at 1.8 V in mV.
 *   Operating check (design review DR5): unless V(VREF) lies within 675..825 mV at every VDD from 1.62 to
 *   1.98 V, the bench prints reg_mv_per_v = 1e3 and vdd_min_v = 10 (both failing).
-* Until the block has its start-up, .nodeset places the core's inner nodes near their working point at the
-*   sweep's first point (1.98 V); the sweep follows the solution from there, and the operating check judges it.
+* No .nodeset: the block's start-up makes the zero-current state no solution, and the operating check judges
+*   the point ngspice finds.
 .title bandgap line bench
 * tight tolerances: with ngspice's reltol of 1e-3 the core's solution moves by up to 0.7 mV from point to point
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14
@@ -21,8 +21,6 @@
 VDD vdd 0 1.98
 XDUT vdd 0 vref iptat vbu vbl bandgap
 XLOAD iptat iptat 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-.nodeset v(xdut.va)=0.70 v(xdut.vb)=0.70 v(xdut.ve2)=0.64 v(vref)=0.76 v(vbl)=0.40 v(xdut.tail)=0.15
-+ v(xdut.nbias)=0.5
 
 .control
 set num_threads=1

@@ -15,16 +15,14 @@
 *     the cascode units' drain currents (the share of the branch-3/branch-b mirror ratio);
 *   the rest of Vref's deviation is not printed here: benches/bandgap/mismatch_table.py takes it as the sample's
 *     whole deviation from the mean less the two parts above (resistor ratios, PNPs, branch a's ratio).
-* Until the block has its start-up, .nodeset places the core's inner nodes near their working point, as in dc.sp.
+* No .nodeset: the block's start-up makes the zero-current state no solution, and the operating check judges
+*   the point ngspice finds.
 .title bandgap mismatch deck
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14
 
 VDD vdd 0 {vdd}
 XDUT vdd 0 vref iptat vbu vbl bandgap
 XLOAD iptat iptat 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-.nodeset v(xdut.va)=0.70 v(xdut.vb)=0.70 v(xdut.ve2)=0.64 v(vref)=0.76 v(vbl)=0.40 v(xdut.tail)=0.15
-+ v(xdut.nbias)=0.5 v(vbu)={vdd-0.8} v(xdut.xm)={vdd-0.75} v(xdut.pa)={vdd-0.3} v(xdut.pb)={vdd-0.3}
-+ v(xdut.pc)={vdd-0.3}
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@ candidate (R2, R1) segment counts at a given segment length. R3 = 2 R1; R4 = R4A
 VBE1 = 673.7 mV for 750 mV (R4 only scales Vref, so the TC does not hang on it). It runs benches/bandgap/temp.sp
 through pigment_ring.sizing.block_check, one ngspice run a folder under build/r1_study, 7 at once.
 
-python3 benches/bandgap/r1_study.py L R2,R1 [R2,R1 ...]     e.g. 3.75 24,108 24,109 24,110
+PYTHONPATH=. python3 benches/bandgap/r1_study.py L R2,R1 [R2,R1 ...]   (from the project's root), e.g. 3.75 24,108 24,109 24,110
 Prints one line a candidate and model set: tc_ppm at tt, ss, ff, sf, fs ('nan' where the bench printed none).
 """
 import dataclasses

@@ -15,20 +15,25 @@ section 2, Fig. 1 and equations (1) to (3), redrawn for sky130A's 1.8 V devices:
   VBIASU (amp_bias), so the tail current is drawn from the core;
 - the cascode gates VBIASL sit at the tap between R4A and R4B: branch 3's own current sets them (k I R4B, about
   0.40 V), so the cascode bias is drawn from the core and takes no current of its own.
-The mirrors are pfet_01v8_lvt (review 2, N1). VBIASU and VBIASL are ports for the start-up bench (architecture
-section 1, Settling); leave them open in use. IPTAT is the port of the PTAT current output; the output itself and
-the start-up circuit (paper, Fig. 2) are the next step and stand in signoff/pending, so IPTAT is not yet joined to
-any device here.
+The mirrors are pfet_01v8_lvt (review 2, N1). The filter, a mim_array from VREF to VSS, sits across R4.
+The start-up (paper, section 2 and Fig. 2, with its release sensed from the core, review 2 R4): an NMOS pair on
+Vb and Q2's emitter (su_sense), whose tail row runs on the amplifier's tail bias and whose load mirror (su_load)
+gives the start node twice side B's current, lets the node fall once the voltage across R2 exceeds n VT ln 2;
+while the node is high, su_switch pulls VBIASU towards VSS; a long PMOS from VDD with its gate on VREF
+(su_pullup) holds the node high in the zero-current state. VBIASU and VBIASL are ports for the start-up bench
+(architecture section 1, Settling); leave them open in use. IPTAT is the port of the PTAT current output, which
+is not built yet (signoff/pending), so IPTAT is joined to no device here.
 
-The layout (tcl) is not drawn yet: `drawn` is False, `make views` renders the netlist only, and the geometry check
-prints the block as OPEN while signoff/bandgap.toml gives it no layout (layout = "").
+The layout (tcl) is not drawn yet: `drawn` is False, `make views` renders the netlist (and draws each child
+cell), and the geometry check prints the block as OPEN while signoff/bandgap.toml gives it no layout
+(layout = "").
 """
 from __future__ import annotations
 
 from dataclasses import dataclass
 from fractions import Fraction
 
-from ..primitives import MirrorPmosCC, PairNmos, PnpArray, ResString
+from ..primitives import MimArray, MirrorPmosCC, PairNmos, PnpArray, ResString
 from ..primitives.params import check_name
 from ..spice import render
 
@@ -46,6 +51,12 @@ ROLES = {
     "amp_load": (MirrorPmosCC, "the amplifier's lvt mirror load"),
     "amp_tail": (PairNmos, "the amplifier's tail: an NMOS mirror, side A diode-connected"),
     "amp_bias": (MirrorPmosCC, "the lvt unit on VBIASU that feeds the tail mirror"),
+    "filter": (MimArray, "the filter capacitor across R4 (top plate on VREF, bottom on VSS)"),
+    "su_sense": (PairNmos, "the start-up's release sensor: an NMOS pair on Vb and Q2's emitter with its tail row on "
+                           "the amplifier's tail bias"),
+    "su_load": (MirrorPmosCC, "the release sensor's lvt mirror load, more units on the output than on the diode"),
+    "su_pullup": (MirrorPmosCC, "the start-up's pull-up: one long PMOS unit from VDD, gate on VREF"),
+    "su_switch": (PairNmos, "the start-up switch: NMOS units from VBIASU to VSS, gates on the start node"),
 }
 
 
@@ -72,6 +83,11 @@ class Bandgap:
     amp_load: MirrorPmosCC
     amp_tail: PairNmos
     amp_bias: MirrorPmosCC
+    filter: MimArray
+    su_sense: PairNmos
+    su_load: MirrorPmosCC
+    su_pullup: MirrorPmosCC
+    su_switch: PairNmos
     vref_target_mv: float = 750.0     # the sizing script's targets (pigment_ring/sizing.py)
     vbiasl_target_mv: float = 320.0
     i1_ua: float = 0.45               # the PTAT current dVBE / R2 at 27 C that the sizing starts from
@@ -109,7 +125,17 @@ class Bandgap:
                              f"allowed: two branches of equal units (a 1:1 load)")
         if len(self.amp_bias.branches) != 1:
             raise ValueError(f"amp_bias: branches {list(self.amp_bias.branches)}; allowed: one branch")
-        for role in ("amp_pair", "amp_tail"):
+        if not self.su_sense.tail_units:
+            raise ValueError("su_sense: tail_units 0; allowed: 2 or 4 (the sensor's tail row, on the amplifier's "
+                             "tail bias)")
+        sl = self.su_load
+        if len(sl.branches) != 2 or sl.units[0] <= sl.units[1]:
+            raise ValueError(f"su_load: branches {list(sl.branches)}, units {list(sl.units)}; allowed: two branches, "
+                             f"the first (the output, on the start node) with more units than the second (the diode): "
+                             f"the sensor releases once Vb - V(Q2 emitter) exceeds n VT ln(units ratio)")
+        if len(self.su_pullup.branches) != 1:
+            raise ValueError(f"su_pullup: branches {list(self.su_pullup.branches)}; allowed: one branch")
+        for role in ("amp_pair", "amp_tail", "su_switch"):
             if getattr(self, role).tail_units:
                 raise ValueError(f"{role}: tail_units {getattr(self, role).tail_units}; allowed: 0 (the tail is "
                                  f"the amp_tail mirror)")
@@ -153,6 +179,8 @@ class Bandgap:
     def instances(self) -> list[Instance]:
         load_a, load_b = self.amp_load.branches
         (bias,) = self.amp_bias.branches
+        out, diode = self.su_load.branches
+        (pull,) = self.su_pullup.branches
         res = {"R1_1": "va", "R1_2": "VSS", "R2_1": "vb", "R2_2": "ve2", "R3_1": "vb", "R3_2": "VSS",
                "R4A_1": "VREF", "R4A_2": "VBIASL", "R4B_1": "VBIASL", "R4B_2": "VSS", "SUB": "VSS"}
         return [
@@ -169,6 +197,14 @@ class Bandgap:
             Instance("amp_tail", self.amp_tail, {"DA": "nbias", "DB": "tail", "GA": "nbias", "GB": "nbias",
                                                  "S": "VSS", "SUB": "VSS"}),
             Instance("amp_bias", self.amp_bias, {f"D{bias}": "nbias", "G": "VBIASU", "S": "VDD", "NW": "VDD"}),
+            Instance("filter", self.filter, {"CT": "VREF", "CB": "VSS"}),
+            Instance("su_sense", self.su_sense, {"DA": "su", "DB": "sd", "GA": "vb", "GB": "ve2", "S": "st",
+                                                 "GT": "nbias", "SUB": "VSS"}),
+            Instance("su_load", self.su_load, {f"D{out}": "su", f"D{diode}": "sd", "G": "sd", "S": "VDD",
+                                               "NW": "VDD"}),
+            Instance("su_pullup", self.su_pullup, {f"D{pull}": "su", "G": "VREF", "S": "VDD", "NW": "VDD"}),
+            Instance("su_switch", self.su_switch, {"DA": "VBIASU", "DB": "VBIASU", "GA": "su", "GB": "su",
+                                                   "S": "VSS", "SUB": "VSS"}),
         ]
 
     # ---- views --------------------------------------------------------------------------------------------

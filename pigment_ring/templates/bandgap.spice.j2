@@ -3,7 +3,8 @@
 * CMOS Active Pixel Sensor Imager, section 2, Fig. 1: Vref = k I R4 = (VBE1 / R1 + VT k ln(kN) / R2) R4, k = {{ cell.k }}, N = {{ cell.n }}.
 * Segments: {% for r, n in cell.segments.items() %}{{ r }} {{ n }}{{ ", " if not loop.last }}{% endfor %} (R4 = R4A + R4B; VBIASL at their tap).
 * Nets: va (Q1 emitter, R1, branch a), vb (branch b, R2 and R3), ve2 (Q2 emitters, the foot of R2), pa pb pc
-* (mirror drains, cascode sources), xm (amplifier load diode), tail (pair sources), nbias (tail mirror diode).
+* (mirror drains, cascode sources), xm (amplifier load diode), tail (pair sources), nbias (tail mirror diode),
+* su (start node), sd (release sensor's load diode), st (release sensor's tail).
 * IPTAT: port of the PTAT current output, not built yet (signoff/pending); no device is joined to it.
 .subckt {{ cell.name }} {{ cell.ports | join(" ") }}
 {% for i in cell.instances %}

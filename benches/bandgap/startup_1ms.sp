@@ -1,0 +1,60 @@
+* startup_1ms: settling of the bandgap after a 1 ms VDD ramp (row settle_ramp_1ms)
+*
+* What: VDD a ramp from 0 V to {vdd} in 1 ms, every node from 0 V (uic); VREF unloaded, IPTAT into a
+*   diode-connected NMOS bench load (nfet_01v8, 2/1 um). The zero-current state is held as the paper describes it
+*   (section 2): a bench switch (on 1 kOhm, off 1 TOhm) ties the test ports VBIASU and VBIASL to VDD until the ramp
+*   ends, then opens; from there the block's own start-up must bring the core up.
+* Points: every corner at -20 / 27 / 85 C and VDD 1.62 / 1.8 / 1.98 V (the row's `at`).
+* Run: .tran to the ramp's end + 200 us (the .tran line and t_ramp hold the ramp in numbers: .control reads no
+*   parameters), largest step 2 us (tt, 27 C, 1.8 V: settle_us 33.03 against 33.58 with
+*   500 ns, in 26 against 63 core-seconds, both on a loaded machine).
+* Figure (architecture section 1, Settling): the final value is V(VREF) at the ramp's end + 200 us (the run's last
+*   point); settle_us is the time from the ramp's end until V(VREF) enters and stays within +-1 % of that final
+*   value, the entry taken between the last point outside and the next by linear interpolation of the deviation
+*   (0 if inside from the ramp's end on). If the final value lies outside 675..825 mV (the block did not start),
+*   the bench prints the window length, settle_us = 200, and so it does when V(VREF) enters only at the last point.
+.title bandgap start-up bench, 1 ms ramp
+.param tramp=1m
+
+VDD vdd 0 pwl(0 0 {tramp} {vdd})
+XDUT vdd 0 vref iptat vbu vbl bandgap
+XLOAD iptat iptat 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+* the bench switch: closed (control 1 V) until the ramp ends, open after
+VHOLD hold 0 pwl(0 1 {tramp} 1 {tramp+1n} 0)
+SHOLDU vbu vdd hold 0 hold_switch
+SHOLDL vbl vdd hold 0 hold_switch
+.model hold_switch sw(vt=0.5 vh=0 ron=1k roff=1e12)
+
+.control
+set num_threads=1
+tran 20n 1.2m 0 2u uic
+let t = time
+let vr = v(vref)
+let t_ramp = 1m
+* figures: begin (tests/test_bandgap_benches.py runs these lines on made-up waveforms)
+let n = length(vr)
+let vfin = vr[n - 1]
+let ok = (vfin ge 0.675) and (vfin le 0.825)
+let vref_fin = ok * vfin + (1 - ok)
+let dev = abs(vr / vref_fin - 1)
+* the last point at or after the ramp's end that lies outside the band (-1 if none)
+let after = t ge (t_ramp - 1e-12)
+let outside = dev gt 0.01
+let last_out = vecmax(after * outside * (vector(n) + 1)) - 1
+let settle = 0
+if last_out ge 0
+  if last_out lt n - 2
+    let j = last_out
+    let t_in = t[j] + (dev[j] - 0.01) / (dev[j] - dev[j + 1]) * (t[j + 1] - t[j])
+    let settle = (t_in - t_ramp) * 1e6
+  else
+    let settle = 200
+  end
+end
+let settle_us = ok * settle + (1 - ok) * 200
+* figures: end
+print settle_us
+let vref_final_mv = vfin * 1000
+print vref_final_mv
+.endc
+.end

@@ -1,0 +1,67 @@
+"""Start-up with the amplifier's offset forced (design review DR3, second review case 2, review 2 R4): the bandgap's
+schematic with a voltage source of +5 mV or -5 mV in series with the amplifier pair's Vb input, run through
+benches/bandgap/startup_1ms.sp at every corner, temperature and VDD of the settle rows (5 x 3 x 3 x 2 = 90 runs),
+on signoff's model set (libs.tech/combined). +5 mV here means the pair sees Vb + 5 mV: the loop then holds the
+core's Va 5 mV above Vb.
+
+PYTHONPATH=. python3 benches/bandgap/startup_offset.py [WORKERS]   (from the project's root; runs in build/startup_offset,
+one folder a run)
+Prints one line a run (settle_us and the final Vref) and a last line with the count of runs that did not start
+(settle_us of 200 us, or no figure); exits 1 when any run did not start or printed no figure.
+"""
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from pigment_ring import sizing
+
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+TEMPS = (-20, 27, 85)
+VDDS = (1.62, 1.8, 1.98)
+OFFSETS_MV = (5.0, -5.0)
+PAIR_LINE = "Xamp_pair VBIASU xm va vb tail"
+
+
+def offset_netlist(netlist: str, vos_mv: float) -> str:
+    if netlist.count(PAIR_LINE) != 1 or netlist.count("\n.ends bandgap\n") != 1:
+        raise SystemExit("startup_offset: the block's netlist no longer has its amplifier pair line as expected")
+    out = netlist.replace(PAIR_LINE, "Xamp_pair VBIASU xm va vbos tail")
+    return out.replace("\n.ends bandgap\n", f"\nVOS vbos vb {vos_mv / 1000!r}\n.ends bandgap\n")
+
+
+def run(root: Path, netlist: str, corner: str, temp: int, vdd: float, vos_mv: float) -> dict[str, float]:
+    folder = root / "build" / "startup_offset" / f"{corner}_{temp}_{vdd}_{vos_mv:+.0f}mV"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "bandgap.spice").write_text(netlist)
+    deck = (root / "benches" / "bandgap" / "startup_1ms.sp").read_text()
+    text = "\n".join([f"* startup_1ms with {vos_mv:+.0f} mV at the amplifier's Vb input, {corner}, {temp} C, {vdd} V",
+                      sizing.models_line("combined", corner), f".temp {temp}", f".param vdd={vdd}",
+                      ".include bandgap.spice", deck])
+    return sizing.figures(sizing.run_deck(folder, text))
+
+
+def main(argv: list[str]) -> int:
+    workers = int(argv[0]) if argv else 4
+    root = Path(".")
+    bandgap = sizing.load_bandgap(root / "designs" / "bandgap.toml")
+    base = bandgap.netlist()
+    points = [(c, t, v, o) for o in OFFSETS_MV for c in CORNERS for t in TEMPS for v in VDDS]
+    nets = {o: offset_netlist(base, o) for o in OFFSETS_MV}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(lambda p: run(root, nets[p[3]], *p), points))
+    failed = 0
+    worst = (-1.0, None)
+    for p, f in zip(points, results):
+        settle = f.get("settle_us", float("nan"))
+        if not settle < 200:
+            failed += 1
+        if settle == settle and settle > worst[0]:
+            worst = (settle, p)
+        print(f"{p[0]} {p[1]} C {p[2]} V {p[3]:+.0f} mV: settle_us = {settle:.2f}, vref_final_mv = "
+              f"{f.get('vref_final_mv', float('nan')):.2f}")
+    print(f"startup_offset: {len(points)} runs, {failed} did not start; longest settle {worst[0]:.2f} us at {worst[1]}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
