@@ -166,7 +166,7 @@ def test_start_up_and_filter_are_joined_as_drawn_in_the_template(bandgap):
     assert lines["filter"] == "Xfilter VREF VSS bandgap_filter"
     assert lines["su_sense"] == "Xsu_sense su sd vb ve2 st nbias VSS bandgap_su_sense"
     assert lines["su_load"] == "Xsu_load su sd sd VDD VDD bandgap_su_load"
-    assert lines["su_pullup"] == "Xsu_pullup su VREF VDD VDD bandgap_su_pullup"
+    assert lines["su_pullup"] == "Xsu_pullup su VREF VBIASU VDD bandgap_su_pullup"
     assert lines["su_switch"] == "Xsu_switch VBIASU VBIASU su su VSS VSS bandgap_su_switch"
 
 

@@ -7,15 +7,23 @@
 * Figures: one .op. vref_mv = V(VREF) in mV; idd_ua = the current out of the VDD source in uA (the block's whole
 *   draw, IPTAT's included). Operating check (architecture section 1, design review DR5): unless V(VREF) lies
 *   within 675..825 mV, the bench prints the failing values vref_mv = 0 and idd_ua = 1e3.
-* No .nodeset: the block's start-up makes the zero-current state no solution, and the operating check judges
-*   the point ngspice finds.
+* .nodeset places the inner nodes near the working point, the start-up released (su near 0.1 V): with the
+*   start-up in the block a fresh .op without it still found false solutions at a few points (doc/bandgap.md);
+*   the operating check judges the point found.
 .title bandgap dc bench
 * tight tolerances: with ngspice's reltol of 1e-3 the core's solution moves by up to 0.7 mV from point to point
-.options reltol=1e-6 vntol=1e-9 abstol=1e-14
+.options reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12
+* rshunt: 1 TOhm from every node to ground (0.76 pA at Vref, a millionth of the core's currents), a simulator aid
+*   (100 TOhm was too weak at fs, -20 C, 1.98 V): without it a fresh .op at fs,
+*   27 C, 1.8 V converged on a false solution with the node vb at -3.6 kV (the design after commit e475af3, 2026-12-25)
 
 VDD vdd 0 {vdd}
 XDUT vdd 0 vref iptat vbu vbl bandgap
 XLOAD iptat iptat 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+.nodeset v(xdut.va)=0.70 v(xdut.vb)=0.70 v(xdut.ve2)=0.64 v(vref)=0.76 v(vbl)=0.40 v(xdut.tail)=0.15
++ v(xdut.nbias)=0.5 v(vbu)={vdd-0.8} v(xdut.xm)={vdd-0.75} v(xdut.pa)={vdd-0.3} v(xdut.pb)={vdd-0.3}
++ v(xdut.pc)={vdd-0.3}
++ v(xdut.su)=0.1 v(xdut.st)=0.1
 
 .control
 set num_threads=1

@@ -12,15 +12,22 @@
 *   also printed: vref_1v8_mv, V(VREF) at 1.8 V in mV.
 *   Operating check (design review DR5): unless V(VREF) lies within 675..825 mV at every VDD from 1.62 to
 *   1.98 V, the bench prints reg_mv_per_v = 1e3 and vdd_min_v = 10 (both failing).
-* No .nodeset: the block's start-up makes the zero-current state no solution, and the operating check judges
-*   the point ngspice finds.
+* .nodeset places the inner nodes near the working point, the start-up released (su near 0.1 V): with the
+*   start-up in the block a fresh .op without it still found false solutions at a few points (doc/bandgap.md);
+*   the operating check judges the point found.
 .title bandgap line bench
 * tight tolerances: with ngspice's reltol of 1e-3 the core's solution moves by up to 0.7 mV from point to point
-.options reltol=1e-6 vntol=1e-9 abstol=1e-14
+.options reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12
+* rshunt: 1 TOhm from every node to ground (0.76 pA at Vref, a millionth of the core's currents), a simulator aid
+*   (100 TOhm was too weak at fs, -20 C, 1.98 V): without it a fresh .op at fs,
+*   27 C, 1.8 V converged on a false solution with the node vb at -3.6 kV (the design after commit e475af3, 2026-12-25)
 
 VDD vdd 0 1.98
 XDUT vdd 0 vref iptat vbu vbl bandgap
 XLOAD iptat iptat 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+.nodeset v(xdut.va)=0.70 v(xdut.vb)=0.70 v(xdut.ve2)=0.64 v(vref)=0.76 v(vbl)=0.40 v(xdut.tail)=0.15
++ v(xdut.nbias)=0.5
++ v(xdut.su)=0.1 v(xdut.st)=0.1
 
 .control
 set num_threads=1

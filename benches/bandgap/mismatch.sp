@@ -15,14 +15,22 @@
 *     the cascode units' drain currents (the share of the branch-3/branch-b mirror ratio);
 *   the rest of Vref's deviation is not printed here: benches/bandgap/mismatch_table.py takes it as the sample's
 *     whole deviation from the mean less the two parts above (resistor ratios, PNPs, branch a's ratio).
-* No .nodeset: the block's start-up makes the zero-current state no solution, and the operating check judges
-*   the point ngspice finds.
+* .nodeset places the inner nodes near the working point, the start-up released (su near 0.1 V): with the
+*   start-up in the block a fresh .op without it still found false solutions at a few points (doc/bandgap.md);
+*   the operating check judges the point found.
 .title bandgap mismatch deck
-.options reltol=1e-6 vntol=1e-9 abstol=1e-14
+.options reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12
+* rshunt: 1 TOhm from every node to ground (0.76 pA at Vref, a millionth of the core's currents), a simulator aid
+*   (100 TOhm was too weak at fs, -20 C, 1.98 V): without it a fresh .op at fs,
+*   27 C, 1.8 V converged on a false solution with the node vb at -3.6 kV (the design after commit e475af3, 2026-12-25)
 
 VDD vdd 0 {vdd}
 XDUT vdd 0 vref iptat vbu vbl bandgap
 XLOAD iptat iptat 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+.nodeset v(xdut.va)=0.70 v(xdut.vb)=0.70 v(xdut.ve2)=0.64 v(vref)=0.76 v(vbl)=0.40 v(xdut.tail)=0.15
++ v(xdut.nbias)=0.5 v(vbu)={vdd-0.8} v(xdut.xm)={vdd-0.75} v(xdut.pa)={vdd-0.3} v(xdut.pb)={vdd-0.3}
++ v(xdut.pc)={vdd-0.3}
++ v(xdut.su)=0.1 v(xdut.st)=0.1
 
 .control
 set num_threads=1

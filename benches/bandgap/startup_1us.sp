@@ -12,7 +12,12 @@
 *   value, the entry taken between the last point outside and the next by linear interpolation of the deviation
 *   (0 if inside from the ramp's end on). If the final value lies outside 675..825 mV (the block did not start),
 *   the bench prints the window length, settle_us = 200, and so it does when V(VREF) enters only at the last point.
+* rshunt: 1 TOhm from every node to ground (0.76 pA at Vref, a millionth of the core's currents), a simulator aid
+*   (100 TOhm was too weak at fs, -20 C, 1.98 V): without it the 1 ms ramp at ff,
+*   -20 C, 1.98 V ran into a false solution with the node vb at 3.09 V, above VDD, and never started (the design
+*   after commit e475af3, 2026-12-25)
 .title bandgap start-up bench, 1 us ramp
+.options rshunt=1e12
 .param tramp=1u
 
 VDD vdd 0 pwl(0 0 {tramp} {vdd})

@@ -19,8 +19,9 @@ The mirrors are pfet_01v8_lvt (review 2, N1). The filter, a mim_array from VREF 
 The start-up (paper, section 2 and Fig. 2, with its release sensed from the core, review 2 R4): an NMOS pair on
 Vb and Q2's emitter (su_sense), whose tail row runs on the amplifier's tail bias and whose load mirror (su_load)
 gives the start node twice side B's current, lets the node fall once the voltage across R2 exceeds n VT ln 2;
-while the node is high, su_switch pulls VBIASU towards VSS; a long PMOS from VDD with its gate on VREF
-(su_pullup) holds the node high in the zero-current state. VBIASU and VBIASL are ports for the start-up bench
+while the node is high, su_switch pulls VBIASU towards VSS; a long PMOS from VBIASU with its gate on VREF
+(su_pullup) holds the node high in the zero-current state, when VBIASU sits near VDD and VREF at 0 V, and is off
+once the core runs (VSG = VBIASU - VREF, about 0.2 V). VBIASU and VBIASL are ports for the start-up bench
 (architecture section 1, Settling); leave them open in use. IPTAT is the port of the PTAT current output, which
 is not built yet (signoff/pending), so IPTAT is joined to no device here.
 
@@ -55,7 +56,7 @@ ROLES = {
     "su_sense": (PairNmos, "the start-up's release sensor: an NMOS pair on Vb and Q2's emitter with its tail row on "
                            "the amplifier's tail bias"),
     "su_load": (MirrorPmosCC, "the release sensor's lvt mirror load, more units on the output than on the diode"),
-    "su_pullup": (MirrorPmosCC, "the start-up's pull-up: one long PMOS unit from VDD, gate on VREF"),
+    "su_pullup": (MirrorPmosCC, "the start-up's pull-up: one long PMOS unit from VBIASU, gate on VREF"),
     "su_switch": (PairNmos, "the start-up switch: NMOS units from VBIASU to VSS, gates on the start node"),
 }
 
@@ -202,7 +203,7 @@ class Bandgap:
                                                  "GT": "nbias", "SUB": "VSS"}),
             Instance("su_load", self.su_load, {f"D{out}": "su", f"D{diode}": "sd", "G": "sd", "S": "VDD",
                                                "NW": "VDD"}),
-            Instance("su_pullup", self.su_pullup, {f"D{pull}": "su", "G": "VREF", "S": "VDD", "NW": "VDD"}),
+            Instance("su_pullup", self.su_pullup, {f"D{pull}": "su", "G": "VREF", "S": "VBIASU", "NW": "VDD"}),
             Instance("su_switch", self.su_switch, {"DA": "VBIASU", "DB": "VBIASU", "GA": "su", "GB": "su",
                                                    "S": "VSS", "SUB": "VSS"}),
         ]
