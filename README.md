@@ -47,10 +47,10 @@ centroid (at the unit grid's centre where the cell asks it); it runs in `make te
 
 Every primitive of the library is drawn; the rings' lvs rows and the project's own `tool:` rows stay open in
 `signoff/pending`. The bandgap (`pigment_ring/blocks/bandgap.py`, `designs/bandgap.toml`) exists as a schematic
-made of the primitives' subcircuits: `signoff run signoff/bandgap.toml` judges vref_typical, tc_box, dvbe_slope,
-line_regulation and supply_current on it (all met on the schematic, SIGNOFF OPEN; doc/bandgap.md gives the
-figures and runs). Its start-up, filter, IPTAT output, noise, ac and start-up benches, faults, layout and views,
-and the Pierce amplifier, are not built yet and stand in `signoff/pending`. Figures and the runs that made them:
+made of the primitives' subcircuits, with its start-up (released by the voltage across R2) and its MIM filter:
+`signoff run signoff/bandgap.toml` judges vref_typical, tc_box, dvbe_slope, line_regulation, supply_current and
+both settle rows on it (doc/bandgap.md gives the figures and runs). Its IPTAT output, noise and ac benches, the
+noise study, layout and views, and the Pierce amplifier, are not built yet and stand in `signoff/pending`. Figures and the runs that made them:
 `doc/bandgap.md`, `doc/mirror_pmos_cc.md`, `doc/pair_nmos.md`, `doc/pnp_array.md`, `doc/res_string.md`,
 `doc/mim_array.md`;
 the review table of the plan's findings: `doc/review.md`; the second review's cases: `doc/design_review.rst`.
