@@ -4,9 +4,10 @@ The cascode-mirror current-mode bandgap of *A CMOS Bandgap Reference Voltage Gen
 Sensor Imager* (Kim, Cho, Kim), section 2, Fig. 1 and equations (1) to (3), redrawn for sky130A's 1.8 V devices
 (architecture sections 2 and 5). Module `pigment_ring/blocks/bandgap.py`, template
 `pigment_ring/templates/bandgap.spice.j2`, parameters `designs/bandgap.toml`, sign-off `signoff/bandgap.toml`,
-benches `benches/bandgap/`. This note covers the core on its schematic. Not built yet, and listed in
-signoff/pending: the start-up circuit, the MIM filter, the IPTAT output, the noise, ac and start-up benches, the
-planted faults, the layout (so drc, lvs, pex and the LEF), and the views.
+benches `benches/bandgap/`. This note covers the block on its schematic: the core (issue 9), and the start-up,
+the MIM filter and the start-up benches with the two schematic faults (part of issue 10). Not built yet, and
+listed in signoff/pending: the IPTAT output, the noise and ac benches and the noise study, the layout (so drc,
+lvs, pex and the LEF), and the views.
 
 ## Circuit
 
@@ -22,10 +23,43 @@ Vref = k I R4 = (VBE1 / R1 + VT k ln(kN) / R2) R4, k = 2, N = 5 (equation 3).
 | amplifier load | bandgap_amp_load (mirror_pmos_cc) | pfet_01v8_lvt 1.35/20 um, 2 units a side, diode on the Vb side |
 | amplifier tail | bandgap_amp_tail (pair_nmos) | an NMOS 1:1 mirror of 8/4 um units, side A the diode |
 | tail bias | bandgap_amp_bias (mirror_pmos_cc) | one pfet_01v8_lvt 3/12 um unit on VBIASU into the tail diode |
+| filter | bandgap_filter (mim_array) | 4 x 4 cap_mim_m3_1 units of 20 x 20 um, about 13 pF from VREF to VSS, across R4 (tau about 4.9 us), no dummy ring |
+| release sensor | bandgap_su_sense (pair_nmos with its tail row) | nfet_01v8 4/2 um, 2 units a side: Vb on side A, Q2's emitter (ve2) on side B; 4 tail units on nbias, about 1 uA |
+| sensor load | bandgap_su_load (mirror_pmos_cc) | pfet_01v8_lvt 1.35/20 um, 2 units on the start node (A) against 1 on the diode (B) |
+| start pull-up | bandgap_su_pullup (mirror_pmos_cc) | one pfet_01v8 0.9/20 um unit from VBIASU to the start node, gate on VREF |
+| start switch | bandgap_su_switch (pair_nmos) | nfet_01v8 1.5/20 um, 4 units from VBIASU to VSS, gates on the start node |
 
 VBIASL is the tap between R4A and R4B (k I R4B, about 0.40 V), so the cascode bias comes from the core and takes
 no current of its own. Ports: VDD VSS VREF IPTAT VBIASU VBIASL (architecture section 5); IPTAT is joined to no
 device yet.
+
+### Start-up (paper, section 2 and Fig. 2; design review DR3, DR4; review 2 R4)
+
+The paper's start-up pulls VBIASU to ground while the mirrors are off and lets go at a level set by a device
+biased from VDD; review 2 (R4) showed that such a level spreads 2.5 : 1 over corners and VDD while the window in
+which the amplifier sees more than 5 mV is 1.9 : 1. Here the release is sensed from the core: the voltage across
+R2, Vb - V(Q2 emitter), which is 0 while the PNPs carry nothing (then Va = Vb for every current, the blind region
+of DR3) and dVBE (51 to 72 mV) once they run. The sensor is an NMOS pair on Vb and ve2 whose tail row sits on
+the amplifier's tail bias, so it carries current only while the core does; its load mirror gives the start node
+twice the current of side B, so the node falls only once side A carries more than twice side B, that is once
+Vb - ve2 exceeds n VT ln 2 (about 20 mV at -20 C, 28 mV at 85 C), well under the settled dVBE. While the node is
+high the switch pulls VBIASU, the mirror gates, towards VSS. In the zero-current state the node is held high by
+one long pfet_01v8 from VBIASU with its gate on VREF: VBIASU sits near VDD and VREF at 0 V then, so the pull-up
+is fully on (and the current it draws from VBIASU helps the mirrors on); once the core runs its VSG is VBIASU -
+VREF, about 0.2 V at tt, 1.8 V, and it is off. No precharge (R2).
+
+Sizing history, schematic, startup_1us unless named, signoff's models, 2026-12-25 (runs in build/, not kept):
+
+| attempt | what the runs showed |
+|---|---|
+| switch 4 x 1.5/2 um, sensor tail 0.125 uA, pull-up gate on VREF | VBIASU pulled so hard that the filter charged to 1.25 V; the loop and the sensor then fell into a 1 MHz relaxation (the sensor re-armed on each dip of Vb - ve2) at tt, 27 C, 1.8 V with 100 ns steps |
+| switch 4 x 1.5/20 um | clean start at tt, 27 C, 1.8 V (25.4 us); at VDD 1.98 V the pull-up (gate on VREF) held the start node high against the sensor's 0.125 uA tail: final Vref 832 to 897 mV at tt and ss, 27 and 85 C |
+| pull-up gate on pc (branch 3's cascode source), sensor tail 0.25 uA | starts everywhere, right final values at 1.98 V; but pc floats at 0.6 to 0.8 V in the zero-current state, so the pull-up is weak when cold: 11 of 45 points over 50 us, the worst sf, -20 C, 1.62 V not settled in 200 us (signoff run at e475af3's parent, settle_ramp_1us and settle_ramp_1ms failed) |
+| the same with a pfet_01v8_lvt pull-up | cold start fast (ss, -20 C, 1.62 V: 45 us) but the start node held high at 85 C, 1.98 V at ff and fs (final 910 and 995 mV) |
+| pull-up from VDD, gate on VREF, sensor tail 1 uA (4 units of 4/2 um) | settle rows met at all 45 points (worst 41.6 us for 1 us, 45.7 us for 1 ms; signoff run at e475af3); but the pull-up's 60 to 200 nA at 1.98 V (VSG 1.22 V) left the start node at 0.35 V at fs, 85 C, 1.98 V, so the switch leaked and line_regulation read 7.6 mV/V there, and one fresh .op of the temp bench (sf, 1.8 V, -15 C) landed at Vref 1.37 V |
+| pull-up from VBIASU, gate on VREF, filter 25 units (20 pF) | both faults above gone at their points (line 0.63 mV/V at fs, 85 C; tc 19.9 ppm/C at sf, 1.8 V), but the 1 ms ramp's cold starts took 55.5 to 56.9 us at -20 C, 1.62 V (tt, ss, sf); a pull-up twice or four times as wide changed them by under 1 us |
+| the same with 20 units (16 pF) | 43.8 to 47.1 us at -20 C, 1.62 V over the five corners (1 ms ramp) |
+| the same with 16 units (13 pF), the design | every point in the signoff run below |
 
 ## Sizing (design review DR1, review 2 N3)
 
@@ -78,42 +112,64 @@ zero-TC points: 35.3 ppm/C worst on sky130.lib.spice, 28.3 on combined at 1.8 V.
 
 ## Figures on the schematic
 
-`signoff run signoff/bandgap.toml` at commit 62a7868, 2026-12-25: the block's schematic (layout = ""), signoff's
-libs.tech/combined models, every corner and point each row names. Verdict SIGNOFF OPEN (everything that failed
-is in signoff/pending; the rows' layout items fail because no layout exists).
+`signoff sim signoff/bandgap.toml dc temp line startup_1us startup_1ms --schematic --samples 0` at commit
+6dd62d1, 2026-12-25 (runs build/sim13 for the start-up benches and build/sim14 for dc, temp and line, the same
+design): the block's schematic, signoff's libs.tech/combined models, every corner and point each row names.
+`signoff run` judges the same items (layout = "", so each row's layout item fails and stands in signoff/pending).
 
 | row | figure | worst | where | limit | verdict |
 |---|---|---|---|---|---|
-| vref_typical | dc.vref_mv | 762.97 mV | tt, 27 C, 1.98 V (762.88 to 762.97 over VDD) | 720..780 mV | met on the schematic |
-| tc_box | temp.tc_ppm | 28.87 ppm/C | fs, 1.62 V (20.23 to 28.87) | <= 40 | met on the schematic |
-| dvbe_slope | temp.dvbe_slope_err_pct | 1.463 % | sf, 1.62 V | <= 5 % | met on the schematic |
-| line_regulation | line.reg_mv_per_v | 0.484 mV/V | fs, 85 C (0.19 to 0.48) | <= 5 mV/V | met on the schematic |
-| supply_current | dc.idd_ua | 6.11 uA | fs, -20 C, 1.62 V (6.04 to 6.11) | <= 10 uA | met on the schematic, no IPTAT output yet |
-| mismatch_sigma (stretch) | sigma / mean of dc.vref_mv | 1.366 % | tt, 40 samples | <= 1 % | missed |
-| lowest_supply (stretch) | line.vdd_min_v | 1.54 V | sf, 85 C | <= 1.5 V | missed: see below; 1.17 to 1.41 V at the other 14 points |
+| vref_typical | dc.vref_mv | 763.12 mV | tt, 27 C, 1.8 V (763.06 to 763.15 over VDD) | 720..780 mV | met on the schematic |
+| tc_box | temp.tc_ppm | 29.27 ppm/C | fs, 1.62 V (20.23 at sf, 1.98 V, the least) | <= 40 | met on the schematic |
+| dvbe_slope | temp.dvbe_slope_err_pct | 1.451 % | sf, 1.98 V | <= 5 % | met on the schematic |
+| line_regulation | line.reg_mv_per_v | 0.639 mV/V | fs, 85 C (0.200 at fs, -20 C, the least) | <= 5 mV/V | met on the schematic |
+| supply_current | dc.idd_ua | 6.78 uA | ff, 27 C, 1.62 V | <= 10 uA | met on the schematic, no IPTAT output yet |
+| settle_ramp_1us | startup_1us.settle_us | 29.57 us | sf, -20 C, 1.62 V (all 45 points started, final 760.1 to 763.5 mV) | <= 50 us | met on the schematic |
+| settle_ramp_1ms | startup_1ms.settle_us | 39.22 us | sf, -20 C, 1.62 V (all 45 points started) | <= 50 us | met on the schematic |
+
+Start-up with the amplifier's offset forced (C2, DR3, R4): `PYTHONPATH=. python3 benches/bandgap/startup_offset.py 8`
+at commit 6dd62d1 (signoff's models, 2026-12-25): +5 mV and -5 mV in series with the pair's Vb input, startup_1ms
+at every corner, -20 / 27 / 85 C and 1.62 / 1.8 / 1.98 V, 90 runs: all 90 started; the longest settle 38.86 us
+(sf, -20 C, 1.62 V, -5 mV); final Vref 725.5 to 729.1 mV with +5 mV and 794.2 to 797.7 mV with -5 mV, the
+offset times the gain k R4 (1/R2 + 1/R3) = 6.29 (31 mV) either way from 763 mV.
+| lowest_supply (stretch) | line.vdd_min_v | 1.41 V | sf, -20 C (1.17 V at fs, 27 C, the least) | <= 1.5 V | met on the schematic |
+| mismatch_sigma (stretch) | sigma / mean of dc.vref_mv | 1.310 % | tt, 40 samples (signoff run in `.ci/run` at ce68e9e) | <= 1 % | missed |
+
+The `signoff run signoff/bandgap.toml` inside `.ci/run` on a clean clone at commit ce68e9e (2026-12-25, the
+design of 6dd62d1) gave these same figures (SIGNOFF OPEN) and caught both schematic faults: r2_scaled_1p3 by
+tc_box (every point printed the failing 1e6 ppm/C: with R2 at 32 segments Vref leaves 675..825 mV somewhere in
+the sweep), startup_deleted by settle_ramp_1ms (all 45 points 200 us). Run by hand, the block without its switch
+stays at 0.02 mV after the 1 ms ramp at tt, 27 C, 1.8 V.
 
 The same temp bench on the kit's sky130.lib.spice, which gives res_xhigh_po its temperature coefficient (stand-in
-of the tool: row own:res-xhigh-po-tc; `make tc-kit-lib` at commit af9b29b, 2026-12-25, the same schematic as
-62a7868), tc_ppm in ppm/C:
+of the tool: row own:res-xhigh-po-tc; `make tc-kit-lib` in `.ci/run` on a clean clone at commit ce68e9e,
+2026-12-25, this design), tc_ppm in ppm/C:
 
 | corner | 1.62 V | 1.8 V | 1.98 V |
 |---|---|---|---|
-| tt | 18.97 | 19.19 | 19.24 |
-| ss | 34.83 | 35.30 | 35.39 |
-| ff | 12.82 | 12.11 | 11.93 |
-| sf | 19.80 | 20.13 | 20.16 |
-| fs | 17.18 | 17.62 | 17.76 |
+| tt | 18.49 | 18.79 | 18.84 |
+| ss | 33.90 | 34.78 | 34.89 |
+| ff | 12.64 | 12.07 | 11.70 |
+| sf | 18.99 | 19.80 | 19.87 |
+| fs | 16.96 | 17.29 | 17.40 |
 
-Worst 35.39 ppm/C at ss, 1.98 V: met (40). dvbe_slope_err_pct 1.40 to 1.54 %.
+Worst 34.89 ppm/C at ss, 1.98 V: met (40). dvbe_slope_err_pct 1.39 to 1.53 %. (At af9b29b, the core before the
+start-up, the worst was 35.39 ppm/C at the same point.)
 
-The core without its start-up has a second, zero-current state. The dc, temp and line benches `.nodeset` the
-inner nodes near the working point (saying so in their headers), and the operating check (Vref within 675..825
-mV at every point used, DR5) turns a dead point into the failing value. A `.dc` sweep still falls into the dead
-state at single points: in the line bench at sf, 85 C, at 1.53 V in 10 mV steps (hence lowest_supply 1.54 V) and,
-in 20 mV steps at commit af9b29b, at 1.76 V, which failed line_regulation; the bench went back to 10 mV steps.
-These are states of the circuit, not noise of the simulator; the start-up (next issue) is the cure, and the
-lowest_supply and line figures are to be taken again once it exists. signoff also notes that the line bench's
-operating point converged only by ngspice's transient fallback at some point.
+### What the simulator did on the way
+
+- The core without its start-up has a second, zero-current state; before the start-up existed, a `.dc` sweep of
+  the line bench fell into it at single points (sf, 85 C: 1.53 V in 10 mV steps, 1.76 V in 20 mV steps), and the
+  operating check turned each into the failing value. The line bench keeps 10 mV steps.
+- With the start-up in the block, fresh operating points without `.nodeset` found false solutions: the node vb
+  at -3.6 kV (fs, 27 C, 1.8 V), at 3.09 V above VDD in a 1 ms ramp (ff, -20 C, 1.98 V), va at -1.6 MV (fs,
+  -20 C, 1.98 V). `.options rshunt=1e12` (1 TOhm from every node to ground, 0.76 pA at Vref) removed those seen;
+  1e14 was too weak for the last. Even so, fresh .op runs at a few points (temp at ss, 1.8 V; line at ff, -20 and
+  85 C) left the working point, so the operating-point benches keep a `.nodeset` with the start node released;
+  the start-up benches, which start from 0 V with `uic`, are the proof that the block starts.
+- The temp bench solves one `.op` a temperature rather than a `.dc temp` sweep: the sweep followed its last
+  solution across a jump (fs, 1.98 V, 25 C).
+- signoff notes that resistors and capacitors were typical in every run (no corner sets res or cap).
 
 ## Headroom (DR8, review 2 N1 and R5)
 
@@ -155,7 +211,8 @@ margins of MP1a and MP3b are VDS - |vdsat| of one unit (BSIM4's vdsat), of the t
 
 ## Mismatch (DR9)
 
-`signoff sim signoff/bandgap.toml mismatch --schematic --corner tt --samples 40` at commit af9b29b, 2026-12-25
+`signoff sim signoff/bandgap.toml mismatch --schematic --corner tt --samples 40` at commit af9b29b (the core
+before the start-up), 2026-12-25
 (signoff's fixed seed), table by `python3 benches/bandgap/mismatch_table.py build/mismatch/spec/mismatch`
 (benches/bandgap/mismatch.sp: the amplifier's offset as the loop holds it, times the gain k R4 (1/R2 + 1/R3) =
 6.29; branch 3's current against k times branch b's; the rest by difference). Mean Vref 761.01 mV.
@@ -176,11 +233,16 @@ the mirror part, through MP3 and MP2 of 6/12 um, is what that unit gives; larger
 
 ## Bench times
 
-Measured on this 8-core machine, 2026-12-25, `/usr/bin/time` on one run's deck from the signoff run folder
-(combined models, schematic): dc 0.99 s wall, 0.98 core-seconds; temp (5 C steps) 4.25 core-seconds; line (10 mV
-steps) 21 to 32 core-seconds a run (the sweep's gmin stepping near the dead state), over the 15 s that
-architecture section 9 gives the extracted line run. The whole `signoff run signoff/bandgap.toml` at 62a7868:
-237.5 s wall, 10.7 core-minutes (631 s user + 12 s system). `make tc-kit-lib`: 65 s wall, 5.4 core-minutes.
+One run of each deck from the signoff run folders of commit 6dd62d1, tt, 27 C, 1.8 V, combined models, schematic,
+`/usr/bin/time`, five at once on this 8-core machine, 2026-12-25, in core-seconds (user + system): dc 1.22;
+temp (22 fresh .op runs) 8.13; line (99 points, 10 mV) 27.2; startup_1us 16.3; startup_1ms 15.5. Against
+architecture section 9 (for the extracted netlist): dc under 6 s, startup_1us under 20 s and startup_1ms under 40 s
+hold on the schematic; temp under 15 s holds; line, 27 s, is over its 15 s already on the schematic.
+
+`.ci/run` on a clean clone at commit ce68e9e, empty HOME: 1159 s wall, 73.0 core-minutes (4312 s user, 67 s
+system); inside it the bandgap's signoff took 301 s for its rows and 567 s for its three faults (wall, as signoff
+reports them). `benches/bandgap/startup_offset.py` (90 startup_1ms runs, 8 at once): 445 s wall, 53.3
+core-minutes.
 
 ## Findings
 
@@ -191,3 +253,11 @@ architecture section 9 gives the extracted line run. The whole `signoff run sign
 - signoff notes that resistors were typical in every run (no corner sets res): the rows see no resistor corner.
 - Tight tolerances (`reltol=1e-6 vntol=1e-9 abstol=1e-14`) in every bench: with ngspice's reltol of 1e-3 the
   core's solution moved by up to 0.7 mV from point to point.
+- signoff applies a planted fault's patch to the committed tree, not to the working copy: a fault patch written
+  against uncommitted changes does not apply (startup_deleted at e475af3's run).
+
+## Open
+
+Of issue 10 these are not built yet and stand in signoff/pending: the IPTAT output (DR11; supply_current counts
+no IPTAT current yet), the noise bench with its resistor noise generators (R1) and the noise study with its three
+attempts (N5, R3), and the ac bench (psrr_1khz).
