@@ -54,7 +54,7 @@ Sizing history, schematic, startup_1us unless named, signoff's models, 2026-12-2
 |---|---|
 | switch 4 x 1.5/2 um, sensor tail 0.125 uA, pull-up gate on VREF | VBIASU pulled so hard that the filter charged to 1.25 V; the loop and the sensor then fell into a 1 MHz relaxation (the sensor re-armed on each dip of Vb - ve2) at tt, 27 C, 1.8 V with 100 ns steps |
 | switch 4 x 1.5/20 um | clean start at tt, 27 C, 1.8 V (25.4 us); at VDD 1.98 V the pull-up (gate on VREF) held the start node high against the sensor's 0.125 uA tail: final Vref 832 to 897 mV at tt and ss, 27 and 85 C |
-| pull-up gate on pc (branch 3's cascode source), sensor tail 0.25 uA | starts everywhere, right final values at 1.98 V; but pc floats at 0.6 to 0.8 V in the zero-current state, so the pull-up is weak when cold: 11 of 45 points over 50 us, the worst sf, -20 C, 1.62 V not settled in 200 us (signoff run at e475af3's parent, settle_ramp_1us and settle_ramp_1ms failed) |
+| pull-up gate on pc (branch 3's cascode source), sensor tail 0.25 uA | starts everywhere, right final values at 1.98 V; but pc floats at 0.6 to 0.8 V in the zero-current state, so the pull-up is weak when cold: 11 of 45 points over 50 us, the worst sf, -20 C, 1.62 V not settled in 200 us (signoff run on the uncommitted working tree after b9df35d: settle_ramp_1us and settle_ramp_1ms failed) |
 | the same with a pfet_01v8_lvt pull-up | cold start fast (ss, -20 C, 1.62 V: 45 us) but the start node held high at 85 C, 1.98 V at ff and fs (final 910 and 995 mV) |
 | pull-up from VDD, gate on VREF, sensor tail 1 uA (4 units of 4/2 um) | settle rows met at all 45 points (worst 41.6 us for 1 us, 45.7 us for 1 ms; signoff run at e475af3); but the pull-up's 60 to 200 nA at 1.98 V (VSG 1.22 V) left the start node at 0.35 V at fs, 85 C, 1.98 V, so the switch leaked and line_regulation read 7.6 mV/V there, and one fresh .op of the temp bench (sf, 1.8 V, -15 C) landed at Vref 1.37 V |
 | pull-up from VBIASU, gate on VREF, filter 25 units (20 pF) | both faults above gone at their points (line 0.63 mV/V at fs, 85 C; tc 19.9 ppm/C at sf, 1.8 V), but the 1 ms ramp's cold starts took 55.5 to 56.9 us at -20 C, 1.62 V (tt, ss, sf); a pull-up twice or four times as wide changed them by under 1 us |
@@ -177,8 +177,8 @@ The stack without the paper's level shifter: the amplifier's output (VBIASU) mus
 its lowest level VBE1 - VGS(pair) + VDS,sat(pair): VBE1 - VGS(pair) + VDS,sat(pair) + VSG(MP1a) <= VDD, with
 the simulated VSG of the lvt mirror (N1: never an assumed 0.75 V). The mirror row and the cascode share what is
 left: VDD = VDS(MP1a) + VDS(MP1b) + VBE1 in branch a, VDS(MP3b) = V(pc) - Vref in branch 3. `benches/bandgap/
-headroom.sp` by `signoff sim signoff/bandgap.toml headroom --schematic` at commit af9b29b (the same schematic as
-62a7868), 2026-12-25, one `.op` a point, in mV:
+headroom.sp` by `signoff sim signoff/bandgap.toml headroom --schematic` at commit af9b29b (the core before the
+start-up, whose devices sit outside this stack), 2026-12-25, one `.op` a point, in mV:
 
 | corner, temperature, VDD | VSG mirror | VBE1 | VGS pair | amp margin | VDS MP1a | MP1a margin | VDS MP3b | MP3b margin | VDS tail | tail vdsat | tail margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -254,7 +254,7 @@ core-minutes.
 - Tight tolerances (`reltol=1e-6 vntol=1e-9 abstol=1e-14`) in every bench: with ngspice's reltol of 1e-3 the
   core's solution moved by up to 0.7 mV from point to point.
 - signoff applies a planted fault's patch to the committed tree, not to the working copy: a fault patch written
-  against uncommitted changes does not apply (startup_deleted at e475af3's run).
+  against uncommitted changes does not apply (startup_deleted in the run on the working tree after b9df35d).
 
 ## Open
 
