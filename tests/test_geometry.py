@@ -241,17 +241,25 @@ def test_mim_dummies_against_a_wrong_pattern(tmp_path, wrong, words):
     assert any(words in f for f in findings), findings
 
 
-def test_block_with_no_layout_is_open_only_while_its_drc_row_is_pending(tmp_path, root):
-    """The bandgap has no layout writer yet: the check prints it OPEN while bandgap:drc:bandgap stands in
-    signoff/pending, and a finding once that row is gone (its configuration names a layout path)."""
+def undrawn_bandgap(tmp_path, root, config: str, pending: str):
+    """The bandgap (no layout writer yet), a signoff folder holding `config` as bandgap.toml and `pending`, and an
+    empty GDS folder: what geometry.run needs."""
     bandgap = [c for c in designs.load(root / "designs" / "bandgap.toml") if not getattr(c, "drawn", True)]
     assert [c.name for c in bandgap] == ["bandgap"]
     signoff_dir = tmp_path / "signoff"
     signoff_dir.mkdir()
-    (signoff_dir / "bandgap.toml").write_text('[library]\ncells = ["bandgap"]\n')
+    (signoff_dir / "bandgap.toml").write_text(config)
+    (signoff_dir / "pending").write_text(pending)
     gds = tmp_path / "gds"
     gds.mkdir()
-    (signoff_dir / "pending").write_text("bandgap:drc:bandgap    the bandgap layout is not drawn yet\n")
+    return bandgap, signoff_dir, gds
+
+
+def test_block_with_no_layout_is_open_only_while_its_drc_row_is_pending(tmp_path, root):
+    """The bandgap has no layout writer yet: the check prints it OPEN while bandgap:drc:bandgap stands in
+    signoff/pending, and a finding once that row is gone (its configuration names a layout path)."""
+    bandgap, signoff_dir, gds = undrawn_bandgap(tmp_path, root, '[library]\ncells = ["bandgap"]\n',
+                                                "bandgap:drc:bandgap    the bandgap layout is not drawn yet\n")
     lines, findings = geometry.run(gds, bandgap, signoff_dir, signoff_dir / "pending")
     assert findings == 0 and lines[0].startswith("OPEN bandgap:"), lines
     (signoff_dir / "pending").write_text("# nothing open\n")
@@ -263,13 +271,8 @@ def test_block_with_no_layout_is_open_only_while_its_configuration_gives_none(tm
     """With layout = "" in its signoff configuration (signoff then judges the schematic and fails the rows' layout
     items) the undrawn bandgap is OPEN; once the configuration names a layout path and no GDS is there, it is a
     finding."""
-    bandgap = [c for c in designs.load(root / "designs" / "bandgap.toml") if not getattr(c, "drawn", True)]
-    signoff_dir = tmp_path / "signoff"
-    signoff_dir.mkdir()
-    (signoff_dir / "pending").write_text("# nothing open\n")
-    gds = tmp_path / "gds"
-    gds.mkdir()
-    (signoff_dir / "bandgap.toml").write_text('[library]\ncells = ["bandgap"]\nlayout = ""\n')
+    bandgap, signoff_dir, gds = undrawn_bandgap(tmp_path, root, '[library]\ncells = ["bandgap"]\nlayout = ""\n',
+                                                "# nothing open\n")
     lines, findings = geometry.run(gds, bandgap, signoff_dir, signoff_dir / "pending")
     assert findings == 0 and lines[0] == 'OPEN bandgap: no GDS; signoff/bandgap.toml gives it no layout yet (layout = "")'
     (signoff_dir / "bandgap.toml").write_text('[library]\ncells = ["bandgap"]\nlayout = "build/gds/{cell}.gds"\n')

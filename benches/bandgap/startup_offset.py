@@ -15,9 +15,7 @@ from pathlib import Path
 
 from pigment_ring import sizing
 
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPS = (-20, 27, 85)
-VDDS = (1.62, 1.8, 1.98)
 OFFSETS_MV = (5.0, -5.0)
 PAIR_LINE = "Xamp_pair VBIASU xm va vb tail"
 
@@ -45,7 +43,7 @@ def main(argv: list[str]) -> int:
     root = Path(".")
     bandgap = sizing.load_bandgap(root / "designs" / "bandgap.toml")
     base = bandgap.netlist()
-    points = [(c, t, v, o) for o in OFFSETS_MV for c in CORNERS for t in TEMPS for v in VDDS]
+    points = [(c, t, v, o) for o in OFFSETS_MV for c in sizing.CORNERS for t in TEMPS for v in sizing.TC_VDD]
     nets = {o: offset_netlist(base, o) for o in OFFSETS_MV}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(lambda p: run(root, nets[p[3]], *p), points))

@@ -349,12 +349,15 @@ def check_cell(name: str, want: Expect, gds: Path) -> list[str]:
     return out
 
 
+def signoff_configs(folder: Path) -> list[tuple[str, dict]]:
+    """Each signoff configuration of the folder (not its limits files): its file name and its TOML."""
+    return [(path.name, tomllib.loads(path.read_text())) for path in sorted(folder.glob("*.toml"))
+            if not path.name.endswith(".limits.toml")]
+
+
 def signoff_cells(folder: Path) -> list[str]:
     names = []
-    for path in sorted(folder.glob("*.toml")):
-        if path.name.endswith(".limits.toml"):
-            continue
-        data = tomllib.loads(path.read_text())
+    for _, data in signoff_configs(folder):
         names += data.get("library", {}).get("cells", [])
         names += [c["name"] for c in data.get("cell", []) if "name" in c]
     return names
@@ -363,17 +366,14 @@ def signoff_cells(folder: Path) -> list[str]:
 def unlaid_cells(folder: Path) -> dict[str, str]:
     """Cells to which a signoff configuration gives no layout (layout = ""), with the configuration's file name."""
     out = {}
-    for path in sorted(folder.glob("*.toml")):
-        if path.name.endswith(".limits.toml"):
-            continue
-        data = tomllib.loads(path.read_text())
+    for name, data in signoff_configs(folder):
         library = data.get("library", {})
-        for name in library.get("cells", []):
+        for cell in library.get("cells", []):
             if library.get("layout") == "":
-                out[name] = path.name
+                out[cell] = name
         for cell in data.get("cell", []):
             if "name" in cell and cell.get("layout", library.get("layout")) == "":
-                out[cell["name"]] = path.name
+                out[cell["name"]] = name
     return out
 
 
