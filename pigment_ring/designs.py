@@ -20,6 +20,11 @@ def load(path: Path) -> list:
         raise ValueError(f"design file: {path} does not exist") from None
     except tomllib.TOMLDecodeError as err:
         raise ValueError(f"design file: {path} is not TOML: {err}") from None
+    return from_tables(data, path)
+
+
+def from_tables(data: dict, path: Path) -> list:
+    """Every cell of one design file's tables (path names the file in messages)."""
     cells, blocks = [], []
     for name, table in data.items():
         if not isinstance(table, dict):

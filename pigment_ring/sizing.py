@@ -206,6 +206,7 @@ def write_segments(path: Path, bandgap: Bandgap, counts: dict[str, int]) -> None
     seg = re.search(r"^(# segments.*\n(# .*\n)*)?segments = \[.*\]\n", body, re.M)
     if not seg:
         raise SizingError(f"design file: [{bandgap.res.name}] of {path} has no `segments = [...]` line")
+    counts = {**bandgap.segments, **counts}          # R5, the PTAT loop's, is carried over as the file holds it
     values = ", ".join(str(counts[r]) for r in bandgap.res.resistors)
     line = ("# segments written by python -m pigment_ring size (make size); doc/bandgap.md gives its figures\n"
             f"segments = [{values}]\n")
@@ -411,9 +412,10 @@ def size(root: Path, design: Path, run_dir: Path, workers: int = 2, write: bool 
 
     def counts_for(n1: int) -> dict[str, int]:
         per_r4 = hand_vref(vbe1, 27.0, k, n, n1, n2, 1)      # Vref for one segment of R4 (equation 3)
+        carried = {r: c for r, c in bandgap.segments.items() if r not in ("R1", "R2", "R3", "R4A", "R4B")}
         n4a, n4b = r4_split(per_r4, bandgap.vref_target_mv / 1e3, bandgap.vbiasl_target_mv / 1e3,
-                            {"R1": n1, "R2": n2, "R3": k * n1})
-        return {"R1": n1, "R2": n2, "R3": k * n1, "R4A": n4a, "R4B": n4b}
+                            {"R1": n1, "R2": n2, "R3": k * n1, **carried})
+        return {"R1": n1, "R2": n2, "R3": k * n1, "R4A": n4a, "R4B": n4b, **carried}
 
     def block_of(c: dict[str, int]) -> Bandgap:
         return dataclasses.replace(bandgap, res=dataclasses.replace(

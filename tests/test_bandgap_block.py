@@ -50,7 +50,7 @@ def test_nets_of_the_paper_circuit(bandgap):
     """Q1 at Va with R1, R2 from Vb to Q2, R3 from Vb, R4A + R4B from VREF with VBIASL at the tap; the mirror row on
     VBIASU, the cascode row on VBIASL; the pair's inputs on Va and Vb, its output on VBIASU."""
     inst = {i.inst: i.nets for i in bandgap.instances}
-    assert inst["pnp"] == {"E1": "va", "E2": "ve2", "B": "VSS", "C": "VSS"}
+    assert inst["pnp"] == {"E1": "va", "E2": "ve2", "E3": "ve3", "B": "VSS", "C": "VSS"}
     r = inst["res"]
     assert (r["R1_1"], r["R1_2"], r["R2_1"], r["R2_2"], r["R3_1"], r["R3_2"]) == ("va", "VSS", "vb", "ve2", "vb", "VSS")
     assert (r["R4A_1"], r["R4A_2"], r["R4B_1"], r["R4B_2"]) == ("VREF", "VBIASL", "VBIASL", "VSS")
@@ -198,3 +198,46 @@ def test_a_switch_with_a_tail_row_is_refused(bandgap):
 def test_a_filter_that_is_not_a_mim_array_is_refused(bandgap):
     with pytest.raises(ValueError, match=r"^filter: 'bandgap_res' is not a MimArray cell"):
         dataclasses.replace(bandgap, filter=bandgap.res)
+
+
+# ---- the PTAT current output (design review DR11) ---------------------------------------------------------------
+
+def test_ptat_loop_is_joined_as_drawn_in_the_template(bandgap):
+    """The loop's pair holds vy (top of R5) at Va, its output mirror feeds vy and sources IPTAT; R5 runs from vy to
+    Q3's emitters (E3)."""
+    lines = {i.inst: i.line for i in bandgap.instances}
+    assert lines["ptat_pair"] == "Xptat_pair gp xp va vy tp nbias VSS bandgap_ptat_pair"
+    assert lines["ptat_load"] == "Xptat_load xp gp xp VDD VDD bandgap_ptat_load"
+    assert lines["ptat_out"] == "Xptat_out vy IPTAT gp VDD VDD bandgap_ptat_out"
+    inst = {i.inst: i.nets for i in bandgap.instances}
+    assert (inst["res"]["R5_1"], inst["res"]["R5_2"], inst["pnp"]["E3"]) == ("vy", "ve3", "ve3")
+    assert "IPTAT" not in {n for i in bandgap.instances if i.inst != "ptat_out" for n in i.nets.values()}
+
+
+def test_a_pnp_array_without_q3_is_refused(bandgap):
+    with pytest.raises(ValueError, match=r"^pnp: n3 0; allowed: a Q3 group"):
+        dataclasses.replace(bandgap, pnp=dataclasses.replace(bandgap.pnp, n3=0))
+
+
+def test_a_string_without_r5_is_refused(bandgap):
+    res = dataclasses.replace(bandgap.res, resistors=bandgap.res.resistors[:5], segments=bandgap.res.segments[:5])
+    with pytest.raises(ValueError, match=r"^res: resistors \['R1', 'R2', 'R3', 'R4A', 'R4B'\]; allowed: R1, R2, R3, "
+                                         r"R4A, R4B, R5"):
+        dataclasses.replace(bandgap, res=res)
+
+
+def test_a_ptat_pair_without_its_tail_row_is_refused(bandgap):
+    with pytest.raises(ValueError, match=r"^ptat_pair: tail_units 0; allowed: 2 or 4"):
+        dataclasses.replace(bandgap, ptat_pair=dataclasses.replace(bandgap.ptat_pair, tail_units=0))
+
+
+def test_a_ptat_output_of_one_branch_is_refused(bandgap):
+    one = dataclasses.replace(bandgap.su_pullup, name="one_branch", device=bandgap.ptat_out.device)
+    with pytest.raises(ValueError, match=r"^ptat_out: branches \['T'\]; allowed: two"):
+        dataclasses.replace(bandgap, ptat_out=one)
+
+
+def test_an_unequal_ptat_load_is_refused(bandgap):
+    with pytest.raises(ValueError, match=r"^ptat_load: branches \['A', 'B'\], units \[2, 1\]; allowed: two branches of "
+                                         r"equal units"):
+        dataclasses.replace(bandgap, ptat_load=bandgap.su_load)

@@ -8,7 +8,7 @@ import pytest
 from bench_lines import marked_lines, run_ngspice
 
 from pigment_ring.primitives import PnpArray, RingPnp
-from pigment_ring.primitives.pnp_array import q2_offsets
+from pigment_ring.primitives.pnp_array import q2_offsets, q3_offsets
 
 SLOPE_TARGET = 8.617333e-5 * math.log(10)        # (k/q) ln(kN) for k = 2, N = 5: 198.42 uV/K
 
@@ -58,6 +58,43 @@ def test_signed_off_pattern_and_template():
     assert sum(ln[1:4] == ["C", "B", "E1"] for ln in devices) == 1
     assert sum(ln[1:4] == ["C", "B", "E2"] for ln in devices) == 5
     assert sum(ln[1:4] == ["C", "C", "C"] for ln in devices) == 19
+
+
+# ---- the optional third group Q3 (the bandgap's PTAT loop, design review DR11) --------------------------------
+
+def test_q3_takes_the_tile_places_q2_leaves_with_its_centroid_on_q1():
+    a = PnpArray(tile=3, n=5, n3=3)
+    assert a.row_patterns == ["DDDDD", "D223D", "D312D", "D232D", "DDDDD"]
+    offsets = q3_offsets(3, 5, 3)
+    assert sorted(offsets) == sorted([(-1, 0), (1, -1), (0, 1)])
+    assert not set(offsets) & set(q2_offsets(3, 5))
+    assert sum(dx for dx, _ in offsets) == 0 and sum(dy for _, dy in offsets) == 0
+    assert a.ports == ["E1", "E2", "E3", "B", "C"]
+    lines = [ln.split() for ln in a.netlist().splitlines() if ln and not ln.startswith("*")]
+    assert lines[0] == [".subckt", "pnp_array", "E1", "E2", "E3", "B", "C"]
+    devices = [ln for ln in lines if ln[0].startswith("X")]
+    assert sum(ln[1:4] == ["C", "B", "E3"] for ln in devices) == 3
+    assert a.dummy_count == 16
+    assert "E3" in a.pins() and "E3" in a.strap_nets
+
+
+@pytest.mark.parametrize("n3", [-1, 1, 2, 4])
+def test_a_q3_count_that_fits_no_centred_pattern_is_refused(n3):
+    with pytest.raises(ValueError, match=rf"^n3: {n3} Q3 units fit no pattern .* allowed: 0, 3$"):
+        PnpArray(tile=3, n=5, n3=n3)
+
+
+def test_q3_in_a_5_x_5_tile_takes_pairs_and_the_triple():
+    a = PnpArray(tile=5, n=5, n3=5, dummy_rings=0)
+    offsets = q3_offsets(5, 5, 5)
+    assert len(offsets) == 5 and sum(dx for dx, _ in offsets) == 0 and sum(dy for _, dy in offsets) == 0
+    assert sum(r.count("3") for r in a.row_patterns) == 5
+    with pytest.raises(ValueError, match=r"^n3: 'x' is not a whole number"):
+        PnpArray(n3="x")
+
+
+def test_without_q3_the_ports_stay_e1_e2_b_c():
+    assert PnpArray(tile=3, n=5).ports == ["E1", "E2", "B", "C"]
 
 
 def test_pitch_is_read_from_the_kit():

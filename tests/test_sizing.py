@@ -162,7 +162,7 @@ def test_counts_are_written_into_the_string_table_only(tmp_path, root):
     counts = {"R1": 50, "R2": 14, "R3": 100, "R4A": 20, "R4B": 12}
     sizing.write_segments(path, bandgap, counts)
     after = sizing.load_bandgap(path)
-    assert after.segments == counts
+    assert after.segments == {**counts, "R5": bandgap.segments["R5"]}     # the PTAT loop's R5 is carried over
     assert "# segments written by python -m pigment_ring size" in path.read_text()
     # nothing else moved: every other line of the file is as it was (the comment block above the counts,
     # which begins `# segments`, is the writer's to replace)
@@ -177,7 +177,7 @@ def test_counts_that_break_the_block_are_not_taken(tmp_path, root):
     text = path.read_text()
     # R3 must be k x R1: a file written with R3 = 99 no longer loads, naming the field
     path.write_text(text.replace(f"segments = [{', '.join(str(bandgap.segments[r]) for r in bandgap.res.resistors)}]",
-                                 "segments = [50, 12, 99, 20, 12]"))
+                                 "segments = [50, 12, 99, 20, 12, 20]"))
     with pytest.raises(sizing.SizingError, match=r"R3 has 99 segments; allowed: k x R1"):
         sizing.load_bandgap(path)
 

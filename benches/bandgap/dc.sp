@@ -24,6 +24,7 @@ XLOAD iptat iptat 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 + v(xdut.nbias)=0.5 v(vbu)={vdd-0.8} v(xdut.xm)={vdd-0.75} v(xdut.pa)={vdd-0.3} v(xdut.pb)={vdd-0.3}
 + v(xdut.pc)={vdd-0.3}
 + v(xdut.su)=0.1 v(xdut.st)=0.1
++ v(xdut.vy)=0.70 v(xdut.ve3)=0.65 v(xdut.gp)={vdd-0.8} v(xdut.xp)={vdd-0.75} v(xdut.tp)=0.15
 
 .control
 set num_threads=1

@@ -28,6 +28,7 @@ XLOAD iptat iptat 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 .nodeset v(xdut.va)=0.70 v(xdut.vb)=0.70 v(xdut.ve2)=0.64 v(vref)=0.76 v(vbl)=0.40 v(xdut.tail)=0.15
 + v(xdut.nbias)=0.5
 + v(xdut.su)=0.1 v(xdut.st)=0.1
++ v(xdut.vy)=0.70 v(xdut.ve3)=0.65 v(xdut.tp)=0.15
 
 .control
 set num_threads=1

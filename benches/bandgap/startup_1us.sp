@@ -17,7 +17,7 @@
 *   -20 C, 1.98 V ran into a false solution with the node vb at 3.09 V, above VDD, and never started (the design
 *   after commit e475af3, 2026-12-25)
 .title bandgap start-up bench, 1 us ramp
-.options rshunt=1e12
+.options rshunt=1e12 method=gear
 .param tramp=1u
 
 VDD vdd 0 pwl(0 0 {tramp} {vdd})

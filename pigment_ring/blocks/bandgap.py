@@ -22,8 +22,14 @@ gives the start node twice side B's current, lets the node fall once the voltage
 while the node is high, su_switch pulls VBIASU towards VSS; a long PMOS from VBIASU with its gate on VREF
 (su_pullup) holds the node high in the zero-current state, when VBIASU sits near VDD and VREF at 0 V, and is off
 once the core runs (VSG = VBIASU - VREF, about 0.2 V). VBIASU and VBIASL are ports for the start-up bench
-(architecture section 1, Settling); leave them open in use. IPTAT is the port of the PTAT current output, which
-is not built yet (signoff/pending), so IPTAT is joined to no device here.
+(architecture section 1, Settling); leave them open in use.
+The PTAT current output IPTAT (design review DR11): a second, small loop forces Q1's VBE on the node vy (the
+amplifier ptat_pair, GA = Va, GB = vy, with its load ptat_load and a tail row on the amplifier's tail bias), at
+the top of R5, whose foot ve3 is the emitter of Q3 (pnp_array's third group: n3 units in the tile's places that
+Q2 leaves, their centroid on Q1). The branch Y of ptat_out feeds vy, its branch O the port IPTAT. So
+I5 R5 = VBE1 - VBE3 = VT ln(k I1 n3 / I5): with R5 in segments of the same string as R2 (I1 = VT ln(kN) / R2),
+I5 / I1 = c solves c (R5 / R2) ln(kN) = ln(k n3 / c), a constant, so I5 is PTAT as I1 is (both over a resistor
+of the string), and IPTAT = I5 times O's units over Y's.
 
 The layout (tcl) is not drawn yet: `drawn` is False, `make views` renders the netlist (and draws each child
 cell), and the geometry check prints the block as OPEN while signoff/bandgap.toml gives it no layout
@@ -40,7 +46,7 @@ from ..spice import render
 
 LVT = "sky130_fd_pr__pfet_01v8_lvt"
 PORTS = ["VDD", "VSS", "VREF", "IPTAT", "VBIASU", "VBIASL"]
-RESISTORS = ("R1", "R2", "R3", "R4A", "R4B")
+RESISTORS = ("R1", "R2", "R3", "R4A", "R4B", "R5")
 R2_MIN_SEGMENTS = 12          # design review DR1: R2 is rounded first, to at least 12 whole segments
 # the children by role: (the primitive class, what the role is, in words)
 ROLES = {
@@ -58,6 +64,9 @@ ROLES = {
     "su_load": (MirrorPmosCC, "the release sensor's lvt mirror load, more units on the output than on the diode"),
     "su_pullup": (MirrorPmosCC, "the start-up's pull-up: one long PMOS unit from VBIASU, gate on VREF"),
     "su_switch": (PairNmos, "the start-up switch: NMOS units from VBIASU to VSS, gates on the start node"),
+    "ptat_pair": (PairNmos, "the PTAT loop's NMOS pair on Va and vy, with its tail row on the amplifier's tail bias"),
+    "ptat_load": (MirrorPmosCC, "the PTAT loop's lvt mirror load"),
+    "ptat_out": (MirrorPmosCC, "the PTAT loop's lvt output mirror: branch Y into vy (R5 and Q3), branch O to IPTAT"),
 }
 
 
@@ -89,6 +98,9 @@ class Bandgap:
     su_load: MirrorPmosCC
     su_pullup: MirrorPmosCC
     su_switch: PairNmos
+    ptat_pair: PairNmos
+    ptat_load: MirrorPmosCC
+    ptat_out: MirrorPmosCC
     vref_target_mv: float = 750.0     # the sizing script's targets (pigment_ring/sizing.py)
     vbiasl_target_mv: float = 320.0
     i1_ua: float = 0.45               # the PTAT current dVBE / R2 at 27 C that the sizing starts from
@@ -102,7 +114,7 @@ class Bandgap:
             if not isinstance(child, cls):
                 raise ValueError(f"{role}: {getattr(child, 'name', child)!r} is not a {cls.__name__} cell; allowed: "
                                  f"{what}")
-        for role in ("mirror", "cascode", "amp_load", "amp_bias"):
+        for role in ("mirror", "cascode", "amp_load", "amp_bias", "ptat_load", "ptat_out"):
             cell = getattr(self, role)
             if cell.device != LVT:
                 raise ValueError(f"{role}: device {cell.device!r}; allowed: {LVT} (review 2, N1: the bandgap's "
@@ -121,14 +133,22 @@ class Bandgap:
             raise ValueError(f"cascode: branches {list(c.branches)}, units {list(c.units)}, w {c.w}, l {c.l}; "
                              f"allowed: those of the mirror, {list(m.branches)}, {list(m.units)}, w {m.w}, l {m.l} "
                              f"(paper, section 2: MP1a = MP1b)")
-        if len(self.amp_load.branches) != 2 or self.amp_load.units[0] != self.amp_load.units[1]:
-            raise ValueError(f"amp_load: branches {list(self.amp_load.branches)}, units {list(self.amp_load.units)}; "
-                             f"allowed: two branches of equal units (a 1:1 load)")
+        for role in ("amp_load", "ptat_load"):
+            load = getattr(self, role)
+            if len(load.branches) != 2 or load.units[0] != load.units[1]:
+                raise ValueError(f"{role}: branches {list(load.branches)}, units {list(load.units)}; allowed: two "
+                                 f"branches of equal units (a 1:1 load)")
+        if len(self.ptat_out.branches) != 2:
+            raise ValueError(f"ptat_out: branches {list(self.ptat_out.branches)}; allowed: two (Y into the loop's "
+                             f"node vy, then O to the port IPTAT)")
+        if not self.pnp.n3:
+            raise ValueError("pnp: n3 0; allowed: a Q3 group (n3 units, emitter E3) for the PTAT loop (DR11)")
         if len(self.amp_bias.branches) != 1:
             raise ValueError(f"amp_bias: branches {list(self.amp_bias.branches)}; allowed: one branch")
-        if not self.su_sense.tail_units:
-            raise ValueError("su_sense: tail_units 0; allowed: 2 or 4 (the sensor's tail row, on the amplifier's "
-                             "tail bias)")
+        for role in ("su_sense", "ptat_pair"):
+            if not getattr(self, role).tail_units:
+                raise ValueError(f"{role}: tail_units 0; allowed: 2 or 4 (its tail row, on the amplifier's tail "
+                                 f"bias)")
         sl = self.su_load
         if len(sl.branches) != 2 or sl.units[0] <= sl.units[1]:
             raise ValueError(f"su_load: branches {list(sl.branches)}, units {list(sl.units)}; allowed: two branches, "
@@ -182,10 +202,13 @@ class Bandgap:
         (bias,) = self.amp_bias.branches
         out, diode = self.su_load.branches
         (pull,) = self.su_pullup.branches
+        pload_a, pload_b = self.ptat_load.branches
+        out_y, out_o = self.ptat_out.branches
         res = {"R1_1": "va", "R1_2": "VSS", "R2_1": "vb", "R2_2": "ve2", "R3_1": "vb", "R3_2": "VSS",
-               "R4A_1": "VREF", "R4A_2": "VBIASL", "R4B_1": "VBIASL", "R4B_2": "VSS", "SUB": "VSS"}
+               "R4A_1": "VREF", "R4A_2": "VBIASL", "R4B_1": "VBIASL", "R4B_2": "VSS", "R5_1": "vy", "R5_2": "ve3",
+               "SUB": "VSS"}
         return [
-            Instance("pnp", self.pnp, {"E1": "va", "E2": "ve2", "B": "VSS", "C": "VSS"}),
+            Instance("pnp", self.pnp, {"E1": "va", "E2": "ve2", "E3": "ve3", "B": "VSS", "C": "VSS"}),
             Instance("res", self.res, res),
             Instance("mirror", self.mirror, {"DA": "pa", "DB": "pb", "DC": "pc", "G": "VBIASU", "S": "VDD",
                                              "NW": "VDD"}),
@@ -206,6 +229,12 @@ class Bandgap:
             Instance("su_pullup", self.su_pullup, {f"D{pull}": "su", "G": "VREF", "S": "VBIASU", "NW": "VDD"}),
             Instance("su_switch", self.su_switch, {"DA": "VBIASU", "DB": "VBIASU", "GA": "su", "GB": "su",
                                                    "S": "VSS", "SUB": "VSS"}),
+            Instance("ptat_pair", self.ptat_pair, {"DA": "gp", "DB": "xp", "GA": "va", "GB": "vy", "S": "tp",
+                                                   "GT": "nbias", "SUB": "VSS"}),
+            Instance("ptat_load", self.ptat_load, {f"D{pload_a}": "xp", f"D{pload_b}": "gp", "G": "xp", "S": "VDD",
+                                                   "NW": "VDD"}),
+            Instance("ptat_out", self.ptat_out, {f"D{out_y}": "vy", f"D{out_o}": "IPTAT", "G": "gp", "S": "VDD",
+                                                 "NW": "VDD"}),
         ]
 
     # ---- views --------------------------------------------------------------------------------------------

@@ -83,7 +83,7 @@ def expect(cell) -> Expect:
     if isinstance(cell, PairNmos):
         return Expect("p", cell.sub_port, list(cell.row_patterns), [["DA", "DB"]], centred=not cell.tail_units)
     if isinstance(cell, PnpArray):
-        return Expect("p", "C", list(cell.row_patterns), [["E1", "E2"]], centred=True)
+        return Expect("p", "C", list(cell.row_patterns), [["E1", "E2"] + (["E3"] if cell.n3 else [])], centred=True)
     if isinstance(cell, ResString):
         row = "".join("D" if r == "D" else "R" for r in cell.row)
         return Expect("p", "SUB", [row], [[f"{r}_1" for r in cell.resistors]], centred=True)

@@ -8,15 +8,18 @@ defaults in sky130A.tcl, read at run time), so neighbouring units share their co
 
 Pattern: a tile x tile block with Q1 at its centre and the N Q2 units round it at offsets that sum to zero, so the
 Q2 centroid is Q1's centre: for even N, pairs of opposite units; for odd N, the three units (+1, 0), (-1, +1),
-(0, -1) and pairs. The tile's other places hold dummies, and dummy_rings rings of dummies surround the tile
-(3 x 3 tile, N = 5, one ring: 3 + 16 dummies in a 5 x 5 field).
+(0, -1) and pairs. An optional third group Q3 (n3 units, emitter E3) takes places left in the tile, again with
+its centroid on Q1: for odd n3 the triple opposite Q2's, (-1, 0), (+1, -1), (0, +1), then pairs. The tile's other
+places hold dummies, and dummy_rings rings of dummies surround the tile (3 x 3 tile, N = 5, one ring: 3 + 16
+dummies in a 5 x 5 field; with n3 = 3 the tile is full and the 16 of the ring remain).
 
 Routing: each unit's base ring (li) carries a metal1 pad along its bottom side. Over every tile row metal2 tracks
-run for B (over the pads), E1 (the centre row) and E2, joined by via1 to the active units' pads and emitter
+run for B (over the pads), E1 (the centre row), E2 and E3, joined by via1 to the active units' pads and emitter
 metal1. Metal3 straps over the right-hand column join each net's tracks between rows. A dummy has a metal1
 bridge from its emitter over its base pad down to its collector ring (mcon on both): emitter and base sit on C,
 so it stays off (VEB = 0) and keeps its base well from floating. The ring (ring_pnp, a p+ tap ring with licon,
-li, mcon and metal1 all round) is joined by li spokes to the units' collector rings. Ports: E1, E2, B, C.
+li, mcon and metal1 all round) is joined by li spokes to the units' collector rings. Ports: E1, E2, B, C (E1, E2, E3,
+B, C with a Q3 group).
 """
 from __future__ import annotations
 
@@ -38,12 +41,12 @@ BASE_LI = (0.945, 1.305)           # the bottom side of the base ring's li
 COLLECTOR_LI = (0.13, 0.625)       # the bottom side of the collector ring's li
 RING_CLEARANCE = 0.8               # from the field's edge to ring_pnp's centre line
 TRACK_WIDTH = 0.3                  # metal2 tracks
-TRACK_Y = {"B": 1.125, "E1": 2.6, "E2": 4.0}   # track centres over a unit row
+TRACK_Y = {"B": 1.125, "E1": 2.6, "E3": 3.3, "E2": 4.0}   # track centres over a unit row
 STRAP_WIDTH = 0.4                  # metal3 straps between rows
 STRAP_PITCH = 0.8
 SPOKE_WIDTH = 0.5                  # li spokes from the ring to the collector rings
 TRIPLE = ((1, 0), (-1, 1), (0, -1))
-Q1, Q2, DUMMY = "1", "2", "D"
+Q1, Q2, Q3, DUMMY = "1", "2", "3", "D"
 
 
 def q2_offsets(tile: int, n: int) -> list[tuple[int, int]]:
@@ -66,6 +69,33 @@ def q2_offsets(tile: int, n: int) -> list[tuple[int, int]]:
     if n < 2 or need > len(pairs):
         raise ValueError(f"n: {n!r} Q2 units fit no pattern with their centroid on Q1 in a {tile} x {tile} tile; "
                          f"allowed: even 2..{tile * tile - 1}, or odd 3..{3 + 2 * len(free_pairs(TRIPLE))}")
+    for p in pairs[:need]:
+        chosen += [p, (-p[0], -p[1])]
+    return chosen
+
+
+def q3_offsets(tile: int, n: int, n3: int) -> list[tuple[int, int]]:
+    """Offsets of the n3 Q3 units from the tile's centre, on places Q2 left free, summing to zero.
+
+    Odd n3: the triple opposite Q2's, (-1, 0), (+1, -1), (0, +1) (free when N is odd), then pairs of free opposite
+    places, nearest first. Even n3: pairs only. None for n3 = 0. A count that no such set fits is refused.
+    """
+    if n3 == 0:
+        return []
+    half = tile // 2
+    taken = set(q2_offsets(tile, n)) | {(0, 0)}
+    free = [(dx, dy) for dy in range(-half, half + 1) for dx in range(-half, half + 1) if (dx, dy) not in taken]
+    triple = [(-dx, -dy) for dx, dy in TRIPLE]
+    chosen = triple if n3 % 2 and all(p in free for p in triple) else []
+    pairs = sorted({max(p, (-p[0], -p[1])) for p in free if p not in chosen and (-p[0], -p[1]) in free
+                    and (-p[0], -p[1]) not in chosen}, key=lambda p: (p[0] ** 2 + p[1] ** 2, -p[1], -p[0]))
+    allowed = [2 * i for i in range(1, len(pairs) + 1)]
+    if all(p in free for p in triple):
+        allowed += [3 + 2 * i for i in range(len(pairs) + 1)]
+    if n3 not in allowed:
+        raise ValueError(f"n3: {n3!r} Q3 units fit no pattern with their centroid on Q1 in the places N = {n} Q2 "
+                         f"units leave in a {tile} x {tile} tile; allowed: {', '.join(map(str, [0] + sorted(allowed)))}")
+    need = (n3 - len(chosen)) // 2
     for p in pairs[:need]:
         chosen += [p, (-p[0], -p[1])]
     return chosen
@@ -96,6 +126,7 @@ class PnpArray:
     tile: int = 3
     n: int = 5
     dummy_rings: int = 1
+    n3: int = 0                 # units of the optional third group Q3 (emitter E3), inside the tile
     pitch: tuple[float, float] = dataclass_field(init=False, repr=False, compare=False)   # the generator's xstep, ystep
 
     def __post_init__(self):
@@ -109,6 +140,9 @@ class PnpArray:
         if not isinstance(self.n, int) or isinstance(self.n, bool):
             raise ValueError(f"n: {self.n!r} is not a whole number of Q2 units")
         q2_offsets(self.tile, self.n)
+        if not isinstance(self.n3, int) or isinstance(self.n3, bool):
+            raise ValueError(f"n3: {self.n3!r} is not a whole number of Q3 units")
+        q3_offsets(self.tile, self.n, self.n3)
         d = magic.generator_defaults(self.device)
         object.__setattr__(self, "pitch", (float(d["xstep"]), float(d["ystep"])))
 
@@ -123,12 +157,14 @@ class PnpArray:
 
     @property
     def row_patterns(self) -> list[str]:
-        """Every row of the field from the bottom, one letter a unit: 1 for Q1, 2 for Q2, D for a dummy."""
+        """Every row of the field from the bottom, one letter a unit: 1 for Q1, 2 for Q2, 3 for Q3, D for a dummy."""
         grid = [[DUMMY] * self.field for _ in range(self.field)]
         c = self.centre
         grid[c][c] = Q1
         for dx, dy in q2_offsets(self.tile, self.n):
             grid[c + dy][c + dx] = Q2
+        for dx, dy in q3_offsets(self.tile, self.n, self.n3):
+            grid[c + dy][c + dx] = Q3
         return ["".join(r) for r in grid]
 
     @property
@@ -137,11 +173,11 @@ class PnpArray:
 
     @property
     def ports(self) -> list[str]:
-        return ["E1", "E2", "B", "C"]
+        return ["E1", "E2"] + (["E3"] if self.n3 else []) + ["B", "C"]
 
     @property
     def unit_list(self) -> list[PnpUnit]:
-        out, counts = [], {Q1: 0, Q2: 0, DUMMY: 0}
+        out, counts = [], {Q1: 0, Q2: 0, Q3: 0, DUMMY: 0}
         for row, pattern in enumerate(self.row_patterns):
             for col, letter in enumerate(pattern):
                 counts[letter] += 1
@@ -175,14 +211,14 @@ class PnpArray:
         return self.ring.outer(-RING_CLEARANCE, -RING_CLEARANCE)
 
     def row_nets(self, row: int) -> list[str]:
-        """The metal2 tracks over one field row: B wherever a unit is active, E1 and E2 where they are."""
+        """The metal2 tracks over one field row: B wherever a unit is active, E1, E2 and E3 where they are."""
         letters = set(self.row_patterns[row])
         nets = ["B"] if letters - {DUMMY} else []
-        return nets + [f"E{x}" for x in (Q1, Q2) if x in letters]
+        return nets + [f"E{x}" for x in (Q1, Q2, Q3) if x in letters]
 
     @property
     def strap_nets(self) -> list[str]:
-        return [n for n in ("B", "E2", "E1") if sum(n in self.row_nets(r) for r in range(self.field)) > 1]
+        return [n for n in ("B", "E2", "E1", "E3") if sum(n in self.row_nets(r) for r in range(self.field)) > 1]
 
     def strap_x(self, net: str) -> float:
         x0 = self.origin(self.field - 1, 0)[0]

@@ -4,8 +4,9 @@
 * Segments: {% for r, n in cell.segments.items() %}{{ r }} {{ n }}{{ ", " if not loop.last }}{% endfor %} (R4 = R4A + R4B; VBIASL at their tap).
 * Nets: va (Q1 emitter, R1, branch a), vb (branch b, R2 and R3), ve2 (Q2 emitters, the foot of R2), pa pb pc
 * (mirror drains, cascode sources), xm (amplifier load diode), tail (pair sources), nbias (tail mirror diode),
-* su (start node), sd (release sensor's load diode), st (release sensor's tail).
-* IPTAT: port of the PTAT current output, not built yet (signoff/pending); no device is joined to it.
+* su (start node), sd (release sensor's load diode), st (release sensor's tail); the PTAT loop: vy (top of R5, held
+* at Va), ve3 (Q3 emitters, the foot of R5), gp (the output mirror's gates), xp (its load diode), tp (its pair's tail).
+* IPTAT: the PTAT current output, I5 R5 = VBE1 - VBE3 (design review DR11), sourced into the user's load.
 .subckt {{ cell.name }} {{ cell.ports | join(" ") }}
 {% for i in cell.instances %}
 {{ i.line }}

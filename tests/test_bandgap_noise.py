@@ -1,0 +1,252 @@
+"""The bandgap's noise bench (benches/bandgap/noise.sp) and its budget by device (benches/bandgap/noise_budget.py):
+the figure lines on made-up values, the resistor noise generator against sqrt(4kTR) (design review R1), an R4 C
+low-pass through the same generators against sqrt(kT/C), one PNP's flicker at 100 Hz against a hand calculation
+(design review N5), and the budget's reading of ngspice's per-device table. The decks run on signoff's model set
+(libs.tech/combined, tt). ngspice must be on PATH: without it these fail, they never skip."""
+import importlib.util
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from bench_lines import marked_lines, run_ngspice
+
+from pigment_ring import designs
+from pigment_ring.blocks.bandgap import Bandgap
+
+K_B = 1.380649e-23
+T_27 = 300.15
+VT_27 = K_B * T_27 / 1.602176634e-19
+
+
+def combined_lib() -> str:
+    return str(Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice")
+
+
+def run_deck(tmp_path: Path, lines: list[str]) -> str:
+    """One deck with signoff's model set at tt, 27 C and its ngspice settings; stdout (an error line fails)."""
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (tmp_path / "deck.sp").write_text("\n".join([lines[0], f".lib {combined_lib()} tt", ".temp 27", *lines[1:],
+                                                 ".end", ""]))
+    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
+    assert proc.returncode == 0 and not re.search(r"^\s*Error", proc.stdout + proc.stderr, re.M), \
+        proc.stdout[-1500:] + proc.stderr[-800:]
+    return proc.stdout
+
+
+def printed(stdout: str) -> dict[str, float]:
+    return {k: float(v) for k, v in re.findall(r"^([\w.\[\]]+) = ([-+0-9.eE]+)$", stdout, re.M)}
+
+
+@pytest.fixture(scope="module")
+def bandgap() -> Bandgap:
+    root = Path(__file__).resolve().parent.parent
+    (block,) = [c for c in designs.load(root / "designs" / "bandgap.toml") if isinstance(c, Bandgap)]
+    return block
+
+
+# ---- the figure lines ------------------------------------------------------------------------------------------
+
+def run_figures(root, tmp_path, vref_v: float, vn_total: float, vn_1khz: float) -> dict[str, float]:
+    lines = [".title noise.sp figures on made-up values", "VDUMMY d 0 0", "RDUMMY d 0 1k", ".control",
+             "set num_threads=1", "op", f"let vref_v = {vref_v!r}", f"let vn_total = {vn_total!r}",
+             f"let vn_1khz = {vn_1khz!r}", *marked_lines(root / "benches" / "bandgap" / "noise.sp", "figures"),
+             "print vn_uvrms", "print vn_1khz_nv", ".endc", ".end"]
+    return run_ngspice(tmp_path, lines)
+
+
+def test_noise_figures_in_uvrms_and_nv(root, tmp_path):
+    f = run_figures(root, tmp_path, 0.761, 187.9e-6, 1.2e-6)
+    assert f["vn_uvrms"] == pytest.approx(187.9, rel=1e-6)
+    assert f["vn_1khz_nv"] == pytest.approx(1200, rel=1e-6)
+
+
+@pytest.mark.parametrize("vref_v,live", [(0.6749, False), (0.6751, True), (0.8249, True), (0.8251, False),
+                                         (0.0, False)])
+def test_noise_operating_check_just_past_each_limit_and_dead(root, tmp_path, vref_v, live):
+    f = run_figures(root, tmp_path, vref_v, 50e-6, 1e-7)
+    assert f["vn_uvrms"] == (pytest.approx(50, rel=1e-6) if live else pytest.approx(1e6, rel=1e-9))
+
+
+def test_noise_figure_lines_without_their_values_fail(root, tmp_path):
+    with pytest.raises(RuntimeError):
+        run_ngspice(tmp_path, [".title no values", "VDUMMY d 0 0", "RDUMMY d 0 1k", ".control", "op",
+                               *marked_lines(root / "benches" / "bandgap" / "noise.sp", "figures"),
+                               "print vn_uvrms", ".endc", ".end"])
+
+
+# ---- the resistor noise generator (R1): one segment against sqrt(4kTR) --------------------------------------
+
+GENERATOR = re.compile(r"^RN_(\w+) n_(\w+) 0 1e6\nGN_\1 (\S+) (\S+) n_\2 0 1e-6$", re.M)
+
+
+def test_the_bench_has_one_generator_a_resistor_of_the_block(root, bandgap):
+    """Every resistor of the string has its generator (gain 1 uS, Rn = 1e12 / Rk by alter) across its own nets."""
+    deck = (root / "benches" / "bandgap" / "noise.sp").read_text()
+    found = {m.group(1): (m.group(3), m.group(4)) for m in GENERATOR.finditer(deck)}
+    nets = {i.inst: i.nets for i in bandgap.instances}["res"]
+    name = {"VREF": "vref", "VBIASL": "vbl", "VSS": "0"}
+    want = {r.upper(): tuple(name.get(nets[f"{r}_{e}"], "xdut." + nets[f"{r}_{e}"]) for e in (1, 2))
+            for r in bandgap.res.resistors}
+    assert found == want
+    for r in bandgap.res.resistors:
+        assert f"let rn_{r.lower()} = 1e12 / r_{r.lower()}\n" in deck
+        assert f"alter rn_{r.lower()} = $&rn_{r.lower()}\n" in deck
+
+
+def segment_noise(tmp_path, with_generator: bool) -> dict[str, float]:
+    lines = ["* one res_xhigh_po_1p41 segment of the string (l = 3.75 um) from a to ground, its thermal noise generator "
+             "as in benches/bandgap/noise.sp",
+             "XSEG a 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=3.75",
+             "IIN 0 a dc 0 ac 1",
+             "XREP rep 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=3.75", "VREP rep 0 0.1",
+             "XCHK chk 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=3.75", "ICHK 0 chk 1u"]
+    if with_generator:
+        lines += ["RN_SEG n_seg 0 1e6", "GN_SEG a 0 n_seg 0 1e-6"]
+    lines += [".control", "op", "let r_seg = 0.1 / abs(i(vrep))", "let r_chk = v(chk) / 1u"]
+    if with_generator:
+        lines += ["let rn_seg = 1e12 / r_seg", "alter rn_seg = $&rn_seg"]
+    lines += ["set op_plot = $curplot", "noise v(a) iin dec 10 100 10k",
+              "let vn_1k = noise1.onoise_spectrum[10]", "let fr = noise1.frequency[10]",
+              "print vn_1k", "print fr", "print {$op_plot}.r_seg", "print {$op_plot}.r_chk", ".endc"]
+    f = printed(run_deck(tmp_path, lines))
+    return {"vn": f["vn_1k"], "f": f["fr"], "r": f["op1.r_seg"], "r_chk": f["op1.r_chk"]}
+
+
+def test_one_segment_with_its_generator_gives_sqrt_4ktr_within_2_percent(tmp_path):
+    f = segment_noise(tmp_path, True)
+    assert f["f"] == pytest.approx(1000, rel=1e-9)
+    assert f["r"] == pytest.approx(f["r_chk"], rel=0.005)       # the replica's 0.1 V against 1 uA forced
+    assert 4e3 < f["r"] < 8e3                                     # one 3.75 um segment, some 5.5 kOhm
+    assert f["vn"] == pytest.approx(math.sqrt(4 * K_B * T_27 * f["r"]), rel=0.02)
+
+
+def test_without_the_generator_the_kits_segment_is_nearly_silent(tmp_path):
+    """Design review R1: the kit's body is a noiseless B-source; only its heads are heard."""
+    f = segment_noise(tmp_path, False)
+    assert f["vn"] < 0.5 * math.sqrt(4 * K_B * T_27 * f["r"])
+
+
+# ---- R4 C alone against sqrt(kT/C) ------------------------------------------------------------------------------
+
+def test_r4_with_the_filter_integrates_to_sqrt_kt_over_c_within_5_percent(tmp_path, bandgap):
+    """The block's own string (R4A + R4B from VREF to ground through VBIASL, every other resistor shorted) and its
+    filter, the two generators of noise.sp; the noise integrated from 1 Hz to 1 GHz against sqrt(kT/C), C measured
+    on a second copy of the filter at 1 kHz."""
+    (tmp_path / "cells.spice").write_text(bandgap.res.netlist() + "\n" + bandgap.filter.netlist())
+    ports = {f"{r}_{e}": "0" for r in bandgap.res.resistors for e in (1, 2)}
+    ports.update({"R4A_1": "vref", "R4A_2": "vbl", "R4B_1": "vbl", "SUB": "0"})
+    rep = {f"{r}_{e}": (f"rep_{r.lower()}" if e == 1 else "0") for r in bandgap.res.resistors for e in (1, 2)}
+    rep["SUB"] = "0"
+    order = bandgap.res.ports
+    lines = ["* R4 and the filter, with the noise bench's generators", ".include cells.spice",
+             f"XRES {' '.join(ports[p] for p in order)} {bandgap.res.name}",
+             f"XF vref 0 {bandgap.filter.name}", "IIN 0 vref dc 0 ac 1",
+             f"XREP {' '.join(rep[p] for p in order)} {bandgap.res.name}",
+             "VREP_R4A rep_r4a 0 0.1", "VREP_R4B rep_r4b 0 0.1",
+             "RN_R4A n_r4a 0 1e6", "GN_R4A vref vbl n_r4a 0 1e-6", "RN_R4B n_r4b 0 1e6", "GN_R4B vbl 0 n_r4b 0 1e-6",
+             f"XC cprobe 0 {bandgap.filter.name}", "VC cprobe 0 dc 0 ac 1",
+             ".control", "op", "let r_r4a = 0.1 / abs(i(vrep_r4a))", "let r_r4b = 0.1 / abs(i(vrep_r4b))",
+             "let rn_r4a = 1e12 / r_r4a", "let rn_r4b = 1e12 / r_r4b", "alter rn_r4a = $&rn_r4a",
+             "alter rn_r4b = $&rn_r4b", "ac lin 1 1k 1k", "let c_f = abs(i(vc)) / (2 * pi * 1k)", "print c_f",
+             "noise v(vref) iin dec 20 1 1g", "setplot noise2", "let vn_total = onoise_total", "print vn_total",
+             ".endc"]
+    f = printed(run_deck(tmp_path, lines))
+    c = f["c_f"]
+    assert 10e-12 < c < 25e-12, c                                  # 16 to 20 units of 20 x 20 um at 2 fF/um2
+    assert f["vn_total"] == pytest.approx(math.sqrt(K_B * T_27 / c), rel=0.05)
+
+
+# ---- one PNP's flicker at 100 Hz against VT / beta times its base current's relative noise -----------------------
+
+def test_pnp_flicker_at_100_hz_against_the_hand_figure(tmp_path):
+    """One kit PNP unit, base and collector grounded, 1 uA forced into its emitter: with IE fixed, a base noise
+    current i_n moves the junction's base current by -i_n / (beta + 1), so V(e) moves by
+    VT / (beta + 1) x i_n / IB, i_n = sqrt(kf IB^af / f) (ngspice's BJT flicker; kf, af and IB as ngspice reads
+    them). ngspice's 1/f contribution at 100 Hz within 10 %; a factor of 2 or a beta taken as IB / IE fails."""
+    dev = "q.xq.qsky130_fd_pr__pnp_05v5_w3p40l3p40"
+    out = run_deck(tmp_path, [
+        "* one PNP unit fed 1 uA at its emitter", "XQ 0 0 e sky130_fd_pr__pnp_05v5_W3p40L3p40",
+        "IE 0 e dc 1u ac 1", ".control", "op", f"let ib = abs(@{dev}[ib])", f"let ic = abs(@{dev}[ic])",
+        "print ib", "print ic", f"showmod {dev} : kf af", "noise v(e) ie dec 10 10 1k 1",
+        f"let vn_f = noise1.onoise_{dev}_1overf[10]", "let fr = noise1.frequency[10]", "print vn_f", "print fr", ".endc"])
+    f = printed(out)
+    model = dict(re.findall(r"^\s+(kf|af)\s+(\S+)$", out, re.M))
+    assert set(model) == {"kf", "af"}, out[-1500:]
+    kf, af = float(model["kf"]), float(model["af"])
+    ib, ic = f["ib"], f["ic"]
+    assert f["fr"] == pytest.approx(100, rel=1e-9)
+    assert 2 < ic / ib < 100
+    i_n = math.sqrt(kf * ib ** af / 100)
+    hand = VT_27 / ((ic + ib) / ib) * i_n / ib
+    assert f["vn_f"] == pytest.approx(hand, rel=0.10)
+
+
+# ---- the budget's reading of ngspice's table (benches/bandgap/noise_budget.py) ----------------------------------
+
+@pytest.fixture(scope="module")
+def budget_module():
+    path = Path(__file__).resolve().parent.parent / "benches" / "bandgap" / "noise_budget.py"
+    spec = importlib.util.spec_from_file_location("noise_budget", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+TABLE = """onoise_total = 5.000000e-05
+onoise_total.m.xdut.xamp_pair.xu1.msky130_fd_pr__nfet_01v8 = 3.000000e-05
+onoise_total.m.xdut.xamp_pair.xu1.msky130_fd_pr__nfet_01v8.id = 2.000000e-05
+onoise_total.m.xdut.xamp_pair.xu1.msky130_fd_pr__nfet_01v8.1overf = 2.236068e-05
+onoise_total_q.xdut.xpnp.xq1_1.qsky130_fd_pr__pnp_05v5_w3p40l3p40 = 4.000000e-05
+onoise_total_q.xdut.xpnp.xq1_1.qsky130_fd_pr__pnp_05v5_w3p40l3p40_1overf = 4.000000e-05
+onoise_total_rn_r2 = 0.000000e+00
+onoise_total_rn_r2_thermal = 0.000000e+00
+"""
+
+
+def test_budget_counts_each_device_once_and_names_its_group(budget_module):
+    devices = budget_module.device_totals(TABLE)
+    assert devices == {"m.xdut.xamp_pair.xu1.msky130_fd_pr__nfet_01v8": 3e-05,
+                       "q.xdut.xpnp.xq1_1.qsky130_fd_pr__pnp_05v5_w3p40l3p40": 4e-05, "rn_r2": 0.0}
+    rows = budget_module.budget(devices, 5e-05)
+    assert [(g, round(v * 1e6, 6), round(s, 6)) for g, v, s in rows] == [
+        ("Q1", 40.0, 0.64), ("amp_pair", 30.0, 0.36), ("R2 thermal (bench generator)", 0.0, 0.0)]
+
+
+def test_budget_orders_unequal_groups_largest_first_in_both_orders(budget_module):
+    a = {"m.xdut.xmirror.xu1.m": 1e-6, "m.xdut.xamp_load.xu1.m": 2e-6}
+    b = dict(reversed(list(a.items())))
+    for devices in (a, b):
+        rows = budget_module.budget(devices, math.sqrt(5) * 1e-6)
+        assert [g for g, _, _ in rows] == ["amp_load", "mirror"]
+
+
+def test_budget_that_misses_the_total_fails(budget_module):
+    devices = {"m.xdut.xmirror.xu1.m": 3e-6, "m.xdut.xamp_load.xu1.m": 4e-6}
+    budget_module.budget(devices, 5.04e-6)                               # 0.8 % off: taken
+    with pytest.raises(budget_module.BudgetError, match="sum to 5.00 uVrms against onoise_total 5.06"):
+        budget_module.budget(devices, 5.06e-6)                           # 1.2 % off: refused
+
+
+@pytest.mark.parametrize("text,message", [
+    ("", "no onoise_total_<device> lines"),
+    ("onoise_total = 1e-6\n", "no onoise_total_<device> lines"),
+    ("onoise_total_rn_r2 = garbled\nonoise_total_rn_r2_thermal = 1e-6\n", "an unparsed line"),
+    ("onoise_total_rn_r2 = 1e-6\n", "no device with its generators"),
+])
+def test_budget_of_a_missing_or_garbled_table_fails(budget_module, text, message):
+    with pytest.raises(budget_module.BudgetError, match=message):
+        budget_module.device_totals(text)
+
+
+def test_budget_refuses_a_garbled_setting(budget_module, root):
+    with pytest.raises(budget_module.BudgetError, match="allowed: CELL.FIELD=VALUE"):
+        budget_module.with_settings(root / "designs" / "bandgap.toml", ["bandgap_filter nx 5"])
+    with pytest.raises(budget_module.BudgetError, match=r"has no cell \[bandgap_nokit\]"):
+        budget_module.with_settings(root / "designs" / "bandgap.toml", ["bandgap_nokit.w=1.0"])
+    with pytest.raises(ValueError, match=r"\[bandgap_filter\] nx"):
+        budget_module.with_settings(root / "designs" / "bandgap.toml", ["bandgap_filter.nx=0"])

@@ -15,8 +15,8 @@ Vref = k I R4 = (VBE1 / R1 + VT k ln(kN) / R2) R4, k = 2, N = 5 (equation 3).
 
 | role | cell (designs/bandgap.toml) | what |
 |---|---|---|
-| Q1, Q2 | bandgap_pnp (pnp_array) | kit PNP 3 x 3 tile: Q1 at the centre, five Q2 units and three dummies round it, one outer ring of dummies |
-| R1, R2, R3 = k R1, R4 = R4A + R4B | bandgap_res (res_string) | res_xhigh_po, w 1.41 um, l 3.75 um segments: 109, 24, 218, 32 + 36, interleaved about the row's centre |
+| Q1, Q2, Q3 | bandgap_pnp (pnp_array, n3 = 3) | kit PNP 3 x 3 tile: Q1 at the centre, five Q2 units and the three Q3 units (the PTAT loop's, emitter E3) round it, each group's centroid on Q1; one outer ring of 16 dummies |
+| R1, R2, R3 = k R1, R4 = R4A + R4B, R5 | bandgap_res (res_string) | res_xhigh_po, w 1.41 um, l 3.75 um segments: 109, 24, 218, 32 + 36, 20, interleaved about the row's centre |
 | MP1a, MP2a, MP3a | bandgap_mirror (mirror_pmos_cc) | pfet_01v8_lvt 6/12 um units 2 : 1 : 2, gates on VBIASU |
 | MP1b, MP2b, MP3b | bandgap_cascode (mirror_pmos_cc, sources a branch) | the same units, gates on VBIASL |
 | amplifier pair | bandgap_amp_pair (pair_nmos) | nfet_01v8 8/4 um, 2 units a side, Va and Vb straight on the gates (no level shifter, DR8) |
@@ -28,10 +28,13 @@ Vref = k I R4 = (VBE1 / R1 + VT k ln(kN) / R2) R4, k = 2, N = 5 (equation 3).
 | sensor load | bandgap_su_load (mirror_pmos_cc) | pfet_01v8_lvt 1.35/20 um, 2 units on the start node (A) against 1 on the diode (B) |
 | start pull-up | bandgap_su_pullup (mirror_pmos_cc) | one pfet_01v8 0.9/20 um unit from VBIASU to the start node, gate on VREF |
 | start switch | bandgap_su_switch (pair_nmos) | nfet_01v8 1.5/20 um, 4 units from VBIASU to VSS, gates on the start node |
+| PTAT loop amplifier | bandgap_ptat_pair (pair_nmos with its tail row) | nfet_01v8 4/4 um, 2 units a side: Va on side A, vy (the top of R5) on side B; 2 tail units on nbias, about 0.25 uA |
+| PTAT loop load | bandgap_ptat_load (mirror_pmos_cc) | pfet_01v8_lvt 1.35/20 um, 2 units a side, diode on the vy side |
+| PTAT output mirror | bandgap_ptat_out (mirror_pmos_cc) | pfet_01v8_lvt 1.5/12 um, 2 units a branch: Y into vy (R5 into Q3), O out of the port IPTAT |
 
 VBIASL is the tap between R4A and R4B (k I R4B, about 0.40 V), so the cascode bias comes from the core and takes
-no current of its own. Ports: VDD VSS VREF IPTAT VBIASU VBIASL (architecture section 5); IPTAT is joined to no
-device yet.
+no current of its own. Ports: VDD VSS VREF IPTAT VBIASU VBIASL (architecture section 5); IPTAT sources the PTAT
+current into the user's load (a diode-connected NMOS in every bench).
 
 ### Start-up (paper, section 2 and Fig. 2; design review DR3, DR4; review 2 R4)
 
