@@ -23,7 +23,7 @@ Vref = k I R4 = (VBE1 / R1 + VT k ln(kN) / R2) R4, k = 2, N = 5 (equation 3).
 | amplifier load | bandgap_amp_load (mirror_pmos_cc) | pfet_01v8_lvt 1.35/20 um, 2 units a side, diode on the Vb side |
 | amplifier tail | bandgap_amp_tail (pair_nmos) | an NMOS 1:1 mirror of 8/4 um units, side A the diode |
 | tail bias | bandgap_amp_bias (mirror_pmos_cc) | one pfet_01v8_lvt 3/12 um unit on VBIASU into the tail diode |
-| filter | bandgap_filter (mim_array) | 4 x 4 cap_mim_m3_1 units of 20 x 20 um, about 13 pF from VREF to VSS, across R4 (tau about 4.9 us), no dummy ring |
+| filter | bandgap_filter (mim_array) | 5 x 4 cap_mim_m3_1 units of 20 x 20 um, about 16 pF from VREF to VSS, across R4 (tau about 6.2 us), no dummy ring; 8,000 um2 of plate |
 | release sensor | bandgap_su_sense (pair_nmos with its tail row) | nfet_01v8 4/2 um, 2 units a side: Vb on side A, Q2's emitter (ve2) on side B; 4 tail units on nbias, about 1 uA |
 | sensor load | bandgap_su_load (mirror_pmos_cc) | pfet_01v8_lvt 1.35/20 um, 2 units on the start node (A) against 1 on the diode (B) |
 | start pull-up | bandgap_su_pullup (mirror_pmos_cc) | one pfet_01v8 0.9/20 um unit from VBIASU to the start node, gate on VREF |
@@ -63,6 +63,44 @@ Sizing history, schematic, startup_1us unless named, signoff's models, 2026-12-2
 | pull-up from VBIASU, gate on VREF, filter 25 units (20 pF) | both faults above gone at their points (line 0.63 mV/V at fs, 85 C; tc 19.9 ppm/C at sf, 1.8 V), but the 1 ms ramp's cold starts took 55.5 to 56.9 us at -20 C, 1.62 V (tt, ss, sf); a pull-up twice or four times as wide changed them by under 1 us |
 | the same with 20 units (16 pF) | 43.8 to 47.1 us at -20 C, 1.62 V over the five corners (1 ms ramp) |
 | the same with 16 units (13 pF), the design | every point in the signoff run below |
+
+### PTAT output IPTAT (design review DR11)
+
+Every MOS branch of the core carries I or k I, and I = dVBE / R2 + VBE1 / R3 is not PTAT (DR11), so IPTAT comes
+from a second, small loop: its amplifier (bandgap_ptat_pair on Va and vy, with bandgap_ptat_load, its tail row on
+the main amplifier's tail bias nbias) drives the gates of bandgap_ptat_out, whose branch Y feeds the node vy at the
+top of R5 and whose branch O sources the port IPTAT. R5 (20 segments of the same string) runs from vy to ve3, the
+emitters of Q3: n3 = 3 units of the PNP tile in the places Q2 leaves ((-1, 0), (+1, -1), (0, +1), the triple
+opposite Q2's, so Q3's centroid is Q1 too; pnp_array's optional third group, signed off alone as the cell
+pnp_array_q3 of signoff/primitives.toml). The loop holds vy = Va, so
+
+    I5 R5 = VBE1 - VBE3 = VT ln(k I1 n3 / I5),   I1 = VT ln(kN) / R2  (Q1 carries k I1, one unit; Q3 I5 in n3 units)
+
+and with I5 = c I1: c (R5 / R2) ln(kN) = ln(k n3 / c), a constant of segment counts and unit counts, so I5 is
+VT over a resistor of the string, as I1 is: c = 0.957 for R5 / R2 = 20 / 24, I5 about 0.43 uA at 27 C and 47 mV
+across R5. The output mirror is 1:1, so IPTAT = I5. The loop's own start is the core's: with no current in
+branch Y, vy sits below Va and the pair turns the output mirror on; its equilibrium is unique (I5 R5 + VBE3(I5)
+rises with I5). An offset Vos of the loop's pair moves IPTAT by Vos / (I5 R5 + VT), about 1.4 % a mV.
+
+Figures, `signoff sim signoff/bandgap.toml noise ac iptat ptat_step --schematic --samples 0` on the tree of commit
+6b561d1 (run /tmp/sim_nz, 2026-12-25; signoff's libs.tech/combined models, VDD 1.8 V):
+
+| corner | IPTAT at 27 C (uA) | at -20 C | at 85 C | iptat_tc_ppm (ppm/C) | iptat_ptat_err_pct (%) | ptat_step_na (nA) | ptat_undershoot_pct (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.4278 | 0.3616 | 0.5104 | 3313.9 | -0.54 | 19.80 | 12.3 |
+| ss | 0.4277 | 0.3615 | 0.5104 | 3315.6 | -0.49 | 19.80 | 12.2 |
+| ff | 0.4278 | 0.3616 | 0.5103 | 3309.6 | -0.66 | 19.80 | 12.4 |
+| sf | 0.4279 | 0.3616 | 0.5107 | 3318.1 | -0.43 | 19.82 | 12.6 |
+| fs | 0.4274 | 0.3613 | 0.5093 | 3298.9 | -0.93 | 19.78 | 12.0 |
+
+An ideal PTAT current gives 3332 ppm/C (1e6 / 300.15 K) and 0 %. On signoff's model set res_xhigh_po has no
+temperature coefficient (own:res-xhigh-po-tc), so these figures show the VT part only; on the kit's
+sky130.lib.spice the string falls about 14 % from -20 to 85 C and IPTAT would rise that much more: not run. The
+step bench (20 nA forced into vy at 10 us) shows the loop's stability: the output settles 12 to 13 % past its new
+value once, then stays (a first-order answer gives 0). Hand check (tests/test_bandgap_iptat_psrr.py::
+test_iptat_at_tt_27_c_against_its_hand_value): at tt, 27 C, 1.8 V the simulated IPTAT lies within 5 % of c I1 with
+R2 measured on a replica of the string. IPTAT draws its own 0.43 uA and branch Y's 0.43 uA, and the loop's tail
+about 0.25 uA, from VDD: the supply row's worst rose from 6.78 to 8.03 uA (ff, 85 C, 1.98 V).
 
 ## Sizing (design review DR1, review 2 N3)
 
