@@ -37,6 +37,7 @@ the one list of open items, which `make test` prints.
 | pair_nmos_grid | the pair's grid form: rows A B B A / B A A B over a tail row, metal3 straps between rows | drc, lvs and pex pass |
 | ring_ptap | closed p+ tap ring, licon, li, mcon and metal1 all round, port SUB | drc and pex pass; lvs open on a `tool:` row, as ring_nwell |
 | pnp_array | pnp_05v5_W3p40L3p40 units: Q1 at the centre of a 3 x 3 tile, 5 Q2 units round it (centroid on Q1), 3 + 16 dummies, in ring_pnp | drc, lvs, pex and pnp_dvbe_slope pass; faults q2_unit_dropped and pnp_ring_removed caught |
+| pnp_array_q3 | the same field with a third group Q3 (3 units, emitter E3) in the tile's other places, centroid on Q1: the bandgap's PTAT loop | drc, lvs and pex pass |
 | ring_pnp | the p+ tap ring round the PNP field, port C | drc and pex pass; lvs open on a `tool:` row, as ring_nwell |
 | res_string | res_xhigh_po_1p41 segments (1.41 x 20 um), R1 4 and R3 8 interleaved about the centre, a dummy at each end, series joins on metal2, in a p-tap ring | drc, lvs, pex and res_ratio pass |
 | mim_array | cap_mim_m3_1 units (20 x 20 um), 2 x 2 active in a ring of 12 dummies, plates joined on metal3 and metal4 | drc, lvs, pex and mim_value pass |
@@ -47,10 +48,11 @@ centroid (at the unit grid's centre where the cell asks it); it runs in `make te
 
 Every primitive of the library is drawn; the rings' lvs rows and the project's own `tool:` rows stay open in
 `signoff/pending`. The bandgap (`pigment_ring/blocks/bandgap.py`, `designs/bandgap.toml`) exists as a schematic
-made of the primitives' subcircuits, with its start-up (released by the voltage across R2) and its MIM filter:
-`signoff run signoff/bandgap.toml` judges vref_typical, tc_box, dvbe_slope, line_regulation, supply_current and
-both settle rows on it (doc/bandgap.md gives the figures and runs). Its IPTAT output, noise and ac benches, the
-noise study, layout and views, and the Pierce amplifier, are not built yet and stand in `signoff/pending`. Figures and the runs that made them:
+made of the primitives' subcircuits, with its start-up (released by the voltage across R2), its MIM filter and its
+PTAT current output IPTAT: `signoff run signoff/bandgap.toml` judges every row on it (doc/bandgap.md gives the
+figures and runs). All binding rows but noise are met on the schematic; the noise row is missed at every point
+(out of reach, with the study's three attempts in doc/bandgap.md). Its layout and views, and the Pierce amplifier,
+are not built yet and stand in `signoff/pending`. Figures and the runs that made them:
 `doc/bandgap.md`, `doc/mirror_pmos_cc.md`, `doc/pair_nmos.md`, `doc/pnp_array.md`, `doc/res_string.md`,
 `doc/mim_array.md`;
 the review table of the plan's findings: `doc/review.md`; the second review's cases: `doc/design_review.rst`.

@@ -5,9 +5,9 @@ Sensor Imager* (Kim, Cho, Kim), section 2, Fig. 1 and equations (1) to (3), redr
 (architecture sections 2 and 5). Module `pigment_ring/blocks/bandgap.py`, template
 `pigment_ring/templates/bandgap.spice.j2`, parameters `designs/bandgap.toml`, sign-off `signoff/bandgap.toml`,
 benches `benches/bandgap/`. This note covers the block on its schematic: the core (issue 9), and the start-up,
-the MIM filter and the start-up benches with the two schematic faults (part of issue 10). Not built yet, and
-listed in signoff/pending: the IPTAT output, the noise and ac benches and the noise study, the layout (so drc,
-lvs, pex and the LEF), and the views.
+the MIM filter, the PTAT output IPTAT, the benches of every row with the two schematic faults, and the noise
+study (issue 10). Not built yet, and listed in signoff/pending: the layout (so drc, lvs, pex, the area and the
+LEF) and the views. The noise row is missed at every point (Noise, below).
 
 ## Circuit
 
@@ -62,7 +62,8 @@ Sizing history, schematic, startup_1us unless named, signoff's models, 2026-12-2
 | pull-up from VDD, gate on VREF, sensor tail 1 uA (4 units of 4/2 um) | settle rows met at all 45 points (worst 41.6 us for 1 us, 45.7 us for 1 ms; signoff run at e475af3); but the pull-up's 60 to 200 nA at 1.98 V (VSG 1.22 V) left the start node at 0.35 V at fs, 85 C, 1.98 V, so the switch leaked and line_regulation read 7.6 mV/V there, and one fresh .op of the temp bench (sf, 1.8 V, -15 C) landed at Vref 1.37 V |
 | pull-up from VBIASU, gate on VREF, filter 25 units (20 pF) | both faults above gone at their points (line 0.63 mV/V at fs, 85 C; tc 19.9 ppm/C at sf, 1.8 V), but the 1 ms ramp's cold starts took 55.5 to 56.9 us at -20 C, 1.62 V (tt, ss, sf); a pull-up twice or four times as wide changed them by under 1 us |
 | the same with 20 units (16 pF) | 43.8 to 47.1 us at -20 C, 1.62 V over the five corners (1 ms ramp) |
-| the same with 16 units (13 pF), the design | every point in the signoff run below |
+| the same with 16 units (13 pF), the design until the noise study | every point of both settle rows met (worst 29.57 and 39.22 us at sf, -20 C, 1.62 V; run at 6dd62d1) |
+| 20 units again, taken by the noise study (attempt b), the design | every point in the run below (worst 34.21 and 46.75 us) |
 
 ### PTAT output IPTAT (design review DR11)
 
@@ -98,8 +99,9 @@ temperature coefficient (own:res-xhigh-po-tc), so these figures show the VT part
 sky130.lib.spice the string falls about 14 % from -20 to 85 C and IPTAT would rise that much more: not run. The
 step bench (20 nA forced into vy at 10 us) shows the loop's stability: the output settles 12 to 13 % past its new
 value once, then stays (a first-order answer gives 0). Hand check (tests/test_bandgap_iptat_psrr.py::
-test_iptat_at_tt_27_c_against_its_hand_value): at tt, 27 C, 1.8 V the simulated IPTAT lies within 5 % of c I1 with
-R2 measured on a replica of the string. IPTAT draws its own 0.43 uA and branch Y's 0.43 uA, and the loop's tail
+test_iptat_at_tt_27_c_against_its_hand_value): at tt, 27 C, 1.8 V, R2 measured on a replica of the string is
+134.10 kOhm, so I1 = VT ln 10 / R2 = 0.4441 uA and c I1 = 0.4249 uA, against 0.4278 uA simulated (+0.7 %; the test
+allows 5 %; the tree of 4cc3f94, 2026-12-25). IPTAT draws its own 0.43 uA and branch Y's 0.43 uA, and the loop's tail
 about 0.25 uA, from VDD: the supply row's worst rose from 6.78 to 8.03 uA (ff, 85 C, 1.98 V).
 
 ## Sizing (design review DR1, review 2 N3)
@@ -153,10 +155,10 @@ zero-TC points: 35.3 ppm/C worst on sky130.lib.spice, 28.3 on combined at 1.8 V.
 
 ## Figures on the schematic
 
-`signoff sim signoff/bandgap.toml dc temp line startup_1us startup_1ms --schematic --samples 0` at commit
-6dd62d1, 2026-12-25 (runs build/sim13 for the start-up benches and build/sim14 for dc, temp and line, the same
-design): the block's schematic, signoff's libs.tech/combined models, every corner and point each row names.
-`signoff run` judges the same items (layout = "", so each row's layout item fails and stands in signoff/pending).
+`signoff sim signoff/bandgap.toml dc temp line headroom mismatch noise ac iptat ptat_step startup_1us startup_1ms
+--schematic` at commit 4cc3f94, 2026-12-25 (run /tmp/sim_final, not kept): the block's schematic, signoff's
+libs.tech/combined models, every corner and point each row names. `signoff run` judges the same items (layout =
+"", so each row's layout item fails and stands in signoff/pending).
 
 | row | figure | worst | where | limit | verdict |
 |---|---|---|---|---|---|
@@ -164,9 +166,22 @@ design): the block's schematic, signoff's libs.tech/combined models, every corne
 | tc_box | temp.tc_ppm | 29.27 ppm/C | fs, 1.62 V (20.23 at sf, 1.98 V, the least) | <= 40 | met on the schematic |
 | dvbe_slope | temp.dvbe_slope_err_pct | 1.451 % | sf, 1.98 V | <= 5 % | met on the schematic |
 | line_regulation | line.reg_mv_per_v | 0.639 mV/V | fs, 85 C (0.200 at fs, -20 C, the least) | <= 5 mV/V | met on the schematic |
-| supply_current | dc.idd_ua | 6.78 uA | ff, 27 C, 1.62 V | <= 10 uA | met on the schematic, no IPTAT output yet |
-| settle_ramp_1us | startup_1us.settle_us | 29.57 us | sf, -20 C, 1.62 V (all 45 points started, final 760.1 to 763.5 mV) | <= 50 us | met on the schematic |
-| settle_ramp_1ms | startup_1ms.settle_us | 39.22 us | sf, -20 C, 1.62 V (all 45 points started) | <= 50 us | met on the schematic |
+| supply_current | dc.idd_ua | 8.03 uA | ff, 85 C, 1.98 V (IPTAT sunk into its bench load; 7.54 the least) | <= 10 uA | met on the schematic |
+| noise | noise.vn_uvrms | 261.27 uVrms | sf, 85 C, 1.98 V (215.22 at tt, 27 C, 1.8 V; 187.29 the least) | <= 80 uVrms | missed at all 45 points |
+| settle_ramp_1us | startup_1us.settle_us | 34.21 us | sf, -20 C, 1.62 V (all 45 points started, final 760.1 to 763.5 mV) | <= 50 us | met on the schematic |
+| settle_ramp_1ms | startup_1ms.settle_us | 46.75 us | sf, -20 C, 1.62 V (all 45 points started) | <= 50 us | met on the schematic |
+| psrr_1khz (stretch) | ac.psrr_1khz_db | 55.13 dB | sf, 85 C, 1.62 V (64.59 the most) | >= 50 dB | met on the schematic |
+| lowest_supply (stretch) | line.vdd_min_v | 1.41 V | sf, -20 C (1.17 V at fs, 27 C, the least) | <= 1.5 V | met on the schematic |
+| mismatch_sigma (stretch) | sigma / mean of dc.vref_mv | 1.314 % | tt, 40 samples | <= 1 % | missed |
+
+Against the design of 6dd62d1 (before IPTAT and the study) only the supply current (6.78 uA, then at ff, 27 C,
+1.62 V), the settle times (29.57 and 39.22 us: the filter is 25 % larger now) and the mismatch sigma (1.310 %)
+moved; the PTAT loop sits outside the core's loop.
+
+PSRR at 1 kHz against a second simulation (tests/test_bandgap_iptat_psrr.py::
+test_psrr_at_1khz_against_a_transient_with_a_10_mv_ripple, benches/bandgap/psrr_tran.sp; tt, 27 C, 1.8 V, the
+tree of 4cc3f94, 2026-12-25): a transient with a 10 mV, 1 kHz sine on VDD leaves a 6.658 uV ripple at Vref,
+63.534 dB, against 63.537 dB from `.ac` (ac.sp) at the same point; the test allows 1 dB.
 
 Start-up with the amplifier's offset forced (C2, DR3, R4): `PYTHONPATH=. python3 benches/bandgap/startup_offset.py 8`
 at commit 6dd62d1 (signoff's models, 2026-12-25): +5 mV and -5 mV in series with the pair's Vb input, startup_1ms
@@ -208,9 +223,76 @@ start-up, the worst was 35.39 ppm/C at the same point.)
   1e14 was too weak for the last. Even so, fresh .op runs at a few points (temp at ss, 1.8 V; line at ff, -20 and
   85 C) left the working point, so the operating-point benches keep a `.nodeset` with the start node released;
   the start-up benches, which start from 0 V with `uic`, are the proof that the block starts.
+- The start-up benches integrate with `method=gear`. With ngspice's default trapezoidal rule and signoff's
+  settings (ngbehavior=hsa), the 1 ms ramp at sf, 27 C, 1.98 V (the design with the PTAT loop, before 6b561d1)
+  jumped at 1.01 ms to a state with va at -16 kV and then -1.1 MV, VBIASU at -0.64 V and Vref at 1.72 V, and ss,
+  -20 C, 1.62 V ended at -6.9e7 mV: the kit's res_xhigh_po body has a resistance factor 1.1228 - 0.1228
+  sqrt(1 + (1.304 |V| Efac)^2), which passes zero near 26 V across one 3.75 um segment, so once a node is thrown
+  far the string offers a negative resistance that holds it there. The same deck with gear, with reltol 1e-4, or
+  with 500 ns steps settled in 28.9, 28.9 and 29.1 us, and without signoff's settings in 30.1 us.
 - The temp bench solves one `.op` a temperature rather than a `.dc temp` sweep: the sweep followed its last
   solution across a jump (fs, 1.98 V, 25 C).
 - signoff notes that resistors and capacitors were typical in every run (no corner sets res or cap).
+
+## Noise (row noise; design review N5, R1, R3, C3)
+
+The bench (`benches/bandgap/noise.sp`): `.noise v(vref) vdd dec 20 10 100k`, onoise_total of the integrated plot
+in uVrms (architecture section 1). The kit's res_xhigh_po body is a B-source that ngspice leaves silent (R1), so
+the bench adds each resistor's thermal noise: for R1, R2, R3, R4A, R4B and R5 a noise resistor Rn_k = R0^2 / Rk
+from a node n_k to ground and a current source of gain 1 / R0 (R0 = 1 MOhm) on V(n_k) across the resistor's nets
+(hierarchical names such as xdut.va), which gives sqrt(4kT / Rk); Rk comes from a replica of the block's string in
+the same run (0.1 V across each resistor), at the point's corner and temperature, and `alter` sets Rn_k. (ngspice
+does not alter a VCCS's gain, so the scaling sits in Rn_k.)
+
+Second calculations (tests/test_bandgap_noise.py, signoff's models, tt, 27 C): one 3.75 um segment with its
+generator gives sqrt(4kTR) within 2 % at 1 kHz, and without it under half of that (the heads only); the block's R4
+(R4A + R4B) with its filter, integrated from 1 Hz to 1 GHz, gives sqrt(kT/C) within 5 % with C measured on a copy
+of the filter; one PNP unit fed 1 uA at its emitter gives at 100 Hz the 1/f density VT / (beta + 1) x i_n / IB,
+i_n = sqrt(kf IB^af / f) (kf, af, IB as ngspice reads them), within 10 %.
+
+The budget by device (`benches/bandgap/noise_budget.py`: the bench with ngspice's per-device summary on, devices
+summed in power by child, the sum checked against onoise_total within 1 %), the design before the study (commit
+6b561d1, filter 16 units), 2026-12-25, uVrms:
+
+| group | tt, 27 C, 1.8 V | ss, -20 C, 1.8 V | sf, 85 C, 1.98 V |
+|---|---|---|---|
+| amp_pair (the amplifier's input pair) | 161.0 | 143.7 | 185.9 |
+| mirror (MP1a, MP2a, MP3a) | 83.4 | 81.8 | 89.8 |
+| Q1 | 77.8 | 73.3 | 112.2 |
+| Q2 (five units) | 76.8 | 73.9 | 105.4 |
+| R2 thermal (bench generator) | 56.4 | 51.6 | 61.7 |
+| amp_load | 50.7 | 43.9 | 65.2 |
+| R3 thermal | 26.9 | 24.6 | 29.4 |
+| R4A, R4B thermal; the kit's resistor heads; amp_tail | 10.9, 11.6; 10.1; 8.6 | 10.0, 10.6; 9.2; 6.7 | 11.9, 12.6; 10.7; 10.2 |
+| total (vn_uvrms) | 227.6 | 209.2 | 275.3 |
+
+The start-up devices, the cascodes and the PTAT loop add under 1 uVrms each. By generator at tt, 27 C: the pair's
+channel thermal noise 119.5 uVrms and its 1/f 108.0, the PNPs' 1/f 104.0 (Q1 and Q2 together), the mirror's
+thermal 79.0 and 1/f 26.6, the load's thermal 49.7. The density is 14.6 uV/rtHz at 10 Hz, 1.90 at 1 kHz, 0.98 at
+10 kHz and 0.27 at 100 kHz: much of the total is white noise of the amplifier and the mirrors (at 0.25 uA a side
+the pair's gm is about 7 uS, and the input noise reaches Vref with the loop's gain of about 6.3) filtered only by
+R4 C near 30 kHz. So the row is out of reach at every corner, not only at ss, -20 C as review 2 (R3) found with an
+ideal amplifier: the worst point of the bench is sf, 85 C, 1.98 V, where the PNPs' flicker has grown too.
+
+The three attempts (noise_budget.py on the tree of commit 6b561d1 with the `--set` named; the other rows by
+`signoff sim signoff/bandgap.toml dc temp line startup_1ms --schematic` on a copy of the project holding the same
+settings, 2026-12-25), vn_uvrms in uVrms:
+
+| attempt | setting | tt, 27 C | ss, -20 C | sf, 85 C, 1.98 V | cost; other rows |
+|---|---|---|---|---|---|
+| none | the design of 6b561d1 | 227.6 | 209.2 | 275.3 | supply 8.03 uA, settle 1 ms 38.3 us |
+| (a) current split | amplifier tail 0.5 -> 1 uA (bandgap_amp_bias w 3 -> 6 um) | 209.5 | 194.6 | not run | +0.5 uA in the tail, and the release sensor's and the PTAT loop's tails (both on nbias) double too, to about 9.8 uA at ff, 85 C, 1.98 V by count; with the sensor's tail held at 1 uA (its L 2 -> 4 um, or 2 tail units in place of 4) the dc bench's .op at tt and sf, -20 C, 1.62 V landed at Vref 1.10 V with VBIASU at 0.07 V and the start node high, and the 1 ms ramp at tt, -20 C ended at 772 and 872 mV: rejected |
+| (b) largest C | filter 16 -> 20 units, 13 -> 16 pF (bandgap_filter nx 4 -> 5) | 215.2 | 198.3 | 261.3 | +1,600 um2 of MIM plate (8,000 in all); settle_ramp_1ms worst 38.3 -> 46.8 us (sf, -20 C, 1.62 V); dc, temp and line unchanged: kept |
+| (c1) sizing: pair area | amplifier pair L 4 -> 8 um (bandgap_amp_pair l) | 218.5 | 200.1 | 267.6 | binding rows met; lowest_supply 1.41 -> 1.51 V (stretch, missed); tail margin at fs, 85 C, 1.62 V 24 -> 8 mV (headroom bench, with b): rejected |
+| (c2) sizing: mirror density | mirror and cascode rows 6/12 -> 3/20 um (W/L 0.5 -> 0.15, strong inversion) | 187.9 | 173.2 | not run | rows not run alone; with b, c1, the tail bias at 3/20 um and the sensor's L at 4 um (176.7 and 160.5 uVrms at tt and ss, -20 C): supply 15.0 uA, tc_box 584 ppm/C, line 149 mV/V, 1 us ramps not started at -20 C: rejected |
+| (b) and (c1) | both | 205.5 | 188.7 | 252.8 | as c1 |
+
+Twice the pair's area took 7 % off its part (161 -> 147 uVrms at tt), since half of it is white; 25 % more C took
+5 % off the total. The design keeps (b), the lowest-noise design that meets every other binding row with the
+headroom of the design note: 215.2 uVrms at tt, 27 C. The row stays in signoff/pending with its best figure, the
+whole sweep's worst in the figures below; the limit stays 80 uVrms. What would move it: more current in the
+amplifier (its thermal part falls as 1/sqrt(I)) once the start-up's release no longer depends on the tail bias,
+and a lower gm in the mirrors at the same VSG (source degeneration); neither was tried here.
 
 ## Headroom (DR8, review 2 N1 and R5)
 
@@ -299,6 +381,7 @@ core-minutes.
 
 ## Open
 
-Of issue 10 these are not built yet and stand in signoff/pending: the IPTAT output (DR11; supply_current counts
-no IPTAT current yet), the noise bench with its resistor noise generators (R1) and the noise study with its three
-attempts (N5, R3), and the ac bench (psrr_1khz).
+Not built yet, and in signoff/pending: the layout (issue 11: drc, lvs, pex, the area, the LEF, and each row's
+layout item), the fault q2_unit_dropped, the views (symbol, Verilog-A, datasheet) and `make mc`. Missed: the
+noise row at every point (Noise), and the stretch row mismatch_sigma. IPTAT on the kit's sky130.lib.spice (with
+the resistors' temperature coefficient) is not run.

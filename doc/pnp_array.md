@@ -69,6 +69,18 @@ Run: `signoff run signoff/primitives.toml -v` at commit f7b830e, 2026-12-24 (ext
   (tests/test_pnp_array.py: the target slope, twice it, 4.9 % and 5.1 % over, 5.1 % under, and the reversed
   sign); a deck whose V(E1) is missing fails.
 
+## The third group Q3 (pnp_array_q3; the bandgap's PTAT loop, design review DR11)
+
+`n3` puts a third group Q3 (emitter E3, port between E2 and B) on the tile's places that Q2 leaves, with its
+centroid on Q1 too: for odd n3 the triple opposite Q2's, (-1, 0), (+1, -1), (0, +1), then pairs; a count that
+fits no centred pattern is refused with the counts that do (tests/test_pnp_array.py). Its metal2 track runs at
+3.3 um over a unit row (between E1's at 2.6 and E2's at 4.0) and joins the metal3 straps as a fourth net. The
+3 x 3 tile with N = 5 and n3 = 3 has no dummy left in the tile, rows DDDDD / D223D / D312D / D232D / DDDDD from
+the bottom. The cell pnp_array_q3 of designs/primitives.toml draws it alone: `signoff run signoff/primitives.toml
+--only drc,lvs,pex` on the tree of commit 6b561d1 (2026-12-25): drc clean, lvs 25 devices and 5 ports match, pex
+42.76 fF of wiring; `make check-geometry` finds the ring closed, 16 dummies in place and the centroids of
+E1/E2/E3 together at the grid's centre.
+
 ## Not done here
 
 - Mismatch of dVBE (the kit's PNP mismatch parameters) is not run: the locked specification has no mismatch row
