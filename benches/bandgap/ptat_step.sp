@@ -3,11 +3,11 @@
 *
 * What: the bandgap on VDD = {vdd}, VREF unloaded, IPTAT sunk through a 0 V sense source (VIPTAT) into the
 *   diode-connected NMOS bench load (nfet_01v8, 2/1 um), VBIASU and VBIASL open; from the operating point, a
-*   20 nA current step (10 ns edges) into the block's node xdut.vy at 10 us, held to the end at 60 us; the loop
+*   20 nA current step (10 ns edges) into the block's node xdut.vy at 10 us, held to the end at 30 us; the loop
 *   answers by taking 20 nA off its output mirror's branch Y, and IPTAT (branch O) follows.
 * Points: those signoff/bandgap.toml gives the bench (every corner, VDD 1.8 V, 27 C).
-* Figures: ptat_step_na = I(VIPTAT) just before the step (at 9 us) less its value at 59 us, in nA (20 nA for a
-*   1:1 output mirror); ptat_undershoot_pct = (the value at 59 us - the least value after the step) / ptat_step_na
+* Figures: ptat_step_na = I(VIPTAT) just before the step (at 9 us) less its value at 29 us, in nA (20 nA for a
+*   1:1 output mirror); ptat_undershoot_pct = (the value at 29 us - the least value after the step) / ptat_step_na
 *   x 100, in % (0 for a first-order answer; a loop near its stability edge rings far past the new value).
 *   Operating check (design review DR5): unless V(VREF) lies within 675..825 mV at 9 us, the bench prints
 *   ptat_step_na = 0 and ptat_undershoot_pct = 1e3.
@@ -29,10 +29,10 @@ ISTEP 0 xdut.vy pulse(0 20n 10u 10n 10n 100u 200u)
 
 .control
 set num_threads=1
-tran 20n 60u 0 50n
+tran 20n 30u 0 50n
 meas tran i_before find i(viptat) at=9u
-meas tran i_after find i(viptat) at=59u
-meas tran i_least min i(viptat) from=10u to=60u
+meas tran i_after find i(viptat) at=29u
+meas tran i_least min i(viptat) from=10u to=30u
 meas tran vref_before find v(vref) at=9u
 * figures: begin (tests/test_bandgap_iptat_psrr.py runs these lines on made-up values)
 let ok = (vref_before ge 0.675) and (vref_before le 0.825)

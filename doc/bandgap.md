@@ -83,8 +83,10 @@ across R5. The output mirror is 1:1, so IPTAT = I5. The loop's own start is the 
 branch Y, vy sits below Va and the pair turns the output mirror on; its equilibrium is unique (I5 R5 + VBE3(I5)
 rises with I5). An offset Vos of the loop's pair moves IPTAT by Vos / (I5 R5 + VT), about 1.4 % a mV.
 
-Figures, `signoff sim signoff/bandgap.toml noise ac iptat ptat_step --schematic --samples 0` on the tree of commit
-6b561d1 (run /tmp/sim_nz, 2026-12-25; signoff's libs.tech/combined models, VDD 1.8 V):
+Figures, signoff's libs.tech/combined models, VDD 1.8 V, 2026-12-25: iptat.sp in the run of every bench at
+commit 4cc3f94 (Figures on the schematic, below); ptat_step.sp, whose transient now ends at 30 us, by
+`signoff sim signoff/bandgap.toml ptat_step --schematic` on the tree after 68081fa (the same figures, to the
+digits shown, as its 60 us form at 6b561d1):
 
 | corner | IPTAT at 27 C (uA) | at -20 C | at 85 C | iptat_tc_ppm (ppm/C) | iptat_ptat_err_pct (%) | ptat_step_na (nA) | ptat_undershoot_pct (%) |
 |---|---|---|---|---|---|---|---|
