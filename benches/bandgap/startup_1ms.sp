@@ -17,8 +17,13 @@
 *   (100 TOhm was too weak at fs, -20 C, 1.98 V): without it the 1 ms ramp at ff,
 *   -20 C, 1.98 V ran into a false solution with the node vb at 3.09 V, above VDD, and never started (the design
 *   after commit e475af3, 2026-12-25)
+* method=gear and reltol=1e-4, simulator aids: with the trapezoidal rule the 1 ms ramp at sf, 27 C, 1.98 V, and
+*   with gear at the default reltol the 1 ms ramp at fs, -20 C, 1.8 V with +5 mV forced at the amplifier
+*   (benches/bandgap/startup_offset.py), threw a node of the core kilovolts away (va at -1.1 MV, vb at -3.6 kV),
+*   where the kit's res_xhigh_po body turns to a negative resistance and holds it; each started in 29 to 39 us
+*   with either aid (doc/bandgap.md, What the simulator did on the way)
 .title bandgap start-up bench, 1 ms ramp
-.options rshunt=1e12 method=gear
+.options rshunt=1e12 method=gear reltol=1e-4
 .param tramp=1m
 
 VDD vdd 0 pwl(0 0 {tramp} {vdd})
