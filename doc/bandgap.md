@@ -63,7 +63,7 @@ Sizing history, schematic, startup_1us unless named, signoff's models, 2026-12-2
 | pull-up from VBIASU, gate on VREF, filter 25 units (20 pF) | both faults above gone at their points (line 0.63 mV/V at fs, 85 C; tc 19.9 ppm/C at sf, 1.8 V), but the 1 ms ramp's cold starts took 55.5 to 56.9 us at -20 C, 1.62 V (tt, ss, sf); a pull-up twice or four times as wide changed them by under 1 us |
 | the same with 20 units (16 pF) | 43.8 to 47.1 us at -20 C, 1.62 V over the five corners (1 ms ramp) |
 | the same with 16 units (13 pF), the design until the noise study | every point of both settle rows met (worst 29.57 and 39.22 us at sf, -20 C, 1.62 V; run at 6dd62d1) |
-| 20 units again, taken by the noise study (attempt b), the design | every point in the run below (worst 34.21 and 46.75 us) |
+| 20 units again, taken by the noise study (attempt b), the design | every point in the run below (worst 34.41 and 46.74 us) |
 
 ### PTAT output IPTAT (design review DR11)
 
@@ -159,8 +159,11 @@ zero-TC points: 35.3 ppm/C worst on sky130.lib.spice, 28.3 on combined at 1.8 V.
 
 `signoff sim signoff/bandgap.toml dc temp line headroom mismatch noise ac iptat ptat_step startup_1us startup_1ms
 --schematic` at commit 4cc3f94, 2026-12-25 (run /tmp/sim_final, not kept): the block's schematic, signoff's
-libs.tech/combined models, every corner and point each row names. `signoff run` judges the same items (layout =
-"", so each row's layout item fails and stands in signoff/pending).
+libs.tech/combined models, every corner and point each row names; the two settle rows again by
+`signoff sim signoff/bandgap.toml startup_1us startup_1ms --schematic` at commit c6a1c16 (the start-up benches with
+reltol 1e-4, What the simulator did on the way; run /tmp/sim_su2, 2026-12-25): 34.21 -> 34.41 us and 46.75 ->
+46.74 us. `signoff run` judges the same items (layout = "", so each row's layout item fails and stands in
+signoff/pending).
 
 | row | figure | worst | where | limit | verdict |
 |---|---|---|---|---|---|
@@ -170,8 +173,8 @@ libs.tech/combined models, every corner and point each row names. `signoff run` 
 | line_regulation | line.reg_mv_per_v | 0.639 mV/V | fs, 85 C (0.200 at fs, -20 C, the least) | <= 5 mV/V | met on the schematic |
 | supply_current | dc.idd_ua | 8.03 uA | ff, 85 C, 1.98 V (IPTAT sunk into its bench load; 7.54 the least) | <= 10 uA | met on the schematic |
 | noise | noise.vn_uvrms | 261.27 uVrms | sf, 85 C, 1.98 V (215.22 at tt, 27 C, 1.8 V; 187.29 the least) | <= 80 uVrms | missed at all 45 points |
-| settle_ramp_1us | startup_1us.settle_us | 34.21 us | sf, -20 C, 1.62 V (all 45 points started, final 760.1 to 763.5 mV) | <= 50 us | met on the schematic |
-| settle_ramp_1ms | startup_1ms.settle_us | 46.75 us | sf, -20 C, 1.62 V (all 45 points started) | <= 50 us | met on the schematic |
+| settle_ramp_1us | startup_1us.settle_us | 34.41 us | sf, -20 C, 1.62 V (all 45 points started, final 760.1 to 763.5 mV; 21.84 the least) | <= 50 us | met on the schematic (benches at c6a1c16) |
+| settle_ramp_1ms | startup_1ms.settle_us | 46.74 us | sf, -20 C, 1.62 V (all 45 points started; 27.87 the least) | <= 50 us | met on the schematic (benches at c6a1c16) |
 | psrr_1khz (stretch) | ac.psrr_1khz_db | 55.13 dB | sf, 85 C, 1.62 V (64.59 the most) | >= 50 dB | met on the schematic |
 | lowest_supply (stretch) | line.vdd_min_v | 1.41 V | sf, -20 C (1.17 V at fs, 27 C, the least) | <= 1.5 V | met on the schematic |
 | mismatch_sigma (stretch) | sigma / mean of dc.vref_mv | 1.314 % | tt, 40 samples | <= 1 % | missed |
@@ -186,12 +189,12 @@ tree of 4cc3f94, 2026-12-25): a transient with a 10 mV, 1 kHz sine on VDD leaves
 63.534 dB, against 63.537 dB from `.ac` (ac.sp) at the same point; the test allows 1 dB.
 
 Start-up with the amplifier's offset forced (C2, DR3, R4): `PYTHONPATH=. python3 benches/bandgap/startup_offset.py 8`
-at commit 6dd62d1 (signoff's models, 2026-12-25): +5 mV and -5 mV in series with the pair's Vb input, startup_1ms
-at every corner, -20 / 27 / 85 C and 1.62 / 1.8 / 1.98 V, 90 runs: all 90 started; the longest settle 38.86 us
-(sf, -20 C, 1.62 V, -5 mV); final Vref 725.5 to 729.1 mV with +5 mV and 794.2 to 797.7 mV with -5 mV, the
-offset times the gain k R4 (1/R2 + 1/R3) = 6.29 (31 mV) either way from 763 mV.
-| lowest_supply (stretch) | line.vdd_min_v | 1.41 V | sf, -20 C (1.17 V at fs, 27 C, the least) | <= 1.5 V | met on the schematic |
-| mismatch_sigma (stretch) | sigma / mean of dc.vref_mv | 1.310 % | tt, 40 samples (signoff run in `.ci/run` at ce68e9e) | <= 1 % | missed |
+at commit c6a1c16 (signoff's models, 2026-12-25): +5 mV and -5 mV in series with the pair's Vb input, startup_1ms
+at every corner, -20 / 27 / 85 C and 1.62 / 1.8 / 1.98 V, 90 runs: all 90 started; the longest settle 46.85 us
+(sf, -20 C, 1.62 V, -5 mV); final Vref 725.5 to 729.0 mV with +5 mV and 794.2 to 797.7 mV with -5 mV, the
+offset times the gain k R4 (1/R2 + 1/R3) = 6.29 (31 mV) either way from 763 mV. 406 s wall, 46.3 core-minutes.
+(At 4cc3f94, before the start-up benches took reltol 1e-4, one run, fs, -20 C, 1.8 V, +5 mV, fell into the
+simulator's kilovolt state: What the simulator did on the way.)
 
 The `signoff run signoff/bandgap.toml` inside `.ci/run` on a clean clone at commit ce68e9e (2026-12-25, the
 design of 6dd62d1) gave these same figures (SIGNOFF OPEN) and caught both schematic faults: r2_scaled_1p3 by
@@ -231,7 +234,10 @@ start-up, the worst was 35.39 ppm/C at the same point.)
   -20 C, 1.62 V ended at -6.9e7 mV: the kit's res_xhigh_po body has a resistance factor 1.1228 - 0.1228
   sqrt(1 + (1.304 |V| Efac)^2), which passes zero near 26 V across one 3.75 um segment, so once a node is thrown
   far the string offers a negative resistance that holds it there. The same deck with gear, with reltol 1e-4, or
-  with 500 ns steps settled in 28.9, 28.9 and 29.1 us, and without signoff's settings in 30.1 us.
+  with 500 ns steps settled in 28.9, 28.9 and 29.1 us, and without signoff's settings in 30.1 us. With gear
+  alone, one of the 90 offset runs at 4cc3f94 (fs, -20 C, 1.8 V, +5 mV) threw vb to -3.57 kV and ended at
+  1.596 V; with reltol 1e-4, or with 1 us steps, it started in 38.4 and 39.0 us (final 728.6 mV). Both start-up
+  benches now run with gear and reltol 1e-4.
 - The temp bench solves one `.op` a temperature rather than a `.dc temp` sweep: the sweep followed its last
   solution across a jump (fs, 1.98 V, 25 C).
 - signoff notes that resistors and capacitors were typical in every run (no corner sets res or cap).
@@ -358,16 +364,13 @@ the mirror part, through MP3 and MP2 of 6/12 um, is what that unit gives; larger
 
 ## Bench times
 
-One run of each deck from the signoff run folders of commit 6dd62d1, tt, 27 C, 1.8 V, combined models, schematic,
-`/usr/bin/time`, five at once on this 8-core machine, 2026-12-25, in core-seconds (user + system): dc 1.22;
-temp (22 fresh .op runs) 8.13; line (99 points, 10 mV) 27.2; startup_1us 16.3; startup_1ms 15.5. Against
-architecture section 9 (for the extracted netlist): dc under 6 s, startup_1us under 20 s and startup_1ms under 40 s
-hold on the schematic; temp under 15 s holds; line, 27 s, is over its 15 s already on the schematic.
-
-`.ci/run` on a clean clone at commit ce68e9e, empty HOME: 1159 s wall, 73.0 core-minutes (4312 s user, 67 s
-system); inside it the bandgap's signoff took 301 s for its rows and 567 s for its three faults (wall, as signoff
-reports them). `benches/bandgap/startup_offset.py` (90 startup_1ms runs, 8 at once): 445 s wall, 53.3
-core-minutes.
+One run of each deck, tt, 27 C, 1.8 V (ac at 1.62 V), combined models, schematic, `/usr/bin/time`, from the signoff
+run folders of commit 4cc3f94 (dc, temp, noise, ac, iptat) and the trees after it (ptat_step at 6676c2f, the
+start-up benches at c6a1c16), 2026-12-25, in core-seconds (user + system), on this 8-core machine with other runs
+beside: dc 0.90; temp (22 fresh .op runs) 4.14; noise 1.51; ac 1.06; iptat (23 .op runs) 4.62; ptat_step 10.79;
+startup_1us 11.58; startup_1ms 14.74. From commit 6dd62d1: line (99 points, 10 mV) 27.2. Against architecture
+section 9 (for the extracted netlist): dc, ac and noise under 6 s, temp under 15 s, startup_1us under 20 s and
+startup_1ms under 40 s hold on the schematic; line, 27 s, is over its 15 s already on the schematic.
 
 ## Findings
 

@@ -9,7 +9,7 @@ arose here go at the end (N1, ...).
 |---|---|---|---|
 | DR1 | sizing misses zero TC and disarms the R2 fault | the sizing script (`make size`, pigment_ring/sizing.py) with its hand-against-ngspice print (759.80 against 763.00 mV, -0.42 %) and its 20 ppm/C refusal, tests/test_sizing.py (hand Vref, refusal just past 20, both model-set orders, missing and garbled design file); bandgap fault r2_scaled_1p3 | partly: the script runs on both model sets and refuses every whole count (19.2 / 23.3 ppm/C at tt; doc/bandgap.md, Sizing; own:sizing-script); the fault r2_scaled_1p3 is the next issue's |
 | DR2 | noise and 1 us settling fight over R4 C | benches/bandgap/noise.sp and startup_1us.sp on the schematic at every point of their rows; the noise study (doc/bandgap.md, Noise): the filter raised to 20 units (16 pF) while settle_ramp_1us and settle_ramp_1ms stay met | covered on the schematic: the settle rows met, the noise row missed at every point (out of reach, listed in signoff/pending with its best figure) |
-| DR3 | start-up can release in the core's blind region | the start-up's release sensed across R2 (doc/bandgap.md, Start-up); row settle_ramp_1ms at 45 points; benches/bandgap/startup_offset.py (+-5 mV at the amplifier input, 90 runs) | covered on the schematic: settle rows met at every point (`.ci/run` at ce68e9e), all 90 offset runs start, longest 38.86 us (run at 6dd62d1) |
+| DR3 | start-up can release in the core's blind region | the start-up's release sensed across R2 (doc/bandgap.md, Start-up); row settle_ramp_1ms at 45 points; benches/bandgap/startup_offset.py (+-5 mV at the amplifier input, 90 runs) | covered on the schematic: settle rows met at every point (run at c6a1c16), all 90 offset runs start, longest 46.85 us (run at c6a1c16) |
 | DR4 | the settle bench starts the core by itself | the bench switch on VBIASU/VBIASL in benches/bandgap/startup_1us.sp and startup_1ms.sp; fault startup_deleted (tests/faults/startup_deleted.patch) | covered: with the switch deleted the core stays at zero current (tt, 27 C, 1.8 V: Vref 0.02 mV after 200 us) and the fault is caught by settle_ramp_1ms |
 | DR5 | operating-point benches accept the zero-current state | the operating check (Vref in 675..825 mV) in benches/bandgap/dc.sp, temp.sp, line.sp and the final-value check of startup_1us/1ms, tests/test_bandgap_benches.py (a dead core, a point 0.1 mV past each edge, a final value past each edge print the failing value); it caught the line sweep's dead point and two false solutions of ngspice (doc/bandgap.md) | covered for dc, temp, line and the start-up benches; the noise and ac benches are not written yet |
 | DR6 | make views trusts Magic | tests/test_magic.py: test_tcl_error_in_the_body_fails, test_garbled_script_fails, test_out_of_range_generator_call_fails, test_stale_gds_is_not_taken_for_this_runs_output, test_views_empties_the_build_folders_first, test_views_fails_on_a_clamped_size; validation ranges read from sky130A.tcl (tests/test_primitives.py, tests/test_pair_nmos.py: each limit and one step past it); children before parents: pigment_ring/magic.py run_jobs; the geometry check's cell list from designs/ and signoff/ (tests/test_geometry.py::test_cell_list_takes_signoff_cells_and_pending_rows, and a missing, empty or garbled GDS: test_empty_garbled_and_missing_gds_fail); faults build with `make views` (mirror_side_by_side, q2_unit_dropped and pnp_ring_removed caught) | covered |
@@ -23,7 +23,7 @@ arose here go at the end (N1, ...).
 | N4 | Magic's extraction puts about 0.09 fF per um2 of plate between the two plates of the kit's own MIM unit (35.84 fF at 20 x 20 um, 4.4 % of its value), area-proportional, besides the device; the capm plate shields that field on silicon | one-unit Magic extractions at 10, 20 and 30 um (doc/mim_array.md, runs of 2026-12-24) | open: mim_value is met at 4.83 % with the array's wiring drawn for it; a MIM array with more wiring over metal3 could fail the row on this extraction alone |
 | N1 | the plan's headroom stack takes VSG(MP1a) = 0.75 V, but a pfet_01v8 mirror unit (W/L = 6/12 um) at 1 uA has VSG = 1.27 V (vth 1.05 V) at tt, 27 C; a pfet_01v8_lvt unit of the same size has 0.77 V | the lvt mirror cell mirror_pmos_cc_lvt (drc, lvs, pex, mirror_lvt_ratio in signoff/primitives.toml); the bandgap's headroom table with simulated VSG (doc/bandgap.md) | covered: the bandgap's mirrors are lvt; simulated VSG 0.58 to 0.99 V over the headroom points |
 | C1 | the Pierce `oscillates` bench passes an amplifier that cannot oscillate | the Pierce bench presets the motional branch at 0.3 Vpp and at 1 mVpp and prints 0 V unless both grow | open: the Pierce amplifier and its bench (pierce:spec:oscillates) |
-| C2 | start-up may release at half of Va, where the PNPs are still off | the release sensed from the voltage across R2 (0 while the PNPs are off); row settle_ramp_1ms at 45 points; +-5 mV runs (benches/bandgap/startup_offset.py) | covered on the schematic: all 90 offset runs start (run at 6dd62d1, doc/bandgap.md) |
+| C2 | start-up may release at half of Va, where the PNPs are still off | the release sensed from the voltage across R2 (0 while the PNPs are off); row settle_ramp_1ms at 45 points; +-5 mV runs (benches/bandgap/startup_offset.py) | covered on the schematic: all 90 offset runs start (run at c6a1c16, doc/bandgap.md) |
 | C3 | noise, settling and supply current cannot all be met with an 8 us filter | the noise study: a budget by device at three points and three attempts (doc/bandgap.md, Noise), rows noise and settle_ramp_1us | covered: the study kept the 16 pF filter (tau about 6.2 us); the noise row stays missed with its best figure |
 | N5 | PNP flicker noise alone takes the noise row | the noise study's budget by device at tt, 27 C, ss, -20 C and sf, 85 C, 1.98 V (benches/bandgap/noise_budget.py) | covered: Q1 and Q2 give 76 and 75 uVrms at tt, 27 C, but the amplifier's pair (152 uVrms, half of it thermal) is the largest part; the row is out of reach at every corner |
 | N6 | the mirror's mismatch row was taken over folded magnitudes | benches/primitives/mirror.sp prints the signed error (Iout / (k Iin) - 1) x 100; mirror_ratio two-sided (-1 to +1 %) in the locked limits | covered: signed sigma 0.417 %, mean -+ 3 sigma -1.17 / +1.33 % (doc/mirror_pmos_cc.md, runs of 2026-12-25) |
@@ -47,7 +47,8 @@ time (/usr/bin/time).
 | res and mim bench runs (extracted res_string, mim_array) | res: 15 runs (5 corners x 3 temperatures) in 1.3 s wall, 4.2 core-seconds; mim: one run in 1.3 s wall, 2.0 core-seconds (`signoff sim signoff/primitives.toml res`, `... mim`, with the extraction) | within the primitives' 20 core-minutes |
 | `signoff run signoff/primitives.toml` (rows, mismatch, three faults; commit 1b4dcf0) | 26.9 s wall, 2.4 core-minutes (144 s CPU) | under 20 core-minutes |
 | `signoff run signoff/bandgap.toml` (schematic rows: 85 dc, 15 temp, 15 line, 45 + 45 start-up; faults r2 and startup_deleted; in `.ci/run` at ce68e9e, 2026-12-25) | rows 301 s wall, faults 567 s wall (signoff's report) | bandgap rows 60, faults 40 core-minutes |
-| one bandgap bench run on the schematic (commit 6dd62d1, 2026-12-25) | dc 1.22, temp (22 fresh .op) 8.13, line (99 points) 27.2, startup_1us 16.3, startup_1ms 15.5 core-seconds | on the extracted netlist: dc under 6 s, temp and line under 15 s, startup_1us under 20 s, startup_1ms under 40 s |
+| one bandgap bench run on the schematic (commits 4cc3f94 to c6a1c16, 2026-12-25; doc/bandgap.md, Bench times) | dc 0.90, temp (22 fresh .op) 4.14, noise 1.51, ac 1.06, iptat 4.62, ptat_step 10.79, startup_1us 11.58, startup_1ms 14.74 core-seconds; line (99 points) 27.2 at 6dd62d1 | on the extracted netlist: dc, ac, noise under 6 s, temp and line under 15 s, startup_1us under 20 s, startup_1ms under 40 s |
+| `benches/bandgap/startup_offset.py` (90 startup_1ms runs, 8 at once; commit c6a1c16) | 406 s wall, 46.3 core-minutes | not in `.ci/run` |
 | `.ci/run` whole, clean clone, empty HOME (commit ce68e9e, 2026-12-25) | 1159 s wall, 73.0 core-minutes (4312 s user, 67 s system) | under 160 core-minutes |
 | `make tc-kit-lib` (15 temp runs on sky130.lib.spice, 6 at once; commit af9b29b) | 65 s wall, 5.4 core-minutes | within the bandgap's rows |
 | `make size` (the sizing script; commit 62a7868) | about 2 to 3 minutes wall with 6 workers | not in `.ci/run` |
