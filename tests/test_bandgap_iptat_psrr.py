@@ -4,13 +4,10 @@ the simulated IPTAT at tt, 27 C against its hand value, and psrr_1khz_db against
 with a 10 mV, 1 kHz ripple on VDD (benches/bandgap/psrr_tran.sp). The decks run on signoff's model set
 (libs.tech/combined, tt). ngspice must be on PATH: without it these fail, they never skip."""
 import math
-import os
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
-from bench_lines import marked_lines, run_ngspice
+from bench_lines import combined_lib, marked_lines, printed, run_model_deck, run_ngspice
 
 from pigment_ring import designs
 from pigment_ring.blocks.bandgap import Bandgap
@@ -74,23 +71,14 @@ def test_iptat_prints_failing_values_when_the_core_is_off_its_window(root, tmp_p
     assert f["iptat_ptat_err_pct"] == pytest.approx(1e3, rel=1e-9)
 
 
-def combined_lib() -> str:
-    return str(Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice")
-
-
-def run_block_deck(tmp_path: Path, bandgap: Bandgap, deck: str, vdd: float = 1.8) -> dict[str, float]:
+def run_block_deck(folder: Path, bandgap: Bandgap, deck: str, vdd: float = 1.8) -> dict[str, float]:
     """A bench deck of benches/bandgap on the block's schematic at tt, 27 C, with signoff's ngspice settings."""
-    (tmp_path / "bandgap.spice").write_text(bandgap.netlist())
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    text = "\n".join([f"* {deck} at tt, 27 C, {vdd} V", f".lib {combined_lib()} tt", ".temp 27", f".param vdd={vdd}",
-                      ".include bandgap.spice", (Path(__file__).resolve().parent.parent / "benches" / "bandgap" /
-                                                 deck).read_text()])
-    (tmp_path / "run.sp").write_text(text)
-    proc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
-    assert proc.returncode == 0 and not re.search(r"^\s*Error", proc.stdout + proc.stderr, re.M), \
-        proc.stdout[-1500:] + proc.stderr[-800:]
-    return {k: float(v) for k, v in re.findall(r"^(\w+) = ([-+0-9.eE]+)$", proc.stdout, re.M)}
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "bandgap.spice").write_text(bandgap.netlist())
+    bench = (Path(__file__).resolve().parent.parent / "benches" / "bandgap" / deck).read_text()
+    return printed(run_model_deck(folder, "\n".join([f"* {deck} at tt, 27 C, {vdd} V", f".lib {combined_lib()} tt",
+                                                     ".temp 27", f".param vdd={vdd}", ".include bandgap.spice",
+                                                     bench])))
 
 
 def test_iptat_at_tt_27_c_against_its_hand_value(tmp_path, bandgap):
@@ -104,23 +92,19 @@ def test_iptat_at_tt_27_c_against_its_hand_value(tmp_path, bandgap):
     for _ in range(200):                                   # bisection: c ratio ln(kN) - ln(k n3 / c) rises with c
         c = (lo + hi) / 2
         lo, hi = (c, hi) if c * ratio * math.log(k * n) < math.log(k * n3 / c) else (lo, c)
-    (tmp_path / "bandgap.spice").write_text(bandgap.netlist())
     order = bandgap.res.ports
     rep = {f"{r}_{e}": (f"rep_{r.lower()}" if e == 1 else "0") for r in bandgap.res.resistors for e in (1, 2)}
     rep["SUB"] = "0"
-    f = run_block_deck(tmp_path, bandgap, "dc.sp")
-    assert 675 < f["vref_mv"] < 825
-    (tmp_path / "r2.sp").write_text("\n".join([
-        "* R2 of the string, 0.1 V across it", f".lib {combined_lib()} tt", ".temp 27", ".include bandgap.spice",
+    (tmp_path / "cells.spice").write_text(bandgap.res.netlist())
+    r2 = printed(run_model_deck(tmp_path, "\n".join([
+        "* R2 of the block's string, 0.1 V across it", f".lib {combined_lib()} tt", ".temp 27", ".include cells.spice",
         f"XREP {' '.join(rep[p] for p in order)} {bandgap.res.name}", "VREP rep_r2 0 0.1",
-        *(f"VREP_{r} rep_{r.lower()} 0 0" for r in bandgap.res.resistors if r != "R2"), ".control", "op", "let r2_ohm = 0.1 / abs(i(vrep))", "print r2_ohm", ".endc",
-        ".end", ""]))
-    proc = subprocess.run(["ngspice", "-b", "r2.sp"], cwd=tmp_path, capture_output=True, text=True)
-    r2 = float(re.search(r"^r2_ohm = (\S+)$", proc.stdout, re.M).group(1))
+        *(f"VREP_{r} rep_{r.lower()} 0 0" for r in bandgap.res.resistors if r != "R2"),
+        ".control", "op", "let r2_ohm = 0.1 / abs(i(vrep))", "print r2_ohm", ".endc", ".end", ""]), "r2.sp"))["r2_ohm"]
     i1 = VT_27 * math.log(k * n) / r2
-    g = run_block_deck(tmp_path, bandgap, "iptat.sp")
+    g = run_block_deck(tmp_path / "iptat", bandgap, "iptat.sp")
+    assert 0.3 < g["iptat_ua"] < 0.6              # 0 if the bench's operating check found Vref off its window
     assert g["iptat_ua"] * 1e-6 == pytest.approx(c * i1, rel=0.05)
-    assert 0.3 < g["iptat_ua"] < 0.6
 
 
 # ---- ac.sp and its second simulation ----------------------------------------------------------------------------
@@ -146,8 +130,8 @@ def test_psrr_prints_zero_off_the_operating_window(root, tmp_path, vref_v):
 
 def test_psrr_at_1khz_against_a_transient_with_a_10_mv_ripple(tmp_path, bandgap):
     """tt, 27 C, 1.8 V: the small-signal figure and the transient's within 1 dB (a factor of 2 is 6 dB)."""
-    ac = run_block_deck(tmp_path / "ac", bandgap, "ac.sp") if (tmp_path / "ac").mkdir() is None else None
-    tran = run_block_deck(tmp_path / "tran", bandgap, "psrr_tran.sp") if (tmp_path / "tran").mkdir() is None else None
+    ac = run_block_deck(tmp_path / "ac", bandgap, "ac.sp")
+    tran = run_block_deck(tmp_path / "tran", bandgap, "psrr_tran.sp")
     assert 40 < ac["psrr_1khz_db"] < 100
     assert tran["psrr_tran_db"] == pytest.approx(ac["psrr_1khz_db"], abs=1.0)
 

@@ -5,14 +5,12 @@ low-pass through the same generators against sqrt(kT/C), one PNP's flicker at 10
 (libs.tech/combined, tt). ngspice must be on PATH: without it these fail, they never skip."""
 import importlib.util
 import math
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from bench_lines import marked_lines, run_ngspice
+from bench_lines import combined_lib, marked_lines, printed, run_model_deck, run_ngspice
 
 from pigment_ring import designs
 from pigment_ring.blocks.bandgap import Bandgap
@@ -22,24 +20,10 @@ T_27 = 300.15
 VT_27 = K_B * T_27 / 1.602176634e-19
 
 
-def combined_lib() -> str:
-    return str(Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice")
-
-
 def run_deck(tmp_path: Path, lines: list[str]) -> str:
     """One deck with signoff's model set at tt, 27 C and its ngspice settings; stdout (an error line fails)."""
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (tmp_path / "deck.sp").write_text("\n".join([lines[0], f".lib {combined_lib()} tt", ".temp 27", *lines[1:],
-                                                 ".end", ""]))
-    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
-    assert proc.returncode == 0 and not re.search(r"^\s*Error", proc.stdout + proc.stderr, re.M), \
-        proc.stdout[-1500:] + proc.stderr[-800:]
-    return proc.stdout
-
-
-def printed(stdout: str) -> dict[str, float]:
-    return {k: float(v) for k, v in re.findall(r"^([\w.\[\]]+) = ([-+0-9.eE]+)$", stdout, re.M)}
+    return run_model_deck(tmp_path, "\n".join([lines[0], f".lib {combined_lib()} tt", ".temp 27", *lines[1:],
+                                               ".end", ""]), "deck.sp")
 
 
 @pytest.fixture(scope="module")

@@ -36,8 +36,9 @@ class BudgetError(RuntimeError):
 
 
 def device_totals(text: str) -> dict[str, float]:
-    """The per-device lines of `print all` on the integrated plot: {device: Vrms}. A generator's own line (a name
-    that extends a device's name by '_' or '.') is left out, so each device counts once."""
+    """The per-device lines of `print all` on the integrated plot: {device: Vrms}. A device is a name that other
+    names (its generators) extend by '_' or '.'; the generators' own lines are left out, so each device counts
+    once."""
     values = {}
     for line in text.splitlines():
         m = TOTAL.match(line)
@@ -48,12 +49,9 @@ def device_totals(text: str) -> dict[str, float]:
                 raise BudgetError(f"an unparsed line: {line.strip()!r}") from None
     if not values:
         raise BudgetError("no onoise_total_<device> lines: was the summary on?")
-    names = sorted(values)
-    devices = {}
-    for i, name in enumerate(names):
-        following = names[i + 1] if i + 1 < len(names) else ""
-        if following.startswith(name + "_") or following.startswith(name + "."):
-            devices[name] = values[name]
+    # every prefix of a name that ends before a '_' or '.': a device's name is such a prefix of its generators'
+    parents = {name[:i] for name in values for i, ch in enumerate(name) if ch in "_."}
+    devices = {name: v for name, v in values.items() if name in parents}
     if not devices:
         raise BudgetError("no device with its generators in the table")
     return devices

@@ -49,6 +49,14 @@ TRIPLE = ((1, 0), (-1, 1), (0, -1))
 Q1, Q2, Q3, DUMMY = "1", "2", "3", "D"
 
 
+def opposite_pairs(places: list[tuple[int, int]], taken) -> list[tuple[int, int]]:
+    """One place of each pair (p, -p) of `places` whose both places are in `places` and neither is taken (nor
+    opposite a taken place), nearest the centre first."""
+    blocked = set(taken) | {(-dx, -dy) for dx, dy in taken}
+    return sorted({max(p, (-p[0], -p[1])) for p in places if p not in blocked and (-p[0], -p[1]) in places},
+                  key=lambda p: (p[0] ** 2 + p[1] ** 2, -p[1], -p[0]))
+
+
 def q2_offsets(tile: int, n: int) -> list[tuple[int, int]]:
     """Offsets (dx, dy) of the N Q2 units from the tile's centre, summing to zero.
 
@@ -57,18 +65,12 @@ def q2_offsets(tile: int, n: int) -> list[tuple[int, int]]:
     """
     half = tile // 2
     places = [(dx, dy) for dy in range(-half, half + 1) for dx in range(-half, half + 1) if (dx, dy) != (0, 0)]
-
-    def free_pairs(taken):
-        blocked = set(taken) | {(-dx, -dy) for dx, dy in taken}
-        return sorted({max(p, (-p[0], -p[1])) for p in places if p not in blocked},
-                      key=lambda p: (p[0] ** 2 + p[1] ** 2, -p[1], -p[0]))
-
     chosen: list[tuple[int, int]] = list(TRIPLE) if n % 2 else []
-    pairs = free_pairs(chosen)
+    pairs = opposite_pairs(places, chosen)
     need = (n - len(chosen)) // 2
     if n < 2 or need > len(pairs):
         raise ValueError(f"n: {n!r} Q2 units fit no pattern with their centroid on Q1 in a {tile} x {tile} tile; "
-                         f"allowed: even 2..{tile * tile - 1}, or odd 3..{3 + 2 * len(free_pairs(TRIPLE))}")
+                         f"allowed: even 2..{tile * tile - 1}, or odd 3..{3 + 2 * len(opposite_pairs(places, TRIPLE))}")
     for p in pairs[:need]:
         chosen += [p, (-p[0], -p[1])]
     return chosen
@@ -87,8 +89,7 @@ def q3_offsets(tile: int, n: int, n3: int) -> list[tuple[int, int]]:
     free = [(dx, dy) for dy in range(-half, half + 1) for dx in range(-half, half + 1) if (dx, dy) not in taken]
     triple = [(-dx, -dy) for dx, dy in TRIPLE]
     chosen = triple if n3 % 2 and all(p in free for p in triple) else []
-    pairs = sorted({max(p, (-p[0], -p[1])) for p in free if p not in chosen and (-p[0], -p[1]) in free
-                    and (-p[0], -p[1]) not in chosen}, key=lambda p: (p[0] ** 2 + p[1] ** 2, -p[1], -p[0]))
+    pairs = opposite_pairs(free, chosen)
     allowed = [2 * i for i in range(1, len(pairs) + 1)]
     if all(p in free for p in triple):
         allowed += [3 + 2 * i for i in range(len(pairs) + 1)]
