@@ -286,3 +286,12 @@ def test_bad_design_file_fails_naming_the_field(tmp_path, text, message):
 def test_missing_design_file_fails(tmp_path):
     with pytest.raises(ValueError, match="does not exist"):
         designs.load(tmp_path / "none.toml")
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (doc/bandgap.md, Findings): mirror_pmos_cc checks L against the "
+                                       "generator's minimum only, and the kit's lvt model bins stop at 20 um")
+def test_an_lvt_unit_longer_than_the_kits_model_bins_is_refused():
+    """The kit's pfet_01v8_lvt bins end at L = 20 um (lmax 20.0005 um): L = 20.5 um draws, then fails in ngspice
+    with 'could not find a valid modelname'; the library should refuse it, naming l."""
+    with pytest.raises(ValueError, match=r"^l: 20.5"):
+        MirrorPmosCC(device="sky130_fd_pr__pfet_01v8_lvt", w=6.0, l=20.5, branches=("A", "B", "C"), units=(2, 1, 2))

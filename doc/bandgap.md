@@ -295,6 +295,12 @@ settings, 2026-12-25), vn_uvrms in uVrms:
 | (c2) sizing: mirror density | mirror and cascode rows 6/12 -> 3/20 um (W/L 0.5 -> 0.15, strong inversion) | 187.9 | 173.2 | not run | rows not run alone; with b, c1, the tail bias at 3/20 um and the sensor's L at 4 um (176.7 and 160.5 uVrms at tt and ss, -20 C): supply 15.0 uA, tc_box 584 ppm/C, line 149 mV/V, 1 us ramps not started at -20 C: rejected |
 | (b) and (c1) | both | 205.5 | 188.7 | 252.8 | as c1 |
 
+The kept design's budget (`noise_budget.py --set bandgap_filter.nx=5 --point ...` on the tree of 6b561d1, which
+with that setting is the design of 4cc3f94; 2026-12-25), the largest groups, uVrms: tt, 27 C, 1.8 V: amp_pair
+152.0, mirror 76.9, Q1 76.4, Q2 75.2, R2 thermal 51.6, amp_load 46.6 (total 215.2); ss, -20 C, 1.8 V: amp_pair
+136.1, mirror 75.6, Q2 72.4, Q1 72.0 (total 198.3); sf, 85 C, 1.98 V, the worst point: amp_pair 174.8, Q1 110.4,
+Q2 103.4, mirror 82.8, amp_load 59.8, R2 thermal 56.5 (total 261.3).
+
 Twice the pair's area took 7 % off its part (161 -> 147 uVrms at tt), since half of it is white; 25 % more C took
 5 % off the total. The design keeps (b), the lowest-noise design that meets every other binding row with the
 headroom of the design note: 215.2 uVrms at tt, 27 C. The row stays in signoff/pending with its best figure, the
@@ -377,7 +383,9 @@ startup_1ms under 40 s hold on the schematic; line, 27 s, is over its 15 s alrea
 - The kit's lvt PMOS model bins stop at L = 20 um (sky130_fd_pr__pfet_01v8_lvt.pm3.spice: the longest bin has
   lmax = 20.0005 um), and nothing in the library refuses a longer L: mirror_pmos_cc validates L against the
   generator's minimum only, so L = 20.5 um would pass validation and fail in ngspice with 'could not find a valid
-  modelname'. The amplifier load uses 20 um. Not yet covered by a test.
+  modelname'. The amplifier load uses 20 um. A listed miss: tests/test_primitives.py::
+  test_an_lvt_unit_longer_than_the_kits_model_bins_is_refused fails (marked xfail, strict, so CI prints it and
+  passes) until mirror_pmos_cc refuses it.
 - signoff notes that resistors were typical in every run (no corner sets res): the rows see no resistor corner.
 - Tight tolerances (`reltol=1e-6 vntol=1e-9 abstol=1e-14`) in every bench: with ngspice's reltol of 1e-3 the
   core's solution moved by up to 0.7 mV from point to point.
