@@ -1,5 +1,5 @@
 """res_string: parameter validation just past each limit, the interdigitated row's centroids, the series links
-and their tracks, the template; the ratio arithmetic of benches/primitives/res.sp on made-up resistors; and the
+and their tracks, the template; the folded string (rows): its split, its 2-D centroids, its series chains; the ratio arithmetic of benches/primitives/res.sp on made-up resistors; and the
 kit's resistor temperature coefficient (stand-in of the tool: row own:res-xhigh-po-tc). ngspice must be on PATH:
 without it these fail, they never skip."""
 import os
@@ -8,6 +8,10 @@ import pytest
 
 from bench_lines import marked_lines, run_ngspice
 from pigment_ring.primitives import ResString
+from pigment_ring.primitives.res_string import fold_shares
+
+BANDGAP = dict(w=1.41, l=3.75, resistors=("R1", "R2", "R3", "R4A", "R4B", "R5"), segments=(109, 24, 218, 32, 36, 20))
+FOLDED = dict(w=1.41, l=3.75, resistors=("R1", "R2", "R3", "R4A", "R4B", "R5"), segments=(5, 4, 10, 2, 6, 2), rows=3)
 
 
 @pytest.mark.parametrize("field,value,allowed", [
@@ -17,6 +21,9 @@ from pigment_ring.primitives import ResString
     ("resistors", ("D", "R3"), "not a resistor name"), ("resistors", ("1R", "R3"), "not a resistor name"),
     ("segments", (4,), "2 resistors"), ("segments", (0, 8), "allowed: whole numbers >= 1"),
     ("segments", (3, 5), "at most one odd count"),
+    ("rows", 0, "allowed: odd whole numbers 1..9"), ("rows", 11, "allowed: odd whole numbers 1..9"),
+    ("rows", 10, "allowed: odd whole numbers 1..9"), ("rows", 2, "allowed: odd whole numbers 1..9"),
+    ("rows", 3.0, "allowed: odd whole numbers 1..9"), ("rows", True, "allowed: odd whole numbers 1..9"),
 ])
 def test_validation_names_field_value_and_range(field, value, allowed):
     with pytest.raises(ValueError) as err:
@@ -71,6 +78,125 @@ def test_tracks_on_one_level_do_not_overlap():
             for side2, level2, (b1, b2) in rects[i + 1:]:
                 if side == side2 and level == level2:
                     assert a2 + 0.3 < b1 or b2 + 0.3 < a1, (side, level, (a1, a2), (b1, b2))
+
+
+# ---- the folded string (rows) ----------------------------------------------------------------------------
+
+def test_rows_limits_pass():
+    for rows in (1, 3, 9):
+        assert len(ResString(rows=rows).row_patterns) == rows
+
+
+def test_bandgap_split_over_three_rows():
+    """109, 24, 218, 32, 36, 20 over 3 rows: the outer rows equal and even, about n / 3, the middle the rest."""
+    s = ResString(rows=3, **BANDGAP)
+    assert s.shares == [(36, 8, 72, 10, 12, 6), (37, 8, 74, 12, 12, 8), (36, 8, 72, 10, 12, 6)]
+    for i, n in enumerate(BANDGAP["segments"]):
+        bottom, middle, top = (row[i] for row in s.shares)
+        assert bottom == top and bottom % 2 == 0 and bottom + middle + top == n
+        assert abs(bottom - n / 3) <= 1 and middle >= 0
+    for rows in (5, 7, 9):
+        for n in BANDGAP["segments"]:
+            split = fold_shares(n, rows)
+            assert split == split[::-1] and sum(split) == n and all(x % 2 == 0 for x in split[:rows // 2])
+
+
+@pytest.mark.parametrize("n,rows,split", [(1, 3, [0, 1, 0]), (2, 3, [0, 2, 0]), (3, 3, [0, 3, 0]),
+                                          (4, 3, [2, 0, 2]), (5, 3, [2, 1, 2]), (9, 3, [2, 5, 2]),
+                                          (1, 9, [0, 0, 0, 0, 1, 0, 0, 0, 0]), (8, 9, [0, 0, 0, 0, 8, 0, 0, 0, 0]),
+                                          (9, 9, [0, 0, 0, 0, 9, 0, 0, 0, 0]), (16, 9, [2, 2, 2, 2, 0, 2, 2, 2, 2])])
+def test_small_counts_split(n, rows, split):
+    """Counts too small to give each row about n / rows: the outer rows take the nearest even share (0 below 1),
+    fewer while they would hold more than n, so a small resistor lies in the middle row only (9 over 9 rows: the
+    outer rows' 2 each would need 16) and 4 over 3 rows lies in the outer rows only."""
+    assert fold_shares(n, rows) == split
+
+
+@pytest.mark.parametrize("cell", [FOLDED, dict(BANDGAP, rows=3), dict(BANDGAP, rows=5), dict(BANDGAP, rows=9)],
+                         ids=["res_string_folded", "bandgap_rows3", "bandgap_rows5", "bandgap_rows9"])
+def test_folded_centroids_are_the_string_centre(cell):
+    """Every row the same length; each resistor's 2-D segment centroid (drawn positions, um) at the centre of the
+    segment grid, in x and y."""
+    s = ResString(**cell)
+    assert len({len(p) for p in s.row_patterns}) == 1
+    segs = [g for g in s.segment_list if g.resistor != "D"]
+    xs = [s.centre_x(c) for c in range(s.columns)]
+    ys = [s.centre_y + s.row_y(r) for r in range(s.rows)]
+    cx, cy = (xs[0] + xs[-1]) / 2, (ys[0] + ys[-1]) / 2
+    for r, n in zip(s.resistors, s.segments):
+        mine = [g for g in segs if g.resistor == r]
+        assert len(mine) == n
+        assert sum(s.centre_x(g.col) for g in mine) / n == pytest.approx(cx, abs=1e-9)
+        assert sum(s.centre_y + s.row_y(g.row) for g in mine) / n == pytest.approx(cy, abs=1e-9)
+    for p in s.row_patterns:
+        assert p[0] == p[-1] == "D"
+
+
+def test_one_row_is_the_row_of_before():
+    """rows = 1 draws the one row of centroid_pattern with a dummy at each end, as before folding existed."""
+    from pigment_ring.primitives.mirror_pmos_cc import centroid_pattern
+    for resistors, segments in ((("R1", "R3"), (4, 8)), (BANDGAP["resistors"], BANDGAP["segments"])):
+        s = ResString(resistors=resistors, segments=segments)
+        assert s.row_patterns == [["D"] + centroid_pattern(resistors, segments) + ["D"]] == [s.row]
+        assert s.verticals == [] and s.row_pitch == 0.0
+    with pytest.raises(ValueError, match="rows: 3; row is the pattern of rows = 1"):
+        ResString(rows=3).row
+
+
+def walk(devices, r, n):
+    """Walk resistor r's series chain from <R>_1: each node joins exactly two segments, the chain ends at <R>_2
+    after n segments."""
+    segs = [ln[1:3] for ln in devices if ln[0].startswith(f"XR{r}_")]
+    assert len(segs) == n
+    node, seen, remaining = f"{r}_1", 0, list(segs)
+    while node != f"{r}_2":
+        (seg,) = [x for x in remaining if node in x]
+        remaining.remove(seg)
+        node = seg[1] if seg[0] == node else seg[0]
+        seen += 1
+    assert seen == n and not remaining
+
+
+@pytest.mark.parametrize("cell", [FOLDED, dict(BANDGAP, rows=5)], ids=["res_string_folded", "bandgap_rows5"])
+def test_folded_netlist_series_chains(cell):
+    s = ResString(**cell)
+    text = s.netlist()
+    lines = [ln.split() for ln in text.splitlines() if ln and not ln.startswith("*")]
+    assert lines[0][2:] == s.ports
+    devices = [ln for ln in lines if ln[0].startswith("X")]
+    assert len(devices) == sum(s.segments) + s.dummy_count
+    for r, n in zip(s.resistors, s.segments):
+        walk(devices, r, n)
+    assert sum(ln[1:4] == ["SUB", "SUB", "SUB"] for ln in devices) == s.dummy_count
+    for i, p in enumerate(s.row_patterns):
+        assert f"* row {i + 1}: {' '.join(p)}" in text.splitlines()
+
+
+def test_folded_verticals_join_each_chunk_to_the_next():
+    """Each vertical joins two chunk-end runs of one net in two rows; the ports run to the right-hand edge; the
+    verticals stand apart by the metal1 rules (0.3 um wide, 0.3 um apart) and inside the ring."""
+    s = ResString(**FOLDED)
+    chunks = {r: sum(1 for row in s.shares if row[i]) for i, r in enumerate(s.resistors)}
+    assert len(s.verticals) == sum(c - 1 for c in chunks.values()) == 7
+    for a, b in s.verticals:
+        assert a.net == b.net and a.row < b.row and a.vertical == b.vertical
+    xs = [s.vertical_x(v) for v in range(len(s.verticals))]
+    assert all(x2 - x1 >= 0.6 - 1e-9 for x1, x2 in zip(xs, xs[1:])) and xs[0] - 0.15 > s.string_size[0]
+    pins = s.pins()
+    assert {pins[p][1][2] for p in s.ports if p != "SUB"} == {s.right_edge} and s.right_edge > xs[-1] + 0.3
+    x1, y1, x2, y2 = s.bbox
+    assert x2 > s.right_edge and (x1, y1) == (-1.41, round(s.track_extent[0] - 1.2 - 0.21, 3))
+
+
+def test_folded_rows_clear_each_other():
+    """The rows' tracks and poly: each row's highest y at least ROW_GAP below the next row's lowest."""
+    from pigment_ring.primitives.res_string import ROW_GAP
+    for cell in (FOLDED, dict(BANDGAP, rows=5)):
+        s = ResString(**cell)
+        for i in range(s.rows - 1):
+            hi = s.row_extent(i)[1] + s.row_y(i)
+            lo = s.row_extent(i + 1)[0] + s.row_y(i + 1)
+            assert lo - hi >= ROW_GAP - 1e-9
 
 
 # ---- the ratio arithmetic of the bench -------------------------------------------------------------------

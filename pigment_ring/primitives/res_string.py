@@ -14,10 +14,27 @@ different levels. Each resistor's two free ends run on their own metal2 tracks t
 ports are labelled: <R>_1 at its first segment, <R>_2 at its last. The dummies' heads are tied on metal1 to the
 ring (SUB). Design review DR9 asks for segments 1.41 um wide or wider; the kit's fixed widths 1.41, 2.85 and
 5.73 um are allowed.
+
+Folded string (rows > 1, odd, up to 9): each resistor's count n is split over the rows symmetrically in y (fold_shares):
+rows i and rows - 1 - i take the same even share, the even number nearest n / rows (the lower on a tie, smaller
+while the outer rows would take more than n), and the middle row the rest, so only the middle row holds the
+string's one odd count and every row passes centroid_pattern's rule. A share of 0 is allowed: a resistor with
+fewer segments than about rows / 2 lies in the middle row only (and one of 2 to 4 segments may lie in the outer
+rows only), its chain skipping the rows where it has none. Each row is its own common-centroid pattern with a
+dummy at each end, padded with dummies to the longest row's length; the middle row is padded equally at both
+ends, an outer row whose padding is odd puts the odd dummy on the left below the middle and on the right above
+it, so each resistor's segment centroid is the string's centre in x and in y. One generator call a row, the
+rows at one pitch in y with room for each row's tracks. Within a row a resistor's chunk is a series chain as
+above; the chunk's two ends run on metal2 to the right, and metal1 verticals in the right margin (one x each,
+via1 at each end) join chunk j's end to chunk j + 1's start; the first chunk's start is <R>_1, the last chunk's
+end <R>_2, their runs ending at the right-hand edge. The dummies' heads are tied to the ring on metal1 at the
+left, and at the right through via1 and a metal2 strap over the margin (metal1 there would cross the verticals).
 """
 from __future__ import annotations
 
 from dataclasses import dataclass
+from fractions import Fraction
+from functools import cached_property
 
 from .. import magic
 from ..spice import render
@@ -38,6 +55,10 @@ TRACK_START = 0.5        # from the head's metal1 edge to the first track's cent
 FINGER = 0.3             # metal1 finger from a head to its track
 RING_CLEARANCE = 1.2     # from the string's poly (and the outermost track) to the ring's centre line
 PORT_REACH = 0.6         # port tracks run this far past the last segment's right edge
+ROWS_MAX = 9             # a folded string: odd row counts 1..ROWS_MAX
+VERTICAL_PITCH = 0.6     # metal1 verticals of a folded string in the right margin: 0.3 um wide, 0.3 um apart
+VERTICAL_WIDTH = 0.3
+ROW_GAP = 0.6            # between one row's highest metal (or poly) and the next row's lowest
 DUMMY = "D"
 SUB = "SUB"
 
@@ -49,6 +70,7 @@ class Segment:
     col: int
     bottom: str          # net at the bottom head
     top: str             # net at the top head
+    row: int = 0         # from the bottom
 
 
 @dataclass(frozen=True)
@@ -57,7 +79,23 @@ class Link:
     net: str
     side: str            # "top" or "bottom"
     cols: tuple[int, ...]
-    port: bool = False
+    port: bool = False   # runs from its head to the right: to the right-hand edge, or to its vertical
+    row: int = 0
+    vertical: int | None = None     # a folded string's chunk end: the index of the metal1 vertical it stops at
+
+
+def fold_shares(n: int, rows: int) -> list[int]:
+    """One resistor's segments per row, from the bottom: the outer rows the even number nearest n / rows (the
+    lower on a tie; less while they would hold more than n), the middle row the rest."""
+    if rows == 1:
+        return [n]
+    target = Fraction(n, rows)
+    even = 2 * (target // 2)
+    if even + 2 - target < target - even:
+        even += 2
+    while (rows - 1) * even > n:
+        even -= 2
+    return [even] * (rows // 2) + [n - (rows - 1) * even] + [even] * (rows // 2)
 
 
 @dataclass(frozen=True)
@@ -67,6 +105,7 @@ class ResString:
     l: float = 20.0
     resistors: tuple[str, ...] = ("R1", "R3")
     segments: tuple[int, ...] = (4, 8)
+    rows: int = 1
 
     def __post_init__(self):
         check_name(self.name)
@@ -100,63 +139,113 @@ class ResString:
             centroid_pattern(self.resistors, self.segments)
         except ValueError as err:
             raise ValueError(f"segments: {list(self.segments)}: {str(err).split('; ', 1)[-1]}") from None
+        if (not isinstance(self.rows, int) or isinstance(self.rows, bool) or not 1 <= self.rows <= ROWS_MAX
+                or self.rows % 2 == 0):
+            raise ValueError(f"rows: {self.rows!r}; allowed: odd whole numbers 1..{ROWS_MAX} (the string folded "
+                             f"symmetrically about its middle row)")
 
     @property
     def device(self) -> str:
         return f"sky130_fd_pr__res_xhigh_po_{WIDTHS.get(self.w, '1p41')}"
 
     # ---- the pattern -------------------------------------------------------------------------------------
+    @cached_property
+    def shares(self) -> list[tuple[int, ...]]:
+        """Each row's segments of each resistor (in the resistors' order), rows from the bottom."""
+        split = [fold_shares(n, self.rows) for n in self.segments]
+        return [tuple(s[i] for s in split) for i in range(self.rows)]
+
+    @cached_property
+    def row_patterns(self) -> list[list[str]]:
+        """Every row from the bottom, every segment from the left: resistor names, and D for the dummies (one at
+        each end, and the padding to the longest row)."""
+        cores = [centroid_pattern(self.resistors, s) for s in self.shares]
+        middle = len(cores[self.rows // 2])
+        width = max(len(c) for c in cores)
+        width += (width - middle) % 2              # the middle row is padded equally at both ends
+        out = []
+        for i, core in enumerate(cores):
+            pad = width - len(core)
+            left = pad // 2 + (pad % 2 if i < self.rows // 2 else 0)
+            out.append([DUMMY] * (1 + left) + core + [DUMMY] * (1 + pad - left))
+        return out
+
     @property
     def row(self) -> list[str]:
-        """Every segment from the left: resistor names, and D at each end."""
-        return [DUMMY] + centroid_pattern(self.resistors, self.segments) + [DUMMY]
+        """Every segment from the left: resistor names, and D at each end (the one row of rows = 1)."""
+        if self.rows != 1:
+            raise ValueError(f"rows: {self.rows}; row is the pattern of rows = 1; see row_patterns")
+        return self.row_patterns[0]
+
+    @property
+    def columns(self) -> int:
+        return len(self.row_patterns[0])
 
     @property
     def ports(self) -> list[str]:
         return [f"{r}_{e}" for r in self.resistors for e in (1, 2)] + [SUB]
 
-    @property
+    @cached_property
     def segment_list(self) -> list[Segment]:
+        """Every segment, rows from the bottom, each row from the left; a resistor's series order is this order."""
         out, dummies = [], 0
         seen = {r: 0 for r in self.resistors}
-        for col, r in enumerate(self.row):
-            if r == DUMMY:
-                dummies += 1
-                out.append(Segment(f"RD{dummies}", DUMMY, col, SUB, SUB))
-                continue
-            k, n = seen[r], self.segments[self.resistors.index(r)]
-            seen[r] += 1
-            # series from the first segment: its bottom is <R>_1; segment k ends at node k + 1, on the top for
-            # even k and the bottom for odd k; the last node is <R>_2
-            start = f"{r}_1" if k == 0 else f"{r}_n{k}"
-            end = f"{r}_2" if k == n - 1 else f"{r}_n{k + 1}"
-            bottom, top = (start, end) if k % 2 == 0 else (end, start)
-            out.append(Segment(f"R{r}_{k + 1}", r, col, bottom, top))
+        for row, pattern in enumerate(self.row_patterns):
+            for col, r in enumerate(pattern):
+                if r == DUMMY:
+                    dummies += 1
+                    out.append(Segment(f"RD{dummies}", DUMMY, col, SUB, SUB, row))
+                    continue
+                k, n = seen[r], self.segments[self.resistors.index(r)]
+                seen[r] += 1
+                # series from the first segment: its bottom is <R>_1; segment k ends at node k + 1, on the top
+                # for even k and the bottom for odd k; the last node is <R>_2
+                start = f"{r}_1" if k == 0 else f"{r}_n{k}"
+                end = f"{r}_2" if k == n - 1 else f"{r}_n{k + 1}"
+                bottom, top = (start, end) if k % 2 == 0 else (end, start)
+                out.append(Segment(f"R{r}_{k + 1}", r, col, bottom, top, row))
         return out
 
     @property
     def dummy_count(self) -> int:
-        return 2
+        return sum(p.count(DUMMY) for p in self.row_patterns)
 
     @property
     def resistor_summary(self) -> str:
         return ", ".join(f"{r} {n} segments" for r, n in zip(self.resistors, self.segments))
 
-    @property
+    @cached_property
     def links(self) -> list[Link]:
-        """Every metal2 track: series links between a resistor's segments, and its two port runs."""
-        out = []
+        """Every metal2 track: series links between a resistor's segments in a row, the runs of each chunk's ends
+        to their verticals (a folded string), and each resistor's two port runs."""
+        out, vertical = [], 0
         for r in self.resistors:
             segs = [s for s in self.segment_list if s.resistor == r]
             for a, b in zip(segs, segs[1:]):
                 shared = {a.bottom, a.top} & {b.bottom, b.top}
                 (net,) = shared
                 side = "top" if a.top == net else "bottom"
-                out.append(Link(net, side, (a.col, b.col)))
+                if a.row == b.row:
+                    out.append(Link(net, side, (a.col, b.col), row=a.row))
+                else:
+                    # chunk ends in two rows, on the same side (the node's side follows its index): each runs to
+                    # the vertical that joins them
+                    out.append(Link(net, side, (a.col,), True, a.row, vertical))
+                    out.append(Link(net, side, (b.col,), True, b.row, vertical))
+                    vertical += 1
             for end in (f"{r}_1", f"{r}_2"):
                 s = next(s for s in segs if end in (s.bottom, s.top))
-                out.append(Link(end, "bottom" if s.bottom == end else "top", (s.col,), port=True))
+                out.append(Link(end, "bottom" if s.bottom == end else "top", (s.col,), port=True, row=s.row))
         return out
+
+    @cached_property
+    def verticals(self) -> list[tuple[Link, Link]]:
+        """The metal1 verticals of a folded string, by index: the two chunk-end runs each joins."""
+        ends: dict[int, list[Link]] = {}
+        for k in self.links:
+            if k.vertical is not None:
+                ends.setdefault(k.vertical, []).append(k)
+        return [tuple(ends[v]) for v in range(len(ends))]
 
     # ---- geometry (um; the lower-left corner of the segments' poly at the origin) --------------------------
     @property
@@ -172,65 +261,100 @@ class ResString:
 
     @property
     def string_size(self) -> tuple[float, float]:
-        return (round((len(self.row) - 1) * self.pitch + self.w, 3), round(self.l + 2 * HEAD, 3))
+        """One row's poly: its width and height."""
+        return (round((self.columns - 1) * self.pitch + self.w, 3), round(self.l + 2 * HEAD, 3))
 
-    def head_met1(self, col: int, side: str) -> tuple[float, float, float, float]:
+    def head_met1(self, col: int, side: str, row: int = 0) -> tuple[float, float, float, float]:
         inset, a, b = HEAD_MET1[self.w]
-        xc, yc, h = self.centre_x(col), self.centre_y, self.w / 2 - inset
+        xc, yc, h = self.centre_x(col), self.centre_y + self.row_y(row), self.w / 2 - inset
         if side == "top":
             return (round(xc - h, 3), round(yc + self.l / 2 + a, 3), round(xc + h, 3), round(yc + self.l / 2 + b, 3))
         return (round(xc - h, 3), round(yc - self.l / 2 - b, 3), round(xc + h, 3), round(yc - self.l / 2 - a, 3))
 
-    def span(self, link: Link) -> tuple[float, float]:
-        x1 = min(self.centre_x(c) for c in link.cols) - 0.2
-        x2 = (self.string_size[0] + PORT_REACH) if link.port else max(self.centre_x(c) for c in link.cols) + 0.2
-        return (round(x1, 3), round(x2, 3))
+    def vertical_x(self, index: int) -> float:
+        """The centre line of a folded string's metal1 vertical."""
+        return round(self.string_size[0] + PORT_REACH + VERTICAL_PITCH / 2 + index * VERTICAL_PITCH, 3)
 
     @property
+    def right_edge(self) -> float:
+        """Where the port runs end: PORT_REACH past the string, or past the verticals where there are any."""
+        n = len(self.verticals)
+        return round(self.string_size[0] + PORT_REACH + (n * VERTICAL_PITCH + PORT_REACH if n else 0), 3)
+
+    def span(self, link: Link) -> tuple[float, float]:
+        x1 = min(self.centre_x(c) for c in link.cols) - 0.2
+        if link.vertical is not None:
+            x2 = self.vertical_x(link.vertical) + 0.2
+        elif link.port:
+            x2 = self.right_edge
+        else:
+            x2 = max(self.centre_x(c) for c in link.cols) + 0.2
+        return (round(x1, 3), round(x2, 3))
+
+    @cached_property
     def levels(self) -> dict[Link, int]:
-        """Track level of each link on its side: the lowest level whose tracks it does not overlap."""
+        """Track level of each link on its side of its row: the lowest level whose tracks it does not overlap."""
         out: dict[Link, int] = {}
-        for side in ("top", "bottom"):
-            ends: list[float] = []         # the right end of the last track on each level
-            for link in sorted((k for k in self.links if k.side == side), key=lambda k: self.span(k)):
-                x1, x2 = self.span(link)
-                level = next((i for i, e in enumerate(ends) if e + 0.3 < x1), len(ends))
-                if level == len(ends):
-                    ends.append(x2)
-                else:
-                    ends[level] = x2
-                out[link] = level
+        for row in range(self.rows):
+            for side in ("top", "bottom"):
+                ends: list[float] = []         # the right end of the last track on each level
+                here = (k for k in self.links if k.side == side and k.row == row)
+                for link in sorted(here, key=lambda k: self.span(k)):
+                    x1, x2 = self.span(link)
+                    level = next((i for i, e in enumerate(ends) if e + 0.3 < x1), len(ends))
+                    if level == len(ends):
+                        ends.append(x2)
+                    else:
+                        ends[level] = x2
+                    out[link] = level
         return out
 
-    def track_y(self, side: str, level: int) -> float:
+    def track_y(self, side: str, level: int, row: int = 0) -> float:
         top = self.centre_y + self.l / 2 + HEAD_MET1[self.w][2]
         if side == "top":
-            return round(top + TRACK_START + level * TRACK_PITCH, 3)
-        return round(self.centre_y - (top - self.centre_y) - TRACK_START - level * TRACK_PITCH, 3)
+            return round(top + TRACK_START + level * TRACK_PITCH + self.row_y(row), 3)
+        return round(self.centre_y - (top - self.centre_y) - TRACK_START - level * TRACK_PITCH + self.row_y(row), 3)
 
     def track_rect(self, link: Link) -> tuple[float, float, float, float]:
         x1, x2 = self.span(link)
-        y = self.track_y(link.side, self.levels[link])
+        y = self.track_y(link.side, self.levels[link], link.row)
         return (x1, round(y - TRACK_WIDTH / 2, 3), x2, round(y + TRACK_WIDTH / 2, 3))
 
-    @property
-    def track_extent(self) -> tuple[float, float]:
-        """The lowest and highest y of any track (or the string itself where a side has none)."""
+    def row_extent(self, row: int) -> tuple[float, float]:
+        """The lowest and highest y of a row's tracks or poly, in the row's own frame (its poly from y = 0)."""
         lv = self.levels
-        top_n = max([v for k, v in lv.items() if k.side == "top"], default=-1)
-        bot_n = max([v for k, v in lv.items() if k.side == "bottom"], default=-1)
+        top_n = max([v for k, v in lv.items() if k.side == "top" and k.row == row], default=-1)
+        bot_n = max([v for k, v in lv.items() if k.side == "bottom" and k.row == row], default=-1)
         h = TRACK_WIDTH / 2
         hi = self.track_y("top", top_n) + h if top_n >= 0 else self.string_size[1]
         lo = self.track_y("bottom", bot_n) - h if bot_n >= 0 else 0.0
-        return (round(lo, 3), round(hi, 3))
+        return (min(round(lo, 3), 0.0), max(round(hi, 3), self.string_size[1]))
+
+    @cached_property
+    def row_pitch(self) -> float:
+        """From one row's poly to the next's: the highest metal of a row ROW_GAP below the next row's lowest."""
+        if self.rows == 1:
+            return 0.0
+        need = max(self.row_extent(i)[1] - self.row_extent(i + 1)[0] for i in range(self.rows - 1)) + ROW_GAP
+        return round(-(-round(need * 1000) // 5) * 0.005, 3)
+
+    def row_y(self, row: int) -> float:
+        """The y of a row's poly (row 0 at y = 0; the pitch follows from the rows' own extents)."""
+        return 0.0 if row == 0 else round(row * self.row_pitch, 3)
+
+    @property
+    def track_extent(self) -> tuple[float, float]:
+        """The lowest and highest y of any track or poly of the string."""
+        lo = min(round(self.row_extent(i)[0] + self.row_y(i), 3) for i in range(self.rows))
+        hi = max(round(self.row_extent(i)[1] + self.row_y(i), 3) for i in range(self.rows))
+        return (lo, hi)
 
     @property
     def ring_box(self) -> tuple[float, float, float, float]:
         """The ring's centre-line rectangle."""
         lo, hi = self.track_extent
-        sw = self.string_size[0]
         c = RING_CLEARANCE
-        return (-c, round(min(lo, 0.0) - c, 3), round(sw + PORT_REACH + c, 3), round(max(hi, self.string_size[1]) + c, 3))
+        return (-c, round(lo - c, 3), round(self.right_edge + c, 3), round(hi + c, 3))
 
     @property
     def ring(self) -> RingPtap:
@@ -243,7 +367,7 @@ class ResString:
         return self.ring.outer(x1, y1)
 
     def pins(self) -> dict[str, tuple[str, tuple[float, float, float, float]]]:
-        out = {k.net: ("metal2", self.track_rect(k)) for k in self.links if k.port}
+        out = {k.net: ("metal2", self.track_rect(k)) for k in self.links if k.port and k.vertical is None}
         x1, y1, _, _ = self.ring_box
         out[SUB] = ("metal1", self.ring.sides(x1, y1, MET1_HALF)[0])
         return {p: out[p] for p in self.ports}
@@ -254,17 +378,46 @@ class ResString:
 
     def body(self) -> list[str]:
         x1, y1, x2, _ = self.ring_box
-        lines = ["# every segment, dummies included, in one row drawn by the kit's generator",
-                 magic.box(0, 0, 0, 0),
-                 f"magic::gencell sky130::{self.device} {self.name}_segments w {self.w} l {self.l} m 1 "
-                 f"nx {len(self.row)} guard 0"]
+        if self.rows == 1:
+            lines = ["# every segment, dummies included, in one row drawn by the kit's generator",
+                     magic.box(0, 0, 0, 0),
+                     f"magic::gencell sky130::{self.device} {self.name}_segments w {self.w} l {self.l} m 1 "
+                     f"nx {self.columns} guard 0"]
+        else:
+            lines = [f"# {self.rows} rows of {self.columns} segments, dummies included, each drawn by one call of "
+                     f"the kit's generator"]
+            for row in range(self.rows):
+                y = self.row_y(row)
+                lines += [magic.box(0, y, 0, y),
+                          f"magic::gencell sky130::{self.device} {self.name}_row{row + 1} w {self.w} l {self.l} "
+                          f"m 1 nx {self.columns} guard 0"]
         lines.append("# the ring (p+ tap, licon, li, mcon, metal1 all round)")
         lines += self.ring.paint(x1, y1, label=False)
-        lines.append("# the end dummies' heads tied on metal1 to the ring's sides")
-        for col, xr in ((0, x1), (len(self.row) - 1, x2)):
+        if not self.verticals:
+            lines.append("# the end dummies' heads tied on metal1 to the ring's sides")
+        else:
+            lines.append("# the dummies' heads tied to the ring's sides: on metal1 at the left; at the right on metal1 "
+                         "across the dummies, then via1 and metal2 over the verticals to via1 on the ring")
+        for row, pattern in enumerate(self.row_patterns):
+            # the dummies at each end: columns 0..lead - 1 and len - trail..len - 1 (a row of dummies only: all
+            # tied at the left)
+            lead = next((i for i, r in enumerate(pattern) if r != DUMMY), len(pattern))
+            trail = next(i for i, r in enumerate(reversed(pattern)) if r != DUMMY) if lead < len(pattern) else 0
+            last = len(pattern) - 1
             for side in ("top", "bottom"):
-                hx1, hy1, hx2, hy2 = self.head_met1(col, side)
-                lines += [magic.box(min(hx1, xr), hy1, max(hx2, xr), hy2), "paint metal1"]
+                hx1, hy1, _, hy2 = self.head_met1(0, side, row)
+                hx2 = self.head_met1(lead - 1, side, row)[2]
+                lines += [magic.box(min(hx1, x1), hy1, max(hx2, x1), hy2), "paint metal1"]
+            for side in ("top", "bottom") if trail else ():
+                hx1, hy1, _, hy2 = self.head_met1(last + 1 - trail, side, row)
+                hx2 = self.head_met1(last, side, row)[2]
+                if not self.verticals:
+                    lines += [magic.box(min(hx1, x2), hy1, max(hx2, x2), hy2), "paint metal1"]
+                    continue
+                yc, xc = snap((hy1 + hy2) / 2), self.centre_x(last)
+                lines += [magic.box(hx1, hy1, hx2, hy2), "paint metal1", *via1(xc, yc, "y"),
+                          magic.box(round(xc - 0.2, 3), round(yc - TRACK_WIDTH / 2, 3), round(x2 + 0.2, 3),
+                                    round(yc + TRACK_WIDTH / 2, 3)), "paint metal2", *via1(x2, yc, "y")]
         lines.append("# metal2 tracks: series links and port runs; met1 fingers and via1 from each head")
         for link in self.links:
             tx1, ty1, tx2, ty2 = self.track_rect(link)
@@ -272,13 +425,22 @@ class ResString:
             lines += [magic.box(tx1, ty1, tx2, ty2), "paint metal2"]
             for col in link.cols:
                 xc = self.centre_x(col)
-                hx1, hy1, hx2, hy2 = self.head_met1(col, link.side)
+                hx1, hy1, hx2, hy2 = self.head_met1(col, link.side, link.row)
                 f = FINGER / 2
                 if link.side == "top":
                     lines += [magic.box(snap(xc - f), hy1, snap(xc + f), snap(yc + 0.2)), "paint metal1"]
                 else:
                     lines += [magic.box(snap(xc - f), snap(yc - 0.2), snap(xc + f), hy2), "paint metal1"]
                 lines += via1(xc, yc, "y")
+        if self.verticals:
+            lines.append("# metal1 verticals in the right margin: each joins a chunk's end to the next chunk's start "
+                         "(via1 at each end)")
+        for index, (a, b) in enumerate(self.verticals):
+            x = self.vertical_x(index)
+            ya, yb = (round((r[1] + r[3]) / 2, 3) for r in (self.track_rect(a), self.track_rect(b)))
+            h = VERTICAL_WIDTH / 2
+            lines += [magic.box(round(x - h, 3), snap(min(ya, yb) - 0.2), round(x + h, 3), snap(max(ya, yb) + 0.2)),
+                      "paint metal1", *via1(x, ya, "y"), *via1(x, yb, "y")]
         pins = self.pins()
         at_right_end = {p: pins[p][1][2] - 0.3 for p in self.ports if p != SUB}
         return lines + magic.port_labels(self.ports, pins, at_right_end)
