@@ -202,8 +202,8 @@ def test_every_cell_that_views_draws_passes(tmp_path, root, monkeypatch):
 def draw(tmp_path, cell):
     """Draw one primitive with Magic into tmp_path/gds/CELL.gds."""
     from pigment_ring import magic
-    (tmp_path / "gds").mkdir(exist_ok=True)
-    (tmp_path / "mag").mkdir(exist_ok=True)
+    (tmp_path / "gds").mkdir(parents=True, exist_ok=True)
+    (tmp_path / "mag").mkdir(parents=True, exist_ok=True)
     tcl = tmp_path / f"{cell.name}.tcl"
     tcl.write_text(magic.script(cell.name, cell.body(), gds_dir="gds", mag_dir="mag"))
     job = magic.Job(cell.name, tcl, [Path("gds") / f"{cell.name}.gds", Path("mag") / f"{cell.name}.mag"])
@@ -223,6 +223,37 @@ def test_resistors_side_by_side_fail_centroid(tmp_path, monkeypatch):
     findings = check_cell(cell.name, geometry.expect(cell), draw(tmp_path, cell))
     assert kinds(findings) == ["centroid"], findings
     assert any("R1_1 (4 units)" in f for f in findings) and any("R3_1 (8 units)" in f for f in findings), findings
+
+
+FOLDED = dict(name="res_string_folded", w=1.41, l=3.75, resistors=("R1", "R2", "R3", "R4A", "R4B", "R5"),
+              segments=(5, 4, 10, 2, 6, 2), rows=3)
+
+
+def test_folded_string_expects_one_pattern_a_row():
+    """A folded ResString gives one pattern a row, from the bottom: the odd padding dummy on the left below the
+    middle row and on the right above it."""
+    from pigment_ring.primitives import ResString
+    want = geometry.expect(ResString(**FOLDED))
+    assert want.pattern == ["DD" + "R" * 10 + "D", "DD" + "R" * 9 + "DD", "D" + "R" * 10 + "DD"]
+    assert want.groups == [["R1_1", "R2_1", "R3_1", "R4A_1", "R4B_1", "R5_1"]] and want.centred
+    assert geometry.expect(ResString()).pattern == ["D" + "R" * 12 + "D"]
+
+
+@pytest.mark.magic
+def test_folded_string_passes_and_fails_off_centre_in_y(tmp_path, monkeypatch):
+    """The folded string drawn by Magic passes; drawn with every segment in the bottom row (the two rows above it
+    dummies only, template and layout agreeing), the resistors' centroids still coincide but lie one row pitch
+    below the grid's centre (and half a segment pitch right of it: the bottom row's odd padding dummy, on its left,
+    has no row above to mirror it): FAIL centre."""
+    from pigment_ring.primitives import ResString, res_string
+    cell = ResString(**FOLDED)
+    assert check_cell(cell.name, geometry.expect(cell), draw(tmp_path / "ok", cell)) == []
+    monkeypatch.setattr(res_string, "fold_shares", lambda n, rows: [n] + [0] * (rows - 1))
+    cell = ResString(**FOLDED)
+    assert set(cell.row_patterns[1]) == set(cell.row_patterns[2]) == {"D"}
+    findings = check_cell(cell.name, geometry.expect(cell), draw(tmp_path / "low", cell))
+    assert kinds(findings) == ["centre"], findings
+    assert f"by ({cell.pitch / 2:+.4f}, {-cell.row_pitch:+.4f}) um" in findings[0], findings
 
 
 @pytest.mark.magic

@@ -85,8 +85,8 @@ def expect(cell) -> Expect:
     if isinstance(cell, PnpArray):
         return Expect("p", "C", list(cell.row_patterns), [["E1", "E2"] + (["E3"] if cell.n3 else [])], centred=True)
     if isinstance(cell, ResString):
-        row = "".join("D" if r == "D" else "R" for r in cell.row)
-        return Expect("p", "SUB", [row], [[f"{r}_1" for r in cell.resistors]], centred=True)
+        rows = ["".join("D" if r == "D" else "R" for r in pattern) for pattern in cell.row_patterns]
+        return Expect("p", "SUB", rows, [[f"{r}_1" for r in cell.resistors]], centred=True)
     if isinstance(cell, MimArray):
         return Expect(None, "CB", list(cell.row_patterns))
     if isinstance(cell, RingPtap):
