@@ -59,6 +59,71 @@ on it; the bandgap's temperature rows do (design review DR1). It stands in signo
 own:res-xhigh-po-tc, with tests/test_res_string.py::test_kit_library_gives_the_segment_its_temperature_coefficient
 as the stand-in (runs of 2026-12-24, ngspice-45).
 
+## Folded string (rows)
+
+`rows` (odd, 1 to 9; default 1) folds the string into rows stacked in y, for a floorplan that cannot take one
+row 836 um long (designs/bandgap.toml [bandgap_res]). rows = 1 draws and netlists exactly as before: `make views`
+at d7ceac7 wrote every existing cell's build/tcl/*.tcl and build/netlists/*.spice byte for byte as at 3043e42.
+
+- Split (`fold_shares`): each resistor's count n is split symmetrically in y. Rows i and rows - 1 - i take the
+  same even share, the even number nearest n / rows (the lower on a tie, and smaller while the outer rows would
+  hold more than n); the middle row takes the rest, so only the middle row can hold the string's one odd count
+  and every row passes the common-centroid rule. A share may be 0: a resistor of 1 to 3 segments over 3 rows (or
+  up to 9 over 9 rows) lies in the middle row only, one of 4 segments over 3 rows in the two outer rows only
+  (2 0 2); its series chain skips the rows where it has none. The bandgap's 109 24 218 32 36 20 over 3 rows:
+  outer rows 36 8 72 10 12 6, middle row 37 8 74 12 12 8; over 5 rows: outer rows 22 4 44 6 8 4, middle row
+  21 8 42 8 4 4.
+- Rows: each row is its own common-centroid order of its shares, a dummy at each end, padded with dummies to the
+  longest row's length (plus one where the middle row's parity asks it). The middle row is padded equally at
+  both ends; an outer row whose padding is odd puts the odd dummy on the left below the middle and on the right
+  above it, so the two rows' offsets cancel and each resistor's segment centroid is the string's centre in x and
+  in y. The rows stand at one pitch in y (each row's tracks and poly 0.6 um clear of the next row's).
+- Drawing: one call of the kit's generator a row (nx = the row's segments, guard 0), one p+ tap ring round all
+  rows. In a row, a resistor's chunk is a series chain on metal2 tracks as in the one-row string; each chunk's two
+  ends run on metal2 to the right, and metal1 verticals in the right margin (0.3 um wide at a 0.6 um pitch, via1
+  at each end) join chunk j's end to chunk j + 1's start, chunks taken from the bottom row up. <R>_1 is the first
+  chunk's start and <R>_2 the last chunk's end, both on metal2 runs ending at the right-hand edge, past the
+  verticals; pins() and bbox as in the one-row string. The dummies' heads are tied to the ring on metal1 at the
+  left, and at the right through via1 and a metal2 strap over the verticals to via1 on the ring.
+- Template: every segment with its two nets as before; a series node shared by two rows is one net. The header
+  comment shows each row.
+- check-geometry reads one pattern a row from the bottom (pigment_ring/checks/geometry.py, expect()).
+
+Signed-off cell `res_string_folded` (designs/primitives.toml): the bandgap's six resistors scaled down, R1 5,
+R2 4, R3 10, R4A 2, R4B 6, R5 2 segments of 1.41 x 3.75 um in 3 rows, rows from the top:
+
+      D R3 R4B R2 R1 R3 R3 R1 R2 R4B R3 D D
+      D D R5 R4B R4A R3 R1 R3 R4A R4B R5 D D
+      D D R3 R4B R2 R1 R3 R3 R1 R2 R4B R3 D
+
+Runs of 2026-12-25 at commit d7ceac7 (`PYTHONPATH=. python3 -m pigment_ring views --jobs 3`, then the commands
+named):
+
+| cell | rows | bbox (um, ring included) | area (um2) | Magic + KLayout drc | lvs | check-geometry |
+|---|---|---|---|---|---|---|
+| res_string_folded | 3 | 32.31 x 51.27 | 1656.5 | pass, no violation | 39 devices and 13 ports match | PASS, 10 dummies, centroids coincide at the grid's centre |
+| res_string (one row, unchanged) | 1 | 29.40 x 30.62 | 900.23 | pass, no violation | 14 devices and 5 ports match | PASS |
+
+drc and lvs: `signoff run signoff/primitives.toml --only drc,lvs -v` (the other primitives pass drc; lvs of the
+three rings stays open as before, their signoff/pending rows); check-geometry:
+`PYTHONPATH=. python3 -m pigment_ring check-geometry build/gds` (30 cells, 0 findings).
+
+The bandgap's own string folded (a throwaway design file with [bandgap_res]'s parameters, not a cell of
+designs/; drawn with pigment_ring.magic.run_one, then Magic's `drc style drc(full); drc check` on its GDS, and
+signoff's drc and lvs through a throwaway configuration, `signoff run ... --only drc,lvs -v`, same date and
+commit):
+
+| rows | columns a row | row pitch (um) | verticals | bbox (um, ring included) | area (um2) | Magic drc(full) | signoff drc / lvs | check-geometry |
+|---|---|---|---|---|---|---|---|---|
+| 1 (as designed now) | 441 | - | 0 | 836.43 x 21.57 | - | not run here | not run here | PASS (make views) |
+| 3 | 153 | 19.35 | 12 | 299.91 x 60.87 | 18256 | 0 errors | pass / 459 devices, 13 ports match | PASS |
+| 5 | 91 | 19.35 | 24 | 189.93 x 99.57 | 18911 | 0 errors | pass / 455 devices, 13 ports match | PASS |
+
+Not run: the extraction (pex) and the res bench on res_string_folded (the locked res_ratio row judges the cell
+res_string only; the folded cell has no spec row), a whole `signoff run signoff/primitives.toml`, and the
+bandgap's parameter set folded in designs/bandgap.toml (bandgap_res is still one row; its rows wait for the
+block's floorplan).
+
 ## Not done here
 
 - Resistor mismatch (the plan's 0.3 % ratio sigma budget, DR9) is not run: the locked specification has no
