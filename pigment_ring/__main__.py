@@ -1,7 +1,8 @@
 """Command line of pigment_ring: `python -m pigment_ring views` draws every cell of designs/*.toml;
 `python -m pigment_ring check-geometry build/gds` checks rings, dummies and centroids in each cell's GDS
 (pigment_ring/checks/geometry.py says how); `python -m pigment_ring size` sizes the bandgap's resistor string
-(pigment_ring/sizing.py says how).
+(pigment_ring/sizing.py says how); `python -m pigment_ring picture CELL` saves a PNG of build/gds/CELL.gds with the
+kit's layer colours (pigment_ring/picture.py says how).
 
 views: empties build/netlists, build/tcl, build/mag and build/gds (design review DR6), renders each cell's
 netlist from its template into build/netlists/CELL.spice, writes its Magic script to build/tcl/CELL.tcl, and
@@ -99,6 +100,18 @@ def tc_kit_lib(root: Path, design: Path, run_dir: Path) -> int:
     return 0
 
 
+def picture(cell: str, gds_dir: Path, out: Path | None, width_px: int) -> int:
+    from . import picture as picture_mod
+    out = out or Path("build") / "pictures" / f"{cell}.png"
+    try:
+        w, h = picture_mod.picture(cell, gds_dir / f"{cell}.gds", out, width_px)
+    except picture_mod.PictureError as err:
+        print(f"picture: FAIL {err}")
+        return 1
+    print(f"picture: {out} ({w} x {h} px)")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m pigment_ring")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -118,7 +131,14 @@ def main(argv: list[str] | None = None) -> int:
                                            "VDD of tc_box (stand-in of own:res-xhigh-po-tc)")
     k.add_argument("--design", default="designs/bandgap.toml")
     k.add_argument("--run-dir", default="build/tc-kit-lib")
+    p = sub.add_parser("picture", help="a PNG of build/gds/CELL.gds with the kit's layer properties (sky130A.lyp)")
+    p.add_argument("cell")
+    p.add_argument("--out", default=None, help="PNG to write (default build/pictures/CELL.png)")
+    p.add_argument("--width", type=int, default=1600, help="PNG width in px, 200..8000 (height from the aspect)")
+    p.add_argument("--gds-dir", default="build/gds")
     args = parser.parse_args(argv)
+    if args.command == "picture":
+        return picture(args.cell, Path(args.gds_dir), Path(args.out) if args.out else None, args.width)
     if args.command == "tc-kit-lib":
         return tc_kit_lib(Path("."), Path(args.design), Path(args.run_dir))
     if args.command == "size":
