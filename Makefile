@@ -2,8 +2,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := primitives bandgap pierce
+CELL ?= bandgap
 
-.PHONY: views check-geometry signoff test bandgap size tc-kit-lib clean pending
+.PHONY: views check-geometry signoff test bandgap size tc-kit-lib clean pending picture
 
 # Empties build/{netlists,tcl,mag,gds}, renders every netlist and draws every cell of designs/*.toml with Magic.
 views:
@@ -53,3 +54,9 @@ clean:
 # Rings, dummies and centroids in each cell's GDS (architecture section 4).
 check-geometry:
 	$(PYTHON) -m pigment_ring check-geometry build/gds
+
+# A PNG of one cell's layout, build/pictures/$(CELL).png (1600 px wide), from build/gds/$(CELL).gds (make views first)
+# in KLayout's standalone LayoutView with the kit's sky130A.lyp colours, every hierarchy level; plain python3 imports
+# klayout.db and klayout.lay here, $PYTHON_EXE too. Not part of make test.
+picture:
+	$(PYTHON) -m pigment_ring picture $(CELL)

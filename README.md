@@ -14,6 +14,7 @@ section 2, redrawn for sky130A, with a Pierce oscillator amplifier. `../shared/a
     make bandgap                 # the main job: views, the sizing report and the bandgap's sign-off
     make size                    # the bandgap's k and N sizing: writes the resistor counts, or refuses
     make tc-kit-lib              # the bandgap's TC on the kit's sky130.lib.spice (stand-in of own:res-xhigh-po-tc)
+    make picture CELL=pnp_array  # a PNG of build/gds/CELL.gds in the kit's colours: build/pictures/CELL.png
 
 They need Magic 8.3, netgen, ngspice, KLayout, the sky130A kit under `$PDK_ROOT`, and **signoff**, the
 project's sign-off tool, on PATH. `.ci/run` checks them, installs the Python packages and runs `make test`.
@@ -61,7 +62,8 @@ the review table of the plan's findings: `doc/review.md`; the second review's ca
 
     designs/      parameter sets (designs/primitives.toml, designs/bandgap.toml)
     pigment_ring/ primitives/, blocks/ (the bandgap), templates/, checks/geometry.py, sizing.py (make size,
-                  make tc-kit-lib), magic.py (Tcl writing and the batch runner), spice.py, designs.py, __main__.py
+                  make tc-kit-lib), magic.py (Tcl writing and the batch runner), picture.py (make picture),
+                  spice.py, designs.py, __main__.py
     benches/      ngspice decks (benches/primitives/, benches/bandgap/, benches/review/)
     signoff/      configurations, the locked limits copies, pending
     doc/          design notes, review tables, the second review's cases
