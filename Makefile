@@ -4,11 +4,16 @@ SIGNOFF ?= signoff
 CONFIGS := primitives bandgap pierce
 CELL ?= bandgap
 
-.PHONY: views check-geometry signoff test bandgap size tc-kit-lib clean pending picture
+.PHONY: lef-view views check-geometry signoff test bandgap size tc-kit-lib clean pending picture
 
 # Empties build/{netlists,tcl,mag,gds}, renders every netlist and draws every cell of designs/*.toml with Magic.
 views:
 	$(PYTHON) -m pigment_ring views
+
+# The bandgap's hand-over LEF: copies build/lef/bandgap.lef (written by make views) to views/, to be committed;
+# signoff's rebuilt check compares the two.
+lef-view: views
+	cp build/lef/bandgap.lef views/bandgap.lef
 
 # signoff run on each configuration; its full report goes to build/signoff-NAME.out and its last line is printed.
 # A FAIL or ERROR verdict fails the target; OPEN (all that failed is pending) does not.

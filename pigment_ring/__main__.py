@@ -7,7 +7,7 @@ kit's layer colours (pigment_ring/picture.py says how).
 views: empties build/netlists, build/tcl, build/mag and build/gds (design review DR6), renders each cell's
 netlist from its template into build/netlists/CELL.spice, writes its Magic script to build/tcl/CELL.tcl, and
 runs Magic on every script (children first, as many at once as cores, a run folder each under build/runs/views/).
-A block whose layout is not drawn yet (drawn = False: the bandgap until its floorplan exists) gets its netlist only.
+A block whose layout is not drawn yet (drawn = False) gets its netlist only; a drawn block waits for its children.
 It exits 1 on any finding of the runner (pigment_ring/magic.py says which) and on a design file that does not
 validate.
 """
@@ -22,7 +22,7 @@ from pathlib import Path
 
 from . import designs, magic
 
-VIEW_DIRS = ("netlists", "tcl", "mag", "gds")
+VIEW_DIRS = ("netlists", "tcl", "mag", "gds", "lef")
 
 
 def views(root: Path, design_dir: Path, build: Path, workers: int | None) -> int:
@@ -47,8 +47,10 @@ def views(root: Path, design_dir: Path, build: Path, workers: int | None) -> int
         tcl = build / "tcl" / f"{cell.name}.tcl"
         tcl.write_text(cell.tcl())
         outputs = [build / "gds" / f"{cell.name}.gds", build / "mag" / f"{cell.name}.mag"]
+        if getattr(cell, "lef", False):
+            outputs.append(build / "lef" / f"{cell.name}.lef")
         jobs.append(magic.Job(cell.name, tcl, [o.relative_to(root) if o.is_absolute() else o for o in outputs],
-                              list(getattr(cell, "children", []))))
+                              [c.name for c in getattr(cell, "children", [])]))
     try:
         findings = magic.run_jobs(jobs, root, build / "runs" / "views", workers)
     except magic.MagicError as err:

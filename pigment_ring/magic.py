@@ -119,19 +119,33 @@ def port_labels(ports: list[str], pins: dict, label_x: dict[str, float] | None =
 
 
 def script(cell: str, body: list[str], gds_dir: str = "build/gds", mag_dir: str = "build/mag",
-           read_paths: tuple[str, ...] = ()) -> str:
-    """A whole Magic batch script: the body inside `catch`, then save, GDS and the end marker."""
+           read_paths: tuple[str, ...] = (), children: tuple[str, ...] = (), lef_dir: str | None = None) -> str:
+    """A whole Magic batch script: the body inside `catch`, then save, GDS and the end marker. The generator cells
+    that the body made are renamed CELL__NAME (the generator names a cell by its parameters, so two cells of one
+    block would otherwise hold two cells of one name) and saved in MAG_DIR/CELL.cells/, so that a block can place
+    the cell from its .mag: `children` names the cells a block places, whose folders it reads. With lef_dir, Magic
+    also writes the cell's LEF there (`lef write -hide`: the pins, and one obstruction over the rest)."""
     lines = [
         f"# Magic 8.3 batch script for cell {cell}, written by pigment_ring (python -m pigment_ring views).",
         "drc off",
     ]
     lines += [f"addpath {p}" for p in read_paths]
+    lines += [f"addpath {mag_dir}" for _ in children[:1]] + [f"addpath {mag_dir}/{c}.cells" for c in children]
     lines += [
         "if {[catch {",
         f"load {cell} -silent",
         *body,
         "select top cell",
         f"gds write {gds_dir}/{cell}.gds",
+        f"file mkdir {mag_dir}/{cell}.cells",
+        "foreach c [cellname list allcells] {",
+        f'    if {{$c ne "{cell}" && $c ne "(UNNAMED)" && [cellname list filepath $c] eq "default"}} {{',
+        f"        cellname rename $c {cell}__$c",
+        f"        cellname filepath {cell}__$c {mag_dir}/{cell}.cells",
+        f"        writeall force {cell}__$c",
+        "    }",
+        "}",
+        *([f"file mkdir {lef_dir}", f"lef write {lef_dir}/{cell}.lef -hide"] if lef_dir else []),
         f"save {mag_dir}/{cell}.mag",
         "} err]} {",
         '    puts stderr "Tcl error: $err"',

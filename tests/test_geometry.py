@@ -193,9 +193,11 @@ def test_every_cell_that_views_draws_passes(tmp_path, root, monkeypatch):
     monkeypatch.chdir(tmp_path)
     assert views(tmp_path, tmp_path / "designs", tmp_path / "build", None) == 0
     for cell in designs.load_all(tmp_path / "designs"):
-        if not getattr(cell, "drawn", True):
-            continue            # a block with no layout writer yet (the bandgap): OPEN, see the test below
-        findings = check_cell(cell.name, geometry.expect(cell), tmp_path / "build" / "gds" / f"{cell.name}.gds")
+        gds = tmp_path / "build" / "gds" / f"{cell.name}.gds"
+        if getattr(cell, "roles", None):
+            findings = geometry.check_block(cell.name, cell, gds)     # a block: its children in place
+        else:
+            findings = check_cell(cell.name, geometry.expect(cell), gds)
         assert findings == [], findings
 
 
@@ -273,10 +275,12 @@ def test_mim_dummies_against_a_wrong_pattern(tmp_path, wrong, words):
 
 
 def undrawn_bandgap(tmp_path, root, config: str, pending: str):
-    """The bandgap (no layout writer yet), a signoff folder holding `config` as bandgap.toml and `pending`, and an
-    empty GDS folder: what geometry.run needs."""
-    bandgap = [c for c in designs.load(root / "designs" / "bandgap.toml") if not getattr(c, "drawn", True)]
+    """The bandgap taken as a block with no layout writer yet (drawn = False, as a block is before its floorplan
+    exists), a signoff folder holding `config` as bandgap.toml and `pending`, and an empty GDS folder: what
+    geometry.run needs."""
+    bandgap = [c for c in designs.load(root / "designs" / "bandgap.toml") if getattr(c, "roles", None)]
     assert [c.name for c in bandgap] == ["bandgap"]
+    object.__setattr__(bandgap[0], "drawn", False)
     signoff_dir = tmp_path / "signoff"
     signoff_dir.mkdir()
     (signoff_dir / "bandgap.toml").write_text(config)
@@ -287,7 +291,7 @@ def undrawn_bandgap(tmp_path, root, config: str, pending: str):
 
 
 def test_block_with_no_layout_is_open_only_while_its_drc_row_is_pending(tmp_path, root):
-    """The bandgap has no layout writer yet: the check prints it OPEN while bandgap:drc:bandgap stands in
+    """A block with no layout writer yet: the check prints it OPEN while bandgap:drc:bandgap stands in
     signoff/pending, and a finding once that row is gone (its configuration names a layout path)."""
     bandgap, signoff_dir, gds = undrawn_bandgap(tmp_path, root, '[library]\ncells = ["bandgap"]\n',
                                                 "bandgap:drc:bandgap    the bandgap layout is not drawn yet\n")

@@ -31,15 +31,20 @@ I5 R5 = VBE1 - VBE3 = VT ln(k I1 n3 / I5): with R5 in segments of the same strin
 I5 / I1 = c solves c (R5 / R2) ln(kN) = ln(k n3 / c), a constant, so I5 is PTAT as I1 is (both over a resistor
 of the string), and IPTAT = I5 times O's units over Y's.
 
-The layout (tcl) is not drawn yet: `drawn` is False, `make views` renders the netlist (and draws each child
-cell), and the geometry check prints the block as OPEN while signoff/bandgap.toml gives it no layout
-(layout = "").
+The layout (tcl): every child is a subcell drawn by its own primitive, placed by FLOORPLAN below (shelves of
+stacks, centred on the block's centre line: the resistor string at the bottom with the filter MIM over it on
+metal3/metal4, the PNP field above it on the centre line, the mirror rows and the amplifier beside and above), and
+the nets are routed by pigment_ring/blocks/layout.py: a metal3 column from a via stack on each pin to the net's
+metal4 trunk. The filter's top plate leaves its rail on metal4 at the field's right edge, its bottom plate on a
+metal3 stub at the left edge. Ports are labelled on their metal4 trunks.
 """
 from __future__ import annotations
 
 from dataclasses import dataclass
 from fractions import Fraction
 
+from .. import magic
+from .layout import GAP, PITCH, Pin, Place, Router, check_floorplan, grow, path, Waypoint
 from ..primitives import MimArray, MirrorPmosCC, PairNmos, PnpArray, ResString
 from ..primitives.params import check_name
 from ..spice import render
@@ -68,6 +73,24 @@ ROLES = {
     "ptat_load": (MirrorPmosCC, "the PTAT loop's lvt mirror load"),
     "ptat_out": (MirrorPmosCC, "the PTAT loop's lvt output mirror: branch Y into vy (R5 and Q3), branch O to IPTAT"),
 }
+
+
+# The floorplan: shelves from the bottom, each a row of stacks (roles from the bottom) left to right, centred on
+# the block's centre line, GAP apart. The filter MIM lies over the resistor string (OVER), centred on it.
+FLOORPLAN = (
+    (("res",),),
+    (("amp_bias",), ("amp_pair",), ("amp_tail",), ("pnp",), ("ptat_pair",), ("su_sense",)),
+    (("mirror",), ("cascode",), ("ptat_out", "su_pullup")),
+    (("amp_load", "ptat_load"), ("su_switch", "su_load")),
+)
+OVER = {"filter": ("res",)}
+MIM_CLEAR = 1.2          # metal3 of the block's wiring stays this far (plus its spacing) from the MIM's field, so
+                         # that it is 1.34 um or more from a capm plate (capm.11)
+STUB = 10.0              # the filter's plate stubs reach this far out of its field
+# the order in which nets are routed: the core's matched nets first, the supply nets last
+NET_ORDER = ("VREF", "va", "vb", "ve2", "ve3", "vy", "VBIASU", "VBIASL", "pa", "pb", "pc", "xm", "tail", "nbias",
+             "su", "sd", "gp", "xp", "IPTAT", "VDD", "VSS")
+STRAP = 2.0              # width of the VDD and VSS trunks (under 3 um, so the plain metal4 spacing holds)
 
 
 @dataclass(frozen=True)
@@ -104,7 +127,9 @@ class Bandgap:
     vref_target_mv: float = 750.0     # the sizing script's targets (pigment_ring/sizing.py)
     vbiasl_target_mv: float = 320.0
     i1_ua: float = 0.45               # the PTAT current dVBE / R2 at 27 C that the sizing starts from
-    drawn = False                     # no layout writer yet
+    drawn = True
+    over = OVER                       # the filter MIM lies over the string (the geometry check reads this)
+    lef = True                        # make views writes build/lef/bandgap.lef (the hand-over view's source)
     roles = tuple(ROLES)              # the fields that name a child cell in designs/bandgap.toml
 
     def __post_init__(self):
@@ -245,5 +270,106 @@ class Bandgap:
         """The children's subcircuits, then the block's: one file that LVS and the benches read whole."""
         return "".join(child.netlist() + "\n" for child in self.children) + self.subckt()
 
-    def tcl(self):
-        return None
+    # ---- layout -------------------------------------------------------------------------------------------
+    def places(self) -> list[Place]:
+        """Every child's place by FLOORPLAN, and the filter over the string; refused if two come too close."""
+        shelves, y = [], 0.0
+        for shelf in FLOORPLAN:
+            stacks = []
+            for stack in shelf:
+                cells = [(role, getattr(self, role)) for role in stack]
+                w = max(c.bbox[2] - c.bbox[0] for _, c in cells)
+                h = sum(c.bbox[3] - c.bbox[1] for _, c in cells) + GAP * (len(cells) - 1)
+                stacks.append((cells, round(w, 3), round(h, 3)))
+            width = sum(w for _, w, _ in stacks) + GAP * (len(stacks) - 1)
+            height = max(h for _, _, h in stacks)
+            shelves.append((stacks, width, height, y))
+            y = round(y + height + GAP, 3)
+        out = []
+        for stacks, width, height, y0 in shelves:
+            x = magic.snap(-width / 2)
+            for cells, w, h in stacks:
+                yy = y0
+                for role, cell in cells:
+                    cw = cell.bbox[2] - cell.bbox[0]
+                    out.append(Place(role, cell, magic.snap(x + (w - cw) / 2), magic.snap(yy)))
+                    yy = round(yy + cell.bbox[3] - cell.bbox[1] + GAP, 3)
+                x = round(x + w + GAP, 3)
+        res = next(p for p in out if p.role == "res")
+        fw, fh = self.filter.bbox[2], self.filter.bbox[3]
+        rx1, ry1, rx2, ry2 = res.box
+        out.append(Place("filter", self.filter, magic.snap((rx1 + rx2) / 2 - fw / 2), magic.snap((ry1 + ry2) / 2 - fh / 2)))
+        check_floorplan(out, OVER)
+        return out
+
+    @property
+    def outline(self) -> tuple[float, float, float, float]:
+        boxes = [p.box for p in self.places()]
+        return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+    def nets(self) -> dict[str, list[tuple[str, str]]]:
+        """Each block net with its (role, port) pins, in the instances' order."""
+        out: dict[str, list[tuple[str, str]]] = {}
+        for inst in self.instances:
+            for port in inst.cell.ports:
+                out.setdefault(inst.nets[port], []).append((inst.inst, port))
+        return out
+
+    def routing(self) -> tuple[list[str], dict]:
+        """The Tcl lines of every net's wiring, and the block's port pins (its trunks)."""
+        places = {p.role: p for p in self.places()}
+        filt = places["filter"]
+        fx1, fy1, fx2, fy2 = filt.box
+        keep_out = grow(filt.box, MIM_CLEAR)
+        obstacles3 = [keep_out]
+        for p in places.values():
+            if p.role != "filter":
+                obstacles3 += p.metal()
+        ox1, oy1, ox2, oy2 = self.outline
+        first = magic.snap(fy2 + MIM_CLEAR + 1.0)
+        tracks = [round(first + i * PITCH, 3) for i in range(int((oy2 - first) / PITCH) + 1)]
+        router = Router(obstacles3=obstacles3, obstacles4=[keep_out], track_ys=tracks)
+        lines = []
+        # the filter's plates: the top plate's metal4 rail out of the field's right edge, the bottom plate's metal3
+        # out of its left edge, each a stub that its net's column lands on
+        _, (rx1, ry1, rx2, ry2) = filt.pin("CT")
+        ct = Pin("filter CT", "metal4", (round(fx2 + 0.5, 3), ry1, round(fx2 + STUB, 3), ry2))
+        lines += ["# the filter's top plate: its metal4 rail out to a stub right of the field",
+                  magic.box(rx1, ry1, ct.rect[2], ry2), "paint metal4"]
+        cy = magic.snap(fy1 + self.filter.l / 2)
+        cb = Pin("filter CB", "metal3", (round(fx1 - STUB, 3), round(cy - 0.25, 3), fx1, round(cy + 0.25, 3)))
+        lines += ["# the filter's bottom plate: a metal3 stub left of the field",
+                  magic.box(*cb.rect), "paint metal3"]
+        router.obstacles4.append(grow(ct.rect, 0.0))
+        pins: dict[str, list[Pin]] = {}
+        for net, ends in self.nets().items():
+            for role, port in ends:
+                if role == "filter":
+                    pins.setdefault(net, []).append(ct if port == "CT" else cb)
+                else:
+                    layer, rect = places[role].pin(port)
+                    pins.setdefault(net, []).append(Pin(f"{role} {port}", layer, rect))
+        unknown = [n for n in pins if len(pins[n]) > 1 and n not in NET_ORDER]
+        if unknown:
+            raise ValueError(f"nets: {unknown} have no place in NET_ORDER; allowed: {list(NET_ORDER)}")
+        trunks = {}
+        for net in NET_ORDER:
+            route = router.route(net, pins.get(net, []), STRAP if net in ("VDD", "VSS") else 0.4,
+                                 port=net in self.ports)
+            lines += route.tcl()
+            x1, x2 = route.trunk_x
+            w = route.trunk_width
+            trunks[net] = ("metal4", (magic.snap(x1), magic.snap(route.trunk_y - w / 2), magic.snap(x2),
+                                      magic.snap(route.trunk_y + w / 2)))
+        return lines, trunks
+
+    def body(self) -> list[str]:
+        lines = ["# the children, each drawn by its own primitive, placed by the floorplan"]
+        for p in self.places():
+            lines += p.tcl()
+        wiring, trunks = self.routing()
+        lines += ["# the wiring: a metal3 column from each pin to its net's metal4 trunk"] + wiring
+        return lines + magic.port_labels(self.ports, trunks)
+
+    def tcl(self) -> str:
+        return magic.script(self.name, self.body(), children=tuple(c.name for c in self.children), lef_dir="build/lef")

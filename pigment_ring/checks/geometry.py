@@ -349,6 +349,68 @@ def check_cell(name: str, want: Expect, gds: Path) -> list[str]:
     return out
 
 
+def instances(layout: kdb.Layout, top: kdb.Cell) -> list[tuple[str, tuple[float, float, float, float]]]:
+    """The top cell's subcells: each one's cell name and its box in the top cell, in um."""
+    out = []
+    for inst in top.each_inst():
+        b = inst.bbox().to_dtype(layout.dbu)
+        out.append((inst.cell.name, (b.left, b.bottom, b.right, b.top)))
+    return out
+
+
+def check_block(name: str, block, gds: Path) -> list[str]:
+    """A block's GDS: every child of the block placed once as a subcell, no two children's boxes overlapping
+    except where the block lists one over another (block.over: the filter MIM over the string), each child's own
+    check (its ring, dummies and centroids, as its cell alone) on the subcell in the block's GDS, and no device
+    of the block inside a child's box but the child's own: the flattened block holds, inside each child's ring, as
+    many devices as the child itself."""
+    try:
+        layout, top = read_layout(gds, name)
+    except GdsError as err:
+        return [f"FAIL {name}: gds: {err}"]
+    placed = instances(layout, top)
+    roles = {c.name: role for role, c in ((r, getattr(block, r)) for r in block.roles)}
+    out = []
+    names = [n for n, _ in placed]
+    for cell_name, role in roles.items():
+        if names.count(cell_name) != 1:
+            out.append(f"FAIL {name}: floorplan: {role} ({cell_name}) is placed {names.count(cell_name)} times; "
+                       f"allowed: once")
+    if out:
+        return out
+    boxes = {roles[n]: b for n, b in placed if n in roles}
+    over = getattr(block, "over", {})
+    rs = list(boxes)
+    for i, a in enumerate(rs):
+        for b in rs[i + 1:]:
+            if b in over.get(a, ()) or a in over.get(b, ()):
+                continue
+            A, B = boxes[a], boxes[b]
+            if A[0] < B[2] and B[0] < A[2] and A[1] < B[3] and B[1] < A[3]:
+                out.append(f"FAIL {name}: floorplan: {a} {tuple(round(v, 3) for v in A)} and {b} "
+                           f"{tuple(round(v, 3) for v in B)} overlap")
+    devices = extract(layout, top)[0]
+    for role, (x1, y1, x2, y2) in boxes.items():
+        cell = getattr(block, role)
+        sub = layout.cell(cell.name)
+        own = len(extract(layout, sub)[0])
+        lying_over = set(over.get(role, ()))
+        inside = [d for d in devices if x1 < d.x < x2 and y1 < d.y < y2]
+        # a child listed over others (the MIM) shares its box with theirs: count its own kind only
+        if lying_over:
+            inside = [d for d in inside if d.kind == "cap"]
+        else:
+            covering = [r for r, under in over.items() if role in under]
+            if covering:
+                inside = [d for d in inside if d.kind != "cap"]
+        if len(inside) != own:
+            out.append(f"FAIL {name}: ring: {len(inside)} devices of the block lie inside {role}'s box "
+                       f"({cell.name}), which holds {own} of its own")
+        out += [line.replace(f"FAIL {cell.name}:", f"FAIL {name}: {role} ({cell.name}):")
+                for line in check_cell(cell.name, expect(cell), gds)]
+    return out
+
+
 def signoff_configs(folder: Path) -> list[tuple[str, dict]]:
     """Each signoff configuration of the folder (not its limits files): its file name and its TOML."""
     return [(path.name, tomllib.loads(path.read_text())) for path in sorted(folder.glob("*.toml"))
@@ -416,6 +478,12 @@ def run(gds_dir: Path, cells: list, signoff_dir: Path, pending: Path) -> tuple[l
             else:
                 lines.append(f"FAIL {n}: gds: a cell of signoff/ with no parameter set in designs/")
                 findings += 1
+            continue
+        if getattr(by_name[n], "roles", None):
+            out = check_block(n, by_name[n], gds)
+            lines += out or [f"PASS {n}: {len(by_name[n].roles)} children placed once, apart, each with its "
+                             f"ring, dummies and centroids as alone, and no other device inside a child's ring"]
+            findings += len(out)
             continue
         want = expect(by_name[n])
         out = check_cell(n, want, gds)
