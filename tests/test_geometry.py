@@ -199,6 +199,22 @@ def test_every_cell_that_views_draws_passes(tmp_path, root, monkeypatch):
         else:
             findings = check_cell(cell.name, geometry.expect(cell), gds)
         assert findings == [], findings
+    # the bandgap with its PNP array moved onto the amplifier's tail pair (a copy of its GDS): two children overlap,
+    # and a child's box holds devices that are not its own
+    block = next(c for c in designs.load_all(tmp_path / "designs") if getattr(c, "roles", None))
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "build" / "gds" / "bandgap.gds"))
+    top = layout.cell("bandgap")
+    boxes = {i.cell.name: i.bbox() for i in top.each_inst()}
+    pnp = next(i for i in top.each_inst() if i.cell.name == block.pnp.name)
+    tail = boxes[block.amp_tail.name]
+    pnp.transform(kdb.Trans(tail.left - pnp.bbox().left, tail.bottom - pnp.bbox().bottom))
+    moved = tmp_path / "moved.gds"
+    layout.write(str(moved))
+    findings = geometry.check_block("bandgap", block, moved)
+    assert any(f.startswith("FAIL bandgap: floorplan: amp_tail") and f.endswith("overlap") or
+               f.startswith("FAIL bandgap: floorplan: pnp") and f.endswith("overlap") for f in findings), findings
+    assert any(f.startswith("FAIL bandgap: ring:") for f in findings), findings
 
 
 def draw(tmp_path, cell):

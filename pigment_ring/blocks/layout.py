@@ -113,15 +113,6 @@ def painted(lines: list[str], layers) -> list[tuple[float, float, float, float]]
 
 def check_floorplan(places: list[Place], over: dict[str, tuple[str, ...]], gap: float = GAP) -> None:
     """Refuse two children closer than `gap`, unless one is listed in `over` as lying over the other."""
-    for i, a in enumerate(places):
-        for b in places[i + 1:]:
-            if b.role in over.get(a.role, ()) or a.role in over.get(b.role, ()):
-                continue
-            d = rect_gap(a.box, b.box)
-            if d < gap - 1e-9:
-                raise ValueError(f"floorplan: {a.role} {a.box} and {b.role} {b.box} are {d:.3f} um apart "
-                                 f"({'overlapping' if d < 0 else 'too close'}); allowed: {gap} um or more apart, "
-                                 f"or one listed over the other")
     for top, under in over.items():
         t = next((p for p in places if p.role == top), None)
         if t is None:
@@ -133,6 +124,15 @@ def check_floorplan(places: list[Place], over: dict[str, tuple[str, ...]], gap: 
             if not (u.box[0] <= t.box[0] and u.box[1] <= t.box[1] and t.box[2] <= u.box[2] and t.box[3] <= u.box[3]):
                 raise ValueError(f"floorplan: {top} {t.box} is not inside {role} {u.box}; allowed: a plate no larger "
                                  f"than the area it covers (R3)")
+    for i, a in enumerate(places):
+        for b in places[i + 1:]:
+            if b.role in over.get(a.role, ()) or a.role in over.get(b.role, ()):
+                continue
+            d = rect_gap(a.box, b.box)
+            if d < gap - 1e-9:
+                raise ValueError(f"floorplan: {a.role} {a.box} and {b.role} {b.box} are {d:.3f} um apart "
+                                 f"({'overlapping' if d < 0 else 'too close'}); allowed: {gap} um or more apart, "
+                                 f"or one listed over the other")
 
 
 # ---- wires -------------------------------------------------------------------------------------------------
