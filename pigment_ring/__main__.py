@@ -133,12 +133,18 @@ def main(argv: list[str] | None = None) -> int:
                                            "VDD of tc_box (stand-in of own:res-xhigh-po-tc)")
     k.add_argument("--design", default="designs/bandgap.toml")
     k.add_argument("--run-dir", default="build/tc-kit-lib")
+    w = sub.add_parser("wiring", help="wiring R and C of named nets in an extracted netlist (pex, rc)")
+    w.add_argument("netlist")
+    w.add_argument("nets", nargs="+")
     p = sub.add_parser("picture", help="a PNG of build/gds/CELL.gds with the kit's layer properties (sky130A.lyp)")
     p.add_argument("cell")
     p.add_argument("--out", default=None, help="PNG to write (default build/pictures/CELL.png)")
     p.add_argument("--width", type=int, default=1600, help="PNG width in px, 200..8000 (height from the aspect)")
     p.add_argument("--gds-dir", default="build/gds")
     args = parser.parse_args(argv)
+    if args.command == "wiring":
+        from . import wiring
+        return wiring.main(Path(args.netlist), args.nets)
     if args.command == "picture":
         return picture(args.cell, Path(args.gds_dir), Path(args.out) if args.out else None, args.width)
     if args.command == "tc-kit-lib":
