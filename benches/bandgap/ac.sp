@@ -11,7 +11,8 @@
 *   ripple in a transient (tests/test_bandgap_psrr.py).
 * .nodeset places the inner nodes near the working point, the start-up released, as in dc.sp.
 .title bandgap supply rejection bench
-.options reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12
+.options klu reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12
+* klu: ngspice's sparse direct solver, for the extracted netlist's 35,000 wiring resistors (signoff/bandgap.toml)
 * rshunt: 1 TOhm from every node to ground, the simulator aid of dc.sp
 
 VDD vdd 0 dc {vdd} ac 1

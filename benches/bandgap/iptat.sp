@@ -18,7 +18,8 @@
 *   sweep, the bench prints iptat_ua = 0, iptat_tc_ppm = 0 and iptat_ptat_err_pct = 1e3.
 * .nodeset places the inner nodes near the working point, the start-up released, as in temp.sp.
 .title bandgap PTAT current output bench
-.options reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12
+.options klu reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12
+* klu: ngspice's sparse direct solver, for the extracted netlist's 35,000 wiring resistors (signoff/bandgap.toml)
 * rshunt: 1 TOhm from every node to ground, the simulator aid of temp.sp (0.76 pA at Vref)
 
 VDD vdd 0 {vdd}

@@ -17,7 +17,8 @@
 *   the operating check judges the point found.
 .title bandgap line bench
 * tight tolerances: with ngspice's reltol of 1e-3 the core's solution moves by up to 0.7 mV from point to point
-.options reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12
+.options klu reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12
+* klu: ngspice's sparse direct solver, for the extracted netlist's 35,000 wiring resistors (signoff/bandgap.toml)
 * rshunt: 1 TOhm from every node to ground (0.76 pA at Vref, a millionth of the core's currents), a simulator aid
 *   (100 TOhm was too weak at fs, -20 C, 1.98 V): without it a fresh .op at fs,
 *   27 C, 1.8 V converged on a false solution with the node vb at -3.6 kV (the design after commit e475af3, 2026-12-25)

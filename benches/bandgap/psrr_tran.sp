@@ -10,7 +10,8 @@
 *   psrr_tran_db = 20 log10(10 mV / amplitude), in dB; ripple_uv = the amplitude in uV.
 * .nodeset places the inner nodes near the working point, as in ac.sp.
 .title bandgap supply rejection, transient
-.options reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12 method=gear
+.options klu reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12 method=gear
+* klu: ngspice's sparse direct solver, for the extracted netlist's 35,000 wiring resistors (signoff/bandgap.toml)
 * rshunt: 1 TOhm from every node to ground, the simulator aid of dc.sp
 
 VDD vdd 0 sin({vdd} 10m 1k)

@@ -13,7 +13,8 @@
 *   ptat_step_na = 0 and ptat_undershoot_pct = 1e3.
 * .nodeset places the inner nodes near the working point, the start-up released, as in dc.sp.
 .title bandgap PTAT loop step bench
-.options reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12 method=gear
+.options klu reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12 method=gear
+* klu: ngspice's sparse direct solver, for the extracted netlist's 35,000 wiring resistors (signoff/bandgap.toml)
 * rshunt: 1 TOhm from every node to ground, the simulator aid of dc.sp
 
 VDD vdd 0 {vdd}

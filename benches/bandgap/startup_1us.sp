@@ -22,7 +22,8 @@
 *   where the kit's res_xhigh_po body turns to a negative resistance and holds it; each started in 29 to 39 us
 *   with either aid (doc/bandgap.md, What the simulator did on the way)
 .title bandgap start-up bench, 1 us ramp
-.options rshunt=1e12 method=gear reltol=1e-4
+.options klu rshunt=1e12 method=gear reltol=1e-4
+* klu: ngspice's sparse direct solver, for the extracted netlist's 35,000 wiring resistors (signoff/bandgap.toml)
 .param tramp=1u
 
 VDD vdd 0 pwl(0 0 {tramp} {vdd})

@@ -72,6 +72,8 @@ ROLES = {
     "ptat_pair": (PairNmos, "the PTAT loop's NMOS pair on Va and vy, with its tail row on the amplifier's tail bias"),
     "ptat_load": (MirrorPmosCC, "the PTAT loop's lvt mirror load"),
     "ptat_out": (MirrorPmosCC, "the PTAT loop's lvt output mirror: branch Y into vy (R5 and Q3), branch O to IPTAT"),
+    "comp": (MirrorPmosCC, "the main loop's compensation: lvt PMOS gate capacitance from VBIASU (the mirror gates, "
+                           "the amplifier's output) to VDD (drain, source and well)"),
 }
 
 
@@ -79,7 +81,7 @@ ROLES = {
 # the block's centre line, GAP apart. The filter MIM lies over the resistor string (OVER), centred on it.
 FLOORPLAN = (
     (("res",),),
-    (("amp_bias",), ("amp_pair",), ("amp_tail",), ("pnp",), ("ptat_pair",), ("su_sense",)),
+    (("amp_bias",), ("amp_pair",), ("amp_tail",), ("pnp",), ("ptat_pair",), ("su_sense",), ("comp",)),
     (("mirror",), ("cascode",), ("ptat_out", "su_pullup")),
     (("amp_load", "ptat_load"), ("su_switch", "su_load")),
 )
@@ -124,6 +126,7 @@ class Bandgap:
     ptat_pair: PairNmos
     ptat_load: MirrorPmosCC
     ptat_out: MirrorPmosCC
+    comp: MirrorPmosCC
     vref_target_mv: float = 750.0     # the sizing script's targets (pigment_ring/sizing.py)
     vbiasl_target_mv: float = 320.0
     i1_ua: float = 0.45               # the PTAT current dVBE / R2 at 27 C that the sizing starts from
@@ -139,7 +142,7 @@ class Bandgap:
             if not isinstance(child, cls):
                 raise ValueError(f"{role}: {getattr(child, 'name', child)!r} is not a {cls.__name__} cell; allowed: "
                                  f"{what}")
-        for role in ("mirror", "cascode", "amp_load", "amp_bias", "ptat_load", "ptat_out"):
+        for role in ("mirror", "cascode", "amp_load", "amp_bias", "ptat_load", "ptat_out", "comp"):
             cell = getattr(self, role)
             if cell.device != LVT:
                 raise ValueError(f"{role}: device {cell.device!r}; allowed: {LVT} (review 2, N1: the bandgap's "
@@ -168,6 +171,9 @@ class Bandgap:
                              f"node vy, then O to the port IPTAT)")
         if not self.pnp.n3:
             raise ValueError("pnp: n3 0; allowed: a Q3 group (n3 units, emitter E3) for the PTAT loop (DR11)")
+        if len(self.comp.branches) != 1:
+            raise ValueError(f"comp: branches {list(self.comp.branches)}; allowed: one branch (a capacitor: drain, "
+                             f"source and well on VDD, gate on VBIASU)")
         if len(self.amp_bias.branches) != 1:
             raise ValueError(f"amp_bias: branches {list(self.amp_bias.branches)}; allowed: one branch")
         for role in ("su_sense", "ptat_pair"):
@@ -229,6 +235,7 @@ class Bandgap:
         (pull,) = self.su_pullup.branches
         pload_a, pload_b = self.ptat_load.branches
         out_y, out_o = self.ptat_out.branches
+        (cap,) = self.comp.branches
         res = {"R1_1": "va", "R1_2": "VSS", "R2_1": "vb", "R2_2": "ve2", "R3_1": "vb", "R3_2": "VSS",
                "R4A_1": "VREF", "R4A_2": "VBIASL", "R4B_1": "VBIASL", "R4B_2": "VSS", "R5_1": "vy", "R5_2": "ve3",
                "SUB": "VSS"}
@@ -260,6 +267,7 @@ class Bandgap:
                                                    "NW": "VDD"}),
             Instance("ptat_out", self.ptat_out, {f"D{out_y}": "vy", f"D{out_o}": "IPTAT", "G": "gp", "S": "VDD",
                                                  "NW": "VDD"}),
+            Instance("comp", self.comp, {f"D{cap}": "VDD", "G": "VBIASU", "S": "VDD", "NW": "VDD"}),
         ]
 
     # ---- views --------------------------------------------------------------------------------------------
