@@ -73,8 +73,8 @@ def test_deck_without_figures_markers_fails(tmp_path, text):
 # ---- temp.sp: tc_ppm and dvbe_slope_err_pct ---------------------------------------------------------------
 
 def run_temp(root, tmp_path, vr: str, dv: str = f"0.1 + {SLOPE_TARGET!r} * (t - 27)",
-             t: str = T_UP) -> dict[str, float]:
-    return run_figures(root, tmp_path, "temp.sp", [t, f"let vr = {vr}", f"let dv = {dv}"],
+             t: str = T_UP, wild: str = "0 * t") -> dict[str, float]:
+    return run_figures(root, tmp_path, "temp.sp", [t, f"let vr = {vr}", f"let dv = {dv}", f"let wild = {wild}"],
                        ["tc_ppm", "dvbe_slope_err_pct"])
 
 
@@ -113,6 +113,15 @@ def test_temp_dvbe_slope_against_hand_calculation(root, tmp_path, t, factor, han
     if meets is not None:
         assert (f["dvbe_slope_err_pct"] <= 5) is meets
     assert f["tc_ppm"] == pytest.approx(0, abs=1e-6)
+
+
+def test_temp_one_point_off_the_rails_prints_failing_values(root, tmp_path):
+    """A flat 0.75 V curve with one point whose nodes left the rails (wild = 1 at 70 C, after its second route)
+    fails both figures; the same curve with no wild point gives 0 ppm/C."""
+    assert run_temp(root, tmp_path, "0.75 + 0 * t")["tc_ppm"] == pytest.approx(0, abs=1e-6)
+    f = run_temp(root, tmp_path, "0.75 + 0 * t", wild="abs(t - 70) lt 0.5")
+    assert f["tc_ppm"] == pytest.approx(1e6, rel=1e-9)
+    assert f["dvbe_slope_err_pct"] == pytest.approx(1e3, rel=1e-9)
 
 
 def test_temp_dead_core_prints_failing_values(root, tmp_path):

@@ -12,8 +12,12 @@
 *   V(Q1 emitter) - V(Q2 emitter) (the block's nets va and ve2) against temperature,
 *   mean((x - mean x)(y - mean y)) / mean((x - mean x)^2), and 198.4 uV/K = (k_B/q) ln(kN) = 86.17 uV/K x ln 10.
 *   Also printed: vref_min_mv, vref_max_mv (mV) and dvbe_slope_uv_k (uV/K).
-*   Operating check (design review DR5): unless V(VREF) lies within 675..825 mV at every point of the sweep, the
-*   bench prints tc_ppm = 1e6 and dvbe_slope_err_pct = 1e3.
+*   Operating check (design review DR5): unless V(VREF) lies within 675..825 mV at every point of the sweep, and
+*   every probed node of the block (VREF, VBIASU, VBIASL, va, vb, ve2, ve3, vy, gp, xp, xm, su) within -0.1 V
+*   and VDD + 0.1 V, the bench prints tc_ppm = 1e6 and dvbe_slope_err_pct = 1e3. A fresh .op that lands off the
+*   rails (the kit resistor model's false solution: on the extracted netlist at sf, 1.8 V, 70 C, vy at 4.09 V
+*   with the PTAT loop's output mirror off and Vref 5 mV low, commit 9a96888) is solved again as a .dc temp
+*   sweep from the point before it; `retried` prints how many points took that second route.
 * .nodeset places the inner nodes near the working point, the start-up released (su near 0.1 V): with the
 *   start-up in the block a fresh .op without it still found false solutions at a few points (doc/bandgap.md);
 *   the operating check judges the point found.
@@ -40,18 +44,43 @@ set base = $curplot
 let t = vector(22) * 5 - 20
 let vr = vector(22)
 let dv = vector(22)
+let wild = vector(22) * 0
+let retried = 0
 let i = 0
+set prev_c = -20
 foreach temp_c -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85
   option temp = $temp_c
   op
   set point = $curplot
   setplot $base
-  let vr[i] = {$point}.v(vref)
-  let dv[i] = {$point}.v(xdut.va) - {$point}.v(xdut.ve2)
+  set at = ""
+  let w = 0
+  foreach nd vref vbu vbl xdut.va xdut.vb xdut.ve2 xdut.ve3 xdut.vy xdut.gp xdut.xp xdut.xm xdut.su
+    let w = w + ({$point}.v($nd) gt {$point}.v(vdd) + 0.1) + ({$point}.v($nd) lt -0.1)
+  end
+  if w > 0
+    if i > 0
+* a node off the rails (the resistor model's false solution): this point again as a sweep from the last one
+      dc temp $prev_c $temp_c 5
+      set point = $curplot
+      setplot $base
+      let retried = retried + 1
+* the sweep's second point is this temperature
+      set at = "[1]"
+      let w = 0
+      foreach nd vref vbu vbl xdut.va xdut.vb xdut.ve2 xdut.ve3 xdut.vy xdut.gp xdut.xp xdut.xm xdut.su
+        let w = w + ({$point}.v($nd)$at gt {$point}.v(vdd)$at + 0.1) + ({$point}.v($nd)$at lt -0.1)
+      end
+    end
+  end
+  let wild[i] = w gt 0
+  let vr[i] = {$point}.v(vref)$at
+  let dv[i] = {$point}.v(xdut.va)$at - {$point}.v(xdut.ve2)$at
+  set prev_c = $temp_c
   let i = i + 1
 end
 * figures: begin (tests/test_bandgap_benches.py runs these lines on made-up curves)
-let ok = (vecmin(vr) ge 0.675) and (vecmax(vr) le 0.825)
+let ok = (vecmin(vr) ge 0.675) and (vecmax(vr) le 0.825) and (vecmax(wild) lt 0.5)
 let tc_box = (vecmax(vr) - vecmin(vr)) / ((ok * mean(vr) + (1 - ok)) * 105) * 1e6
 let dt = t - mean(t)
 let slope = mean(dt * (dv - mean(dv))) / mean(dt * dt)
@@ -67,5 +96,6 @@ print dvbe_slope_err_pct
 print dvbe_slope_uv_k
 print vref_min_mv
 print vref_max_mv
+print retried
 .endc
 .end

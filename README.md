@@ -15,6 +15,7 @@ section 2, redrawn for sky130A, with a Pierce oscillator amplifier. `../shared/a
     make size                    # the bandgap's k and N sizing: writes the resistor counts, or refuses
     make tc-kit-lib              # the bandgap's TC on the kit's sky130.lib.spice (stand-in of own:res-xhigh-po-tc)
     make picture CELL=pnp_array  # a PNG of build/gds/CELL.gds in the kit's colours: build/pictures/CELL.png
+    make lef-view                # copies the bandgap's LEF (written by make views) to views/, to be committed
 
 They need Magic 8.3, netgen, ngspice, KLayout, the sky130A kit under `$PDK_ROOT`, and **signoff**, the
 project's sign-off tool, on PATH. `.ci/run` checks them, installs the Python packages and runs `make test`.
@@ -41,6 +42,7 @@ the one list of open items, which `make test` prints.
 | pnp_array_q3 | the same field with a third group Q3 (3 units, emitter E3) in the tile's other places, centroid on Q1: the bandgap's PTAT loop | drc, lvs and pex pass |
 | ring_pnp | the p+ tap ring round the PNP field, port C | drc and pex pass; lvs open on a `tool:` row, as ring_nwell |
 | res_string | res_xhigh_po_1p41 segments (1.41 x 20 um), R1 4 and R3 8 interleaved about the centre, a dummy at each end, series joins on metal2, in a p-tap ring | drc, lvs, pex and res_ratio pass |
+| res_string_folded | the string folded into 3 rows (rows = 3): each resistor split evenly over the outer rows, the rest in the middle row, every resistor's centroid at the centre; chunks joined by metal1 verticals in the right margin | drc and lvs pass (doc/res_string.md) |
 | mim_array | cap_mim_m3_1 units (20 x 20 um), 2 x 2 active in a ring of 12 dummies, plates joined on metal3 and metal4 | drc, lvs, pex and mim_value pass |
 
 `make check-geometry` (`python -m pigment_ring check-geometry build/gds`) checks in each GDS that the ring is
@@ -48,12 +50,14 @@ closed round every device, that every dummy is in place and tied off, and that m
 centroid (at the unit grid's centre where the cell asks it); it runs in `make test`.
 
 Every primitive of the library is drawn; the rings' lvs rows and the project's own `tool:` rows stay open in
-`signoff/pending`. The bandgap (`pigment_ring/blocks/bandgap.py`, `designs/bandgap.toml`) exists as a schematic
-made of the primitives' subcircuits, with its start-up (released by the voltage across R2), its MIM filter and its
-PTAT current output IPTAT: `signoff run signoff/bandgap.toml` judges every row on it (doc/bandgap.md gives the
-figures and runs). All binding rows but noise are met on the schematic; the noise row is missed at every point
-(out of reach, with the study's three attempts in doc/bandgap.md). Its layout and views, and the Pierce amplifier,
-are not built yet and stand in `signoff/pending`. Figures and the runs that made them:
+`signoff/pending`. The bandgap (`pigment_ring/blocks/bandgap.py`, `designs/bandgap.toml`) is made of the
+primitives only: its core, its start-up (released by the voltage across R2), its MIM filter, its PTAT current
+output IPTAT and a compensation capacitor at the amplifier's output. `make views` draws it whole with Magic, every
+child a subcell placed by the module's floorplan and the nets routed on metal3 and metal4 over the children, the
+filter MIM over the folded resistor string; `make picture` draws its PNG. `signoff run signoff/bandgap.toml`
+passes its drc (Magic and KLayout), lvs, LEF and pex (parasitics rc), and judges every row on the extracted
+netlist; the rows that miss, the area (43,637 um2 against the stretch 30,000), the views and the Pierce amplifier
+stand in `signoff/pending`. Figures and the runs that made them:
 `doc/bandgap.md`, `doc/mirror_pmos_cc.md`, `doc/pair_nmos.md`, `doc/pnp_array.md`, `doc/res_string.md`,
 `doc/mim_array.md`;
 the review table of the plan's findings: `doc/review.md`; the second review's cases: `doc/design_review.rst`.
@@ -61,11 +65,13 @@ the review table of the plan's findings: `doc/review.md`; the second review's ca
 ## Layout of the repository
 
     designs/      parameter sets (designs/primitives.toml, designs/bandgap.toml)
-    pigment_ring/ primitives/, blocks/ (the bandgap), templates/, checks/geometry.py, sizing.py (make size,
-                  make tc-kit-lib), magic.py (Tcl writing and the batch runner), picture.py (make picture),
+    pigment_ring/ primitives/, blocks/ (the bandgap; layout.py: floorplan checks, via stacks and the router),
+                  templates/, checks/geometry.py, sizing.py (make size, make tc-kit-lib), magic.py (Tcl writing
+                  and the batch runner), picture.py (make picture), wiring.py (a net's extracted R and C),
                   spice.py, designs.py, __main__.py
     benches/      ngspice decks (benches/primitives/, benches/bandgap/, benches/review/)
     signoff/      configurations, the locked limits copies, pending
+    views/        committed hand-over views: bandgap.lef
     doc/          design notes, review tables, the second review's cases
     tests/        pytest (tests marked magic run Magic)
     build/        everything generated (never committed)

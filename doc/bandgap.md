@@ -368,6 +368,138 @@ tests/test_bandgap_block.py, at these counts). The lvt mirror cell alone has a r
 the mirror part, through MP3 and MP2 of 6/12 um, is what that unit gives; larger mirror units and a larger pair
 (area) are the levers, weighed against the area row in the layout issue.
 
+## Layout (issue 11)
+
+`make views` draws the block with Magic (`pigment_ring/blocks/bandgap.py`, `tcl()`): every child is drawn by its
+own primitive into its own cell first, then the block places each one as a subcell (unrotated; `getcell` with the
+child's origin at the floorplan's point, and the script stops if Magic's box of the placed child leaves the
+floorplan's box), routes the nets, labels the ports on metal4 and writes build/gds/bandgap.gds,
+build/mag/bandgap.mag and build/lef/bandgap.lef (`lef write -hide`; `make lef-view` copies it to
+views/bandgap.lef, which signoff's rebuilt check compares). The kit's generators name a cell by its parameters, so
+each child's generator cells are renamed CELL__NAME and saved in build/mag/CELL.cells/, from where the block
+reads them. `make picture` (CELL=bandgap) draws build/pictures/bandgap.png from the GDS with the kit's
+sky130A.lyp.
+
+### Floorplan
+
+Shelves from the bottom, each a row of stacks centred on the block's centre line, children 2 um apart (n-well to
+n-well 1.27 um), the filter MIM on metal3/metal4 over the resistor string (FLOORPLAN and OVER in the module;
+`check_floorplan` refuses two children closer than 2 um, and a plate not inside what it covers):
+
+| shelf | children (left to right; a stack bottom to top) | height |
+|---|---|---|
+| 0 | the resistor string, folded into 3 rows (res_string rows = 3), with the filter MIM (10 x 2 units of 20 x 20 um, 218.6 x 42.0 um) over its middle | 60.9 um |
+| 1 | amp_bias, amp_pair, amp_tail, the PNP field (its centre 11 um right of the centre line), ptat_pair, su_sense, comp | 34.5 um |
+| 2 | mirror, cascode, (ptat_out, su_pullup) | 23.3 um |
+| 3 | (amp_load, ptat_load), (su_switch, su_load) | 20.8 um |
+
+Area by group, each child's box (its ring's outer edge) in um2, from `Bandgap.places()` at commit 9a96888:
+
+| group | children | area |
+|---|---|---|
+| resistor string | res 299.9 x 60.9 | 18,256 |
+| mirror rows | mirror and cascode, 92.3 x 23.3 each | 4,307 |
+| error amplifier | amp_pair and amp_tail 30.6 x 28.9, amp_load 127.4 x 9.4, amp_bias 40.6 x 14.3 | 3,544 |
+| start-up | su_sense 18.6 x 22.1, su_load 106.4 x 9.4, su_pullup 64.5 x 8.0, su_switch 126.6 x 9.4 | 3,118 |
+| PTAT loop | ptat_pair 30.6 x 22.1, ptat_load 127.4 x 9.4, ptat_out 79.4 x 9.8 | 2,651 |
+| compensation | comp 79.4 x 23.3 | 1,849 |
+| PNP field | pnp 34.5 x 34.5 | 1,189 |
+| sum of the children | (the filter, 9,181 um2 of plate, lies over the string and adds none) | 34,914 |
+| the block | 299.8 x 145.5 um (signoff's bandgap.area_um2) | 43,637 |
+
+The stretch row area (30,000 um2) is missed: 43,637 um2. The children alone take 34,914 um2, so no packing
+meets it; the plan's budget (architecture section 2: string ~6,000, total 20,000) assumed a string a third of this
+one. The string is 441 segments of 1.41 x 3.75 um, and each segment's two contact heads (2.08 um of poly each)
+and the metal2 tracks above and below each row take more room than its body; longer segments (fewer of them,
+R2 still 12 or more, design review DR1) would shrink it, at the price of a new sizing run of the whole block.
+The remaining 8,723 um2 are the gaps and the shelves' unequal widths.
+
+### Routing
+
+`pigment_ring/blocks/layout.py`: each pin of a net gets a metal3 column from a via stack on the pin (via1 and via2
+on a ring's metal1; via2 on a child's metal2 bus, its metal2 pad kept to the bus's own width) up or down to the
+net's metal4 trunk (via3). Columns and trunks keep 0.3 um (plus 0.05) from other nets' metal, from the
+children's own metal3 (their straps, read from their Tcl bodies) and from the MIM's field grown by 1.2 um (capm to
+unrelated metal3 1.34 um); a trunk takes the free track (0.9 um pitch) nearest its pins' middle. So the children
+keep li to metal2 and the block's wiring adds metal3 and metal4 only: under the MIM there is the string's own
+metal2 only. The filter's top plate leaves its rail on metal4 at the field's right edge, its bottom plate on a
+metal3 stub at the left edge; VDD and VSS have 2 um trunks (straps). Va and Vb are routed first, on adjacent
+tracks; their routes are not mirror images (their pins are not: Va reaches Q1, R1, the cascode's A drain and both
+pairs' A gates, Vb R2, R3, the cascode's B drain, the amplifier's B gate and the sensor), so the wiring of the two
+is compared by extraction below instead.
+
+### Sign-off of the layout
+
+`signoff run signoff/bandgap.toml -v` at commit 9a96888 (2026-12-25): drc (Magic's full rules and the KLayout
+deck) no violation; lvs 753 devices and 6 ports match; lef cover, pins and size pass; pex: 5,566 fF and 32,563
+resistors of wiring. `make check-geometry` passes the block: its 17 children placed once and apart, each with its
+ring, dummies and centroids as alone, and no other device inside a child's ring.
+
+Wiring of the matched nets and of VREF, from signoff's extracted netlist of that run
+(`python -m pigment_ring wiring build/signoff/bandgap/netlists/bandgap.spice va vb VREF`; C to every other net,
+R from the net's label to its furthest piece):
+
+| net | wiring C | wiring R |
+|---|---|---|
+| va | 160.8 fF | 247.4 Ohm |
+| vb | 209.4 fF | 258.7 Ohm |
+| VREF | 912.2 fF | 134.3 Ohm |
+| VBIASU (the mirror gates) | 219.5 fF | 384.5 Ohm |
+
+### Figures on the extracted netlist
+
+`signoff run signoff/bandgap.toml -v` at commit 9a96888, 2026-12-25: signoff's extraction of the layout with
+parasitics rc (5,566 fF and 32,563 resistors of wiring), signoff's libs.tech/combined models, every corner and
+point each row names; the tt column is at 27 C and 1.8 V (tc_box and dvbe_slope: tt, 1.8 V; line_regulation and
+lowest_supply: tt, 27 C; psrr_1khz: tt, 27 C, 1.62 V).
+
+| row | figure | tt | worst | where | limit | verdict |
+|---|---|---|---|---|---|---|
+| vref_typical | dc.vref_mv | 764.14 mV | 764.18 (764.08 the least) | tt, 27 C, 1.98 V | 720..780 mV | met |
+| tc_box | temp.tc_ppm | 28.93 ppm/C | 411.54 (25.31 the least) | sf, 1.8 V | <= 40 | missed at one point in that run, a false operating point of the bench (below); with the bench's rail check all 15 met, worst 34.84 at fs, 1.62 V |
+| dvbe_slope | temp.dvbe_slope_err_pct | 1.442 % | 1.515 % | sf, 1.8 V | <= 5 % | met |
+| line_regulation | line.reg_mv_per_v | 0.282 mV/V | 0.662 mV/V (0.218 the least) | fs, 85 C | <= 5 mV/V | met |
+| supply_current | dc.idd_ua | 7.755 uA | 7.968 uA (7.488 the least) | ff, 85 C, 1.98 V | <= 10 uA | met |
+| noise | noise.vn_uvrms | 210.66 uVrms | 255.78 (183.40 the least) | sf, 85 C, 1.98 V | <= 80 uVrms | missed at all 45 points |
+| settle_ramp_1us | startup_1us.settle_us | 28.19 us | 36.02 us (19.55 the least) | sf, -20 C, 1.62 V | <= 50 us | met, all 45 points started |
+| settle_ramp_1ms | startup_1ms.settle_us | 39.27 us | 49.17 us (21.48 the least) | sf, -20 C, 1.62 V | <= 50 us | met, 0.83 us to spare |
+| psrr_1khz (stretch) | ac.psrr_1khz_db | 56.14 dB | 50.94 dB (59.58 the most) | sf, -20 C, 1.62 V | >= 50 dB | met |
+| lowest_supply (stretch) | line.vdd_min_v | 1.25 V | 1.41 V (1.17 the least) | sf, -20 C | <= 1.5 V | met |
+| mismatch_sigma (stretch) | sigma / mean of dc.vref_mv | 1.357 % | | tt, 40 samples | <= 1 % | missed |
+| area (stretch) | bandgap.area_um2 | | 43,637 um2 | | <= 30,000 | missed |
+
+Against the schematic (4cc3f94, before comp): Vref moves by +1.0 mV (763.12 -> 764.14 mV at tt, 27 C, 1.8 V),
+the noise falls a little (215.22 -> 210.66 uVrms at tt; 261.27 -> 255.78 at the worst point), the 1 ms settle
+grows to 49.17 us at sf, -20 C, 1.62 V (43.83 us on the schematic with comp), the PSRR's worst point moves to
+sf, -20 C (50.94 dB; 55.13 dB at sf, 85 C on the schematic). The settle row has the least margin of the met rows.
+
+The one missed tc_box point: at sf, 1.8 V, the bench's fresh .op at one temperature (70 C when run again by hand)
+landed on a false solution of the simulator: the PTAT loop's node vy at 4.09 V, above VDD, its output mirror off
+(gp at 1.8 V), Vref 5 mV (in the run, 33 mV) below its neighbours, so the box TC read 411.54 ppm/C. No physical
+circuit reaches it (vy has no path above VDD but the kit resistor model's negative slope, What the simulator did
+on the way), and Vref stayed inside the operating window, so the bench's old check passed it. temp.sp now checks
+every probed node against the rails and solves such a point again as a .dc temp sweep from the point before
+(tests/test_bandgap_benches.py::test_temp_one_point_off_the_rails_prints_failing_values for the figure line); by
+hand on the same extracted deck it took that route once and gave 25.40 ppm/C. `signoff sim signoff/bandgap.toml
+temp` on the tree after 9a96888 with the new bench (a fresh extraction, 2026-12-25): all 15 points met, worst
+34.84 ppm/C at fs, 1.62 V, 25.40 at sf, 1.8 V, no point retried (the false solution comes and goes with the
+extracted netlist's order). The dc, line and noise benches have
+no such rail check yet: their operating check judges Vref's window only (Open).
+
+### The compensation capacitor (comp)
+
+The first extracted runs (commit 4baedd0, rc and KLU) started cleanly at 27 and 85 C but not at -20 C: at tt,
+-20 C, 1.8 V and at sf, -20 C, 1.62 V the 1 us and 1 ms ramps printed 200 us. A transient of the extracted
+netlist at tt, -20 C, 1.8 V showed a limit cycle after the start: Vref 0.61 to 0.75 V, Va 0.15 to 0.80 V,
+VBIASU 0.77 to 1.17 V and the start node 0.1 to 0.7 V, about 3 us a period; the same netlist with every wiring
+resistor shorted (its capacitance only) did the same, and the operating point itself (reached by .op) was stable
+to a 10 mV step on VDD. So the wiring capacitance took the main loop's margin at -20 C. 2 pF from VBIASU to VDD
+(an ideal capacitor in a trial deck) gave a clean start in 27.4 us (C only) and 27.6 us (rc); the block now has
+it drawn (comp: 4 lvt units of 6/12 um, gate on VBIASU, drain, source and well on VDD, about 2.4 pF in inversion).
+On the schematic it moved the settle rows to 32.76 us (1 us ramp) and 43.83 us (1 ms ramp), both at sf, -20 C,
+1.62 V (`signoff sim signoff/bandgap.toml startup_1us startup_1ms --schematic` at 9a96888). No loop-gain bench
+exists yet: the phase margin at each corner is not measured.
+
 ## Bench times
 
 One run of each deck, tt, 27 C, 1.8 V (ac at 1.62 V), combined models, schematic, `/usr/bin/time`, from the signoff

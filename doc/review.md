@@ -16,7 +16,7 @@ arose here go at the end (N1, ...).
 | DR7 | the CI budget can't hold on 2 cores | measured times in core-minutes, below; every closing note gives them | covered for what is built; the bandgap's line bench (27 core-seconds a schematic run) is over the 15 s of section 9 |
 | DR8 | the paper's level shifter leaves no headroom at 1.62 V | benches/bandgap/headroom.sp at ss, sf, fs (and tt), -20 C, 1.5 and 1.62 V, and every corner at 85 C, table in doc/bandgap.md (run at af9b29b); row lowest_supply | covered: the inequality holds with 272 mV or more; at 1.62 V the least device margins are MP3b +16 mV (fs, 85 C) and MP1a +24 mV (sf, -20 C); lowest_supply (stretch) is missed at sf, 85 C only through the start-up-less core's dead point (1.54 V) |
 | DR9 | the mismatch budget gives all of 1 % to the amplifier | stretch rows mirror_mismatch and pair_mismatch (both met), mismatch_sigma; the bandgap's sigma table (benches/bandgap/mismatch.sp, mismatch_table.py, tests/test_mismatch_table.py) | covered, unmet: Vref sigma 1.366 % at tt over 40 samples (offset 0.627 %, mirror 0.709 %, rest 0.601 %, every part over its budget; doc/bandgap.md, run at af9b29b); mismatch_sigma stays in own:stretch-rows |
-| DR10 | a MIM beside R4 breaks 0.03 mm2 | stretch row area; the bandgap floorplan with the MIM on met3/met4 | open: the bandgap layout; the PNP field with its ring is 1188.9 um2 against the plan's ~1,600 (doc/pnp_array.md, signoff run at f7b830e); the MIM measures 2.128 fF per drawn um2 (mim_value run at 1b4dcf0, doc/mim_array.md), so 21 pF asks about 9,900 um2 of plate |
+| DR10 | a MIM beside R4 breaks 0.03 mm2 | stretch row area; the bandgap floorplan with the MIM on met3/met4 (pigment_ring/blocks/bandgap.py FLOORPLAN, OVER; tests/test_bandgap_layout.py; make check-geometry on the block) | covered, the row missed: the filter MIM (10 x 2 units, 9,181 um2 of plate) lies over the folded resistor string and adds no area; the block is 43,637 um2 (signoff run at 9a96888, bandgap.area_um2) against the stretch 30,000, since its children alone take 34,914 um2, of which the 441-segment string is 18,256 (doc/bandgap.md, Layout); own:stretch-rows lists it |
 | DR11 | no PTAT branch to bias the oscillator | the PTAT loop (R5 over Q3, doc/bandgap.md, PTAT output IPTAT); benches/bandgap/iptat.sp and ptat_step.sp; tests/test_bandgap_iptat_psrr.py::test_iptat_at_tt_27_c_against_its_hand_value; IPTAT counted in dc.sp's idd_ua (diode-connected bench load) | covered on the schematic: 0.428 uA at 27 C, 3299 to 3318 ppm/C on signoff's models (run at 6b561d1); the datasheet is a pending row |
 | N2 | signoff's lvs drops shorted dummies before matching, so a dummy with its terminals joined to each other but not to the well or substrate matches its template (found on pair_nmos_grid's tail row) | make check-geometry (`FAIL <cell>: dummy ... is not tied off`), tests/test_geometry.py::test_dummy_not_tied_off_fails | covered by the project's own check; the gap in signoff stays listed as own:lvs-floating-dummy in signoff/pending |
 | N3 | under signoff's model set (libs.tech/combined) ngspice-45 gives res_xhigh_po no temperature coefficient: one 1.41 x 20 um segment is 29.590 / 29.591 / 29.581 kOhm at -20 / 27 / 85 C, against 30.73 / 28.60 / 26.44 kOhm with the kit's sky130.lib.spice | tests/test_res_string.py::test_kit_library_gives_the_segment_its_temperature_coefficient; the sizing script on both model sets; `make tc-kit-lib` (the bandgap's temp bench on sky130.lib.spice at every corner and VDD: worst 35.39 ppm/C at ss, 1.98 V, met; tests/test_sizing.py for its verdict) | covered by the project's stand-ins; the tool: row own:res-xhigh-po-tc stays in signoff/pending |
