@@ -1,4 +1,4 @@
-# bandgap: design note and figures (schematic)
+# bandgap: design note and figures (schematic and layout)
 
 The cascode-mirror current-mode bandgap of *A CMOS Bandgap Reference Voltage Generator for a CMOS Active Pixel
 Sensor Imager* (Kim, Cho, Kim), section 2, Fig. 1 and equations (1) to (3), redrawn for sky130A's 1.8 V devices
@@ -6,8 +6,10 @@ Sensor Imager* (Kim, Cho, Kim), section 2, Fig. 1 and equations (1) to (3), redr
 `pigment_ring/templates/bandgap.spice.j2`, parameters `designs/bandgap.toml`, sign-off `signoff/bandgap.toml`,
 benches `benches/bandgap/`. This note covers the block on its schematic: the core (issue 9), and the start-up,
 the MIM filter, the PTAT output IPTAT, the benches of every row with the two schematic faults, and the noise
-study (issue 10). Not built yet, and listed in signoff/pending: the layout (so drc, lvs, pex, the area and the
-LEF) and the views. The noise row is missed at every point (Noise, below).
+study (issue 10); and its layout (issue 11): the floorplan, the routing, DRC, LVS and extraction, the rows on the
+extracted netlist and the compensation capacitor that the extraction asked for (Layout, below). Not built yet,
+and listed in signoff/pending: the views (symbol, Verilog-A, datasheet). The noise row is missed at every point
+(Noise, below), and the stretch rows area and mismatch_sigma are missed.
 
 ## Circuit
 
@@ -16,14 +18,15 @@ Vref = k I R4 = (VBE1 / R1 + VT k ln(kN) / R2) R4, k = 2, N = 5 (equation 3).
 | role | cell (designs/bandgap.toml) | what |
 |---|---|---|
 | Q1, Q2, Q3 | bandgap_pnp (pnp_array, n3 = 3) | kit PNP 3 x 3 tile: Q1 at the centre, five Q2 units and the three Q3 units (the PTAT loop's, emitter E3) round it, each group's centroid on Q1; one outer ring of 16 dummies |
-| R1, R2, R3 = k R1, R4 = R4A + R4B, R5 | bandgap_res (res_string) | res_xhigh_po, w 1.41 um, l 3.75 um segments: 109, 24, 218, 32 + 36, 20, interleaved about the row's centre |
+| R1, R2, R3 = k R1, R4 = R4A + R4B, R5 | bandgap_res (res_string, rows = 3) | res_xhigh_po, w 1.41 um, l 3.75 um segments: 109, 24, 218, 32 + 36, 20, folded into 3 rows (outer rows 36 8 72 10 12 6, middle row 37 8 74 12 12 8), every resistor's centroid at the string's centre |
 | MP1a, MP2a, MP3a | bandgap_mirror (mirror_pmos_cc) | pfet_01v8_lvt 6/12 um units 2 : 1 : 2, gates on VBIASU |
 | MP1b, MP2b, MP3b | bandgap_cascode (mirror_pmos_cc, sources a branch) | the same units, gates on VBIASL |
 | amplifier pair | bandgap_amp_pair (pair_nmos) | nfet_01v8 8/4 um, 2 units a side, Va and Vb straight on the gates (no level shifter, DR8) |
 | amplifier load | bandgap_amp_load (mirror_pmos_cc) | pfet_01v8_lvt 1.35/20 um, 2 units a side, diode on the Vb side |
 | amplifier tail | bandgap_amp_tail (pair_nmos) | an NMOS 1:1 mirror of 8/4 um units, side A the diode |
 | tail bias | bandgap_amp_bias (mirror_pmos_cc) | one pfet_01v8_lvt 3/12 um unit on VBIASU into the tail diode |
-| filter | bandgap_filter (mim_array) | 5 x 4 cap_mim_m3_1 units of 20 x 20 um, about 16 pF from VREF to VSS, across R4 (tau about 6.2 us), no dummy ring; 8,000 um2 of plate |
+| filter | bandgap_filter (mim_array) | 20 cap_mim_m3_1 units of 20 x 20 um (drawn 10 x 2 over the string; 5 x 4 until the layout), about 16 pF from VREF to VSS, across R4 (tau about 6.2 us), no dummy ring; 8,000 um2 of plate |
+| compensation | bandgap_comp (mirror_pmos_cc) | 4 pfet_01v8_lvt units of 6/12 um, gate on VBIASU, drain, source and well on VDD: about 2.4 pF at the amplifier's output (added with the layout, Layout) |
 | release sensor | bandgap_su_sense (pair_nmos with its tail row) | nfet_01v8 4/2 um, 2 units a side: Vb on side A, Q2's emitter (ve2) on side B; 4 tail units on nbias, about 1 uA |
 | sensor load | bandgap_su_load (mirror_pmos_cc) | pfet_01v8_lvt 1.35/20 um, 2 units on the start node (A) against 1 on the diode (B) |
 | start pull-up | bandgap_su_pullup (mirror_pmos_cc) | one pfet_01v8 0.9/20 um unit from VBIASU to the start node, gate on VREF |
@@ -502,13 +505,20 @@ exists yet: the phase margin at each corner is not measured.
 
 ## Bench times
 
-One run of each deck, tt, 27 C, 1.8 V (ac at 1.62 V), combined models, schematic, `/usr/bin/time`, from the signoff
-run folders of commit 4cc3f94 (dc, temp, noise, ac, iptat) and the trees after it (ptat_step at 6676c2f, the
-start-up benches at c6a1c16), 2026-12-25, in core-seconds (user + system), on this 8-core machine with other runs
-beside: dc 0.90; temp (22 fresh .op runs) 4.14; noise 1.51; ac 1.06; iptat (23 .op runs) 4.62; ptat_step 10.79;
-startup_1us 11.58; startup_1ms 14.74. From commit 6dd62d1: line (99 points, 10 mV) 27.2. Against architecture
-section 9 (for the extracted netlist): dc, ac and noise under 6 s, temp under 15 s, startup_1us under 20 s and
-startup_1ms under 40 s hold on the schematic; line, 27 s, is over its 15 s already on the schematic.
+On the extracted netlist (rc; the run folders of `signoff run signoff/bandgap.toml` at commit 9a96888 run again
+alone, each with `/usr/bin/time`, 2026-12-25, tt, 27 C, 1.8 V, ac at 1.62 V), in core-seconds (user + system):
+dc 6.3; temp (22 fresh .op, the bench before its rail check) 22.3; line 16.0; noise 45.4 (the default solver:
+ngspice refuses .noise under KLU); ac 9.2; startup_1us 44.1; startup_1ms 52.8. All are over architecture section
+9's budgets for the extracted bandgap (dc, ac, noise 6 s; temp, line 15 s; startup_1us 20 s; startup_1ms 40 s):
+the netlist holds 32,563 wiring resistors, most of them the supply rings' (in the first extraction, 34,178 of
+34,971 were on VDD and VSS), and about 8,500 wiring capacitors. The whole run took 2202 s wall (rows 1155 s,
+faults 1044 s).
+
+On the schematic (before the layout), one run of each deck, tt, 27 C, 1.8 V (ac at 1.62 V), combined models,
+`/usr/bin/time`, from the signoff run folders of commit 4cc3f94 (dc, temp, noise, ac, iptat) and the trees after
+it (ptat_step at 6676c2f, the start-up benches at c6a1c16), 2026-12-25, in core-seconds: dc 0.90; temp 4.14;
+noise 1.51; ac 1.06; iptat (23 .op runs) 4.62; ptat_step 10.79; startup_1us 11.58; startup_1ms 14.74; line (99
+points, 10 mV; commit 6dd62d1) 27.2.
 
 ## Findings
 
@@ -526,7 +536,12 @@ startup_1ms under 40 s hold on the schematic; line, 27 s, is over its 15 s alrea
 
 ## Open
 
-Not built yet, and in signoff/pending: the layout (issue 11: drc, lvs, pex, the area, the LEF, and each row's
-layout item), the fault q2_unit_dropped, the views (symbol, Verilog-A, datasheet) and `make mc`. Missed: the
-noise row at every point (Noise), and the stretch row mismatch_sigma. IPTAT on the kit's sky130.lib.spice (with
-the resistors' temperature coefficient) is not run.
+In signoff/pending: the noise row, missed at every point on the extracted netlist (Noise; Layout, Figures on the
+extracted netlist), the stretch rows mismatch_sigma and area, the views (symbol, Verilog-A, datasheet) and
+`make mc`. Not done here: a loop-gain bench of the main loop and the PTAT loop (the phase margin with comp at each
+corner is not measured; the start-up runs are the only evidence of stability); a rail check in the dc, line and
+noise benches like temp.sp's (their operating check judges Vref's window only, so a false operating point with
+Vref inside it would be read as a figure); the settle_ramp_1ms row's margin is 0.83 us at sf, -20 C, 1.62 V.
+IPTAT on the kit's sky130.lib.spice (with the resistors' temperature coefficient) is not run. The schematic
+figures above (Figures on the schematic, Noise, Headroom, Mismatch) were made before the compensation capacitor
+and are not rerun with it, except the settle rows (Layout).

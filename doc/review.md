@@ -13,7 +13,7 @@ arose here go at the end (N1, ...).
 | DR4 | the settle bench starts the core by itself | the bench switch on VBIASU/VBIASL in benches/bandgap/startup_1us.sp and startup_1ms.sp; fault startup_deleted (tests/faults/startup_deleted.patch) | covered: with the switch deleted the core stays at zero current (tt, 27 C, 1.8 V: Vref 0.02 mV after 200 us) and the fault is caught by settle_ramp_1ms |
 | DR5 | operating-point benches accept the zero-current state | the operating check (Vref in 675..825 mV) in benches/bandgap/dc.sp, temp.sp, line.sp and the final-value check of startup_1us/1ms, tests/test_bandgap_benches.py (a dead core, a point 0.1 mV past each edge, a final value past each edge print the failing value); it caught the line sweep's dead point and two false solutions of ngspice (doc/bandgap.md) | covered for dc, temp, line and the start-up benches; the noise and ac benches are not written yet |
 | DR6 | make views trusts Magic | tests/test_magic.py: test_tcl_error_in_the_body_fails, test_garbled_script_fails, test_out_of_range_generator_call_fails, test_stale_gds_is_not_taken_for_this_runs_output, test_views_empties_the_build_folders_first, test_views_fails_on_a_clamped_size; validation ranges read from sky130A.tcl (tests/test_primitives.py, tests/test_pair_nmos.py: each limit and one step past it); children before parents: pigment_ring/magic.py run_jobs; the geometry check's cell list from designs/ and signoff/ (tests/test_geometry.py::test_cell_list_takes_signoff_cells_and_pending_rows, and a missing, empty or garbled GDS: test_empty_garbled_and_missing_gds_fail); faults build with `make views` (mirror_side_by_side, q2_unit_dropped and pnp_ring_removed caught) | covered |
-| DR7 | the CI budget can't hold on 2 cores | measured times in core-minutes, below; every closing note gives them | covered for what is built; the bandgap's line bench (27 core-seconds a schematic run) is over the 15 s of section 9 |
+| DR7 | the CI budget can't hold on 2 cores | measured times in core-minutes, below; every closing note gives them | open: on the extracted netlist (rc: signoff resolves the supply rings into about 32,000 of the 32,563 wiring resistors) every bandgap bench is over its budget of section 9, startup_1ms 52.8 core-seconds against 40 and noise 45.4 against 6, and the bandgap's rows take about 150 core-minutes against 60; the schematic line bench (27 s) was over already |
 | DR8 | the paper's level shifter leaves no headroom at 1.62 V | benches/bandgap/headroom.sp at ss, sf, fs (and tt), -20 C, 1.5 and 1.62 V, and every corner at 85 C, table in doc/bandgap.md (run at af9b29b); row lowest_supply | covered: the inequality holds with 272 mV or more; at 1.62 V the least device margins are MP3b +16 mV (fs, 85 C) and MP1a +24 mV (sf, -20 C); lowest_supply (stretch) is missed at sf, 85 C only through the start-up-less core's dead point (1.54 V) |
 | DR9 | the mismatch budget gives all of 1 % to the amplifier | stretch rows mirror_mismatch and pair_mismatch (both met), mismatch_sigma; the bandgap's sigma table (benches/bandgap/mismatch.sp, mismatch_table.py, tests/test_mismatch_table.py) | covered, unmet: Vref sigma 1.366 % at tt over 40 samples (offset 0.627 %, mirror 0.709 %, rest 0.601 %, every part over its budget; doc/bandgap.md, run at af9b29b); mismatch_sigma stays in own:stretch-rows |
 | DR10 | a MIM beside R4 breaks 0.03 mm2 | stretch row area; the bandgap floorplan with the MIM on met3/met4 (pigment_ring/blocks/bandgap.py FLOORPLAN, OVER; tests/test_bandgap_layout.py; make check-geometry on the block) | covered, the row missed: the filter MIM (10 x 2 units, 9,181 um2 of plate) lies over the folded resistor string and adds no area; the block is 43,637 um2 (signoff run at 9a96888, bandgap.area_um2) against the stretch 30,000, since its children alone take 34,914 um2, of which the 441-segment string is 18,256 (doc/bandgap.md, Layout); own:stretch-rows lists it |
@@ -49,6 +49,10 @@ time (/usr/bin/time).
 | `signoff run signoff/bandgap.toml` (schematic rows: 85 dc, 15 temp, 15 line, 45 + 45 start-up; faults r2 and startup_deleted; in `.ci/run` at ce68e9e, 2026-12-25) | rows 301 s wall, faults 567 s wall (signoff's report) | bandgap rows 60, faults 40 core-minutes |
 | one bandgap bench run on the schematic (commits 4cc3f94 to c6a1c16, 2026-12-25; doc/bandgap.md, Bench times) | dc 0.90, temp (22 fresh .op) 4.14, noise 1.51, ac 1.06, iptat 4.62, ptat_step 10.79, startup_1us 11.58, startup_1ms 14.74 core-seconds; line (99 points) 27.2 at 6dd62d1 | on the extracted netlist: dc, ac, noise under 6 s, temp and line under 15 s, startup_1us under 20 s, startup_1ms under 40 s |
 | `benches/bandgap/startup_offset.py` (90 startup_1ms runs, 8 at once; commit c6a1c16) | 406 s wall, 46.3 core-minutes | not in `.ci/run` |
+| `make views` (30 cells, the bandgap drawn whole; commit 2067003) | 6.6 s wall, 0.47 core-minutes (25.1 s user, 3.1 s system) | under 2 core-minutes |
+| `make check-geometry` (31 cells, the bandgap's 17 children in place; commit 2067003) | 3.3 s wall, 0.05 core-minutes | not budgeted |
+| `signoff run signoff/bandgap.toml` on the layout (parasitics rc; commit 9a96888, 2026-12-25) | 2202 s wall: rebuilt 0 s, lock 2 s, lef 2 s, lvs 10 s, drc 21 s, pex 51 s, spec 1155 s, faults 1044 s (signoff's report) | bandgap rows 60, faults 40 core-minutes: over (rows about 150 core-minutes at 8 at once) |
+| one bandgap bench run on the extracted netlist (rc, 32,563 wiring resistors; tt, 27 C, 1.8 V, ac at 1.62 V; run folders of 9a96888 run again alone, 2026-12-25) | dc 6.3, temp 22.3 (22 fresh .op, the bench before its rail check), line 16.0, noise 45.4 (no KLU: ngspice refuses .noise under it), ac 9.2, startup_1us 44.1, startup_1ms 52.8 core-seconds | dc, ac, noise under 6 s (over: 6.3, 9.2, 45.4); temp and line under 15 s (over: 22.3, 16.0); startup_1us under 20 s (over: 44.1); startup_1ms under 40 s (over: 52.8) |
 | `.ci/run` whole, clean clone, empty HOME (commit ce68e9e, 2026-12-25) | 1159 s wall, 73.0 core-minutes (4312 s user, 67 s system) | under 160 core-minutes |
 | `make tc-kit-lib` (15 temp runs on sky130.lib.spice, 6 at once; commit af9b29b) | 65 s wall, 5.4 core-minutes | within the bandgap's rows |
 | `make size` (the sizing script; commit 62a7868) | about 2 to 3 minutes wall with 6 workers | not in `.ci/run` |
