@@ -246,7 +246,7 @@ class Router:
     """Columns (metal3) and trunks (metal4) of a block's nets, kept apart by the metal rules."""
     obstacles3: list = field(default_factory=list)     # metal3 shapes of the children, and keep-out boxes
     obstacles4: list = field(default_factory=list)     # metal4 keep-out boxes
-    track_ys: list = field(default_factory=list)       # allowed trunk y values, in order of preference-free
+    track_ys: list = field(default_factory=list)       # the trunk tracks (y) a net may take
     routes: list = field(default_factory=list)
 
     def _column_rect(self, x, y1, y2):

@@ -115,9 +115,13 @@ commit):
 
 | rows | columns a row | row pitch (um) | verticals | bbox (um, ring included) | area (um2) | Magic drc(full) | signoff drc / lvs | check-geometry |
 |---|---|---|---|---|---|---|---|---|
-| 1 (as designed now) | 441 | - | 0 | 836.43 x 21.57 | - | not run here | not run here | PASS (make views) |
+| 1 (the bandgap's string before its layout) | 441 | - | 0 | 836.43 x 21.57 | - | not run here | not run here | PASS (make views) |
 | 3 | 153 | 19.35 | 12 | 299.91 x 60.87 | 18256 | 0 errors | pass / 459 devices, 13 ports match | PASS |
 | 5 | 91 | 19.35 | 24 | 189.93 x 99.57 | 18911 | 0 errors | pass / 455 devices, 13 ports match | PASS |
+
+The bandgap takes rows = 3 (designs/bandgap.toml): its string, bandgap_res, is signed off as a cell of
+signoff/bandgap.toml (drc no violation, lvs 459 devices and 13 ports, pex; signoff run at commit 9a96888,
+2026-12-25) and checked in place in the block by make check-geometry (doc/bandgap.md, Layout).
 
 Not run: the extraction (pex) and the res bench on res_string_folded (the locked res_ratio row judges the cell
 res_string only; the folded cell has no spec row), a whole `signoff run signoff/primitives.toml`, and the
