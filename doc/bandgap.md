@@ -471,6 +471,11 @@ lowest_supply: tt, 27 C; psrr_1khz: tt, 27 C, 1.62 V).
 | mismatch_sigma (stretch) | sigma / mean of dc.vref_mv | 1.357 % | | tt, 40 samples | <= 1 % | missed |
 | area (stretch) | bandgap.area_um2 | | 43,637 um2 | | <= 30,000 | missed |
 
+`.ci/run` on a clean clone at commit d89d1f4 (2026-12-25, the same design with temp.sp's rail check) gave the
+same verdicts (SIGNOFF OPEN: noise only) with every row's worst within 0.03 of these, tc_box 34.95 ppm/C at fs,
+1.62 V (no false point), and caught the three faults: q2_unit_dropped by lvs:bandgap (Xpnp/XQ2_1 count 5 in the
+schematic, 4 in the layout), r2_scaled_1p3 by tc_box, startup_deleted by settle_ramp_1ms.
+
 Against the schematic (4cc3f94, before comp): Vref moves by +1.0 mV (763.12 -> 764.14 mV at tt, 27 C, 1.8 V),
 the noise falls a little (215.22 -> 210.66 uVrms at tt; 261.27 -> 255.78 at the worst point), the 1 ms settle
 grows to 49.17 us at sf, -20 C, 1.62 V (43.83 us on the schematic with comp), the PSRR's worst point moves to
