@@ -130,7 +130,8 @@ def script(cell: str, body: list[str], gds_dir: str = "build/gds", mag_dir: str 
         "drc off",
     ]
     lines += [f"addpath {p}" for p in read_paths]
-    lines += [f"addpath {mag_dir}" for _ in children[:1]] + [f"addpath {mag_dir}/{c}.cells" for c in children]
+    if children:
+        lines += [f"addpath {mag_dir}"] + [f"addpath {mag_dir}/{c}.cells" for c in children]
     lines += [
         "if {[catch {",
         f"load {cell} -silent",

@@ -57,17 +57,7 @@ def test_series_chain_and_template():
     assert len(devices) == 14 and all(ln[4:] == ["sky130_fd_pr__res_xhigh_po_1p41", "w=1.41", "l=20.0"]
                                       for ln in devices)
     for r, n in (("R1", 4), ("R3", 8)):
-        segs = [ln[1:3] for ln in devices if ln[0].startswith(f"XR{r}_")]
-        assert len(segs) == n
-        # walk the chain from <R>_1: each internal node joins exactly two segments, and it ends at <R>_2
-        node, seen = f"{r}_1", 0
-        remaining = list(segs)
-        while node != f"{r}_2":
-            (seg,) = [x for x in remaining if node in x]
-            remaining.remove(seg)
-            node = seg[1] if seg[0] == node else seg[0]
-            seen += 1
-        assert seen == n and not remaining
+        walk(devices, r, n)
     assert sum(ln[1:4] == ["SUB", "SUB", "SUB"] for ln in devices) == 2
 
 

@@ -44,7 +44,7 @@ from dataclasses import dataclass
 from fractions import Fraction
 
 from .. import magic
-from .layout import GAP, PITCH, Pin, Place, Router, check_floorplan, grow, path, Waypoint
+from .layout import GAP, PITCH, Pin, Place, Router, check_floorplan, grow
 from ..primitives import MimArray, MirrorPmosCC, PairNmos, PnpArray, ResString
 from ..primitives.params import check_name
 from ..spice import render
@@ -93,6 +93,12 @@ STUB = 10.0              # the filter's plate stubs reach this far out of its fi
 NET_ORDER = ("VREF", "va", "vb", "ve2", "ve3", "vy", "VBIASU", "VBIASL", "pa", "pb", "pc", "xm", "tail", "nbias",
              "su", "sd", "gp", "xp", "IPTAT", "VDD", "VSS")
 STRAP = 2.0              # width of the VDD and VSS trunks (under 3 um, so the plain metal4 spacing holds)
+
+
+def outline(places: list[Place]) -> tuple[float, float, float, float]:
+    """The box round every child's box."""
+    boxes = [p.box for p in places]
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
 
 
 @dataclass(frozen=True)
@@ -312,8 +318,7 @@ class Bandgap:
 
     @property
     def outline(self) -> tuple[float, float, float, float]:
-        boxes = [p.box for p in self.places()]
-        return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+        return outline(self.places())
 
     def nets(self) -> dict[str, list[tuple[str, str]]]:
         """Each block net with its (role, port) pins, in the instances' order."""
@@ -323,9 +328,10 @@ class Bandgap:
                 out.setdefault(inst.nets[port], []).append((inst.inst, port))
         return out
 
-    def routing(self) -> tuple[list[str], dict]:
-        """The Tcl lines of every net's wiring, and the block's port pins (its trunks)."""
-        places = {p.role: p for p in self.places()}
+    def routing(self, placed: list[Place] | None = None) -> tuple[list[str], dict]:
+        """The Tcl lines of every net's wiring, and the block's port pins (its trunks); `placed` is places()."""
+        placed = placed or self.places()
+        places = {p.role: p for p in placed}
         filt = places["filter"]
         fx1, fy1, fx2, fy2 = filt.box
         keep_out = grow(filt.box, MIM_CLEAR)
@@ -333,7 +339,7 @@ class Bandgap:
         for p in places.values():
             if p.role != "filter":
                 obstacles3 += p.metal()
-        ox1, oy1, ox2, oy2 = self.outline
+        ox1, oy1, ox2, oy2 = outline(placed)
         first = magic.snap(fy2 + MIM_CLEAR + 1.0)
         tracks = [round(first + i * PITCH, 3) for i in range(int((oy2 - first) / PITCH) + 1)]
         router = Router(obstacles3=obstacles3, obstacles4=[keep_out], track_ys=tracks)
@@ -348,7 +354,7 @@ class Bandgap:
         cb = Pin("filter CB", "metal3", (round(fx1 - STUB, 3), round(cy - 0.25, 3), fx1, round(cy + 0.25, 3)))
         lines += ["# the filter's bottom plate: a metal3 stub left of the field",
                   magic.box(*cb.rect), "paint metal3"]
-        router.obstacles4.append(grow(ct.rect, 0.0))
+        router.obstacles4.append(ct.rect)
         pins: dict[str, list[Pin]] = {}
         for net, ends in self.nets().items():
             for role, port in ends:
@@ -373,9 +379,10 @@ class Bandgap:
 
     def body(self) -> list[str]:
         lines = ["# the children, each drawn by its own primitive, placed by the floorplan"]
-        for p in self.places():
+        placed = self.places()
+        for p in placed:
             lines += p.tcl()
-        wiring, trunks = self.routing()
+        wiring, trunks = self.routing(placed)
         lines += ["# the wiring: a metal3 column from each pin to its net's metal4 trunk"] + wiring
         return lines + magic.port_labels(self.ports, trunks)
 

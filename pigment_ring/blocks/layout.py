@@ -18,6 +18,7 @@ import re
 from dataclasses import dataclass, field
 
 from .. import magic
+from ..primitives.mos_units import on_grid
 
 LAYERS = ("metal1", "metal2", "metal3", "metal4")
 VIA = {("metal1", "metal2"): ("via1", 0.26), ("metal2", "metal3"): ("via2", 0.28),
@@ -31,10 +32,6 @@ MARGIN = 0.35             # from a pin's end to the nearest column, and round a 
 PLACE_TOLERANCE = 0.05   # um: Magic's box of a placed child may pass its primitive's bbox by this much (a
                          # generator's shapes round to its own grid)
 GAP = 2.0                 # between two children's boxes (n-well to n-well 1.27 um, n-well to p+ tap 0.34 um)
-
-
-def on_grid(value: float) -> bool:
-    return abs(value * 200 - round(value * 200)) < 1e-6
 
 
 def rect_gap(a, b) -> float:
@@ -151,7 +148,7 @@ class Waypoint:
                 raise ValueError(f"waypoint {name}: {v} um is off the 5 nm grid; allowed: multiples of 0.005 um")
 
 
-def via_stack(x: float, y: float, low: str, high: str, low_along: str = "xy",
+def via_stack(x: float, y: float, low: str, high: str,
               low_pad: tuple[float, float] | None = None) -> list[str]:
     """The vias from layer `low` up to layer `high` at (x, y), with pads on each metal between. low_pad, when
     given, is the (half-width, half-height) of the pad on the lowest metal (so that a via on a narrow pin keeps to
