@@ -496,12 +496,16 @@ no such rail check yet: their operating check judges Vref's window only (Open).
 
 ### The compensation capacitor (comp)
 
-The first extracted runs (commit 4baedd0, rc and KLU) started cleanly at 27 and 85 C but not at -20 C: at tt,
--20 C, 1.8 V and at sf, -20 C, 1.62 V the 1 us and 1 ms ramps printed 200 us. A transient of the extracted
+The first extracted runs, before comp (the layout of commit b90e904: `signoff run signoff/bandgap.toml` at
+6597a71 with KLU, and decks by hand on the extraction of the run at a10a661, 2026-12-25), started cleanly at 27
+and 85 C but not at -20 C: at tt, -20 C, 1.8 V and at sf, -20 C, 1.62 V the 1 us and 1 ms ramps printed 200 us
+(and at ss, 27 C, 1.8 and 1.98 V the 1 us ramp). A transient of the extracted
 netlist at tt, -20 C, 1.8 V showed a limit cycle after the start: Vref 0.61 to 0.75 V, Va 0.15 to 0.80 V,
 VBIASU 0.77 to 1.17 V and the start node 0.1 to 0.7 V, about 3 us a period; the same netlist with every wiring
 resistor shorted (its capacitance only) did the same, and the operating point itself (reached by .op) was stable
-to a 10 mV step on VDD. So the wiring capacitance took the main loop's margin at -20 C. 2 pF from VBIASU to VDD
+to a 10 mV step on VDD. So the extracted capacitance alone (wiring, and the drawn junctions' areas) brings on a
+large-signal limit cycle beside a stable operating point; which loop's margin it takes is not measured (no
+loop-gain bench). 2 pF from VBIASU to VDD
 (an ideal capacitor in a trial deck) gave a clean start in 27.4 us (C only) and 27.6 us (rc); the block now has
 it drawn (comp: 4 lvt units of 6/12 um, gate on VBIASU, drain, source and well on VDD, about 2.4 pF in inversion).
 On the schematic it moved the settle rows to 32.76 us (1 us ramp) and 43.83 us (1 ms ramp), both at sf, -20 C,
