@@ -56,7 +56,7 @@ output IPTAT and a compensation capacitor at the amplifier's output. `make views
 child a subcell placed by the module's floorplan and the nets routed on metal3 and metal4 over the children, the
 filter MIM over the folded resistor string; `make picture` draws its PNG. `signoff run signoff/bandgap.toml`
 passes its drc (Magic and KLayout), lvs, LEF and pex (parasitics rc), and judges every row on the extracted
-netlist; the rows that miss, the area (43,637 um2 against the stretch 30,000), the views and the Pierce amplifier
+netlist; the rows that miss, the area (43,637 um2 against the stretch 30,000; signoff run at commit 9a96888, 2026-12-25), the views and the Pierce amplifier
 stand in `signoff/pending`. Figures and the runs that made them:
 `doc/bandgap.md`, `doc/mirror_pmos_cc.md`, `doc/pair_nmos.md`, `doc/pnp_array.md`, `doc/res_string.md`,
 `doc/mim_array.md`;
