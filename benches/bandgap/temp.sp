@@ -16,8 +16,10 @@
 *   every probed node of the block (VREF, VBIASU, VBIASL, va, vb, ve2, ve3, vy, gp, xp, xm, su) within -0.1 V
 *   and VDD + 0.1 V, the bench prints tc_ppm = 1e6 and dvbe_slope_err_pct = 1e3. A fresh .op that lands off the
 *   rails (the kit resistor model's false solution: on the extracted netlist at sf, 1.8 V, 70 C, vy at 4.09 V
-*   with the PTAT loop's output mirror off and Vref 5 mV low, commit 9a96888) is solved again as a .dc temp
-*   sweep from the point before it; `retried` prints how many points took that second route.
+*   with the PTAT loop's output mirror off and Vref 5 mV low, commit 9a96888) is solved again with gmin at
+*   1e-13 S, and if still off the rails as a .dc temp sweep from the point before it (in .ci/run at 0640c47 that
+*   sweep alone landed on it again, vy at 4.12 V at sf, 1.8 V, 35 C, where gmin at 1e-13 S found vy 0.659 V);
+*   `retried` prints how many second solutions were taken.
 * .nodeset places the inner nodes near the working point, the start-up released (su near 0.1 V): with the
 *   start-up in the block a fresh .op without it still found false solutions at a few points (doc/bandgap.md);
 *   the operating check judges the point found.
@@ -59,8 +61,22 @@ foreach temp_c -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 8
     let w = w + ({$point}.v($nd) gt {$point}.v(vdd) + 0.1) + ({$point}.v($nd) lt -0.1)
   end
   if w > 0
+* a node off the rails (the resistor model's false solution): this point again with gmin at 1e-13 S (ngspice's
+* default is 1e-12 S), which takes the solver another way
+    option gmin = 1e-13
+    op
+    option gmin = 1e-12
+    set point = $curplot
+    setplot $base
+    let retried = retried + 1
+    let w = 0
+    foreach nd vref vbu vbl xdut.va xdut.vb xdut.ve2 xdut.ve3 xdut.vy xdut.gp xdut.xp xdut.xm xdut.su
+      let w = w + ({$point}.v($nd) gt {$point}.v(vdd) + 0.1) + ({$point}.v($nd) lt -0.1)
+    end
+  end
+  if w > 0
     if i > 0
-* a node off the rails (the resistor model's false solution): this point again as a sweep from the last one
+* still off the rails: this point as a .dc temp sweep from the point before it
       dc temp $prev_c $temp_c 5
       set point = $curplot
       setplot $base

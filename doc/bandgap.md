@@ -486,9 +486,12 @@ landed on a false solution of the simulator: the PTAT loop's node vy at 4.09 V, 
 (gp at 1.8 V), Vref 5 mV (in the run, 33 mV) below its neighbours, so the box TC read 411.54 ppm/C. No physical
 circuit reaches it (vy has no path above VDD but the kit resistor model's negative slope, What the simulator did
 on the way), and Vref stayed inside the operating window, so the bench's old check passed it. temp.sp now checks
-every probed node against the rails and solves such a point again as a .dc temp sweep from the point before
-(tests/test_bandgap_benches.py::test_temp_one_point_off_the_rails_prints_failing_values for the figure line); by
-hand on the same extracted deck it took that route once and gave 25.40 ppm/C. `signoff sim signoff/bandgap.toml
+every probed node against the rails and solves such a point again, first with gmin at 1e-13 S, then as a .dc
+temp sweep from the point before (tests/test_bandgap_benches.py::test_temp_one_point_off_the_rails_prints_failing_values
+for the figure line); by hand on the same extracted deck the sweep alone gave 25.40 ppm/C. In `.ci/run` at
+0640c47 the sweep alone was not enough: at sf, 1.8 V, 35 C it landed on the false solution again (vy 4.12 V,
+tc_ppm printed 1e6, the run red); on that run's deck, with signoff's ngspice settings, gmin at 1e-13 S found
+vy 0.659 V and tc_ppm 25.49 ppm/C (one point retried). `signoff sim signoff/bandgap.toml
 temp` on the tree after 9a96888 with the new bench (a fresh extraction, 2026-12-25): all 15 points met, worst
 34.84 ppm/C at fs, 1.62 V, 25.40 at sf, 1.8 V, no point retried (the false solution comes and goes with the
 extracted netlist's order). The dc, line and noise benches have
