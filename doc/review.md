@@ -53,6 +53,7 @@ time (/usr/bin/time).
 | `make check-geometry` (31 cells, the bandgap's 17 children in place; commit 2067003) | 3.3 s wall, 0.05 core-minutes | not budgeted |
 | `signoff run signoff/bandgap.toml` on the layout (parasitics rc; commit 9a96888, 2026-12-25) | 2202 s wall: rebuilt 0 s, lock 2 s, lef 2 s, lvs 10 s, drc 21 s, pex 51 s, spec 1155 s, faults 1044 s (signoff's report) | bandgap rows 60, faults 40 core-minutes: over (rows about 150 core-minutes at 8 at once) |
 | one bandgap bench run on the extracted netlist (rc, 32,563 wiring resistors; tt, 27 C, 1.8 V, ac at 1.62 V; run folders of 9a96888 run again alone, 2026-12-25) | dc 6.3, temp 22.3 (22 fresh .op, the bench before its rail check), line 16.0, noise 45.4 (no KLU: ngspice refuses .noise under it), ac 9.2, startup_1us 44.1, startup_1ms 52.8 core-seconds | dc, ac, noise under 6 s (over: 6.3, 9.2, 45.4); temp and line under 15 s (over: 22.3, 16.0); startup_1us under 20 s (over: 44.1); startup_1ms under 40 s (over: 52.8) |
+| `.ci/run` whole, clean clone, empty HOME (commit e987b4e, 2026-12-25; temp.sp with its gmin retry; at 0640c47 the run was red: tc_box read one false point, doc/bandgap.md) | 2164 s wall, 180.3 core-minutes (10680 s user, 138 s system); SIGNOFF OPEN for the bandgap (noise only), no temp point retried | under 160 core-minutes: over |
 | `.ci/run` whole, clean clone, empty HOME (commit d89d1f4, 2026-12-25; the bandgap on its layout, rc) | 2658 s wall, 223.2 core-minutes (13233 s user, 158 s system); pytest 191 s, the bandgap run: spec 1252 s, faults 1044 s, pex 64 s, drc 28 s, lvs 13 s | under 160 core-minutes: over |
 | `.ci/run` whole, clean clone, empty HOME (commit ce68e9e, 2026-12-25) | 1159 s wall, 73.0 core-minutes (4312 s user, 67 s system) | under 160 core-minutes |
 | `make tc-kit-lib` (15 temp runs on sky130.lib.spice, 6 at once; commit af9b29b) | 65 s wall, 5.4 core-minutes | within the bandgap's rows |
