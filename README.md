@@ -60,7 +60,7 @@ netlist; the rows that miss, the area (43,637 um2 against the stretch 30,000; si
 stand in `signoff/pending`. Figures and the runs that made them:
 `doc/bandgap.md`, `doc/mirror_pmos_cc.md`, `doc/pair_nmos.md`, `doc/pnp_array.md`, `doc/res_string.md`,
 `doc/mim_array.md`;
-the review table of the plan's findings: `doc/review.md`; the second review's cases: `doc/design_review.rst`.
+the review table of the plan's findings: `doc/design_review.rst`.
 
 ## Layout of the repository
 
@@ -72,6 +72,6 @@ the review table of the plan's findings: `doc/review.md`; the second review's ca
     benches/      ngspice decks (benches/primitives/, benches/bandgap/, benches/review/)
     signoff/      configurations, the locked limits copies, pending
     views/        committed hand-over views: bandgap.lef
-    doc/          design notes, review tables, the second review's cases
+    doc/          design notes, the review table
     tests/        pytest (tests marked magic run Magic)
     build/        everything generated (never committed)

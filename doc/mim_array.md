@@ -46,9 +46,9 @@ after the array's own wiring, which was drawn for it: top-plate rails only betwe
 and no metal3 under metal4 of CT. Runs of 2026-12-24 (`signoff sim ... mim`) on earlier drawings: a metal3 sheet
 under the whole field, a rail above every active row and stubs as wide as the plate gave 5.14 %; the same without
 the sheet under the rails (rows 1.1 um apart) 4.99 %, but that drawing broke capm.11 (1.34 um from a plate to
-unrelated metal3), so rows now stand 1.2 um apart. The finding stays listed in doc/review.md (N4).
+unrelated metal3), so rows now stand 1.2 um apart. The finding stays listed in doc/design_review.rst (N4).
 
 ## Not done here
 
 - MIM mismatch and the cap corners (res/cap high/low) are not run: the row asks tt only.
-- The bandgap's filter value (tau = R4 C; doc/design_review.rst case 3 asks a larger C) waits for the bandgap.
+- The bandgap's filter value (tau = R4 C; doc/design_review.rst, C3, asks a larger C) waits for the bandgap.

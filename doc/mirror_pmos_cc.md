@@ -37,7 +37,7 @@ unit, ngspice `.op`, sky130.lib.spice tt, 27 C, VDD 1.8 V, run on 2026-12-24 (a 
 | 6 / 6 | pfet_01v8 | not printed | 1.195 | not printed |
 
 gm/I = 7.8 sits just inside the noise budget's strong-inversion bound (gm/I <= 8). The VSG of 1.27 V is well above
-the 0.75 V of the plan's headroom stack (design review DR8); doc/review.md lists this as finding N1 for the
+the 0.75 V of the plan's headroom stack (design review DR8); doc/design_review.rst lists this as finding N1 for the
 bandgap.
 
 Unit area was chosen from the stretch row mirror_mismatch (40 fixed-seed samples at tt; `signoff sim
