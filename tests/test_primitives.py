@@ -2,17 +2,21 @@
 
 No Magic here. The kit's generator defaults are read from $PDK_ROOT's sky130A.tcl, as the library does.
 """
+import re
 from fractions import Fraction
 
 import pytest
 
 from pigment_ring import designs, magic
+from pigment_ring.primitives import mos_units
 from pigment_ring.primitives.mirror_pmos_cc import DUMMY, MirrorPmosCC, centroid_pattern
+from pigment_ring.primitives.pair_nmos import PairNmos
 from pigment_ring.primitives.rings import RingNwell
 from pigment_ring.spice import device_lines, subckt_ports
 
 PFET = "sky130_fd_pr__pfet_01v8"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
+NFET = "sky130_fd_pr__nfet_01v8"
 
 
 def kit_minimum(key, device=PFET):
@@ -288,10 +292,98 @@ def test_missing_design_file_fails(tmp_path):
         designs.load(tmp_path / "none.toml")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (doc/bandgap.md, Findings): mirror_pmos_cc checks L against the "
-                                       "generator's minimum only, and the kit's lvt model bins stop at 20 um")
 def test_an_lvt_unit_longer_than_the_kits_model_bins_is_refused():
-    """The kit's pfet_01v8_lvt bins end at L = 20 um (lmax 20.0005 um): L = 20.5 um draws, then fails in ngspice
-    with 'could not find a valid modelname'; the library should refuse it, naming l."""
-    with pytest.raises(ValueError, match=r"^l: 20.5"):
+    """The kit's pfet_01v8_lvt bins of signoff's model set (libs.tech/combined) end at L = 20.2 um: L = 20.5 um
+    would draw, then fail in ngspice with 'could not find a valid modelname'; the library refuses it, naming l."""
+    with pytest.raises(ValueError, match=r"^l: 20.5 um is past the kit's model bins of sky130_fd_pr__pfet_01v8_lvt; "
+                                         r"allowed: 0.35 to 20.2 um \(no bin in libs.tech/combined/"):
         MirrorPmosCC(device="sky130_fd_pr__pfet_01v8_lvt", w=6.0, l=20.5, branches=("A", "B", "C"), units=(2, 1, 2))
+
+
+# ---- the kit's model bins, read from its model files -----------------------------------------------------------
+
+def kit_bin_top(device, key):
+    """The largest size that every model file of `device` still bins."""
+    return min(max(getattr(b, key) for b in mos_units.model_bins(path, device))
+               for path in mos_units.model_files(device))
+
+
+def lvt_mirror(**size):
+    return MirrorPmosCC(device=PFET_LVT, branches=("A", "B", "C"), units=(2, 1, 2), **size)
+
+
+def nfet_pair(**size):
+    return PairNmos(**size)
+
+
+UNITS = [(PFET_LVT, lvt_mirror), (NFET, nfet_pair)]
+
+
+@pytest.mark.parametrize("device,make", UNITS)
+def test_the_longest_bins_l_is_taken_and_5_nm_past_it_is_refused(device, make):
+    top = kit_bin_top(device, "lmax")
+    assert top == 20.2
+    assert make(w=6.0, l=top).l == top
+    with pytest.raises(ValueError, match=rf"^l: 20.205 um is past the kit's model bins of {device}; allowed: 0.\d+ "
+                                         rf"to 20.2 um \(no bin in libs.tech/combined/continuous/models_fet.spice\)$"):
+        make(w=6.0, l=round(top + 0.005, 3))
+
+
+@pytest.mark.parametrize("device,make", UNITS)
+def test_the_widest_bins_w_is_taken_and_5_nm_past_it_is_refused(device, make):
+    top = kit_bin_top(device, "wmax")
+    assert top == 100.0
+    assert make(w=top, l=2.0).w == top
+    with pytest.raises(ValueError, match=rf"^w: 100.005 um is past the kit's model bins of {device}; allowed: "
+                                         rf"0.42 to 100 um \(no bin in libs.ref/sky130_fd_pr/spice/{device}__tt."):
+        make(w=round(top + 0.005, 3), l=2.0)
+
+
+def test_the_bins_come_from_combined_and_each_ngspice_corner_and_are_read_once():
+    paths = mos_units.model_files(PFET_LVT)
+    assert [p.name for p in paths] == ["models_fet.spice"] + [f"{PFET_LVT}__{c}.pm3.spice"
+                                                              for c in ("tt", "ss", "ff", "sf", "fs")]
+    lvt_mirror(w=6.0, l=12.0)
+    misses = mos_units.model_bins.cache_info().misses
+    lvt_mirror(w=6.0, l=12.0)
+    assert mos_units.model_bins.cache_info().misses == misses
+
+
+def fake_model_file(tmp_path, monkeypatch, text):
+    path = tmp_path / "fake.pm3.spice"
+    if text is not None:
+        path.write_text(text)
+    monkeypatch.setattr(mos_units, "model_files", lambda device: (path,))
+    return path
+
+
+def test_a_missing_model_file_fails_naming_it(tmp_path, monkeypatch):
+    path = fake_model_file(tmp_path, monkeypatch, None)
+    with pytest.raises(magic.MagicError, match=rf"^the kit's model file is missing: {re.escape(str(path))}$"):
+        lvt_mirror(w=6.0, l=12.0)
+
+
+@pytest.mark.parametrize("text,message", [
+    ("* no subcircuit here\n", r"has no .model bins in the kit's model file"),
+    (f".subckt {PFET_LVT} d g s b\n.ends\n", r"has no .model bins in the kit's model file"),
+    (f".subckt {PFET_LVT} d g s b\n.model m.0 pmos\n+ lmin = 3.5e-07 lmax = {{lx}}\n+ wmin = 4.2e-07 wmax = 1e-4\n"
+     ".ends\n", r"the model card m.0 of sky130_fd_pr__pfet_01v8_lvt has no number for lmax in the kit's model file"),
+    (f".subckt {PFET_LVT} d g s b\n.model m.0 pmos\n+ lmin = 3.5e-07 lmax = 2e-05 wmin = 4.2e-07\n.ends\n",
+     r"the model card m.0 of sky130_fd_pr__pfet_01v8_lvt has no number for wmax in the kit's model file"),
+])
+def test_a_garbled_model_file_fails_naming_it(tmp_path, monkeypatch, text, message):
+    path = fake_model_file(tmp_path, monkeypatch, text)
+    with pytest.raises(ValueError, match=rf"^device: .*{message} {re.escape(str(path))}$"):
+        lvt_mirror(w=6.0, l=12.0)
+
+
+def test_a_fake_model_file_with_a_gap_in_l_states_the_range_at_this_w(tmp_path, monkeypatch):
+    card = "+ lmin = {} lmax = {} wmin = {} wmax = {}\n"
+    fake_model_file(tmp_path, monkeypatch, f".subckt {PFET_LVT} d g s b\n"
+                    f".model m.0 pmos\n{card.format('3.5e-7', '2e-5', '5e-6', '1e-4')}"
+                    f".model m.1 pmos\n{card.format('3.5e-7', '8e-6', '4.2e-7', '5e-6')}"
+                    f".model m.2 pmos\n{card.format('1e-5', '2e-5', '4.2e-7', '5e-6')}.ends\n")
+    assert lvt_mirror(w=6.0, l=9.0).l == 9.0
+    with pytest.raises(ValueError, match=r"^l: 9.0 um is past the kit's model bins of sky130_fd_pr__pfet_01v8_lvt; "
+                                         r"allowed at w = 4.0 um: 0.35 to 8 um or 10 to 20 um \(no bin in "):
+        lvt_mirror(w=4.0, l=9.0)

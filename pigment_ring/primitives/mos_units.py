@@ -8,7 +8,10 @@ test tests/test_magic.py::test_unit_geometry_matches_generator compares them wit
 """
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass
+from functools import lru_cache, reduce
+from pathlib import Path
 
 from .. import magic
 
@@ -93,8 +96,102 @@ def dummy_row_rails(g: UnitGeometry, y: float, x1: float, x2: float) -> list[str
     return lines
 
 
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+EPS = 1e-9
+
+
+@dataclass(frozen=True)
+class ModelBin:
+    """The (W, L) range of one `.model` card of a device, in um, edges included (as ngspice takes them)."""
+    lmin: float
+    lmax: float
+    wmin: float
+    wmax: float
+
+    def span(self, axis: str) -> tuple[float, float]:
+        return (self.wmin, self.wmax) if axis == "w" else (self.lmin, self.lmax)
+
+
+def model_files(device: str) -> tuple[Path, ...]:
+    """The kit's model files that ngspice reads for `device`: libs.tech/combined (signoff's model set) and each
+    corner of libs.tech/ngspice/sky130.lib.spice (its libs.ref pm3 file)."""
+    kit = magic.pdk_root() / "sky130A"
+    spice = kit / "libs.ref" / "sky130_fd_pr" / "spice"
+    return (kit / "libs.tech" / "combined" / "continuous" / "models_fet.spice",
+            *(spice / f"{device}__{corner}.pm3.spice" for corner in CORNERS))
+
+
+@lru_cache(maxsize=None)
+def model_bins(path: Path, device: str) -> tuple[ModelBin, ...]:
+    """The bins of the `.model` cards in `device`'s subcircuit of one model file, read now."""
+    if not path.is_file():
+        raise magic.MagicError(f"the kit's model file is missing: {path}")
+    text = path.read_text(errors="replace")
+    block = re.search(r"^\.subckt\s+%s\s.*?^\.ends\b" % re.escape(device), text, re.S | re.M | re.I)
+    cards = re.findall(r"^\.model\s.*?(?=^\.|\Z)", block.group(0), re.S | re.M | re.I) if block else []
+    if not cards:
+        raise ValueError(f"device: {device} has no .model bins in the kit's model file {path}")
+    bins = []
+    for card in cards:
+        body = "\n".join(line for line in card.splitlines() if not line.startswith("*"))
+        size = {}
+        for key in ("lmin", "lmax", "wmin", "wmax"):
+            found = re.search(rf"\b{key}\s*=\s*({NUMBER})(?=\s|$)", body, re.I)
+            if not found:
+                raise ValueError(f"device: the model card {card.split()[1]} of {device} has no number for {key} "
+                                 f"in the kit's model file {path}")
+            size[key] = round(float(found.group(1)) * 1e6, 6)
+        bins.append(ModelBin(**size))
+    return tuple(bins)
+
+
+def _spans(bins: tuple[ModelBin, ...], axis: str, at: float | None = None) -> list[tuple[float, float]]:
+    """The merged spans of `axis` ('w' or 'l') over the bins, or over those that hold the other size `at`."""
+    other = "l" if axis == "w" else "w"
+    picked = sorted(b.span(axis) for b in bins
+                    if at is None or b.span(other)[0] - EPS <= at <= b.span(other)[1] + EPS)
+    merged: list[tuple[float, float]] = []
+    for lo, hi in picked:
+        if merged and lo <= merged[-1][1] + EPS:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], hi))
+        else:
+            merged.append((lo, hi))
+    return merged
+
+
+def _common(a: list[tuple[float, float]], b: list[tuple[float, float]]) -> list[tuple[float, float]]:
+    return [(max(a1, b1), min(a2, b2)) for a1, a2 in a for b1, b2 in b if max(a1, b1) <= min(a2, b2) + EPS]
+
+
+def _inside(spans: list[tuple[float, float]], value: float) -> bool:
+    return any(lo - EPS <= value <= hi + EPS for lo, hi in spans)
+
+
+def _shown(path: Path) -> str:
+    kit = magic.pdk_root() / "sky130A"
+    return str(path.relative_to(kit)) if path.is_relative_to(kit) else str(path)
+
+
+def check_bins(field_prefix: str, device: str, w: float, l: float) -> None:
+    """Refuse a unit whose (W, L) falls in no model bin of one of `device`'s model files (nf = 1, so W is the
+    finger's width): ngspice would stop with 'could not find a valid modelname'."""
+    files = {path: model_bins(path, device) for path in model_files(device)}
+    for axis, value, at in (("w", w, None), ("l", l, w)):
+        allowed = reduce(_common, (_spans(bins, axis, at) for bins in files.values()))
+        if _inside(allowed, value):
+            continue
+        anywhere = reduce(_common, (_spans(bins, axis) for bins in files.values()))
+        where = "" if allowed == anywhere else f" at w = {w} um"
+        shown = " or ".join(f"{lo:g} to {hi:g} um" for lo, hi in allowed) or "none"
+        missed = ", ".join(_shown(p) for p, bins in files.items() if not _inside(_spans(bins, axis, at), value))
+        raise ValueError(f"{field_prefix}{axis}: {value} um is past the kit's model bins of {device}; allowed{where}: "
+                         f"{shown} (no bin in {missed})")
+
+
 def check_size(field_prefix: str, device: str, w: float, l: float) -> dict[str, str]:
-    """Validate a unit's W and L against the kit generator's own minimums, read from sky130A.tcl now.
+    """Validate a unit's W and L against the kit generator's own minimums, read from sky130A.tcl now, and against
+    the kit's model bins, read from its model files (check_bins).
 
     Magic's generator would clamp a size below its minimum with only a stderr line (design review DR6), so a
     parameter set outside the range is refused here, naming the field, the value and the allowed range.
@@ -108,6 +205,7 @@ def check_size(field_prefix: str, device: str, w: float, l: float) -> dict[str, 
             raise ValueError(f"{name}: {value} um is below the kit's minimum; allowed: >= {low} um ({device})")
         if not on_grid(value):
             raise ValueError(f"{name}: {value} um is off the 5 nm grid; allowed: multiples of 0.005 um")
+    check_bins(field_prefix, device, w, l)
     return defaults
 
 

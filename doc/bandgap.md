@@ -534,12 +534,13 @@ points, 10 mV; commit 6dd62d1) 27.2.
 
 ## Findings
 
-- The kit's lvt PMOS model bins stop at L = 20 um (sky130_fd_pr__pfet_01v8_lvt.pm3.spice: the longest bin has
-  lmax = 20.0005 um), and nothing in the library refuses a longer L: mirror_pmos_cc validates L against the
-  generator's minimum only, so L = 20.5 um would pass validation and fail in ngspice with 'could not find a valid
-  modelname'. The amplifier load uses 20 um. A listed miss: tests/test_primitives.py::
-  test_an_lvt_unit_longer_than_the_kits_model_bins_is_refused fails (marked xfail, strict, so CI prints it and
-  passes) until mirror_pmos_cc refuses it.
+- The kit's lvt PMOS model bins stop at L = 20.2 um in signoff's model set (libs.tech/combined/continuous/
+  models_fet.spice; the libs.ref pm3 files of libs.tech/ngspice/sky130.lib.spice bin L up to 100 um), and a longer
+  unit would draw, then fail in ngspice with 'could not find a valid modelname'. The library now refuses it:
+  mirror_pmos_cc and pair_nmos check W and L against every bin (lmin, lmax, wmin, wmax) of the device's model files,
+  read at run time (mos_units.check_size), and name the field, the value and the allowed range (pfet_01v8_lvt: L 0.35
+  to 20.2 um, W 0.42 to 100 um; nfet_01v8: L 0.15 to 20.2 um, W 0.42 to 100 um). The amplifier load uses 20 um.
+  tests/test_primitives.py::test_an_lvt_unit_longer_than_the_kits_model_bins_is_refused passes.
 - signoff notes that resistors were typical in every run (no corner sets res): the rows see no resistor corner.
 - Tight tolerances (`reltol=1e-6 vntol=1e-9 abstol=1e-14`) in every bench: with ngspice's reltol of 1e-3 the
   core's solution moved by up to 0.7 mV from point to point.
