@@ -190,8 +190,8 @@ def test_a_sensor_load_of_4_to_2_is_taken(bandgap):
 
 
 def test_a_switch_with_a_tail_row_is_refused(bandgap):
-    tailed = dataclasses.replace(bandgap.su_switch, tail_units=2)
-    with pytest.raises(ValueError, match=r"^su_switch: tail_units 2; allowed: 0"):
+    tailed = dataclasses.replace(bandgap.su_switch, tail_units=4)
+    with pytest.raises(ValueError, match=r"^su_switch: tail_units 4; allowed: 0"):
         dataclasses.replace(bandgap, su_switch=tailed)
 
 

@@ -1,9 +1,4 @@
-"""The bandgap's layout writer (pigment_ring/blocks/layout.py and Bandgap.places/routing): the floorplan refuses
-children that come too close or a plate larger than what it covers, a path between two layers gets its via
-stack, waypoints off the grid, diagonal or on an unknown layer are refused, the router keeps columns of different
-nets apart and off the children's own metal3, and picks a trunk track the same way whatever order the tracks come
-in. Drawing, DRC and LVS of the block are signoff's (signoff/bandgap.toml) and the geometry check's
-(tests/test_geometry.py)."""
+"""The bandgap's layout writer: floorplan, shared rings and router."""
 from __future__ import annotations
 
 import dataclasses
@@ -13,9 +8,10 @@ import pytest
 
 from pigment_ring import designs
 from pigment_ring.blocks import bandgap as bandgap_module
-from pigment_ring.blocks.layout import (GAP, PITCH, Pin, Place, Router, Waypoint, check_floorplan, painted, path,
-                                        rect_gap, via_stack)
-from pigment_ring.primitives import MimArray, PairNmos
+from pigment_ring.blocks.layout import (GAP, INNER_CLEAR, INNER_GAP, LATCHUP_MAX, PITCH, TAP_HALF, Pin, Place,
+                                        Router, SharedRing, Waypoint, check_floorplan, painted, path, rect_gap,
+                                        ring_round, via_stack)
+from pigment_ring.primitives import MimArray, MirrorPmosCC, PairNmos
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -61,16 +57,114 @@ def test_the_block_refuses_a_filter_larger_than_the_string(block):
 
 def test_the_floorplan_keeps_every_child_apart_and_the_filter_over_the_string(block):
     places = {p.role: p for p in block.places()}
+    rings = block.rings()
     assert set(places) == set(block.roles)
     f, r = places["filter"].box, places["res"].box
     assert r[0] <= f[0] and r[1] <= f[1] and f[2] <= r[2] and f[3] <= r[3]
+    ring_of = {role: ring for ring in rings for role in ring.roles}
     roles = [k for k in places if k != "filter"]
     for i, a in enumerate(roles):
         for b in roles[i + 1:]:
-            assert rect_gap(places[a].box, places[b].box) >= GAP - 1e-9, (a, b)
+            if a in ring_of and ring_of.get(b) is ring_of[a]:
+                assert rect_gap(places[a].box, places[b].box) >= INNER_GAP - 1e-9, (a, b)
+            else:
+                box_a = ring_of[a].box if a in ring_of else places[a].box
+                box_b = ring_of[b].box if b in ring_of else places[b].box
+                assert rect_gap(box_a, box_b) >= GAP - 1e-9, (a, b)
+    # every MOS child inside one shared ring, within the latch-up distance of its tap
+    mos = [role for role in roles if isinstance(places[role].cell, (MirrorPmosCC, PairNmos))]
+    assert sorted(mos) == sorted(ring_of)
+    for role in mos:
+        assert ring_of[role].reach(places[role].box) < LATCHUP_MAX
     # the PNP field on the block's centre line, within one child's width
     px1, _, px2, _ = places["pnp"].box
     assert abs((px1 + px2) / 2) < 30.0
+
+
+def ringless_at(role, x, y):
+    return Place(role, PairNmos(name=role, ring=False), x, y)
+
+
+def test_a_child_placed_across_a_shared_rings_edge_is_refused():
+    a = ringless_at("a", 0.0, 0.0)
+    b = ringless_at("b", round(a.box[2] + INNER_GAP, 3), 0.0)
+    ring = ring_round("ring_n", "p", [a, b])
+    check_floorplan([a, b], {}, rings=(ring,))
+    x1, y1, x2, y2 = ring.line
+    for line in ((x1 + 0.5, y1, x2, y2), (x1, y1, x2 - 0.5, y2), (x1, y1 + 0.5, x2, y2), (x1, y1, x2, y2 - 0.5)):
+        narrow = SharedRing("ring_n", "p", ("a", "b"), line)
+        with pytest.raises(ValueError, match=r"floorplan: [ab] .* lies across ring ring_n .*allowed: inside it, "
+                                             r"0.3 um or more from its centre line"):
+            check_floorplan([a, b], {}, rings=(narrow,))
+    # just inside the clearance: accepted
+    snug = SharedRing("ring_n", "p", ("a", "b"), (round(a.box[0] - INNER_CLEAR, 3), y1, x2, y2))
+    check_floorplan([a, b], {}, rings=(snug,))
+
+
+def test_children_inside_one_ring_need_the_inner_gap_only():
+    a = ringless_at("a", 0.0, 0.0)
+    w = a.box[2] - a.box[0]
+    b = ringless_at("b", round(w + INNER_GAP, 3), 0.0)
+    check_floorplan([a, b], {}, rings=(ring_round("r", "p", [a, b]),))
+    for first, second in ((a, b), (b, a)):
+        close = ringless_at(second.role, round(w + INNER_GAP - 0.005, 3), 0.0) if second is b else second
+        places = [first, close] if second is b else [close, first]
+        if second is b:
+            with pytest.raises(ValueError, match=r"0.495 um apart \(too close\); allowed: 0.5 um or more apart"):
+                check_floorplan(places, {}, rings=(ring_round("r", "p", places),))
+    # a child outside the ring keeps the full gap from the ring's box
+    ring = ring_round("r", "p", [a, b])
+    outside = pair_at("c", round(ring.box[2] + GAP - 0.005, 3), 0.0)
+    with pytest.raises(ValueError, match=r"floorplan: .*\(in ring r\).* \(too close\); allowed: 2.0 um"):
+        check_floorplan([a, b, outside], {}, rings=(ring,))
+
+
+def test_a_child_past_the_latchup_distance_of_its_ring_is_refused():
+    tall = ringless_at("a", 0.0, 0.0)
+    x1, y1, x2, y2 = tall.box
+    # the ring's tap 15 um from the box's middle in y, 0.005 um nearer: accepted; at 15 um: refused
+    mid = (y1 + y2) / 2
+    for reach, ok in ((round(LATCHUP_MAX - 0.005, 3), True), (LATCHUP_MAX, False)):
+        d = reach + TAP_HALF
+        line = (round(x1 - 40, 3), round(mid - d, 3), round(x2 + 40, 3), round(mid + d, 3))
+        ring = SharedRing("r", "p", ("a",), line)
+        assert ring.reach(tall.box) == pytest.approx(reach)
+        if ok:
+            check_floorplan([tall], {}, rings=(ring,))
+        else:
+            with pytest.raises(ValueError, match=r"reaches 15.0 um from the tap of ring r; allowed: under 15.0 um"):
+                check_floorplan([tall], {}, rings=(ring,))
+
+
+def test_reach_is_the_furthest_point_from_the_tap_in_both_axes():
+    ring = SharedRing("r", "p", ("a",), (0.0, 0.0, 100.0, 20.0))
+    # a box over the ring's middle: 10 um (less the tap's half) to the top and bottom
+    assert ring.reach((40.0, 5.0, 60.0, 15.0)) == pytest.approx(10.0 - TAP_HALF)
+    # a box in a corner: its inner corner is the furthest point
+    assert ring.reach((1.0, 1.0, 3.0, 4.0)) == pytest.approx(3.0 - TAP_HALF)
+    assert ring.reach((97.0, 16.0, 99.0, 19.0)) == pytest.approx(3.0 - TAP_HALF)
+
+
+def test_a_mos_child_must_sit_in_exactly_the_ring_its_parameters_say(block):
+    ringed = dataclasses.replace(block.amp_pair, ring=True, dummies="rows")
+    with pytest.raises(ValueError, match=r"^amp_pair: ring true but placed inside a shared ring; allowed: ring = "
+                                         r"false inside one"):
+        dataclasses.replace(block, amp_pair=ringed).places()
+    with pytest.raises(ValueError, match=r"floorplan: amp_pair is inside rings .* and .*; allowed: one"):
+        first = ring_round("one", "p", [pair_at("amp_pair", 0.0, 0.0)])
+        check_floorplan([ringless_at("amp_pair", 0.0, 0.0)], {}, rings=(first, first))
+
+
+def test_a_shared_ring_of_unknown_kind_is_refused():
+    with pytest.raises(ValueError, match=r"ring r: kind 'x'; allowed: n \(n\+ tap in n-well\) or p \(p\+ tap\)"):
+        SharedRing("r", "x", ("a",), (0.0, 0.0, 10.0, 10.0))
+
+
+def test_each_shared_ring_is_routed_to_its_supply(block):
+    lines, _ = block.routing()
+    for ring in block.rings():
+        net = "VDD" if ring.kind == "n" else "VSS"
+        assert any(line == f"# {net}: {ring.name} (metal1)" for line in lines), ring.name
 
 
 def test_a_path_between_two_layers_gets_its_via_stack():

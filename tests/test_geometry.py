@@ -215,6 +215,25 @@ def test_every_cell_that_views_draws_passes(tmp_path, root, monkeypatch):
     assert any(f.startswith("FAIL bandgap: floorplan: amp_tail") and f.endswith("overlap") or
                f.startswith("FAIL bandgap: floorplan: pnp") and f.endswith("overlap") for f in findings), findings
     assert any(f.startswith("FAIL bandgap: ring:") for f in findings), findings
+    # the same block with a 0.5 um gap cut in one shared ring's tap on its bottom side (a copy of its GDS)
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "build" / "gds" / "bandgap.gds"))
+    top = layout.cell("bandgap")
+    ring = block.rings()[0]
+    x1, y1, x2, _ = ring.line
+    xc, dbu = (x1 + x2) / 2, layout.dbu
+    cut = kdb.Region(kdb.Box(round((xc - 0.25) / dbu), round((y1 - 1.0) / dbu), round((xc + 0.25) / dbu),
+                             round((y1 + 1.0) / dbu)))
+    tap = layout.layer(65, 44)
+    kept = kdb.Region(top.shapes(tap)) - cut
+    top.shapes(tap).clear()
+    top.shapes(tap).insert(kept)
+    cut_gds = tmp_path / "cut.gds"
+    layout.write(str(cut_gds))
+    findings = geometry.check_block("bandgap", block, cut_gds)
+    assert findings == [f"FAIL bandgap: ring: shared ring {ring.name}'s "
+                        f"{'p+ tap' if ring.kind == 'p' else 'n+ tap in n-well'} band is not closed (its tap region "
+                        f"has no hole)"], findings
 
 
 def draw(tmp_path, cell):

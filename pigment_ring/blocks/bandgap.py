@@ -44,7 +44,7 @@ from dataclasses import dataclass
 from fractions import Fraction
 
 from .. import magic
-from .layout import GAP, PITCH, Pin, Place, Router, check_floorplan, grow
+from .layout import GAP, INNER_GAP, PITCH, Pin, Place, Router, SharedRing, check_floorplan, grow, ring_margin, ring_round
 from ..primitives import MimArray, MirrorPmosCC, PairNmos, PnpArray, ResString
 from ..primitives.params import check_name
 from ..spice import render
@@ -77,13 +77,22 @@ ROLES = {
 }
 
 
-# The floorplan: shelves from the bottom, each a row of stacks (roles from the bottom) left to right, centred on
-# the block's centre line, GAP apart. The filter MIM lies over the resistor string (OVER), centred on it.
+@dataclass(frozen=True)
+class Group:
+    """Ringless children inside one shared ring: n (n+ tap in n-well) or p (p+ tap), stacks left to right."""
+    name: str
+    kind: str
+    stacks: tuple[tuple[str, ...], ...]
+
+
+# The floorplan: shelves from the bottom, each a row of stacks (roles from the bottom) or shared-ring groups left
+# to right, centred on the block's centre line, GAP apart. The filter MIM lies over the resistor string (OVER).
 FLOORPLAN = (
     (("res",),),
-    (("amp_bias",), ("amp_pair",), ("amp_tail",), ("pnp",), ("ptat_pair",), ("su_sense",), ("comp",)),
-    (("mirror",), ("cascode",), ("ptat_out", "su_pullup")),
-    (("amp_load", "ptat_load"), ("su_switch", "su_load")),
+    (Group("ring_amp", "p", (("amp_tail",), ("amp_pair",), ("ptat_pair",))), ("pnp",),
+     Group("ring_start", "p", (("su_switch", "su_sense"),))),
+    (Group("ring_mirror", "n", (("mirror",), ("cascode",), ("comp", "su_pullup", "amp_bias"))),),
+    (Group("ring_loads", "n", (("amp_load", "ptat_load"), ("su_load", "ptat_out"))),),
 )
 OVER = {"filter": ("res",)}
 MIM_CLEAR = 1.2          # metal3 of the block's wiring stays this far (plus its spacing) from the MIM's field, so
@@ -95,9 +104,9 @@ NET_ORDER = ("VREF", "va", "vb", "ve2", "ve3", "vy", "VBIASU", "VBIASL", "pa", "
 STRAP = 2.0              # width of the VDD and VSS trunks (under 3 um, so the plain metal4 spacing holds)
 
 
-def outline(places: list[Place]) -> tuple[float, float, float, float]:
-    """The box round every child's box."""
-    boxes = [p.box for p in places]
+def outline(places: list[Place], rings: tuple[SharedRing, ...] = ()) -> tuple[float, float, float, float]:
+    """The box round every child's box and every shared ring."""
+    boxes = [p.box for p in places] + [r.box for r in rings]
     return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
 
 
@@ -285,40 +294,80 @@ class Bandgap:
         return "".join(child.netlist() + "\n" for child in self.children) + self.subckt()
 
     # ---- layout -------------------------------------------------------------------------------------------
-    def places(self) -> list[Place]:
-        """Every child's place by FLOORPLAN, and the filter over the string; refused if two come too close."""
+    def plan(self) -> tuple[list[Place], tuple[SharedRing, ...]]:
+        """Every child's place by FLOORPLAN with the filter over the string, and the shared rings; refused if two
+        come too close or a child leaves its ring."""
+        def stack_size(stack, gap):
+            cells = [getattr(self, role) for role in stack]
+            w = max(c.bbox[2] - c.bbox[0] for c in cells)
+            h = sum(c.bbox[3] - c.bbox[1] for c in cells) + gap * (len(cells) - 1)
+            return round(w, 3), round(h, 3)
+
         shelves, y = [], 0.0
         for shelf in FLOORPLAN:
-            stacks = []
-            for stack in shelf:
-                cells = [(role, getattr(self, role)) for role in stack]
-                w = max(c.bbox[2] - c.bbox[0] for _, c in cells)
-                h = sum(c.bbox[3] - c.bbox[1] for _, c in cells) + GAP * (len(cells) - 1)
-                stacks.append((cells, round(w, 3), round(h, 3)))
-            width = sum(w for _, w, _ in stacks) + GAP * (len(stacks) - 1)
-            height = max(h for _, _, h in stacks)
-            shelves.append((stacks, width, height, y))
+            items = []
+            for item in shelf:
+                if isinstance(item, Group):
+                    sizes = [stack_size(s, INNER_GAP) for s in item.stacks]
+                    m = ring_margin(item.kind)
+                    w = sum(sw for sw, _ in sizes) + INNER_GAP * (len(sizes) - 1) + 2 * m
+                    h = max(sh for _, sh in sizes) + 2 * m
+                    items.append((item, round(w, 3), round(h, 3)))
+                else:
+                    items.append((item, *stack_size(item, GAP)))
+            width = sum(w for _, w, _ in items) + GAP * (len(items) - 1)
+            height = max(h for _, _, h in items)
+            shelves.append((items, width, height, y))
             y = round(y + height + GAP, 3)
-        out = []
-        for stacks, width, height, y0 in shelves:
+
+        def place_stack(stack, x, y0, w, gap):
+            out, yy = [], y0
+            for role in stack:
+                cell = getattr(self, role)
+                cw = cell.bbox[2] - cell.bbox[0]
+                out.append(Place(role, cell, magic.snap(x + (w - cw) / 2), magic.snap(yy)))
+                yy = round(yy + cell.bbox[3] - cell.bbox[1] + gap, 3)
+            return out
+
+        out, rings = [], []
+        for items, width, height, y0 in shelves:
             x = magic.snap(-width / 2)
-            for cells, w, h in stacks:
-                yy = y0
-                for role, cell in cells:
-                    cw = cell.bbox[2] - cell.bbox[0]
-                    out.append(Place(role, cell, magic.snap(x + (w - cw) / 2), magic.snap(yy)))
-                    yy = round(yy + cell.bbox[3] - cell.bbox[1] + GAP, 3)
+            for item, w, h in items:
+                if isinstance(item, Group):
+                    m = ring_margin(item.kind)
+                    xx, members = round(x + m, 3), []
+                    for stack in item.stacks:
+                        sw, _ = stack_size(stack, INNER_GAP)
+                        members += place_stack(stack, xx, round(y0 + m, 3), sw, INNER_GAP)
+                        xx = round(xx + sw + INNER_GAP, 3)
+                    out += members
+                    rings.append(ring_round(item.name, item.kind, members))
+                else:
+                    out += place_stack(item, x, y0, w, GAP)
                 x = round(x + w + GAP, 3)
         res = next(p for p in out if p.role == "res")
         fw, fh = self.filter.bbox[2], self.filter.bbox[3]
         rx1, ry1, rx2, ry2 = res.box
         out.append(Place("filter", self.filter, magic.snap((rx1 + rx2) / 2 - fw / 2), magic.snap((ry1 + ry2) / 2 - fh / 2)))
-        check_floorplan(out, OVER)
-        return out
+        # a MOS child needs a tap for its well or substrate: its own ring, or the shared ring it sits in
+        for p in out:
+            inside = any(p.role in r.roles for r in rings)
+            if isinstance(p.cell, (MirrorPmosCC, PairNmos)) and p.cell.ring == inside:
+                raise ValueError(f"{p.role}: ring {str(p.cell.ring).lower()} but placed "
+                                 f"{'inside' if inside else 'outside'} a shared ring; allowed: ring = "
+                                 f"{str(not inside).lower()} {'inside' if inside else 'outside'} one")
+        check_floorplan(out, OVER, rings=tuple(rings))
+        return out, tuple(rings)
+
+    def places(self) -> list[Place]:
+        return self.plan()[0]
+
+    def rings(self) -> tuple[SharedRing, ...]:
+        return self.plan()[1]
 
     @property
     def outline(self) -> tuple[float, float, float, float]:
-        return outline(self.places())
+        return outline(*self.plan())
 
     def nets(self) -> dict[str, list[tuple[str, str]]]:
         """Each block net with its (role, port) pins, in the instances' order."""
@@ -328,9 +377,9 @@ class Bandgap:
                 out.setdefault(inst.nets[port], []).append((inst.inst, port))
         return out
 
-    def routing(self, placed: list[Place] | None = None) -> tuple[list[str], dict]:
-        """The Tcl lines of every net's wiring, and the block's port pins (its trunks); `placed` is places()."""
-        placed = placed or self.places()
+    def routing(self, plan: tuple[list[Place], tuple[SharedRing, ...]] | None = None) -> tuple[list[str], dict]:
+        """The Tcl lines of every net's wiring, and the block's port pins (its trunks); `plan` is plan()."""
+        placed, rings = plan or self.plan()
         places = {p.role: p for p in placed}
         filt = places["filter"]
         fx1, fy1, fx2, fy2 = filt.box
@@ -339,7 +388,7 @@ class Bandgap:
         for p in places.values():
             if p.role != "filter":
                 obstacles3 += p.metal()
-        ox1, oy1, ox2, oy2 = outline(placed)
+        ox1, oy1, ox2, oy2 = outline(placed, rings)
         first = magic.snap(fy2 + MIM_CLEAR + 1.0)
         tracks = [round(first + i * PITCH, 3) for i in range(int((oy2 - first) / PITCH) + 1)]
         router = Router(obstacles3=obstacles3, obstacles4=[keep_out], track_ys=tracks)
@@ -360,9 +409,13 @@ class Bandgap:
             for role, port in ends:
                 if role == "filter":
                     pins.setdefault(net, []).append(ct if port == "CT" else cb)
-                else:
+                elif port in places[role].cell.pins():
                     layer, rect = places[role].pin(port)
                     pins.setdefault(net, []).append(Pin(f"{role} {port}", layer, rect))
+        # each shared ring on its supply: the n-well rings on VDD, the p-tap rings on VSS
+        for ring in rings:
+            layer, rect = ring.pin()
+            pins.setdefault("VDD" if ring.kind == "n" else "VSS", []).append(Pin(f"{ring.name}", layer, rect))
         unknown = [n for n in pins if len(pins[n]) > 1 and n not in NET_ORDER]
         if unknown:
             raise ValueError(f"nets: {unknown} have no place in NET_ORDER; allowed: {list(NET_ORDER)}")
@@ -379,10 +432,13 @@ class Bandgap:
 
     def body(self) -> list[str]:
         lines = ["# the children, each drawn by its own primitive, placed by the floorplan"]
-        placed = self.places()
+        plan = self.plan()
+        placed, rings = plan
         for p in placed:
             lines += p.tcl()
-        wiring, trunks = self.routing(placed)
+        for ring in rings:
+            lines += ring.tcl()
+        wiring, trunks = self.routing(plan)
         lines += ["# the wiring: a metal3 column from each pin to its net's metal4 trunk"] + wiring
         return lines + magic.port_labels(self.ports, trunks)
 

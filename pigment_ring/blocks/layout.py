@@ -1,17 +1,4 @@
-"""Block layout: children placed by a floorplan, and wires between their pins (architecture section 5).
-
-A block places each child cell (a primitive with `bbox`, `pins()` and `body()`) as a Magic subcell, unrotated,
-with the lower-left corner of its bounding box at a floorplan point; `check_floorplan` refuses two children whose
-boxes come closer than the gap, except a child listed as lying over others (the filter MIM over the string).
-
-Wires are Manhattan paths through listed waypoints (x, y, layer): two waypoints at one point on different layers
-get a via stack between them, two on one layer a straight wire; a waypoint off the 5 nm grid, a diagonal step or
-an unknown layer is refused. The router of a block (`route_nets`) joins every net's pins over the children:
-each pin gets a metal3 column from a via stack on the pin up or down to its net's metal4 trunk. Columns and trunks
-of different nets keep the metal rules' spacing from each other and from the children's own metal3 (read from
-their Tcl bodies), and stay out of keep-out boxes (the MIM's field), so the children keep li to metal2 and the
-block's wiring adds metal3 and metal4 only, except the via pads on the pins.
-"""
+"""Block layout: children placed by a floorplan, shared guard rings, and wires between the children's pins."""
 from __future__ import annotations
 
 import re
@@ -19,6 +6,7 @@ from dataclasses import dataclass, field
 
 from .. import magic
 from ..primitives.mos_units import on_grid
+from ..primitives.rings import MET1_HALF, NWELL_HALF, PSDM_HALF, RingNwell, RingPtap
 
 LAYERS = ("metal1", "metal2", "metal3", "metal4")
 VIA = {("metal1", "metal2"): ("via1", 0.26), ("metal2", "metal3"): ("via2", 0.28),
@@ -32,6 +20,11 @@ MARGIN = 0.35             # from a pin's end to the nearest column, and round a 
 PLACE_TOLERANCE = 0.05   # um: Magic's box of a placed child may pass its primitive's bbox by this much (a
                          # generator's shapes round to its own grid)
 GAP = 2.0                 # between two children's boxes (n-well to n-well 1.27 um, n-well to p+ tap 0.34 um)
+INNER_GAP = 0.5           # between two ringless children inside one shared ring
+RING_GAP = 0.35           # from the children inside a shared ring to its centre line
+INNER_CLEAR = 0.3         # a child's box stays this far inside a shared ring's centre line (metal1 0.115 + 0.14)
+TAP_HALF = 0.085          # the tap band of a ring about its centre line
+LATCHUP_MAX = 15.0        # every diffusion within 15 um of its well's or the substrate's tap (LU.2, LU.3)
 
 
 def rect_gap(a, b) -> float:
@@ -93,6 +86,65 @@ class Place:
                 f'{{error "{name} placed at [box values], outside its floorplan box {" ".join(map(str, want))}"}}']
 
 
+@dataclass(frozen=True)
+class SharedRing:
+    """A guard ring round ringless children of one kind: n (n+ tap in n-well, on VDD) or p (p+ tap, on VSS),
+    drawn on its centre-line rectangle."""
+    name: str
+    kind: str
+    roles: tuple[str, ...]
+    line: tuple[float, float, float, float]
+
+    def __post_init__(self):
+        if self.kind not in ("n", "p"):
+            raise ValueError(f"ring {self.name}: kind {self.kind!r}; allowed: n (n+ tap in n-well) or p (p+ tap)")
+
+    @property
+    def shape(self) -> RingNwell:
+        x1, y1, x2, y2 = self.line
+        cls = RingNwell if self.kind == "n" else RingPtap
+        return cls(self.name, round(x2 - x1, 3), round(y2 - y1, 3))
+
+    @property
+    def box(self) -> tuple[float, float, float, float]:
+        return self.shape.outer(self.line[0], self.line[1])
+
+    @property
+    def net_port(self) -> str:
+        return self.shape.port
+
+    def pin(self) -> tuple[str, tuple[float, float, float, float]]:
+        return "metal1", tuple(round(v, 3) for v in self.shape.sides(self.line[0], self.line[1], MET1_HALF)[0])
+
+    def reach(self, box) -> float:
+        """The furthest any point of `box` lies from the ring's tap band."""
+        x1, y1, x2, y2 = (self.line[0] + TAP_HALF, self.line[1] + TAP_HALF, self.line[2] - TAP_HALF,
+                          self.line[3] - TAP_HALF)
+        xs = min(max((x1 + x2) / 2, box[0]), box[2])
+        ys = min(max((y1 + y2) / 2, box[1]), box[3])
+        return round(min(min(xs - x1, x2 - xs), min(ys - y1, y2 - ys)), 3)
+
+    def tcl(self) -> list[str]:
+        lines = [f"# shared ring {self.name}: {'n+ tap in n-well' if self.kind == 'n' else 'p+ tap'} round "
+                 f"{', '.join(self.roles)}"]
+        if self.kind == "n":
+            lines += [magic.box(*self.box), "paint nwell"]
+        return lines + self.shape.paint(self.line[0], self.line[1], label=False)
+
+
+def ring_round(name: str, kind: str, places: list[Place]) -> SharedRing:
+    """The shared ring round these placed children, RING_GAP outside their boxes."""
+    boxes = [p.box for p in places]
+    line = (magic.snap(min(b[0] for b in boxes) - RING_GAP), magic.snap(min(b[1] for b in boxes) - RING_GAP),
+            magic.snap(max(b[2] for b in boxes) + RING_GAP), magic.snap(max(b[3] for b in boxes) + RING_GAP))
+    return SharedRing(name, kind, tuple(p.role for p in places), line)
+
+
+def ring_margin(kind: str) -> float:
+    """From the children inside a shared ring to the ring's outer edge."""
+    return round(RING_GAP + (NWELL_HALF if kind == "n" else PSDM_HALF), 3)
+
+
 BOX = re.compile(r"^box (-?[\d.]+)um (-?[\d.]+)um (-?[\d.]+)um (-?[\d.]+)um$")
 
 
@@ -108,8 +160,11 @@ def painted(lines: list[str], layers) -> list[tuple[float, float, float, float]]
     return out
 
 
-def check_floorplan(places: list[Place], over: dict[str, tuple[str, ...]], gap: float = GAP) -> None:
-    """Refuse two children closer than `gap`, unless one is listed in `over` as lying over the other."""
+def check_floorplan(places: list[Place], over: dict[str, tuple[str, ...]], gap: float = GAP,
+                    rings: tuple[SharedRing, ...] = ()) -> None:
+    """Refuse two children closer than `gap`, unless one is listed in `over` as lying over the other; children
+    inside one shared ring need only INNER_GAP, must lie inside the ring and within LATCHUP_MAX of its tap, and
+    the ring's box keeps `gap` from everything outside it."""
     for top, under in over.items():
         t = next((p for p in places if p.role == top), None)
         if t is None:
@@ -121,14 +176,47 @@ def check_floorplan(places: list[Place], over: dict[str, tuple[str, ...]], gap: 
             if not (u.box[0] <= t.box[0] and u.box[1] <= t.box[1] and t.box[2] <= u.box[2] and t.box[3] <= u.box[3]):
                 raise ValueError(f"floorplan: {top} {t.box} is not inside {role} {u.box}; allowed: a plate no larger "
                                  f"than the area it covers (R3)")
+    by_role = {p.role: p for p in places}
+    ring_of: dict[str, SharedRing] = {}
+    for ring in rings:
+        for role in ring.roles:
+            if role not in by_role:
+                raise ValueError(f"floorplan: ring {ring.name} holds {role}, which is not placed")
+            if role in ring_of:
+                raise ValueError(f"floorplan: {role} is inside rings {ring_of[role].name} and {ring.name}; allowed: "
+                                 f"one")
+            ring_of[role] = ring
+            x1, y1, x2, y2 = ring.line
+            inner = (x1 + INNER_CLEAR, y1 + INNER_CLEAR, x2 - INNER_CLEAR, y2 - INNER_CLEAR)
+            b = by_role[role].box
+            if not (inner[0] <= b[0] + 1e-9 and inner[1] <= b[1] + 1e-9 and b[2] <= inner[2] + 1e-9
+                    and b[3] <= inner[3] + 1e-9):
+                raise ValueError(f"floorplan: {role} {b} lies across ring {ring.name} (centre line {ring.line}); "
+                                 f"allowed: inside it, {INNER_CLEAR} um or more from its centre line")
+            reach = ring.reach(b)
+            if reach >= LATCHUP_MAX:
+                raise ValueError(f"floorplan: {role} {b} reaches {reach} um from the tap of ring {ring.name}; "
+                                 f"allowed: under {LATCHUP_MAX} um (latch-up)")
+
+    def unit(p: Place):
+        ring = ring_of.get(p.role)
+        return (ring.name, ring.box) if ring else (p.role, p.box)
+
     for i, a in enumerate(places):
         for b in places[i + 1:]:
             if b.role in over.get(a.role, ()) or a.role in over.get(b.role, ()):
                 continue
-            d = rect_gap(a.box, b.box)
-            if d < gap - 1e-9:
-                raise ValueError(f"floorplan: {a.role} {a.box} and {b.role} {b.box} are {d:.3f} um apart "
-                                 f"({'overlapping' if d < 0 else 'too close'}); allowed: {gap} um or more apart, "
+            (ua, boxa), (ub, boxb) = unit(a), unit(b)
+            if ua == ub:
+                boxa, boxb, need = a.box, b.box, INNER_GAP
+            else:
+                need = gap
+            d = rect_gap(boxa, boxb)
+            if d < need - 1e-9:
+                what_a = a.role if ua == a.role or ua == ub else f"{a.role} (in ring {ua})"
+                what_b = b.role if ub == b.role or ua == ub else f"{b.role} (in ring {ub})"
+                raise ValueError(f"floorplan: {what_a} {boxa} and {what_b} {boxb} are {d:.3f} um apart "
+                                 f"({'overlapping' if d < 0 else 'too close'}); allowed: {need} um or more apart, "
                                  f"or one listed over the other")
 
 

@@ -1,32 +1,4 @@
-"""The geometry check of rings, dummies and centroids (architecture section 4; design review DR6).
-
-`python -m pigment_ring check-geometry build/gds` reads each cell's GDS with the klayout module and, from the drawn
-shapes and labels alone (never from the generator's placement list), finds:
-- ring: the cell's guard ring (n+ tap in n-well, or p+ tap) is one closed band, its tap region has a hole, and
-  that hole holds every device of the cell;
-- dummy: the devices lie on the grid that the parameter set's pattern names, and a device is tied off (gate and
-  both diffusions on the tie net: the well or the substrate) exactly where the pattern puts a dummy;
-- centroid: for each matched group (the branches of a mirror, the two sides of a pair), the mean positions of the
-  members' units coincide, in x and in y, closer than one 5 nm grid step, so they sit at the group's centre; a
-  member one step off fails.
-- centre (where the parameter set asks it: mirror_pmos_cc, pair_nmos without a tail row, pnp_array): the
-  group's centre lies at the centre of the unit grid, closer than one grid step; for pnp_array, Q1 at the tile's
-  centre.
-A MOS device is a gate (diffusion under poly); a vertical PNP is an emitter (diffusion with no poly) in an n-well,
-its base the net of the n+ tap in that well, its position the emitter's centre, and its "diffusions" the emitter
-twice; a resistor segment is a poly resistor body (poly.res marker), its "diffusions" the nets of its two heads,
-and the segments joined through unlabelled nets form one resistor, named by its labelled ends; a MIM unit is a
-capm plate, its "gate" the top plate's net (metal4 through via3 on capm) and its "diffusions" the metal3 bottom
-plate's. Nets come from KLayout's connectivity of the drawn layers (diffusion, tap, poly outside resistor bodies,
-licon, li, mcon, metal1, via1, metal2, via2, metal3, via3, metal4, capm) named by the labels on them.
-
-The parameter set gives only what is expected: the ring's kind, the tie net, the pattern and the groups. The list
-of cells comes from designs/*.toml and from the cells of signoff/*.toml, so a cell with no GDS is a finding,
-unless its layout is still an open row of signoff/pending (NAME:drc:CELL), which is printed as OPEN; a block of
-designs/ whose layout is not drawn yet (the bandgap) is OPEN on the same terms, or while its signoff configuration
-gives it no layout (layout = "", under which signoff judges its rows on the schematic and fails each row's layout
-item, so the rows stand in signoff/pending), and a finding otherwise.
-"""
+"""The geometry check of rings, dummies and centroids."""
 from __future__ import annotations
 
 import tomllib
@@ -78,15 +50,16 @@ class Device:
 def expect(cell) -> Expect:
     """The expectation of one primitive's parameter set."""
     if isinstance(cell, MirrorPmosCC):
-        pattern = [("D" * cell.columns), "".join(cell.row_pattern.split()), "D" * cell.columns]
-        return Expect("n", cell.well_port, pattern, [[f"D{b}" for b in cell.branches]], centred=True)
+        return Expect("n" if cell.ring else None, cell.well_port, list(cell.row_patterns),
+                      [[f"D{b}" for b in cell.branches]], centred=True)
     if isinstance(cell, PairNmos):
-        return Expect("p", cell.sub_port, list(cell.row_patterns), [["DA", "DB"]], centred=not cell.tail_units)
+        return Expect("p" if cell.ring else None, cell.sub_port, list(cell.row_patterns), [["DA", "DB"]],
+                      centred=not cell.tail_units)
     if isinstance(cell, PnpArray):
         return Expect("p", "C", list(cell.row_patterns), [["E1", "E2"] + (["E3"] if cell.n3 else [])], centred=True)
     if isinstance(cell, ResString):
         rows = ["".join("D" if r == "D" else "R" for r in pattern) for pattern in cell.row_patterns]
-        return Expect("p", "SUB", rows, [[f"{r}_1" for r in cell.resistors]], centred=True)
+        return Expect("p" if cell.ring else None, "SUB", rows, [[f"{r}_1" for r in cell.resistors]], centred=True)
     if isinstance(cell, MimArray):
         return Expect(None, "CB", list(cell.row_patterns))
     if isinstance(cell, RingPtap):
@@ -246,14 +219,35 @@ def lines_of(values: list[float]) -> list[float]:
     return out
 
 
-def check_ring(name: str, want: Expect, devices: list[Device], tap: kdb.Region, nwell: kdb.Region,
-               psdm: kdb.Region, dbu: float) -> list[str]:
-    kind = "n+ tap in n-well" if want.ring == "n" else "p+ tap"
-    band = (tap & nwell) if want.ring == "n" else (tap & psdm)
+def band_holes(kind: str, tap: kdb.Region, nwell: kdb.Region, psdm: kdb.Region) -> list[kdb.Polygon]:
+    """The holes of a ring's tap band: n+ tap in n-well, or p+ tap."""
+    band = (tap & nwell) if kind == "n" else (tap & psdm)
     holes = []
     for poly in band.merged().each():
         for h in range(poly.holes()):
             holes.append(kdb.Polygon([p for p in poly.each_point_hole(h)]))
+    return holes
+
+
+def check_shared_ring(name: str, ring, inside: list[Device], tap: kdb.Region, nwell: kdb.Region,
+                      psdm: kdb.Region, dbu: float) -> list[str]:
+    """One shared ring of a block: its tap band, taken within its drawn box, is closed, and its hole holds every
+    device of the children it surrounds."""
+    kind = "n+ tap in n-well" if ring.kind == "n" else "p+ tap"
+    window = kdb.Region(kdb.Box(*(round(v / dbu) for v in ring.box)))
+    holes = band_holes(ring.kind, tap & window, nwell, psdm)
+    if not holes:
+        return [f"FAIL {name}: ring: shared ring {ring.name}'s {kind} band is not closed (its tap region has no "
+                f"hole)"]
+    hole = max(holes, key=lambda p: p.area())
+    return [f"FAIL {name}: ring: the device at ({d.x:.3f}, {d.y:.3f}) um lies outside shared ring {ring.name}'s hole"
+            for d in inside if not hole.inside(kdb.Point(round(d.x / dbu), round(d.y / dbu)))]
+
+
+def check_ring(name: str, want: Expect, devices: list[Device], tap: kdb.Region, nwell: kdb.Region,
+               psdm: kdb.Region, dbu: float) -> list[str]:
+    kind = "n+ tap in n-well" if want.ring == "n" else "p+ tap"
+    holes = band_holes(want.ring, tap, nwell, psdm)
     if not holes:
         return [f"FAIL {name}: ring: the {kind} band is not closed (its tap region has no hole)"]
     hole = max(holes, key=lambda p: p.area())
@@ -389,7 +383,11 @@ def check_block(name: str, block, gds: Path) -> list[str]:
             if A[0] < B[2] and B[0] < A[2] and A[1] < B[3] and B[1] < A[3]:
                 out.append(f"FAIL {name}: floorplan: {a} {tuple(round(v, 3) for v in A)} and {b} "
                            f"{tuple(round(v, 3) for v in B)} overlap")
-    devices = extract(layout, top)[0]
+    devices, tap, nwell, psdm = extract(layout, top)
+    for ring in getattr(block, "rings", lambda: ())():
+        inside = [d for d in devices if any(boxes[r][0] < d.x < boxes[r][2] and boxes[r][1] < d.y < boxes[r][3]
+                                            for r in ring.roles)]
+        out += check_shared_ring(name, ring, inside, tap, nwell, psdm, layout.dbu)
     for role, (x1, y1, x2, y2) in boxes.items():
         cell = getattr(block, role)
         sub = layout.cell(cell.name)
@@ -481,8 +479,10 @@ def run(gds_dir: Path, cells: list, signoff_dir: Path, pending: Path) -> tuple[l
             continue
         if getattr(by_name[n], "roles", None):
             out = check_block(n, by_name[n], gds)
+            rings = getattr(by_name[n], "rings", lambda: ())()
             lines += out or [f"PASS {n}: {len(by_name[n].roles)} children placed once, apart, each with its "
-                             f"ring, dummies and centroids as alone, and no other device inside a child's ring"]
+                             f"dummies and centroids as alone, {len(rings)} shared rings closed round their "
+                             f"children, and no other device inside a child's box"]
             findings += len(out)
             continue
         want = expect(by_name[n])

@@ -1,20 +1,4 @@
-"""mirror_pmos_cc: a common-centroid PMOS current mirror inside an n-well guard ring (architecture section 3).
-
-The mirror of the bandgap's branches (A CMOS Bandgap Reference Voltage Generator for a CMOS Active Pixel Sensor
-Imager, section 2, Fig. 1: MP1, MP2, MP3 carry kI, I and kI). Every unit is one pfet_01v8 (or pfet_01v8_lvt, the
-bandgap's device: architecture section 2, review 2 N1) of the same W, L and nf = 1, drawn by the kit's generator;
-the units of all branches share one row in a common-centroid order, with a dummy at each row end and a full row of
-dummies above and below. The gate is common and each branch has its own drain. Sources are common (sources =
-"common", the mirror row MP1a, MP2a, MP3a) or one per branch (sources = "branch", the cascode row MP1b, MP2b,
-MP3b, whose sources sit on the mirror row's drains). Dummies have gate, drain and source on the well (NW), tied on
-metal1 to the ring's metal1.
-
-Routing: every unit has its source on its left diffusion strip and its drain on its right one (one orientation
-for all units). Metal2 tracks run along the row over the units: the source track(s) first (S, or S<branch> for
-each branch), then one drain track per branch; a via1 joins each strip to its track. The active units'
-poly-contact strips are joined on metal1 along the bottom and top of the row (G), with a metal2 G track over the
-bottom one. Ports: D<branch> for each branch, G, S (or S<branch> for each branch), NW.
-"""
+"""mirror_pmos_cc: a common-centroid PMOS current mirror."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -33,6 +17,7 @@ TRACK_PITCH_MIN = 0.45   # metal2 width 0.3 plus more than the 0.14 um spacing
 DUMMY = "D"
 DEVICES = ("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt")
 SOURCES = ("common", "branch")
+DUMMIES = ("rows", "ends", "none")
 
 
 def centroid_pattern(branches: tuple[str, ...], units: tuple[int, ...]) -> list[str]:
@@ -84,6 +69,8 @@ class MirrorPmosCC:
     units: tuple[int, ...] = (2, 4)
     well_port: str = "NW"
     sources: str = "common"
+    ring: bool = True
+    dummies: str = "rows"
     geometry: UnitGeometry = field(init=False, repr=False, compare=False)
 
     def __post_init__(self):
@@ -94,6 +81,15 @@ class MirrorPmosCC:
         if self.sources not in SOURCES:
             raise ValueError(f"sources: {self.sources!r}; allowed: {', '.join(SOURCES)} (one source net, or one "
                              f"a branch for a cascode row)")
+        if not isinstance(self.ring, bool):
+            raise ValueError(f"ring: {self.ring!r}; allowed: true (its own n-well ring) or false (inside a block's "
+                             f"shared ring)")
+        if self.dummies not in DUMMIES:
+            raise ValueError(f"dummies: {self.dummies!r}; allowed: {', '.join(DUMMIES)} (a dummy at each row end and "
+                             f"a row above and below, the row ends only, or none)")
+        if self.ring and self.dummies != "rows":
+            raise ValueError(f"dummies: {self.dummies!r} with its own ring; allowed: rows (a cell with fewer dummies "
+                             f"sits inside a block's shared ring: ring = false)")
         check_size("", self.device, self.w, self.l)
         object.__setattr__(self, "branches", tuple(self.branches))
         object.__setattr__(self, "units", tuple(self.units))
@@ -131,12 +127,36 @@ class MirrorPmosCC:
         return centroid_pattern(self.branches, self.units)
 
     @property
+    def ends(self) -> int:
+        """Dummies at each end of the active row."""
+        return 0 if self.dummies == "none" else 1
+
+    @property
     def row_pattern(self) -> str:
-        return " ".join([DUMMY] + self.active_pattern + [DUMMY])
+        return " ".join([DUMMY] * self.ends + self.active_pattern + [DUMMY] * self.ends)
 
     @property
     def columns(self) -> int:
-        return len(self.active_pattern) + 2
+        return len(self.active_pattern) + 2 * self.ends
+
+    @property
+    def row_count(self) -> int:
+        return 3 if self.dummies == "rows" else 1
+
+    @property
+    def active_row(self) -> int:
+        return 1 if self.dummies == "rows" else 0
+
+    @property
+    def row_patterns(self) -> list[str]:
+        """Every row from the bottom, as letters."""
+        middle = "".join(self.row_pattern.split())
+        return [DUMMY * self.columns, middle, DUMMY * self.columns] if self.row_count == 3 else [middle]
+
+    @property
+    def framed(self) -> bool:
+        """A cell without its own ring ties its dummies to a metal1 frame where the ring would be."""
+        return not self.ring and self.dummies != "none"
 
     @property
     def source_nets(self) -> list[str]:
@@ -152,10 +172,10 @@ class MirrorPmosCC:
     @property
     def unit_list(self) -> list[Unit]:
         out, nw = [], self.well_port
-        for row in range(3):
+        for row in range(self.row_count):
             for col in range(self.columns):
-                if row == 1 and 0 < col < self.columns - 1:
-                    b = self.active_pattern[col - 1]
+                if row == self.active_row and self.ends <= col < self.columns - self.ends:
+                    b = self.active_pattern[col - self.ends]
                     count = sum(1 for u in out if u.branch == b)
                     out.append(Unit(f"M{b}{count + 1}", b, col, row, f"D{b}", "G", self.source_of(b)))
                 else:
@@ -177,17 +197,22 @@ class MirrorPmosCC:
 
     @property
     def array_size(self) -> tuple[float, float]:
-        return (round(self.columns * self.geometry.width, 3), round(2 * self.pitch_y + self.geometry.height, 3))
+        return (round(self.columns * self.geometry.width, 3),
+                round((self.row_count - 1) * self.pitch_y + self.geometry.height, 3))
 
     @property
-    def ring(self) -> RingNwell:
+    def guard(self) -> RingNwell:
+        """The ring's shape (drawn only with ring = true)."""
         aw, ah = self.array_size
         return RingNwell(self.name + "_ring", round(aw + 2 * RING_CLEARANCE, 3),
                          round(ah + 2 * RING_CLEARANCE, 3), port=self.well_port)
 
     @property
     def bbox(self) -> tuple[float, float, float, float]:
-        return self.ring.outer(-RING_CLEARANCE, -RING_CLEARANCE)
+        if self.ring:
+            return self.guard.outer(-RING_CLEARANCE, -RING_CLEARANCE)
+        x1, y1, x2, y2 = self.guard.sides(-RING_CLEARANCE, -RING_CLEARANCE, MET1_HALF)[0]
+        return (x1, y1, round(x2, 3), round(y1 + self.guard.height + 2 * MET1_HALF, 3))
 
     def unit_centre(self, unit: Unit) -> tuple[float, float]:
         x, y = self.origin(unit.col, unit.row)
@@ -201,14 +226,15 @@ class MirrorPmosCC:
         return {n: round(round((0.5 + pitch * (i + 0.5)) / 0.005) * 0.005, 3) for i, n in enumerate(names)}
 
     def _track_span(self) -> tuple[float, float]:
-        x1 = self.origin(1, 1)[0]
-        x2 = self.origin(self.columns - 1, 1)[0]
+        x1 = self.origin(self.ends, self.active_row)[0]
+        x2 = self.origin(self.columns - self.ends, self.active_row)[0]
         return (x1 + 0.1, x2 - 0.1)
 
     def pins(self) -> dict[str, tuple[str, tuple[float, float, float, float]]]:
-        """Each port's pin: its layer and rectangle in the cell's own um."""
+        """Each port's pin: its layer and rectangle in the cell's own um. A cell with neither ring nor dummies has
+        no pin for its well, which a block ties through the shared well."""
         g = self.geometry
-        y1 = self.origin(1, 1)[1]
+        y1 = self.origin(0, self.active_row)[1]
         x1, x2 = self._track_span()
         out = {}
         for name, yc in self.tracks().items():
@@ -216,10 +242,9 @@ class MirrorPmosCC:
             out[name] = ("metal2", (x1, round(y1 + yc - h, 3), x2, round(y1 + yc + h, 3)))
         gy = (g.gate_strip("B")[1] + g.gate_strip("B")[3]) / 2
         out["G"] = ("metal2", (x1, round(y1 + gy - TRACK_WIDTH / 2, 3), x2, round(y1 + gy + TRACK_WIDTH / 2, 3)))
-        ring = self.ring
-        rx1, ry1, rx2, ry2 = ring.sides(-RING_CLEARANCE, -RING_CLEARANCE, MET1_HALF)[0]
-        out[self.well_port] = ("metal1", (rx1, ry1, rx2, ry2))
-        return {p: out[p] for p in self.ports}
+        if self.ring or self.framed:
+            out[self.well_port] = ("metal1", self.guard.sides(-RING_CLEARANCE, -RING_CLEARANCE, MET1_HALF)[0])
+        return {p: out[p] for p in self.ports if p in out}
 
     # ---- views --------------------------------------------------------------------------------------------
     def netlist(self) -> str:
@@ -235,36 +260,43 @@ class MirrorPmosCC:
             x, y = self.origin(u.col, u.row)
             lines += [magic.box(x, y, x, y), gencell_call(self.device, u.inst, self.w, self.l)]
         c = RING_CLEARANCE
-        lines.append("# one n-well over the whole array and ring")
+        lines.append("# one n-well over the whole cell")
         lines += [magic.box(*self.bbox), "paint nwell"]
-        lines.append("# the ring (n+ tap, licon, li, mcon, metal1 all round)")
-        lines += self.ring.paint(-c, -c, label=False)
+        if self.ring:
+            lines.append("# the ring (n+ tap, licon, li, mcon, metal1 all round)")
+            lines += self.guard.paint(-c, -c, label=False)
+        elif self.framed:
+            lines.append("# a metal1 frame for the dummies where the ring would be")
+            for side in self.guard.sides(-c, -c, MET1_HALF):
+                lines += [magic.box(*side), "paint metal1"]
         aw, ah = self.array_size
         ring_left, ring_right = -c, round(aw + c, 3)
-        lines.append("# dummies: drain and source strips joined to the poly-contact strips, rails to the ring")
-        for u in self.unit_list:
-            if u.branch != DUMMY:
-                continue
-            lines += dummy_ties(g, *self.origin(u.col, u.row))
-        for row in (0, 2):
-            lines += dummy_row_rails(g, self.origin(0, row)[1], ring_left, ring_right)
-        y = self.origin(0, 1)[1]
-        for edge in ("B", "T"):
-            gx1, gy1, gx2, gy2 = g.gate_strip(edge)
-            lines += [magic.box(ring_left, round(y + gy1, 3), gx2, round(y + gy2, 3)), "paint metal1"]
-            xr = self.origin(self.columns - 1, 1)[0]
-            lines += [magic.box(round(xr + gx1, 3), round(y + gy1, 3), ring_right, round(y + gy2, 3)),
-                      "paint metal1"]
+        row = self.active_row
+        y = self.origin(0, row)[1]
+        if self.dummies != "none":
+            lines.append("# dummies: drain and source strips joined to the poly-contact strips, rails to the ring")
+            for u in self.unit_list:
+                if u.branch == DUMMY:
+                    lines += dummy_ties(g, *self.origin(u.col, u.row))
+            for dummy_row in range(self.row_count):
+                if dummy_row != row:
+                    lines += dummy_row_rails(g, self.origin(0, dummy_row)[1], ring_left, ring_right)
+            for edge in ("B", "T"):
+                gx1, gy1, gx2, gy2 = g.gate_strip(edge)
+                lines += [magic.box(ring_left, round(y + gy1, 3), gx2, round(y + gy2, 3)), "paint metal1"]
+                xr = self.origin(self.columns - 1, row)[0]
+                lines += [magic.box(round(xr + gx1, 3), round(y + gy1, 3), ring_right, round(y + gy2, 3)),
+                          "paint metal1"]
         lines.append("# common gate: the active units' poly-contact strips joined along the row, bottom and top")
-        xa = self.origin(1, 1)[0]
-        xb = self.origin(self.columns - 2, 1)[0]
+        xa = self.origin(self.ends, row)[0]
+        xb = self.origin(self.columns - 1 - self.ends, row)[0]
         for edge in ("B", "T"):
             gx1, gy1, gx2, gy2 = g.gate_strip(edge)
             lines += [magic.box(round(xa + gx1, 3), round(y + gy1, 3), round(xb + gx2, 3), round(y + gy2, 3)),
                       "paint metal1"]
         lines.append("# metal2 tracks: the source(s), one drain per branch, and G over the bottom gate strip")
         pins = self.pins()
-        for port in self.ports:
+        for port in pins:
             layer, rect = pins[port]
             if layer == "metal2":
                 lines += [magic.box(*rect), "paint metal2"]
@@ -280,7 +312,7 @@ class MirrorPmosCC:
             lines += self._via(x + (left[0] + left[2]) / 2, y + tracks[u.source], "y")
             lines += self._via(x + (right[0] + right[2]) / 2, y + tracks[u.drain], "y")
             lines += self._via(x + g.width / 2, y + gyc, "x")
-        return lines + magic.port_labels(self.ports, pins, {self.well_port: aw / 2})
+        return lines + magic.port_labels([p for p in self.ports if p in pins], pins, {self.well_port: aw / 2})
 
     def tcl(self) -> str:
         return magic.script(self.name, self.body())

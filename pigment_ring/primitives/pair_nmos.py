@@ -1,21 +1,4 @@
-"""pair_nmos: the cross-coupled NMOS input pair of the bandgap's error amplifier, inside a p-tap ring
-(architecture section 3).
-
-The amplifier of A CMOS Bandgap Reference Voltage Generator for a CMOS Active Pixel Sensor Imager, section 2,
-holds Va = Vb; here its NMOS input pair sees Va and Vb directly (design review DR8). Every unit is one nfet_01v8 of
-the same W, L and nf = 1, drawn by the kit's generator. Each pair row holds two units of each side in the order
-A B B A; more units per side add rows, alternately B A A B and A B B A, so each side's centroid stays at the
-array's centre in x and y. An optional tail row below the pair rows holds the tail units (T) at its centre. Every
-active row has a dummy at each end, and a full row of dummies lies above and below; dummies have gate, drain and
-source on the substrate (SUB), tied on metal1 to the ring.
-
-Routing: every unit has its source on its left diffusion strip and its drain on its right one. Metal2 tracks run
-along each row: over a pair row S, DA, DB across the unit and GA along the bottom poly-contact strip, GB along the
-top one (A units' gates via the bottom strip, B units' via the top); over the tail row S (tail drains), SUB
-(tail sources, run out to the ring's metal1) and GT along the bottom. With more than one active row, metal3 straps
-over the right-hand end dummies join each net's tracks through via2. Ports: DA, DB, GA, GB, S, GT (with a tail),
-SUB.
-"""
+"""pair_nmos: the cross-coupled NMOS input pair."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -36,6 +19,7 @@ TRACK_PITCH_MIN = 0.45   # metal2 width 0.3 plus more than the 0.14 um spacing
 STRAP_WIDTH = 0.4        # metal3 straps between rows
 STRAP_PITCH = 0.8        # metal3 0.4 wide, 0.4 apart (rule 0.3)
 DUMMY = "D"
+DUMMIES = ("rows", "ends", "none")
 TAIL_UNITS = (0, 2, 4)
 LATCHUP_MAX = 15.0       # LU.2: every n-diffusion within 15 um of a p-tap; the ring is the only tap here
 
@@ -49,6 +33,8 @@ class PairNmos:
     units: int = 2              # units of each side
     tail_units: int = 0
     sub_port: str = "SUB"
+    ring: bool = True
+    dummies: str = "rows"
     geometry: UnitGeometry = field(init=False, repr=False, compare=False)
 
     def __post_init__(self):
@@ -63,6 +49,19 @@ class PairNmos:
         if self.tail_units not in TAIL_UNITS or isinstance(self.tail_units, bool):
             raise ValueError(f"tail_units: {self.tail_units!r}; allowed: {', '.join(map(str, TAIL_UNITS))} "
                              f"(centred in one row of four)")
+        if not isinstance(self.ring, bool):
+            raise ValueError(f"ring: {self.ring!r}; allowed: true (its own p-tap ring) or false (inside a block's "
+                             f"shared ring)")
+        if self.dummies not in DUMMIES:
+            raise ValueError(f"dummies: {self.dummies!r}; allowed: {', '.join(DUMMIES)} (a dummy at each row end and "
+                             f"a row above and below, the row ends only, or none)")
+        if self.ring and self.dummies != "rows":
+            raise ValueError(f"dummies: {self.dummies!r} with its own ring; allowed: rows (a cell with fewer dummies "
+                             f"sits inside a block's shared ring: ring = false)")
+        if self.dummies == "none" and (self.units > 2 or self.tail_units == 2):
+            raise ValueError(f"dummies: 'none' with units {self.units} and tail_units {self.tail_units}; allowed: "
+                             f"units 2 and tail_units 0 or 4 (more rows join their tracks over the end dummies, and "
+                             f"a tail row of 2 holds two dummies)")
         w_min = round(TRACK_PITCH_MIN * 3, 3)
         if self.w < w_min - 1e-9:
             raise ValueError(f"w: {self.w} um leaves no room for 3 metal2 tracks (S, DA, DB) over the unit; "
@@ -70,7 +69,7 @@ class PairNmos:
         object.__setattr__(self, "geometry", UnitGeometry(self.w, self.l, self.device))
         aw, ah = self.array_size
         reach = round(min(aw, ah) / 2 + RING_CLEARANCE - 0.085, 3)
-        if reach >= LATCHUP_MAX:
+        if self.ring and reach >= LATCHUP_MAX:
             raise ValueError(f"units: {self.units} a side (w {self.w} um) puts the array's middle {reach} um from "
                              f"the ring's tap; allowed: under {LATCHUP_MAX} um (LU.2), so fewer rows or a smaller w")
         if len(self.active_rows) > 1:
@@ -94,20 +93,36 @@ class PairNmos:
         return ([self.tail_row] if self.tail_units else []) + self.pair_rows
 
     @property
+    def ends(self) -> int:
+        """Dummies at each end of an active row."""
+        return 0 if self.dummies == "none" else 1
+
+    @property
     def columns(self) -> int:
-        return 6
+        return 4 + 2 * self.ends
 
     @property
     def rows(self) -> int:
-        return len(self.active_rows) + 2
+        return len(self.active_rows) + (2 if self.dummies == "rows" else 0)
+
+    @property
+    def first_active_row(self) -> int:
+        return 1 if self.dummies == "rows" else 0
 
     @property
     def row_patterns(self) -> list[str]:
         """Every row from the bottom, dummies included, as letters."""
-        full = [DUMMY * self.columns]
-        full += [DUMMY + r + DUMMY for r in self.active_rows]
-        full += [DUMMY * self.columns]
-        return full
+        end = DUMMY * self.ends
+        middle = [end + r + end for r in self.active_rows]
+        if self.dummies != "rows":
+            return middle
+        return [DUMMY * self.columns] + middle + [DUMMY * self.columns]
+
+    @property
+    def framed(self) -> bool:
+        """A cell without its own ring ties its dummies (and a tail row's sources) to a metal1 frame where the
+        ring would be."""
+        return not self.ring and (self.dummies != "none" or bool(self.tail_units))
 
     @property
     def ports(self) -> list[str]:
@@ -150,14 +165,18 @@ class PairNmos:
                 round((self.rows - 1) * self.pitch_y + self.geometry.height, 3))
 
     @property
-    def ring(self) -> RingPtap:
+    def guard(self) -> RingPtap:
+        """The ring's shape (drawn only with ring = true)."""
         aw, ah = self.array_size
         return RingPtap(self.name + "_ring", round(aw + 2 * RING_CLEARANCE, 3), round(ah + 2 * RING_CLEARANCE, 3),
                         port=self.sub_port)
 
     @property
     def bbox(self) -> tuple[float, float, float, float]:
-        return self.ring.outer(-RING_CLEARANCE, -RING_CLEARANCE)
+        if self.ring:
+            return self.guard.outer(-RING_CLEARANCE, -RING_CLEARANCE)
+        x1, y1, x2, _ = self.guard.sides(-RING_CLEARANCE, -RING_CLEARANCE, MET1_HALF)[0]
+        return (x1, y1, round(x2, 3), round(y1 + self.guard.height + 2 * MET1_HALF, 3))
 
     def unit_centre(self, unit: Unit) -> tuple[float, float]:
         x, y = self.origin(unit.col, unit.row)
@@ -189,33 +208,35 @@ class PairNmos:
         return [n for n, c in nets.items() if c > 1]
 
     def strap_x(self, net: str) -> float:
-        x0 = self.origin(self.columns - 1, 1)[0]
+        x0 = self.origin(self.columns - 1, self.first_active_row)[0]
         i = self.strap_nets.index(net)
         return snap(x0 + 0.1 + STRAP_PITCH * i + STRAP_WIDTH / 2 + 0.1)
 
     def track_rect(self, row: int, pattern: str, net: str) -> tuple[float, float, float, float]:
         y0 = self.origin(0, row)[1]
         yc = self.row_tracks(pattern)[net]
-        x1 = self.origin(1, row)[0] - 0.1
+        x1 = self.origin(self.ends, row)[0] - 0.1
         if net == self.sub_port:
-            x2 = round(self.array_size[0] + RING_CLEARANCE + 0.2, 3)
+            x2 = round(self.array_size[0] + RING_CLEARANCE + (0.2 if self.ring else MET1_HALF), 3)
         elif net in self.strap_nets:
             x2 = round(self.strap_x(net) + 0.2, 3)
         else:
-            x2 = self.origin(self.columns - 1, row)[0] - 0.1
+            x2 = self.origin(self.columns - self.ends, row)[0] - 0.1
         h = TRACK_WIDTH / 2
         return (x1, round(y0 + yc - h, 3), round(x2, 3), round(y0 + yc + h, 3))
 
     def pins(self) -> dict[str, tuple[str, tuple[float, float, float, float]]]:
-        """Each port's pin: its layer and rectangle in the cell's own um (the lowest row that carries it)."""
+        """Each port's pin: its layer and rectangle in the cell's own um (the lowest row that carries it). A cell
+        with neither ring nor frame has no pin for the substrate, which a block ties through its shared ring."""
         out = {}
         for i, pattern in enumerate(self.active_rows):
             for net in self.row_tracks(pattern):
                 if net != self.sub_port and net not in out:
-                    out[net] = ("metal2", self.track_rect(i + 1, pattern, net))
+                    out[net] = ("metal2", self.track_rect(i + self.first_active_row, pattern, net))
         c = RING_CLEARANCE
-        out[self.sub_port] = ("metal1", self.ring.sides(-c, -c, MET1_HALF)[0])
-        return {p: out[p] for p in self.ports}
+        if self.ring or self.framed:
+            out[self.sub_port] = ("metal1", self.guard.sides(-c, -c, MET1_HALF)[0])
+        return {p: out[p] for p in self.ports if p in out}
 
     # ---- views --------------------------------------------------------------------------------------------
     def netlist(self) -> str:
@@ -230,21 +251,29 @@ class PairNmos:
         for u in self.unit_list:
             x, y = self.origin(u.col, u.row)
             lines += [magic.box(x, y, x, y), gencell_call(self.device, u.inst, self.w, self.l)]
-        lines.append("# the ring (p+ tap, licon, li, mcon, metal1 all round)")
-        lines += self.ring.paint(-c, -c, label=False)
-        lines.append("# dummies: drain and source strips joined to the poly-contact strips, rails to the ring")
+        if self.ring:
+            lines.append("# the ring (p+ tap, licon, li, mcon, metal1 all round)")
+            lines += self.guard.paint(-c, -c, label=False)
+        elif self.framed:
+            lines.append("# a metal1 frame for the dummies where the ring would be")
+            for side in self.guard.sides(-c, -c, MET1_HALF):
+                lines += [magic.box(*side), "paint metal1"]
+        if self.dummy_count:
+            lines.append("# dummies: drain and source strips joined to the poly-contact strips, rails to the ring")
         for u in self.unit_list:
             if u.branch != DUMMY:
                 continue
             lines += dummy_ties(g, *self.origin(u.col, u.row))
-        for row in (0, self.rows - 1):
-            lines += dummy_row_rails(g, self.origin(0, row)[1], ring_left, ring_right)
-        for row in range(1, self.rows - 1):
+        for row, pattern in enumerate(self.row_patterns):
+            if set(pattern) == {DUMMY}:
+                lines += dummy_row_rails(g, self.origin(0, row)[1], ring_left, ring_right)
+                continue
             # the dummies at each end of an active row (one, or two where the tail row has D D T T D D) are
             # joined along the poly-contact strips and run out to the ring
-            pattern = self.row_patterns[row]
             left_run = len(pattern) - len(pattern.lstrip(DUMMY))
             right_run = len(pattern) - len(pattern.rstrip(DUMMY))
+            if not left_run:
+                continue
             y = self.origin(0, row)[1]
             xl = self.origin(left_run - 1, row)[0]
             xr = self.origin(self.columns - right_run, row)[0]
@@ -257,32 +286,34 @@ class PairNmos:
         lines.append("# metal2 tracks of each active row")
         for i, pattern in enumerate(self.active_rows):
             for net in self.row_tracks(pattern):
-                lines += [magic.box(*self.track_rect(i + 1, pattern, net)), "paint metal2"]
+                lines += [magic.box(*self.track_rect(i + self.first_active_row, pattern, net)), "paint metal2"]
         lines.append("# via1: source strip (left), drain strip (right), gate strip (A bottom, B top, T bottom)")
         for u in self.unit_list:
             if u.branch == DUMMY:
                 continue
             x, y = self.origin(u.col, u.row)
-            tracks = self.row_tracks(self.active_rows[u.row - 1])
+            tracks = self.row_tracks(self.active_rows[u.row - self.first_active_row])
             left, right = g.sd_strip("L"), g.sd_strip("R")
             lines += via1(x + (left[0] + left[2]) / 2, y + tracks[u.source], "y")
             lines += via1(x + (right[0] + right[2]) / 2, y + tracks[u.drain], "y")
             lines += via1(x + g.width / 2, y + tracks[u.gate], "x")
         if self.tail_units:
             lines.append("# the tail sources' track down to the ring's metal1 on the right")
-            y = self.origin(0, 1)[1] + self.row_tracks(self.tail_row)[self.sub_port]
-            lines += via1(ring_right, y, "y")
+            y = self.origin(0, self.first_active_row)[1] + self.row_tracks(self.tail_row)[self.sub_port]
+            # inside the frame's outer edge, with the metal2 enclosure of two adjacent edges
+            lines += via1(ring_right if self.ring else round(ring_right - 0.05, 3), y, "y")
         if self.strap_nets:
             lines.append("# metal3 straps over the right-hand end dummies join each net's tracks between rows")
             for net in self.strap_nets:
                 xs = self.strap_x(net)
-                ys = [self.origin(0, i + 1)[1] + self.row_tracks(p)[net]
+                ys = [self.origin(0, i + self.first_active_row)[1] + self.row_tracks(p)[net]
                       for i, p in enumerate(self.active_rows) if net in self.row_tracks(p)]
                 lines += [magic.box(round(xs - STRAP_WIDTH / 2, 3), snap(min(ys) - 0.25),
                                     round(xs + STRAP_WIDTH / 2, 3), snap(max(ys) + 0.25)), "paint metal3"]
                 for yv in ys:
                     lines += via2(xs, yv)
-        return lines + magic.port_labels(self.ports, self.pins(), {self.sub_port: aw / 2})
+        pins = self.pins()
+        return lines + magic.port_labels([p for p in self.ports if p in pins], pins, {self.sub_port: aw / 2})
 
     def tcl(self) -> str:
         return magic.script(self.name, self.body())

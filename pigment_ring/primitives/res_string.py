@@ -1,35 +1,4 @@
-"""res_string: resistors of one res_xhigh_po string, interdigitated, inside a p-tap ring (architecture section 3).
-
-The bandgap's R1, R2, R3 = k R1 and R4 (A CMOS Bandgap Reference Voltage Generator for a CMOS Active Pixel Sensor
-Imager, section 2) are made of whole segments of one width and length, so their ratios are segment counts. All
-segments are drawn by one call of the kit's generator (magic::gencell sky130::sky130_fd_pr__res_xhigh_po_W, nx =
-every segment, guard 0): one row of parallel poly strips at the generator's own pitch (w + 0.48 um), each with a
-contact head at both ends. The resistors' segments are interleaved in a common-centroid order (the mirror's
-centroid_pattern: at most one resistor with an odd count), so each resistor's segment centroid is the row's
-centre; one dummy segment at each end.
-
-Routing: each resistor's segments, left to right, are joined in series on metal2 tracks, alternately over the top
-and the bottom heads (a met1 finger from the head out to its track, via1 there); tracks that overlap in x take
-different levels. Each resistor's two free ends run on their own metal2 tracks to the right-hand edge, where the
-ports are labelled: <R>_1 at its first segment, <R>_2 at its last. The dummies' heads are tied on metal1 to the
-ring (SUB). Design review DR9 asks for segments 1.41 um wide or wider; the kit's fixed widths 1.41, 2.85 and
-5.73 um are allowed.
-
-Folded string (rows > 1, odd, up to 9): each resistor's count n is split over the rows symmetrically in y (fold_shares):
-rows i and rows - 1 - i take the same even share, the even number nearest n / rows (the lower on a tie, smaller
-while the outer rows would take more than n), and the middle row the rest, so only the middle row holds the
-string's one odd count and every row passes centroid_pattern's rule. A share of 0 is allowed: a resistor with
-fewer segments than about rows / 2 lies in the middle row only (and one of 2 to 4 segments may lie in the outer
-rows only), its chain skipping the rows where it has none. Each row is its own common-centroid pattern with a
-dummy at each end, padded with dummies to the longest row's length; the middle row is padded equally at both
-ends, an outer row whose padding is odd puts the odd dummy on the left below the middle and on the right above
-it, so each resistor's segment centroid is the string's centre in x and in y. One generator call a row, the
-rows at one pitch in y with room for each row's tracks. Within a row a resistor's chunk is a series chain as
-above; the chunk's two ends run on metal2 to the right, and metal1 verticals in the right margin (one x each,
-via1 at each end) join chunk j's end to chunk j + 1's start; the first chunk's start is <R>_1, the last chunk's
-end <R>_2, their runs ending at the right-hand edge. The dummies' heads are tied to the ring on metal1 at the
-left, and at the right through via1 and a metal2 strap over the margin (metal1 there would cross the verticals).
-"""
+"""res_string: resistors of one res_xhigh_po string, interdigitated."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -106,9 +75,13 @@ class ResString:
     resistors: tuple[str, ...] = ("R1", "R3")
     segments: tuple[int, ...] = (4, 8)
     rows: int = 1
+    ring: bool = True
 
     def __post_init__(self):
         check_name(self.name)
+        if not isinstance(self.ring, bool):
+            raise ValueError(f"ring: {self.ring!r}; allowed: true (its own p-tap ring) or false (a metal1 frame for "
+                             f"the dummies, the substrate tied by the block's rings)")
         if self.w not in WIDTHS or isinstance(self.w, bool):
             raise ValueError(f"w: {self.w!r} um; allowed: {', '.join(map(str, WIDTHS))} um (the kit's res_xhigh_po "
                              f"widths of 1.41 um or more, design review DR9)")
@@ -357,19 +330,20 @@ class ResString:
         return (-c, round(lo - c, 3), round(self.right_edge + c, 3), round(hi + c, 3))
 
     @property
-    def ring(self) -> RingPtap:
+    def guard(self) -> RingPtap:
+        """The ring's shape (drawn only with ring = true; otherwise the frame's)."""
         x1, y1, x2, y2 = self.ring_box
         return RingPtap(self.name + "_ring", round(x2 - x1, 3), round(y2 - y1, 3), port=SUB)
 
     @property
     def bbox(self) -> tuple[float, float, float, float]:
         x1, y1, _, _ = self.ring_box
-        return self.ring.outer(x1, y1)
+        return self.guard.outer(x1, y1)
 
     def pins(self) -> dict[str, tuple[str, tuple[float, float, float, float]]]:
         out = {k.net: ("metal2", self.track_rect(k)) for k in self.links if k.port and k.vertical is None}
         x1, y1, _, _ = self.ring_box
-        out[SUB] = ("metal1", self.ring.sides(x1, y1, MET1_HALF)[0])
+        out[SUB] = ("metal1", self.guard.sides(x1, y1, MET1_HALF)[0])
         return {p: out[p] for p in self.ports}
 
     # ---- views --------------------------------------------------------------------------------------------
@@ -391,8 +365,13 @@ class ResString:
                 lines += [magic.box(0, y, 0, y),
                           f"magic::gencell sky130::{self.device} {self.name}_row{row + 1} w {self.w} l {self.l} "
                           f"m 1 nx {self.columns} guard 0"]
-        lines.append("# the ring (p+ tap, licon, li, mcon, metal1 all round)")
-        lines += self.ring.paint(x1, y1, label=False)
+        if self.ring:
+            lines.append("# the ring (p+ tap, licon, li, mcon, metal1 all round)")
+            lines += self.guard.paint(x1, y1, label=False)
+        else:
+            lines.append("# a metal1 frame for the dummies where the ring would be")
+            for side in self.guard.sides(x1, y1, MET1_HALF):
+                lines += [magic.box(*side), "paint metal1"]
         if not self.verticals:
             lines.append("# the end dummies' heads tied on metal1 to the ring's sides")
         else:
