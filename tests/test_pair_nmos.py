@@ -92,3 +92,49 @@ def test_ptap_ring_template_and_minimum():
     assert subckt_ports(r.netlist(), "ring_ptap") == ["SUB"]
     with pytest.raises(ValueError, match=r"^width: 0.595 um is below the ring's minimum"):
         RingPtap("r", 0.595, 1.0)
+
+
+@pytest.mark.parametrize("value", ["some", "", None, True])
+def test_an_unknown_dummies_value_is_refused(value):
+    with pytest.raises(ValueError, match=r"^dummies: .*; allowed: rows, ends, none"):
+        PairNmos(ring=False, dummies=value)
+
+
+def test_fewer_dummies_with_its_own_ring_is_refused():
+    for dummies in ("ends", "none"):
+        with pytest.raises(ValueError, match=rf"^dummies: '{dummies}' with its own ring; allowed: rows"):
+            PairNmos(dummies=dummies)
+
+
+@pytest.mark.parametrize("value", [0, 1, "false", None])
+def test_a_ring_that_is_not_true_or_false_is_refused(value):
+    with pytest.raises(ValueError, match=r"^ring: .*; allowed: true .* or false"):
+        PairNmos(ring=value)
+
+
+def test_no_dummies_is_refused_where_rows_or_a_tail_row_hold_them():
+    PairNmos(ring=False, dummies="none", units=2, tail_units=4)
+    with pytest.raises(ValueError, match=r"^dummies: 'none' with units 4 and tail_units 0; allowed: units 2"):
+        PairNmos(ring=False, dummies="none", units=4)
+    with pytest.raises(ValueError, match=r"^dummies: 'none' with units 2 and tail_units 2; allowed: units 2"):
+        PairNmos(ring=False, dummies="none", tail_units=2)
+
+
+def test_ringless_patterns_and_templates_by_dummies():
+    rows = PairNmos(ring=False)
+    ends = PairNmos(ring=False, dummies="ends", tail_units=4)
+    none = PairNmos(ring=False, dummies="none")
+    assert rows.row_patterns == ["DDDDDD", "DABBAD", "DDDDDD"]
+    assert ends.row_patterns == ["DTTTTD", "DABBAD"]
+    assert none.row_patterns == ["ABBA"]
+    for cell, dummies in ((rows, 14), (ends, 4), (none, 0)):
+        lines = device_lines(cell.netlist(), cell.name)
+        assert sum(1 for ln in lines if ln.split()[0].startswith("XMD")) == dummies
+        assert cell.dummy_count == dummies
+    # a ringless cell ties its dummies (and a tail row's sources) to a metal1 frame and draws no tap
+    for cell in (rows, ends, none):
+        body = cell.body()
+        assert "sky130::subconn_guard_draw" not in body
+        assert ("SUB" in cell.pins()) == cell.framed
+    assert not none.framed and rows.framed and ends.framed
+    assert "sky130::subconn_guard_draw" in PairNmos().body()

@@ -387,3 +387,31 @@ def test_a_fake_model_file_with_a_gap_in_l_states_the_range_at_this_w(tmp_path, 
     with pytest.raises(ValueError, match=r"^l: 9.0 um is past the kit's model bins of sky130_fd_pr__pfet_01v8_lvt; "
                                          r"allowed at w = 4.0 um: 0.35 to 8 um or 10 to 20 um \(no bin in "):
         lvt_mirror(w=4.0, l=9.0)
+
+
+def test_ringless_mirror_patterns_and_its_well_pin():
+    lvt = dict(device="sky130_fd_pr__pfet_01v8_lvt", w=6.0, l=12.0, branches=("A", "B", "C"), units=(2, 1, 2))
+    rows = MirrorPmosCC(ring=False, **lvt)
+    ends = MirrorPmosCC(ring=False, dummies="ends", **lvt)
+    none = MirrorPmosCC(ring=False, dummies="none", **lvt)
+    assert rows.row_patterns == ["DDDDDDD", "DCABACD", "DDDDDDD"]
+    assert ends.row_patterns == ["DCABACD"]
+    assert none.row_patterns == ["CABAC"]
+    assert (rows.dummy_count, ends.dummy_count, none.dummy_count) == (16, 2, 0)
+    # a well pin on the metal1 frame where there are dummies; none where the shared well alone ties the bodies
+    assert "NW" in rows.pins() and "NW" in ends.pins() and "NW" not in none.pins()
+    for cell in (rows, ends, none):
+        assert "sky130::nwell_draw" not in cell.body()
+    assert "sky130::nwell_draw" in MirrorPmosCC(**lvt).body()
+
+
+@pytest.mark.parametrize("dummies, words", [
+    ("ends", r"^dummies: 'ends' with its own ring; allowed: rows"),
+    ("none", r"^dummies: 'none' with its own ring; allowed: rows"),
+    ("all", r"^dummies: 'all'; allowed: rows, ends, none"),
+])
+def test_mirror_dummies_refused_outside_their_range(dummies, words):
+    with pytest.raises(ValueError, match=words):
+        MirrorPmosCC(dummies=dummies)
+    with pytest.raises(ValueError, match=r"^ring: 'no'; allowed: true"):
+        MirrorPmosCC(ring="no")

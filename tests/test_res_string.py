@@ -230,3 +230,13 @@ def test_kit_library_gives_the_segment_its_temperature_coefficient(tmp_path):
     drop = r[85] / r[27] - 1
     assert 27.5 < r[27] < 30.5, r
     assert -0.10 < drop < -0.06, r
+
+
+def test_a_ringless_string_keeps_its_box_and_ties_its_dummies_to_a_frame():
+    ringed, ringless = ResString(), ResString(ring=False)
+    assert ringless.bbox == ringed.bbox and ringless.pins() == ringed.pins()
+    assert "sky130::subconn_guard_draw" in ringed.body()
+    assert "sky130::subconn_guard_draw" not in ringless.body()
+    assert "paint mcon" in ringed.body() and "paint mcon" not in ringless.body()
+    with pytest.raises(ValueError, match=r"^ring: 'yes'; allowed: true"):
+        ResString(ring="yes")
