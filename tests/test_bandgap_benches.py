@@ -1,12 +1,19 @@
 """The arithmetic of the bandgap's benches (benches/bandgap/dc.sp, temp.sp and line.sp): each deck's lines between
 '* figures: begin' and '* figures: end', run by ngspice on made-up values and curves, against hand figures from
 the definitions of ../shared/architecture.md section 1 (operating check, box TC, dVBE slope, line regulation,
-lowest supply). ngspice must be on PATH: without it these fail, they never skip."""
+lowest supply); the rail check of dc.sp and line.sp, each deck whole on a stand-in block whose node vy leaves the
+rails (tests/bench_lines.py), and dc.sp on the block's schematic. ngspice must be on PATH: without it these fail,
+they never skip."""
 import math
+import re
+from pathlib import Path
 
 import pytest
 
-from bench_lines import marked_lines, run_ngspice
+from bench_lines import combined_lib, marked_lines, printed, run_model_deck, run_ngspice, run_on_stand_in
+
+from pigment_ring import designs
+from pigment_ring.blocks.bandgap import Bandgap
 
 SLOPE_TARGET = 8.617333e-5 * math.log(10)        # (k/q) ln(kN) for k = 2, N = 5: 198.42 uV/K
 T_UP = "let t = vector(22) * 5 - 20"              # the temp bench's sweep, -20..85 C in 5 C steps
@@ -29,9 +36,9 @@ def run_figures(root, tmp_path, bench: str, made_up: list[str], figures: list[st
 
 # ---- dc.sp: vref_mv and idd_ua ----------------------------------------------------------------------------
 
-def run_dc(root, tmp_path, vref_v: float, idd_a: float) -> dict[str, float]:
-    return run_figures(root, tmp_path, "dc.sp", [f"let vref_v = {vref_v!r}", f"let idd_a = {idd_a!r}"],
-                       ["vref_mv", "idd_ua"])
+def run_dc(root, tmp_path, vref_v: float, idd_a: float, wild: int = 0) -> dict[str, float]:
+    return run_figures(root, tmp_path, "dc.sp", [f"let vref_v = {vref_v!r}", f"let idd_a = {idd_a!r}",
+                                                 f"let wild = {wild}"], ["vref_mv", "idd_ua"])
 
 
 def test_dc_live_point_gives_vref_and_idd_in_mv_and_ua(root, tmp_path):
@@ -58,7 +65,16 @@ def test_dc_dead_core_prints_failing_values(root, tmp_path):
 
 def test_dc_lines_without_vref_fail(root, tmp_path):
     with pytest.raises(RuntimeError, match="did not run"):
-        run_figures(root, tmp_path, "dc.sp", ["let idd_a = 6e-6"], ["vref_mv", "idd_ua"])
+        run_figures(root, tmp_path, "dc.sp", ["let idd_a = 6e-6", "let wild = 0"], ["vref_mv", "idd_ua"])
+
+
+def test_dc_point_off_the_rails_prints_failing_values(root, tmp_path):
+    """A point whose nodes left the rails (wild = 1, after its second solution) fails both figures though Vref lies
+    inside its window; the same point on the rails gives its own figures."""
+    f = run_dc(root, tmp_path, 0.7612, 7.34e-6)
+    assert f["vref_mv"] == pytest.approx(761.2, rel=1e-6) and f["idd_ua"] == pytest.approx(7.34, rel=1e-6)
+    f = run_dc(root, tmp_path, 0.7612, 7.34e-6, wild=1)
+    assert f["vref_mv"] == 0 and f["idd_ua"] == pytest.approx(1e3, rel=1e-9)
 
 
 @pytest.mark.parametrize("text", ["* dc bench with its markers lost\n.end\n",
@@ -146,8 +162,9 @@ def test_temp_one_point_just_past_and_inside_the_operating_window(root, tmp_path
 
 # ---- line.sp: reg_mv_per_v and vdd_min_v ------------------------------------------------------------------
 
-def run_line(root, tmp_path, vr: str) -> dict[str, float]:
-    return run_figures(root, tmp_path, "line.sp", [VDD_DOWN, f"let vr = {vr}"], ["reg_mv_per_v", "vdd_min_v"])
+def run_line(root, tmp_path, vr: str, wild: str = "0 * vdd_v") -> dict[str, float]:
+    return run_figures(root, tmp_path, "line.sp", [VDD_DOWN, f"let vr = {vr}", f"let wild = {wild}"],
+                       ["reg_mv_per_v", "vdd_min_v"])
 
 
 def at(vdd: float) -> str:
@@ -233,6 +250,87 @@ def test_line_dead_core_prints_failing_values(root, tmp_path):
     f = run_line(root, tmp_path, "0 * vdd_v")
     assert f["reg_mv_per_v"] == pytest.approx(1e3, rel=1e-9)
     assert f["vdd_min_v"] == pytest.approx(10, rel=1e-9)
+
+
+@pytest.mark.parametrize("vdd", [1.98, 1.70, 1.20, 1.00])
+def test_line_one_point_off_the_rails_prints_failing_values(root, tmp_path, vdd):
+    """A flat 0.75 V curve with one point whose nodes left the rails (wild = 1, after its second routes), inside
+    the regulation window or below it (the lowest supply's points), fails both figures; the same curve with no
+    wild point gives 0 mV/V and the sweep's end."""
+    f = run_line(root, tmp_path, "0.75 + 0 * vdd_v")
+    assert f["reg_mv_per_v"] == pytest.approx(0, abs=1e-9) and f["vdd_min_v"] == pytest.approx(1.00, abs=1e-6)
+    f = run_line(root, tmp_path, "0.75 + 0 * vdd_v", wild=at(vdd))
+    assert f["reg_mv_per_v"] == pytest.approx(1e3, rel=1e-9)
+    assert f["vdd_min_v"] == pytest.approx(10, rel=1e-9)
+
+
+# ---- run the rail check whole -----------------------------------------------------------------------------------
+
+def probed_nodes(deck: Path) -> list[str]:
+    text = deck.read_text()
+    found = re.findall(r"^set probed = \( (.+) \)$", text, re.M) or re.findall(r"^\s*foreach nd (.+)$", text, re.M)
+    assert found and len(set(found)) == 1, f"{deck.name}: no single list of probed nodes"
+    return found[0].split()
+
+
+@pytest.mark.parametrize("bench", ["dc.sp", "line.sp", "noise.sp"])
+def test_each_bench_probes_the_nodes_of_temp_sp(root, bench):
+    nodes = probed_nodes(root / "benches" / "bandgap" / "temp.sp")
+    assert len(nodes) == 12 and "xdut.vy" in nodes
+    assert probed_nodes(root / "benches" / "bandgap" / bench) == nodes
+
+
+def vy(vtop: float, gmin: float) -> float:
+    """The stand-in's vy: gmin across its diode against the rshunt of 1 pS."""
+    return vtop * gmin / (gmin + 1e-12)
+
+
+@pytest.mark.parametrize("vtop,retried,vy_read", [(1.0, 0, vy(1.0, 1e-12)), (4.0, 1, vy(4.0, 1e-13)),
+                                                  (30.0, 1, None), (-4.0, 1, None)])
+def test_dc_off_the_rails_is_solved_again_or_prints_failing_values(root, tmp_path, vtop, retried, vy_read):
+    """At 1.8 V: vy 0.5 V is inside the rails at once; vy 2.0 V is above VDD + 0.1 V and 0.36 V with gmin at
+    1e-13 S, so Vref is read on the second solution (760.36 mV, not 762.00); vy 15 V, then 2.7 V, and -2.0 V, then
+    -0.36 V, stay off the rails with Vref inside its window: the failing values vref 0 mV and idd 1e3 uA. The
+    supply current on the rails is 1.8 V over the stand-in's 1 MOhm and its load's 100 kOhm."""
+    f = run_on_stand_in(tmp_path, root / "benches" / "bandgap" / "dc.sp", 1.8, vtop, 1.8)
+    assert f["retried"] == retried
+    if vy_read is None:
+        assert f["vref_mv"] == 0 and f["idd_ua"] == pytest.approx(1e3, rel=1e-9)
+    else:
+        assert f["vref_mv"] == pytest.approx(760 + vy_read, rel=1e-6)
+        assert f["idd_ua"] == pytest.approx(1.8 / 1.1, rel=1e-5)
+
+
+@pytest.mark.parametrize("vtop,vdd_at,retried,vy_read", [
+    (1.0, 1.70, 0, vy(1.0, 1e-12)), (4.0, 1.70, 1, vy(4.0, 1e-13)), (30.0, 1.70, 2, None), (30.0, 1.98, 1, None),
+    (30.0, 1.20, 2, None)])
+def test_line_point_off_the_rails_is_solved_again_or_prints_failing_values(root, tmp_path, vtop, vdd_at, retried,
+                                                                            vy_read):
+    """One point of the sweep (vy at vtop / 2 there, 0 V elsewhere): vy 0.5 V at 1.70 V is inside the rails;
+    vy 2.0 V is solved again at 1.70 V with gmin at 1e-13 S (0.36 V), so regulation is 0.36 mV / 0.36 V by hand,
+    not 2.0 mV / 0.36 V; vy 15 V stays off the rails at 1.70 V (then also swept from 1.71 V), at 1.98 V (no point
+    before it) and at 1.20 V (below the window, on the lowest supply's way): 1e3 mV/V and 10 V."""
+    f = run_on_stand_in(tmp_path, root / "benches" / "bandgap" / "line.sp", 1.8, vtop, vdd_at)
+    assert f["retried"] == retried
+    if vy_read is None:
+        assert f["reg_mv_per_v"] == pytest.approx(1e3, rel=1e-9)
+        assert f["vdd_min_v"] == pytest.approx(10, rel=1e-9)
+    else:
+        assert f["reg_mv_per_v"] == pytest.approx(vy_read / 0.36, rel=1e-5)
+        assert f["vdd_min_v"] == pytest.approx(1.00, abs=1e-6)
+        assert f["vref_1v8_mv"] == pytest.approx(760, rel=1e-6)
+
+
+def test_dc_on_the_schematic_stays_on_the_rails(tmp_path):
+    """The block's schematic at tt, 27 C, 1.8 V: every probed node exists and lies on the rails at once."""
+    root = Path(__file__).resolve().parent.parent
+    (block,) = [c for c in designs.load(root / "designs" / "bandgap.toml") if isinstance(c, Bandgap)]
+    (tmp_path / "bandgap.spice").write_text(block.netlist())
+    f = printed(run_model_deck(tmp_path, "\n".join([
+        "* dc.sp at tt, 27 C, 1.8 V", f".lib {combined_lib()} tt", ".temp 27", ".param vdd=1.8",
+        ".include bandgap.spice", (root / "benches" / "bandgap" / "dc.sp").read_text()])))
+    assert f["retried"] == 0
+    assert 720 < f["vref_mv"] < 780 and 1 < f["idd_ua"] < 20
 
 
 # ---- startup_1us.sp and startup_1ms.sp: settle_us -----------------------------------------------------------

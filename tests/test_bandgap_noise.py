@@ -1,8 +1,10 @@
 """The bandgap's noise bench (benches/bandgap/noise.sp) and its budget by device (benches/bandgap/noise_budget.py):
 the figure lines on made-up values, the resistor noise generator against sqrt(4kTR) (design review R1), an R4 C
 low-pass through the same generators against sqrt(kT/C), one PNP's flicker at 100 Hz against a hand calculation
-(design review N5), and the budget's reading of ngspice's per-device table. The decks run on signoff's model set
-(libs.tech/combined, tt). ngspice must be on PATH: without it these fail, they never skip."""
+(design review N5), the bench's rail check whole on a stand-in block whose node vy leaves the rails
+(tests/bench_lines.py) and on the block's schematic, and the budget's reading of ngspice's per-device table. The
+decks run on signoff's model set (libs.tech/combined, tt). ngspice must be on PATH: without it these fail, they
+never skip."""
 import importlib.util
 import math
 import re
@@ -10,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from bench_lines import combined_lib, marked_lines, printed, run_model_deck, run_ngspice
+from bench_lines import STAND_IN, combined_lib, marked_lines, printed, run_model_deck, run_ngspice, run_on_stand_in
 
 from pigment_ring import designs
 from pigment_ring.blocks.bandgap import Bandgap
@@ -35,10 +37,11 @@ def bandgap() -> Bandgap:
 
 # ---- the figure lines ------------------------------------------------------------------------------------------
 
-def run_figures(root, tmp_path, vref_v: float, vn_total: float, vn_1khz: float) -> dict[str, float]:
+def run_figures(root, tmp_path, vref_v: float, vn_total: float, vn_1khz: float, wild: int = 0) -> dict[str, float]:
     lines = [".title noise.sp figures on made-up values", "VDUMMY d 0 0", "RDUMMY d 0 1k", ".control",
              "set num_threads=1", "op", f"let vref_v = {vref_v!r}", f"let vn_total = {vn_total!r}",
-             f"let vn_1khz = {vn_1khz!r}", *marked_lines(root / "benches" / "bandgap" / "noise.sp", "figures"),
+             f"let vn_1khz = {vn_1khz!r}", f"let wild = {wild}",
+             *marked_lines(root / "benches" / "bandgap" / "noise.sp", "figures"),
              "print vn_uvrms", "print vn_1khz_nv", ".endc", ".end"]
     return run_ngspice(tmp_path, lines)
 
@@ -56,11 +59,52 @@ def test_noise_operating_check_just_past_each_limit_and_dead(root, tmp_path, vre
     assert f["vn_uvrms"] == (pytest.approx(50, rel=1e-6) if live else pytest.approx(1e6, rel=1e-9))
 
 
+def test_noise_point_off_the_rails_prints_the_failing_value(root, tmp_path):
+    """An operating point whose nodes left the rails (wild = 1, after its second solution) prints 1e6 uVrms though
+    Vref lies inside its window; the same point on the rails gives its own figure."""
+    assert run_figures(root, tmp_path, 0.761, 187.9e-6, 1.2e-6)["vn_uvrms"] == pytest.approx(187.9, rel=1e-6)
+    f = run_figures(root, tmp_path, 0.761, 187.9e-6, 1.2e-6, wild=1)
+    assert f["vn_uvrms"] == pytest.approx(1e6, rel=1e-9) and f["vn_1khz_nv"] == 0
+
+
 def test_noise_figure_lines_without_their_values_fail(root, tmp_path):
     with pytest.raises(RuntimeError):
         run_ngspice(tmp_path, [".title no values", "VDUMMY d 0 0", "RDUMMY d 0 1k", ".control", "op",
                                *marked_lines(root / "benches" / "bandgap" / "noise.sp", "figures"),
                                "print vn_uvrms", ".endc", ".end"])
+
+
+# ---- run the rail check whole -----------------------------------------------------------------------------------
+
+STAND_IN_VN = math.sqrt(8 * K_B * T_27 * 100e3)
+
+
+@pytest.mark.parametrize("vtop,retried,live", [(1.0, 0, True), (4.0, 1, True), (30.0, 1, False)])
+def test_noise_off_the_rails_is_solved_again_or_prints_the_failing_value(root, tmp_path, vtop, retried, live):
+    """The stand-in at 1.8 V: vy 0.5 V is inside the rails at once; vy 2.0 V is above VDD + 0.1 V at the noise
+    analysis's own operating point and 0.36 V with gmin at 1e-13 S; vy 15 V, then 2.7 V, stays off the rails with
+    Vref inside its window: 1e6 uVrms. On the rails, the stand-in's flat 57.6 nV/rtHz (its 100 kOhm at Vref and
+    R4A's generator, one 100 kOhm of the replica) over 10 Hz to 100 kHz by hand."""
+    f = run_on_stand_in(tmp_path, root / "benches" / "bandgap" / "noise.sp", 1.8, vtop, 1.8)
+    assert f["retried"] == retried
+    assert f["r4_kohm"] == pytest.approx(200, rel=1e-6)
+    if live:
+        assert f["vn_1khz_nv"] == pytest.approx(STAND_IN_VN * 1e9, rel=1e-3)
+        assert f["vn_uvrms"] == pytest.approx(STAND_IN_VN * math.sqrt(100e3 - 10) * 1e6, rel=1e-3)
+    else:
+        assert f["vn_uvrms"] == pytest.approx(1e6, rel=1e-9) and f["vn_1khz_nv"] == 0
+
+
+def test_noise_on_the_schematic_stays_on_the_rails(tmp_path, bandgap):
+    """The block's schematic at tt, 27 C, 1.8 V: every probed node exists in the noise analysis's operating point
+    and lies on the rails at once; the noise is the block's (some 215 uVrms, doc/bandgap.md)."""
+    root = Path(__file__).resolve().parent.parent
+    (tmp_path / "bandgap.spice").write_text(bandgap.netlist())
+    f = printed(run_model_deck(tmp_path, "\n".join([
+        "* noise.sp at tt, 27 C, 1.8 V", f".lib {combined_lib()} tt", ".temp 27", ".param vdd=1.8",
+        ".include bandgap.spice", (root / "benches" / "bandgap" / "noise.sp").read_text()])))
+    assert f["retried"] == 0
+    assert 100 < f["vn_uvrms"] < 400
 
 
 # ---- the resistor noise generator (R1): one segment against sqrt(4kTR) --------------------------------------
@@ -225,6 +269,15 @@ def test_budget_that_misses_the_total_fails(budget_module):
 def test_budget_of_a_missing_or_garbled_table_fails(budget_module, text, message):
     with pytest.raises(budget_module.BudgetError, match=message):
         budget_module.device_totals(text)
+
+
+def test_budget_reads_the_benchs_integrated_plot(budget_module, root, tmp_path):
+    """noise_budget.py runs the bench with the summary on and prints the plot noise2: the bench's integrated plot,
+    R4A's generator 40.7 nV/rtHz at Vref on the stand-in over 10 Hz to 100 kHz by hand."""
+    (tmp_path / "bandgap.spice").write_text(".param vtop=1 vdd_at=1.8\n" + STAND_IN)
+    run_model_deck(tmp_path, budget_module.noise_deck(root, "tt", 27, 1.8))
+    devices = budget_module.device_totals((tmp_path / "noise_totals.txt").read_text())
+    assert devices["rn_r4a"] == pytest.approx(STAND_IN_VN / math.sqrt(2) * math.sqrt(100e3 - 10), rel=1e-3)
 
 
 def test_budget_refuses_a_garbled_setting(budget_module, root):

@@ -1,22 +1,7 @@
-* dc: Vref and supply current of the bandgap (rows vref_typical and supply_current; stretch row mismatch_sigma)
-*
-* What: the bandgap (ports VDD VSS VREF IPTAT VBIASU VBIASL) on VDD = {vdd}, VREF unloaded, IPTAT sunk into a
-*   diode-connected NMOS bench load (nfet_01v8, 2/1 um), the test ports VBIASU and VBIASL left open as in use.
-* Points: vref_typical at tt, 27 C, VDD 1.62 / 1.8 / 1.98 V; supply_current at every corner, -20 / 27 / 85 C and
-*   VDD 1.62 / 1.8 / 1.98 V; mismatch_sigma over 40 fixed-seed samples at tt (500 by make mc).
-* Figures: one .op. vref_mv = V(VREF) in mV; idd_ua = the current out of the VDD source in uA (the block's whole
-*   draw, IPTAT's included). Operating check (architecture section 1, design review DR5): unless V(VREF) lies
-*   within 675..825 mV, the bench prints the failing values vref_mv = 0 and idd_ua = 1e3.
-* .nodeset places the inner nodes near the working point, the start-up released (su near 0.1 V): with the
-*   start-up in the block a fresh .op without it still found false solutions at a few points (doc/bandgap.md);
-*   the operating check judges the point found.
+* bandgap dc bench: Vref and supply current at one operating point
+* The kit's resistor model has false solutions with nodes off the rails.
 .title bandgap dc bench
-* tight tolerances: with ngspice's reltol of 1e-3 the core's solution moves by up to 0.7 mV from point to point
 .options klu reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12
-* klu: ngspice's sparse direct solver, for the extracted netlist's 35,000 wiring resistors (signoff/bandgap.toml)
-* rshunt: 1 TOhm from every node to ground (0.76 pA at Vref, a millionth of the core's currents), a simulator aid
-*   (100 TOhm was too weak at fs, -20 C, 1.98 V): without it a fresh .op at fs,
-*   27 C, 1.8 V converged on a false solution with the node vb at -3.6 kV (the design after commit e475af3, 2026-12-25)
 
 VDD vdd 0 {vdd}
 XDUT vdd 0 vref iptat vbu vbl bandgap
@@ -29,15 +14,35 @@ XLOAD iptat iptat 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 
 .control
 set num_threads=1
-op
-let vref_v = v(vref)
-let idd_a = -i(vdd)
-* figures: begin (tests/test_bandgap_benches.py runs these lines on made-up values)
-let ok = (vref_v ge 0.675) and (vref_v le 0.825)
+set base = $curplot
+set probed = ( vref vbu vbl xdut.va xdut.vb xdut.ve2 xdut.ve3 xdut.vy xdut.gp xdut.xp xdut.xm xdut.su )
+let retried = -1
+* solve again with smaller gmin
+foreach g 1e-12 1e-13
+  let retried = retried + 1
+  option gmin = $g
+  op
+  set point = $curplot
+  setplot $base
+  let w = 0
+  foreach nd $probed
+    let w = w + ({$point}.v($nd) gt {$point}.v(vdd) + 0.1) + ({$point}.v($nd) lt -0.1)
+  end
+  if w < 0.5
+    break
+  end
+end
+option gmin = 1e-12
+let wild = w gt 0
+let vref_v = {$point}.v(vref)
+let idd_a = -{$point}.i(vdd)
+* figures: begin
+let ok = (vref_v ge 0.675) and (vref_v le 0.825) and (wild lt 0.5)
 let vref_mv = ok * vref_v * 1000
 let idd_ua = ok * idd_a * 1e6 + (1 - ok) * 1000
 * figures: end
 print vref_mv
 print idd_ua
+print retried
 .endc
 .end
