@@ -107,6 +107,24 @@ def test_noise_on_the_schematic_stays_on_the_rails(tmp_path, bandgap):
     assert 100 < f["vn_uvrms"] < 400
 
 
+def test_ten_points_a_decade_integrate_within_1_percent_of_forty(tmp_path, bandgap):
+    """The bench integrates at dec 10; on the block's schematic at tt, 27 C, 1.8 V the integral lies within 1 % of
+    the same run at dec 40."""
+    root = Path(__file__).resolve().parent.parent
+    deck = (root / "benches" / "bandgap" / "noise.sp").read_text()
+    assert deck.count(" dec 10 10 100k\n") == 1
+    figures = {}
+    for points in (10, 40):
+        folder = tmp_path / f"dec{points}"
+        folder.mkdir()
+        (folder / "bandgap.spice").write_text(bandgap.netlist())
+        figures[points] = printed(run_model_deck(folder, "\n".join([
+            "* noise.sp at tt, 27 C, 1.8 V", f".lib {combined_lib()} tt", ".temp 27", ".param vdd=1.8",
+            ".include bandgap.spice", deck.replace(" dec 10 10 100k\n", f" dec {points} 10 100k\n")])))
+    assert figures[10]["vn_uvrms"] == pytest.approx(figures[40]["vn_uvrms"], rel=0.01)
+    assert 100 < figures[40]["vn_uvrms"] < 400
+
+
 # ---- the resistor noise generator (R1): one segment against sqrt(4kTR) --------------------------------------
 
 GENERATOR = re.compile(r"^RN_(\w+) n_(\w+) 0 1e6\nGN_\1 (\S+) (\S+) n_\2 0 1e-6$", re.M)

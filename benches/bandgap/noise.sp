@@ -68,7 +68,7 @@ let retried = -1
 foreach g 1e-12 1e-13
   let retried = retried + 1
   option gmin = $g
-  noise v(vref) vdd dec 20 10 100k
+  noise v(vref) vdd dec 10 10 100k
   set integ = $curplot
   setplot previous
   set spec = $curplot

@@ -26,7 +26,7 @@ from pigment_ring import designs, sizing
 from pigment_ring.blocks.bandgap import Bandgap
 
 DEFAULT_POINTS = ("tt,27,1.8", "ss,-20,1.8")
-SUMMARY = "noise v(vref) vdd dec 20 10 100k"
+SUMMARY = "noise v(vref) vdd dec 10 10 100k"
 TOTAL = re.compile(r"^\s*onoise_total([._])(\S+)\s*=\s*(\S+)\s*$")
 SUM_TOLERANCE = 0.01
 

@@ -1,50 +1,12 @@
-"""bandgap: the cascode-mirror current-mode bandgap reference, composed of the primitives' subcircuits only
-(architecture sections 2 and 5).
-
-The circuit of A CMOS Bandgap Reference Voltage Generator for a CMOS Active Pixel Sensor Imager (Kim, Cho, Kim),
-section 2, Fig. 1 and equations (1) to (3), redrawn for sky130A's 1.8 V devices:
-- branch a: k units of the lvt mirror (MP1a, mirror cell branch A) under k cascode units (MP1b, cascode cell branch
-  A) feed Va, where Q1 (pnp_array E1, one unit) sits in parallel with R1;
-- branch b: one unit (MP2a, MP2b; branch B) feeds Vb, where R2 in series with Q2 (E2, N units) sits in parallel
-  with R3 = k R1;
-- branch 3: k units (MP3a, MP3b; branch C) feed VREF, R4 = R4A + R4B to VSS:
-  Vref = k I R4 = (VBE1 / R1 + VT k ln(kN) / R2) R4 (equation 3);
-- the error amplifier holds Va = Vb: an NMOS pair (pair_nmos, GA = Va, GB = Vb; no level shifter, design review
-  DR8) with an lvt PMOS mirror load (diode on the Vb side), whose Va-side drain drives VBIASU, the mirror gates;
-  its tail is an NMOS mirror (a second pair_nmos, side A diode-connected, side B the tail) fed by one lvt unit on
-  VBIASU (amp_bias), so the tail current is drawn from the core;
-- the cascode gates VBIASL sit at the tap between R4A and R4B: branch 3's own current sets them (k I R4B, about
-  0.40 V), so the cascode bias is drawn from the core and takes no current of its own.
-The mirrors are pfet_01v8_lvt (review 2, N1). The filter, a mim_array from VREF to VSS, sits across R4.
-The start-up (paper, section 2 and Fig. 2, with its release sensed from the core, review 2 R4): an NMOS pair on
-Vb and Q2's emitter (su_sense), whose tail row runs on the amplifier's tail bias and whose load mirror (su_load)
-gives the start node twice side B's current, lets the node fall once the voltage across R2 exceeds n VT ln 2;
-while the node is high, su_switch pulls VBIASU towards VSS; a long PMOS from VBIASU with its gate on VREF
-(su_pullup) holds the node high in the zero-current state, when VBIASU sits near VDD and VREF at 0 V, and is off
-once the core runs (VSG = VBIASU - VREF, about 0.2 V). VBIASU and VBIASL are ports for the start-up bench
-(architecture section 1, Settling); leave them open in use.
-The PTAT current output IPTAT (design review DR11): a second, small loop forces Q1's VBE on the node vy (the
-amplifier ptat_pair, GA = Va, GB = vy, with its load ptat_load and a tail row on the amplifier's tail bias), at
-the top of R5, whose foot ve3 is the emitter of Q3 (pnp_array's third group: n3 units in the tile's places that
-Q2 leaves, their centroid on Q1). The branch Y of ptat_out feeds vy, its branch O the port IPTAT. So
-I5 R5 = VBE1 - VBE3 = VT ln(k I1 n3 / I5): with R5 in segments of the same string as R2 (I1 = VT ln(kN) / R2),
-I5 / I1 = c solves c (R5 / R2) ln(kN) = ln(k n3 / c), a constant, so I5 is PTAT as I1 is (both over a resistor
-of the string), and IPTAT = I5 times O's units over Y's.
-
-The layout (tcl): every child is a subcell drawn by its own primitive, placed by FLOORPLAN below (shelves of
-stacks, centred on the block's centre line: the resistor string at the bottom with the filter MIM over it on
-metal3/metal4, the PNP field above it on the centre line, the mirror rows and the amplifier beside and above), and
-the nets are routed by pigment_ring/blocks/layout.py: a metal3 column from a via stack on each pin to the net's
-metal4 trunk. The filter's top plate leaves its rail on metal4 at the field's right edge, its bottom plate on a
-metal3 stub at the left edge. Ports are labelled on their metal4 trunks.
-"""
+"""bandgap: the cascode-mirror current-mode bandgap reference."""
 from __future__ import annotations
 
 from dataclasses import dataclass
 from fractions import Fraction
 
 from .. import magic
-from .layout import GAP, INNER_GAP, PITCH, Pin, Place, Router, SharedRing, check_floorplan, grow, ring_margin, ring_round
+from .layout import (GAP, INNER_GAP, PITCH, Pin, Place, Router, SharedRing, check_floorplan, grow, ring_margin,
+                     ring_round)
 from ..primitives import MimArray, MirrorPmosCC, PairNmos, PnpArray, ResString
 from ..primitives.params import check_name
 from ..spice import render
@@ -52,7 +14,7 @@ from ..spice import render
 LVT = "sky130_fd_pr__pfet_01v8_lvt"
 PORTS = ["VDD", "VSS", "VREF", "IPTAT", "VBIASU", "VBIASL"]
 RESISTORS = ("R1", "R2", "R3", "R4A", "R4B", "R5")
-R2_MIN_SEGMENTS = 12          # design review DR1: R2 is rounded first, to at least 12 whole segments
+R2_MIN_SEGMENTS = 12          # R2 is rounded first, to at least 12 whole segments
 # the children by role: (the primitive class, what the role is, in words)
 ROLES = {
     "pnp": (PnpArray, "the 1:N PNP array (Q1 at E1, Q2 at E2)"),
@@ -160,7 +122,7 @@ class Bandgap:
         for role in ("mirror", "cascode", "amp_load", "amp_bias", "ptat_load", "ptat_out", "comp"):
             cell = getattr(self, role)
             if cell.device != LVT:
-                raise ValueError(f"{role}: device {cell.device!r}; allowed: {LVT} (review 2, N1: the bandgap's "
+                raise ValueError(f"{role}: device {cell.device!r}; allowed: {LVT} (the bandgap's "
                                  f"mirrors are lvt)")
             want = "branch" if role == "cascode" else "common"
             if cell.sources != want:
@@ -185,7 +147,7 @@ class Bandgap:
             raise ValueError(f"ptat_out: branches {list(self.ptat_out.branches)}; allowed: two (Y into the loop's "
                              f"node vy, then O to the port IPTAT)")
         if not self.pnp.n3:
-            raise ValueError("pnp: n3 0; allowed: a Q3 group (n3 units, emitter E3) for the PTAT loop (DR11)")
+            raise ValueError("pnp: n3 0; allowed: a Q3 group (n3 units, emitter E3) for the PTAT loop")
         if len(self.comp.branches) != 1:
             raise ValueError(f"comp: branches {list(self.comp.branches)}; allowed: one branch (a capacitor: drain, "
                              f"source and well on VDD, gate on VBIASU)")
@@ -214,7 +176,7 @@ class Bandgap:
             raise ValueError(f"res: R3 has {seg['R3']} segments; allowed: k x R1 = {self.k} x {seg['R1']} = "
                              f"{self.k * seg['R1']} (R3 = k R1)")
         if seg["R2"] < R2_MIN_SEGMENTS:
-            raise ValueError(f"res: R2 has {seg['R2']} segments; allowed: >= {R2_MIN_SEGMENTS} (design review DR1)")
+            raise ValueError(f"res: R2 has {seg['R2']} segments; allowed: >= {R2_MIN_SEGMENTS}")
         for fname, value, low, high in (("vref_target_mv", self.vref_target_mv, 720, 780),
                                         ("vbiasl_target_mv", self.vbiasl_target_mv, 100, 500),
                                         ("i1_ua", self.i1_ua, 0.05, 2.0)):

@@ -175,7 +175,7 @@ def check_floorplan(places: list[Place], over: dict[str, tuple[str, ...]], gap: 
                 raise ValueError(f"floorplan: {top} is listed over {role}, which is not placed")
             if not (u.box[0] <= t.box[0] and u.box[1] <= t.box[1] and t.box[2] <= u.box[2] and t.box[3] <= u.box[3]):
                 raise ValueError(f"floorplan: {top} {t.box} is not inside {role} {u.box}; allowed: a plate no larger "
-                                 f"than the area it covers (R3)")
+                                 f"than the area it covers")
     by_role = {p.role: p for p in places}
     ring_of: dict[str, SharedRing] = {}
     for ring in rings:

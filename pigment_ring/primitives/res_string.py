@@ -12,7 +12,7 @@ from .mirror_pmos_cc import centroid_pattern
 from .mos_units import on_grid, snap, via1
 from .rings import MET1_HALF, RingPtap
 
-WIDTHS = {1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}   # DR9: 1.41 um or wider; the kit's fixed-width devices
+WIDTHS = {1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}   # the kit's fixed widths of 1.41 um or more
 RES_SPACING = 0.48       # between segments in the generator's own row (sky130A.tcl, res_xhigh_po_*_draw)
 HEAD = 2.08              # poly beyond the resistor body at each end, up to the contact head's edge
 # the head's metal1 by segment width: its inset from each side of the segment, and its extent from the body's end
@@ -84,7 +84,7 @@ class ResString:
                              f"the dummies, the substrate tied by the block's rings)")
         if self.w not in WIDTHS or isinstance(self.w, bool):
             raise ValueError(f"w: {self.w!r} um; allowed: {', '.join(map(str, WIDTHS))} um (the kit's res_xhigh_po "
-                             f"widths of 1.41 um or more, design review DR9)")
+                             f"widths of 1.41 um or more, for the resistor ratios' matching)")
         lmin = float(magic.generator_defaults(self.device)["lmin"])
         if not isinstance(self.l, (int, float)) or isinstance(self.l, bool):
             raise ValueError(f"l: {self.l!r} is not a number; allowed: >= {lmin} um")
