@@ -82,11 +82,14 @@ Findings
      - binding
      - Every bench that starts from an operating point checks Vref within 675..825 mV at every point and otherwise
        prints its figure as a failing value (1, definitions).
-     - The operating check (Vref in 675..825 mV) in benches/bandgap/dc.sp, temp.sp and line.sp, and the final-value
-       check of startup_1us and startup_1ms. tests/test_bandgap_benches.py (a dead core, a point 0.1 mV past each
-       edge and a final value past each edge print the failing value). The check caught the line sweep's dead point
-       and two false solutions of ngspice (doc/bandgap.md).
-     - Covered for dc, temp, line and the start-up benches. The noise and ac benches are not written yet.
+     - The operating check (Vref in 675..825 mV) in benches/bandgap/dc.sp, temp.sp, line.sp, noise.sp and ac.sp,
+       and the final-value check of startup_1us and startup_1ms. The rail check (every probed node within the
+       rails, else the point solved again, else the failing value) in dc.sp, temp.sp, line.sp and noise.sp.
+       tests/test_bandgap_benches.py, tests/test_bandgap_noise.py and tests/test_bandgap_iptat_psrr.py (a dead
+       core, a point 0.1 mV past each edge, a final value past each edge and a point off the rails print the
+       failing value). The checks caught the line sweep's dead point and three false solutions of ngspice
+       (doc/bandgap.md).
+     - Covered for every bench that starts from an operating point.
    * - DR6
      - Magic's generators clamp out-of-range sizes with a stderr line and exit 0, and a failed run leaves the last
        good GDS, which fault copies keep. A fault copy then passes at random.
@@ -218,7 +221,7 @@ Findings
        stays, with the kit-library run as its stand-in (2).
      - tests/test_res_string.py::test_kit_library_gives_the_segment_its_temperature_coefficient. The sizing script on
        both model sets. ``make tc-kit-lib``, the bandgap's temp bench on sky130.lib.spice at every corner and VDD
-       (worst 35.39 ppm/C at ss, 1.98 V, met), with tests/test_sizing.py for its verdict.
+       (worst 34.89 ppm/C at ss, 1.98 V, met, in .ci/run at ce68e9e), with tests/test_sizing.py for its verdict.
      - Covered by the project's stand-ins. The tool: row own:res-xhigh-po-tc stays in signoff/pending.
    * - N4
      - Magic's extraction puts about 0.09 fF per um2 of plate between the two plates of the kit's own MIM unit (35.84

@@ -1,4 +1,4 @@
-* pierce_no_gain: the plan's `oscillates` bench on a Pierce amplifier with no gain (doc/design_review.rst, case 1)
+* pierce_no_gain: the plan's `oscillates` bench on a Pierce amplifier with no gain (doc/design_review.rst, C1)
 *
 * What: a 10 MHz crystal, ESR 50 Ohm, Q = 50,000 (L1 = Q ESR / w0, C1 = 1 / (w0^2 L1), C0 = 3 pF), with 20 pF
 *   load capacitors on both pins and no amplifier at all: only a 10 MOhm bias resistor across the pins, so the

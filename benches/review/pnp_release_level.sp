@@ -1,4 +1,4 @@
-* pnp_release_level: Q1's current when the start-up lets go at half of Va (doc/design_review.rst, case 2)
+* pnp_release_level: Q1's current when the start-up lets go at half of Va (doc/design_review.rst, C2)
 *
 * What: one sky130_fd_pr__pnp_05v5_W3p40L3p40 unit (Q1), base and collector on ground, its emitter set by a
 *   voltage source, at -20 C and the typical corner. The plan allows the start-up to release when Va passes
