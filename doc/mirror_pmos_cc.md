@@ -23,6 +23,11 @@ mirror_pmos_cc_lvt with bench `benches/primitives/mirror_lvt.sp`, has its own se
 - One n-well over the whole cell; round it a closed n+ tap ring (`sky130::nwell_draw`: tap, licon, li) with mcon
   and metal1 all round, 0.6 um from the unit array (the ring_nwell primitive painted into this cell).
 - Ports, labelled on metal in the top cell in the subcircuit's order: DA, DB, G, S (metal2), NW (ring metal1).
+- Inside a block's shared n-well ring (`ring = false`): no tap of its own. Where the cell keeps dummies, a metal1
+  frame lies where the ring's metal1 would be, the dummies tie to it, and it carries NW; the n-well still covers
+  the whole cell, and the block's ring ties it. `dummies` then sets what is kept: `rows` (as above), `ends` (one
+  dummy at each end of the one row) or `none` (the active units alone, no frame and no NW pin: the shared well
+  ties the bodies). A cell with its own ring always has its dummy rows.
 
 ## Sizing
 

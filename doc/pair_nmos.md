@@ -22,6 +22,11 @@ design review DR8). Module `pigment_ring/primitives/pair_nmos.py`, template
   ring's tap (LU.2), since the ring is the only tap: 4 units a side over a 2-unit tail is refused at W = 4.66 um
   and taken at 4.655 um.
 - Ports in order: DA, DB, GA, GB, S, (GT), SUB.
+- Inside a block's shared p-tap ring (`ring = false`): no tap of its own, and a metal1 frame where the ring's
+  metal1 would be carries SUB, the dummies and a tail row's sources. `dummies = "ends"` drops the dummy rows
+  above and below, `dummies = "none"` also the row ends (one pair row without a 2-unit tail only, since more rows
+  join their tracks over the end dummies; the cell then has no frame and no SUB pin). The latch-up distance is
+  then the block's to check, against the shared ring's tap.
 
 Signed-off cells (designs/primitives.toml): `pair_nmos`, W 5 um, L 10 um, 2 units a side (100 um2 a side, the
 plan's mismatch budget, design review DR9), row D A B B A D; `pair_nmos_grid`, W 3 um, L 10 um, 4 units a side

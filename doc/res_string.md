@@ -24,6 +24,10 @@ parameter set `designs/primitives.toml` [res_string], bench `benches/primitives/
 - Ports in order: R1_1, R1_2, R3_1, R3_2, SUB. The template lists every segment; netgen joins each resistor's
   series segments (the kit's setup adds their lengths) and matches the two resistors.
 
+With `ring = false` the string draws no tap ring: a metal1 frame in the ring's place carries SUB and the
+dummies' ties, and the cell's box and pins stay as with the ring. The bandgap's string is drawn so (doc/bandgap.md,
+Layout).
+
 ## Figures
 
 Run: `signoff run signoff/primitives.toml -v` at commit 1b4dcf0, 2026-12-24 (extracted netlist, C only; the
