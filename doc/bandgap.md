@@ -4,12 +4,12 @@ The cascode-mirror current-mode bandgap of *A CMOS Bandgap Reference Voltage Gen
 Sensor Imager* (Kim, Cho, Kim), section 2, Fig. 1 and equations (1) to (3), redrawn for sky130A's 1.8 V devices
 (architecture sections 2 and 5). Module `pigment_ring/blocks/bandgap.py`, template
 `pigment_ring/templates/bandgap.spice.j2`, parameters `designs/bandgap.toml`, sign-off `signoff/bandgap.toml`,
-benches `benches/bandgap/`. This note covers the block on its schematic: the core (issue 9), and the start-up,
-the MIM filter, the PTAT output IPTAT, the benches of every row with the two schematic faults, and the noise
-study (issue 10); and its layout (issue 11): the floorplan, the routing, DRC, LVS and extraction, the rows on the
-extracted netlist and the compensation capacitor that the extraction asked for (Layout, below). Not built yet,
-and listed in signoff/pending: the views (symbol, Verilog-A, datasheet). The noise row is missed at every point
-(Noise, below), and the stretch rows area and mismatch_sigma are missed.
+benches `benches/bandgap/`. This note covers the block on its schematic (the core, the start-up, the MIM
+filter, the PTAT output IPTAT, the benches of every row and the noise study) and its layout (the floorplan with
+its shared guard rings, the routing, DRC, LVS and extraction, the rows on the extracted netlist and the
+compensation capacitor that the extraction asked for). Not built yet, and listed in signoff/pending: the views
+(symbol, Verilog-A, datasheet). The noise row is missed at every point (Noise, below), settle_ramp_1ms_rc is
+missed at its crossing corners, and the stretch rows area and mismatch_sigma are missed.
 
 ## Circuit
 
@@ -371,7 +371,7 @@ tests/test_bandgap_block.py, at these counts). The lvt mirror cell alone has a r
 the mirror part, through MP3 and MP2 of 6/12 um, is what that unit gives; larger mirror units and a larger pair
 (area) are the levers, weighed against the area row in the layout issue.
 
-## Layout (issue 11)
+## Layout
 
 `make views` draws the block with Magic (`pigment_ring/blocks/bandgap.py`, `tcl()`): every child is drawn by its
 own primitive into its own cell first, then the block places each one as a subcell (unrotated; `getcell` with the
@@ -385,37 +385,80 @@ sky130A.lyp.
 
 ### Floorplan
 
-Shelves from the bottom, each a row of stacks centred on the block's centre line, children 2 um apart (n-well to
-n-well 1.27 um), the filter MIM on metal3/metal4 over the resistor string (FLOORPLAN and OVER in the module;
-`check_floorplan` refuses two children closer than 2 um, and a plate not inside what it covers):
+Shelves from the bottom, each a row of stacks or shared-ring groups centred on the block's centre line, 2 um
+apart (n-well to n-well 1.27 um), the filter MIM on metal3/metal4 over the resistor string (FLOORPLAN and OVER in
+the module). The MOS children have no rings of their own: each sits in one shared ring, 0.5 um from its
+neighbours inside it.
 
 | shelf | children (left to right; a stack bottom to top) | height |
 |---|---|---|
-| 0 | the resistor string, folded into 3 rows (res_string rows = 3), with the filter MIM (10 x 2 units of 20 x 20 um, 218.6 x 42.0 um) over its middle | 60.9 um |
-| 1 | amp_bias, amp_pair, amp_tail, the PNP field (its centre 11 um right of the centre line), ptat_pair, su_sense, comp | 34.5 um |
-| 2 | mirror, cascode, (ptat_out, su_pullup) | 23.3 um |
-| 3 | (amp_load, ptat_load), (su_switch, su_load) | 20.8 um |
+| 0 | the resistor string, folded into 3 rows, ringless on a metal1 frame, with the filter MIM (10 x 2 units of 20 x 20 um, 218.6 x 42.0 um) over its middle | 60.9 um |
+| 1 | ring_amp (amp_tail, amp_pair, ptat_pair), the PNP field in its own ring on the centre line, ring_start (su_switch, su_sense above it) | 34.5 um |
+| 2 | ring_mirror (mirror, cascode, then comp, su_pullup and amp_bias stacked) | 24.3 um |
+| 3 | ring_loads (amp_load under ptat_load, su_load under ptat_out) | 19.9 um |
 
-Area by group, each child's box (its ring's outer edge) in um2, from `Bandgap.places()` at commit 9a96888:
+Area by box in um2, from `Bandgap.plan()` at commit 5de12c1 (a ring's box is its outer edge):
 
-| group | children | area |
+| group | boxes | area |
 |---|---|---|
 | resistor string | res 299.9 x 60.9 | 18,256 |
-| mirror rows | mirror and cascode, 92.3 x 23.3 each | 4,307 |
-| error amplifier | amp_pair and amp_tail 30.6 x 28.9, amp_load 127.4 x 9.4, amp_bias 40.6 x 14.3 | 3,544 |
-| start-up | su_sense 18.6 x 22.1, su_load 106.4 x 9.4, su_pullup 64.5 x 8.0, su_switch 126.6 x 9.4 | 3,118 |
-| PTAT loop | ptat_pair 30.6 x 22.1, ptat_load 127.4 x 9.4, ptat_out 79.4 x 9.8 | 2,651 |
-| compensation | comp 79.4 x 23.3 | 1,849 |
+| ring_mirror | 239.4 x 24.3 (mirror and cascode 92.0 x 23.0 each, comp 53.2 x 8.4, su_pullup 22.4 x 3.3, amp_bias 14.4 x 5.4) | 5,809 |
+| ring_loads | 234.9 x 19.9 (amp_load and ptat_load 127.1 x 9.1 each, su_load 106.1 x 3.8, ptat_out 79.1 x 3.9) | 4,673 |
+| ring_amp | 93.3 x 29.8 (amp_tail and amp_pair 30.4 x 28.7, ptat_pair 30.4 x 21.9) | 2,785 |
+| ring_start | 85.8 x 16.9 (su_switch 84.6 x 3.8, su_sense 18.4 x 11.5) | 1,453 |
 | PNP field | pnp 34.5 x 34.5 | 1,189 |
-| sum of the children | (the filter, 9,181 um2 of plate, lies over the string and adds none) | 34,914 |
-| the block | 299.8 x 145.5 um (signoff's bandgap.area_um2) | 43,637 |
+| sum | (the filter, 9,181 um2 of plate, lies over the string and adds none) | 34,165 |
+| the block | 299.9 x 145.5 um (signoff's bandgap.area_um2) | 43,634 |
 
-The stretch row area (30,000 um2) is missed: 43,637 um2. The children alone take 34,914 um2, so no packing
-meets it; the plan's budget (architecture section 2: string ~6,000, total 20,000) assumed a string a third of this
-one. The string is 441 segments of 1.41 x 3.75 um, and each segment's two contact heads (2.08 um of poly each)
-and the metal2 tracks above and below each row take more room than its body; longer segments (fewer of them,
-R2 still 12 or more, design review DR1) would shrink it, at the price of a new sizing run of the whole block.
-The remaining 8,723 um2 are the gaps and the shelves' unequal widths.
+The stretch row area (30,000 um2) is missed: 43,634 um2. The children's own boxes take 30,250 um2, 18,256 of it
+the string, so no packing of these children meets it. The plan's budget (architecture section 2: string about
+6,000, total 20,000) assumed a string a third of this one. The string is 441 segments of 1.41 x 3.75 um, and each
+segment's two contact heads (2.08 um of poly each) and the metal2 tracks above and below each row take more room
+than its body. Longer segments (fewer of them, R2 still 12 or more) would shrink it, at the price of a new sizing
+run of the whole block. The block's width is the string's, so the shared rings, which hold the same devices in
+less room, leave the area where it was (43,637 um2 before).
+
+### Shared rings
+
+Each shared ring is a closed tap ring of the ring primitives' shapes (tap, licon, li, mcon and metal1 all round)
+on a centre line 0.35 um outside its children's boxes. The n-well rings also paint one n-well over their whole
+box, which joins the children's wells. Each ring's bottom metal1 side is a pin of VDD (n-well rings) or VSS
+(p-tap rings), routed like any other pin.
+
+| ring | kind | children | centre line | furthest reach from its tap |
+|---|---|---|---|---|
+| ring_amp | p+ tap, VSS | amp_tail, amp_pair, ptat_pair | 92.9 x 29.4 um | 14.62 um (the middles of amp_tail and amp_pair) |
+| ring_start | p+ tap, VSS | su_switch, su_sense | 85.4 x 16.5 um | 8.18 um |
+| ring_mirror | n+ tap in n-well, VDD | mirror, cascode, comp, su_pullup, amp_bias | 238.9 x 23.7 um | 11.78 um |
+| ring_loads | n+ tap in n-well, VDD | amp_load, ptat_load, su_load, ptat_out | 234.4 x 19.4 um | 9.35 um |
+
+`check_floorplan` refuses:
+- a child closer than 0.3 um to its ring's centre line, or across it;
+- a child whose box reaches 15 um or more from its ring's tap at its furthest point (latch-up);
+- two children of one ring closer than 0.5 um, and a ring's box closer than 2 um to anything outside it;
+- a MOS child drawn with its own ring inside a shared ring, or one drawn without outside any.
+
+`make check-geometry` finds each shared ring's tap band closed, with every device of its children in its hole.
+
+The children keep their dummies where they are matched and drop them where they are not (`dummies` in
+designs/bandgap.toml):
+
+| dummies | children |
+|---|---|
+| rows: a dummy at each row end and a dummy row above and below | mirror, cascode, amp_pair, amp_tail, amp_load, ptat_pair, ptat_load |
+| ends: a dummy at each end of the row | su_sense, su_load, ptat_out |
+| none | comp, amp_bias, su_pullup, su_switch |
+
+The block holds 675 devices where it held 753.
+
+The resistor string has no ring: its dummies sit on a metal1 frame on VSS, and the substrate under it is tied by
+ring_amp and ring_start 2 um above it and by the PNP field's ring. Its bottom row lies about 58 um from the
+nearest tap. That is no latch-up matter for poly resistors, but the substrate under the string is quieter with
+a ring of its own. The ring costs about 8,200 wiring resistors in the extraction, because each segment's
+substrate terminal lands on the ring's contact ladder: the shared-ring layout with the string in its own ring
+extracted to 18,148 resistors, and without that ring to 9,923, the design otherwise the same
+(`signoff run signoff/bandgap.toml --only drc,lvs,pex` on the working tree before commit 5de12c1, 2026-12-25,
+with one p-tap ring round all five NMOS children at the time).
 
 ### Routing
 
@@ -433,69 +476,81 @@ is compared by extraction below instead.
 
 ### Sign-off of the layout
 
-`signoff run signoff/bandgap.toml -v` at commit 9a96888 (2026-12-25): drc (Magic's full rules and the KLayout
-deck) no violation; lvs 753 devices and 6 ports match; lef cover, pins and size pass; pex: 5,566 fF and 32,563
-resistors of wiring. `make check-geometry` passes the block: its 17 children placed once and apart, each with its
-ring, dummies and centroids as alone, and no other device inside a child's ring.
+`signoff run signoff/bandgap.toml -v` on a clean clone of commit 5de12c1 (2026-12-25): drc (Magic's full rules
+and the KLayout deck) no violation; lvs 675 devices and 6 ports match; lef cover, pins and size pass; pex: 5,428
+fF and 10,181 resistors of wiring. `make check-geometry` passes the block: its 17 children placed once and apart,
+each with its dummies and centroids as alone, the 4 shared rings closed round their children, and no other
+device inside a child's box.
+
+Wiring resistors of the extracted netlist by net, before (the layout of commit 9a96888 with a ring round every
+child, extracted by `signoff extract signoff/bandgap.toml bandgap` at a5324cb) and after (the run above):
+
+| net | before | after |
+|---|---|---|
+| VSS | 24,069 | 7,302 |
+| VDD | 7,684 | 2,045 |
+| every other net | 810 | 834 |
+| all | 32,563 | 10,181 |
+
+The wiring capacitors stay as they were (8,534 and 8,529), and so does the wiring capacitance (5,566 and 5,428
+fF).
 
 Wiring of the matched nets and of VREF, from signoff's extracted netlist of that run
-(`python -m pigment_ring wiring build/signoff/bandgap/netlists/bandgap.spice va vb VREF`; C to every other net,
-R from the net's label to its furthest piece):
+(`python -m pigment_ring wiring build/signoff/bandgap/netlists/bandgap.spice va vb VREF VBIASU`; C to every
+other net, R from the net's label to its furthest piece):
 
 | net | wiring C | wiring R |
 |---|---|---|
-| va | 160.8 fF | 247.4 Ohm |
-| vb | 209.4 fF | 258.7 Ohm |
-| VREF | 912.2 fF | 134.3 Ohm |
-| VBIASU (the mirror gates) | 219.5 fF | 384.5 Ohm |
+| va | 158.5 fF | 245.3 Ohm |
+| vb | 205.0 fF | 249.4 Ohm |
+| VREF | 905.4 fF | 133.5 Ohm |
+| VBIASU (the mirror gates) | 200.5 fF | 381.4 Ohm |
 
 ### Figures on the extracted netlist
 
-`signoff run signoff/bandgap.toml -v` at commit 9a96888, 2026-12-25: signoff's extraction of the layout with
-parasitics rc (5,566 fF and 32,563 resistors of wiring), signoff's libs.tech/combined models, every corner and
-point each row names; the tt column is at 27 C and 1.8 V (tc_box and dvbe_slope: tt, 1.8 V; line_regulation and
-lowest_supply: tt, 27 C; psrr_1khz: tt, 27 C, 1.62 V).
+The same run (commit 5de12c1 on a clean clone, 2026-12-25): signoff's extraction of the layout with parasitics
+rc, signoff's libs.tech/combined models, every corner and point each row names. The tt column is at 27 C and
+1.8 V (tc_box and dvbe_slope: tt, 1.8 V; line_regulation and lowest_supply: tt, 27 C; psrr_1khz: tt, 27 C,
+1.62 V). The before column is the worst of the run at 9a96888, with a ring round every child.
 
-| row | figure | tt | worst | where | limit | verdict |
-|---|---|---|---|---|---|---|
-| vref_typical | dc.vref_mv | 764.14 mV | 764.18 (764.08 the least) | tt, 27 C, 1.98 V | 720..780 mV | met |
-| tc_box | temp.tc_ppm | 28.93 ppm/C | 411.54 (25.31 the least) | sf, 1.8 V | <= 40 | missed at one point in that run, a false operating point of the bench (below); with the bench's rail check all 15 met, worst 34.84 at fs, 1.62 V |
-| dvbe_slope | temp.dvbe_slope_err_pct | 1.442 % | 1.515 % | sf, 1.8 V | <= 5 % | met |
-| line_regulation | line.reg_mv_per_v | 0.282 mV/V | 0.662 mV/V (0.218 the least) | fs, 85 C | <= 5 mV/V | met |
-| supply_current | dc.idd_ua | 7.755 uA | 7.968 uA (7.488 the least) | ff, 85 C, 1.98 V | <= 10 uA | met |
-| noise | noise.vn_uvrms | 210.66 uVrms | 255.78 (183.40 the least) | sf, 85 C, 1.98 V | <= 80 uVrms | missed at all 45 points |
-| settle_ramp_1us | startup_1us.settle_us | 28.19 us | 36.02 us (19.55 the least) | sf, -20 C, 1.62 V | <= 50 us | met, all 45 points started |
-| settle_ramp_1ms | startup_1ms.settle_us | 39.27 us | 49.17 us (21.48 the least) | sf, -20 C, 1.62 V | <= 50 us | met, 0.83 us to spare |
-| psrr_1khz (stretch) | ac.psrr_1khz_db | 56.14 dB | 50.94 dB (59.58 the most) | sf, -20 C, 1.62 V | >= 50 dB | met |
-| lowest_supply (stretch) | line.vdd_min_v | 1.25 V | 1.41 V (1.17 the least) | sf, -20 C | <= 1.5 V | met |
-| mismatch_sigma (stretch) | sigma / mean of dc.vref_mv | 1.357 % | | tt, 40 samples | <= 1 % | missed |
-| area (stretch) | bandgap.area_um2 | | 43,637 um2 | | <= 30,000 | missed |
+| row | figure | tt | worst | where | before | limit | status |
+|---|---|---|---|---|---|---|---|
+| vref_typical | dc.vref_mv | 764.11 mV | 764.15 (764.05 the least) | tt, 27 C, 1.98 V | 764.18 | 720..780 mV | met |
+| tc_box | temp.tc_ppm | 28.99 ppm/C | 34.91 (25.36 the least) | fs, 1.62 V | 34.84 with the rail check | <= 40 | met |
+| dvbe_slope | temp.dvbe_slope_err_pct | 1.442 % | 1.454 % | sf, 1.62 V | 1.515 | <= 5 % | met |
+| line_regulation | line.reg_mv_per_v | 0.280 mV/V | 0.659 mV/V (0.216 the least) | fs, 85 C | 0.662 | <= 5 mV/V | met |
+| supply_current | dc.idd_ua | 7.754 uA | 7.967 uA (7.487 the least) | ff, 85 C, 1.98 V | 7.968 | <= 10 uA | met |
+| noise | noise.vn_uvrms | 210.71 uVrms | 255.83 (183.44 the least) | sf, 85 C, 1.98 V | 255.78 | <= 80 uVrms | missed at all 45 points (out of reach) |
+| settle_ramp_1us | startup_1us.settle_us | 28.26 us | 36.26 us (19.81 the least) | sf, -20 C, 1.62 V | 36.02 | <= 50 us | met, all 45 points started |
+| settle_ramp_1ms | startup_1ms.settle_us | 39.41 us | 49.35 us (17.10 the least) | sf, -20 C, 1.62 V | 49.17 | <= 50 us | met, 0.65 us to spare |
+| settle_ramp_1us_rc | startup_1us.settle_us | | 42.96 us (40.15 the least) | sf_rc_high, -20 C, 1.62 V | not run | <= 50 us | met |
+| settle_ramp_1ms_rc | startup_1ms.settle_us | | 61.86 us (57.07 the least) | sf_rc_high, -20 C, 1.62 V | not run | <= 50 us | missed at all 4 points |
+| supply_current_rc | dc.idd_ua | | 9.30 uA (9.05 the least) | ff_rc_low, 85 C, 1.98 V | not run | <= 10 uA | met |
+| psrr_1khz (stretch) | ac.psrr_1khz_db | 55.93 dB | 50.89 dB (59.31 the most) | sf, -20 C, 1.62 V | 50.94 | >= 50 dB | met |
+| lowest_supply (stretch) | line.vdd_min_v | 1.25 V | 1.41 V (1.17 the least) | sf, -20 C | 1.41 | <= 1.5 V | met |
+| mismatch_sigma (stretch) | sigma / mean of dc.vref_mv | 1.577 % | | tt, 40 samples | 1.357 % | <= 1 % | missed |
+| area (stretch) | bandgap.area_um2 | | 43,634 um2 | | 43,637 | <= 30,000 | missed |
 
-`.ci/run` on a clean clone at commit d89d1f4 (2026-12-25, the same design with temp.sp's rail check) gave the
-same verdicts (SIGNOFF OPEN: noise only) with every row's worst within 0.03 of these, tc_box 34.95 ppm/C at fs,
-1.62 V (no false point), and caught the three faults: q2_unit_dropped by lvs:bandgap (Xpnp/XQ2_1 count 5 in the
-schematic, 4 in the layout), r2_scaled_1p3 by tc_box, startup_deleted by settle_ramp_1ms.
+Every row met before is met on the new extraction; each worst figure lies within 0.25 us, 0.07 ppm/C, 0.07 %,
+0.05 dB or 0.05 uVrms of the one before, except mismatch_sigma. Its 40 samples draw each device's mismatch in
+the extracted netlist's device order, which the new layout changed (and 78 dummies fewer), so they are another
+draw of the same statistic. 40 samples estimate a sigma within about 11 % (one standard error).
 
-Against the schematic (4cc3f94, before comp): Vref moves by +1.0 mV (763.12 -> 764.14 mV at tt, 27 C, 1.8 V),
-the noise falls a little (215.22 -> 210.66 uVrms at tt; 261.27 -> 255.78 at the worst point), the 1 ms settle
-grows to 49.17 us at sf, -20 C, 1.62 V (43.83 us on the schematic with comp), the PSRR's worst point moves to
-sf, -20 C (50.94 dB; 55.13 dB at sf, 85 C on the schematic). The settle row has the least margin of the met rows.
+The status column is the one signoff writes into spec/table.md. signoff's spec check itself stopped at the
+noise row with OSError(36, 'File name too long'): it reads the locked row's out_of_reach entries, which are the
+three attempts' texts, as paths of files. So it judged the five rows before noise and none after, and the two
+faults that need a clean spec run (r2_scaled_1p3 and startup_deleted) ended in 'spec does not run without the
+fault either'. q2_unit_dropped was caught by lvs:bandgap (Xpnp/XQ2_1 count 5 in the schematic, 4 in the layout).
+These stand as `tool:` rows of signoff/pending, with `make spec-table` (signoff's status of every row from the
+table, against signoff/pending) and tests/test_faults.py (each fault's patch on a copy, at one point on the
+schematic) in their place.
 
-The one missed tc_box point: at sf, 1.8 V, the bench's fresh .op at one temperature (70 C when run again by hand)
-landed on a false solution of the simulator: the PTAT loop's node vy at 4.09 V, above VDD, its output mirror off
-(gp at 1.8 V), Vref 5 mV (in the run, 33 mV) below its neighbours, so the box TC read 411.54 ppm/C. No physical
-circuit reaches it (vy has no path above VDD but the kit resistor model's negative slope, What the simulator did
-on the way), and Vref stayed inside the operating window, so the bench's old check passed it. temp.sp now checks
-every probed node against the rails and solves such a point again, first with gmin at 1e-13 S, then as a .dc
-temp sweep from the point before (tests/test_bandgap_benches.py::test_temp_one_point_off_the_rails_prints_failing_values
-for the figure line); by hand on the same extracted deck the sweep alone gave 25.40 ppm/C. In `.ci/run` at
-0640c47 the sweep alone was not enough: at sf, 1.8 V, 35 C it landed on the false solution again (vy 4.12 V,
-tc_ppm printed 1e6, the run red); on that run's deck, with signoff's ngspice settings, gmin at 1e-13 S found
-vy 0.659 V and tc_ppm 25.49 ppm/C (one point retried). `signoff sim signoff/bandgap.toml
-temp` on the tree after 9a96888 with the new bench (a fresh extraction, 2026-12-25): all 15 points met, worst
-34.84 ppm/C at fs, 1.62 V, 25.40 at sf, 1.8 V, no point retried (the false solution comes and goes with the
-extracted netlist's order). The dc, line and noise benches have
-no such rail check yet: their operating check judges Vref's window only (Open).
+The one missed tc_box point of the run at 9a96888: at sf, 1.8 V, the bench's fresh .op at one temperature
+landed on a false solution of the simulator, the PTAT loop's node vy at 4.09 V, above VDD, so the box TC read
+411.54 ppm/C. temp.sp checks every probed node against the rails and solves such a point again, first with gmin
+at 1e-13 S, then as a .dc temp sweep from the point before. dc.sp, line.sp and noise.sp now carry the same rail
+check (tests/test_bandgap_benches.py, tests/test_bandgap_noise.py). The run above was made before the other
+three benches had it; its tc_box points needed no retry.
 
 ### The compensation capacitor (comp)
 
@@ -546,15 +601,24 @@ points, 10 mV; commit 6dd62d1) 27.2.
   core's solution moved by up to 0.7 mV from point to point.
 - signoff applies a planted fault's patch to the committed tree, not to the working copy: a fault patch written
   against uncommitted changes does not apply (startup_deleted in the run on the working tree after b9df35d).
+- signoff's spec check stops with OSError(36, 'File name too long') at the noise row: it reads the locked row's
+  out_of_reach entries as paths of files, and they are the attempts' texts. A configuration of the same limits
+  file with made-up benches showed it in 5 minutes, and a pending row for the error item (NAME:spec:run) turns
+  the check from ERROR to OPEN. The rows after noise are then not judged, though spec/table.md gives each its
+  status (Layout, Figures on the extracted netlist).
 
 ## Open
 
 In signoff/pending: the noise row, missed at every point on the extracted netlist (Noise; Layout, Figures on the
-extracted netlist), the stretch rows mismatch_sigma and area, the views (symbol, Verilog-A, datasheet) and
-`make mc`. Not done here: a loop-gain bench of the main loop and the PTAT loop (the phase margin with comp at each
-corner is not measured; the start-up runs are the only evidence of stability); a rail check in the dc, line and
-noise benches like temp.sp's (their operating check judges Vref's window only, so a false operating point with
-Vref inside it would be read as a figure); the settle_ramp_1ms row's margin is 0.83 us at sf, -20 C, 1.62 V.
-IPTAT on the kit's sky130.lib.spice (with the resistors' temperature coefficient) is not run. The schematic
-figures above (Figures on the schematic, Noise, Headroom, Mismatch) were made before the compensation capacitor
-and are not rerun with it, except the settle rows (Layout).
+extracted netlist); settle_ramp_1ms_rc, missed at its 4 points (worst 61.86 us); the stretch rows
+mismatch_sigma and area; the views (symbol, Verilog-A, datasheet), `make mc` and the loop-gain bench
+(own:stability); and the `tool:` rows of signoff's spec check, which stops at the noise row, so that signoff
+itself judges neither the rows after noise nor the faults r2_scaled_1p3 and startup_deleted.
+
+Not done here: a loop-gain bench of the main loop and the PTAT loop (the phase margin with comp at each corner
+is not measured; the start-up runs are the only evidence of stability). The settle_ramp_1ms row has 0.65 us of
+margin at sf, -20 C, 1.62 V, and the settle figure moves by about 0.5 us between a largest step of 2 us and of
+500 ns (startup_1ms.sp), so that margin is of the order of the bench's own resolution. IPTAT on the kit's
+sky130.lib.spice (with the resistors' temperature coefficient) is not run. The schematic figures above (Figures
+on the schematic, Noise, Headroom, Mismatch) were made before the compensation capacitor and are not rerun with
+it, except the settle rows (Layout).
