@@ -16,6 +16,7 @@ section 2, redrawn for sky130A, with a Pierce oscillator amplifier. `../shared/a
     make tc-kit-lib              # the bandgap's TC on the kit's sky130.lib.spice (stand-in of own:res-xhigh-po-tc)
     make picture CELL=pnp_array  # a PNG of build/gds/CELL.gds in the kit's colours: build/pictures/CELL.png
     make lef-view                # copies the bandgap's LEF (written by make views) to views/, to be committed
+    make spec-table              # the bandgap run's rows with signoff's status, against signoff/pending
 
 They need Magic 8.3, netgen, ngspice, KLayout, the sky130A kit under `$PDK_ROOT`, and **signoff**, the
 project's sign-off tool, on PATH. `.ci/run` checks them, installs the Python packages and runs `make test`.
@@ -45,19 +46,28 @@ the one list of open items, which `make test` prints.
 | res_string_folded | the string folded into 3 rows (rows = 3): each resistor split evenly over the outer rows, the rest in the middle row, every resistor's centroid at the centre; chunks joined by metal1 verticals in the right margin | drc and lvs pass (doc/res_string.md) |
 | mim_array | cap_mim_m3_1 units (20 x 20 um), 2 x 2 active in a ring of 12 dummies, plates joined on metal3 and metal4 | drc, lvs, pex and mim_value pass |
 
+The MOS primitives and the string also come without a ring of their own (`ring = false`, and for the MOS cells
+`dummies = "rows"`, `"ends"` or `"none"`), to sit inside a block's shared ring (doc/mirror_pmos_cc.md,
+doc/pair_nmos.md, doc/res_string.md).
+
 `make check-geometry` (`python -m pigment_ring check-geometry build/gds`) checks in each GDS that the ring is
-closed round every device, that every dummy is in place and tied off, and that matched groups share one
-centroid (at the unit grid's centre where the cell asks it); it runs in `make test`.
+closed round every device (a block's shared rings round their children), that every dummy is in place and tied
+off, and that matched groups share one centroid (at the unit grid's centre where the cell asks it); it runs in
+`make test`.
 
 Every primitive of the library is drawn; the rings' lvs rows and the project's own `tool:` rows stay open in
 `signoff/pending`. The bandgap (`pigment_ring/blocks/bandgap.py`, `designs/bandgap.toml`) is made of the
 primitives only: its core, its start-up (released by the voltage across R2), its MIM filter, its PTAT current
 output IPTAT and a compensation capacitor at the amplifier's output. `make views` draws it whole with Magic, every
-child a subcell placed by the module's floorplan and the nets routed on metal3 and metal4 over the children, the
-filter MIM over the folded resistor string; `make picture` draws its PNG. `signoff run signoff/bandgap.toml`
-passes its drc (Magic and KLayout), lvs, LEF and pex (parasitics rc), and judges every row on the extracted
-netlist; the rows that miss, the area (43,637 um2 against the stretch 30,000; signoff run at commit 9a96888, 2026-12-25), the views and the Pierce amplifier
-stand in `signoff/pending`. Figures and the runs that made them:
+child a subcell placed by the module's floorplan, the MOS children inside four shared guard rings, the nets
+routed on metal3 and metal4 over the children, the filter MIM over the folded resistor string; `make picture`
+draws its PNG. `signoff run signoff/bandgap.toml` passes its drc (Magic and KLayout), lvs, LEF and pex
+(parasitics rc, 10,181 wiring resistors) and simulates every row on the extracted netlist. Its spec check stops
+at the noise row, whose locked out_of_reach texts it reads as file paths, so it judges the rows before noise
+only; `make spec-table` gives every row's status from the run's table in its place. The rows that miss, the
+area (43,634 um2 against the stretch 30,000; signoff run on a clean clone of commit 5de12c1, 2026-12-25), the
+views, the Pierce amplifier and those `tool:` rows stand in `signoff/pending`. Figures and the runs that made
+them:
 `doc/bandgap.md`, `doc/mirror_pmos_cc.md`, `doc/pair_nmos.md`, `doc/pnp_array.md`, `doc/res_string.md`,
 `doc/mim_array.md`;
 the review table of the plan's findings: `doc/design_review.rst`.
@@ -68,7 +78,7 @@ the review table of the plan's findings: `doc/design_review.rst`.
     pigment_ring/ primitives/, blocks/ (the bandgap; layout.py: floorplan checks, via stacks and the router),
                   templates/, checks/geometry.py, sizing.py (make size, make tc-kit-lib), magic.py (Tcl writing
                   and the batch runner), picture.py (make picture), wiring.py (a net's extracted R and C),
-                  spice.py, designs.py, __main__.py
+                  spec_table.py (make spec-table), spice.py, designs.py, __main__.py
     benches/      ngspice decks (benches/primitives/, benches/bandgap/, benches/review/)
     signoff/      configurations, the locked limits copies, pending
     views/        committed hand-over views: bandgap.lef
