@@ -147,9 +147,9 @@ Findings
      - The stretch row area. The bandgap's floorplan with the MIM on met3 and met4 (pigment_ring/blocks/bandgap.py
        FLOORPLAN and OVER, tests/test_bandgap_layout.py, ``make check-geometry`` on the block).
      - Covered, the row missed. The filter MIM (10 x 2 units, 9,181 um2 of plate) lies over the folded resistor
-       string and adds no area. The block is 43,637 um2 (signoff run at 9a96888, bandgap.area_um2) against the
-       stretch 30,000, since its children alone take 34,914 um2, of which the 441-segment string is 18,256
-       (doc/bandgap.md, Layout). own:stretch-rows lists it.
+       string and adds no area. The block is 43,634 um2 with its shared rings (signoff run on a clean clone of
+       5de12c1, bandgap.area_um2) against the stretch 30,000, since its children's boxes take 30,250 um2, of which
+       the 441-segment string is 18,256 (doc/bandgap.md, Layout). own:stretch-rows lists it.
    * - DR11
      - Every MOS branch carries I or kI, and I = dVBE/R2 + VBE/R3 is not PTAT. Its mirror rises about 30 % over
        -20..85 C where PTAT rises about 41 %, and an extra branch pushes supply_current past 10 uA at 85 C.
@@ -307,7 +307,10 @@ Findings
      - Locked rows settle_ramp_1us_rc, settle_ramp_1ms_rc and supply_current_rc at the crossing corners' worst
        points, every other row naming the five process corners, and the filter chosen for settling margin (1, 2).
      - The locked rows settle_ramp_1us_rc, settle_ramp_1ms_rc and supply_current_rc.
-     - Open. All three rows stand in signoff/pending.
+     - Open. On the extracted netlist settle_ramp_1ms_rc is missed at its 4 points (worst 61.86 us at sf_rc_high,
+       -20 C, 1.62 V), settle_ramp_1us_rc (42.96 us) and supply_current_rc (9.30 uA) are met in the run's table
+       (signoff run on a clean clone of 5de12c1, 2026-12-25). signoff's spec check stops at the noise row before it
+       judges them, so all three stand in signoff/pending.
    * - V2
      - An off switch with two back-to-back PMOS as the hold element and 5 pF left the output at 0.34 to 0.46 V
        against 0.76 V at tt, ff, sf and ss, because junction leakage and gmin at 1e-12 S outweigh a pico-ampere
