@@ -113,10 +113,12 @@ Findings
      - Budgets in core-minutes, the start-up split into startup_1us and startup_1ms, the Pierce bench started near
        its steady amplitude, and each closing note gives its benches' measured times (9).
      - Measured times in core-minutes (`Measured times (DR7)`_ below). Every closing note gives them.
-     - Open. On the extracted netlist (rc, where signoff resolves the supply rings into about 32,000 of the 32,563
-       wiring resistors) every bandgap bench is over its budget of section 9, startup_1ms with 52.8 core-seconds
-       against 40 and noise with 45.4 against 6. The bandgap's rows take about 150 core-minutes against 60, and the
-       schematic line bench (27 s) was over already.
+     - Open. The shared rings cut the extracted netlist from 32,563 to 10,181 wiring resistors and the noise bench
+       from 45.4 to 15.3 core-seconds, but the start-up benches (44 to 51 core-seconds against 30 and 40) and temp
+       (17.9 against 15) stay over their budgets (doc/bandgap.md, Bench times). ``.ci/run`` at 4d7846f took 51.3
+       minutes wall and 247 core-minutes, over the 45 minutes and 200 core-minutes of section 9 and the issue's 30
+       minutes: the bandgap's spec took 1352 s and its faults 1197 s, most of that the 45 start-up runs of
+       startup_deleted, two at a time.
    * - DR8
      - VBE1 0.74 + VSG(shifter) 0.50 - VGS(pair) 0.45 + VDS,sat 0.10 + VSG(MP1a) 0.75 = 1.64 V at ss and fs, -20 C.
        Nothing is left at 1.62 V, and lowest_supply (1.5 V) is out of reach.
@@ -392,6 +394,16 @@ time (/usr/bin/time).
      - res: 15 runs (5 corners x 3 temperatures) in 1.3 s wall, 4.2 core-seconds; mim: one run in 1.3 s wall, 2.0
        core-seconds (``signoff sim signoff/primitives.toml res``, ``... mim``, with the extraction)
      - within the primitives' 20 core-minutes
+   * - ``.ci/run`` whole, clean clone, empty HOME (commit 4d7846f, 2026-12-25; the bandgap with shared rings,
+       10,181 wiring resistors, the crossing rows of the new lock)
+     - 3080 s wall, 247.1 core-minutes (14728 s user, 100 s system); pytest 330 s; the bandgap run: spec 1352 s,
+       faults 1197 s, pex 44 s, drc 24 s, lvs 10 s; green (every configuration SIGNOFF OPEN)
+     - under 45 minutes and 200 core-minutes: over
+   * - one run of each bandgap bench on the extracted netlist, alone (the run folders of that ``.ci/run``, tt, 27 C,
+       1.8 V, ac at 1.62 V)
+     - dc 4.6, temp 17.9, line 12.4, noise 15.3, ac 6.2, startup_1us 50.8, startup_1ms 44.3 core-seconds
+       (before, at 9a96888: 6.3, 22.3, 16.0, 45.4, 9.2, 44.1, 52.8)
+     - dc, ac 6; noise 20; temp, line 15; startup_1us 30; startup_1ms 40: temp and both start-up benches over
    * - ``signoff run signoff/primitives.toml`` (rows, mismatch, three faults; commit 1b4dcf0)
      - 26.9 s wall, 2.4 core-minutes (144 s CPU)
      - under 20 core-minutes

@@ -572,14 +572,35 @@ exists yet: the phase margin at each corner is not measured.
 
 ## Bench times
 
-On the extracted netlist (rc; the run folders of `signoff run signoff/bandgap.toml` at commit 9a96888 run again
-alone, each with `/usr/bin/time`, 2026-12-25, tt, 27 C, 1.8 V, ac at 1.62 V), in core-seconds (user + system):
-dc 6.3; temp (22 fresh .op, the bench before its rail check) 22.3; line 16.0; noise 45.4 (the default solver:
-ngspice refuses .noise under KLU); ac 9.2; startup_1us 44.1; startup_1ms 52.8. All are over architecture section
-9's budgets for the extracted bandgap (dc, ac, noise 6 s; temp, line 15 s; startup_1us 20 s; startup_1ms 40 s):
-the netlist holds 32,563 wiring resistors, most of them the supply rings' (in the first extraction, 34,178 of
-34,971 were on VDD and VSS), and about 8,500 wiring capacitors. The whole run took 2202 s wall (rows 1155 s,
-faults 1044 s).
+One run of each bench on the extracted netlist (rc), alone on the 8-core machine with `/usr/bin/time`, tt, 27 C,
+1.8 V (ac at 1.62 V), in core-seconds (user + system). Before: the run folders of `signoff run
+signoff/bandgap.toml` at commit 9a96888 (a ring round every child, 32,563 wiring resistors). After: the run
+folders of `.ci/run` on a clean clone of commit 4d7846f (shared rings, 10,181 wiring resistors, the rail checks in
+dc, line and noise, noise at dec 10), 2026-12-25.
+
+| bench | before | after | budget (architecture section 9) |
+|---|---|---|---|
+| dc | 6.3 | 4.6 | 6 |
+| temp (22 fresh .op) | 22.3 | 17.9 | 15 |
+| line | 16.0 | 12.4 | 15 |
+| noise (the default solver: ngspice refuses .noise under KLU) | 45.4 | 15.3 | 20 |
+| ac | 9.2 | 6.2 | 6 |
+| startup_1us | 44.1 | 50.8 (33.9 at 1.62 V) | 30 |
+| startup_1ms | 52.8 | 44.3 | 40 |
+| startup_1ms, the block without its switch (fault startup_deleted) | | 50.4 | |
+
+The supply nets' resistors were most of the cost of the operating-point and noise benches, not of the
+transients: the start-up benches still take 800 timepoints (1 ms at a largest step of 2 us, then the start) of
+about 55 ms each, their matrix load and factorisation split about evenly. With every VSS resistor shorted by
+hand in the shared-ring netlist that still had the string's ring (18,148 resistors), the 1 ms start-up took 35 s
+against 48 s. Noise at dec 10 gave 210.585
+uVrms against 210.732 at dec 40 at tt, 27 C, 1.8 V on the extracted netlist (-0.07 %), so the bench takes dec 10
+(tests/test_bandgap_noise.py compares the two on the schematic).
+
+The whole bandgap run inside that `.ci/run`: spec 1352 s and faults 1197 s wall. The faults run their points two
+at a time: startup_deleted's 45 runs of the 1 ms bench on a dead block take about 19 minutes of the run's wall
+time, although signoff cannot judge them (its spec check stops at the noise row). The crossing rows added 8
+start-up runs and 2 dc runs to spec.
 
 On the schematic (before the layout), one run of each deck, tt, 27 C, 1.8 V (ac at 1.62 V), combined models,
 `/usr/bin/time`, from the signoff run folders of commit 4cc3f94 (dc, temp, noise, ac, iptat) and the trees after
@@ -617,8 +638,10 @@ itself judges neither the rows after noise nor the faults r2_scaled_1p3 and star
 
 Not done here: a loop-gain bench of the main loop and the PTAT loop (the phase margin with comp at each corner
 is not measured; the start-up runs are the only evidence of stability). The settle_ramp_1ms row has 0.65 us of
-margin at sf, -20 C, 1.62 V, and the settle figure moves by about 0.5 us between a largest step of 2 us and of
-500 ns (startup_1ms.sp), so that margin is of the order of the bench's own resolution. IPTAT on the kit's
+margin at sf, -20 C, 1.62 V in the bench as it stands, and the bench's largest step of 2 us reads that point
+short: the same deck at 500 ns (the 1 us bench's step) gives 49.94 us against 49.35, and at tt, 27 C, 1.8 V 39.92
+against 39.41 (decks of the `.ci/run` at 4d7846f run by hand, 2026-12-25). A 20 us step during the ramp with a
+breakpoint every 500 ns after it gave 49.91 us but took more timepoints (1,949 against 805), so it saves no time. IPTAT on the kit's
 sky130.lib.spice (with the resistors' temperature coefficient) is not run. The schematic figures above (Figures
 on the schematic, Noise, Headroom, Mismatch) were made before the compensation capacitor and are not rerun with
 it, except the settle rows (Layout).
