@@ -1,16 +1,4 @@
-"""Command line of pigment_ring: `python -m pigment_ring views` draws every cell of designs/*.toml;
-`python -m pigment_ring check-geometry build/gds` checks rings, dummies and centroids in each cell's GDS
-(pigment_ring/checks/geometry.py says how); `python -m pigment_ring size` sizes the bandgap's resistor string
-(pigment_ring/sizing.py says how); `python -m pigment_ring picture CELL` saves a PNG of build/gds/CELL.gds with the
-kit's layer colours (pigment_ring/picture.py says how).
-
-views: empties build/netlists, build/tcl, build/mag and build/gds (design review DR6), renders each cell's
-netlist from its template into build/netlists/CELL.spice, writes its Magic script to build/tcl/CELL.tcl, and
-runs Magic on every script (children first, as many at once as cores, a run folder each under build/runs/views/).
-A block whose layout is not drawn yet (drawn = False) gets its netlist only; a drawn block waits for its children.
-It exits 1 on any finding of the runner (pigment_ring/magic.py says which) and on a design file that does not
-validate.
-"""
+"""Command line of pigment_ring."""
 from __future__ import annotations
 
 import argparse

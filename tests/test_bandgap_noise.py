@@ -1,10 +1,4 @@
-"""The bandgap's noise bench (benches/bandgap/noise.sp) and its budget by device (benches/bandgap/noise_budget.py):
-the figure lines on made-up values, the resistor noise generator against sqrt(4kTR) (design review R1), an R4 C
-low-pass through the same generators against sqrt(kT/C), one PNP's flicker at 100 Hz against a hand calculation
-(design review N5), the bench's rail check whole on a stand-in block whose node vy leaves the rails
-(tests/bench_lines.py) and on the block's schematic, and the budget's reading of ngspice's per-device table. The
-decks run on signoff's model set (libs.tech/combined, tt). ngspice must be on PATH: without it these fail, they
-never skip."""
+"""The bandgap's noise bench and its budget by device; ngspice must be on PATH (these fail without it)."""
 import importlib.util
 import math
 import re

@@ -1,18 +1,4 @@
-"""The bandgap's noise budget by device (architecture section 2; design review N5, R1, R3): benches/bandgap/noise.sp
-on the block's schematic, with ngspice's per-device summary on (the fifth argument of `noise`, points per
-summary), so that the integrated plot holds onoise_total for every noise generator of every device, resistors'
-generators Rn_k included. The devices are summed in power by the block's child (amp_pair, mirror, ...; the PNP
-array split into Q1, Q2, Q3 and its dummies; the bench's generators Rn_k as Rk thermal; the kit's resistor heads
-as res (heads)), and the sum must come within 1 % of onoise_total, or the script fails.
-
-PYTHONPATH=. python3 benches/bandgap/noise_budget.py [--design FILE] [--set CELL.FIELD=VALUE ...]
-    [--point CORNER,TEMP,VDD ...] [--workers N]
-(from the project's root; one run folder a point under build/noise_budget). --set changes one parameter of one
-cell of the design file for this run (a trial of the noise study; the file is not written), for example
---set bandgap_amp_pair.w=16. The default points are tt, 27 C, 1.8 V and ss, -20 C, 1.8 V.
-Prints, for each point, vn_uvrms and the groups largest first (uVrms and share of the power), and exits 1 when a
-run fails, prints no figure or its sum misses onoise_total.
-"""
+"""The bandgap's noise budget by device."""
 from __future__ import annotations
 
 import argparse
@@ -139,10 +125,14 @@ def run_point(root: Path, netlist: str, point: str) -> tuple[str, float, list[tu
 
 
 def main(argv: list[str]) -> int:
-    parser = argparse.ArgumentParser(prog="noise_budget.py")
+    parser = argparse.ArgumentParser(prog="noise_budget.py", description="noise.sp on the block's schematic with "
+                                     "ngspice's per-device summary, summed in power by child; run from the project's "
+                                     "root with PYTHONPATH=.")
     parser.add_argument("--design", default="designs/bandgap.toml")
-    parser.add_argument("--set", action="append", default=[], dest="settings")
-    parser.add_argument("--point", action="append", default=[])
+    parser.add_argument("--set", action="append", default=[], dest="settings",
+                        help="CELL.FIELD=VALUE for this run only, e.g. bandgap_amp_pair.w=16")
+    parser.add_argument("--point", action="append", default=[], help="CORNER,TEMP,VDD (default tt,27,1.8 and "
+                        "ss,-20,1.8)")
     parser.add_argument("--workers", type=int, default=2)
     args = parser.parse_args(argv)
     root = Path(".")

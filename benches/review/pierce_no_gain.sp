@@ -1,15 +1,4 @@
 * pierce_no_gain: the plan's `oscillates` bench on a Pierce amplifier with no gain (doc/design_review.rst, C1)
-*
-* What: a 10 MHz crystal, ESR 50 Ohm, Q = 50,000 (L1 = Q ESR / w0, C1 = 1 / (w0^2 L1), C0 = 3 pF), with 20 pF
-*   load capacitors on both pins and no amplifier at all: only a 10 MOhm bias resistor across the pins, so the
-*   negative resistance is zero. The motional current is preset (inductor initial current, uic) to give
-*   0.5 Vpp at the output pin XO, as the plan's bench presets it near its steady amplitude; a second run presets
-*   it at small signal (1 mVpp; im0 = im_large / 500, written as a number in the control block).
-* Points: ideal elements only, no kit model; one run of 1,000 cycles (100 us) for each preset.
-* Figures: amp_start_vpp and amp_end_vpp, peak-to-peak of V(XO) over the first and the last 1 us;
-*   decay_ratio = amp_end_vpp / amp_start_vpp (hand value exp(-pi 1000 / 50000) = 0.939);
-*   plan_bench_vpp: what the plan's bench prints (the end swing of the 0.5 Vpp run) against its 0.3 V bound;
-*   fixed_bench_vpp: what the fixed bench prints, 0 unless the swing grows in both runs.
 .title Pierce bench with a zero-gain amplifier
 
 .param w0 = {2 * 3.14159265 * 10e6}

@@ -1,11 +1,4 @@
 * pnp_release_level: Q1's current when the start-up lets go at half of Va (doc/design_review.rst, C2)
-*
-* What: one sky130_fd_pr__pnp_05v5_W3p40L3p40 unit (Q1), base and collector on ground, its emitter set by a
-*   voltage source, at -20 C and the typical corner. The plan allows the start-up to release when Va passes
-*   about half of its settled value; at -20 C Va settles near 0.78 V (the case's figure), so release is at 0.39 V.
-* Points: tt, -20 C; one .dc sweep of the emitter from 0.30 to 0.85 V in 5 mV steps.
-* Figures: ie_settled_ua, the emitter current at 0.78 V; ie_release_ua at 0.39 V; current_ratio, their ratio
-*   (hand value exp(-0.39 V / VT) with VT = 21.8 mV at 253 K, about 1.7e-8); vbe_1ua_mv, VBE at 1 uA.
 * The kit's library path is written in by the test that runs this deck (tests/test_review_cases.py).
 .title Q1 current at the start-up release level, -20 C
 .lib @PDK_ROOT@/sky130A/libs.tech/ngspice/sky130.lib.spice tt

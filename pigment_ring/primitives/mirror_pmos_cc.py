@@ -6,7 +6,7 @@ from fractions import Fraction
 
 from .. import magic
 from ..spice import render
-from .params import check_name
+from .params import check_name, check_ring_dummies
 from .mos_units import UnitGeometry, check_size, dummy_row_rails, dummy_ties, gencell_call, via1
 from .rings import MET1_HALF, RingNwell
 
@@ -17,7 +17,6 @@ TRACK_PITCH_MIN = 0.45   # metal2 width 0.3 plus more than the 0.14 um spacing
 DUMMY = "D"
 DEVICES = ("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt")
 SOURCES = ("common", "branch")
-DUMMIES = ("rows", "ends", "none")
 
 
 def centroid_pattern(branches: tuple[str, ...], units: tuple[int, ...]) -> list[str]:
@@ -81,15 +80,7 @@ class MirrorPmosCC:
         if self.sources not in SOURCES:
             raise ValueError(f"sources: {self.sources!r}; allowed: {', '.join(SOURCES)} (one source net, or one "
                              f"a branch for a cascode row)")
-        if not isinstance(self.ring, bool):
-            raise ValueError(f"ring: {self.ring!r}; allowed: true (its own n-well ring) or false (inside a block's "
-                             f"shared ring)")
-        if self.dummies not in DUMMIES:
-            raise ValueError(f"dummies: {self.dummies!r}; allowed: {', '.join(DUMMIES)} (a dummy at each row end and "
-                             f"a row above and below, the row ends only, or none)")
-        if self.ring and self.dummies != "rows":
-            raise ValueError(f"dummies: {self.dummies!r} with its own ring; allowed: rows (a cell with fewer dummies "
-                             f"sits inside a block's shared ring: ring = false)")
+        check_ring_dummies(self.ring, self.dummies, "n-well")
         check_size("", self.device, self.w, self.l)
         object.__setattr__(self, "branches", tuple(self.branches))
         object.__setattr__(self, "units", tuple(self.units))

@@ -1,11 +1,4 @@
-"""MOS unit placement shared by mirror_pmos_cc and pair_nmos (architecture section 3).
-
-A unit is one sky130_fd_pr MOSFET drawn by Magic's generator (magic::gencell) with nf = 1, no guard ring of its
-own and full metal: the gate runs along y, its poly contacts sit in a metal1 strip along the top and the bottom
-edge, and source and drain are two vertical metal1 strips at the left and right edge. The offsets below are those
-of the kit's generator (sky130A.tcl, sky130::mos_draw) for nf = 1, guard 0, topc 1, botc 1, full_metal 1; the
-test tests/test_magic.py::test_unit_geometry_matches_generator compares them with a drawn unit.
-"""
+"""MOS unit placement shared by mirror_pmos_cc and pair_nmos."""
 from __future__ import annotations
 
 import re

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 from .. import magic
 from ..spice import render
-from .params import check_name
+from .params import check_name, check_ring_dummies
 from .mirror_pmos_cc import Unit
 from .mos_units import (UnitGeometry, check_size, dummy_row_rails, dummy_ties, gencell_call, snap, via1,
                         via2)
@@ -19,7 +19,6 @@ TRACK_PITCH_MIN = 0.45   # metal2 width 0.3 plus more than the 0.14 um spacing
 STRAP_WIDTH = 0.4        # metal3 straps between rows
 STRAP_PITCH = 0.8        # metal3 0.4 wide, 0.4 apart (rule 0.3)
 DUMMY = "D"
-DUMMIES = ("rows", "ends", "none")
 TAIL_UNITS = (0, 2, 4)
 LATCHUP_MAX = 15.0       # LU.2: every n-diffusion within 15 um of a p-tap; the ring is the only tap here
 
@@ -49,15 +48,7 @@ class PairNmos:
         if self.tail_units not in TAIL_UNITS or isinstance(self.tail_units, bool):
             raise ValueError(f"tail_units: {self.tail_units!r}; allowed: {', '.join(map(str, TAIL_UNITS))} "
                              f"(centred in one row of four)")
-        if not isinstance(self.ring, bool):
-            raise ValueError(f"ring: {self.ring!r}; allowed: true (its own p-tap ring) or false (inside a block's "
-                             f"shared ring)")
-        if self.dummies not in DUMMIES:
-            raise ValueError(f"dummies: {self.dummies!r}; allowed: {', '.join(DUMMIES)} (a dummy at each row end and "
-                             f"a row above and below, the row ends only, or none)")
-        if self.ring and self.dummies != "rows":
-            raise ValueError(f"dummies: {self.dummies!r} with its own ring; allowed: rows (a cell with fewer dummies "
-                             f"sits inside a block's shared ring: ring = false)")
+        check_ring_dummies(self.ring, self.dummies, "p-tap")
         if self.dummies == "none" and (self.units > 2 or self.tail_units == 2):
             raise ValueError(f"dummies: 'none' with units {self.units} and tail_units {self.tail_units}; allowed: "
                              f"units 2 and tail_units 0 or 4 (more rows join their tracks over the end dummies, and "

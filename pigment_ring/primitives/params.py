@@ -1,5 +1,4 @@
-"""Checks of a parameter set that every primitive shares: each names the field, the value and the allowed range
-(architecture section 3: a primitive validates on construction, and nothing is clamped)."""
+"""Checks of a parameter set that the primitives share."""
 from __future__ import annotations
 
 
@@ -14,3 +13,20 @@ def check_whole(field: str, value, low: int, high: int) -> None:
     """A whole number from low to high (a bool is not one)."""
     if not isinstance(value, int) or isinstance(value, bool) or not low <= value <= high:
         raise ValueError(f"{field}: {value!r}; allowed: whole numbers {low}..{high}")
+
+
+DUMMIES = ("rows", "ends", "none")
+
+
+def check_ring_dummies(ring, dummies, ring_kind: str) -> None:
+    """A MOS cell's own ring (true) or a block's shared one (false), and the dummies it keeps: a cell with its own
+    ring keeps its dummy rows."""
+    if not isinstance(ring, bool):
+        raise ValueError(f"ring: {ring!r}; allowed: true (its own {ring_kind} ring) or false (inside a block's "
+                         f"shared ring)")
+    if dummies not in DUMMIES:
+        raise ValueError(f"dummies: {dummies!r}; allowed: {', '.join(DUMMIES)} (a dummy at each row end and a row "
+                         f"above and below, the row ends only, or none)")
+    if ring and dummies != "rows":
+        raise ValueError(f"dummies: {dummies!r} with its own ring; allowed: rows (a cell with fewer dummies sits "
+                         f"inside a block's shared ring: ring = false)")
