@@ -115,9 +115,9 @@ Findings
      - Measured times in core-minutes (`Measured times (DR7)`_ below). Every closing note gives them.
      - Open. The shared rings cut the extracted netlist from 32,563 to 10,181 wiring resistors and the noise bench
        from 45.4 to 15.3 core-seconds, but the start-up benches (44 to 51 core-seconds against 30 and 40) and temp
-       (17.9 against 15) stay over their budgets (doc/bandgap.md, Bench times). ``.ci/run`` at 4d7846f took 51.3
-       minutes wall and 247 core-minutes, over the 45 minutes and 200 core-minutes of section 9 and the issue's 30
-       minutes: the bandgap's spec took 1352 s and its faults 1197 s, most of that the 45 start-up runs of
+       (17.9 against 15) stay over their budgets (doc/bandgap.md, Bench times). ``.ci/run`` at 962f251 took 49.1
+       minutes wall and 231 core-minutes, over the 45 minutes and 200 core-minutes of section 9 and the issue's 30
+       minutes: the bandgap's spec took 1218 s and its faults 1201 s, most of that the 45 start-up runs of
        startup_deleted, two at a time.
    * - DR8
      - VBE1 0.74 + VSG(shifter) 0.50 - VGS(pair) 0.45 + VDS,sat 0.10 + VSG(MP1a) 0.75 = 1.64 V at ss and fs, -20 C.
@@ -394,6 +394,10 @@ time (/usr/bin/time).
      - res: 15 runs (5 corners x 3 temperatures) in 1.3 s wall, 4.2 core-seconds; mim: one run in 1.3 s wall, 2.0
        core-seconds (``signoff sim signoff/primitives.toml res``, ``... mim``, with the extraction)
      - within the primitives' 20 core-minutes
+   * - ``.ci/run`` whole, clean clone, empty HOME (commit 962f251, 2026-12-25; the same design, files reworded)
+     - 2948 s wall, 230.5 core-minutes (13724 s user, 104 s system); pytest 319 s; the bandgap run: spec 1218 s,
+       faults 1201 s, pex 43 s, drc 23 s, lvs 11 s; green (every configuration SIGNOFF OPEN)
+     - under 45 minutes and 200 core-minutes: over
    * - ``.ci/run`` whole, clean clone, empty HOME (commit 4d7846f, 2026-12-25; the bandgap with shared rings,
        10,181 wiring resistors, the crossing rows of the new lock)
      - 3080 s wall, 247.1 core-minutes (14728 s user, 100 s system); pytest 330 s; the bandgap run: spec 1352 s,
