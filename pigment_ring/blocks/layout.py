@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 
 from .. import magic
 from ..primitives.mos_units import on_grid
+from ..primitives.pair_nmos import LATCHUP_MAX
 from ..primitives.rings import MET1_HALF, NWELL_HALF, PSDM_HALF, RingNwell, RingPtap
 
 LAYERS = ("metal1", "metal2", "metal3", "metal4")
@@ -24,7 +25,6 @@ INNER_GAP = 0.5           # between two ringless children inside one shared ring
 RING_GAP = 0.35           # from the children inside a shared ring to its centre line
 INNER_CLEAR = 0.3         # a child's box stays this far inside a shared ring's centre line (metal1 0.115 + 0.14)
 TAP_HALF = 0.085          # the tap band of a ring about its centre line
-LATCHUP_MAX = 15.0        # every diffusion within 15 um of its well's or the substrate's tap (LU.2, LU.3)
 
 
 def rect_gap(a, b) -> float:

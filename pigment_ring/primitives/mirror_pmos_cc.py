@@ -257,9 +257,7 @@ class MirrorPmosCC:
             lines.append("# the ring (n+ tap, licon, li, mcon, metal1 all round)")
             lines += self.guard.paint(-c, -c, label=False)
         elif self.framed:
-            lines.append("# a metal1 frame for the dummies where the ring would be")
-            for side in self.guard.sides(-c, -c, MET1_HALF):
-                lines += [magic.box(*side), "paint metal1"]
+            lines += self.guard.frame(-c, -c)
         aw, ah = self.array_size
         ring_left, ring_right = -c, round(aw + c, 3)
         row = self.active_row

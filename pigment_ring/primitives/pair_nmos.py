@@ -246,9 +246,7 @@ class PairNmos:
             lines.append("# the ring (p+ tap, licon, li, mcon, metal1 all round)")
             lines += self.guard.paint(-c, -c, label=False)
         elif self.framed:
-            lines.append("# a metal1 frame for the dummies where the ring would be")
-            for side in self.guard.sides(-c, -c, MET1_HALF):
-                lines += [magic.box(*side), "paint metal1"]
+            lines += self.guard.frame(-c, -c)
         if self.dummy_count:
             lines.append("# dummies: drain and source strips joined to the poly-contact strips, rails to the ring")
         for u in self.unit_list:

@@ -369,9 +369,7 @@ class ResString:
             lines.append("# the ring (p+ tap, licon, li, mcon, metal1 all round)")
             lines += self.guard.paint(x1, y1, label=False)
         else:
-            lines.append("# a metal1 frame for the dummies where the ring would be")
-            for side in self.guard.sides(x1, y1, MET1_HALF):
-                lines += [magic.box(*side), "paint metal1"]
+            lines += self.guard.frame(x1, y1)
         if not self.verticals:
             lines.append("# the end dummies' heads tied on metal1 to the ring's sides")
         else:

@@ -85,6 +85,13 @@ class RingNwell:
                       f"label {self.port} c metal1", f"port {self.port} make 1"]
         return lines
 
+    def frame(self, x0: float = 0.0, y0: float = 0.0) -> list[str]:
+        """Tcl lines of the ring's metal1 alone: a frame for a cell's dummies inside a block's shared ring."""
+        lines = ["# a metal1 frame for the dummies where the ring would be"]
+        for side in self.sides(x0, y0, MET1_HALF):
+            lines += [magic.box(*side), "paint metal1"]
+        return lines
+
     def pins(self) -> dict[str, tuple[str, tuple[float, float, float, float]]]:
         return {self.port: ("metal1", self.sides(0.0, 0.0, MET1_HALF)[0])}
 
