@@ -394,6 +394,10 @@ time (/usr/bin/time).
      - res: 15 runs (5 corners x 3 temperatures) in 1.3 s wall, 4.2 core-seconds; mim: one run in 1.3 s wall, 2.0
        core-seconds (``signoff sim signoff/primitives.toml res``, ``... mim``, with the extraction)
      - within the primitives' 20 core-minutes
+   * - ``.ci/run`` whole, clean clone, empty HOME (commit c1cacbf, 2026-12-25; one frame drawer, every cell's Tcl
+       unchanged)
+     - 2993 s wall, 240.1 core-minutes (14307 s user, 101 s system); green (every configuration SIGNOFF OPEN)
+     - under 45 minutes and 200 core-minutes: over
    * - ``.ci/run`` whole, clean clone, empty HOME (commit 962f251, 2026-12-25; the same design, files reworded)
      - 2948 s wall, 230.5 core-minutes (13724 s user, 104 s system); pytest 319 s; the bandgap run: spec 1218 s,
        faults 1201 s, pex 43 s, drc 23 s, lvs 11 s; green (every configuration SIGNOFF OPEN)
