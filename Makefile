@@ -3,6 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := primitives bandgap pierce
 CELL ?= bandgap
+JOBS ?= $(shell nproc)
 
 .PHONY: lef-view views check-geometry signoff spec-table test bandgap size tc-kit-lib clean pending picture
 
@@ -33,9 +34,9 @@ spec-table:
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending
 
-# The README's test command, and what .ci/run calls.
+# The README's test command, and what .ci/run calls; the tests run on JOBS workers (pytest-xdist).
 test:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(JOBS)
 	$(MAKE) views
 	$(MAKE) check-geometry
 	$(MAKE) signoff

@@ -9,7 +9,7 @@ section 2, redrawn for sky130A, with a Pierce oscillator amplifier. `../shared/a
 
 ## Set-up on a fresh machine
 
-    pip install -e '.[test]'     # jinja2, klayout (Python module), numpy, pytest
+    pip install -e '.[test]'     # jinja2, klayout (Python module), numpy, pytest, pytest-xdist
     make test                    # the tests, every view, signoff on all three configurations, the open items
     make bandgap                 # the main job: views, the sizing report and the bandgap's sign-off
     make size                    # the bandgap's k and N sizing: writes the resistor counts, or refuses
