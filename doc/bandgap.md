@@ -589,6 +589,43 @@ dc, line and noise, noise at dec 10), 2026-12-25.
 | startup_1ms | 52.8 | 44.3 | 40 |
 | startup_1ms, the block without its switch (fault startup_deleted) | | 50.4 | |
 
+Those runs were made without signoff's `.spiceinit`, which sets `ngbehavior=hsa` (HSPICE compatibility). Under
+it, the same decks of the `.ci/run` of c1cacbf (tt, 27 C, 1.8 V; ac at 1.62 V), one at a time on the otherwise
+idle machine, 2026-12-25, in core-seconds: dc 3.3, temp 19.5, line 39.5 (the deck of 0684157, which stops its
+sweep below 1.62 V once Vref leaves 1.2 % of its 1.8 V value), noise 16.4, ac 4.8, startup_1us 28.3, startup_1ms
+37.3. Inside a signoff run, eight at a time, each takes about 1.5 to 2 times as long (the run folders' times).
+
+What `ngbehavior=hsa` does to these decks (the deck of the line bench at ss, -20 C, run by hand with and without
+signoff's `.spiceinit`):
+
+- The kit's PNP converges slowly: a lone sky130_fd_pr__pnp_05v5_W3p40L3p40 on a 1 uA source took 1,089 Newton
+  iterations over a 99-point sweep against 207 without hsa, and a MOS 776 against 303.
+- The line bench's 99-point sweep fell into dynamic gmin stepping at 23 points and took 317 s (16 s without hsa).
+  Tighter or looser tolerances, a larger `itl2` and the default sparse solver did not change that. Most of those
+  points lie below the block's lowest supply, so the bench now stops there: 85 s at ss, -20 C, same figures
+  (0.26095 mV/V, 1.36 V).
+- KLU's factorisation takes longer: the 1 ms start-up at tt, 27 C, 1.8 V took 36.6 s of factorisation in 1,888
+  iterations against 16.0 s without hsa, and the same iterations.
+
+Where the factorisation goes: with the VSS nodes of one region of the extracted netlist merged into one (the
+deck unchanged, 1,867 to 1,888 iterations, settle_us within 0.006 us; the merged runs four at a time), the 1 ms
+start-up's factorisation took
+
+| VSS nodes merged | factorisation (s) | analysis (s) |
+|---|---|---|
+| none | 36.6 | 62 |
+| every VSS node | 4.1 | 27 |
+| the string's (its segments' substrate terminals and the filter's plates) | 5.0 | 30 |
+| the amplifier's, PTAT and start-up pairs' | 11.6 | 37 |
+| the PNP array's | 32.9 | 59 |
+| the top level's (rings and straps) | 29.8 | 56 |
+
+The string's 459 segments each tie their substrate terminal into the VSS mesh, and that mesh, reduced, couples
+them with the rest: 586 of the 7,302 VSS resistors, but most of the fill-in. The merge halved the start-up's
+time, so a layout that ties the string's substrate to VSS in one short path is the lever left for CI's time.
+The string's own p-tap ring (ring = true) made it worse: 16,101 VSS resistors, 87 s for the same run. The matrix load, 17 s of that run, is mostly the string
+too: 459 res_xhigh_po segments alone take 7.9 ms an iteration of the 9.2.
+
 The supply nets' resistors were most of the cost of the operating-point and noise benches, not of the
 transients: the start-up benches still take 800 timepoints (1 ms at a largest step of 2 us, then the start) of
 about 55 ms each, their matrix load and factorisation split about evenly. With every VSS resistor shorted by
