@@ -120,8 +120,8 @@ Findings
        minutes: the bandgap's spec took 1218 s and its faults 1201 s, most of that the 45 start-up runs of
        startup_deleted, two at a time. Under signoff's ``ngbehavior=hsa`` the line bench fell into gmin stepping
        below the lowest supply (317 s at ss, -20 C), and now stops its sweep there (85 s); the tests run on
-       pytest-xdist workers (282 s to 98 s). The string's substrate terminals in the VSS mesh are most of the
-       start-up benches' factorisation (doc/bandgap.md, Bench times): the layout lever still to take.
+       pytest-xdist workers (282 s to 98 s). The string's 459 segments are most of the start-up benches' cost, their
+       model's load and their substrate terminals' share of the factorisation (doc/bandgap.md, Bench times).
    * - DR8
      - VBE1 0.74 + VSG(shifter) 0.50 - VGS(pair) 0.45 + VDS,sat 0.10 + VSG(MP1a) 0.75 = 1.64 V at ss and fs, -20 C.
        Nothing is left at 1.62 V, and lowest_supply (1.5 V) is out of reach.

@@ -595,8 +595,7 @@ idle machine, 2026-12-25, in core-seconds: dc 3.3, temp 19.5, line 39.5 (the dec
 sweep below 1.62 V once Vref leaves 1.2 % of its 1.8 V value), noise 16.4, ac 4.8, startup_1us 28.3, startup_1ms
 37.3. Inside a signoff run, eight at a time, each takes about 1.5 to 2 times as long (the run folders' times).
 
-What `ngbehavior=hsa` does to these decks (the deck of the line bench at ss, -20 C, run by hand with and without
-signoff's `.spiceinit`):
+What `ngbehavior=hsa` does to these decks (run by hand with and without signoff's `.spiceinit`):
 
 - The kit's PNP converges slowly: a lone sky130_fd_pr__pnp_05v5_W3p40L3p40 on a 1 uA source took 1,089 Newton
   iterations over a 99-point sweep against 207 without hsa, and a MOS 776 against 303.
@@ -604,27 +603,33 @@ signoff's `.spiceinit`):
   Tighter or looser tolerances, a larger `itl2` and the default sparse solver did not change that. Most of those
   points lie below the block's lowest supply, so the bench now stops there: 85 s at ss, -20 C, same figures
   (0.26095 mV/V, 1.36 V).
-- KLU's factorisation takes longer: the 1 ms start-up at tt, 27 C, 1.8 V took 36.6 s of factorisation in 1,888
-  iterations against 16.0 s without hsa, and the same iterations.
+- The transients are the same: the 1 ms start-up at tt, 27 C, 1.8 V takes 1,888 iterations either way, and its
+  factorisation 16.4 s with hsa and 17.1 s without, run one after the other.
 
-Where the factorisation goes: with the VSS nodes of one region of the extracted netlist merged into one (the
-deck unchanged, 1,867 to 1,888 iterations, settle_us within 0.006 us; the merged runs four at a time), the 1 ms
-start-up's factorisation took
+Where the factorisation goes: the 1 ms start-up at tt, 27 C, 1.8 V with the VSS nodes of one region of the
+extracted netlist merged into one (the deck unchanged, 1,885 to 1,888 iterations, settle_us within 0.006 us), one
+run after the other while a `.ci/run` kept the other cores busy:
 
-| VSS nodes merged | factorisation (s) | analysis (s) |
-|---|---|---|
-| none | 36.6 | 62 |
-| every VSS node | 4.1 | 27 |
-| the string's (its segments' substrate terminals and the filter's plates) | 5.0 | 30 |
-| the amplifier's, PTAT and start-up pairs' | 11.6 | 37 |
-| the PNP array's | 32.9 | 59 |
-| the top level's (rings and straps) | 29.8 | 56 |
+| VSS nodes merged | factorisation (s) | matrix load (s) | analysis (s) |
+|---|---|---|---|
+| none | 44.2 | 22.6 | 76.9 |
+| the string's (its segments' substrate terminals and the filter's plates) | 6.9 | 23.2 | 40.3 |
+| every VSS node | 7.2 | 25.2 | 43.4 |
 
-The string's 459 segments each tie their substrate terminal into the VSS mesh, and that mesh, reduced, couples
-them with the rest: 586 of the 7,302 VSS resistors, but most of the fill-in. The merge halved the start-up's
-time, so a layout that ties the string's substrate to VSS in one short path is the lever left for CI's time.
-The string's own p-tap ring (ring = true) made it worse: 16,101 VSS resistors, 87 s for the same run. The matrix load, 17 s of that run, is mostly the string
-too: 459 res_xhigh_po segments alone take 7.9 ms an iteration of the 9.2.
+The same deck's factorisation took 16.4 s a few minutes earlier under a lighter load, and 44.2 s here: with the
+string in the mesh, the factors outgrow the cache and the runs beside it slow it down, which is why a bench inside
+signoff's run (eight at a time) takes 1.5 to 2 times as long as alone. With the string's nodes merged it stays near
+7 s. The string's 459 segments each tie their substrate terminal into the VSS mesh, and that mesh, reduced,
+couples them with the rest: 586 of the 7,302 VSS resistors, but most of the fill-in. Runs four at a time gave the
+same order for the other regions: the amplifier's, PTAT and start-up pairs' cut the factorisation by two thirds,
+the PNP array's and the top level's (rings and straps) by a tenth or less.
+
+Two layouts of the string did not help: its own p-tap ring (ring = true) gave 16,101 VSS resistors and a slower
+run (87 s against about 64 s), and an n-well under the whole string tied to VSS by an n+ tap ring gave 10,004 VSS
+resistors and the same factorisation (18.9 s against 18.7 s, the two run at once). The matrix load is mostly the
+string too: 459 res_xhigh_po segments alone take 7.9 ms an iteration of the block's 9.2. So the start-up benches
+cost what the string's segment count costs, and the 3.75 um segment was chosen for the tc_box row's count
+resolution (Sizing).
 
 The supply nets' resistors were most of the cost of the operating-point and noise benches, not of the
 transients: the start-up benches still take 800 timepoints (1 ms at a largest step of 2 us, then the start) of
