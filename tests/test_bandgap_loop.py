@@ -1,0 +1,218 @@
+"""The bandgap's loop bench (benches/bandgap/loop.py)."""
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches" / "bandgap"))
+import loop  # noqa: E402
+
+
+def curve(freq, a0, poles, delay_s=0.0):
+    s = 2j * np.pi * freq
+    t = a0 * np.exp(-s * delay_s)
+    for p in poles:
+        t = t / (1 + s / (2 * np.pi * p))
+    return t
+
+
+def hand_margins(a0, poles, delay_s=0.0):
+    """Unity crossing and -180 degree crossing found on a dense grid, for comparison."""
+    f = np.logspace(0, 10, 400001)
+    t = curve(f, a0, poles, delay_s)
+    mag, ph = np.abs(t), np.degrees(np.unwrap(np.angle(t)))
+    k = np.argmax(mag < 1)
+    j = np.argmax(ph < -180)
+    return 180 + ph[k], -20 * np.log10(mag[j]), f[k]
+
+
+F = np.logspace(1, 9, 81)
+
+
+# ---- margins ------------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("poles", [(1e3, 2e6, 5e6), (1e2, 1e6, 1e6), (3e3, 5e5, 2e7)])
+def test_margins_of_three_pole_loops_against_a_dense_grid(poles):
+    pm, gm, ugf = hand_margins(1000, poles)
+    m = loop.margins(F, curve(F, 1000, poles))
+    assert m["pm_deg"] == pytest.approx(pm, abs=1.5)
+    assert m["gm_db"] == pytest.approx(gm, abs=0.5)
+    assert m["ugf_hz"] == pytest.approx(ugf, rel=0.05)
+
+
+def test_a_loop_gain_just_above_one_at_dc_is_measured_and_just_below_fails():
+    assert loop.margins(F, curve(F, 1.05, (1e4, 1e8)))["ugf_hz"] > 0
+    assert loop.margins(F, curve(F, 0.95, (1e4, 1e8))) == loop.FAIL
+
+
+def test_positive_feedback_at_dc_fails():
+    assert loop.margins(F, curve(F, -1000, (1e3, 1e6))) == loop.FAIL
+
+
+def two_crossings(first_pm_low: bool):
+    """|T| crosses 1 down, up and down again: a notch of gain between two crossings; the phase there set so
+    that one crossing has 30 degrees less margin than the other."""
+    lf = np.log10(F)
+    mag = np.interp(lf, [1, 4, 5, 6, 7, 9], [100, 0.5, 0.5, 2, 0.01, 0.001])
+    low, high = (-140.0, -110.0) if first_pm_low else (-110.0, -140.0)
+    ph = np.where(lf < 3, 0.0, np.where(lf < 5.5, low, high))
+    return mag * np.exp(1j * np.radians(ph))
+
+
+@pytest.mark.parametrize("first_pm_low", [True, False])
+def test_the_least_phase_margin_of_several_crossings_in_both_orders(first_pm_low):
+    m = loop.margins(F, two_crossings(first_pm_low))
+    assert m["pm_deg"] == pytest.approx(40.0, abs=1e-6)
+
+
+def test_without_a_180_degree_crossing_the_gain_margin_is_the_least_one_over_t_above_the_crossing():
+    t = curve(F, 1000, (1e3,)) * np.exp(-1j * np.radians(0.0))
+    m = loop.margins(F, t)
+    assert m["gm_db"] == pytest.approx(-20 * np.log10(np.abs(t[F > m["ugf_hz"]]).max()), rel=1e-9)
+
+
+# ---- Tian's injection against a hand loop gain --------------------------------------------------------------
+
+TIAN_DECK = """* Tian's probe on a two-sided loop: a VCCS with its own output RC drives a load RC; a buffered RC senses it
+Gm lb_x 0 c 0 {gm}
+Ra lb_x 0 {ra}
+Ca lb_x 0 {ca}
+Vlb x lb_x dc 0 ac 0
+Ilb 0 x dc 0 ac 0
+Rb x 0 {rb}
+Cb x 0 {cb}
+E1 e 0 x 0 1
+Rc e c {rc}
+Cc c 0 {cc}
+.control
+alter @vlb[acmag] = 1
+ac dec 10 10 1g
+wrdata tv.txt v(lb_x)
+alter @vlb[acmag] = 0
+alter @ilb[acmag] = 1
+ac dec 10 10 1g
+wrdata ti.txt i(vlb)
+.endc
+.end
+"""
+VALUES = dict(gm=1e-3, ra=1e6, ca=1e-12, rb=2e5, cb=5e-12, rc=1e4, cc=1e-11)
+
+
+def test_tian_against_the_hand_loop_gain(tmp_path):
+    """T = gm (Za || Zb) / (1 + s Rc Cc): the VCCS's return ratio, which the probe between its output and the
+    load must give at every frequency; both sides load the break, so a one-sided ratio would not."""
+    v = VALUES
+    text = TIAN_DECK.format(**v)
+    (tmp_path / "t.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    f, vd = loop.read_wrdata(tmp_path / "tv.txt")
+    _, ip = loop.read_wrdata(tmp_path / "ti.txt")
+    s = 2j * np.pi * f
+    za = v["ra"] / (1 + s * v["ra"] * v["ca"])
+    zb = v["rb"] / (1 + s * v["rb"] * v["cb"])
+    hand = v["gm"] * za * zb / (za + zb) / (1 + s * v["rc"] * v["cc"])
+    assert np.max(np.abs(loop.tian(vd, ip) / hand - 1)) < 1e-4
+    tv = -vd / (vd + 1)
+    assert np.max(np.abs(tv / hand - 1)) > 0.1
+
+
+# ---- the break ----------------------------------------------------------------------------------------------
+
+FLAT = """.subckt bandgap VDD VSS VREF IPTAT VBIASU VBIASL
+X1 VBIASU__t1 va tail VSS sky130_fd_pr__nfet_01v8 w=8 l=4
+X2 VBIASU__t2 xm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.35 l=20
+X3 VBIASU__t3 su VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20
+X4 gp va tp VSS sky130_fd_pr__nfet_01v8 w=4 l=4
+X5 VDD xp gp__t9 VDD sky130_fd_pr__pfet_01v8_lvt w=1.35 l=20
+Rw1 VBIASU VBIASU__t1 10
+Rw2 VBIASU__t1 VBIASU__t2 5
++
+C1 VBIASU 0 1f
+.ends
+"""
+
+
+def test_the_break_moves_the_driving_drains_only():
+    cell = loop.loop_cell(FLAT)
+    lines = cell.splitlines()
+    assert "X1 lb_main va tail VSS sky130_fd_pr__nfet_01v8 w=8 l=4" in lines
+    assert "X2 lb_main xm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.35 l=20" in lines
+    assert "X3 VBIASU__t3 su VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20" in lines
+    assert "X5 VDD xp lb_ptat VDD sky130_fd_pr__pfet_01v8_lvt w=1.35 l=20" in lines
+    assert "Vlb_main VBIASU__t1 lb_main dc 0 ac 0" in lines
+    assert "Vlb_ptat gp lb_ptat dc 0 ac 0" in lines
+
+
+def test_a_loop_without_its_drivers_is_refused():
+    with pytest.raises(loop.BenchError, match="VBIASU: 1 driving drains"):
+        loop.loop_cell(FLAT.replace("X2 VBIASU__t2 xm", "X2 other xm"))
+
+
+def test_a_netlist_without_the_block_is_refused():
+    with pytest.raises(loop.BenchError, match="not found"):
+        loop.loop_cell(FLAT.replace(".subckt bandgap ", ".subckt other "))
+
+
+def test_a_hierarchical_netlist_is_flattened_with_its_port_map():
+    text = """.subckt pair D_A D_B G_A G_B S B
+XMA1 D_A G_A S B sky130_fd_pr__nfet_01v8 w=8 l=4
+XMB1 D_B G_B S B sky130_fd_pr__nfet_01v8 w=8 l=4
+Rt S n1 1
+.ends
+.subckt bandgap VDD VSS VREF IPTAT VBIASU VBIASL
+Xamp VBIASU xm va vb tail VSS pair
+.ends
+"""
+    flat = loop.flatten(loop.read_subckts(text), "bandgap")
+    assert ("X_Xamp_XMA1", ["VBIASU", "va", "tail", "VSS"], "sky130_fd_pr__nfet_01v8", ["w=8", "l=4"]) in flat
+    assert ("R_Xamp_Rt", ["tail", "Xamp_n1"], "", ["1"]) in flat
+
+
+@pytest.mark.parametrize("text,message", [
+    (".subckt bandgap VDD VSS VREF IPTAT VBIASU VBIASL\nXa VBIASU pair\n.subckt pair A\n.ends\n", "opens inside"),
+    (".subckt bandgap VDD VSS VREF IPTAT VBIASU VBIASL\nQ1 a b c pnp\n.ends\n", "element kind"),
+    (".subckt bandgap VDD VSS VREF IPTAT VBIASU VBIASL\nR1 a b\n.ends\n", "without a value"),
+    (".subckt bandgap VDD VSS VREF IPTAT VBIASU VBIASL\n", "no .ends"),
+])
+def test_a_garbled_netlist_is_refused(text, message):
+    with pytest.raises(loop.BenchError, match=message):
+        loop.loop_cell(text)
+
+
+# ---- wrdata files -------------------------------------------------------------------------------------------
+
+def test_a_missing_or_garbled_wrdata_file_fails(tmp_path):
+    with pytest.raises(loop.BenchError, match="not written"):
+        loop.read_wrdata(tmp_path / "none.txt")
+    (tmp_path / "bad.txt").write_text(" 1.0e3  0.5 -0.1\n 1.0e4  nan? 0.2\n")
+    with pytest.raises(loop.BenchError, match="line 2"):
+        loop.read_wrdata(tmp_path / "bad.txt")
+    (tmp_path / "one.txt").write_text(" 1.0e3  0.5 -0.1\n")
+    with pytest.raises(loop.BenchError, match="1 points"):
+        loop.read_wrdata(tmp_path / "one.txt")
+
+
+def test_an_operating_point_off_the_window_prints_the_failing_values(tmp_path):
+    t = curve(F, 1000, (1e3, 2e6, 5e6))
+    # a made-up pair of runs that give this T: V(driver) = -T / (T + 1) makes Tv = T; I(probe) near 1 makes Ti
+    # large, so that T from both is T within 1e-6
+    vd = -t / (t + 1)
+    ip = np.full_like(t, 1 - 1e-9)
+    for loop_name in loop.LOOPS:
+        for suffix, vec in (("v", vd), ("i", ip)):
+            (tmp_path / f"{loop_name}_{suffix}.txt").write_text(
+                "\n".join(f"{f:.8e} {z.real:.12e} {z.imag:.12e}" for f, z in zip(F, vec)) + "\n")
+    inside = loop.figures(tmp_path, 0.760)
+    assert inside["pm_main_deg"] == pytest.approx(loop.margins(F, t)["pm_deg"], abs=1e-3)
+    outside = loop.figures(tmp_path, 0.674)
+    assert outside["pm_main_deg"] == 0 and outside["gm_ptat_db"] == 0
+
+
+def test_the_script_fails_without_signoffs_environment(tmp_path):
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "bandgap" / "loop.py")], cwd=tmp_path,
+                         capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
+    assert run.returncode == 2 and "is not set" in run.stderr

@@ -26,7 +26,7 @@ Vref = k I R4 = (VBE1 / R1 + VT k ln(kN) / R2) R4, k = 2, N = 5 (equation 3).
 | amplifier tail | bandgap_amp_tail (pair_nmos) | an NMOS 1:1 mirror of 8/4 um units, side A the diode |
 | tail bias | bandgap_amp_bias (mirror_pmos_cc) | one pfet_01v8_lvt 3/12 um unit on VBIASU into the tail diode |
 | filter | bandgap_filter (mim_array) | 20 cap_mim_m3_1 units of 20 x 20 um (drawn 10 x 2 over the string; 5 x 4 until the layout), about 16 pF from VREF to VSS, across R4 (tau about 6.2 us), no dummy ring; 8,000 um2 of plate |
-| compensation | bandgap_comp (mirror_pmos_cc) | 4 pfet_01v8_lvt units of 6/12 um, gate on VBIASU, drain, source and well on VDD: about 2.4 pF at the amplifier's output (added with the layout, Layout) |
+| compensation | bandgap_comp (mirror_pmos_cc) | 8 pfet_01v8_lvt units of 6/12 um, gate on VBIASU, drain, source and well on VDD: about 4.8 pF at the amplifier's output (sized by the loop bench, Stability) |
 | release sensor | bandgap_su_sense (pair_nmos with its tail row) | nfet_01v8 4/2 um, 2 units a side: Vb on side A, Q2's emitter (ve2) on side B; 4 tail units on nbias, about 1 uA |
 | sensor load | bandgap_su_load (mirror_pmos_cc) | pfet_01v8_lvt 1.35/20 um, 2 units on the start node (A) against 1 on the diode (B) |
 | start pull-up | bandgap_su_pullup (mirror_pmos_cc) | one pfet_01v8 0.9/20 um unit from VBIASU to the start node, gate on VREF |
@@ -570,6 +570,44 @@ On the schematic it moved the settle rows to 32.76 us (1 us ramp) and 43.83 us (
 1.62 V (`signoff sim signoff/bandgap.toml startup_1us startup_1ms --schematic` at 9a96888). No loop-gain bench
 exists yet: the phase margin at each corner is not measured.
 
+### Stability (the loop bench)
+
+`benches/bandgap/loop.py`, a command bench of signoff/bandgap.toml, measures each loop's return ratio by Tian's
+injection. It flattens the block's netlist as signoff hands it over (the schematic or the extracted cell), moves
+the drains that drive the loop's node onto a probe node, and puts the probe between them and the node: a 0 V
+source for the voltage run and a 1 A current into the node for the current run, each an `.ac dec 10` from 10 Hz
+to 1 GHz about the operating point. T = (Tv Ti - 1) / (Tv + Ti + 2), so the load on both sides of the break
+counts.
+
+| loop | node | driving drains |
+|---|---|---|
+| main | VBIASU | the amplifier's pair on va and its load mirror's output (gate xm) |
+| PTAT | gp | the PTAT pair on va and its load mirror's output (gate xp) |
+
+It prints pm_main_deg, gm_main_db, ugf_main_hz and the same for ptat, and vref_op_mv; an operating point with
+Vref outside 675..825 mV prints 0 for every margin. The phase margin is the least at any unity-gain crossing; the
+gain margin is taken at the first -180 degree crossing above the lowest unity-gain frequency, or, without one below
+1 GHz, as the least 1 / |T| above it. The project's own rows loop_pm_main, loop_pm_ptat (at least 45 degrees) and
+loop_gm_main, loop_gm_ptat (at least 10 dB) judge it at the five process corners, -20 / 27 / 85 C and 1.62 / 1.98 V.
+tests/test_bandgap_loop.py puts the same probe into a loop loaded on both sides (a VCCS with its own RC, a load
+RC, a buffered RC) and finds the hand return ratio gm (Za || Zb) / (1 + s Rc Cc) within 1e-4 at every frequency,
+where the voltage run alone is more than 10 % off.
+
+Worst points (`signoff sim signoff/bandgap.toml loop`, 2026-12-25, on the tree of the commit that added the
+bench; the comp figures of 4 units on the same tree with units = [4]):
+
+| netlist, comp | main PM (deg) | main GM (dB) | PTAT PM (deg) | PTAT GM (dB) |
+|---|---|---|---|---|
+| schematic, 4 units, 30 points | 57.67 (sf, -20 C, 1.98 V) | 12.20 (sf, -20 C, 1.62 V) | 55.61 (sf, -20 C, 1.62 V) | 22.16 |
+| extracted, 4 units, sf at -20 C only | 44.74 (1.98 V) | 8.72 (1.98 V) | 50.39 (1.62 V) | 23.20 |
+| extracted, 8 units, 30 points | 57.51 (sf, -20 C, 1.98 V) | 12.05 (sf, -20 C, 1.98 V) | 50.64 (sf, -20 C, 1.62 V) | 23.10 |
+
+The extraction's capacitance took 13 degrees and 3.5 dB off the main loop, so comp went from 4 to 8 units (about
+2.4 to 4.8 pF; the block's outline is unchanged). The main loop's unity-gain frequency fell from 235 to 167 kHz at
+that point. The same runs at sf, -20 C, 1.62 V gave settle_us 35.71 (1 us ramp) and 48.30 (1 ms ramp) against
+36.26 and 49.35 with 4 units. Not done: the small-step transient at one point that would check the phase margin
+against its overshoot.
+
 ## Bench times
 
 One run of each bench on the extracted netlist (rc), alone on the 8-core machine with `/usr/bin/time`, tt, 27 C,
@@ -674,13 +712,12 @@ points, 10 mV; commit 6dd62d1) 27.2.
 
 In signoff/pending: the noise row, missed at every point on the extracted netlist (Noise; Layout, Figures on the
 extracted netlist); settle_ramp_1ms_rc, missed at its 4 points (worst 61.86 us); the stretch rows
-mismatch_sigma and area; the views (symbol, Verilog-A, datasheet), `make mc` and the loop-gain bench
-(own:stability); and the `tool:` rows of signoff's spec check, which stops at the noise row, so that signoff
-itself judges neither the rows after noise nor the faults r2_scaled_1p3 and startup_deleted.
+mismatch_sigma and area; the views (symbol, Verilog-A, datasheet) and `make mc`; and the `tool:` rows of
+signoff's spec check, which stops at the noise row, so that signoff itself judges neither the rows after noise
+(the loop rows among them; make spec-table reads their status) nor the faults r2_scaled_1p3 and startup_deleted.
 
-Not done here: a loop-gain bench of the main loop and the PTAT loop (the phase margin with comp at each corner
-is not measured; the start-up runs are the only evidence of stability). The settle_ramp_1ms row has 0.65 us of
-margin at sf, -20 C, 1.62 V in the bench as it stands, and the bench's largest step of 2 us reads that point
+Not done here: the loop bench's check against a small-step transient (Stability). Before comp went to 8 units,
+the settle_ramp_1ms row had 0.65 us of margin at sf, -20 C, 1.62 V in the bench as it stands, and the bench's largest step of 2 us reads that point
 short: the same deck at 500 ns (the 1 us bench's step) gives 49.94 us against 49.35, and at tt, 27 C, 1.8 V 39.92
 against 39.41 (decks of the `.ci/run` at 4d7846f run by hand, 2026-12-25). A 20 us step during the ramp with a
 breakpoint every 500 ns after it gave 49.91 us but took more timepoints (1,949 against 805), so it saves no time. IPTAT on the kit's
