@@ -26,8 +26,9 @@ signoff:
 	done; \
 	echo "== verdicts"; for c in $(CONFIGS); do tail -n 1 build/signoff-$$c.out; done; exit $$status
 
-# Stand-in of the tool: row bandgap:spec:run: every row of the bandgap run's spec/table.md with signoff's status;
-# fails on a binding row marked missed that signoff/pending does not list.
+# Stand-in of the tool: row bandgap:spec:run: every row of the bandgap run's spec/table.md (the locked rows and
+# signoff/bandgap.toml's own) with signoff's status; fails on a binding row marked missed that signoff/pending does
+# not list.
 spec-table:
 	$(PYTHON) -m pigment_ring spec-table build/signoff/bandgap/spec/table.md
 

@@ -133,10 +133,11 @@ def main(argv: list[str] | None = None) -> int:
     t.add_argument("table", nargs="?", default="build/signoff/bandgap/spec/table.md")
     t.add_argument("--limits", default="signoff/bandgap.limits.toml")
     t.add_argument("--pending", default="signoff/pending")
+    t.add_argument("--config", default="signoff/bandgap.toml", help="the configuration, for its own rows")
     args = parser.parse_args(argv)
     if args.command == "spec-table":
         from . import spec_table
-        return spec_table.run(Path(args.table), Path(args.limits), Path(args.pending))
+        return spec_table.run(Path(args.table), Path(args.limits), Path(args.pending), Path(args.config))
     if args.command == "wiring":
         from . import wiring
         return wiring.main(Path(args.netlist), args.nets)

@@ -22,21 +22,33 @@ class Line:
     status: str
 
 
-def read_rows(limits: Path) -> dict[str, str]:
+def read_rows(limits: Path, field: str = "limits", least: int = 1) -> dict[str, str]:
     """Each [[spec]] row's `about` text, which the table prints, mapped to the row's name."""
     try:
         data = tomllib.loads(limits.read_text())
     except FileNotFoundError:
-        raise TableError(f"limits: {limits} does not exist") from None
+        raise TableError(f"{field}: {limits} does not exist") from None
     except tomllib.TOMLDecodeError as err:
-        raise TableError(f"limits: {limits} is not TOML: {err}") from None
+        raise TableError(f"{field}: {limits} is not TOML: {err}") from None
     rows = {}
     for spec in data.get("spec", []):
         if "name" not in spec or "about" not in spec:
-            raise TableError(f"limits: a [[spec]] of {limits} has no name or no about")
+            raise TableError(f"{field}: a [[spec]] of {limits} has no name or no about")
         rows[spec["about"]] = spec["name"]
-    if not rows:
-        raise TableError(f"limits: {limits} holds no [[spec]] row")
+    if len(rows) < least:
+        raise TableError(f"{field}: {limits} holds no [[spec]] row")
+    return rows
+
+
+def all_rows(limits: Path, config: Path | None) -> dict[str, str]:
+    """The locked rows and the configuration's own."""
+    rows = read_rows(limits)
+    if config is not None:
+        own = read_rows(config, "config", 0)
+        both = sorted(set(rows) & set(own))
+        if both:
+            raise TableError(f"config: {config} repeats the locked rows {both}")
+        rows.update(own)
     return rows
 
 
@@ -56,7 +68,7 @@ def read_table(table: Path, rows: dict[str, str]) -> list[Line]:
             raise TableError(f"table: line {number} of {table} has {len(cells)} columns; allowed: {len(COLUMNS)}")
         about, _, worst, unit, where, _, _, status = cells
         if about not in rows:
-            raise TableError(f"table: line {number} of {table} names a row the limits do not hold: {about!r}")
+            raise TableError(f"table: line {number} of {table} names a row that neither the limits nor the configuration holds: {about!r}")
         if status not in STATUSES:
             raise TableError(f"table: line {number} of {table} has status {status!r}; allowed: "
                              f"{', '.join(STATUSES)}")
@@ -104,10 +116,10 @@ def judge(name: str, lines: list[Line], keys: list[str]) -> tuple[list[str], int
     return out, failures
 
 
-def run(table: Path, limits: Path, pending: Path) -> int:
+def run(table: Path, limits: Path, pending: Path, config: Path | None = None) -> int:
     name = limits.name.removesuffix(".limits.toml")
     try:
-        lines = read_table(table, read_rows(limits))
+        lines = read_table(table, all_rows(limits, config))
         printed, failures = judge(name, lines, pending_keys(pending))
     except TableError as err:
         print(f"spec-table: FAIL {err}")

@@ -64,7 +64,7 @@ def test_a_stretch_row_missed_is_printed_and_gates_nothing(tmp_path, capsys):
     ("missing", "does not exist"),
     ("header", "does not begin with the columns"),
     ("columns", "has 7 columns; allowed: 8"),
-    ("unknown", "names a row the limits do not hold"),
+    ("unknown", "names a row that neither the limits nor the configuration holds"),
     ("status", "has status 'passed'; allowed"),
     ("lacking", "lacks rows ['noise']"),
     ("twice", "repeats rows ['noise']"),
@@ -103,3 +103,52 @@ def test_missing_or_garbled_limits_and_pending_fail(tmp_path, capsys):
     assert spec_table.run(path, LIMITS, tmp_path / "no_pending") == 1
     out = capsys.readouterr().out
     assert out.count("spec-table: FAIL") == 4
+
+
+OWN = '[[spec]]\nname = "loop_pm_main"\nfigure = "loop.pm_main_deg"\nmin = 45\nabout = "phase margin of the main loop"\n'
+OWN_LINE = "| phase margin of the main loop | at least 45 | {w} | deg | sf | {w} | 60 | {st} |"
+
+
+def config(tmp_path, text=OWN):
+    path = tmp_path / "bandgap.toml"
+    path.write_text('include = "signoff/bandgap.limits.toml"\n' + text)
+    return path
+
+
+def test_a_row_of_the_configuration_is_read_with_the_locked_rows(tmp_path, capsys):
+    t = table(tmp_path, extra=[OWN_LINE.format(w=57.5, st="met")])
+    assert spec_table.run(t, LIMITS, pending(tmp_path), config(tmp_path)) == 0
+    assert "spec-table: PASS loop_pm_main: met, worst 57.5 deg at sf" in capsys.readouterr().out
+    assert spec_table.run(t, LIMITS, pending(tmp_path)) == 1
+    assert "neither the limits nor the configuration" in capsys.readouterr().out
+
+
+def test_a_missed_row_of_the_configuration_fails_unless_pending(tmp_path):
+    t = table(tmp_path, extra=[OWN_LINE.format(w=44.9, st="missed")])
+    assert spec_table.run(t, LIMITS, pending(tmp_path), config(tmp_path)) == 1
+    assert spec_table.run(t, LIMITS, pending(tmp_path, "bandgap:spec:loop_pm_main"), config(tmp_path)) == 0
+
+
+def test_a_configuration_row_that_the_table_lacks_fails(tmp_path, capsys):
+    assert spec_table.run(table(tmp_path), LIMITS, pending(tmp_path), config(tmp_path)) == 1
+    assert "lacks rows ['loop_pm_main']" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text,message", [(None, "does not exist"), ("[[spec]\nname = 1\n", "is not TOML"),
+                                          ('[[spec]]\nname = "x"\n', "no name or no about")])
+def test_a_missing_or_garbled_configuration_fails(tmp_path, capsys, text, message):
+    path = tmp_path / "none.toml" if text is None else config(tmp_path, text)
+    assert spec_table.run(table(tmp_path), LIMITS, pending(tmp_path), path) == 1
+    assert message in capsys.readouterr().out
+
+
+def test_a_configuration_that_repeats_a_locked_row_fails(tmp_path, capsys):
+    locked = specs()[0]
+    text = f'[[spec]]\nname = "again"\nabout = "{locked["about"]}"\n'
+    assert spec_table.run(table(tmp_path), LIMITS, pending(tmp_path), config(tmp_path, text)) == 1
+    assert "repeats the locked rows" in capsys.readouterr().out
+
+
+def test_the_projects_configuration_holds_the_loop_rows():
+    rows = spec_table.all_rows(LIMITS, ROOT / "signoff" / "bandgap.toml")
+    assert {"loop_pm_main", "loop_gm_main", "loop_pm_ptat", "loop_gm_ptat"} <= set(rows.values())
