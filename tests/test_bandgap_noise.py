@@ -299,3 +299,12 @@ def test_budget_refuses_a_garbled_setting(budget_module, root):
         budget_module.with_settings(root / "designs" / "bandgap.toml", ["bandgap_nokit.w=1.0"])
     with pytest.raises(ValueError, match=r"\[bandgap_filter\] nx"):
         budget_module.with_settings(root / "designs" / "bandgap.toml", ["bandgap_filter.nx=0"])
+
+
+def test_the_1khz_density_is_read_at_1khz(root):
+    """The index that noise.sp reads as 1 kHz lies at 1 kHz on the sweep that it runs."""
+    import re
+    text = (root / "benches" / "bandgap" / "noise.sp").read_text()
+    (per_decade, start) = re.findall(r"^\s*noise v\(vref\) vdd dec (\d+) (\S+) \S+$", text, re.M)[0]
+    (index,) = re.findall(r"^let vn_1khz = \{\$spec\}\.onoise_spectrum\[(\d+)\]$", text, re.M)
+    assert float(start) * 10 ** (int(index) / int(per_decade)) == pytest.approx(1000, rel=1e-9)

@@ -86,8 +86,8 @@ end
 option gmin = 1e-12
 let wild = w gt 0
 let vref_v = {$point}.v(vref)
-* read 1 kHz, index 40
-let vn_1khz = {$spec}.onoise_spectrum[40]
+* read 1 kHz, index 20 at dec 10
+let vn_1khz = {$spec}.onoise_spectrum[20]
 let vn_total = {$integ}.onoise_total
 * figures: begin
 let ok = (vref_v ge 0.675) and (vref_v le 0.825) and (wild lt 0.5)
