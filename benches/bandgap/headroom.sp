@@ -1,30 +1,8 @@
-* headroom: the voltages of the bandgap's headroom inequality (design review DR8, review 2 N1 and R5), for the
-* design note doc/bandgap.md; no row of the specification judges this deck.
-*
-* What: the bandgap on VDD = {vdd}, VREF unloaded, IPTAT into a diode-connected NMOS bench load (nfet_01v8, 2/1 um),
-*   VBIASU and VBIASL open; one .op. Run on the schematic (device names: signoff sim ... --schematic) at the corners
-*   and points the note names: ss, sf, fs at -20 C and VDD 1.5 V; every corner at 85 C for the tail.
-* Figures, in V:
-*   vsg_mirror_v = VDD - V(VBIASU), the mirror row's VSG (MP1a, MP2a, MP3a), simulated (N1: not an assumed 0.75 V);
-*   vds_mp1a_v = VDD - V(pa); vds_mp1b_v = V(pa) - V(va); vds_mp3b_v = V(pc) - V(VREF); vbe1_v = V(va);
-*   vgs_pair_v = V(va) - V(tail); vds_pair_v = V(VBIASU) - V(tail), the Va-side pair device's VDS, and
-*   vdsat_pair_v its saturation voltage (BSIM4 vdsat of one unit); vds_tail_v = V(tail) and vdsat_tail_v
-*   (BSIM4 vdsat of one tail unit, amp_tail side B);
-*   amp_margin_v = vds_pair_v - vdsat_pair_v: the room left between the amplifier's output, which must sit at
-*   VDD - VSG(MP1a), and its lowest level VBE1 - VGS(pair) + VDS,sat(pair) (the inequality
-*   VBE1 - VGS(pair) + VDS,sat(pair) + VSG(MP1a) <= VDD, without the paper's level shifter);
-*   tail_margin_v = vds_tail_v - vdsat_tail_v; mp1a_margin_v = vds_mp1a_v - |vdsat| of one MP1a unit and
-*   mp3b_margin_v = vds_mp3b_v - |vdsat| of one MP3b unit (the lowest-VDS devices of the stack VDD = VDS(MP1a) +
-*   VDS(MP1b) + VBE1); vref_mv = V(VREF) in mV (the core must be running: 675..825 mV).
-* .nodeset places the inner nodes near the working point, the start-up released (su near 0.1 V): with the
-*   start-up in the block a fresh .op without it still found false solutions at a few points (doc/bandgap.md);
-*   the operating check judges the point found.
+* bandgap headroom bench: the voltages of the headroom inequality at one point
+* It reads device parameters by their schematic names, so it runs on the schematic only.
+* The kit's resistor model has false solutions with nodes off the rails.
 .title bandgap headroom deck
 .options klu reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12
-* klu: ngspice's sparse direct solver, for the extracted netlist's 35,000 wiring resistors (signoff/bandgap.toml)
-* rshunt: 1 TOhm from every node to ground (0.76 pA at Vref, a millionth of the core's currents), a simulator aid
-*   (100 TOhm was too weak at fs, -20 C, 1.98 V): without it a fresh .op at fs,
-*   27 C, 1.8 V converged on a false solution with the node vb at -3.6 kV (the design after commit e475af3, 2026-12-25)
 
 VDD vdd 0 {vdd}
 XDUT vdd 0 vref iptat vbu vbl bandgap

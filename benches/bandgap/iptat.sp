@@ -1,26 +1,8 @@
-* iptat: the PTAT current output IPTAT of the bandgap, its value and its temperature dependence (design review
-*   DR11; architecture section 2; no row of the specification judges it, the datasheet states it)
-*
-* What: the bandgap on VDD = {vdd}, VREF unloaded, IPTAT sunk through a 0 V sense source (VIPTAT) into a
-*   diode-connected NMOS bench load (nfet_01v8, 2/1 um), VBIASU and VBIASL open; one .op at 27 C, then one at each
-*   temperature from -20 C to 85 C in 5 C steps (22 points), each solved afresh (`option temp`, then op), as in
-*   temp.sp.
-* Points: those signoff/bandgap.toml gives the bench (every corner, VDD 1.62 / 1.8 / 1.98 V).
-* Figures:
-*   iptat_ua = I(VIPTAT) at 27 C, in uA;
-*   iptat_m20_ua, iptat_85_ua = I(VIPTAT) at -20 C and 85 C, in uA;
-*   iptat_tc_ppm = (I(85 C) - I(-20 C)) / (I(27 C) x 105 C) x 1e6, in ppm/C (an ideal PTAT current gives
-*     1e6 / 300.15 K = 3332 ppm/C);
-*   iptat_ptat_err_pct = (slope x 300.15 K / I(27 C) - 1) x 100, in %, where slope is the least-squares slope of
-*     I(VIPTAT) against temperature (an ideal PTAT current gives 0; a current VT / R(T) over a resistor whose value
-*     falls with temperature gives more).
-*   Operating check (design review DR5): unless V(VREF) lies within 675..825 mV at 27 C and at every point of the
-*   sweep, the bench prints iptat_ua = 0, iptat_tc_ppm = 0 and iptat_ptat_err_pct = 1e3.
-* .nodeset places the inner nodes near the working point, the start-up released, as in temp.sp.
+* bandgap iptat bench: IPTAT and its temperature dependence
+* Each temperature is a fresh .op, as in temp.sp.
+* The kit's resistor model has false solutions with nodes off the rails.
 .title bandgap PTAT current output bench
 .options klu reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12
-* klu: ngspice's sparse direct solver, for the extracted netlist's 35,000 wiring resistors (signoff/bandgap.toml)
-* rshunt: 1 TOhm from every node to ground, the simulator aid of temp.sp (0.76 pA at Vref)
 
 VDD vdd 0 {vdd}
 XDUT vdd 0 vref iptat vbu vbl bandgap
@@ -54,7 +36,7 @@ foreach temp_c -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 8
   let ip[i] = {$point}.i(viptat)
   let i = i + 1
 end
-* figures: begin (tests/test_bandgap_benches.py runs these lines on made-up curves)
+* figures: begin
 let ok = (vecmin(vr) ge 0.675) and (vecmax(vr) le 0.825) and (vr27 ge 0.675) and (vr27 le 0.825)
 let i27_safe = ok * i27 + (1 - ok)
 let dt = t - mean(t)

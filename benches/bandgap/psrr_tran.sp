@@ -1,18 +1,7 @@
-* psrr_tran: the second simulation of ac.sp's psrr_1khz_db (tests/test_bandgap_psrr.py runs it at tt, 27 C, 1.8 V)
-*
-* What: the bandgap on VDD = {vdd} plus a 10 mV, 1 kHz sine, VREF unloaded, IPTAT into the bench load of ac.sp,
-*   VBIASU and VBIASL open; a transient from the operating point (no uic) over 3 ms, largest step 2 us, tight
-*   tolerances so that the microvolt ripple at VREF is resolved.
-* Figure: the amplitude of V(VREF)'s 1 kHz component over the last 2 periods (1 to 3 ms; the filter and the loops
-*   settle within 50 us): V(VREF), linearised onto the 1 us grid, less its mean over the window, projected on sin
-*   and cos of 1 kHz over whole periods (a_s = 2 mean(v sin), a_c = 2 mean(v cos)), amplitude
-*   sqrt(a_s^2 + a_c^2);
-*   psrr_tran_db = 20 log10(10 mV / amplitude), in dB; ripple_uv = the amplitude in uV.
-* .nodeset places the inner nodes near the working point, as in ac.sp.
+* bandgap psrr_tran bench: Vref's ripple from a 10 mV, 1 kHz sine on VDD
+* The kit's resistor model has false solutions with nodes off the rails.
 .title bandgap supply rejection, transient
 .options klu reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12 method=gear
-* klu: ngspice's sparse direct solver, for the extracted netlist's 35,000 wiring resistors (signoff/bandgap.toml)
-* rshunt: 1 TOhm from every node to ground, the simulator aid of dc.sp
 
 VDD vdd 0 sin({vdd} 10m 1k)
 XDUT vdd 0 vref iptat vbu vbl bandgap
@@ -27,8 +16,7 @@ XLOAD iptat iptat 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 set num_threads=1
 tran 1u 3m 0 2u
 linearize v(vref)
-* the fundamental's amplitude over 1..3 ms: the mean of v(vref) less its mean, times the sine and cosine of
-* 1 kHz, doubled
+* project Vref onto 1 kHz
 let t = time
 let w = (t ge 1m)
 let s = sin(2 * pi * 1k * t)

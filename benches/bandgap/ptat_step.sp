@@ -1,21 +1,7 @@
-* ptat_step: the PTAT loop's step response (design review DR11; no row judges it): how far IPTAT rings after a
-*   current step is forced into the loop's node vy
-*
-* What: the bandgap on VDD = {vdd}, VREF unloaded, IPTAT sunk through a 0 V sense source (VIPTAT) into the
-*   diode-connected NMOS bench load (nfet_01v8, 2/1 um), VBIASU and VBIASL open; from the operating point, a
-*   20 nA current step (10 ns edges) into the block's node xdut.vy at 10 us, held to the end at 30 us; the loop
-*   answers by taking 20 nA off its output mirror's branch Y, and IPTAT (branch O) follows.
-* Points: those signoff/bandgap.toml gives the bench (every corner, VDD 1.8 V, 27 C).
-* Figures: ptat_step_na = I(VIPTAT) just before the step (at 9 us) less its value at 29 us, in nA (20 nA for a
-*   1:1 output mirror); ptat_undershoot_pct = (the value at 29 us - the least value after the step) / ptat_step_na
-*   x 100, in % (0 for a first-order answer; a loop near its stability edge rings far past the new value).
-*   Operating check (design review DR5): unless V(VREF) lies within 675..825 mV at 9 us, the bench prints
-*   ptat_step_na = 0 and ptat_undershoot_pct = 1e3.
-* .nodeset places the inner nodes near the working point, the start-up released, as in dc.sp.
+* bandgap ptat_step bench: IPTAT's answer to a 20 nA step into the PTAT loop
+* The kit's resistor model has false solutions with nodes off the rails.
 .title bandgap PTAT loop step bench
 .options klu reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12 method=gear
-* klu: ngspice's sparse direct solver, for the extracted netlist's 35,000 wiring resistors (signoff/bandgap.toml)
-* rshunt: 1 TOhm from every node to ground, the simulator aid of dc.sp
 
 VDD vdd 0 {vdd}
 XDUT vdd 0 vref iptat vbu vbl bandgap
@@ -35,7 +21,7 @@ meas tran i_before find i(viptat) at=9u
 meas tran i_after find i(viptat) at=29u
 meas tran i_least min i(viptat) from=10u to=30u
 meas tran vref_before find v(vref) at=9u
-* figures: begin (tests/test_bandgap_iptat_psrr.py runs these lines on made-up values)
+* figures: begin
 let ok = (vref_before ge 0.675) and (vref_before le 0.825)
 let step_a = i_before - i_after
 let step_safe = ok * step_a + (1 - ok)

@@ -79,7 +79,7 @@ the review table of the plan's findings: `doc/design_review.rst`.
                   templates/, checks/geometry.py, sizing.py (make size, make tc-kit-lib), magic.py (Tcl writing
                   and the batch runner), picture.py (make picture), wiring.py (a net's extracted R and C),
                   spec_table.py (make spec-table), spice.py, designs.py, __main__.py
-    benches/      ngspice decks (benches/primitives/, benches/bandgap/, benches/review/)
+    benches/      ngspice decks and bench scripts (benches/primitives/, benches/bandgap/, benches/review/)
     signoff/      configurations, the locked limits copies, pending
     views/        committed hand-over views: bandgap.lef
     doc/          design notes, the review table

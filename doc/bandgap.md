@@ -247,7 +247,7 @@ start-up, the worst was 35.39 ppm/C at the same point.)
 
 ## Noise (row noise; design review N5, R1, R3, C3)
 
-The bench (`benches/bandgap/noise.sp`): `.noise v(vref) vdd dec 20 10 100k`, onoise_total of the integrated plot
+The bench (`benches/bandgap/noise.sp`): `.noise v(vref) vdd dec 10 10 100k` (dec 20 before commit a3344e7), onoise_total of the integrated plot
 in uVrms (architecture section 1). The kit's res_xhigh_po body is a B-source that ngspice leaves silent (R1), so
 the bench adds each resistor's thermal noise: for R1, R2, R3, R4A, R4B and R5 a noise resistor Rn_k = R0^2 / Rk
 from a node n_k to ground and a current source of gain 1 / R0 (R0 = 1 MOhm) on V(n_k) across the resistor's nets
@@ -608,6 +608,73 @@ that point. The same runs at sf, -20 C, 1.62 V gave settle_us 35.71 (1 us ramp) 
 36.26 and 49.35 with 4 units. Not done: the small-step transient at one point that would check the phase margin
 against its overshoot.
 
+## Benches
+
+Each deck in benches/bandgap/ runs the block on VDD = {vdd} at the corner and temperature that signoff sets, with
+VREF unloaded (the filter is inside the block), IPTAT into a diode-connected nfet_01v8 of 2/1 um, and VBIASU and
+VBIASL open, unless the table says otherwise. You run one with `signoff sim signoff/bandgap.toml BENCH` (add
+`--schematic` for the schematic). The full grid is every corner (tt, ss, ff, sf, fs) at -20 / 27 / 85 C and
+at 1.62 / 1.8 / 1.98 V. A bench whose notes give failing values prints them unless Vref lies within 675..825 mV
+(the operating check, design review DR5); dc, line, noise and temp also fail a point where a probed node (VREF,
+VBIASU, VBIASL, va, vb, ve2, ve3, vy, gp, xp, xm, su) leaves -0.1 V .. VDD + 0.1 V after a second solution
+(Simulator aids, below). The loop bench is a script (Stability).
+
+| bench | what it prints | points | notes |
+|---|---|---|---|
+| dc | vref_mv, V(VREF); idd_ua, the supply current; retried | vref_typical: tt, 27 C, 1.62 / 1.8 / 1.98 V; supply_current: the full grid; supply_current_rc: ff_rc_low and fs_rc_low, 85 C, 1.98 V; mismatch_sigma: 40 samples at tt | one .op; fails with 0 mV and 1000 uA |
+| temp | tc_ppm, Vref's box TC: (max - min) / (mean x 105 C); dvbe_slope_err_pct: abs(slope / 198.4 uV/K - 1) x 100, slope the least-squares slope of V(va) - V(ve2) against temperature; dvbe_slope_uv_k, vref_min_mv, vref_max_mv, retried | tc_box, dvbe_slope: every corner at 1.62 / 1.8 / 1.98 V | a fresh .op at each temperature from -20 to 85 C in 5 C steps (22 points; the rows ask 5 C or finer); 198.4 uV/K = (k_B / q) ln(kN) = 86.17 uV/K x ln 10; fails with 1e6 ppm/C and 1e3 % |
+| line | reg_mv_per_v: (max - min of Vref from 1.62 to 1.98 V) / 0.36 V; vdd_min_v: the lowest VDD down to which Vref stays within 1 % of its 1.8 V value; vref_1v8_mv, retried | line_regulation, lowest_supply: every corner at -20 / 27 / 85 C | .dc of VDD from 1.98 V down in 10 mV steps, on below 1.62 V (to 1.00 V at most) as Bench times describes; fails with 1e3 mV/V and 10 V |
+| noise | vn_uvrms, onoise_total from 10 Hz to 100 kHz; vn_1khz_nv, the density at 1 kHz (index 20 at dec 10; from commit a3344e7 to 9f85177 the bench read index 40, which at dec 10 is 100 kHz); r4_kohm, R4 of the replica string; retried | noise: the full grid | .noise at dec 10 on the default solver (Bench times); the resistors' thermal noise comes from the bench's generators (Noise); fails with 1e6 uVrms |
+| ac | psrr_1khz_db: -20 log10 of the magnitude of V(VREF) at 1 kHz, for 1 V of AC on VDD; psrr_100khz_db, the same at 100 kHz | psrr_1khz: every corner at -20 / 27 / 85 C and 1.62 / 1.98 V | .ac dec 20 10 1meg about the operating point: 1 kHz is index 40, 100 kHz index 80; fails with 0 dB; psrr_tran is its second simulation (Figures on the schematic) |
+| psrr_tran | psrr_tran_db: 20 log10(10 mV / amplitude); ripple_uv, the amplitude | tt, 27 C, 1.8 V (tests/test_bandgap_iptat_psrr.py) | VDD {vdd} plus a 10 mV, 1 kHz sine; a transient from the operating point (no uic) over 3 ms, largest step 2 us; the amplitude below |
+| iptat | iptat_ua, I(VIPTAT) at 27 C; iptat_m20_ua and iptat_85_ua at -20 and 85 C; iptat_tc_ppm: (I(85 C) - I(-20 C)) / (I(27 C) x 105 C); iptat_ptat_err_pct: (slope x 300.15 K / I(27 C) - 1) x 100, slope the least-squares slope of I(VIPTAT) against temperature | no row (DR11; the datasheet states it): every corner at 1.62 / 1.8 / 1.98 V | IPTAT into the load through a 0 V sense source VIPTAT; one .op at 27 C, then the 22 fresh .op of temp; a current VT / R(T) over a resistor whose value falls with temperature gives more than an ideal PTAT current (PTAT output IPTAT); the check holds at 27 C and every temperature; fails with 0 uA, 0 ppm/C and 1e3 % |
+| ptat_step | ptat_step_na: I(VIPTAT) at 9 us less its value at 29 us (20 nA for a 1:1 output mirror); ptat_undershoot_pct: (the value at 29 us - the least value after the step) / ptat_step_na x 100 | no row (DR11): every corner at 27 C, 1.8 V | 20 nA with 10 ns edges into the node vy at 10 us, held to the end at 30 us; the loop takes it off its output mirror's branch Y, and IPTAT (branch O) follows; a first-order answer gives 0 %, a loop near its stability edge rings far past its new value; largest step 50 ns; the check at 9 us; fails with 0 nA and 1e3 % |
+| startup_1us | settle_us (Settling, below); vref_final_mv | settle_ramp_1us: the full grid; settle_ramp_1us_rc: ss_rc_high and sf_rc_high at -20 / 27 C, 1.62 V | VDD a ramp from 0 V in 1 us, every node from 0 V (uic); a bench switch (on 1 kOhm, off 1 TOhm) ties VBIASU and VBIASL to VDD until the ramp ends, so the block's own start-up must leave the zero-current state, as the paper describes it (section 2); .tran to 200 us past the ramp, largest step 500 ns |
+| startup_1ms | as startup_1us | settle_ramp_1ms and settle_ramp_1ms_rc, at the points of the 1 us rows | as startup_1us with a 1 ms ramp; largest step 2 us (Simulator aids) |
+| headroom | in V: vsg_mirror_v = VDD - V(VBIASU); vds_mp1a_v = VDD - V(pa); vds_mp1b_v = V(pa) - V(va); vds_mp3b_v = V(pc) - V(VREF); vbe1_v = V(va); vgs_pair_v = V(va) - V(tail); vds_pair_v = V(VBIASU) - V(tail) and vdsat_pair_v of one Va-side pair unit; vds_tail_v = V(tail) and vdsat_tail_v of one tail unit (amp_tail side B); the four margins of Headroom; vref_mv | no row: on the schematic at the points of Headroom | one .op; vdsat is BSIM4's; no failing value: you judge the point by vref_mv (675..825 mV) |
+| mismatch | vref_mv; vos_uv = V(va) - V(vb), the amplifier's offset as the loop holds it; vos_part_pct = -gain x vos / Vref x 100, its share of Vref; mirror_part_pct = (I(MP3b) / (k I(MP2b)) - 1) x 100, from the cascode units' drain currents | no row (mismatch_sigma is dc's vref_mv over the same samples): on the schematic, tt, 40 samples | one .op a sample; with Va = Vb + vos the loop sets I = (Va - vos) / R3 + (dVBE - vos) / R2, so Vref = k I R4 falls by gain x vos (the gain of Mismatch); mismatch_table.py takes the rest (resistor ratios, PNPs, branch a's ratio) as the sample's deviation from the mean less these two parts |
+
+### Settling
+
+settle_us is the time from the ramp's end until V(VREF) enters and stays within +-1 % of its final value, V(VREF)
+200 us after the ramp's end (the run's last point). The entry is interpolated linearly in the deviation between
+the last point outside and the next, and is 0 if Vref is inside from the ramp's end on. If the final value lies
+outside 675..825 mV (the block did not start), or Vref enters only at the last point, the bench prints the
+window's length, 200 us. The .control block reads no parameters, so if you change `.param tramp` you change the
+.tran line and t_ramp with it.
+
+### The amplitude of psrr_tran
+
+psrr_tran linearises V(VREF) onto a 1 us grid and takes the window from 1 to 3 ms, two whole periods (the filter
+and the loops settle within 50 us). It subtracts the window's mean and projects the rest on the sine and cosine of
+1 kHz: a_s = 2 mean(v sin), a_c = 2 mean(v cos), amplitude sqrt(a_s^2 + a_c^2). Its tight tolerances resolve the
+microvolt ripple.
+
+### Simulator aids
+
+- KLU: every deck but noise.sp asks for it, for the extracted netlist's wiring resistors; signoff/bandgap.toml
+  gives the reason and its count of about 35,000.
+- The tight tolerances of Findings: every deck but the start-up benches.
+- `rshunt=1e12` in every deck: What the simulator did on the way lists the false solutions it removed; those at
+  fs, 27 C, 1.8 V and ff, -20 C, 1.98 V were on the design after commit e475af3 (2026-12-25), and without rshunt
+  the 1 ms ramp at the second never started. Its 0.76 pA at Vref is a millionth of the core's currents.
+- `.nodeset` in every deck that starts from an operating point: the inner nodes near the working point, the start
+  node su near 0.1 V (released), for the reason in What the simulator did on the way; the operating check judges
+  the point found.
+- `method=gear` and `reltol=1e-4` in the start-up benches: What the simulator did on the way; with either aid the
+  runs named there started in 29 to 39 us. psrr_tran and ptat_step integrate with gear too.
+- One fresh .op a temperature in temp and iptat: the .dc temp sweep's jump (What the simulator did on the way)
+  put a node at -3.6 kV, on the design of the commit after 62a7868, and the operating check turned it into the
+  failing value.
+- Second solutions: the false solution of the run at 9a96888 (Figures on the extracted netlist) lay at sf, 1.8 V,
+  70 C, vy at 4.09 V with the PTAT loop's output mirror off and Vref 5 mV low. A point off the rails is solved
+  again with gmin at 1e-13 S (ngspice's default is 1e-12 S), which takes the solver another way; temp and line
+  then try a sweep from the point before. Gmin goes first because in `.ci/run` at 0640c47 that sweep alone landed
+  on the false solution again (vy at 4.12 V at sf, 1.8 V, 35 C), where gmin at 1e-13 S found vy at 0.659 V.
+  `retried` prints how many second solutions a run took.
+- Largest step of startup_1ms, 2 us: at tt, 27 C, 1.8 V it gave settle_us 33.03 against 33.58 at 500 ns, in 26
+  against 63 core-seconds, both on a loaded machine (Open gives a point where 2 us reads short).
+
 ## Bench times
 
 One run of each bench on the extracted netlist (rc), alone on the 8-core machine with `/usr/bin/time`, tt, 27 C,
@@ -698,7 +765,7 @@ points, 10 mV; commit 6dd62d1) 27.2.
   to 20.2 um, W 0.42 to 100 um; nfet_01v8: L 0.15 to 20.2 um, W 0.42 to 100 um). The amplifier load uses 20 um.
   tests/test_primitives.py::test_an_lvt_unit_longer_than_the_kits_model_bins_is_refused passes.
 - signoff notes that resistors were typical in every run (no corner sets res): the rows see no resistor corner.
-- Tight tolerances (`reltol=1e-6 vntol=1e-9 abstol=1e-14`) in every bench: with ngspice's reltol of 1e-3 the
+- Tight tolerances (`reltol=1e-6 vntol=1e-9 abstol=1e-14`) in every bench but the start-up benches: with ngspice's reltol of 1e-3 the
   core's solution moved by up to 0.7 mV from point to point.
 - signoff applies a planted fault's patch to the committed tree, not to the working copy: a fault patch written
   against uncommitted changes does not apply (startup_deleted in the run on the working tree after b9df35d).
