@@ -43,6 +43,29 @@ def test_margins_of_three_pole_loops_against_a_dense_grid(poles):
     assert m["ugf_hz"] == pytest.approx(ugf, rel=0.05)
 
 
+def second_order_pm(a0: float, f1: float, f2: float) -> float:
+    """Hand phase margin of a0 / ((1 + s / w1)(1 + s / w2)): |T| = 1 solved as a quadratic in w^2."""
+    w1, w2 = 2 * np.pi * f1, 2 * np.pi * f2
+    a, b, c = 1 / (w1 * w2) ** 2, 1 / w1 ** 2 + 1 / w2 ** 2, 1 - a0 ** 2
+    wc = np.sqrt((-b + np.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return 180 - np.degrees(np.arctan(wc / w1) + np.arctan(wc / w2))
+
+
+@pytest.mark.parametrize("target", [30.0, 45.0, 60.0])
+def test_second_order_loops_against_their_hand_phase_margin(target):
+    lo, hi = 1e3, 1e9
+    for _ in range(200):
+        mid = np.sqrt(lo * hi)
+        lo, hi = (mid, hi) if second_order_pm(1000, 100, mid) < target else (lo, mid)
+    f2 = np.sqrt(lo * hi)
+    assert second_order_pm(1000, 100, f2) == pytest.approx(target, abs=1e-6)
+    assert loop.margins(F, curve(F, 1000, (100, f2)))["pm_deg"] == pytest.approx(target, abs=1.0)
+
+
+def test_a_loop_whose_gain_never_falls_to_one_fails():
+    assert loop.margins(F, curve(F, 1e9, (1e3,))) == loop.FAIL
+
+
 def test_a_loop_gain_just_above_one_at_dc_is_measured_and_just_below_fails():
     assert loop.margins(F, curve(F, 1.05, (1e4, 1e8)))["ugf_hz"] > 0
     assert loop.margins(F, curve(F, 0.95, (1e4, 1e8))) == loop.FAIL
