@@ -120,8 +120,9 @@ Findings
        minutes: the bandgap's spec took 1218 s and its faults 1201 s, most of that the 45 start-up runs of
        startup_deleted, two at a time. Under signoff's ``ngbehavior=hsa`` the line bench fell into gmin stepping
        below the lowest supply (317 s at ss, -20 C), and now stops its sweep there (85 s); the tests run on
-       pytest-xdist workers (282 s to 98 s). The string's 459 segments are most of the start-up benches' cost, their
-       model's load and their substrate terminals' share of the factorisation (doc/bandgap.md, Bench times).
+       pytest-xdist workers (282 s to 109 s): the ``.ci/run`` of 9f85177 took 41.3 minutes and 208 core-minutes
+       with the loop bench added. The string's 459 segments are most of the start-up benches' cost, their model's
+       load and their substrate terminals' share of the factorisation (doc/bandgap.md, Bench times).
    * - DR8
      - VBE1 0.74 + VSG(shifter) 0.50 - VGS(pair) 0.45 + VDS,sat 0.10 + VSG(MP1a) 0.75 = 1.64 V at ss and fs, -20 C.
        Nothing is left at 1.62 V, and lowest_supply (1.5 V) is out of reach.
@@ -312,10 +313,10 @@ Findings
      - Locked rows settle_ramp_1us_rc, settle_ramp_1ms_rc and supply_current_rc at the crossing corners' worst
        points, every other row naming the five process corners, and the filter chosen for settling margin (1, 2).
      - The locked rows settle_ramp_1us_rc, settle_ramp_1ms_rc and supply_current_rc.
-     - Open. On the extracted netlist settle_ramp_1ms_rc is missed at its 4 points (worst 61.86 us at sf_rc_high,
-       -20 C, 1.62 V), settle_ramp_1us_rc (42.96 us) and supply_current_rc (9.30 uA) are met in the run's table
-       (signoff run on a clean clone of 5de12c1, 2026-12-25). signoff's spec check stops at the noise row before it
-       judges them, so all three stand in signoff/pending.
+     - Open. On the extracted netlist settle_ramp_1ms_rc is missed at its 4 points (worst 60.47 us at sf_rc_high,
+       -20 C, 1.62 V), settle_ramp_1us_rc (42.37 us) and supply_current_rc (9.30 uA) are met in the run's table
+       (``.ci/run`` on a clean clone of 9f85177, 2026-12-25, comp of 8 units). signoff's spec check stops at the
+       noise row before it judges them, so all three stand in signoff/pending.
    * - V2
      - An off switch with two back-to-back PMOS as the hold element and 5 pF left the output at 0.34 to 0.46 V
        against 0.76 V at tt, ff, sf and ss, because junction leakage and gmin at 1e-12 S outweigh a pico-ampere
@@ -397,6 +398,12 @@ time (/usr/bin/time).
      - res: 15 runs (5 corners x 3 temperatures) in 1.3 s wall, 4.2 core-seconds; mim: one run in 1.3 s wall, 2.0
        core-seconds (``signoff sim signoff/primitives.toml res``, ``... mim``, with the extraction)
      - within the primitives' 20 core-minutes
+   * - ``.ci/run`` whole, clean clone, empty HOME (commit 9f85177, 2026-12-25; the line bench stopped below the
+       lowest supply, tests on 8 workers, the loop bench and comp of 8 units)
+     - 2478 s wall, 207.8 core-minutes (12368 s user, 100 s system); pytest 109 s; the bandgap run: spec 1179 s,
+       faults 1123 s, pex 45 s, drc 21 s, lvs 11 s; red: make spec-table did not know the loop rows (mended at
+       5a6e533)
+     - under 45 minutes and 200 core-minutes: over
    * - ``.ci/run`` whole, clean clone, empty HOME (commit c1cacbf, 2026-12-25; one frame drawer, every cell's Tcl
        unchanged)
      - 2993 s wall, 240.1 core-minutes (14307 s user, 101 s system); green (every configuration SIGNOFF OPEN)

@@ -508,33 +508,39 @@ other net, R from the net's label to its furthest piece):
 
 ### Figures on the extracted netlist
 
-The same run (commit 5de12c1 on a clean clone, 2026-12-25): signoff's extraction of the layout with parasitics
-rc, signoff's libs.tech/combined models, every corner and point each row names. The tt column is at 27 C and
-1.8 V (tc_box and dvbe_slope: tt, 1.8 V; line_regulation and lowest_supply: tt, 27 C; psrr_1khz: tt, 27 C,
-1.62 V). The before column is the worst of the run at 9a96888, with a ring round every child.
+The `.ci/run` on a clean clone of commit 9f85177 (2026-12-25, comp of 8 units): signoff's extraction of the
+layout with parasitics rc, signoff's libs.tech/combined models, every corner and point each row names. The tt
+column is at 27 C and 1.8 V (tc_box and dvbe_slope: tt, 1.8 V; line_regulation and lowest_supply: tt, 27 C;
+psrr_1khz and the loop rows: tt, 27 C, 1.62 V). The before column is the worst of the signoff run on a clean clone
+of 5de12c1 (comp of 4 units).
 
 | row | figure | tt | worst | where | before | limit | status |
 |---|---|---|---|---|---|---|---|
-| vref_typical | dc.vref_mv | 764.11 mV | 764.15 (764.05 the least) | tt, 27 C, 1.98 V | 764.18 | 720..780 mV | met |
-| tc_box | temp.tc_ppm | 28.99 ppm/C | 34.91 (25.36 the least) | fs, 1.62 V | 34.84 with the rail check | <= 40 | met |
-| dvbe_slope | temp.dvbe_slope_err_pct | 1.442 % | 1.454 % | sf, 1.62 V | 1.515 | <= 5 % | met |
-| line_regulation | line.reg_mv_per_v | 0.280 mV/V | 0.659 mV/V (0.216 the least) | fs, 85 C | 0.662 | <= 5 mV/V | met |
-| supply_current | dc.idd_ua | 7.754 uA | 7.967 uA (7.487 the least) | ff, 85 C, 1.98 V | 7.968 | <= 10 uA | met |
-| noise | noise.vn_uvrms | 210.71 uVrms | 255.83 (183.44 the least) | sf, 85 C, 1.98 V | 255.78 | <= 80 uVrms | missed at all 45 points (out of reach) |
-| settle_ramp_1us | startup_1us.settle_us | 28.26 us | 36.26 us (19.81 the least) | sf, -20 C, 1.62 V | 36.02 | <= 50 us | met, all 45 points started |
-| settle_ramp_1ms | startup_1ms.settle_us | 39.41 us | 49.35 us (17.10 the least) | sf, -20 C, 1.62 V | 49.17 | <= 50 us | met, 0.65 us to spare |
-| settle_ramp_1us_rc | startup_1us.settle_us | | 42.96 us (40.15 the least) | sf_rc_high, -20 C, 1.62 V | not run | <= 50 us | met |
-| settle_ramp_1ms_rc | startup_1ms.settle_us | | 61.86 us (57.07 the least) | sf_rc_high, -20 C, 1.62 V | not run | <= 50 us | missed at all 4 points |
-| supply_current_rc | dc.idd_ua | | 9.30 uA (9.05 the least) | ff_rc_low, 85 C, 1.98 V | not run | <= 10 uA | met |
-| psrr_1khz (stretch) | ac.psrr_1khz_db | 55.93 dB | 50.89 dB (59.31 the most) | sf, -20 C, 1.62 V | 50.94 | >= 50 dB | met |
+| vref_typical | dc.vref_mv | 764.13 mV | 764.17 (764.06 the least) | tt, 27 C, 1.98 V | 764.15 | 720..780 mV | met |
+| tc_box | temp.tc_ppm | 28.94 ppm/C | 34.86 (25.32 the least) | fs, 1.62 V | 34.91 | <= 40 | met |
+| dvbe_slope | temp.dvbe_slope_err_pct | 1.442 % | 1.454 % | sf, 1.62 V | 1.454 | <= 5 % | met |
+| line_regulation | line.reg_mv_per_v | 0.289 mV/V | 0.671 mV/V (0.224 the least) | fs, 85 C | 0.659 | <= 5 mV/V | met |
+| supply_current | dc.idd_ua | 7.754 uA | 7.967 uA (7.488 the least) | ff, 85 C, 1.98 V | 7.967 | <= 10 uA | met |
+| noise | noise.vn_uvrms | 209.38 uVrms | 253.48 (182.60 the least) | sf, 85 C, 1.98 V | 255.83 | <= 80 uVrms | missed at all 45 points (out of reach) |
+| settle_ramp_1us | startup_1us.settle_us | 27.49 us | 35.71 us (3.45 the least) | sf, -20 C, 1.62 V | 36.26 | <= 50 us | met, all 45 points started |
+| settle_ramp_1ms | startup_1ms.settle_us | 38.65 us | 48.30 us (24.58 the least) | sf, -20 C, 1.62 V | 49.35 | <= 50 us | met, 1.70 us to spare |
+| settle_ramp_1us_rc | startup_1us.settle_us | | 42.37 us (39.66 the least) | sf_rc_high, -20 C, 1.62 V | 42.96 | <= 50 us | met |
+| settle_ramp_1ms_rc | startup_1ms.settle_us | | 60.47 us (55.95 the least) | sf_rc_high, -20 C, 1.62 V | 61.86 | <= 50 us | missed at all 4 points |
+| supply_current_rc | dc.idd_ua | | 9.30 uA (9.05 the least) | ff_rc_low, 85 C, 1.98 V | 9.30 | <= 10 uA | met |
+| loop_pm_main | loop.pm_main_deg | 63.72 deg | 57.51 (68.72 the most) | sf, -20 C, 1.98 V | 44.74 at sf, -20 C only | >= 45 deg | met |
+| loop_gm_main | loop.gm_main_db | 13.51 dB | 12.05 (15.17 the most) | sf, -20 C, 1.98 V | 8.72 at sf, -20 C only | >= 10 dB | met |
+| loop_pm_ptat | loop.pm_ptat_deg | 53.84 deg | 50.64 (55.58 the most) | sf, -20 C, 1.62 V | 50.39 at sf, -20 C only | >= 45 deg | met |
+| loop_gm_ptat | loop.gm_ptat_db | 24.07 dB | 23.10 (25.06 the most) | sf, -20 C, 1.62 V | 23.20 at sf, -20 C only | >= 10 dB | met |
+| psrr_1khz (stretch) | ac.psrr_1khz_db | 54.93 dB | 48.70 dB (58.92 the most) | sf, -20 C, 1.62 V | 50.89 | >= 50 dB | missed |
 | lowest_supply (stretch) | line.vdd_min_v | 1.25 V | 1.41 V (1.17 the least) | sf, -20 C | 1.41 | <= 1.5 V | met |
-| mismatch_sigma (stretch) | sigma / mean of dc.vref_mv | 1.577 % | | tt, 40 samples | 1.357 % | <= 1 % | missed |
-| area (stretch) | bandgap.area_um2 | | 43,634 um2 | | 43,637 | <= 30,000 | missed |
+| mismatch_sigma (stretch) | sigma / mean of dc.vref_mv | 1.274 % | | tt, 40 samples | 1.577 % | <= 1 % | missed |
+| area (stretch) | bandgap.area_um2 | | 43,634 um2 | | 43,634 | <= 30,000 | missed |
 
-Every row met before is met on the new extraction; each worst figure lies within 0.25 us, 0.07 ppm/C, 0.07 %,
-0.05 dB or 0.05 uVrms of the one before, except mismatch_sigma. Its 40 samples draw each device's mismatch in
-the extracted netlist's device order, which the new layout changed (and 78 dummies fewer), so they are another
-draw of the same statistic. 40 samples estimate a sigma within about 11 % (one standard error).
+The loop rows are the project's own (signoff/bandgap.toml; Stability), the others the specification's. The
+doubled comp moved the settle rows down by 0.5 to 1.4 us and psrr_1khz down by 2.2 dB at its worst point; every
+other row moved by less than 0.02 in its unit, except mismatch_sigma, whose 40 samples draw each device's
+mismatch in the netlist's device order, which the 4 new comp units changed: another draw of the same statistic,
+which 40 samples estimate within about 11 % (one standard error).
 
 The status column is the one signoff writes into spec/table.md. signoff's spec check itself stopped at the
 noise row with OSError(36, 'File name too long'): it reads the locked row's out_of_reach entries, which are the
@@ -744,7 +750,25 @@ against 48 s. Noise at dec 10 gave 210.585
 uVrms against 210.732 at dec 40 at tt, 27 C, 1.8 V on the extracted netlist (-0.07 %), so the bench takes dec 10
 (tests/test_bandgap_noise.py compares the two on the schematic).
 
-The whole bandgap run inside that `.ci/run`: spec 1352 s and faults 1197 s wall. The faults run their points two
+Inside signoff's run of the `.ci/run` of 9f85177 (2026-12-25), eight at a time, from each run folder's files
+(seconds of wall time a run, which is about its core time, one thread each):
+
+| bench | runs | median | worst | sum |
+|---|---|---|---|---|
+| dc | 87 | 3 | 6 | 328 |
+| temp | 15 | 23 | 109 | 546 |
+| line | 15 | 63 | 170 | 1,200 (2,209 in the `.ci/run` of c1cacbf, before it stopped below the lowest supply) |
+| noise | 45 | 21 | 48 | 1,020 |
+| ac | 30 | 6 | 8 | 186 |
+| loop | 30 | 15 | 17 | 440 |
+| startup_1us | 49 | 51 | 75 | 2,477 |
+| startup_1ms | 49 | 55 | 75 | 2,812 |
+
+There the bandgap's spec took 1,179 s and its faults 1,123 s (startup_deleted's 45 dead-block runs of the 1 ms
+bench, two at a time: 1,121 s), and the tests 109 s on eight workers against 282 s on one (537 tests; the run of
+c1cacbf's tree by hand, one worker, 517 tests).
+
+The whole bandgap run inside the `.ci/run` of 4d7846f: spec 1352 s and faults 1197 s wall. The faults run their points two
 at a time: startup_deleted's 45 runs of the 1 ms bench on a dead block take about 19 minutes of the run's wall
 time, although signoff cannot judge them (its spec check stops at the noise row). The crossing rows added 8
 start-up runs and 2 dc runs to spec.
