@@ -119,7 +119,8 @@ Findings
        minutes wall and 231 core-minutes, over the 45 minutes and 200 core-minutes of section 9 and the issue's 30
        minutes: the bandgap's spec took 1218 s and its faults 1201 s, most of that the 45 start-up runs of
        startup_deleted, two at a time. Under signoff's ``ngbehavior=hsa`` the line bench fell into gmin stepping
-       below the lowest supply (317 s at ss, -20 C), and now stops its sweep there (85 s); the tests run on
+       below the lowest supply (317 s at ss, -20 C); a deck that stopped its sweep there was withdrawn after it
+       failed on a false solution in the ``.ci/run`` of 49b9386 (doc/bandgap.md, Bench times); the tests run on
        pytest-xdist workers (282 s to 109 s): the ``.ci/run`` of 9f85177 took 41.3 minutes and 208 core-minutes
        with the loop bench added. The string's 459 segments are most of the start-up benches' cost, their model's
        load and their substrate terminals' share of the factorisation (doc/bandgap.md, Bench times).
@@ -398,6 +399,11 @@ time (/usr/bin/time).
      - res: 15 runs (5 corners x 3 temperatures) in 1.3 s wall, 4.2 core-seconds; mim: one run in 1.3 s wall, 2.0
        core-seconds (``signoff sim signoff/primitives.toml res``, ``... mim``, with the extraction)
      - within the primitives' 20 core-minutes
+   * - ``.ci/run`` whole, clean clone, empty HOME (commit 49b9386, 2026-12-25)
+     - 2699 s wall, 225.5 core-minutes (13421 s user, 111 s system); pytest 105 s; the bandgap run: spec 1231 s;
+       red: the line deck that stopped below the lowest supply gave no value at ss, -20 C (withdrawn; doc/bandgap.md,
+       Bench times)
+     - under 45 minutes and 200 core-minutes: over
    * - ``.ci/run`` whole, clean clone, empty HOME (commit 9f85177, 2026-12-25; the line bench stopped below the
        lowest supply, tests on 8 workers, the loop bench and comp of 8 units)
      - 2478 s wall, 207.8 core-minutes (12368 s user, 100 s system); pytest 109 s; the bandgap run: spec 1179 s,

@@ -14,8 +14,7 @@ XLOAD iptat iptat 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 .control
 set num_threads=1
 set probed = ( vref vbu vbl xdut.va xdut.vb xdut.ve2 xdut.ve3 xdut.vy xdut.gp xdut.xp xdut.xm xdut.su )
-* sweep the line window
-dc VDD 1.98 1.62 -0.01
+dc VDD 1.98 1.00 -0.01
 set sweep = $curplot
 let vdd_v = v(vdd)
 let vr = v(vref)
@@ -23,46 +22,6 @@ let wild = 0 * vdd_v
 foreach nd $probed
   let wild = wild + (v($nd) gt vdd_v + 0.1) + (v($nd) lt -0.1)
 end
-* sweep on down until Vref leaves 1.2 % of its value at 1.8 V
-* The points past the lowest supply's 1 % band would only cost time; a false solution that stops this sweep
-* early leaves the lowest supply at the last point swept, above the true one.
-let v18 = vecmax(vr * (abs(vdd_v - 1.8) lt 0.001))
-let stop_lo = 0.988 * v18
-let stop_hi = 1.012 * v18
-stop when v(vref) < $&stop_lo
-stop when v(vref) > $&stop_hi
-dc VDD 1.61 1.00 -0.01
-delete all
-set low = $curplot
-let vdd_b = v(vdd)
-let wild_b = 0 * vdd_b
-foreach nd $probed
-  let wild_b = wild_b + (v($nd) gt vdd_b + 0.1) + (v($nd) lt -0.1)
-end
-setplot $sweep
-* join the two sweeps
-let n_a = length(vdd_v)
-let n_b = length({$low}.vdd_b)
-let vdd_j = vector(n_a + n_b)
-let vr_j = vector(n_a + n_b)
-let wild_j = vector(n_a + n_b)
-let i = 0
-while i < n_a + n_b
-  if i < n_a
-    let vdd_j[i] = vdd_v[i]
-    let vr_j[i] = vr[i]
-    let wild_j[i] = wild[i]
-  else
-    let j = i - n_a
-    let vdd_j[i] = {$low}.vdd_b[j]
-    let vr_j[i] = {$low}.v(vref)[j]
-    let wild_j[i] = {$low}.wild_b[j]
-  end
-  let i = i + 1
-end
-let vdd_v = vdd_j
-let vr = vr_j
-let wild = wild_j
 let retried = 0
 let i = 0
 while i < length(vr)

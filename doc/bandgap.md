@@ -629,7 +629,7 @@ VBIASU, VBIASL, va, vb, ve2, ve3, vy, gp, xp, xm, su) leaves -0.1 V .. VDD + 0.1
 |---|---|---|---|
 | dc | vref_mv, V(VREF); idd_ua, the supply current; retried | vref_typical: tt, 27 C, 1.62 / 1.8 / 1.98 V; supply_current: the full grid; supply_current_rc: ff_rc_low and fs_rc_low, 85 C, 1.98 V; mismatch_sigma: 40 samples at tt | one .op; fails with 0 mV and 1000 uA |
 | temp | tc_ppm, Vref's box TC: (max - min) / (mean x 105 C); dvbe_slope_err_pct: abs(slope / 198.4 uV/K - 1) x 100, slope the least-squares slope of V(va) - V(ve2) against temperature; dvbe_slope_uv_k, vref_min_mv, vref_max_mv, retried | tc_box, dvbe_slope: every corner at 1.62 / 1.8 / 1.98 V | a fresh .op at each temperature from -20 to 85 C in 5 C steps (22 points; the rows ask 5 C or finer); 198.4 uV/K = (k_B / q) ln(kN) = 86.17 uV/K x ln 10; fails with 1e6 ppm/C and 1e3 % |
-| line | reg_mv_per_v: (max - min of Vref from 1.62 to 1.98 V) / 0.36 V; vdd_min_v: the lowest VDD down to which Vref stays within 1 % of its 1.8 V value; vref_1v8_mv, retried | line_regulation, lowest_supply: every corner at -20 / 27 / 85 C | .dc of VDD from 1.98 V down in 10 mV steps, on below 1.62 V (to 1.00 V at most) as Bench times describes; fails with 1e3 mV/V and 10 V |
+| line | reg_mv_per_v: (max - min of Vref from 1.62 to 1.98 V) / 0.36 V; vdd_min_v: the lowest VDD down to which Vref stays within 1 % of its 1.8 V value; vref_1v8_mv, retried | line_regulation, lowest_supply: every corner at -20 / 27 / 85 C | .dc of VDD from 1.98 V down to 1.00 V in 10 mV steps; fails with 1e3 mV/V and 10 V |
 | noise | vn_uvrms, onoise_total from 10 Hz to 100 kHz; vn_1khz_nv, the density at 1 kHz (index 20 at dec 10; from commit a3344e7 to 9f85177 the bench read index 40, which at dec 10 is 100 kHz); r4_kohm, R4 of the replica string; retried | noise: the full grid | .noise at dec 10 on the default solver (Bench times); the resistors' thermal noise comes from the bench's generators (Noise); fails with 1e6 uVrms |
 | ac | psrr_1khz_db: -20 log10 of the magnitude of V(VREF) at 1 kHz, for 1 V of AC on VDD; psrr_100khz_db, the same at 100 kHz | psrr_1khz: every corner at -20 / 27 / 85 C and 1.62 / 1.98 V | .ac dec 20 10 1meg about the operating point: 1 kHz is index 40, 100 kHz index 80; fails with 0 dB; psrr_tran is its second simulation (Figures on the schematic) |
 | psrr_tran | psrr_tran_db: 20 log10(10 mV / amplitude); ripple_uv, the amplitude | tt, 27 C, 1.8 V (tests/test_bandgap_iptat_psrr.py) | VDD {vdd} plus a 10 mV, 1 kHz sine; a transient from the operating point (no uic) over 3 ms, largest step 2 us; the amplitude below |
@@ -712,8 +712,13 @@ What `ngbehavior=hsa` does to these decks (run by hand with and without signoff'
   iterations over a 99-point sweep against 207 without hsa, and a MOS 776 against 303.
 - The line bench's 99-point sweep fell into dynamic gmin stepping at 23 points and took 317 s (16 s without hsa).
   Tighter or looser tolerances, a larger `itl2` and the default sparse solver did not change that. Most of those
-  points lie below the block's lowest supply, so the bench now stops there: 85 s at ss, -20 C, same figures
-  (0.26095 mV/V, 1.36 V).
+  points lie below the block's lowest supply. A deck that stopped its sweep there (commits 0684157 to 49b9386) gave
+  the same figures at ss, -20 C by hand in 85 s, and its 15 runs took 1,200 s in the `.ci/run` of 9f85177 against
+  2,209 s. It is withdrawn: in the `.ci/run` of 49b9386 the same point's extraction (its nodes numbered otherwise)
+  put the points from 1.84 to 1.72 V on a false solution (Vref 0.795 V, off the rails), the deck took its stop band
+  from that 1.8 V value before the rail check solved those points again, and its second sweep ended at its first
+  point, one row that the control language reads as a scalar, so the run gave no value. The full sweep solves
+  such points again first.
 - The transients are the same: the 1 ms start-up at tt, 27 C, 1.8 V takes 1,888 iterations either way, and its
   factorisation 16.4 s with hsa and 17.1 s without, run one after the other.
 
@@ -757,7 +762,7 @@ Inside signoff's run of the `.ci/run` of 9f85177 (2026-12-25), eight at a time, 
 |---|---|---|---|---|
 | dc | 87 | 3 | 6 | 328 |
 | temp | 15 | 23 | 109 | 546 |
-| line | 15 | 63 | 170 | 1,200 (2,209 in the `.ci/run` of c1cacbf, before it stopped below the lowest supply) |
+| line (the withdrawn deck that stopped below the lowest supply) | 15 | 63 | 170 | 1,200 (2,209 in the `.ci/run` of c1cacbf) |
 | noise | 45 | 21 | 48 | 1,020 |
 | ac | 30 | 6 | 8 | 186 |
 | loop | 30 | 15 | 17 | 440 |
