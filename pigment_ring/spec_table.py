@@ -68,7 +68,8 @@ def read_table(table: Path, rows: dict[str, str]) -> list[Line]:
             raise TableError(f"table: line {number} of {table} has {len(cells)} columns; allowed: {len(COLUMNS)}")
         about, _, worst, unit, where, _, _, status = cells
         if about not in rows:
-            raise TableError(f"table: line {number} of {table} names a row that neither the limits nor the configuration holds: {about!r}")
+            raise TableError(f"table: line {number} of {table} names a row that neither the limits nor the "
+                             f"configuration holds: {about!r}")
         if status not in STATUSES:
             raise TableError(f"table: line {number} of {table} has status {status!r}; allowed: "
                              f"{', '.join(STATUSES)}")

@@ -92,7 +92,7 @@ def test_the_least_phase_margin_of_several_crossings_in_both_orders(first_pm_low
 
 
 def test_without_a_180_degree_crossing_the_gain_margin_is_the_least_one_over_t_above_the_crossing():
-    t = curve(F, 1000, (1e3,)) * np.exp(-1j * np.radians(0.0))
+    t = curve(F, 1000, (1e3,))
     m = loop.margins(F, t)
     assert m["gm_db"] == pytest.approx(-20 * np.log10(np.abs(t[F > m["ugf_hz"]]).max()), rel=1e-9)
 
@@ -239,3 +239,9 @@ def test_the_script_fails_without_signoffs_environment(tmp_path):
     run = subprocess.run([sys.executable, str(ROOT / "benches" / "bandgap" / "loop.py")], cwd=tmp_path,
                          capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
     assert run.returncode == 2 and "is not set" in run.stderr
+
+
+def test_the_deck_starts_from_the_ac_benchs_nodeset():
+    text = (ROOT / "benches" / "bandgap" / "ac.sp").read_text()
+    ac = [ln for ln in text.splitlines() if ln.startswith((".nodeset", "+ v("))]
+    assert ac and "\n".join(ac) in loop.deck("header.spice")

@@ -1,8 +1,6 @@
 """bandgap loop bench: phase and gain margins of the main loop and the PTAT loop by Tian's injection."""
 from __future__ import annotations
 
-import cmath
-import math
 import os
 import re
 import subprocess
@@ -22,11 +20,7 @@ LOOPS = {
 FREQ = "dec 10 10 1g"
 VREF_WINDOW = (0.675, 0.825)
 FAIL = {"pm_deg": 0.0, "gm_db": 0.0, "ugf_hz": 0.0}
-NODESET = """.nodeset v(xdut.va)=0.70 v(xdut.vb)=0.70 v(xdut.ve2)=0.64 v(vref)=0.76 v(vbl)=0.40 v(xdut.tail)=0.15
-+ v(xdut.nbias)=0.5 v(vbu)={vdd-0.8} v(xdut.xm)={vdd-0.75} v(xdut.pa)={vdd-0.3} v(xdut.pb)={vdd-0.3}
-+ v(xdut.pc)={vdd-0.3}
-+ v(xdut.su)=0.1 v(xdut.st)=0.1
-+ v(xdut.vy)=0.70 v(xdut.ve3)=0.65 v(xdut.gp)={vdd-0.8} v(xdut.xp)={vdd-0.75} v(xdut.tp)=0.15"""
+AC_DECK = Path(__file__).with_name("ac.sp")
 
 
 class BenchError(Exception):
@@ -162,6 +156,18 @@ def loop_cell(text: str) -> str:
 
 # ---- deck ---------------------------------------------------------------------------------------------------
 
+def nodeset() -> list[str]:
+    """The .nodeset of the ac bench, which starts from the same operating point."""
+    lines, on = [], False
+    for line in AC_DECK.read_text().splitlines():
+        on = line.startswith(".nodeset") or (on and line.startswith("+"))
+        if on:
+            lines.append(line)
+    if not lines:
+        raise BenchError(f"{AC_DECK.name}: no .nodeset")
+    return lines
+
+
 def deck(header: str) -> str:
     runs = []
     for loop in LOOPS:
@@ -176,7 +182,7 @@ def deck(header: str) -> str:
         "VDD vdd 0 dc {vdd}",
         f"XDUT vdd 0 vref iptat vbu vbl {CELL}_loop",
         "XLOAD iptat iptat 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
-        NODESET,
+        *nodeset(),
         ".control",
         "set num_threads=1",
         "op",
