@@ -197,7 +197,7 @@ def test_r4_with_the_filter_integrates_to_sqrt_kt_over_c_within_5_percent(tmp_pa
              ".endc"]
     f = printed(run_deck(tmp_path, lines))
     c = f["c_f"]
-    assert 10e-12 < c < 25e-12, c                                  # 16 to 20 units of 20 x 20 um at 2 fF/um2
+    assert 8e-12 < c < 12e-12, c                                   # 12 units of 20 x 20 um at 2 fF/um2
     assert f["vn_total"] == pytest.approx(math.sqrt(K_B * T_27 / c), rel=0.05)
 
 
