@@ -5,7 +5,7 @@ CONFIGS := primitives bandgap pierce
 CELL ?= bandgap
 JOBS ?= $(shell nproc)
 
-.PHONY: lef-view views check-geometry signoff spec-table test bandgap size tc-kit-lib clean pending picture
+.PHONY: lef-view views check-geometry signoff spec-table test bandgap size tc-kit-lib clean pending picture mc
 
 # Empties build/{netlists,tcl,mag,gds}, renders every netlist and draws every cell of designs/*.toml with Magic.
 views:
@@ -60,6 +60,13 @@ tc-kit-lib:
 bandgap: views
 	-$(PYTHON) -m pigment_ring size --dry-run
 	$(SIGNOFF) run signoff/bandgap.toml -v
+
+# SAMPLES mismatch samples of the dc bench on the extracted bandgap at tt, 27 C, 1.8 V (signoff's fixed seed),
+# then their mean, sigma and the share inside 720..780 mV. Not part of make test.
+SAMPLES ?= 500
+mc: views
+	$(SIGNOFF) sim signoff/bandgap.toml dc --corner tt --samples $(SAMPLES) --at temp=27 --at vdd=1.8 --out build/mc -j $(JOBS)
+	$(PYTHON) -m pigment_ring mc build/mc/spec/dc --samples $(SAMPLES)
 
 clean:
 	rm -rf build

@@ -134,7 +134,13 @@ def main(argv: list[str] | None = None) -> int:
     t.add_argument("--limits", default="signoff/bandgap.limits.toml")
     t.add_argument("--pending", default="signoff/pending")
     t.add_argument("--config", default="signoff/bandgap.toml", help="the configuration, for its own rows")
+    m = sub.add_parser("mc", help="mean, sigma and the 720..780 mV fraction of Vref over a signoff dc run's samples")
+    m.add_argument("folder", nargs="?", default="build/mc/spec/dc")
+    m.add_argument("--samples", type=int, default=500, help="the sample count the run must hold")
     args = parser.parse_args(argv)
+    if args.command == "mc":
+        from . import mc
+        return mc.run(Path(args.folder), args.samples)
     if args.command == "spec-table":
         from . import spec_table
         return spec_table.run(Path(args.table), Path(args.limits), Path(args.pending), Path(args.config))

@@ -128,7 +128,7 @@ def test_a_role_naming_no_cell_of_the_file_is_refused(tmp_path, root):
 # ---- the offset gain against a second simulation ---------------------------------------------------------------
 
 def test_offset_gain_of_the_mismatch_deck_against_a_second_simulation(bandgap, root, tmp_path):
-    """1 mV forced in series with the pair's Vb input moves Vref by -gain x 1 mV, gain = k R4 (1/R2 + 1/R3) (6.29):
+    """1 mV forced in series with the pair's Vb input moves Vref by -gain x 1 mV, gain = k R4 (1/R2 + 1/R3) (6.11):
     the schematic (signoff's tt models) within 15 %, which a factor of 2 or a wrong sign would break."""
     pdk = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     netlist = bandgap.netlist().replace("Xamp_pair VBIASU xm va vb tail", "Xamp_pair VBIASU xm va vbos tail")
@@ -156,7 +156,7 @@ def test_offset_gain_of_the_mismatch_deck_against_a_second_simulation(bandgap, r
     # Va = Vb + vos at the pair's inputs when the pair sees vb + vos: the loop holds V(va) = V(vbos), so the core's
     # Vb is 1 mV below Va, as a +1 mV offset (Va - Vb) in the deck's terms: Vref falls by gain x 1 mV
     assert float(found["dvref_mv"]) == pytest.approx(-gain, rel=0.15)
-    assert math.isclose(gain, 6.29, abs_tol=0.01)
+    assert math.isclose(gain, 6.11, abs_tol=0.01)
 
 
 # ---- the start-up and the filter -------------------------------------------------------------------------------

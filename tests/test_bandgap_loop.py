@@ -245,3 +245,68 @@ def test_the_deck_starts_from_the_ac_benchs_nodeset():
     text = (ROOT / "benches" / "bandgap" / "ac.sp").read_text()
     ac = [ln for ln in text.splitlines() if ln.startswith((".nodeset", "+ v("))]
     assert ac and "\n".join(ac) in loop.deck("header.spice")
+
+
+# ---- the main loop's margin against a step ------------------------------------------------------------------
+
+def pm_of_damping(zeta: float) -> float:
+    """Phase margin of the unity-feedback loop w_n^2 / (s (s + 2 zeta w_n))."""
+    x = np.sqrt(np.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)
+    return float(np.degrees(np.arctan(2 * zeta / x)))
+
+
+def overshoot_of_damping(zeta: float) -> float:
+    return float(100 * np.exp(-np.pi * zeta / np.sqrt(1 - zeta ** 2))) if zeta < 1 else 0.0
+
+
+def pm_of_overshoot(pct: float) -> float:
+    """The second-order loop's phase margin for a step's overshoot in %; 76.3 degrees (zeta 1) for none."""
+    lo, hi = 0.01, 1.0
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if overshoot_of_damping(mid) > pct else (lo, mid)
+    return pm_of_damping((lo + hi) / 2)
+
+
+@pytest.mark.parametrize("pm, pct", [(30.0, 41.0), (45.0, 23.3), (60.0, 8.8)])
+def test_second_order_overshoot_against_its_table(pm, pct):
+    assert pm_of_overshoot(pct) == pytest.approx(pm, abs=1.0)
+
+
+def test_the_main_loops_margin_against_the_overshoot_of_a_1_mv_step(tmp_path):
+    """Schematic, tt, 27 C, 1.8 V: the loop bench's main-loop phase margin, and V(va) - V(vb) after a 1 mV step in
+    series with the amplifier's Vb input, which the loop follows through T / (1 + T). The second-order margin of
+    that overshoot must lie within 10 degrees of the bench's: 30, 45 and 60 degrees give 41, 23 and 9 %."""
+    sys.path.insert(0, str(ROOT))
+    from pigment_ring import sizing
+    import startup_offset
+    net = sizing.load_bandgap(ROOT / "designs" / "bandgap.toml").netlist()
+    header = tmp_path / "header.spice"
+    header.write_text(f"{sizing.models_line('combined', 'tt')}\n.temp 27\n.param vdd=1.8\n")
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (tmp_path / "loop_cell.spice").write_text(loop.loop_cell(net))
+    (tmp_path / "loop.sp").write_text(loop.deck(str(header)))
+    run = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout[-1500:] + run.stderr[-800:]
+    vref = float(run.stdout.split("vref_op = ")[1].split()[0])
+    pm = loop.figures(tmp_path, vref)["pm_main_deg"]
+
+    step = startup_offset.offset_netlist(net, 0.0).replace("VOS vbos vb 0.0", "VOS vbos vb pwl(0 0 5u 0 5.01u 1m)")
+    (tmp_path / "step_cell.spice").write_text(step)
+    (tmp_path / "step.sp").write_text("\n".join([
+        "* a 1 mV step at the amplifier's input", f".include {header}", ".include step_cell.spice",
+        ".options klu reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12", "VDD vdd 0 dc {vdd}",
+        "XDUT vdd 0 vref iptat vbu vbl bandgap", "XLOAD iptat iptat 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+        *loop.nodeset(), ".control", "set num_threads=1", "tran 2n 35u 0 50n",
+        "wrdata step.txt v(xdut.va)-v(xdut.vb)", ".endc", ".end"]) + "\n")
+    run = subprocess.run(["ngspice", "-b", "step.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout[-1500:] + run.stderr[-800:]
+    data = np.loadtxt(tmp_path / "step.txt")
+    t, e = data[:, 0], data[:, 1]
+    before, final = np.interp(4.9e-6, t, e), e[-1]
+    assert final - before == pytest.approx(1e-3, rel=0.05)
+    # skip the step's feedthrough through the pair's gate capacitance
+    rising = t > 5.5e-6
+    pct = max(0.0, (e[rising].max() - final) / (final - before) * 100)
+    print(f"pm_main_deg = {pm:.2f}, overshoot_pct = {pct:.3f}, pm_of_overshoot = {pm_of_overshoot(pct):.2f}")
+    assert pm_of_overshoot(pct) == pytest.approx(pm, abs=10.0), (pm, pct)

@@ -16,7 +16,7 @@ XLOAD iptat iptat 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 .control
 set num_threads=1
 op
-let gain = 2 * 68 * (1 / 24 + 1 / 218)
+let gain = 2 * 66 * (1 / 24 + 1 / 218)
 let vref_mv = v(vref) * 1000
 let vos_uv = (v(xdut.va) - v(xdut.vb)) * 1e6
 let vos_part_pct = -gain * (v(xdut.va) - v(xdut.vb)) / v(vref) * 100
