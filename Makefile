@@ -5,7 +5,7 @@ CONFIGS := primitives bandgap pierce
 CELL ?= bandgap
 JOBS ?= $(shell nproc)
 
-.PHONY: lef-view views check-geometry signoff spec-table test bandgap size tc-kit-lib clean pending picture mc
+.PHONY: lef-view views check-geometry signoff spec-table test bandgap size tc-kit-lib clean pending picture mc crossings
 
 # Empties build/{netlists,tcl,mag,gds}, renders every netlist and draws every cell of designs/*.toml with Magic.
 views:
@@ -67,6 +67,12 @@ SAMPLES ?= 500
 mc: views
 	$(SIGNOFF) sim signoff/bandgap.toml dc --corner tt --samples $(SAMPLES) --at temp=27 --at vdd=1.8 --out build/mc -j $(JOBS)
 	$(PYTHON) -m pigment_ring mc build/mc/spec/dc --samples $(SAMPLES)
+
+# The crossing study: the dc bench on the extracted bandgap at every process corner with typical, high and low
+# passives (benches/bandgap/crossings.toml), -20 / 27 / 85 C, 1.62 / 1.98 V. Not part of make test.
+CROSSINGS := tt,ss,ff,sf,fs,tt_rc_high,ss_rc_high,ff_rc_high,sf_rc_high,fs_rc_high,tt_rc_low,ss_rc_low,ff_rc_low,sf_rc_low,fs_rc_low
+crossings: views
+	$(SIGNOFF) sim benches/bandgap/crossings.toml dc --corner $(CROSSINGS) --samples 0 --at temp=-20,27,85 --at vdd=1.62,1.98 --out build/crossings -j $(JOBS)
 
 clean:
 	rm -rf build

@@ -13,10 +13,16 @@ VHOLD hold 0 pwl(0 1 {tramp} 1 {tramp+1n} 0)
 SHOLDU vbu vdd hold 0 hold_switch
 SHOLDL vbl vdd hold 0 hold_switch
 .model hold_switch sw(vt=0.5 vh=0 ron=1k roff=1e12)
+* step grid: its corners are breakpoints, which keep steps within 2 us for 80 us after the release;
+* held, the block takes steps of up to 20 us
+VGRID grid 0 pwl(0u 0 2u 1 4u 0 6u 1 8u 0 10u 1 12u 0 14u 1 16u 0 18u 1 20u 0 22u 1 24u 0 26u 1
++ 28u 0 30u 1 32u 0 34u 1 36u 0 38u 1 40u 0 42u 1 44u 0 46u 1 48u 0 50u 1 52u 0 54u 1
++ 56u 0 58u 1 60u 0 62u 1 64u 0 66u 1 68u 0 70u 1 72u 0 74u 1 76u 0 78u 1 80u 0) td={tramp}
+RGRID grid 0 1k
 
 .control
 set num_threads=1
-tran 20n 1.2m 0 2u uic
+tran 20n 1.2m 0 20u uic
 let t = time
 let vr = v(vref)
 let t_ramp = 1m
