@@ -25,7 +25,7 @@ Vref = k I R4 = (VBE1 / R1 + VT k ln(kN) / R2) R4, k = 2, N = 5 (equation 3).
 | amplifier load | bandgap_amp_load (mirror_pmos_cc) | pfet_01v8_lvt 1.35/20 um, 2 units a side, diode on the Vb side |
 | amplifier tail | bandgap_amp_tail (pair_nmos) | an NMOS 1:1 mirror of 8/4 um units, side A the diode |
 | tail bias | bandgap_amp_bias (mirror_pmos_cc) | one pfet_01v8_lvt 3/12 um unit on VBIASU into the tail diode |
-| filter | bandgap_filter (mim_array) | 20 cap_mim_m3_1 units of 20 x 20 um (drawn 10 x 2 over the string; 5 x 4 until the layout), about 16 pF from VREF to VSS, across R4 (tau about 6.2 us), no dummy ring; 8,000 um2 of plate |
+| filter | bandgap_filter (mim_array) | 12 cap_mim_m3_1 units of 20 x 20 um (drawn 6 x 2 over the string), about 9.6 pF from VREF to VSS, across R4 (tau about 3.7 us), no dummy ring; 4,800 um2 of plate (Start-up) |
 | compensation | bandgap_comp (mirror_pmos_cc) | 8 pfet_01v8_lvt units of 6/12 um, gate on VBIASU, drain, source and well on VDD: about 4.8 pF at the amplifier's output (sized by the loop bench, Stability) |
 | release sensor | bandgap_su_sense (pair_nmos with its tail row) | nfet_01v8 4/2 um, 2 units a side: Vb on side A, Q2's emitter (ve2) on side B; 4 tail units on nbias, about 1 uA |
 | sensor load | bandgap_su_load (mirror_pmos_cc) | pfet_01v8_lvt 1.35/20 um, 2 units on the start node (A) against 1 on the diode (B) |
@@ -67,6 +67,24 @@ Sizing history, schematic, startup_1us unless named, signoff's models, 2026-12-2
 | the same with 20 units (16 pF) | 43.8 to 47.1 us at -20 C, 1.62 V over the five corners (1 ms ramp) |
 | the same with 16 units (13 pF), the design until the noise study | every point of both settle rows met (worst 29.57 and 39.22 us at sf, -20 C, 1.62 V; run at 6dd62d1) |
 | 20 units again, taken by the noise study (attempt b), the design | every point in the run below (worst 34.41 and 46.74 us) |
+| 12 units (9.6 pF), for settling margin where passives cross transistors, the design | see below |
+
+The 20-unit filter missed settle_ramp_1ms_rc (60.47 us at sf_rc_high, -20 C, 1.62 V in the `.ci/run` of
+d7e1672). The same run's extracted netlist at that point, with filter units taken out of it by hand (the old
+start-up decks):
+
+| filter units | settle_ramp_1ms (us) | settle_ramp_1us (us) |
+|---|---|---|
+| 20 | 60.47 | 42.37 |
+| 14 | 44.32 | |
+| 12 | 38.92 | 30.41 |
+| 10 | 33.42 | |
+| 8 | 27.91 | |
+| 6 | 22.14 | |
+
+Settling follows the filter's R4 C nearly in proportion, so the block takes 12 units: about 6 us under the 45 us
+that the settle rows' margin asks there. The noise row, out of reach in any case (Noise), gives up the low-pass
+from about 26 to 43 kHz.
 
 ### PTAT output IPTAT (design review DR11)
 
@@ -635,8 +653,8 @@ VBIASU, VBIASL, va, vb, ve2, ve3, vy, gp, xp, xm, su) leaves -0.1 V .. VDD + 0.1
 | psrr_tran | psrr_tran_db: 20 log10(10 mV / amplitude); ripple_uv, the amplitude | tt, 27 C, 1.8 V (tests/test_bandgap_iptat_psrr.py) | VDD {vdd} plus a 10 mV, 1 kHz sine; a transient from the operating point (no uic) over 3 ms, largest step 2 us; the amplitude below |
 | iptat | iptat_ua, I(VIPTAT) at 27 C; iptat_m20_ua and iptat_85_ua at -20 and 85 C; iptat_tc_ppm: (I(85 C) - I(-20 C)) / (I(27 C) x 105 C); iptat_ptat_err_pct: (slope x 300.15 K / I(27 C) - 1) x 100, slope the least-squares slope of I(VIPTAT) against temperature | no row (DR11; the datasheet states it): every corner at 1.62 / 1.8 / 1.98 V | IPTAT into the load through a 0 V sense source VIPTAT; one .op at 27 C, then the 22 fresh .op of temp; a current VT / R(T) over a resistor whose value falls with temperature gives more than an ideal PTAT current (PTAT output IPTAT); the check holds at 27 C and every temperature; fails with 0 uA, 0 ppm/C and 1e3 % |
 | ptat_step | ptat_step_na: I(VIPTAT) at 9 us less its value at 29 us (20 nA for a 1:1 output mirror); ptat_undershoot_pct: (the value at 29 us - the least value after the step) / ptat_step_na x 100 | no row (DR11): every corner at 27 C, 1.8 V | 20 nA with 10 ns edges into the node vy at 10 us, held to the end at 30 us; the loop takes it off its output mirror's branch Y, and IPTAT (branch O) follows; a first-order answer gives 0 %, a loop near its stability edge rings far past its new value; largest step 50 ns; the check at 9 us; fails with 0 nA and 1e3 % |
-| startup_1us | settle_us (Settling, below); vref_final_mv | settle_ramp_1us: the full grid; settle_ramp_1us_rc: ss_rc_high and sf_rc_high at -20 / 27 C, 1.62 V | VDD a ramp from 0 V in 1 us, every node from 0 V (uic); a bench switch (on 1 kOhm, off 1 TOhm) ties VBIASU and VBIASL to VDD until the ramp ends, so the block's own start-up must leave the zero-current state, as the paper describes it (section 2); .tran to 200 us past the ramp, largest step 500 ns |
-| startup_1ms | as startup_1us | settle_ramp_1ms and settle_ramp_1ms_rc, at the points of the 1 us rows | as startup_1us with a 1 ms ramp; largest step 2 us (Simulator aids) |
+| startup_1us | settle_us (Settling, below); vref_final_mv | settle_ramp_1us: the full grid; settle_ramp_1us_rc: ss_rc_high and sf_rc_high at -20 / 27 C, 1.62 V | VDD a ramp from 0 V in 1 us, every node from 0 V (uic); a bench switch (on 1 kOhm, off 1 TOhm) ties VBIASU and VBIASL to VDD until the ramp ends, so the block's own start-up must leave the zero-current state, as the paper describes it (section 2); .tran to 200 us past the ramp on the step grid of Simulator aids (steps within 2 us for 80 us after the release) |
+| startup_1ms | as startup_1us | settle_ramp_1ms and settle_ramp_1ms_rc, at the points of the 1 us rows | as startup_1us with a 1 ms ramp, steps of up to 20 us while held |
 | headroom | in V: vsg_mirror_v = VDD - V(VBIASU); vds_mp1a_v = VDD - V(pa); vds_mp1b_v = V(pa) - V(va); vds_mp3b_v = V(pc) - V(VREF); vbe1_v = V(va); vgs_pair_v = V(va) - V(tail); vds_pair_v = V(VBIASU) - V(tail) and vdsat_pair_v of one Va-side pair unit; vds_tail_v = V(tail) and vdsat_tail_v of one tail unit (amp_tail side B); the four margins of Headroom; vref_mv | no row: on the schematic at the points of Headroom | one .op; vdsat is BSIM4's; no failing value: you judge the point by vref_mv (675..825 mV) |
 | mismatch | vref_mv; vos_uv = V(va) - V(vb), the amplifier's offset as the loop holds it; vos_part_pct = -gain x vos / Vref x 100, its share of Vref; mirror_part_pct = (I(MP3b) / (k I(MP2b)) - 1) x 100, from the cascode units' drain currents | no row (mismatch_sigma is dc's vref_mv over the same samples): on the schematic, tt, 40 samples | one .op a sample; with Va = Vb + vos the loop sets I = (Va - vos) / R3 + (dVBE - vos) / R2, so Vref = k I R4 falls by gain x vos (the gain of Mismatch); mismatch_table.py takes the rest (resistor ratios, PNPs, branch a's ratio) as the sample's deviation from the mean less these two parts |
 
@@ -678,8 +696,30 @@ microvolt ripple.
   then try a sweep from the point before. Gmin goes first because in `.ci/run` at 0640c47 that sweep alone landed
   on the false solution again (vy at 4.12 V at sf, 1.8 V, 35 C), where gmin at 1e-13 S found vy at 0.659 V.
   `retried` prints how many second solutions a run took.
-- Largest step of startup_1ms, 2 us: at tt, 27 C, 1.8 V it gave settle_us 33.03 against 33.58 at 500 ns, in 26
-  against 63 core-seconds, both on a loaded machine (Open gives a point where 2 us reads short).
+- The start-up benches' step grid: steps of up to 20 us while the biases are held, then a PWL source on a node of
+  its own (VGRID into 1 kOhm) whose corners every 2 us for 80 us after the release are breakpoints. On the
+  extracted netlist of the `.ci/run` of d7e1672 (its 20-unit filter), one after the other on a loaded machine:
+
+  | deck | point | settle_us | timepoints | core-seconds |
+  |---|---|---|---|---|
+  | startup_1ms, largest step 2 us (the old deck) | tt, 27 C, 1.8 V | 38.653 | 802 | 65.1 |
+  | startup_1ms, the grid | tt, 27 C, 1.8 V | 39.228 | 432 | 42.7 |
+  | startup_1ms, a grid of 0.25 us (the reference) | tt, 27 C, 1.8 V | 39.036 | 1,607 | 84.0 |
+  | the reference with the largest step 2 us while held | tt, 27 C, 1.8 V | 39.037 | 2,102 | 144.4 |
+  | startup_1ms, the old deck | sf_rc_high, -20 C, 1.62 V | 60.467 | 747 rows | |
+  | startup_1ms, the grid | sf_rc_high, -20 C, 1.62 V | 60.927 | 417 | 40.8 |
+  | startup_1ms, a grid of 0.25 us | sf_rc_high, -20 C, 1.62 V | 60.821 | 1,624 | 127.1 |
+  | startup_1us, largest step 500 ns (the old deck) | tt, 27 C, 1.8 V | 27.492 | 577 | 48.3 |
+  | startup_1us, the grid | tt, 27 C, 1.8 V | 27.551 | 372 | 26.0 |
+  | startup_1us, a grid of 0.125 us (the reference) | tt, 27 C, 1.8 V | 27.562 | 2,943 | 146.2 |
+  | startup_1us, the grid | sf_rc_high, -20 C, 1.62 V | 42.495 | 376 | 26.3 |
+  | startup_1us, a grid of 0.125 us | sf_rc_high, -20 C, 1.62 V | 42.370 | 2,933 | 150.7 |
+
+  So the grid reads within 0.2 us of the fine grids, on the long side, where the old 1 ms deck read up to 0.38 us
+  short; the held ramp's step does not matter (39.036 and 39.037). Without the grid (largest step 20 us
+  throughout) the 1 ms deck read 37.74 us, and ngspice's trtol at 1 or 2 in its place 38.43 and 38.22, all short.
+  A block that settles later than 80 us after the release is judged on coarser steps, but it misses the row by
+  far.
 
 ## Bench times
 
