@@ -399,6 +399,13 @@ time (/usr/bin/time).
      - res: 15 runs (5 corners x 3 temperatures) in 1.3 s wall, 4.2 core-seconds; mim: one run in 1.3 s wall, 2.0
        core-seconds (``signoff sim signoff/primitives.toml res``, ``... mim``, with the extraction)
      - within the primitives' 20 core-minutes
+   * - ``.ci/run`` whole, clean clone, empty HOME (commit d7e1672, 2026-12-25; the line bench's full sweep again)
+     - 2597 s wall, 225.1 core-minutes (13398 s user, 105 s system); pytest 104 s; the bandgap run: spec 1217 s,
+       faults 1094 s (startup_deleted alone 1078 s: 45 runs of startup_1ms on the dead block at -j 2); green
+     - under 45 minutes and 200 core-minutes: over
+   * - ``make mc`` (500 dc samples on the extracted bandgap at tt; commits df60e54 and ac8d228, 2026-12-26, -j 3)
+     - 758 and 659 s wall, 28.5 and 30.1 core-minutes
+     - not in ``.ci/run``
    * - ``.ci/run`` whole, clean clone, empty HOME (commit 49b9386, 2026-12-25)
      - 2699 s wall, 225.5 core-minutes (13421 s user, 111 s system); pytest 105 s; the bandgap run: spec 1231 s;
        red: the line deck that stopped below the lowest supply gave no value at ss, -20 C (withdrawn; doc/bandgap.md,

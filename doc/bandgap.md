@@ -389,6 +389,24 @@ tests/test_bandgap_block.py, at these counts). The lvt mirror cell alone has a r
 the mirror part, through MP3 and MP2 of 6/12 um, is what that unit gives; larger mirror units and a larger pair
 (area) are the levers, weighed against the area row in the layout issue.
 
+### Monte Carlo on the extracted block (make mc)
+
+`make mc` runs `signoff sim signoff/bandgap.toml dc --corner tt --samples 500 --at temp=27 --at vdd=1.8` (the
+extracted netlist, signoff's fixed seed 0) and `python -m pigment_ring mc`, which prints the mean, sigma and
+sigma/mean of Vref and the share of samples inside 720..780 mV. Vref sat at 764 mV, 14 mV above the window's
+centre, so R4A went from 32 to 30 segments (R4 from 68 to 66; R4A keeps an even count, since the folded string
+allows one odd count, R1's). Both runs at -j 3 on the 8-core machine, 2026-12-26:
+
+| design | nominal Vref (mV) | mean (mV) | sigma (mV) | sigma / mean | inside 720..780 mV | lowest, highest (mV) | run |
+|---|---|---|---|---|---|---|---|
+| R4 68 (tree of df60e54) | 764.14 | 764.715 | 10.313 | 1.349 % | 461 of 500 (92.2 %) | 733.05, 799.25 | 758 s wall, 28.5 core-minutes |
+| R4 66, the design (tree of ac8d228) | 741.77 | 741.561 | 10.127 | 1.366 % | 490 of 500 (98.0 %) | 692.53, 789.94 | 659 s wall, 30.1 core-minutes |
+
+The 500 samples put sigma / mean at 1.35 to 1.37 %, above the 40-sample estimate of the stretch row
+mismatch_sigma (1.274 %) and within its standard error. Not run: the sigma table by source on the extracted
+netlist. mismatch.sp reads the cascode units' drain currents by their schematic names, which the extracted
+netlist does not keep (signoff renumbers its devices), so the table above stays the schematic's.
+
 ## Layout
 
 `make views` draws the block with Magic (`pigment_ring/blocks/bandgap.py`, `tcl()`): every child is drawn by its
