@@ -24,11 +24,27 @@ FOLDED = dict(w=1.41, l=3.75, resistors=("R1", "R2", "R3", "R4A", "R4B", "R5"), 
     ("rows", 0, "allowed: odd whole numbers 1..9"), ("rows", 11, "allowed: odd whole numbers 1..9"),
     ("rows", 10, "allowed: odd whole numbers 1..9"), ("rows", 2, "allowed: odd whole numbers 1..9"),
     ("rows", 3.0, "allowed: odd whole numbers 1..9"), ("rows", True, "allowed: odd whole numbers 1..9"),
+    ("ring", "n", "allowed: true (its own p-tap ring), 'nwell'"), ("ring", 1, "allowed: true"),
 ])
 def test_validation_names_field_value_and_range(field, value, allowed):
     with pytest.raises(ValueError) as err:
         ResString(**{field: value})
     assert str(err.value).startswith(f"{field}: ") and allowed in str(err.value), str(err.value)
+
+
+def test_nwell_ring_draws_the_well_round_the_string_and_drops_one_dummy():
+    """ring = "nwell": an n+ tap ring round an n-well that covers the string, on SUB; a folded string's bottom-left
+    dummy alone is drawn DROP lower, a one-row string not at all."""
+    from pigment_ring.primitives.res_string import DROP
+    from pigment_ring.primitives.rings import RingNwell
+    s = ResString(ring="nwell", **FOLDED)
+    assert isinstance(s.guard, RingNwell) and s.guard.port == "SUB"
+    body = s.body()
+    assert "sky130::nwell_draw" in body
+    first = body.index(next(ln for ln in body if ln.startswith("magic::gencell") and "_row1_first " in ln))
+    assert body[first - 1] == f"box 0.000um {-DROP:.3f}um 0.000um {-DROP:.3f}um" and " nx 1 " in body[first]
+    assert sum(" nx 1 " in ln for ln in body) == 1
+    assert not any("_first" in ln for ln in ResString().body())
 
 
 def test_smallest_length_and_widths_pass():

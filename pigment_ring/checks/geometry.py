@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from ..primitives import MimArray, MirrorPmosCC, PairNmos, PnpArray, ResString, RingNwell, RingPtap
+from ..primitives.res_string import NWELL
 
 GDS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
        "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
@@ -59,7 +60,8 @@ def expect(cell) -> Expect:
         return Expect("p", "C", list(cell.row_patterns), [["E1", "E2"] + (["E3"] if cell.n3 else [])], centred=True)
     if isinstance(cell, ResString):
         rows = ["".join("D" if r == "D" else "R" for r in pattern) for pattern in cell.row_patterns]
-        return Expect("p" if cell.ring else None, "SUB", rows, [[f"{r}_1" for r in cell.resistors]], centred=True)
+        ring = "n" if cell.ring == NWELL else "p" if cell.ring else None
+        return Expect(ring, "SUB", rows, [[f"{r}_1" for r in cell.resistors]], centred=True)
     if isinstance(cell, MimArray):
         return Expect(None, "CB", list(cell.row_patterns))
     if isinstance(cell, RingPtap):

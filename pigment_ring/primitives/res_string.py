@@ -10,7 +10,7 @@ from ..spice import render
 from .params import check_name
 from .mirror_pmos_cc import centroid_pattern
 from .mos_units import on_grid, snap, via1
-from .rings import MET1_HALF, RingPtap
+from .rings import MET1_HALF, RingNwell, RingPtap
 
 WIDTHS = {1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}   # the kit's fixed widths of 1.41 um or more
 RES_SPACING = 0.48       # between segments in the generator's own row (sky130A.tcl, res_xhigh_po_*_draw)
@@ -30,6 +30,10 @@ VERTICAL_WIDTH = 0.3
 ROW_GAP = 0.6            # between one row's highest metal (or poly) and the next row's lowest
 DUMMY = "D"
 SUB = "SUB"
+NWELL = "nwell"
+# a folded string's bottom-left dummy sits this much lower than its row: Magic's extresist then takes the substrate
+# tile under the string as north-south and joins each row's substrate terminals into one node (a column's otherwise)
+DROP = 0.005
 
 
 @dataclass(frozen=True)
@@ -75,12 +79,13 @@ class ResString:
     resistors: tuple[str, ...] = ("R1", "R3")
     segments: tuple[int, ...] = (4, 8)
     rows: int = 1
-    ring: bool = True
+    ring: bool | str = True
 
     def __post_init__(self):
         check_name(self.name)
-        if not isinstance(self.ring, bool):
-            raise ValueError(f"ring: {self.ring!r}; allowed: true (its own p-tap ring) or false (a metal1 frame for "
+        if not isinstance(self.ring, bool) and self.ring != NWELL:
+            raise ValueError(f"ring: {self.ring!r}; allowed: true (its own p-tap ring), {NWELL!r} (an n-well under "
+                             f"the string with its n+ tap ring, both on SUB) or false (a metal1 frame for "
                              f"the dummies, the substrate tied by the block's rings)")
         if self.w not in WIDTHS or isinstance(self.w, bool):
             raise ValueError(f"w: {self.w!r} um; allowed: {', '.join(map(str, WIDTHS))} um (the kit's res_xhigh_po "
@@ -330,10 +335,12 @@ class ResString:
         return (-c, round(lo - c, 3), round(self.right_edge + c, 3), round(hi + c, 3))
 
     @property
-    def guard(self) -> RingPtap:
-        """The ring's shape (drawn only with ring = true; otherwise the frame's)."""
+    def guard(self) -> RingPtap | RingNwell:
+        """The ring's shape: a p+ tap ring, or with ring = "nwell" an n+ tap ring round its n-well (drawn unless ring
+        = false; otherwise the frame's)."""
         x1, y1, x2, y2 = self.ring_box
-        return RingPtap(self.name + "_ring", round(x2 - x1, 3), round(y2 - y1, 3), port=SUB)
+        kind = RingNwell if self.ring == NWELL else RingPtap
+        return kind(self.name + "_ring", round(x2 - x1, 3), round(y2 - y1, 3), port=SUB)
 
     @property
     def bbox(self) -> tuple[float, float, float, float]:
@@ -350,22 +357,30 @@ class ResString:
     def netlist(self) -> str:
         return render("res_string.spice.j2", cell=self)
 
+    def row_cells(self, row: int, name: str) -> list[str]:
+        """One row of segments by the kit's generator; a folded string's bottom row has its first segment (a dummy)
+        drawn by a call of its own, DROP lower."""
+        y = self.row_y(row)
+        call = f"magic::gencell sky130::{self.device} {{}} w {self.w} l {self.l} m 1 nx {{}} guard 0"
+        if row or self.rows == 1:
+            return [magic.box(0, y, 0, y), call.format(name, self.columns)]
+        return [magic.box(0, y - DROP, 0, y - DROP), call.format(name + "_first", 1),
+                magic.box(self.pitch, y, self.pitch, y), call.format(name, self.columns - 1)]
+
     def body(self) -> list[str]:
         x1, y1, x2, _ = self.ring_box
         if self.rows == 1:
             lines = ["# every segment, dummies included, in one row drawn by the kit's generator",
-                     magic.box(0, 0, 0, 0),
-                     f"magic::gencell sky130::{self.device} {self.name}_segments w {self.w} l {self.l} m 1 "
-                     f"nx {self.columns} guard 0"]
+                     *self.row_cells(0, f"{self.name}_segments")]
         else:
-            lines = [f"# {self.rows} rows of {self.columns} segments, dummies included, each drawn by one call of "
-                     f"the kit's generator"]
+            lines = [f"# {self.rows} rows of {self.columns} segments, dummies included, each drawn by the kit's "
+                     f"generator"]
             for row in range(self.rows):
-                y = self.row_y(row)
-                lines += [magic.box(0, y, 0, y),
-                          f"magic::gencell sky130::{self.device} {self.name}_row{row + 1} w {self.w} l {self.l} "
-                          f"m 1 nx {self.columns} guard 0"]
-        if self.ring:
+                lines += self.row_cells(row, f"{self.name}_row{row + 1}")
+        if self.ring == NWELL:
+            lines.append("# the n-well under the string and its ring (n+ tap, licon, li, mcon, metal1 all round)")
+            lines += self.guard.paint(x1, y1, label=False)
+        elif self.ring:
             lines.append("# the ring (p+ tap, licon, li, mcon, metal1 all round)")
             lines += self.guard.paint(x1, y1, label=False)
         else:

@@ -428,7 +428,7 @@ neighbours inside it.
 
 | shelf | children (left to right; a stack bottom to top) | height |
 |---|---|---|
-| 0 | the resistor string, folded into 3 rows, ringless on a metal1 frame, with the filter MIM (10 x 2 units of 20 x 20 um, 218.6 x 42.0 um) over its middle | 60.9 um |
+| 0 | the resistor string, folded into 3 rows, in an n-well on VSS with its n+ tap ring, with the filter MIM (6 x 2 units of 20 x 20 um, 131.2 x 42.0 um) over its middle | 60.9 um |
 | 1 | ring_amp (amp_tail, amp_pair, ptat_pair), the PNP field in its own ring on the centre line, ring_start (su_switch, su_sense above it) | 34.5 um |
 | 2 | ring_mirror (mirror, cascode, then comp, su_pullup and amp_bias stacked) | 24.3 um |
 | 3 | ring_loads (amp_load under ptat_load, su_load under ptat_out) | 19.9 um |
@@ -495,6 +495,18 @@ substrate terminal lands on the ring's contact ladder: the shared-ring layout wi
 extracted to 18,148 resistors, and without that ring to 9,923, the design otherwise the same
 (`signoff run signoff/bandgap.toml --only drc,lvs,pex` on the working tree before commit 5de12c1, 2026-12-25,
 with one p-tap ring round all five NMOS children at the time).
+
+The string now sits in an n-well tied to VSS by its own n+ tap ring (`ring = "nwell"`), and its bottom-left dummy
+is drawn 5 nm below its row. Magic's extresist models the substrate as tiles of a resistive sheet: each segment's
+substrate terminal is a breakpoint at its body's centre in the tile under it, and a tile with device breakpoints
+is cut along one axis, its breakpoints at one coordinate joined. On the bare p-substrate the string shared three
+tiles with the tap rings above it (split at the PNP field's well corners), each cut east-west: one node a column,
+151 nodes that each reached three segments' models. The n-well is one tile of its own; the lowered dummy, alone at
+its height, makes Magic cut it north-south: one node a row and one for that dummy, 4 in all. The extraction went
+from 10,295 wiring resistors to 8,774, the named nets' capacitance within 1%, the block from 43,083 to 43,136 um2.
+The start-up bench at tt, 27 C, 1.8 V settled in 23.42 us where it settled in 23.43 us and took about 21
+core-seconds where it took about 28 (one run at a time on an idle machine): KLU's fill-in fell from 109,970
+non-zeroes to 46,891 (43,222 with the 151 nodes joined into one by hand).
 
 ### Routing
 
