@@ -659,8 +659,14 @@ bench; the comp figures of 4 units on the same tree with units = [4]):
 The extraction's capacitance took 13 degrees and 3.5 dB off the main loop, so comp went from 4 to 8 units (about
 2.4 to 4.8 pF; the block's outline is unchanged). The main loop's unity-gain frequency fell from 235 to 167 kHz at
 that point. The same runs at sf, -20 C, 1.62 V gave settle_us 35.71 (1 us ramp) and 48.30 (1 ms ramp) against
-36.26 and 49.35 with 4 units. Not done: the small-step transient at one point that would check the phase margin
-against its overshoot.
+36.26 and 49.35 with 4 units.
+
+The loop figure against a second simulation (tests/test_bandgap_loop.py, on the schematic at tt, 27 C, 1.8 V,
+2026-12-26, tree of ac8d228): the loop bench gives the main loop 70.71 degrees there, and a transient with 1 mV
+stepped in series with the amplifier's Vb input moves V(va) - V(vb) by 1 mV with no overshoot (0.000 %), where a
+second-order loop of 70.7 degrees would give 1.1 %. The test turns the overshoot into a second-order margin
+(76.3 degrees for none) and asks the two within 10 degrees; 30, 45 and 60 degrees would have shown 41, 23 and
+9 %.
 
 ## Benches
 
