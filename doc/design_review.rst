@@ -313,11 +313,13 @@ Findings
      - binding
      - Locked rows settle_ramp_1us_rc, settle_ramp_1ms_rc and supply_current_rc at the crossing corners' worst
        points, every other row naming the five process corners, and the filter chosen for settling margin (1, 2).
-     - The locked rows settle_ramp_1us_rc, settle_ramp_1ms_rc and supply_current_rc.
-     - Open. On the extracted netlist settle_ramp_1ms_rc is missed at its 4 points (worst 60.47 us at sf_rc_high,
-       -20 C, 1.62 V), settle_ramp_1us_rc (42.37 us) and supply_current_rc (9.30 uA) are met in the run's table
-       (``.ci/run`` on a clean clone of 9f85177, 2026-12-25, comp of 8 units). signoff's spec check stops at the
-       noise row before it judges them, so all three stand in signoff/pending.
+     - The locked rows settle_ramp_1us_rc, settle_ramp_1ms_rc and supply_current_rc in the ``.ci/run`` of 43b6238
+       (2026-12-26), and the crossing study (doc/bandgap.md, Crossings).
+     - Covered. The filter went from 20 to 12 units (doc/bandgap.md, Start-up). On the extracted netlist
+       settle_ramp_1ms_rc is 37.71 us and settle_ramp_1us_rc 29.53 us at sf_rc_high, -20 C, 1.62 V, and
+       supply_current_rc 9.305 uA at ff_rc_low, 85 C, 1.98 V, all met in the run's table (60.47, 42.37 and 9.30
+       before, at 9f85177). signoff's spec check stops at the noise row before it judges them
+       (bandgap:spec:run, a ``tool:`` row), and ``make spec-table`` stands in.
    * - V2
      - An off switch with two back-to-back PMOS as the hold element and 5 pF left the output at 0.34 to 0.46 V
        against 0.76 V at tt, ff, sf and ss, because junction leakage and gmin at 1e-12 S outweigh a pico-ampere
@@ -325,7 +327,8 @@ Findings
      - binding
      - None in this block. The noise row is out of reach here (three attempts and the PNP-flicker bound), and the
        low-pass belongs to the later reference buffer (2).
-     - The locked noise row's out_of_reach entry.
+     - The locked noise row's out_of_reach entry; the ``.ci/run`` of 43b6238 (2026-12-26) prints the row missed
+       with its figure, 275.22 uVrms at sf, 85 C, 1.98 V.
      - Covered.
    * - V3
      - The files read as audit trails. Module docstrings run to 40 lines, bench headers list points and figures, and
@@ -360,14 +363,16 @@ Findings
      - Every locked row names its corners, and the budgets are restated against 60 minutes with the Pierce's five
        start-up runs and the loop bench (9).
      - The corners list of every locked row (signoff/\*.limits.toml). A review run of the dc bench then ran 45 + 2
-       points, not 99.
+       points, not 99. In the ``.ci/run`` of 43b6238 (2026-12-26) the dc bench ran 87 runs (45 + 2 points and 40
+       samples) and each start-up bench 49 (45 + 4); that ``.ci/run`` took 23.2 minutes.
      - Covered.
    * - P4
      - signoff refuses a second ``[[spec]]`` named noise, and included files cannot override one another, so the
        noise row's out_of_reach cannot come from the project's side.
      - process
      - The locked noise row carries the three attempts as out_of_reach (1).
-     - The locked noise row in signoff/bandgap.limits.toml.
+     - The locked noise row in signoff/bandgap.limits.toml; its out_of_reach entries reach signoff's spec check,
+       which stops on them (bandgap:spec:run, a ``tool:`` row; the ``.ci/run`` of 43b6238, 2026-12-26).
      - Covered.
 
 Measured times (DR7)
@@ -399,6 +404,12 @@ time (/usr/bin/time).
      - res: 15 runs (5 corners x 3 temperatures) in 1.3 s wall, 4.2 core-seconds; mim: one run in 1.3 s wall, 2.0
        core-seconds (``signoff sim signoff/primitives.toml res``, ``... mim``, with the extraction)
      - within the primitives' 20 core-minutes
+   * - ``.ci/run`` whole, clean clone, empty HOME (commit 43b6238, 2026-12-26; the string in its n-well, the
+       start-up benches' step grid, the 12-unit filter)
+     - 1394 s wall, 128.8 core-minutes (7641 s user, 89 s system); pytest 105 s; the bandgap run: spec 680 s,
+       faults 438 s, pex 48 s, drc 22 s, lvs 11 s; green
+     - under 45 minutes and 200 core-minutes: met (the bandgap's rows 84 core-minutes of 90, its faults about 22 of
+       35)
    * - ``.ci/run`` whole, clean clone, empty HOME (commit d7e1672, 2026-12-25; the line bench's full sweep again)
      - 2597 s wall, 225.1 core-minutes (13398 s user, 105 s system); pytest 104 s; the bandgap run: spec 1217 s,
        faults 1094 s (startup_deleted alone 1078 s: 45 runs of startup_1ms on the dead block at -j 2); green

@@ -8,8 +8,8 @@ benches `benches/bandgap/`. This note covers the block on its schematic (the cor
 filter, the PTAT output IPTAT, the benches of every row and the noise study) and its layout (the floorplan with
 its shared guard rings, the routing, DRC, LVS and extraction, the rows on the extracted netlist and the
 compensation capacitor that the extraction asked for). Not built yet, and listed in signoff/pending: the views
-(symbol, Verilog-A, datasheet). The noise row is missed at every point (Noise, below), settle_ramp_1ms_rc is
-missed at its crossing corners, and the stretch rows area and mismatch_sigma are missed.
+(symbol, Verilog-A, datasheet). On the extracted netlist every binding row is met at every point but noise,
+which is out of reach (Noise, below); the stretch rows area, mismatch_sigma and psrr_1khz are missed.
 
 ## Circuit
 
@@ -528,17 +528,18 @@ is compared by extraction below instead.
 and the KLayout deck) no violation; lvs 675 devices and 6 ports match; lef cover, pins and size pass; pex: 5,428
 fF and 10,181 resistors of wiring. `make check-geometry` passes the block: its 17 children placed once and apart,
 each with its dummies and centroids as alone, the 4 shared rings closed round their children, and no other
-device inside a child's box.
+device inside a child's box. In the `.ci/run` of 43b6238 (2026-12-26): drc no violation; lvs 665 devices and 6
+ports match (bandgap_res 453 and 13); lef size 296.24 by 145.61 um; pex 5,110 fF and 8,774 resistors of wiring.
 
 Wiring resistors of the extracted netlist by net, before (the layout of commit 9a96888 with a ring round every
 child, extracted by `signoff extract signoff/bandgap.toml bandgap` at a5324cb) and after (the run above):
 
-| net | before | after |
-|---|---|---|
-| VSS | 24,069 | 7,302 |
-| VDD | 7,684 | 2,045 |
-| every other net | 810 | 834 |
-| all | 32,563 | 10,181 |
+| net | before | after | the string in its n-well (`.ci/run` of 43b6238) |
+|---|---|---|---|
+| VSS | 24,069 | 7,302 | 5,674 |
+| VDD | 7,684 | 2,045 | 2,237 |
+| every other net | 810 | 834 | 863 |
+| all | 32,563 | 10,181 | 8,774 |
 
 The wiring capacitors stay as they were (8,534 and 8,529), and so does the wiring capacitance (5,566 and 5,428
 fF).
@@ -556,39 +557,45 @@ other net, R from the net's label to its furthest piece):
 
 ### Figures on the extracted netlist
 
-The `.ci/run` on a clean clone of commit 9f85177 (2026-12-25, comp of 8 units): signoff's extraction of the
-layout with parasitics rc, signoff's libs.tech/combined models, every corner and point each row names. The tt
-column is at 27 C and 1.8 V (tc_box and dvbe_slope: tt, 1.8 V; line_regulation and lowest_supply: tt, 27 C;
-psrr_1khz and the loop rows: tt, 27 C, 1.62 V). The before column is the worst of the signoff run on a clean clone
-of 5de12c1 (comp of 4 units).
+The `.ci/run` on a clean clone of commit 43b6238 (2026-12-26: the 12-unit filter, R4 of 66 segments, the string
+in its n-well, the start-up benches' step grid): signoff's extraction of the layout with parasitics rc, signoff's
+libs.tech/combined models, every corner and point each row names. The tt column is at 27 C and 1.8 V (tc_box and
+dvbe_slope: tt, 1.8 V; line_regulation and lowest_supply: tt, 27 C; psrr_1khz and the loop rows: tt, 27 C, 1.62
+V). The before column is the worst of the `.ci/run` of d7e1672 (the 20-unit filter, R4 of 68 segments), which
+gave the same figures as that of 9f85177.
 
 | row | figure | tt | worst | where | before | limit | status |
 |---|---|---|---|---|---|---|---|
-| vref_typical | dc.vref_mv | 764.13 mV | 764.17 (764.06 the least) | tt, 27 C, 1.98 V | 764.15 | 720..780 mV | met |
-| tc_box | temp.tc_ppm | 28.94 ppm/C | 34.86 (25.32 the least) | fs, 1.62 V | 34.91 | <= 40 | met |
-| dvbe_slope | temp.dvbe_slope_err_pct | 1.442 % | 1.454 % | sf, 1.62 V | 1.454 | <= 5 % | met |
-| line_regulation | line.reg_mv_per_v | 0.289 mV/V | 0.671 mV/V (0.224 the least) | fs, 85 C | 0.659 | <= 5 mV/V | met |
-| supply_current | dc.idd_ua | 7.754 uA | 7.967 uA (7.488 the least) | ff, 85 C, 1.98 V | 7.967 | <= 10 uA | met |
-| noise | noise.vn_uvrms | 209.38 uVrms | 253.48 (182.60 the least) | sf, 85 C, 1.98 V | 255.83 | <= 80 uVrms | missed at all 45 points (out of reach) |
-| settle_ramp_1us | startup_1us.settle_us | 27.49 us | 35.71 us (3.45 the least) | sf, -20 C, 1.62 V | 36.26 | <= 50 us | met, all 45 points started |
-| settle_ramp_1ms | startup_1ms.settle_us | 38.65 us | 48.30 us (24.58 the least) | sf, -20 C, 1.62 V | 49.35 | <= 50 us | met, 1.70 us to spare |
-| settle_ramp_1us_rc | startup_1us.settle_us | | 42.37 us (39.66 the least) | sf_rc_high, -20 C, 1.62 V | 42.96 | <= 50 us | met |
-| settle_ramp_1ms_rc | startup_1ms.settle_us | | 60.47 us (55.95 the least) | sf_rc_high, -20 C, 1.62 V | 61.86 | <= 50 us | missed at all 4 points |
-| supply_current_rc | dc.idd_ua | | 9.30 uA (9.05 the least) | ff_rc_low, 85 C, 1.98 V | 9.30 | <= 10 uA | met |
-| loop_pm_main | loop.pm_main_deg | 63.72 deg | 57.51 (68.72 the most) | sf, -20 C, 1.98 V | 44.74 at sf, -20 C only | >= 45 deg | met |
-| loop_gm_main | loop.gm_main_db | 13.51 dB | 12.05 (15.17 the most) | sf, -20 C, 1.98 V | 8.72 at sf, -20 C only | >= 10 dB | met |
-| loop_pm_ptat | loop.pm_ptat_deg | 53.84 deg | 50.64 (55.58 the most) | sf, -20 C, 1.62 V | 50.39 at sf, -20 C only | >= 45 deg | met |
-| loop_gm_ptat | loop.gm_ptat_db | 24.07 dB | 23.10 (25.06 the most) | sf, -20 C, 1.62 V | 23.20 at sf, -20 C only | >= 10 dB | met |
-| psrr_1khz (stretch) | ac.psrr_1khz_db | 54.93 dB | 48.70 dB (58.92 the most) | sf, -20 C, 1.62 V | 50.89 | >= 50 dB | missed |
-| lowest_supply (stretch) | line.vdd_min_v | 1.25 V | 1.41 V (1.17 the least) | sf, -20 C | 1.41 | <= 1.5 V | met |
-| mismatch_sigma (stretch) | sigma / mean of dc.vref_mv | 1.274 % | | tt, 40 samples | 1.577 % | <= 1 % | missed |
-| area (stretch) | bandgap.area_um2 | | 43,634 um2 | | 43,634 | <= 30,000 | missed |
+| vref_typical | dc.vref_mv | 741.75 mV | 741.70 (741.79 the most) | tt, 27 C, 1.62 V | 764.17 | 720..780 mV | met |
+| tc_box | temp.tc_ppm | 28.73 ppm/C | 34.36 (25.13 the least) | fs, 1.62 V | 34.86 | <= 40 | met |
+| dvbe_slope | temp.dvbe_slope_err_pct | 1.443 % | 1.455 % | sf, 1.62 V | 1.454 | <= 5 % | met |
+| line_regulation | line.reg_mv_per_v | 0.265 mV/V | 0.656 mV/V (0.207 the least) | fs, 85 C | 0.671 | <= 5 mV/V | met |
+| supply_current | dc.idd_ua | 7.756 uA | 7.969 uA (7.489 the least) | ff, 85 C, 1.98 V | 7.967 | <= 10 uA | met |
+| noise | noise.vn_uvrms | 229.67 uVrms | 275.22 (200.50 the least) | sf, 85 C, 1.98 V | 253.48 | <= 80 uVrms | missed at all 45 points (out of reach) |
+| settle_ramp_1us | startup_1us.settle_us | 17.34 us | 25.06 us (3.98 the least) | sf, -20 C, 1.62 V | 35.71 | <= 50 us | met, all 45 points started |
+| settle_ramp_1ms | startup_1ms.settle_us | 23.42 us | 30.53 us (12.82 the least) | sf, -20 C, 1.62 V | 48.30 | <= 50 us | met |
+| settle_ramp_1us_rc | startup_1us.settle_us | | 29.53 us (26.32 the least) | sf_rc_high, -20 C, 1.62 V | 42.37 | <= 50 us | met |
+| settle_ramp_1ms_rc | startup_1ms.settle_us | | 37.71 us (34.86 the least) | sf_rc_high, -20 C, 1.62 V | 60.47 | <= 50 us | met, 7.3 us under the 45 us of the settle margin |
+| supply_current_rc | dc.idd_ua | | 9.305 uA (9.055 the least) | ff_rc_low, 85 C, 1.98 V | 9.30 | <= 10 uA | met |
+| loop_pm_main | loop.pm_main_deg | 64.61 deg | 58.07 (69.58 the most) | sf, -20 C, 1.98 V | 57.51 | >= 45 deg | met |
+| loop_gm_main | loop.gm_main_db | 13.66 dB | 12.16 (15.33 the most) | sf, -20 C, 1.98 V | 12.05 | >= 10 dB | met |
+| loop_pm_ptat | loop.pm_ptat_deg | 54.20 deg | 51.11 (55.85 the most) | sf, -20 C, 1.62 V | 50.64 | >= 45 deg | met |
+| loop_gm_ptat | loop.gm_ptat_db | 24.09 dB | 23.16 (25.10 the most) | sf, -20 C, 1.62 V | 23.10 | >= 10 dB | met |
+| psrr_1khz (stretch) | ac.psrr_1khz_db | 55.16 dB | 49.03 dB (58.97 the most) | sf, -20 C, 1.62 V | 48.70 | >= 50 dB | missed |
+| lowest_supply (stretch) | line.vdd_min_v | 1.25 V | 1.41 V (1.15 the least) | sf, -20 C | 1.41 | <= 1.5 V | met |
+| mismatch_sigma (stretch) | sigma / mean of dc.vref_mv | 1.629 % | | tt, 40 samples | 1.274 % | <= 1 % | missed; 1.366 % over 500 samples (Monte Carlo, below) |
+| area (stretch) | bandgap.area_um2 | | 43,136 um2 | | 43,634 | <= 30,000 | missed |
 
-The loop rows are the project's own (signoff/bandgap.toml; Stability), the others the specification's. The
-doubled comp moved the settle rows down by 0.5 to 1.4 us and psrr_1khz down by 2.2 dB at its worst point; every
-other row moved by less than 0.02 in its unit, except mismatch_sigma, whose 40 samples draw each device's
-mismatch in the netlist's device order, which the 4 new comp units changed: another draw of the same statistic,
-which 40 samples estimate within about 11 % (one standard error).
+The least settle margin is that of settle_ramp_1ms_rc: 37.71 us against the 45 us the settle rows' margin asks
+(and the 50 us of the limit). The smaller filter raised the noise by about 9 % at its worst point and left its
+low-pass near 43 kHz, inside the 10 Hz to 100 kHz band (Noise). mismatch_sigma's 40 samples draw each device's
+mismatch in the netlist's device order, which R4's two fewer segments changed: another draw of the same statistic
+(1.274 % before), which 40 samples estimate within about 11 % (one standard error); make mc's 500 samples give
+1.366 %.
+
+The loop rows are the project's own (signoff/bandgap.toml; Stability), the others the specification's. Comp's
+step from 4 to 8 units (the `.ci/run` of 9f85177 against the signoff run of 5de12c1) moved the settle rows down by
+0.5 to 1.4 us and psrr_1khz down by 2.2 dB at its worst point.
 
 The status column is the one signoff writes into spec/table.md. signoff's spec check itself stopped at the
 noise row with OSError(36, 'File name too long'): it reads the locked row's out_of_reach entries, which are the
@@ -604,7 +611,8 @@ landed on a false solution of the simulator, the PTAT loop's node vy at 4.09 V, 
 411.54 ppm/C. temp.sp checks every probed node against the rails and solves such a point again, first with gmin
 at 1e-13 S, then as a .dc temp sweep from the point before. dc.sp, line.sp and noise.sp now carry the same rail
 check (tests/test_bandgap_benches.py, tests/test_bandgap_noise.py). The run above was made before the other
-three benches had it; its tc_box points needed no retry.
+three benches had it; its tc_box points needed no retry. In the `.ci/run` of 43b6238 one temperature point was
+solved again, in temp at sf, 1.8 V (retried = 1; tc_ppm 25.23, Vref 738.59 to 740.55 mV); no other run retried.
 
 ### The compensation capacitor (comp)
 
@@ -830,6 +838,27 @@ hand in the shared-ring netlist that still had the string's ring (18,148 resisto
 against 48 s. Noise at dec 10 gave 210.585
 uVrms against 210.732 at dec 40 at tt, 27 C, 1.8 V on the extracted netlist (-0.07 %), so the bench takes dec 10
 (tests/test_bandgap_noise.py compares the two on the schematic).
+
+Inside signoff's run of the `.ci/run` of 43b6238 (2026-12-26: the string in its n-well, the start-up benches'
+step grid, the 12-unit filter) against that of d7e1672 (2026-12-25), eight at a time, from each run folder's
+files, in seconds of wall time a run (about its core time, one thread each):
+
+| bench | runs | median | worst | sum | d7e1672: median, worst, sum |
+|---|---|---|---|---|---|
+| dc | 87 | 3 | 4 | 266 | 3, 7, 369 |
+| temp | 15 | 15 | 90 | 416 | 24, 135, 568 |
+| line | 15 | 85 | 203 | 1,379 | 123, 354, 2,359 |
+| noise | 45 | 10 | 11 | 451 | 18, 33, 868 |
+| ac | 30 | 4 | 5 | 127 | 6, 7, 179 |
+| loop | 30 | 8 | 9 | 243 | 13, 14, 381 |
+| startup_1us | 49 | 20 | 25 | 985 | 35, 55, 1,977 |
+| startup_1ms | 49 | 23 | 29 | 1,154 | 47, 71, 2,625 |
+
+The bandgap's spec took 680 s against 1,217 s, its faults 438 s against 1,094 s (startup_deleted's 45 runs of
+the 1 ms bench on the dead block, two at a time, 424 s against 1,078 s), pex 48 s, drc 22 s, lvs 11 s; the tests
+took 105 s on eight workers (573 tests). The step grid halves the start-up benches' timepoints; the string's
+substrate in 4 nodes (Layout) halves KLU's fill-in, which every KLU bench feels, and the default solver of noise
+too. The line bench still solves a few points by gmin stepping under hsa.
 
 Inside signoff's run of the `.ci/run` of 9f85177 (2026-12-25), eight at a time, from each run folder's files
 (seconds of wall time a run, which is about its core time, one thread each):
