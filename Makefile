@@ -69,10 +69,12 @@ mc: views
 	$(PYTHON) -m pigment_ring mc build/mc/spec/dc --samples $(SAMPLES)
 
 # The crossing study: the dc bench on the extracted bandgap at every process corner with typical, high and low
-# passives (benches/bandgap/crossings.toml), -20 / 27 / 85 C, 1.62 / 1.98 V. Not part of make test.
+# passives (benches/bandgap/crossings.toml), -20 / 27 / 85 C, 1.62 / 1.98 V; the start-up benches at every process
+# corner with passives high, -20 / 27 C, 1.62 V. Not part of make test.
 CROSSINGS := tt,ss,ff,sf,fs,tt_rc_high,ss_rc_high,ff_rc_high,sf_rc_high,fs_rc_high,tt_rc_low,ss_rc_low,ff_rc_low,sf_rc_low,fs_rc_low
 crossings: views
 	$(SIGNOFF) sim benches/bandgap/crossings.toml dc --corner $(CROSSINGS) --samples 0 --at temp=-20,27,85 --at vdd=1.62,1.98 --out build/crossings -j $(JOBS)
+	$(SIGNOFF) sim benches/bandgap/crossings.toml startup_1us startup_1ms --corner tt_rc_high,ss_rc_high,ff_rc_high,sf_rc_high,fs_rc_high --samples 0 --at temp=-20,27 --at vdd=1.62 --out build/crossings-startup -j $(JOBS)
 
 clean:
 	rm -rf build

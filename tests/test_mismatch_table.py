@@ -14,11 +14,11 @@ def table_module(root):
     return module
 
 
-def write_samples(folder, samples):
+def write_samples(folder, samples, log="run.log"):
     for i, s in enumerate(samples, start=1):
         d = folder / f"tt_sample_{i}"
         d.mkdir(parents=True)
-        d.joinpath("run.log").write_text("Circuit: bandgap mismatch deck\n" + "".join(
+        d.joinpath(log).write_text("Circuit: bandgap mismatch deck\n" + "".join(
             f"{k} = {v:.10e}\n" for k, v in s.items()) + "Note: Simulation executed from .control section\n")
 
 
@@ -57,4 +57,16 @@ def test_a_garbled_figure_fails(table_module, tmp_path):
 
 def test_one_sample_is_too_few(table_module, tmp_path):
     write_samples(tmp_path, SAMPLES[:1])
+    assert table_module.main([str(tmp_path)]) == 1
+
+
+def test_a_command_benchs_logs_are_read(table_module, tmp_path, capsys):
+    write_samples(tmp_path, SAMPLES, log="command.log")
+    assert table_module.main([str(tmp_path)]) == 0
+    assert "3 samples, mean Vref 750.00 mV" in capsys.readouterr().out
+
+
+def test_a_sample_folder_without_a_log_fails(table_module, tmp_path):
+    write_samples(tmp_path, SAMPLES[:2])
+    (tmp_path / "tt_sample_3").mkdir()
     assert table_module.main([str(tmp_path)]) == 1

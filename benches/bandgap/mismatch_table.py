@@ -1,15 +1,4 @@
-"""Sigma table of the bandgap's Vref mismatch by source (doc/bandgap.md; design review DR9), from the run logs of
-`signoff sim signoff/bandgap.toml mismatch --schematic --corner tt --samples 40` (benches/bandgap/mismatch.sp).
-
-Each sample's run.log prints vref_mv, vos_uv, vos_part_pct and mirror_part_pct. Per sample, Vref's deviation is
-total = (vref / mean vref - 1) x 100 (%); the amplifier's offset part and the branch-3/branch-b mirror part are
-the deck's own; the rest (resistor ratios, PNPs, and what the two parts miss) is total - offset - mirror. The table
-gives each part's sigma (n - 1) in % of Vref beside the budget of architecture section 2 (offset 0.65 mV at a gain
-of about 6.5, mirror ratio 0.4 %, resistor ratios 0.3 %, all 0.9 %), and the offset's sigma in uV.
-
-python3 benches/bandgap/mismatch_table.py FOLDER   (FOLDER: .../spec/mismatch, one tt_sample_N folder a sample)
-It exits 1 on a missing folder, a sample without its figures, an unparsed figure line, or fewer than 2 samples.
-"""
+"""Sigma table of the bandgap's Vref mismatch by source, from a signoff run's sample folders."""
 from __future__ import annotations
 
 import re
@@ -41,6 +30,14 @@ def read_sample(log: Path) -> dict[str, float]:
     if missing:
         raise TableError(f"{log}: no {', '.join(missing)}")
     return out
+
+
+def sample_log(folder: Path) -> Path:
+    """A deck's run.log, or a command bench's command.log."""
+    for name in ("run.log", "command.log"):
+        if (folder / name).is_file():
+            return folder / name
+    return folder / "run.log"
 
 
 def table(samples: list[dict[str, float]]) -> list[str]:
@@ -78,8 +75,8 @@ def main(argv: list[str]) -> int:
     try:
         if not folder.is_dir():
             raise TableError(f"no folder {folder}")
-        logs = sorted(folder.glob("*/run.log"))
-        for line in table([read_sample(p) for p in logs]):
+        samples = sorted(d for d in folder.iterdir() if d.is_dir() and "_sample_" in d.name)
+        for line in table([read_sample(sample_log(d)) for d in samples]):
             print(line)
     except TableError as err:
         print(f"mismatch_table: FAIL {err}")

@@ -403,9 +403,27 @@ allows one odd count, R1's). Both runs at -j 3 on the 8-core machine, 2026-12-26
 | R4 66, the design (tree of ac8d228) | 741.77 | 741.561 | 10.127 | 1.366 % | 490 of 500 (98.0 %) | 692.53, 789.94 | 659 s wall, 30.1 core-minutes |
 
 The 500 samples put sigma / mean at 1.35 to 1.37 %, above the 40-sample estimate of the stretch row
-mismatch_sigma (1.274 %) and within its standard error. Not run: the sigma table by source on the extracted
-netlist. mismatch.sp reads the cascode units' drain currents by their schematic names, which the extracted
-netlist does not keep (signoff renumbers its devices), so the table above stays the schematic's.
+mismatch_sigma (1.274 %) and within its standard error.
+
+The same split on the extracted netlist: mismatch.sp reads the cascode units' drain currents by their schematic
+names, which the extracted netlist does not keep (signoff renumbers its devices), so the command bench
+`benches/bandgap/mismatch_split.py` flattens the block as signoff hands it over and puts a 0 V source in series
+with the cascode drains on VREF (branch 3) and on vb (branch b); on the schematic at tt, 27 C, 1.8 V it gives
+mismatch.sp's figures (tests/test_bandgap_mismatch_split.py). `signoff sim signoff/bandgap.toml mismatch_split
+--corner tt --samples 40` at commit 15cb5e6 (2026-12-26, 104 s wall at -j 4, 4.1 core-minutes), table by
+`python3 benches/bandgap/mismatch_table.py build/signoff/bandgap/spec/mismatch_split`; its samples are the draws
+of the mismatch_sigma row (the same seed and netlist: 1.629 % there too). Mean Vref 743.14 mV.
+
+| source | sigma, % of Vref: extracted, R4 66 | schematic, af9b29b (above) | budget, % |
+|---|---|---|---|
+| amplifier offset (sigma 883 uV, times 6.11) | 0.724 | 0.627 | 0.56 |
+| branch-3 / branch-b mirror ratio | 0.847 | 0.709 | 0.40 |
+| the rest: resistor ratios and PNPs | 0.579 | 0.601 | 0.30 |
+| Vref, all | 1.629 | 1.366 | 0.90 |
+
+The root-sum-square of the three parts is 1.256 %. The two columns are different 40-sample draws of different
+designs; the extracted offset and mirror parts lie 15 and 19 % above the schematic's, one to two standard errors
+of a 40-sample sigma (about 11 %). On both, the mirror and the offset are the largest parts.
 
 ## Layout
 
