@@ -188,7 +188,8 @@ Findings
      - The release sensed from the voltage across R2 (0 while the PNPs are off). Row settle_ramp_1ms at 45 points.
        The +-5 mV runs (benches/bandgap/startup_offset.py). The case itself runs as
        benches/review/pnp_release_level.sp in tests/test_review_cases.py::test_case2_q1_is_off_at_half_of_va.
-     - Covered on the schematic. All 90 offset runs start (run at c6a1c16, doc/bandgap.md).
+     - Covered on the schematic. All 90 offset runs start (run at c6a1c16, doc/bandgap.md; again on the design of
+       5e44dc9, 2026-12-26, the longest 27.35 us).
    * - C3
      - The six white-noise terms add in power to 585 nV/rtHz at tt, 27 C. With tau = 8 us the noise bandwidth from 10
        Hz to 100 kHz is 27.3 kHz, which gives 96.7 uVrms before flicker, where 80 uVrms allows at most 484 nV/rtHz.

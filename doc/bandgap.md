@@ -216,6 +216,10 @@ at every corner, -20 / 27 / 85 C and 1.62 / 1.8 / 1.98 V, 90 runs: all 90 starte
 offset times the gain k R4 (1/R2 + 1/R3) = 6.29 (31 mV) either way from 763 mV. 406 s wall, 46.3 core-minutes.
 (At 4cc3f94, before the start-up benches took reltol 1e-4, one run, fs, -20 C, 1.8 V, +5 mV, fell into the
 simulator's kilovolt state: What the simulator did on the way.)
+The same 90 runs on the design of 5e44dc9 (the 12-unit filter, R4 of 66 segments, the start-up deck's step grid;
+2026-12-26, 4 at once beside other runs, 824 s wall, 52.3 core-minutes): all 90 started; the longest settle 27.35
+us (sf, -20 C, 1.62 V, -5 mV), 26.59 us the longest with +5 mV, so every run is under the 45 us of the settle
+margin; final Vref 704.2 to 707.5 mV with +5 mV and 770.9 to 774.3 mV with -5 mV (6.11 times 5 mV either way).
 
 The `signoff run signoff/bandgap.toml` inside `.ci/run` on a clean clone at commit ce68e9e (2026-12-25, the
 design of 6dd62d1) gave these same figures (SIGNOFF OPEN) and caught both schematic faults: r2_scaled_1p3 by
@@ -631,6 +635,34 @@ at 1e-13 S, then as a .dc temp sweep from the point before. dc.sp, line.sp and n
 check (tests/test_bandgap_benches.py, tests/test_bandgap_noise.py). The run above was made before the other
 three benches had it; its tc_box points needed no retry. In the `.ci/run` of 43b6238 one temperature point was
 solved again, in temp at sf, 1.8 V (retried = 1; tc_ppm 25.23, Vref 738.59 to 740.55 mV); no other run retried.
+
+### Crossings
+
+`make crossings` (benches/bandgap/crossings.toml: the block's configuration with the six process-and-passives
+corners the lock does not name) at commit 15cb5e6, 2026-12-26, on the extracted netlist: the dc bench at every
+process corner with typical, high and low passives, -20 / 27 / 85 C and 1.62 / 1.98 V (90 runs, 122 s wall at
+-j 4, 5.4 core-minutes with the extraction), and the start-up benches at every process corner with passives high,
+-20 and 27 C, 1.62 V (20 runs). No point misses a row.
+
+| passives | Vref (mV), least and most over the 5 corners, 3 temperatures, 2 supplies | supply current (uA), most | its point |
+|---|---|---|---|
+| typical | 738.48 .. 742.17 | 7.969 | ff, 85 C, 1.98 V |
+| high | 738.68 .. 742.33 | 6.969 | ff_rc_high, 85 C, 1.98 V |
+| low | 738.25 .. 742.03 | 9.305 | ff_rc_low, 85 C, 1.98 V |
+
+Slow and cold (ss, -20 C, 1.62 V): Vref 741.93 mV, 7.519 uA; fast and hot at the low supply (ff, 85 C, 1.62 V):
+739.20 mV, 7.964 uA. Passives low raise the current by about 17 % (R4 and R2 lower); the most, 9.305 uA, is the
+supply_current_rc row's own point, 0.70 uA under its limit.
+
+| passives high | settle_ramp_1us (us), -20 / 27 C | settle_ramp_1ms (us), -20 / 27 C |
+|---|---|---|
+| tt_rc_high | 27.48 / 25.63 | 35.79 / 33.99 |
+| ss_rc_high | 28.30 / 26.32 | 36.53 / 34.86 |
+| ff_rc_high | 26.77 / 24.89 | 35.11 / 33.02 |
+| sf_rc_high | 29.53 / 27.29 | 37.70 / 35.83 |
+| fs_rc_high | 25.86 / 23.76 | 34.03 / 31.59 |
+
+sf and ss are the slowest, as the lock's `_rc` rows assume; every point is under the 45 us of the settle margin.
 
 ### The compensation capacitor (comp)
 
