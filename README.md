@@ -17,6 +17,8 @@ section 2, redrawn for sky130A, with a Pierce oscillator amplifier. `../shared/a
     make picture CELL=pnp_array  # a PNG of build/gds/CELL.gds in the kit's colours: build/pictures/CELL.png
     make lef-view                # copies the bandgap's LEF (written by make views) to views/, to be committed
     make spec-table              # the bandgap run's rows with signoff's status, against signoff/pending
+    make mc                      # 500 mismatch samples of the extracted bandgap at tt: mean, sigma, 720..780 mV share
+    make crossings               # the bandgap at every process corner with passives typical, high and low
 
 They need Magic 8.3, netgen, ngspice, KLayout, the sky130A kit under `$PDK_ROOT`, and **signoff**, the
 project's sign-off tool, on PATH. `.ci/run` checks them, installs the Python packages and runs `make test`.
@@ -62,11 +64,12 @@ output IPTAT and a compensation capacitor at the amplifier's output. `make views
 child a subcell placed by the module's floorplan, the MOS children inside four shared guard rings, the nets
 routed on metal3 and metal4 over the children, the filter MIM over the folded resistor string; `make picture`
 draws its PNG. `signoff run signoff/bandgap.toml` passes its drc (Magic and KLayout), lvs, LEF and pex
-(parasitics rc, 10,181 wiring resistors) and simulates every row on the extracted netlist. Its spec check stops
-at the noise row, whose locked out_of_reach texts it reads as file paths, so it judges the rows before noise
-only; `make spec-table` gives every row's status from the run's table in its place. The rows that miss, the
-area (43,634 um2 against the stretch 30,000; signoff run on a clean clone of commit 5de12c1, 2026-12-25), the
-views, the Pierce amplifier and those `tool:` rows stand in `signoff/pending`. Figures and the runs that made
+(parasitics rc, 8,774 wiring resistors) and simulates every row on the extracted netlist: every binding row is
+met at every point but noise, which is out of reach by analysis. Its spec check stops at the noise row, whose
+locked out_of_reach texts it reads as file paths, so it judges the rows before noise only; `make spec-table`
+gives every row's status from the run's table in its place. The noise row, the stretch rows that miss (the area,
+43,136 um2 against 30,000; `.ci/run` on a clean clone of commit 43b6238, 2026-12-26), the views, the Pierce
+amplifier and those `tool:` rows stand in `signoff/pending`. Figures and the runs that made
 them:
 `doc/bandgap.md`, `doc/mirror_pmos_cc.md`, `doc/pair_nmos.md`, `doc/pnp_array.md`, `doc/res_string.md`,
 `doc/mim_array.md`;
