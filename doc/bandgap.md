@@ -751,6 +751,7 @@ VBIASU, VBIASL, va, vb, ve2, ve3, vy, gp, xp, xm, su) leaves -0.1 V .. VDD + 0.1
 | startup_1ms | as startup_1us | settle_ramp_1ms and settle_ramp_1ms_rc, at the points of the 1 us rows | as startup_1us with a 1 ms ramp, steps of up to 20 us while held |
 | headroom | in V: vsg_mirror_v = VDD - V(VBIASU); vds_mp1a_v = VDD - V(pa); vds_mp1b_v = V(pa) - V(va); vds_mp3b_v = V(pc) - V(VREF); vbe1_v = V(va); vgs_pair_v = V(va) - V(tail); vds_pair_v = V(VBIASU) - V(tail) and vdsat_pair_v of one Va-side pair unit; vds_tail_v = V(tail) and vdsat_tail_v of one tail unit (amp_tail side B); the four margins of Headroom; vref_mv | no row: on the schematic at the points of Headroom | one .op; vdsat is BSIM4's; no failing value: you judge the point by vref_mv (675..825 mV) |
 | mismatch | vref_mv; vos_uv = V(va) - V(vb), the amplifier's offset as the loop holds it; vos_part_pct = -gain x vos / Vref x 100, its share of Vref; mirror_part_pct = (I(MP3b) / (k I(MP2b)) - 1) x 100, from the cascode units' drain currents | no row (mismatch_sigma is dc's vref_mv over the same samples): on the schematic, tt, 40 samples | one .op a sample; with Va = Vb + vos the loop sets I = (Va - vos) / R3 + (dVBE - vos) / R2, so Vref = k I R4 falls by gain x vos (the gain of Mismatch); mismatch_table.py takes the rest (resistor ratios, PNPs, branch a's ratio) as the sample's deviation from the mean less these two parts |
+| mismatch_split | as mismatch | no row: on the extracted netlist, tt, 40 samples (Monte Carlo on the extracted block) | a command bench: the block flattened as signoff hands it over, a 0 V source in series with the cascode drains on VREF and on vb for the two branch currents; otherwise mismatch.sp's circuit, .nodeset and gain |
 
 ### Settling
 
@@ -961,17 +962,15 @@ points, 10 mV; commit 6dd62d1) 27.2.
 
 ## Open
 
-In signoff/pending: the noise row, missed at every point on the extracted netlist (Noise; Layout, Figures on the
-extracted netlist); settle_ramp_1ms_rc, missed at its 4 points (worst 61.86 us); the stretch rows
-mismatch_sigma and area; the views (symbol, Verilog-A, datasheet) and `make mc`; and the `tool:` rows of
-signoff's spec check, which stops at the noise row, so that signoff itself judges neither the rows after noise
-(the loop rows among them; make spec-table reads their status) nor the faults r2_scaled_1p3 and startup_deleted.
+In signoff/pending: the noise row, missed at every point on the extracted netlist and out of reach (Noise;
+Layout, Figures on the extracted netlist); the stretch rows mismatch_sigma, psrr_1khz and area; the views
+(symbol, Verilog-A, datasheet); and the `tool:` rows of signoff's spec check, which stops at the noise row, so
+that signoff itself judges neither the rows after noise (the `_rc` and loop rows among them; make spec-table reads
+their status) nor the faults r2_scaled_1p3 and startup_deleted.
 
-Not done here: the loop bench's check against a small-step transient (Stability). Before comp went to 8 units,
-the settle_ramp_1ms row had 0.65 us of margin at sf, -20 C, 1.62 V in the bench as it stands, and the bench's largest step of 2 us reads that point
-short: the same deck at 500 ns (the 1 us bench's step) gives 49.94 us against 49.35, and at tt, 27 C, 1.8 V 39.92
-against 39.41 (decks of the `.ci/run` at 4d7846f run by hand, 2026-12-25). A 20 us step during the ramp with a
-breakpoint every 500 ns after it gave 49.91 us but took more timepoints (1,949 against 805), so it saves no time. IPTAT on the kit's
-sky130.lib.spice (with the resistors' temperature coefficient) is not run. The schematic figures above (Figures
-on the schematic, Noise, Headroom, Mismatch) were made before the compensation capacitor and are not rerun with
-it, except the settle rows (Layout).
+Not run: IPTAT on the kit's sky130.lib.spice (with the resistors' temperature coefficient). The schematic figures
+above (Figures on the schematic, Noise, Headroom, Mismatch) were made before the compensation capacitor, the
+12-unit filter and R4 of 66 segments, and are not rerun with them, except the settle rows and the offset runs
+(Start-up, Figures on the schematic). The lines of the line bench still fall into gmin stepping at a few points
+under hsa, and its runs (85 s median, 203 s worst inside the `.ci/run` of 43b6238) stay over the 15 s budget of
+architecture section 9; temp's worst run (90 s) and the loop bench (8 s) are over theirs too.
