@@ -971,6 +971,6 @@ their status) nor the faults r2_scaled_1p3 and startup_deleted.
 Not run: IPTAT on the kit's sky130.lib.spice (with the resistors' temperature coefficient). The schematic figures
 above (Figures on the schematic, Noise, Headroom, Mismatch) were made before the compensation capacitor, the
 12-unit filter and R4 of 66 segments, and are not rerun with them, except the settle rows and the offset runs
-(Start-up, Figures on the schematic). The lines of the line bench still fall into gmin stepping at a few points
+(Start-up, Figures on the schematic). The line bench still falls into gmin stepping at a few points
 under hsa, and its runs (85 s median, 203 s worst inside the `.ci/run` of 43b6238) stay over the 15 s budget of
 architecture section 9; temp's worst run (90 s) and the loop bench (8 s) are over theirs too.
