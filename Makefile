@@ -5,7 +5,7 @@ CONFIGS := primitives bandgap pierce
 CELL ?= bandgap
 JOBS ?= $(shell nproc)
 
-.PHONY: lef-view views check-geometry signoff spec-table test bandgap size tc-kit-lib clean pending picture mc crossings
+.PHONY: lef-view views check-geometry signoff spec-table test bandgap size tc-kit-lib clean pending picture mc crossings veriloga
 
 # Empties build/{netlists,tcl,mag,gds}, renders every netlist and draws every cell of designs/*.toml with Magic.
 views:
@@ -75,6 +75,14 @@ CROSSINGS := tt,ss,ff,sf,fs,tt_rc_high,ss_rc_high,ff_rc_high,sf_rc_high,fs_rc_hi
 crossings: views
 	$(SIGNOFF) sim benches/bandgap/crossings.toml dc --corner $(CROSSINGS) --samples 0 --at temp=-20,27,85 --at vdd=1.62,1.98 --out build/crossings -j $(JOBS)
 	$(SIGNOFF) sim benches/bandgap/crossings.toml startup_1us startup_1ms --corner tt_rc_high,ss_rc_high,ff_rc_high,sf_rc_high,fs_rc_high --samples 0 --at temp=-20,27 --at vdd=1.62 --out build/crossings-startup -j $(JOBS)
+
+# The bandgap's Verilog-A model (views/bandgap.va, committed) from the extracted block: the dc bench at tt over
+# -20..85 C and 1.62..1.98 V, the iptat, noise, ac and zout benches at tt, 27 C, 1.8 V, and the sign-off run's
+# spec/values.csv (make signoff first). Not part of make test.
+veriloga: views
+	$(SIGNOFF) sim signoff/bandgap.toml dc --corner tt --samples 0 --at temp=-20,0,27,50,85 --at vdd=1.62,1.8,1.98 --out build/veriloga/dc -j $(JOBS)
+	$(SIGNOFF) sim signoff/bandgap.toml iptat noise ac zout --corner tt --samples 0 --at temp=27 --at vdd=1.8 --out build/veriloga/point -j $(JOBS)
+	$(PYTHON) -m pigment_ring veriloga --runs build/veriloga --values build/signoff/bandgap/spec/values.csv --out views/bandgap.va
 
 clean:
 	rm -rf build

@@ -405,6 +405,10 @@ time (/usr/bin/time).
      - res: 15 runs (5 corners x 3 temperatures) in 1.3 s wall, 4.2 core-seconds; mim: one run in 1.3 s wall, 2.0
        core-seconds (``signoff sim signoff/primitives.toml res``, ``... mim``, with the extraction)
      - within the primitives' 20 core-minutes
+   * - ``.ci/run`` whole, clean clone, empty HOME (commit 03e5ce5, 2026-12-26; the same design, docs, make mc and
+       make crossings, the mismatch split bench)
+     - 1388 s wall, 126.6 core-minutes (7507 s user, 87 s system); green
+     - under 45 minutes and 200 core-minutes: met
    * - ``.ci/run`` whole, clean clone, empty HOME (commit 43b6238, 2026-12-26; the string in its n-well, the
        start-up benches' step grid, the 12-unit filter)
      - 1394 s wall, 128.8 core-minutes (7641 s user, 89 s system); pytest 105 s; the bandgap run: spec 680 s,

@@ -137,7 +137,14 @@ def main(argv: list[str] | None = None) -> int:
     m = sub.add_parser("mc", help="mean, sigma and the 720..780 mV fraction of Vref over a signoff dc run's samples")
     m.add_argument("folder", nargs="?", default="build/mc/spec/dc")
     m.add_argument("--samples", type=int, default=500, help="the sample count the run must hold")
+    va = sub.add_parser("veriloga", help="views/bandgap.va from a signoff run's values.csv and make veriloga's runs")
+    va.add_argument("--runs", default="build/veriloga")
+    va.add_argument("--values", default="build/signoff/bandgap/spec/values.csv")
+    va.add_argument("--out", default="views/bandgap.va")
     args = parser.parse_args(argv)
+    if args.command == "veriloga":
+        from . import veriloga
+        return veriloga.run(Path(args.runs), Path(args.values), Path(args.out))
     if args.command == "mc":
         from . import mc
         return mc.run(Path(args.folder), args.samples)

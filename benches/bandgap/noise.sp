@@ -96,6 +96,11 @@ let vn_1khz_nv = ok * vn_1khz * 1e9
 * figures: end
 print vn_uvrms
 print vn_1khz_nv
+* read 10 Hz and 100 kHz, indices 0 and 40
+let vn_10hz_nv = ok * {$spec}.onoise_spectrum[0] * 1e9
+let vn_100khz_nv = ok * {$spec}.onoise_spectrum[40] * 1e9
+print vn_10hz_nv
+print vn_100khz_nv
 print r4_kohm
 print retried
 .endc
