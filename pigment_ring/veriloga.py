@@ -165,7 +165,8 @@ def lstsq(m: np.ndarray, y: np.ndarray) -> tuple[np.ndarray, float]:
 def text(model: Model, rows: dict[str, list[Row]], source: str) -> str:
     a, b = model.vref, model.idd
     header = [f"// bandgap: Verilog-A model of the extracted block, written by python -m pigment_ring veriloga",
-              f"// (make veriloga) from {source}; do not edit, run the generator again.",
+              f"// (make veriloga) from {source}.",
+              "// Do not edit: run the generator again.",
               f"// Fit: Vref over -20..85 C and 1.62..1.98 V at tt within {model.residual_mv:.3f} mV of its runs.",
               "// Sign-off figures (worst over the run's corners and points; Vref at tt, 27 C, 1.8 V):",
               f"//   vref_typical {typical(rows, 'vref_typical'):.2f} mV"]
@@ -237,7 +238,7 @@ def run(runs: Path, values: Path, out: Path) -> int:
         print(f"veriloga: FAIL {err}")
         return 1
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text(model, rows, f"{values} and the runs under {runs}"))
+    out.write_text(text(model, rows, f"{values} and the runs in {runs}"))
     print(f"veriloga: {out} written; Vref fit within {model.residual_mv:.3f} mV of {len(dc)} points, "
           f"rout {model.rout_ohm / 1e3:.1f} kOhm, filter {model.cf_f * 1e12:.2f} pF, ripple coupling "
           f"{model.cc_f * 1e15:.3f} fF")
