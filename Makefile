@@ -10,6 +10,8 @@ JOBS ?= $(shell nproc)
 # Empties build/{netlists,tcl,mag,gds}, renders every netlist and draws every cell of designs/*.toml with Magic.
 views:
 	$(PYTHON) -m pigment_ring views
+	mkdir -p build/osdi
+	openvaf views/bandgap.va -o build/osdi/bandgap.osdi
 
 # The bandgap's hand-over LEF: copies build/lef/bandgap.lef (written by make views) to views/, to be committed;
 # signoff's rebuilt check compares the two.

@@ -141,3 +141,10 @@ def test_the_written_model_compiles_and_gives_its_vref(tmp_path):
     assert run.returncode == 0 and len(got) == 2, run.stdout[-1500:] + run.stderr[-800:]
     assert got[0] * 1e3 == pytest.approx(vref_mv(27, 1.8), abs=1e-3)
     assert got[1] * 1e3 == pytest.approx(vref_mv(85, 1.8), abs=1e-3)
+
+
+def test_the_committed_model_is_generated_and_compiles(tmp_path):
+    va = ROOT / "views" / "bandgap.va"
+    assert va.read_text().startswith("// bandgap: Verilog-A model of the extracted block, written by python -m")
+    proc = subprocess.run(["openvaf", str(va), "-o", str(tmp_path / "bandgap.osdi")], capture_output=True, text=True)
+    assert proc.returncode == 0 and (tmp_path / "bandgap.osdi").is_file(), proc.stdout + proc.stderr

@@ -19,9 +19,10 @@ section 2, redrawn for sky130A, with a Pierce oscillator amplifier. `../shared/a
     make spec-table              # the bandgap run's rows with signoff's status, against signoff/pending
     make mc                      # 500 mismatch samples of the extracted bandgap at tt: mean, sigma, 720..780 mV share
     make crossings               # the bandgap at every process corner with passives typical, high and low
+    make veriloga                # views/bandgap.va, the Verilog-A model, from the extracted block's runs
 
-They need Magic 8.3, netgen, ngspice, KLayout, the sky130A kit under `$PDK_ROOT`, and **signoff**, the
-project's sign-off tool, on PATH. `.ci/run` checks them, installs the Python packages and runs `make test`.
+They need Magic 8.3, netgen, ngspice, KLayout, xschem, OpenVAF, the sky130A kit under `$PDK_ROOT`, and
+**signoff**, the project's sign-off tool, on PATH. `.ci/run` checks them, installs the Python packages and runs `make test`.
 
 ## Sign-off
 
@@ -68,8 +69,9 @@ draws its PNG. `signoff run signoff/bandgap.toml` passes its drc (Magic and KLay
 met at every point but noise, which is out of reach by analysis. Its spec check stops at the noise row, whose
 locked out_of_reach texts it reads as file paths, so it judges the rows before noise only; `make spec-table`
 gives every row's status from the run's table in its place. The noise row, the stretch rows that miss (the area,
-43,136 um2 against 30,000; `.ci/run` on a clean clone of commit 43b6238, 2026-12-26), the views, the Pierce
-amplifier and those `tool:` rows stand in `signoff/pending`. Figures and the runs that made
+43,136 um2 against 30,000; `.ci/run` on a clean clone of commit 43b6238, 2026-12-26), the datasheet, the
+Pierce amplifier and those `tool:` rows stand in `signoff/pending`. Its hand-over views, the xschem symbol
+`views/bandgap.sym`, the LEF `views/bandgap.lef` and the Verilog-A model `views/bandgap.va`: `doc/views.md`. Figures and the runs that made
 them:
 `doc/bandgap.md`, `doc/mirror_pmos_cc.md`, `doc/pair_nmos.md`, `doc/pnp_array.md`, `doc/res_string.md`,
 `doc/mim_array.md`;

@@ -7,8 +7,8 @@ Sensor Imager* (Kim, Cho, Kim), section 2, Fig. 1 and equations (1) to (3), redr
 benches `benches/bandgap/`. This note covers the block on its schematic (the core, the start-up, the MIM
 filter, the PTAT output IPTAT, the benches of every row and the noise study) and its layout (the floorplan with
 its shared guard rings, the routing, DRC, LVS and extraction, the rows on the extracted netlist and the
-compensation capacitor that the extraction asked for). Not built yet, and listed in signoff/pending: the views
-(symbol, Verilog-A, datasheet). On the extracted netlist every binding row is met at every point but noise,
+compensation capacitor that the extraction asked for). The xschem symbol and the Verilog-A model are in
+doc/views.md; not built yet, and listed in signoff/pending: the datasheet. On the extracted netlist every binding row is met at every point but noise,
 which is out of reach (Noise, below); the stretch rows area, mismatch_sigma and psrr_1khz are missed.
 
 ## Circuit
@@ -963,8 +963,8 @@ points, 10 mV; commit 6dd62d1) 27.2.
 ## Open
 
 In signoff/pending: the noise row, missed at every point on the extracted netlist and out of reach (Noise;
-Layout, Figures on the extracted netlist); the stretch rows mismatch_sigma, psrr_1khz and area; the views
-(symbol, Verilog-A, datasheet); and the `tool:` rows of signoff's spec check, which stops at the noise row, so
+Layout, Figures on the extracted netlist); the stretch rows mismatch_sigma, psrr_1khz and area; the datasheet;
+and the `tool:` rows of signoff's spec check, which stops at the noise row, so
 that signoff itself judges neither the rows after noise (the `_rc` and loop rows among them; make spec-table reads
 their status) nor the faults r2_scaled_1p3 and startup_deleted.
 

@@ -1,10 +1,12 @@
-# views: the bandgap's xschem symbol
+# views: the bandgap's hand-over views
+
+## The xschem symbol
 
 The bandgap reference (doc/bandgap.md) comes to your chip schematic as one xschem symbol, `views/bandgap.sym`: a
 plain box titled `bandgap`, with the supplies on its left and the outputs and the test ports on its right. Its pins
 are the ports of the block's subcircuit (`pigment_ring/templates/bandgap.spice.j2`), in the same order.
 
-## Placing the block
+### Placing the block
 
 1. Put the repository's root on xschem's library path, in your `xschemrc`:
    `append XSCHEM_LIBRARY_PATH :/path/to/pigment-ring`.
@@ -14,7 +16,7 @@ are the ports of the block's subcircuit (`pigment_ring/templates/bandgap.spice.j
    `make views` writes the subcircuit and its children to `build/netlists/bandgap.spice`; you `.include` it (for
    example from a `devices/code.sym` block) next to the kit's models.
 
-## Pins
+### Pins
 
 | pin | pinnumber | dir | what |
 |---|---|---|---|
@@ -25,14 +27,14 @@ are the ports of the block's subcircuit (`pigment_ring/templates/bandgap.spice.j
 | VBIASU | 5 | inout, test | the amplifier's output: the gates of the mirrors |
 | VBIASL | 6 | inout, test | the cascodes' gates: the tap between R4A and R4B |
 
-## Test ports
+### Test ports
 
 A test port is a pin with `dir=inout` and `test=true` on its `B 5` box, drawn with a small "test" text beside
 it. VBIASU and VBIASL are the core's own bias nodes, brought out so that you can probe them on a test chip. Leave
 them open in a product, or route them only to a probe pad: whatever you hang on them loads the amplifier's output
 or the resistor string.
 
-## How the test checks the symbol
+### How the test checks the symbol
 
 `python3 -m pytest -q tests/test_bandgap_symbol.py` checks the symbol against the ports of the Bandgap in
 `designs/bandgap.toml`:
@@ -52,3 +54,64 @@ The test runs xschem as
 
 with HOME and the working folder set to OUT, so that no `xschemrc` of yours changes the result; ROOT is the
 repository's root.
+
+## The Verilog-A model
+
+`views/bandgap.va` is a behavioural model of the extracted bandgap for system simulation: a chip that holds the
+block simulates it without its 665 transistors. It is written by `make veriloga` (`python -m pigment_ring
+veriloga`, pigment_ring/veriloga.py), never by hand, and `make views` compiles it with OpenVAF into
+`build/osdi/bandgap.osdi`. In ngspice you load it with `pre_osdi build/osdi/bandgap.osdi` (or `osdi` in your
+`.spiceinit`) and place it as `.model bgmodel bandgap` and `N1 VDD VSS VREF IPTAT VBIASU VBIASL bgmodel`, the
+pins in the symbol's order.
+
+### What it models
+
+| pin | model | from |
+|---|---|---|
+| VREF | a source v0 + v_t dT + v_t2 dT^2 + v_v dV + v_tv dT dV (dT from 27 C, dV from 1.8 V) behind rout, with cf to VSS | the dc bench at tt over -20, 0, 27, 50, 85 C and 1.62, 1.8, 1.98 V (a least-squares fit); rout and the pole from the zout bench |
+| VREF noise | white and flicker noise of the source, shaped by rout and cf | the noise bench's densities at 10 Hz and 1 kHz (tt, 27 C, 1.8 V) |
+| VDD to VREF | the source's dV terms and a capacitance cc from VDD into VREF | cc from the ac bench's psrr_1khz at tt, 27 C, 1.8 V, less the static line term |
+| VDD | idd0 + idd_t dT + idd_v dV, of which IPTAT is a share | the dc bench's supply current, as above |
+| IPTAT | iptat0 + iptat_t dT, sourced from VDD into your load | the iptat bench at tt (27 C; -20 and 85 C for the slope) |
+| VBIASU, VBIASL | held at their working values (VBIASU follows VDD) through 1 MOhm | the zout bench's operating point |
+
+The file's header names the sign-off run's figures the model was written with (the worst of each row over its
+corners and points, and Vref at tt, 27 C, 1.8 V), so you see the block's spread beside the model's typical
+behaviour. The model has no corners, no mismatch and no start-up: it is the block at tt, settled.
+
+### The model against the block
+
+The generator's inputs: the `.ci/run` of 03e5ce5 (its spec/values.csv) and the runs of `make veriloga` on the
+same design at commit b8dd4f5 (2026-12-26; the dc runs 15 points, the others one each). Its fit holds Vref within
+0.016 mV of the 15 dc points; rout 371.9 kOhm, the filter pole 37.55 kHz (cf 11.40 pF with the wiring), cc 0.549
+pF.
+
+`benches/bandgap/model.sp` runs the model and the extracted block side by side, each on its own supply and
+diode load, and `benches/bandgap/model_post.py` prints each figure's distance. The project's own rows of
+signoff/bandgap.toml hold them: model_vref (0.5 mV), model_supply_current and model_iptat (2 %) at -20, 27 and 85
+C, and model_noise (10 %) and model_psrr (3 dB) at 27 C, all at tt and 1.8 V. `signoff sim signoff/bandgap.toml
+model --corner tt --at temp=-20,27,85 --at vdd=1.8` on the same tree (58 s wall at -j 3 with the extraction):
+
+| figure | -20 C | 27 C | 85 C | limit |
+|---|---|---|---|---|
+| Vref, block (mV) | 741.61 | 741.75 | 739.67 | |
+| Vref, model minus block (mV) | 0.004 | 0.008 | 0.015 | 0.5 |
+| supply current, block (uA) | 7.557 | 7.756 | 7.872 | |
+| supply current, model against block | 0.41 % | 0.32 % | 0.46 % | 2 % |
+| IPTAT, block (uA) | 0.3581 | 0.4236 | 0.5054 | |
+| IPTAT, model against block | 0.11 % | 0.0001 % | 0.08 % | 2 % |
+| noise at 1 kHz, block (nV/rtHz) | 1805.2 | 1823.7 | 1885.9 | |
+| noise at 1 kHz, model against block | 2.5 % | 1.5 % | 1.9 % | 10 % (27 C) |
+| PSRR at 1 kHz, block (dB) | 58.14 | 57.63 | 56.82 | |
+| PSRR at 1 kHz, model minus block (dB) | 0.42 | 0.03 | 0.74 | 3 (27 C) |
+
+The kit's resistor model has no thermal noise; the noise bench adds it with generators of its own (doc/bandgap.md,
+Noise) and gives 1850.4 nV/rtHz at 1 kHz, which the model takes. model.sp runs the block without those
+generators, so its block figure lacks the resistors' share: the 1.5 % at 27 C is that share, not the model's
+error.
+
+tests/test_veriloga.py checks the generator on made-up runs: the fit returns a hand polynomial, the noise and the
+ripple coupling give back their densities and PSRR, the worst and typical figures are picked in either order of
+the rows, a missing, garbled or short values.csv or run log fails with its field named, and the written model
+compiles with OpenVAF and gives its Vref in ngspice at 27 and 85 C. OpenVAF here reports its version as
+`OpenVAF-reloaded unknown`.
