@@ -121,6 +121,7 @@ class Model:
     cc_f: float
     sw_v2_hz: float
     kf_v2: float
+    fn_hz: float
     vbu_v: float
     vbl_v: float
     residual_mv: float
@@ -144,17 +145,32 @@ def fit(dc: list, point: dict[str, dict[str, float]]) -> Model:
     h_dc = a[3] / 1e3
     inj = h * h * (1 + (w * rout * cf) ** 2) - h_dc * h_dc
     cc = math.sqrt(inj) / (w * rout) if inj > 0 else 0.0
-    n = point["noise"]
-    # output densities with the filter's roll-off taken out, at 10 Hz and 1 kHz
-    s10 = (n["vn_10hz_nv"] * 1e-9) ** 2 * (1 + (10 / fp) ** 2)
-    s1k = (n["vn_1khz_nv"] * 1e-9) ** 2 * (1 + (1e3 / fp) ** 2)
-    kf = (s10 - s1k) / (1 / 10 - 1 / 1e3)
-    sw = s1k - kf / 1e3
-    if kf < 0 or sw < 0:
-        raise ModelError(f"runs: noise {n['vn_10hz_nv']} nV/rtHz at 10 Hz and {n['vn_1khz_nv']} at 1 kHz give "
-                         f"flicker {kf:.3g} V2 and white {sw:.3g} V2/Hz; allowed: both 0 or above")
-    return Model(tuple(a), tuple(b), ip["iptat_ua"], float(slope), rout, cf, cc, sw, kf, z["vbu_v"], z["vbl_v"],
-                 res_v)
+    if cc >= cf:
+        raise ModelError(f"runs: psrr_1khz_db {point['ac']['psrr_1khz_db']} asks a coupling of {cc:.3g} F from VDD, "
+                         f"not under the filter's {cf:.3g} F; allowed: less than the filter")
+    sw, kf, fn = noise_fit(point["noise"], fp)
+    return Model(tuple(a), tuple(b), ip["iptat_ua"], float(slope), rout, cf, cc, sw, kf, fn, z["vbu_v"],
+                 z["vbl_v"], res_v)
+
+
+def noise_fit(n: dict[str, float], fp: float) -> tuple[float, float, float]:
+    """White and flicker PSD and a noise pole fn that give the densities at 10 Hz, 1 kHz and 100 kHz through the
+    poles fn and fp: d(f)^2 = (sw + kf / f) / ((1 + (f / fn)^2) (1 + (f / fp)^2))."""
+    freqs = (10.0, 1e3, 1e5)
+    a = [(n[k] * 1e-9) ** 2 * (1 + (f / fp) ** 2) for k, f in zip(POINT_BENCHES["noise"], freqs)]
+    fn = math.inf
+    for _ in range(50):
+        g = [1 + (f / fn) ** 2 for f in freqs]
+        kf = (a[0] * g[0] - a[1] * g[1]) / (1 / freqs[0] - 1 / freqs[1])
+        sw = a[1] * g[1] - kf / freqs[1]
+        ratio = (sw + kf / freqs[2]) / a[2]
+        if kf < 0 or sw < 0 or ratio <= 1:
+            raise ModelError(f"runs: noise {n['vn_10hz_nv']}, {n['vn_1khz_nv']} and {n['vn_100khz_nv']} nV/rtHz at "
+                             f"10 Hz, 1 kHz and 100 kHz with the pole at {fp:.4g} Hz give flicker {kf:.3g} V2, "
+                             f"white {sw:.3g} V2/Hz and a noise pole factor {ratio:.3g}; allowed: both 0 or above, "
+                             f"and a factor above 1 (a density that falls faster than the filter's)")
+        fn = freqs[2] / math.sqrt(ratio - 1)
+    return sw, kf, fn
 
 
 def lstsq(m: np.ndarray, y: np.ndarray) -> tuple[np.ndarray, float]:
@@ -181,7 +197,7 @@ def text(model: Model, rows: dict[str, list[Row]], source: str) -> str:
 
 module bandgap(VDD, VSS, VREF, IPTAT, VBIASU, VBIASL);
 inout VDD, VSS, VREF, IPTAT, VBIASU, VBIASL;
-electrical VDD, VSS, VREF, IPTAT, VBIASU, VBIASL, src;
+electrical VDD, VSS, VREF, IPTAT, VBIASU, VBIASL, src, nz;
 parameter real v0 = {a[0] * 1e-3:.9e};
 parameter real v_t = {a[1] * 1e-3:.9e};
 parameter real v_t2 = {a[2] * 1e-3:.9e};
@@ -197,6 +213,7 @@ parameter real cf = {model.cf_f:.9e};
 parameter real cc = {model.cc_f:.9e};
 parameter real sw = {model.sw_v2_hz:.9e};
 parameter real kf = {model.kf_v2:.9e};
+parameter real cn = {1 / (2 * math.pi * model.fn_hz):.9e};
 parameter real vbu = {model.vbu_v:.6f};
 parameter real vbl = {model.vbl_v:.6f};
 real dt, dv, ip;
@@ -206,12 +223,14 @@ analog begin
     dv = V(VDD, VSS) - {VDD0};
     ip = iptat0 + iptat_t * dt;
     // Vref source behind the output resistance and the filter
-    V(src, VSS) <+ v0 + v_t * dt + v_t2 * dt * dt + v_v * dv + v_tv * dt * dv;
-    V(src, VSS) <+ white_noise(sw, "white") + flicker_noise(kf, 1.0, "flicker");
+    // noise currents into 1 Ohm and cn: a voltage with its own pole
+    I(nz, VSS) <+ V(nz, VSS) + cn * ddt(V(nz, VSS));
+    I(nz, VSS) <+ white_noise(sw, "white") + flicker_noise(kf, 1.0, "flicker");
+    V(src, VSS) <+ v0 + v_t * dt + v_t2 * dt * dt + v_v * dv + v_tv * dt * dv + V(nz, VSS);
     I(src, VREF) <+ V(src, VREF) / rout;
-    I(VREF, VSS) <+ cf * ddt(V(VREF, VSS));
-    // supply ripple reaching Vref
-    I(VDD, VREF) <+ cc * ddt(V(VDD, VSS));
+    // the filter, cc of it from VDD: the supply ripple reaching Vref
+    I(VREF, VSS) <+ (cf - cc) * ddt(V(VREF, VSS));
+    I(VDD, VREF) <+ cc * ddt(V(VDD, VREF));
     // supply current, IPTAT's share sourced into its load
     I(VDD, VSS) <+ idd0 + idd_t * dt + idd_v * dv - ip;
     I(VDD, IPTAT) <+ ip;
@@ -241,5 +260,5 @@ def run(runs: Path, values: Path, out: Path) -> int:
     out.write_text(text(model, rows, f"{values} and the runs in {runs}"))
     print(f"veriloga: {out} written; Vref fit within {model.residual_mv:.3f} mV of {len(dc)} points, "
           f"rout {model.rout_ohm / 1e3:.1f} kOhm, filter {model.cf_f * 1e12:.2f} pF, ripple coupling "
-          f"{model.cc_f * 1e15:.3f} fF")
+          f"{model.cc_f * 1e15:.3f} fF, noise pole {model.fn_hz / 1e3:.2f} kHz")
     return 0

@@ -69,9 +69,9 @@ def test_filter_and_noise_against_hand_figures(tmp_path):
     m = model(tmp_path)
     assert m.rout_ohm == pytest.approx(368.6e3)
     assert m.cf_f == pytest.approx(1 / (2 * math.pi * 368.6e3 * 43.3e3))
-    for f, nv in ((10.0, 900.0), (1e3, 150.0)):
-        density = math.sqrt((m.sw_v2_hz + m.kf_v2 / f) / (1 + (f / 43.3e3) ** 2))
-        assert density == pytest.approx(nv * 1e-9, rel=1e-9)
+    for f, nv in ((10.0, 900.0), (1e3, 150.0), (1e5, 40.0)):
+        density = math.sqrt((m.sw_v2_hz + m.kf_v2 / f) / ((1 + (f / 43.3e3) ** 2) * (1 + (f / m.fn_hz) ** 2)))
+        assert density == pytest.approx(nv * 1e-9, rel=1e-6)
 
 
 def test_the_ripple_coupling_gives_the_psrr_back(tmp_path):
@@ -84,6 +84,11 @@ def test_the_ripple_coupling_gives_the_psrr_back(tmp_path):
 def test_noise_that_falls_with_frequency_wrongly_is_refused(tmp_path):
     with pytest.raises(veriloga.ModelError, match="allowed: both 0 or above"):
         model(tmp_path, noise=(100.0, 150.0, 40.0))
+
+
+def test_noise_that_falls_slower_than_the_filter_is_refused(tmp_path):
+    with pytest.raises(veriloga.ModelError, match="a factor above 1"):
+        model(tmp_path, noise=(900.0, 150.0, 120.0))
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -133,14 +138,17 @@ def test_the_written_model_compiles_and_gives_its_vref(tmp_path):
     proc = subprocess.run(["openvaf", str(va), "-o", str(tmp_path / "bandgap.osdi")], capture_output=True, text=True)
     assert proc.returncode == 0, proc.stdout + proc.stderr
     (tmp_path / "t.sp").write_text("\n".join([
-        "* the model alone", ".model bgm bandgap", "VDD vdd 0 1.8", "N1 vdd 0 vref iptat vbu vbl bgm",
+        "* the model alone", ".model bgm bandgap", "VDD vdd 0 1.8 ac 1", "N1 vdd 0 vref iptat vbu vbl bgm",
         "RL iptat 0 100k", ".control", f"pre_osdi {tmp_path / 'bandgap.osdi'}", "op", "print v(vref)",
-        "set temp = 85", "op", "print v(vref)", ".endc", ".end", ""]))
+        "noise v(vref) vdd dec 10 10 100k", "setplot previous", "let d = onoise_spectrum * 1e9",
+        "print d[0] d[20] d[40]", "set temp = 85", "op", "print v(vref)", ".endc", ".end", ""]))
     run = subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, capture_output=True, text=True)
     got = [float(x) for x in re.findall(r"^v\(vref\) = (\S+)", run.stdout, re.M)]
     assert run.returncode == 0 and len(got) == 2, run.stdout[-1500:] + run.stderr[-800:]
     assert got[0] * 1e3 == pytest.approx(vref_mv(27, 1.8), abs=1e-3)
     assert got[1] * 1e3 == pytest.approx(vref_mv(85, 1.8), abs=1e-3)
+    density = [float(x) for x in re.findall(r"^d\[\d+\] = (\S+)", run.stdout, re.M)]
+    assert density == pytest.approx([900.0, 150.0, 40.0], rel=0.01), density
 
 
 def test_the_committed_model_is_generated_and_compiles(tmp_path):

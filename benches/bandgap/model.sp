@@ -36,15 +36,19 @@ ac dec 20 10 1meg
 let psrr_1khz_db = -20 * log10(abs(v(vref)[40]))
 let psrr_model_1khz_db = -20 * log10(abs(v(vrefm)[40]))
 print psrr_1khz_db psrr_model_1khz_db
-* read 1 kHz, index 20 at dec 10
+* read 10 Hz, 1 kHz and 100 kHz, indices 0, 20 and 40 at dec 10
 noise v(vref) vdd dec 10 10 100k
 setplot previous
+let vn_10hz_nv = onoise_spectrum[0] * 1e9
 let vn_1khz_nv = onoise_spectrum[20] * 1e9
-print vn_1khz_nv
+let vn_100khz_nv = onoise_spectrum[40] * 1e9
+print vn_10hz_nv vn_1khz_nv vn_100khz_nv
 setplot $base
 noise v(vrefm) vddm dec 10 10 100k
 setplot previous
+let vn_model_10hz_nv = onoise_spectrum[0] * 1e9
 let vn_model_1khz_nv = onoise_spectrum[20] * 1e9
-print vn_model_1khz_nv
+let vn_model_100khz_nv = onoise_spectrum[40] * 1e9
+print vn_model_10hz_nv vn_model_1khz_nv vn_model_100khz_nv
 .endc
 .end
