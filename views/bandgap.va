@@ -17,7 +17,7 @@
 
 module bandgap(VDD, VSS, VREF, IPTAT, VBIASU, VBIASL);
 inout VDD, VSS, VREF, IPTAT, VBIASU, VBIASL;
-electrical VDD, VSS, VREF, IPTAT, VBIASU, VBIASL, src;
+electrical VDD, VSS, VREF, IPTAT, VBIASU, VBIASL, src, nz;
 parameter real v0 = 7.417447730e-01;
 parameter real v_t = -1.456716196e-05;
 parameter real v_t2 = -3.710810902e-07;
@@ -31,8 +31,9 @@ parameter real iptat_t = 1.402890386e-09;
 parameter real rout = 3.719243127e+05;
 parameter real cf = 1.139554566e-11;
 parameter real cc = 5.485666457e-13;
-parameter real sw = 1.438766192e-12;
-parameter real kf = 1.987818925e-09;
+parameter real sw = 1.439133437e-12;
+parameter real kf = 1.987815274e-09;
+parameter real cn = 1.639446997e-06;
 parameter real vbu = 1.030886;
 parameter real vbl = 0.404504;
 real dt, dv, ip;
@@ -42,12 +43,14 @@ analog begin
     dv = V(VDD, VSS) - 1.8;
     ip = iptat0 + iptat_t * dt;
     // Vref source behind the output resistance and the filter
-    V(src, VSS) <+ v0 + v_t * dt + v_t2 * dt * dt + v_v * dv + v_tv * dt * dv;
-    V(src, VSS) <+ white_noise(sw, "white") + flicker_noise(kf, 1.0, "flicker");
+    // noise currents into 1 Ohm and cn: a voltage with its own pole
+    I(nz, VSS) <+ V(nz, VSS) + cn * ddt(V(nz, VSS));
+    I(nz, VSS) <+ white_noise(sw, "white") + flicker_noise(kf, 1.0, "flicker");
+    V(src, VSS) <+ v0 + v_t * dt + v_t2 * dt * dt + v_v * dv + v_tv * dt * dv + V(nz, VSS);
     I(src, VREF) <+ V(src, VREF) / rout;
-    I(VREF, VSS) <+ cf * ddt(V(VREF, VSS));
-    // supply ripple reaching Vref
-    I(VDD, VREF) <+ cc * ddt(V(VDD, VSS));
+    // the filter, cc of it from VDD: the supply ripple reaching Vref
+    I(VREF, VSS) <+ (cf - cc) * ddt(V(VREF, VSS));
+    I(VDD, VREF) <+ cc * ddt(V(VDD, VREF));
     // supply current, IPTAT's share sourced into its load
     I(VDD, VSS) <+ idd0 + idd_t * dt + idd_v * dv - ip;
     I(VDD, IPTAT) <+ ip;

@@ -69,8 +69,8 @@ pins in the symbol's order.
 | pin | model | from |
 |---|---|---|
 | VREF | a source v0 + v_t dT + v_t2 dT^2 + v_v dV + v_tv dT dV (dT from 27 C, dV from 1.8 V) behind rout, with cf to VSS | the dc bench at tt over -20, 0, 27, 50, 85 C and 1.62, 1.8, 1.98 V (a least-squares fit); rout and the pole from the zout bench |
-| VREF noise | white and flicker noise of the source, shaped by rout and cf | the noise bench's densities at 10 Hz and 1 kHz (tt, 27 C, 1.8 V) |
-| VDD to VREF | the source's dV terms and a capacitance cc from VDD into VREF | cc from the ac bench's psrr_1khz at tt, 27 C, 1.8 V, less the static line term |
+| VREF noise | white and flicker noise currents into 1 Ohm with its own pole (cn), added to the source, then shaped by rout and cf | the noise bench's densities at 10 Hz, 1 kHz and 100 kHz (tt, 27 C, 1.8 V) |
+| VDD to VREF | the source's dV terms and a capacitor cc from VDD to VREF, taken out of cf | cc from the ac bench's psrr_1khz at tt, 27 C, 1.8 V, less the static line term |
 | VDD | idd0 + idd_t dT + idd_v dV, of which IPTAT is a share | the dc bench's supply current, as above |
 | IPTAT | iptat0 + iptat_t dT, sourced from VDD into your load | the iptat bench at tt (27 C; -20 and 85 C for the slope) |
 | VBIASU, VBIASL | held at their working values (VBIASU follows VDD) through 1 MOhm | the zout bench's operating point |
@@ -82,15 +82,22 @@ behaviour. The model has no corners, no mismatch and no start-up: it is the bloc
 ### The model against the block
 
 The generator's inputs: the `.ci/run` of 03e5ce5 (its spec/values.csv) and the runs of `make veriloga` on the
-same design at commit b8dd4f5 (2026-12-26; the dc runs 15 points, the others one each). Its fit holds Vref within
-0.016 mV of the 15 dc points; rout 371.9 kOhm, the filter pole 37.55 kHz (cf 11.40 pF with the wiring), cc 0.549
-pF.
+same design at commit b8dd4f5 (2026-12-26; the dc runs 15 points, the others one each), written by the generator
+of 884df7d. Its fit holds Vref within 0.016 mV of the 15 dc points; rout 371.9 kOhm, the filter pole 37.55 kHz (cf
+11.40 pF with the wiring), cc 0.549 pF, the noise pole 97.08 kHz.
+
+A first form of the model drew the supply coupling as `I(VDD, VREF) <+ cc * ddt(V(VDD, VSS))`. Compiled by
+OpenVAF and run in ngspice-45, that loaded VREF as if cf were cc smaller: the model alone, with 1 A of AC into
+VREF, read 156.4 kOhm at 100 kHz where rout and cf give 146.5 kOhm, and 146.5 kOhm with that line taken out. The
+model now draws cc as a capacitor from VDD to VREF and takes it out of cf, which gives the same PSRR without the
+cross term.
 
 `benches/bandgap/model.sp` runs the model and the extracted block side by side, each on its own supply and
 diode load, and `benches/bandgap/model_post.py` prints each figure's distance. The project's own rows of
 signoff/bandgap.toml hold them: model_vref (0.5 mV), model_supply_current and model_iptat (2 %) at -20, 27 and 85
 C, and model_noise (10 %) and model_psrr (3 dB) at 27 C, all at tt and 1.8 V. `signoff sim signoff/bandgap.toml
-model --corner tt --at temp=-20,27,85 --at vdd=1.8` on the same tree (58 s wall at -j 3 with the extraction):
+model --corner tt --at temp=-20,27,85 --at vdd=1.8` on the tree of 884df7d (2026-12-26, about 60 s wall at -j 3
+with the extraction):
 
 | figure | -20 C | 27 C | 85 C | limit |
 |---|---|---|---|---|
@@ -102,13 +109,16 @@ model --corner tt --at temp=-20,27,85 --at vdd=1.8` on the same tree (58 s wall 
 | IPTAT, model against block | 0.11 % | 0.0001 % | 0.08 % | 2 % |
 | noise at 1 kHz, block (nV/rtHz) | 1805.2 | 1823.7 | 1885.9 | |
 | noise at 1 kHz, model against block | 2.5 % | 1.5 % | 1.9 % | 10 % (27 C) |
+| noise at 10 Hz, block and model (nV/rtHz) | 14,653, 14,150 | 14,146, 14,150 | 13,802, 14,150 | |
+| noise at 100 kHz, block and model (nV/rtHz) | 253.3, 295.8 | 275.1, 295.8 | 290.2, 295.8 | |
 | PSRR at 1 kHz, block (dB) | 58.14 | 57.63 | 56.82 | |
 | PSRR at 1 kHz, model minus block (dB) | 0.42 | 0.03 | 0.74 | 3 (27 C) |
 
 The kit's resistor model has no thermal noise; the noise bench adds it with generators of its own (doc/bandgap.md,
 Noise) and gives 1850.4 nV/rtHz at 1 kHz, which the model takes. model.sp runs the block without those
 generators, so its block figure lacks the resistors' share: the 1.5 % at 27 C is that share, not the model's
-error.
+error. At 100 kHz that share is larger (295.8 nV/rtHz in the noise bench, 275.1 here). The model's noise does not
+follow temperature.
 
 tests/test_veriloga.py checks the generator on made-up runs: the fit returns a hand polynomial, the noise and the
 ripple coupling give back their densities and PSRR, the worst and typical figures are picked in either order of
