@@ -29,5 +29,9 @@ let psrr_100khz_db = ok * (-20 * log10(gain_100k))
 * figures: end
 print psrr_1khz_db
 print psrr_100khz_db
+* write the curve for the datasheet
+let gain = abs(v(vref))
+set wr_vecnames
+wrdata curve_psrr.txt gain
 .endc
 .end

@@ -105,5 +105,9 @@ print reg_mv_per_v
 print vdd_min_v
 print vref_1v8_mv
 print retried
+* write the curve for the datasheet
+setplot $sweep
+set wr_vecnames
+wrdata curve_vref_vdd.txt vr
 .endc
 .end

@@ -103,5 +103,9 @@ print vn_10hz_nv
 print vn_100khz_nv
 print r4_kohm
 print retried
+* write the curve for the datasheet
+setplot $spec
+set wr_vecnames
+wrdata curve_noise.txt onoise_spectrum
 .endc
 .end

@@ -51,5 +51,9 @@ let settle_us = ok * settle + (1 - ok) * 200
 print settle_us
 let vref_final_mv = vfin * 1000
 print vref_final_mv
+* write the curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata curve_startup.txt vr v(vdd)
 .endc
 .end

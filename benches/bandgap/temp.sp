@@ -85,5 +85,10 @@ print dvbe_slope_uv_k
 print vref_min_mv
 print vref_max_mv
 print retried
+* write the curve for the datasheet
+setplot $base
+setscale t
+set wr_vecnames
+wrdata curve_vref_temp.txt vr
 .endc
 .end
