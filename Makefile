@@ -5,7 +5,7 @@ CONFIGS := primitives bandgap pierce
 CELL ?= bandgap
 JOBS ?= $(shell nproc)
 
-.PHONY: lef-view views check-geometry signoff spec-table test bandgap size tc-kit-lib clean pending picture mc crossings veriloga
+.PHONY: lef-view views check-geometry signoff spec-table test bandgap size tc-kit-lib clean pending picture mc crossings veriloga datasheet
 
 # Empties build/{netlists,tcl,mag,gds}, renders every netlist and draws every cell of designs/*.toml with Magic.
 views:
@@ -57,11 +57,12 @@ size:
 tc-kit-lib:
 	$(PYTHON) -m pigment_ring tc-kit-lib
 
-# The main job: views, the sizing report (written nowhere; a refusal is printed, not fatal here) and the bandgap's
-# sign-off (the datasheet is still a pending row).
+# The main job: views, the sizing report (written nowhere; a refusal is printed, not fatal here), the bandgap's
+# sign-off and its datasheet.
 bandgap: views
 	-$(PYTHON) -m pigment_ring size --dry-run
 	$(SIGNOFF) run signoff/bandgap.toml -v
+	$(MAKE) datasheet
 
 # SAMPLES mismatch samples of the dc bench on the extracted bandgap at tt, 27 C, 1.8 V (signoff's fixed seed),
 # then their mean, sigma and the share inside 720..780 mV. Not part of make test.
@@ -98,3 +99,11 @@ check-geometry:
 # klayout.db and klayout.lay here, $PYTHON_EXE too. Not part of make test.
 picture:
 	$(PYTHON) -m pigment_ring picture $(CELL)
+
+# The bandgap's datasheet, doc/datasheet/bandgap.md (generated; python -m pigment_ring datasheet): the layout picture,
+# then the page from the sign-off run in build/signoff/bandgap, its curves and make mc's samples (the page says when
+# make mc was not run). Needs make views and the sign-off run first.
+datasheet:
+	mkdir -p doc/datasheet
+	$(PYTHON) -m pigment_ring picture bandgap --width 1000 --out doc/datasheet/bandgap_layout.png
+	$(PYTHON) -m pigment_ring datasheet --mc build/mc/spec/dc

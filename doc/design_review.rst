@@ -405,6 +405,10 @@ time (/usr/bin/time).
      - res: 15 runs (5 corners x 3 temperatures) in 1.3 s wall, 4.2 core-seconds; mim: one run in 1.3 s wall, 2.0
        core-seconds (``signoff sim signoff/primitives.toml res``, ``... mim``, with the extraction)
      - within the primitives' 20 core-minutes
+   * - ``.ci/run`` whole, clean clone, empty HOME (commit 3a6a868, 2026-12-26; the symbol's test, the Verilog-A
+       model compiled in make views, the model bench's 3 runs and its 5 rows; other jobs ran beside it)
+     - 1544 s wall, 130.7 core-minutes (7749 s user, 94 s system); green
+     - under 45 minutes and 200 core-minutes: met
    * - ``.ci/run`` whole, clean clone, empty HOME (commit 03e5ce5, 2026-12-26; the same design, docs, make mc and
        make crossings, the mismatch split bench)
      - 1388 s wall, 126.6 core-minutes (7507 s user, 87 s system); green

@@ -141,7 +141,20 @@ def main(argv: list[str] | None = None) -> int:
     va.add_argument("--runs", default="build/veriloga")
     va.add_argument("--values", default="build/signoff/bandgap/spec/values.csv")
     va.add_argument("--out", default="views/bandgap.va")
+    d = sub.add_parser("datasheet", help="doc/datasheet/bandgap.md from a signoff run of the bandgap, its limits, "
+                                         "make mc's samples and the curves")
+    d.add_argument("--run", default="build/signoff/bandgap", help="the signoff run folder")
+    d.add_argument("--limits", default="signoff/bandgap.limits.toml")
+    d.add_argument("--config", default="signoff/bandgap.toml", help="the configuration, for its own rows")
+    d.add_argument("--mc", default="build/mc/spec/dc", help="make mc's samples (the page says when absent)")
+    d.add_argument("--design", default="designs/bandgap.toml")
+    d.add_argument("--out", default="doc/datasheet")
+    d.add_argument("--run-commit", default=None, help="the commit whose tree the run was made from, when not this one")
     args = parser.parse_args(argv)
+    if args.command == "datasheet":
+        from . import datasheet
+        return datasheet.run(Path(args.run), Path(args.limits), Path(args.config), Path(args.mc),
+                             Path(args.design), Path(args.out), run_commit=args.run_commit)
     if args.command == "veriloga":
         from . import veriloga
         return veriloga.run(Path(args.runs), Path(args.values), Path(args.out))

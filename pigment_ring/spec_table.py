@@ -52,8 +52,9 @@ def all_rows(limits: Path, config: Path | None) -> dict[str, str]:
     return rows
 
 
-def read_table(table: Path, rows: dict[str, str]) -> list[Line]:
-    """Every row of signoff's spec/table.md, one line each, in the limits' names."""
+def read_table(table: Path, rows: dict[str, str], whole: bool = True) -> list[Line]:
+    """Every row of signoff's spec/table.md, one line each, in the limits' names; with whole=False a row the table
+    lacks is allowed."""
     try:
         text = table.read_text()
     except FileNotFoundError:
@@ -75,7 +76,7 @@ def read_table(table: Path, rows: dict[str, str]) -> list[Line]:
                              f"{', '.join(STATUSES)}")
         out.append(Line(rows[about], worst, unit, where, status))
     names = [ln.row for ln in out]
-    missing = [r for r in rows.values() if r not in names]
+    missing = [r for r in rows.values() if r not in names] if whole else []
     twice = sorted({r for r in names if names.count(r) > 1})
     if missing or twice:
         raise TableError(f"table: {table} lacks rows {missing} or repeats rows {twice}; allowed: each row of the "

@@ -1,0 +1,236 @@
+"""The bandgap's datasheet page (python -m pigment_ring datasheet)."""
+import csv
+import itertools
+import json
+import sys
+import tomllib
+import types
+from pathlib import Path
+
+import pytest
+
+import pigment_ring
+from pigment_ring import datasheet
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "bandgap.limits.toml"
+CONFIG = ROOT / "signoff" / "bandgap.toml"
+DESIGN = ROOT / "designs" / "bandgap.toml"
+HEADER = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|"]
+MISSED = {"noise", "mismatch_sigma", "area"}
+
+
+def specs():
+    return tomllib.loads(LIMITS.read_text())["spec"] + tomllib.loads(CONFIG.read_text())["spec"]
+
+
+def points(spec):
+    if spec["name"] == "mismatch_sigma":
+        return ["tt, sigma/mean of 40 samples"]
+    if "corners" not in spec:
+        return ["the bounding box of bandgap"]
+    at = spec.get("at", {})
+    keys = [k for k in ("temp", "vdd") if k in at]
+    combos = itertools.product(*[at[k] if isinstance(at[k], list) else [at[k]] for k in keys])
+    settings = [" ".join(f"{k}={v}" for k, v in zip(keys, c)) for c in combos]
+    return [f"{c} {s}".strip() for c in spec["corners"] for s in settings]
+
+
+def figures(spec):
+    """Unequal figures a point, within the limit but for the rows of MISSED."""
+    wheres = points(spec)
+    if spec["name"] in MISSED:
+        base = {"noise": 200.0, "mismatch_sigma": 0.0163, "area": 43135.5}[spec["name"]]
+        return [(w, base + i) for i, w in enumerate(wheres)]
+    if "min" in spec and "max" in spec:
+        return [(w, (spec["min"] + spec["max"]) / 2 + 0.01 * i) for i, w in enumerate(wheres)]
+    if "max" in spec:
+        return [(w, spec["max"] * (0.5 + 0.001 * i)) for i, w in enumerate(wheres)]
+    return [(w, spec["min"] * (1.2 + 0.001 * i)) for i, w in enumerate(wheres)]
+
+
+def make_run(tmp_path, figures_of=None, status=None, drop=()):
+    """A run folder with values.csv, table.md and report.json; figures_of and status replace rows' figures and
+    signoff's status."""
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    lines, table = ["row,where,value,unit,netlist"], list(HEADER)
+    for s in specs():
+        if s["name"] in drop:
+            continue
+        figs = (figures_of or {}).get(s["name"]) or figures(s)
+        lines += [f"{s['name']},\"{w}\",{v!r},{s['unit']},layout" for w, v in figs]
+        word = "missed" if s["name"] in MISSED else "met"
+        st = (status or {}).get(s["name"], f"{word} (stretch)" if s.get("stretch") else word)
+        table.append(f"| {s['about']} | x | 1 | {s['unit']} | tt | 1 | 1 | {st} |")
+    (run / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    (run / "spec" / "table.md").write_text("\n".join(table) + "\n")
+    report = {"version": "1.6c", "name": "bandgap", "verdict": "OPEN", "figures": {},
+              "checks": {"drc": {"status": "pass", "items": []}, "spec": {"status": "open", "items": []}}}
+    (run / "report.json").write_text(json.dumps(report))
+    return run
+
+
+@pytest.fixture(autouse=True)
+def stub_plots(monkeypatch):
+    fake = types.ModuleType("pigment_ring.datasheet_plots")
+    fake.PlotError = type("PlotError", (ValueError,), {})
+
+    def make_plots(run, out, mc):
+        (out / "vref_temp.png").write_bytes(b"png")
+        return [("vref_temp.png", "Vref against temperature")]
+    fake.make_plots = make_plots
+    monkeypatch.setitem(sys.modules, "pigment_ring.datasheet_plots", fake)
+    monkeypatch.setattr(pigment_ring, "datasheet_plots", fake, raising=False)
+    return fake
+
+
+def generate(tmp_path, run, capsys):
+    out = tmp_path / "out"
+    code = datasheet.run(run, LIMITS, CONFIG, tmp_path / "no_mc", DESIGN, out, ROOT)
+    printed = capsys.readouterr().out
+    return code, printed, (out / "bandgap.md").read_text() if code == 0 else ""
+
+
+def line(page, row):
+    """Min, Typ, Max and verdict of a row of the electrical table."""
+    for ln in page.splitlines():
+        cells = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if cells[0] in (row, f"{row} (own)") and len(cells) == 8:
+            return cells[2], cells[3], cells[4], cells[7]
+    raise AssertionError(f"no line of {row}")
+
+
+def read_csv(run):
+    with (run / "spec" / "values.csv").open(newline="") as f:
+        rows = {}
+        for r in csv.DictReader(f):
+            rows.setdefault(r["row"], {})[r["where"]] = float(r["value"])
+    return rows
+
+
+@pytest.mark.parametrize("row, typical", [("psrr_1khz", "tt temp=27 vdd=1.62"),
+                                          ("loop_pm_main", "tt temp=27 vdd=1.62"),
+                                          ("supply_current", "tt temp=27 vdd=1.8"),
+                                          ("tc_box", "tt vdd=1.8"),
+                                          ("line_regulation", "tt temp=27"),
+                                          ("noise", "tt temp=27 vdd=1.8")])
+def test_every_table_value_is_the_figure_in_values_csv(tmp_path, capsys, row, typical):
+    run = make_run(tmp_path)
+    code, printed, page = generate(tmp_path, run, capsys)
+    assert code == 0, printed
+    figs = read_csv(run)[row]
+    low, typ, high, verdict = line(page, row)
+    assert float(low) == pytest.approx(min(figs.values()), rel=1e-4)
+    assert float(typ) == pytest.approx(figs[typical], rel=1e-4)
+    assert float(high) == pytest.approx(max(figs.values()), rel=1e-4)
+    if row == "noise":
+        assert verdict == "missed, out of reach (three recorded attempts; doc/bandgap.md, Noise)"
+
+
+@pytest.mark.parametrize("row, verdict", [("area", "missed (stretch)"), ("mismatch_sigma", "missed (stretch)")])
+def test_a_single_figure_shows_once_under_its_limit(tmp_path, capsys, row, verdict):
+    run = make_run(tmp_path)
+    code, printed, page = generate(tmp_path, run, capsys)
+    assert code == 0, printed
+    (value,) = read_csv(run)[row].values()
+    low, typ, high, got = line(page, row)
+    assert (low, typ, got) == ("", "", verdict)
+    assert float(high) == pytest.approx(value, rel=1e-4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_min_typ_max_from_unequal_figures_in_either_order(tmp_path, capsys, order):
+    figs = [("ss temp=85 vdd=1.98", 9.5), ("tt temp=27 vdd=1.8", 8.25), ("ff temp=-20 vdd=1.62", 7.125)][::order]
+    run = make_run(tmp_path, {"supply_current": figs})
+    code, printed, page = generate(tmp_path, run, capsys)
+    assert code == 0, printed
+    assert line(page, "supply_current") == ("7.125", "8.25", "9.5", "met")
+
+
+@pytest.mark.parametrize("row, value, verdict", [("supply_current", 10.000001, "missed"),
+                                                 ("supply_current", 10.0, "met"),
+                                                 ("psrr_1khz", 49.99999, "missed (stretch)"),
+                                                 ("psrr_1khz", 50.0, "met (stretch)")])
+def test_a_figure_just_past_its_limit_is_missed(tmp_path, capsys, row, value, verdict):
+    figs = [("tt temp=27 vdd=1.62", 7.0 if row == "supply_current" else 55.0), ("ss temp=-20 vdd=1.98", value)]
+    run = make_run(tmp_path, {row: figs}, {row: verdict})
+    code, printed, page = generate(tmp_path, run, capsys)
+    assert code == 0, printed
+    assert line(page, row)[3] == verdict
+
+
+def test_a_verdict_other_than_signoffs_fails(tmp_path, capsys):
+    run = make_run(tmp_path, {"supply_current": [("tt temp=27 vdd=1.8", 10.5)]}, {"supply_current": "met"})
+    code, printed, _ = generate(tmp_path, run, capsys)
+    assert code == 1
+    assert "row supply_current:" in printed and "gives missed" in printed and "says 'met'" in printed
+
+
+def test_a_row_missing_from_the_run_is_missing_never_met(tmp_path, capsys):
+    run = make_run(tmp_path, drop={"dvbe_slope", "model_vref"})
+    code, printed, page = generate(tmp_path, run, capsys)
+    assert code == 0, printed
+    assert line(page, "dvbe_slope") == ("", "", "", "missing")
+    assert line(page, "model_vref") == ("", "", "", "missing")
+    assert "2 missing" in printed
+
+
+@pytest.mark.parametrize("case, words", [
+    ("values absent", "values.csv does not exist"),
+    ("values header", "values.csv does not begin with the header row,where,value,unit"),
+    ("values fields", "values.csv line 3 has 3 fields"),
+    ("values number", "values.csv line 3: value 'abc' is not a number"),
+    ("report absent", "report.json does not exist"),
+    ("report json", "report.json is not JSON"),
+    ("report checks", "report.json has no field 'checks'"),
+])
+def test_a_missing_or_garbled_input_fails(tmp_path, capsys, case, words):
+    run = make_run(tmp_path)
+    values, report = run / "spec" / "values.csv", run / "report.json"
+    lines = values.read_text().splitlines()
+    if case == "values absent":
+        values.unlink()
+    elif case == "values header":
+        values.write_text("\n".join(["row,place,value,unit,netlist"] + lines[1:]) + "\n")
+    elif case == "values fields":
+        values.write_text("\n".join(lines[:2] + ["tc_box,tt vdd=1.8,28.7"] + lines[2:]) + "\n")
+    elif case == "values number":
+        values.write_text("\n".join(lines[:2] + ["tc_box,tt vdd=1.8,abc,ppm/C,layout"] + lines[2:]) + "\n")
+    elif case == "report absent":
+        report.unlink()
+    elif case == "report json":
+        report.write_text("{\"name\": ")
+    else:
+        report.write_text(json.dumps({"name": "bandgap", "verdict": "OPEN"}))
+    code, printed, _ = generate(tmp_path, run, capsys)
+    assert code == 1
+    assert printed.startswith("datasheet: FAIL") and words in printed
+
+
+def test_a_plot_error_fails(tmp_path, capsys, stub_plots):
+    def broken(run, out, mc):
+        raise stub_plots.PlotError(f"{run}/spec/temp/tt_vdd_1.8/curve_vref_temp.txt: does not exist")
+    stub_plots.make_plots = broken
+    code, printed, _ = generate(tmp_path, make_run(tmp_path), capsys)
+    assert code == 1 and "curves:" in printed and "curve_vref_temp.txt" in printed
+
+
+def test_iptat_logs_and_make_mc_samples_are_read_when_present(tmp_path, capsys):
+    run = make_run(tmp_path)
+    code, printed, page = generate(tmp_path, run, capsys)
+    assert code == 0, printed
+    assert "the iptat bench has no row" in page and "make mc was not given" in page
+    for where, ua in (("tt_temp_27_vdd_1.8", 0.4236), ("ss_temp_27_vdd_1.62", 0.4101)):
+        (run / "spec" / "iptat" / where).mkdir(parents=True)
+        (run / "spec" / "iptat" / where / "run.log").write_text(
+            f"iptat_ua = {ua}\niptat_m20_ua = 0.358\niptat_85_ua = 0.505\niptat_tc_ppm = 3310.9\n")
+    mc_dir = tmp_path / "mc"
+    for i in range(1, datasheet.MC_SAMPLES + 1):
+        (mc_dir / f"tt_temp_27.0_vdd_1.8_sample_{i}").mkdir(parents=True)
+        (mc_dir / f"tt_temp_27.0_vdd_1.8_sample_{i}" / "run.log").write_text(f"vref_mv = {740 + i % 2 * 10}\n")
+    out = tmp_path / "out"
+    assert datasheet.run(run, LIMITS, CONFIG, mc_dir, DESIGN, out, ROOT) == 0, capsys.readouterr().out
+    page = (out / "bandgap.md").read_text()
+    assert "| IPTAT at 27 C | 0.4101 | 0.4236 | 0.4236 | uA |" in page
+    assert "| 500 | 745.00 | 5.005 | 0.672 % | 500 (100.0 %) |" in page

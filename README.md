@@ -77,6 +77,44 @@ them:
 `doc/mim_array.md`;
 the review table of the plan's findings: `doc/design_review.rst`.
 
+## Drawing your own cells
+
+You draw a cell of your own from a parameter set; the library draws it with the kit's generators and gives its
+netlist. For example a 1:4 mirror of 4/8 um pfet_01v8 units:
+
+1. Add a file under designs/, say `designs/my_cells.toml`, with a table a cell. The keys are the fields of the
+   primitive's class (here MirrorPmosCC in `pigment_ring/primitives/mirror_pmos_cc.py`); a value out of range is
+   refused with the field, the value and the allowed range:
+
+       [my_mirror]
+       primitive = "mirror_pmos_cc"
+       w = 4.0
+       l = 8.0
+       branches = ["A", "B"]
+       units = [1, 4]
+
+2. `make views` draws every cell of designs/*.toml: `build/gds/my_mirror.gds`, `build/netlists/my_mirror.spice`.
+   `make check-geometry` checks its ring, dummies and centroid.
+3. `make picture CELL=my_mirror` writes `build/pictures/my_mirror.png`.
+4. A signoff configuration that lists it, `signoff/my_cells.toml`:
+
+       kind = "analog"
+       kit = "sky130"
+
+       [library]
+       cells = ["my_mirror"]
+       layout = "build/gds/{cell}.gds"
+       schematic = "build/netlists/{cell}.spice"
+       parasitics = "c"
+
+   `signoff run signoff/my_cells.toml --only drc,lvs,pex` gives DRC, LVS against the template and the extraction,
+   and its last line `SIGNOFF PARTIAL`: the cell has no specification rows, and only a configuration that
+   includes locked limits can be signed off.
+
+On a clean clone of commit 30621e3 (2026-12-26, the 8-core machine, other jobs running), as above: `make views`
+12.6 s wall (31 cells and the Verilog-A model), `make check-geometry` 6.5 s, `make picture CELL=my_mirror` 1.2 s,
+the signoff run 9.0 s (drc, lvs and pex pass; 1,114.5 um2).
+
 ## Layout of the repository
 
     designs/      parameter sets (designs/primitives.toml, designs/bandgap.toml)
