@@ -358,12 +358,12 @@ def characteristics(judged: list[Judged], values: Path) -> list[str]:
     return lines + [""]
 
 
-def iptat(judged: list[Judged], run: Path) -> list[str]:
+def iptat(judged: list[Judged], run: Path, folder: Path | None = None) -> list[str]:
     lines = ["## IPTAT", ""]
     rows = [j.spec.name for j in judged if j.spec.figure.startswith("iptat.") and j.figures]
     if rows:
         return lines + [f"IPTAT's figures are the rows {', '.join(rows)} of Electrical characteristics.", ""]
-    folder = run / "spec" / "iptat"
+    folder = folder or run / "spec" / "iptat"
     if not folder.is_dir():
         return lines + [f"The run holds no IPTAT figures: the iptat bench has no row, and {folder} does not exist. "
                         "doc/bandgap.md (PTAT output IPTAT) gives them at each corner.", ""]
@@ -468,7 +468,7 @@ def curves(made: list[tuple[str, str]]) -> list[str]:
 
 
 def page(run: Path, limits: Path, config: Path, mc_dir: Path | None, design: Path, out: Path,
-         root: Path, run_commit: str | None = None) -> tuple[str, list[Judged], int]:
+         root: Path, run_commit: str | None = None, iptat_dir: Path | None = None) -> tuple[str, list[Judged], int]:
     specs, data = read_specs(limits, config)
     values_path = run / "spec" / "values.csv"
     try:
@@ -486,7 +486,7 @@ def page(run: Path, limits: Path, config: Path, mc_dir: Path | None, design: Pat
     report = read_report(report_path)
     text, ports = description(design)
     parts = (header(run, report, report_path, root, run_commit) + text + pins(ports, design) + conditions(data, limits)
-             + characteristics(judged, values_path) + iptat(judged, run) + mismatch(mc_dir) + area(root, out)
+             + characteristics(judged, values_path) + iptat(judged, run, iptat_dir) + mismatch(mc_dir) + area(root, out)
              + views(root))
     out.mkdir(parents=True, exist_ok=True)
     made = plots(run, out, mc_dir if mc_dir is not None and mc_dir.exists() else None)
@@ -494,9 +494,9 @@ def page(run: Path, limits: Path, config: Path, mc_dir: Path | None, design: Pat
 
 
 def run(run_dir: Path, limits: Path, config: Path, mc_dir: Path | None, design: Path, out: Path,
-        root: Path = Path("."), run_commit: str | None = None) -> int:
+        root: Path = Path("."), run_commit: str | None = None, iptat_dir: Path | None = None) -> int:
     try:
-        text, judged, made = page(run_dir, limits, config, mc_dir, design, out, root, run_commit)
+        text, judged, made = page(run_dir, limits, config, mc_dir, design, out, root, run_commit, iptat_dir)
     except DatasheetError as err:
         print(f"datasheet: FAIL {err}")
         return 1

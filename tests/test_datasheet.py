@@ -234,3 +234,21 @@ def test_iptat_logs_and_make_mc_samples_are_read_when_present(tmp_path, capsys):
     page = (out / "bandgap.md").read_text()
     assert "| IPTAT at 27 C | 0.4101 | 0.4236 | 0.4236 | uA |" in page
     assert "| 500 | 745.00 | 5.005 | 0.672 % | 500 (100.0 %) |" in page
+
+
+def test_the_committed_page_gives_the_figures_of_its_run():
+    """doc/datasheet/bandgap.md against the run it came from (doc/datasheet/run/values.csv), read here with the csv
+    module: a max row, a min row, a stretch row and the noise row."""
+    import csv
+    root = Path(__file__).resolve().parent.parent
+    values = {}
+    with (root / "doc" / "datasheet" / "run" / "values.csv").open(newline="") as f:
+        for line in csv.DictReader(f):
+            values.setdefault(line["row"], []).append(float(line["value"]))
+    page = (root / "doc" / "datasheet" / "bandgap.md").read_text().splitlines()
+    for name, kind in (("supply_current", "max"), ("psrr_1khz", "min"), ("area", "max"), ("noise", "max")):
+        line = next(ln for ln in page if ln.startswith(f"| {name} |"))
+        shown = [float(c) for c in line.split("|")[3:6] if c.strip()]
+        want = max(values[name]) if kind == "max" else min(values[name])
+        assert any(abs(v - want) <= 5e-5 * abs(want) for v in shown), (name, shown, want)
+    assert "missed, out of reach" in next(ln for ln in page if ln.startswith("| noise |"))

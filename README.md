@@ -11,7 +11,8 @@ section 2, redrawn for sky130A, with a Pierce oscillator amplifier. `../shared/a
 
     pip install -e '.[test]'     # jinja2, klayout (Python module), numpy, pytest, pytest-xdist
     make test                    # the tests, every view, signoff on all three configurations, the open items
-    make bandgap                 # the main job: views, the sizing report and the bandgap's sign-off
+    make bandgap                 # the main job: views, the sizing report, the bandgap's sign-off and its datasheet
+    make datasheet               # doc/datasheet/bandgap.md and its plots from the last sign-off run
     make size                    # the bandgap's k and N sizing: writes the resistor counts, or refuses
     make tc-kit-lib              # the bandgap's TC on the kit's sky130.lib.spice (stand-in of own:res-xhigh-po-tc)
     make picture CELL=pnp_array  # a PNG of build/gds/CELL.gds in the kit's colours: build/pictures/CELL.png
@@ -69,10 +70,10 @@ draws its PNG. `signoff run signoff/bandgap.toml` passes its drc (Magic and KLay
 met at every point but noise, which is out of reach by analysis. Its spec check stops at the noise row, whose
 locked out_of_reach texts it reads as file paths, so it judges the rows before noise only; `make spec-table`
 gives every row's status from the run's table in its place. The noise row, the stretch rows that miss (the area,
-43,136 um2 against 30,000; `.ci/run` on a clean clone of commit 43b6238, 2026-12-26), the datasheet, the
-Pierce amplifier and those `tool:` rows stand in `signoff/pending`. Its hand-over views, the xschem symbol
-`views/bandgap.sym`, the LEF `views/bandgap.lef` and the Verilog-A model `views/bandgap.va`: `doc/views.md`. Figures and the runs that made
-them:
+43,136 um2 against 30,000; `.ci/run` on a clean clone of commit 43b6238, 2026-12-26), the Pierce amplifier and
+those `tool:` rows stand in `signoff/pending`. Its datasheet is `doc/datasheet/bandgap.md`; its hand-over views,
+the xschem symbol `views/bandgap.sym`, the LEF `views/bandgap.lef` and the Verilog-A model `views/bandgap.va`, are
+in `doc/views.md`. Figures and the runs that made them:
 `doc/bandgap.md`, `doc/mirror_pmos_cc.md`, `doc/pair_nmos.md`, `doc/pnp_array.md`, `doc/res_string.md`,
 `doc/mim_array.md`;
 the review table of the plan's findings: `doc/design_review.rst`.

@@ -3,7 +3,7 @@
 The bandgap is the cascode-mirror current-mode reference of *A CMOS Bandgap Reference Voltage Generator for a CMOS
 Active Pixel Sensor Imager* (Kim, Cho, Kim), section 2, Fig. 1 and equations (1) to (3), redrawn for sky130A's 1.8 V
 devices (architecture sections 2 and 5). It gives a reference voltage at VREF and a PTAT current at IPTAT. Its
-characteristics are in the datasheet, doc/datasheet/bandgap.md, generated from the measured tables; its xschem
+characteristics are in the datasheet, doc/datasheet/bandgap.md, which `make datasheet` generates from a run; its xschem
 symbol and Verilog-A model are in doc/views.md. This note gives the design, its sizing and layout, and the study
 behind each row, with the runs that back today's figures. Its code is `pigment_ring/blocks/bandgap.py` and
 `pigment_ring/templates/bandgap.spice.j2`, its parameters `designs/bandgap.toml`, its sign-off
@@ -616,8 +616,8 @@ Earlier measurements, whose layouts and decks are gone:
 
 ## Open
 
-In signoff/pending: the noise row, out of reach (Noise); the stretch rows mismatch_sigma, psrr_1khz and area; the
-datasheet; and the `tool:` rows of signoff's spec check, which stops at the noise row, so that signoff judges
+In signoff/pending: the noise row, out of reach (Noise); the stretch rows mismatch_sigma, psrr_1khz and area; and
+the `tool:` rows of signoff's spec check, which stops at the noise row, so that signoff judges
 neither the rows after noise (`make spec-table` reads them) nor the faults r2_scaled_1p3 and startup_deleted.
 
 Not run: IPTAT on the kit's sky130.lib.spice. The schematic figures of PTAT output IPTAT, Sizing, Noise, Headroom
