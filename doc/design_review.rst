@@ -405,6 +405,13 @@ time (/usr/bin/time).
      - res: 15 runs (5 corners x 3 temperatures) in 1.3 s wall, 4.2 core-seconds; mim: one run in 1.3 s wall, 2.0
        core-seconds (``signoff sim signoff/primitives.toml res``, ``... mim``, with the extraction)
      - within the primitives' 20 core-minutes
+   * - ``.ci/run`` whole, clean clone, empty HOME (commit bd314b6, 2026-12-26; the datasheet's generator and tests,
+       the benches' curve files)
+     - 1410 s wall, 130.3 core-minutes (7723 s user, 93 s system); pytest 93 s (646 tests); green
+     - under 45 minutes and 200 core-minutes: met
+   * - ``make datasheet`` (the iptat sweep of 15 runs at -j 8, the picture and the page; tree of 764ab48, 2026-12-26)
+     - the sweep 130 s wall, 6.9 core-minutes; the page and its 7 plots 4.9 s
+     - not in ``.ci/run``
    * - ``.ci/run`` whole, clean clone, empty HOME (commit 3a6a868, 2026-12-26; the symbol's test, the Verilog-A
        model compiled in make views, the model bench's 3 runs and its 5 rows; other jobs ran beside it)
      - 1544 s wall, 130.7 core-minutes (7749 s user, 94 s system); green
