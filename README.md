@@ -22,6 +22,12 @@ section 2, redrawn for sky130A, with a Pierce oscillator amplifier. `../shared/a
     make crossings               # the bandgap at every process corner with passives typical, high and low
     make veriloga                # views/bandgap.va, the Verilog-A model, from the extracted block's runs
 
+A new user gets the bandgap's datasheet from the first and third commands: on a clean clone of commit bd314b6
+with an empty HOME (2026-12-26, the 8-core machine), `pip install -e '.[test]'` took 6.6 s and `make bandgap` 23.1
+minutes wall, 123 core-minutes (views, the sizing report, the sign-off with its faults, the datasheet), and wrote
+doc/datasheet/bandgap.md with its plots. Without make mc's samples the page says so and its histogram takes the
+run's 40 samples. Its figures came within 0.07 % of the committed page's run at every point.
+
 They need Magic 8.3, netgen, ngspice, KLayout, xschem, OpenVAF, the sky130A kit under `$PDK_ROOT`, and
 **signoff**, the project's sign-off tool, on PATH. `.ci/run` checks them, installs the Python packages and runs `make test`.
 
