@@ -163,7 +163,9 @@ def new_figure(rows: int = 1, cols: int = 1, **kw) -> tuple[Figure, np.ndarray]:
 
 def save(fig: Figure, path: Path) -> str:
     fig.tight_layout()
-    fig.savefig(path, dpi=DPI)
+    fig.savefig(path, dpi=DPI, metadata={"Software": "python -m pigment_ring datasheet (make datasheet)",
+                                         "Description": "generated from a signoff run of signoff/bandgap.toml; "
+                                                        "doc/datasheet/bandgap.md names the run"})
     return path.name
 
 
