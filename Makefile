@@ -5,7 +5,7 @@ CONFIGS := primitives bandgap pierce
 CELL ?= bandgap
 JOBS ?= $(shell nproc)
 
-.PHONY: lef-view views check-geometry signoff spec-table test bandgap size tc-kit-lib clean pending picture mc crossings veriloga datasheet
+.PHONY: lef-view views check-geometry signoff test bandgap size tc-kit-lib clean pending picture mc crossings veriloga datasheet
 
 # Empties build/{netlists,tcl,mag,gds}, renders every netlist and draws every cell of designs/*.toml with Magic.
 views:
@@ -28,12 +28,6 @@ signoff:
 	done; \
 	echo "== verdicts"; for c in $(CONFIGS); do tail -n 1 build/signoff-$$c.out; done; exit $$status
 
-# Stand-in of the tool: row bandgap:spec:run: every row of the bandgap run's spec/table.md (the locked rows and
-# signoff/bandgap.toml's own) with signoff's status; fails on a binding row marked missed that signoff/pending does
-# not list.
-spec-table:
-	$(PYTHON) -m pigment_ring spec-table build/signoff/bandgap/spec/table.md
-
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending
 
@@ -43,7 +37,6 @@ test:
 	$(MAKE) views
 	$(MAKE) check-geometry
 	$(MAKE) signoff
-	$(MAKE) spec-table
 	$(MAKE) tc-kit-lib
 	$(MAKE) pending
 

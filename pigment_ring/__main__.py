@@ -129,11 +129,6 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--out", default=None, help="PNG to write (default build/pictures/CELL.png)")
     p.add_argument("--width", type=int, default=1600, help="PNG width in px, 200..8000 (height from the aspect)")
     p.add_argument("--gds-dir", default="build/gds")
-    t = sub.add_parser("spec-table", help="the rows of a signoff run's spec/table.md against signoff/pending")
-    t.add_argument("table", nargs="?", default="build/signoff/bandgap/spec/table.md")
-    t.add_argument("--limits", default="signoff/bandgap.limits.toml")
-    t.add_argument("--pending", default="signoff/pending")
-    t.add_argument("--config", default="signoff/bandgap.toml", help="the configuration, for its own rows")
     m = sub.add_parser("mc", help="mean, sigma and the 720..780 mV fraction of Vref over a signoff dc run's samples")
     m.add_argument("folder", nargs="?", default="build/mc/spec/dc")
     m.add_argument("--samples", type=int, default=500, help="the sample count the run must hold")
@@ -163,9 +158,6 @@ def main(argv: list[str] | None = None) -> int:
     if args.command == "mc":
         from . import mc
         return mc.run(Path(args.folder), args.samples)
-    if args.command == "spec-table":
-        from . import spec_table
-        return spec_table.run(Path(args.table), Path(args.limits), Path(args.pending), Path(args.config))
     if args.command == "wiring":
         from . import wiring
         return wiring.main(Path(args.netlist), args.nets)

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import json
 import math
+import os
 import re
 import subprocess
 import tomllib
@@ -10,7 +11,7 @@ from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import mc, spec_table, veriloga
+from . import mc, veriloga
 from .sizing import SizingError, load_bandgap
 from .veriloga import Row
 
@@ -28,11 +29,11 @@ PINS = {
     "VBIASU": ("test", "the amplifier's output, the mirrors' gates: leave it open or route it to a probe pad"),
     "VBIASL": ("test", "the cascodes' gates, the tap between R4A and R4B: leave it open or route it to a probe pad"),
 }
-SECTIONS = {"noise": "Noise"}
 IPTAT_FIGURES = (("iptat_ua", "IPTAT at 27 C", "uA"),
                  ("iptat_tc_ppm", "its temperature coefficient, (I(85 C) - I(-20 C)) / (I(27 C) x 105 C)", "ppm/C"))
 VIEWS = ("views/bandgap.sym", "views/bandgap.lef", "views/bandgap.va")
-WORDS = ("no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine", "ten")
+COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
+STATUS = re.compile(r"(not measured|met|missed)( on the schematic)?( \(stretch\))?")
 
 
 class DatasheetError(ValueError):
@@ -49,14 +50,15 @@ class Spec:
     high: float | None
     stretch: bool
     own: bool
-    attempts: int
+    records: tuple[str, ...]
 
 
 @dataclass(frozen=True)
 class Judged:
     spec: Spec
     figures: list[Row]
-    verdict: str
+    status: str
+    records: tuple[str, ...]
 
 
 def load_toml(path: Path, field: str) -> dict:
@@ -90,8 +92,12 @@ def read_specs(limits: Path, config: Path) -> tuple[list[Spec], dict]:
         low, high = bound(r, "min", path), bound(r, "max", path)
         if low is None and high is None:
             raise DatasheetError(f"limits: row {r['name']} of {path} has neither min nor max")
+        records = r.get("out_of_reach", [])
+        if not isinstance(records, list) or not all(isinstance(x, str) for x in records):
+            raise DatasheetError(f"limits: row {r['name']} of {path}: out_of_reach = {records!r}; allowed: a list "
+                                 f"of paths")
         specs.append(Spec(r["name"], r["about"], r["figure"], r["unit"], low, high, bool(r.get("stretch")), own,
-                          len(r.get("out_of_reach", []))))
+                          tuple(records)))
     names = [s.name for s in specs]
     twice = sorted({n for n in names if names.count(n) > 1})
     if twice:
@@ -123,31 +129,63 @@ def typical(figures: list[Row]) -> Row | None:
     return min(tt, key=distance) if tt else None
 
 
-def inside(spec: Spec, value: float) -> bool:
-    return (spec.low is None or value >= spec.low) and (spec.high is None or value <= spec.high)
-
-
-def judge(spec: Spec, figures: list[Row]) -> Judged:
-    if not figures:
-        return Judged(spec, figures, "missing")
-    word = "met" if all(inside(spec, f.value) for f in figures) else "missed"
-    return Judged(spec, figures, f"{word} (stretch)" if spec.stretch else word)
-
-
 def limit(spec: Spec) -> str:
     if spec.low is not None and spec.high is not None:
         return f"{spec.low:g} to {spec.high:g}"
     return f"at least {spec.low:g}" if spec.low is not None else f"at most {spec.high:g}"
 
 
-def worst(spec: Spec, figures: list[Row]) -> Row:
-    outside = [f for f in figures if not inside(spec, f.value)] or figures
-    if spec.high is not None:
-        return max(outside, key=lambda f: f.value)
-    return min(outside, key=lambda f: f.value)
+def split(line: str) -> list[str]:
+    return [c.strip().replace("\\|", "|") for c in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
 
 
-def judge_all(specs: list[Spec], values: dict[str, list[Row]], path: Path) -> list[Judged]:
+def read_table(table: Path, specs: list[Spec]) -> dict[str, str]:
+    """Signoff's status of each row, from the run's spec/table.md, by the row's name."""
+    try:
+        text = table.read_text()
+    except FileNotFoundError:
+        raise DatasheetError(f"table: {table} does not exist (a signoff run writes it)") from None
+    lines = [ln for ln in text.splitlines() if ln.strip()]
+    rule = r"\|(\s*:?-+:?\s*\|)" + f"{{{len(COLUMNS)}}}"
+    if len(lines) < 2 or tuple(split(lines[0])) != COLUMNS or not re.fullmatch(rule, lines[1].strip()):
+        raise DatasheetError(f"table: {table} does not begin with the columns {' | '.join(COLUMNS)}")
+    names = {s.about: s for s in specs}
+    if len(names) < len(specs):
+        raise DatasheetError(f"limits: two rows share an about text, by which {table} names them")
+    status: dict[str, str] = {}
+    for number, ln in enumerate(lines[2:], start=3):
+        cells = split(ln)
+        if len(cells) != len(COLUMNS):
+            raise DatasheetError(f"table: line {number} of {table} has {len(cells)} columns; allowed: "
+                                 f"{len(COLUMNS)}")
+        spec, word = names.get(cells[0]), cells[-1]
+        if spec is None:
+            raise DatasheetError(f"table: line {number} of {table} names a row that neither the limits nor the "
+                                 f"configuration holds: {cells[0]!r}")
+        m = STATUS.fullmatch(word)
+        if not m or bool(m.group(3)) != spec.stretch:
+            raise DatasheetError(f"table: line {number} of {table} gives row {spec.name} the status {word!r}; "
+                                 f"allowed: met, missed or not measured" + (", each with (stretch)" * spec.stretch))
+        if spec.name in status:
+            raise DatasheetError(f"table: {table} gives row {spec.name} twice")
+        status[spec.name] = word
+    lacking = [s.name for s in specs if s.name not in status]
+    if lacking:
+        raise DatasheetError(f"table: {table} has no line of the rows {lacking}")
+    return status
+
+
+def standing(report: dict, report_path: Path) -> set[str]:
+    """The rows that signoff's spec check records as out of reach."""
+    items = report["checks"].get("spec", {}).get("items", [])
+    if not isinstance(items, list) or not all(isinstance(i, dict) and isinstance(i.get("name"), str) for i in items):
+        raise DatasheetError(f"report: {report_path}: field 'checks.spec.items' is not a list of named items")
+    return {i["name"] for i in items if i.get("may_stand")}
+
+
+def collect(specs: list[Spec], values: dict[str, list[Row]], path: Path, status: dict[str, str],
+              table: Path, out_of_reach: set[str]) -> list[Judged]:
+    """Each row's figures from values.csv with signoff's status from the table."""
     known = {s.name for s in specs}
     strangers = sorted(set(values) - known)
     if strangers:
@@ -155,7 +193,7 @@ def judge_all(specs: list[Spec], values: dict[str, list[Row]], path: Path) -> li
                              f"configuration holds")
     out = []
     for s in specs:
-        figures = values.get(s.name, [])
+        figures, word = values.get(s.name, []), status[s.name]
         seen = set()
         for f in figures:
             if f.unit != s.unit:
@@ -164,26 +202,14 @@ def judge_all(specs: list[Spec], values: dict[str, list[Row]], path: Path) -> li
             if f.where in seen:
                 raise DatasheetError(f"values: {path}: row {s.name} has two figures at {f.where!r}")
             seen.add(f.where)
-        out.append(judge(s, figures))
+        if bool(figures) == word.startswith("not measured"):
+            raise DatasheetError(f"values: {path} holds {len(figures)} figures of row {s.name}, which {table} "
+                                 f"gives as {word!r}")
+        if s.name in out_of_reach and not (s.records and word.startswith("missed")):
+            raise DatasheetError(f"report: signoff records row {s.name} as out of reach, but {table} gives it as "
+                                 f"{word!r} and the limits name {len(s.records)} records of it")
+        out.append(Judged(s, figures, word, s.records if s.name in out_of_reach else ()))
     return out
-
-
-def check_table(judged: list[Judged], lines: list[spec_table.Line], table: Path, values: Path) -> None:
-    """Each row's verdict from values.csv must be signoff's status in spec/table.md."""
-    status = {ln.row: ln.status for ln in lines}
-    for j in judged:
-        name, theirs = j.spec.name, status.get(j.spec.name)
-        if j.verdict == "missing":
-            if theirs is not None:
-                raise DatasheetError(f"table: {table} gives row {name} as {theirs!r}, but {values} holds no figure "
-                                     f"of it")
-        elif theirs is None:
-            raise DatasheetError(f"table: {table} has no line of row {name}, whose {len(j.figures)} figures "
-                                 f"{values} holds")
-        elif theirs != j.verdict:
-            w = worst(j.spec, j.figures)
-            raise DatasheetError(f"row {name}: {values} gives {j.verdict} ({limit(j.spec)} {j.spec.unit}, worst "
-                                 f"{w.value:g} at {w.where}), but {table} says {theirs!r}")
 
 
 def read_report(path: Path) -> dict:
@@ -240,12 +266,17 @@ def cells(figures: list[Row], low: float | None, high: float | None) -> tuple[st
     return (num(min(f.value for f in figures)), num(t.value) if t else "", num(max(f.value for f in figures)))
 
 
-def verdict_cell(j: Judged) -> str:
-    if j.spec.attempts and j.verdict.startswith("missed"):
-        count = WORDS[j.spec.attempts] if j.spec.attempts < len(WORDS) else str(j.spec.attempts)
-        where = ", ".join(["doc/bandgap.md"] + ([SECTIONS[j.spec.name]] if j.spec.name in SECTIONS else []))
-        return f"{j.verdict}, out of reach ({count} recorded attempts; {where})"
-    return j.verdict
+def status_cell(j: Judged, root: Path, out: Path) -> str:
+    """Signoff's status; a row out of reach links its records, relative to the page."""
+    if not j.records:
+        return j.status
+    links = []
+    for record in j.records:
+        path = root / record
+        if not path.is_file():
+            raise DatasheetError(f"limits: row {j.spec.name}: its record {record} does not exist in {root}")
+        links.append(f"[{path.stem}]({Path(os.path.relpath(path.resolve(), out.resolve())).as_posix()})")
+    return f"{j.status}, out of reach (records: {', '.join(links)})"
 
 
 def cell(text: str) -> str:
@@ -340,22 +371,23 @@ def conditions(data: dict, limits: Path) -> list[str]:
             + " |", ""]
 
 
-def characteristics(judged: list[Judged], values: Path) -> list[str]:
+def characteristics(judged: list[Judged], values: Path, table: Path, root: Path, out: Path) -> list[str]:
     lines = ["## Electrical characteristics", "",
              f"Min and Max are the least and the greatest figure over every point the run judged ({values}); Typ "
              f"is the figure at tt, 27 C, 1.8 V, or at the row's tt point nearest to it. A row of one figure shows "
-             f"it once, under its limit. A row is met when every point is within its limit; stretch rows are the "
-             f"specification's goals beyond the binding rows, and rows marked own are the project's "
-             f"(signoff/bandgap.toml).", "",
-             "| row | conditions | Min | Typ | Max | limit | unit | verdict |", "|---|---|---|---|---|---|---|---|"]
+             f"it once, under its limit. The status is signoff's, from the run's {table}: a row is met when every "
+             f"point is within its limit, and a missed row that signoff records as out of reach links its "
+             f"records. Stretch rows are the specification's goals beyond the binding rows, and rows marked own "
+             f"are the project's (signoff/bandgap.toml).", "",
+             "| row | conditions | Min | Typ | Max | limit | unit | status |", "|---|---|---|---|---|---|---|---|"]
     for j in judged:
         low, typ, high = cells(j.figures, j.spec.low, j.spec.high)
         name = f"{j.spec.name} (own)" if j.spec.own else j.spec.name
         lines.append(f"| {name} | {cell(j.spec.about)} | {low} | {typ} | {high} | {limit(j.spec)} | "
-                     f"{j.spec.unit} | {verdict_cell(j)} |")
-    missing = [j.spec.name for j in judged if j.verdict == "missing"]
-    if missing:
-        lines += ["", f"The run holds no figure of {', '.join(missing)}: they are missing, not met."]
+                     f"{j.spec.unit} | {cell(status_cell(j, root, out))} |")
+    unmeasured = [j.spec.name for j in judged if not j.figures]
+    if unmeasured:
+        lines += ["", f"The run holds no figure of {', '.join(unmeasured)}: signoff gives them as not measured."]
     return lines + [""]
 
 
@@ -476,19 +508,15 @@ def page(run: Path, limits: Path, config: Path, mc_dir: Path | None, design: Pat
         values = veriloga.read_values(values_path)
     except veriloga.ModelError as err:
         raise DatasheetError(str(err)) from None
-    judged = judge_all(specs, values, values_path)
     table = run / "spec" / "table.md"
-    try:
-        lines = spec_table.read_table(table, spec_table.all_rows(limits, config), whole=False)
-    except spec_table.TableError as err:
-        raise DatasheetError(str(err)) from None
-    check_table(judged, lines, table, values_path)
+    status = read_table(table, specs)
     report_path = run / "report.json"
     report = read_report(report_path)
+    judged = collect(specs, values, values_path, status, table, standing(report, report_path))
     text, ports = description(design)
     parts = (header(run, report, report_path, root, run_commit, config) + text + pins(ports, design) + conditions(data, limits)
-             + characteristics(judged, values_path) + iptat(judged, run, iptat_dir) + mismatch(mc_dir) + area(root, out)
-             + views(root))
+             + characteristics(judged, values_path, table, root, out) + iptat(judged, run, iptat_dir)
+             + mismatch(mc_dir) + area(root, out) + views(root))
     out.mkdir(parents=True, exist_ok=True)
     made = plots(run, out, mc_dir if mc_dir is not None and mc_dir.exists() else None)
     return "\n".join(parts + curves(made)).rstrip() + "\n", judged, len(made)
@@ -502,7 +530,8 @@ def run(run_dir: Path, limits: Path, config: Path, mc_dir: Path | None, design: 
         print(f"datasheet: FAIL {err}")
         return 1
     (out / PAGE).write_text(text)
-    count = {v: sum(j.verdict.startswith(v) for j in judged) for v in ("met", "missed", "missing")}
+    count = {v: sum(j.status.startswith(v) for j in judged) for v in ("met", "missed", "not measured")}
+    reach = sum(bool(j.records) for j in judged)
     print(f"datasheet: {out / PAGE} written: {len(judged)} rows ({count['met']} met, {count['missed']} missed, "
-          f"{count['missing']} missing), {made} curves")
+          f"{reach} of them out of reach, {count['not measured']} not measured), {made} curves")
     return 0

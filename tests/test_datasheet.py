@@ -18,6 +18,7 @@ CONFIG = ROOT / "signoff" / "bandgap.toml"
 DESIGN = ROOT / "designs" / "bandgap.toml"
 HEADER = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|"]
 MISSED = {"noise", "mismatch_sigma", "area"}
+RECORDS = ("doc/noise/current-split.md", "doc/noise/largest-capacitor.md", "doc/noise/device-sizing.md")
 
 
 def specs():
@@ -49,24 +50,26 @@ def figures(spec):
     return [(w, spec["min"] * (1.2 + 0.001 * i)) for i, w in enumerate(wheres)]
 
 
-def make_run(tmp_path, figures_of=None, status=None, drop=()):
+def make_run(tmp_path, figures_of=None, status=None, drop=(), standing=("noise",)):
     """A run folder with values.csv, table.md and report.json; figures_of and status replace rows' figures and
-    signoff's status."""
+    signoff's status, drop leaves rows unmeasured, standing names the rows that signoff records as out of reach."""
     run = tmp_path / "run"
     (run / "spec").mkdir(parents=True)
     lines, table = ["row,where,value,unit,netlist"], list(HEADER)
     for s in specs():
+        word = "not measured" if s["name"] in drop else "missed" if s["name"] in MISSED else "met"
+        st = (status or {}).get(s["name"], f"{word} (stretch)" if s.get("stretch") else word)
+        table.append(f"| {s['about']} | x | 1 | {s['unit']} | tt | 1 | 1 | {st} |")
         if s["name"] in drop:
             continue
         figs = (figures_of or {}).get(s["name"]) or figures(s)
         lines += [f"{s['name']},\"{w}\",{v!r},{s['unit']},layout" for w, v in figs]
-        word = "missed" if s["name"] in MISSED else "met"
-        st = (status or {}).get(s["name"], f"{word} (stretch)" if s.get("stretch") else word)
-        table.append(f"| {s['about']} | x | 1 | {s['unit']} | tt | 1 | 1 | {st} |")
     (run / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
     (run / "spec" / "table.md").write_text("\n".join(table) + "\n")
+    items = [{"name": n, "status": "fail", "text": "275.2 uVrms", "pending": "out of reach", "may_stand": True}
+             for n in standing]
     report = {"version": "1.6c", "name": "bandgap", "verdict": "OPEN", "figures": {},
-              "checks": {"drc": {"status": "pass", "items": []}, "spec": {"status": "open", "items": []}}}
+              "checks": {"drc": {"status": "pass", "items": []}, "spec": {"status": "open", "items": items}}}
     (run / "report.json").write_text(json.dumps(report))
     return run
 
@@ -93,7 +96,7 @@ def generate(tmp_path, run, capsys):
 
 
 def line(page, row):
-    """Min, Typ, Max and verdict of a row of the electrical table."""
+    """Min, Typ, Max and status of a row of the electrical table."""
     for ln in page.splitlines():
         cells = [c.strip() for c in ln.strip().strip("|").split("|")]
         if cells[0] in (row, f"{row} (own)") and len(cells) == 8:
@@ -120,12 +123,12 @@ def test_every_table_value_is_the_figure_in_values_csv(tmp_path, capsys, row, ty
     code, printed, page = generate(tmp_path, run, capsys)
     assert code == 0, printed
     figs = read_csv(run)[row]
-    low, typ, high, verdict = line(page, row)
+    low, typ, high, status = line(page, row)
     assert float(low) == pytest.approx(min(figs.values()), rel=1e-4)
     assert float(typ) == pytest.approx(figs[typical], rel=1e-4)
     assert float(high) == pytest.approx(max(figs.values()), rel=1e-4)
     if row == "noise":
-        assert verdict == "missed, out of reach (three recorded attempts; doc/bandgap.md, Noise)"
+        assert status.startswith("missed, out of reach (records: ")
 
 
 @pytest.mark.parametrize("row, verdict", [("area", "missed (stretch)"), ("mismatch_sigma", "missed (stretch)")])
@@ -148,32 +151,108 @@ def test_min_typ_max_from_unequal_figures_in_either_order(tmp_path, capsys, orde
     assert line(page, "supply_current") == ("7.125", "8.25", "9.5", "met")
 
 
-@pytest.mark.parametrize("row, value, verdict", [("supply_current", 10.000001, "missed"),
-                                                 ("supply_current", 10.0, "met"),
-                                                 ("psrr_1khz", 49.99999, "missed (stretch)"),
-                                                 ("psrr_1khz", 50.0, "met (stretch)")])
-def test_a_figure_just_past_its_limit_is_missed(tmp_path, capsys, row, value, verdict):
-    figs = [("tt temp=27 vdd=1.62", 7.0 if row == "supply_current" else 55.0), ("ss temp=-20 vdd=1.98", value)]
-    run = make_run(tmp_path, {row: figs}, {row: verdict})
+@pytest.mark.parametrize("row, value, status", [("supply_current", 10.5, "met"),
+                                                ("supply_current", 7.5, "missed"),
+                                                ("psrr_1khz", 49.0, "met (stretch)"),
+                                                ("psrr_1khz", 55.0, "missed (stretch)"),
+                                                ("tc_box", 28.0, "missed on the schematic")])
+def test_the_status_is_signoffs_whatever_the_figures(tmp_path, capsys, row, value, status):
+    figs = [("tt temp=27 vdd=1.8", value), ("ss temp=-20 vdd=1.98", value + 0.5)]
+    run = make_run(tmp_path, {row: figs}, {row: status})
     code, printed, page = generate(tmp_path, run, capsys)
     assert code == 0, printed
-    assert line(page, row)[3] == verdict
+    assert line(page, row)[3] == status
 
 
-def test_a_verdict_other_than_signoffs_fails(tmp_path, capsys):
-    run = make_run(tmp_path, {"supply_current": [("tt temp=27 vdd=1.8", 10.5)]}, {"supply_current": "met"})
-    code, printed, _ = generate(tmp_path, run, capsys)
+def test_the_noise_row_out_of_reach_links_its_three_records(tmp_path, capsys):
+    run = make_run(tmp_path)
+    code, printed, page = generate(tmp_path, run, capsys)
+    assert code == 0, printed
+    status = line(page, "noise")[3]
+    links = [part.split(")")[0] for part in status.split("](")[1:]]
+    assert status.startswith("missed, out of reach (records: [current-split](")
+    assert [(tmp_path / "out" / ln).resolve() for ln in links] == [ROOT / r for r in RECORDS]
+    assert "1 of them out of reach" in printed
+    spec = next(s for s in datasheet.read_specs(LIMITS, CONFIG)[0] if s.name == "noise")
+    judged = datasheet.Judged(spec, [], "missed", spec.records)
+    assert datasheet.status_cell(judged, ROOT, ROOT / "doc" / "datasheet") == (
+        "missed, out of reach (records: [current-split](../noise/current-split.md), "
+        "[largest-capacitor](../noise/largest-capacitor.md), [device-sizing](../noise/device-sizing.md))")
+
+
+def test_a_missed_row_that_signoff_does_not_record_as_out_of_reach_is_plain_missed(tmp_path, capsys):
+    code, printed, page = generate(tmp_path, make_run(tmp_path, standing=()), capsys)
+    assert code == 0, printed
+    assert line(page, "noise")[3] == "missed"
+
+
+@pytest.mark.parametrize("standing, status, words", [
+    (("noise",), {"noise": "met"}, "as out of reach, but"),
+    (("supply_current",), {"supply_current": "missed"}, "the limits name 0 records of it"),
+])
+def test_out_of_reach_against_the_table_or_the_limits_fails(tmp_path, capsys, standing, status, words):
+    code, printed, _ = generate(tmp_path, make_run(tmp_path, status=status, standing=standing), capsys)
     assert code == 1
-    assert "row supply_current:" in printed and "gives missed" in printed and "says 'met'" in printed
+    assert printed.startswith("datasheet: FAIL report:") and words in printed
 
 
-def test_a_row_missing_from_the_run_is_missing_never_met(tmp_path, capsys):
+def test_a_row_not_measured_shows_no_figure_never_met(tmp_path, capsys):
     run = make_run(tmp_path, drop={"dvbe_slope", "model_vref"})
     code, printed, page = generate(tmp_path, run, capsys)
     assert code == 0, printed
-    assert line(page, "dvbe_slope") == ("", "", "", "missing")
-    assert line(page, "model_vref") == ("", "", "", "missing")
-    assert "2 missing" in printed
+    assert line(page, "dvbe_slope") == ("", "", "", "not measured")
+    assert line(page, "model_vref") == ("", "", "", "not measured")
+    assert "2 not measured" in printed
+
+
+@pytest.mark.parametrize("status, drop", [({"dvbe_slope": "met"}, {"dvbe_slope"}),
+                                          ({"dvbe_slope": "not measured"}, ())])
+def test_figures_against_a_status_of_not_measured_fail(tmp_path, capsys, status, drop):
+    code, printed, _ = generate(tmp_path, make_run(tmp_path, status=status, drop=drop), capsys)
+    assert code == 1
+    assert printed.startswith("datasheet: FAIL values:") and "figures of row dvbe_slope" in printed
+
+
+@pytest.mark.parametrize("case, words", [
+    ("absent", "table.md does not exist"),
+    ("header", "does not begin with the columns"),
+    ("rule", "does not begin with the columns"),
+    ("columns", "has 7 columns; allowed: 8"),
+    ("stranger", "names a row that neither the limits nor the configuration holds"),
+    ("status", "gives row supply_current the status 'passed'"),
+    ("stretch", "gives row area the status 'missed'"),
+    ("twice", "gives row noise twice"),
+    ("lacking", "has no line of the rows ['supply_current']"),
+])
+def test_a_missing_or_garbled_table_fails(tmp_path, capsys, case, words):
+    about = {s["name"]: s["about"] for s in specs()}
+    run = make_run(tmp_path, status={"status": {"supply_current": "passed"}, "stretch": {"area": "missed"}}.get(case))
+    table = run / "spec" / "table.md"
+    lines = table.read_text().splitlines()
+    if case == "absent":
+        table.unlink()
+    elif case == "header":
+        table.write_text("\n".join([lines[0].replace("| Worst |", "| Value |")] + lines[1:]) + "\n")
+    elif case == "rule":
+        table.write_text("\n".join(lines[:1] + lines[2:]) + "\n")
+    elif case == "columns":
+        table.write_text("\n".join(lines + [f"| {about['noise']} | x | 1 | uVrms | tt | 1 | missed |"]) + "\n")
+    elif case == "stranger":
+        table.write_text("\n".join(lines + ["| a row of another block | x | 1 | u | tt | 1 | 1 | met |"]) + "\n")
+    elif case == "twice":
+        table.write_text("\n".join(lines + [f"| {about['noise']} | x | 1 | uVrms | tt | 1 | 1 | missed |"]) + "\n")
+    elif case == "lacking":
+        table.write_text("\n".join(ln for ln in lines if f"| {about['supply_current']} |" not in ln) + "\n")
+    code, printed, _ = generate(tmp_path, run, capsys)
+    assert code == 1
+    assert printed.startswith("datasheet: FAIL table:") and words in printed, printed
+
+
+def test_the_committed_run_table_reads_whole():
+    """doc/datasheet/run/table.md, as signoff wrote it, against the limits and the configuration."""
+    status = datasheet.read_table(ROOT / "doc" / "datasheet" / "run" / "table.md",
+                                  datasheet.read_specs(LIMITS, CONFIG)[0])
+    assert len(status) == len(specs()) and status["noise"] == "missed" and status["area"] == "missed (stretch)"
 
 
 @pytest.mark.parametrize("case, words", [
@@ -184,6 +263,7 @@ def test_a_row_missing_from_the_run_is_missing_never_met(tmp_path, capsys):
     ("report absent", "report.json does not exist"),
     ("report json", "report.json is not JSON"),
     ("report checks", "report.json has no field 'checks'"),
+    ("report items", "field 'checks.spec.items' is not a list of named items"),
 ])
 def test_a_missing_or_garbled_input_fails(tmp_path, capsys, case, words):
     run = make_run(tmp_path)
@@ -201,6 +281,9 @@ def test_a_missing_or_garbled_input_fails(tmp_path, capsys, case, words):
         report.unlink()
     elif case == "report json":
         report.write_text("{\"name\": ")
+    elif case == "report items":
+        report.write_text(json.dumps({"name": "bandgap", "verdict": "OPEN",
+                                      "checks": {"spec": {"status": "open", "items": {"noise": "fail"}}}}))
     else:
         report.write_text(json.dumps({"name": "bandgap", "verdict": "OPEN"}))
     code, printed, _ = generate(tmp_path, run, capsys)

@@ -17,7 +17,6 @@ section 2, redrawn for sky130A, with a Pierce oscillator amplifier. `../shared/a
     make tc-kit-lib              # the bandgap's TC on the kit's sky130.lib.spice (stand-in of own:res-xhigh-po-tc)
     make picture CELL=pnp_array  # a PNG of build/gds/CELL.gds in the kit's colours: build/pictures/CELL.png
     make lef-view                # copies the bandgap's LEF (written by make views) to views/, to be committed
-    make spec-table              # the bandgap run's rows with signoff's status, against signoff/pending
     make mc                      # 500 mismatch samples of the extracted bandgap at tt: mean, sigma, 720..780 mV share
     make crossings               # the bandgap at every process corner with passives typical, high and low
     make veriloga                # views/bandgap.va, the Verilog-A model, from the extracted block's runs
@@ -73,9 +72,9 @@ child a subcell placed by the module's floorplan, the MOS children inside four s
 routed on metal3 and metal4 over the children, the filter MIM over the folded resistor string; `make picture`
 draws its PNG. `signoff run signoff/bandgap.toml` passes its drc (Magic and KLayout), lvs, LEF and pex
 (parasitics rc, 8,774 wiring resistors) and simulates every row on the extracted netlist: every binding row is
-met at every point but noise, which is out of reach by analysis. Its spec check stops at the noise row, whose
-locked out_of_reach texts it reads as file paths, so it judges the rows before noise only; `make spec-table`
-gives every row's status from the run's table in its place. The noise row, the stretch rows that miss (the area,
+met at every point but noise, which is out of reach by analysis. Its spec check judges every row: it prints the
+noise row as unmet and recorded as out of reach, with its three records in `doc/noise/`: `current-split.md`,
+`largest-capacitor.md` and `device-sizing.md`. The noise row, the stretch rows that miss (the area,
 43,136 um2 against 30,000; `.ci/run` on a clean clone of commit 43b6238, 2026-12-26), the Pierce amplifier and
 those `tool:` rows stand in `signoff/pending`. Its datasheet is `doc/datasheet/bandgap.md`; its hand-over views,
 the xschem symbol `views/bandgap.sym`, the LEF `views/bandgap.lef` and the Verilog-A model `views/bandgap.va`, are
@@ -128,7 +127,7 @@ the signoff run 9.0 s (drc, lvs and pex pass; 1,114.5 um2).
     pigment_ring/ primitives/, blocks/ (the bandgap; layout.py: floorplan checks, via stacks and the router),
                   templates/, checks/geometry.py, sizing.py (make size, make tc-kit-lib), magic.py (Tcl writing
                   and the batch runner), picture.py (make picture), wiring.py (a net's extracted R and C),
-                  spec_table.py (make spec-table), spice.py, designs.py, __main__.py
+                  spice.py, designs.py, __main__.py
     benches/      ngspice decks and bench scripts (benches/primitives/, benches/bandgap/, benches/review/)
     signoff/      configurations, the locked limits copies, pending
     views/        committed hand-over views: bandgap.lef
