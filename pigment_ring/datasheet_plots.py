@@ -161,6 +161,15 @@ def new_figure(rows: int = 1, cols: int = 1, **kw) -> tuple[Figure, np.ndarray]:
     return fig, axes.ravel()
 
 
+def dress(ax, x: str, y: str, heading: str, **legend) -> None:
+    """An axes' labels, title and legend, the legend drawn with the keywords given (x "" leaves the x axis
+    unlabelled)."""
+    ax.set_xlabel(x)
+    ax.set_ylabel(y)
+    ax.set_title(heading)
+    ax.legend(**legend)
+
+
 def save(fig: Figure, path: Path) -> str:
     fig.tight_layout()
     fig.savefig(path, dpi=DPI, metadata={"Software": "python -m pigment_ring datasheet (make datasheet)",
@@ -174,10 +183,7 @@ def plot_temp(spec: Path, out: Path) -> tuple[str, str]:
     for corner in CORNERS:
         d = read_curve(spec / "temp" / folder_of(f"{corner} vdd=1.8") / "curve_vref_temp.txt", ("t", "vr"))
         ax.plot(d[:, 0], d[:, 1] * 1e3, marker=".", label=corner)
-    ax.set_xlabel("Temperature (C)")
-    ax.set_ylabel("Vref (mV)")
-    ax.set_title("Vref against temperature, VDD 1.8 V")
-    ax.legend(title="corner")
+    dress(ax, "Temperature (C)", "Vref (mV)", "Vref against temperature, VDD 1.8 V", title="corner")
     return save(fig, out / "vref_temp.png"), (
         f"Vref against temperature from {d[:, 0].min():g} to {d[:, 0].max():g} C at the five process corners, "
         "VDD 1.8 V.")
@@ -189,10 +195,7 @@ def plot_line(spec: Path, out: Path) -> tuple[str, str]:
     for temp in TEMPS:
         d = read_curve(spec / "line" / folder_of(f"tt temp={temp}") / "curve_vref_vdd.txt", ("v-sweep", "vr"))
         ax.plot(d[:, 0], d[:, 1] * 1e3, label=f"{temp} C")
-    ax.set_xlabel("VDD (V)")
-    ax.set_ylabel("Vref (mV)")
-    ax.set_title("Vref against VDD at tt")
-    ax.legend()
+    dress(ax, "VDD (V)", "Vref (mV)", "Vref against VDD at tt")
     return save(fig, out / "vref_vdd.png"), (
         f"Vref against VDD at tt and {', '.join(str(t) for t in TEMPS[:-1])} and {TEMPS[-1]} C, swept from "
         f"{d[:, 0].max():.2f} V down to {d[:, 0].min():.2f} V; the shaded band is the supply range "
@@ -234,10 +237,7 @@ def plot_psrr(spec: Path, out: Path, values: dict, csv_path: Path) -> tuple[str,
             raise PlotError(f"{spec / 'ac' / folder_of(where) / 'curve_psrr.txt'}: a gain of 0 or less")
         ax.semilogx(d[:, 0], -20 * np.log10(d[:, 1]), label=label(where) + " (least at 1 kHz)" * (where == worst))
     ax.axvline(1e3, color="grey", linestyle=":", label="1 kHz")
-    ax.set_xlabel("Frequency (Hz)")
-    ax.set_ylabel("PSRR (dB)")
-    ax.set_title("Rejection of VDD ripple at Vref")
-    ax.legend()
+    dress(ax, "Frequency (Hz)", "PSRR (dB)", "Rejection of VDD ripple at Vref")
     vdds = " and ".join(w.split("vdd=")[-1] for w in typical)
     return save(fig, out / "psrr.png"), (
         f"PSRR against frequency at tt, 27 C, VDD {vdds} V (the ac bench's points), and at the point of least "
@@ -290,11 +290,8 @@ def plot_mc(spec: Path, out: Path, folder: Path | None) -> tuple[str, str]:
     ax.hist(list(samples.values()), bins=max(8, round(s.n ** 0.5)), color="tab:blue",
             edgecolor="white", label=f"{s.n} samples\nmean {s.mean_mv:.2f} mV\nsigma {s.sigma_mv:.2f} mV")
     ax.axvline(s.mean_mv, color="black", linewidth=1)
-    ax.set_xlabel("Vref (mV)")
-    ax.set_ylabel("Samples")
     ax.yaxis.set_major_locator(MaxNLocator(integer=True))
-    ax.set_title(f"Vref over mismatch at {where}")
-    ax.legend()
+    dress(ax, "Vref (mV)", "Samples", f"Vref over mismatch at {where}")
     source = "the signoff run's own samples" if own else f"make mc's samples, {folder}"
     return save(fig, out / "mc_vref.png"), (
         f"Vref over {s.n} mismatch samples at {where} ({source}): mean {s.mean_mv:.2f} mV, sigma "
@@ -322,11 +319,9 @@ def plot_loop(spec: Path, out: Path, values: dict, csv_path: Path) -> tuple[str,
     phase.set_ylim(max(lowest, PHASE_FLOOR) - 10, 30)
     floor = f", drawn down to {PHASE_FLOOR} deg" if lowest < PHASE_FLOOR else ""
     phase.yaxis.set_major_locator(MultipleLocator(90))
-    mag.set_ylabel("|T| (dB)")
+    dress(mag, "", "|T| (dB)", "Return ratio of each loop at its least phase margin", loc="lower left")
     phase.set_ylabel("Phase of T (deg)")
     phase.set_xlabel("Frequency (Hz)")
-    mag.set_title("Return ratio of each loop at its least phase margin")
-    mag.legend(loc="lower left")
     return save(fig, out / "loop_gain.png"), (
         f"Return ratio T (Tian's injection) of {' and of '.join(said)}: magnitude with the 0 dB line, and phase "
         f"with the -180 deg line{floor}.")

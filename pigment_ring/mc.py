@@ -1,13 +1,13 @@
 """Monte Carlo summary of the bandgap's Vref."""
 from __future__ import annotations
 
-import math
 import re
 import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-FIGURE = re.compile(r"^vref_mv = (\S+)\s*$", re.M)
+from .spice import FIGURE, FigureError, figures
+
 SAMPLE = re.compile(r"_sample_(\d+)$")
 WINDOW_MV = (720.0, 780.0)
 
@@ -46,16 +46,14 @@ def read_samples(folder: Path) -> dict[int, float]:
         log = run / "run.log"
         if not log.is_file():
             raise McError(f"sample {m.group(1)}: {log} does not exist")
-        found = FIGURE.findall(log.read_text())
-        if len(found) != 1:
-            raise McError(f"sample {m.group(1)}: {log} prints vref_mv {len(found)} times; allowed: once")
+        text = log.read_text()
+        times = [name for name, _ in FIGURE.findall(text)].count("vref_mv")
+        if times != 1:
+            raise McError(f"sample {m.group(1)}: {log} prints vref_mv {times} times; allowed: once")
         try:
-            value = float(found[0])
-        except ValueError:
-            raise McError(f"sample {m.group(1)}: vref_mv = {found[0]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise McError(f"sample {m.group(1)}: vref_mv = {value} is not finite")
-        values[int(m.group(1))] = value
+            values[int(m.group(1))] = figures(text, ("vref_mv",), str(log))["vref_mv"]
+        except FigureError as err:
+            raise McError(f"sample {m.group(1)}: {err}") from None
     return values
 
 

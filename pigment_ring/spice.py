@@ -1,14 +1,22 @@
-"""Jinja2 rendering of the primitives' SPICE templates (pigment_ring/templates/*.spice.j2)."""
+"""Jinja2 rendering of the primitives' SPICE templates (pigment_ring/templates/*.spice.j2), and log figures."""
 from __future__ import annotations
 
+import math
+import re
 from pathlib import Path
+from typing import Iterable
 
 import jinja2
 
 TEMPLATES = Path(__file__).parent / "templates"
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$", re.M)
 
 _env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined,
                           trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+
+
+class FigureError(ValueError):
+    """A log that does not print a figure asked for as a finite number."""
 
 
 def render(template: str, **values) -> str:
@@ -39,3 +47,27 @@ def device_lines(netlist: str, cell: str) -> list[str]:
         elif inside and words[0][0].upper() == "X":
             out.append(line.strip())
     return out
+
+
+def figures(text: str, names: Iterable[str], source: str = "the log") -> dict[str, float]:
+    """The named figures of a log's `name = number` lines (ngspice's print, a bench's own); a name printed twice
+    takes its last value. Source names the log in messages."""
+    found = dict(FIGURE.findall(text))
+    out = {}
+    for name in names:
+        if name not in found:
+            raise FigureError(f"{source} prints no {name}")
+        try:
+            out[name] = float(found[name])
+        except ValueError:
+            raise FigureError(f"{source}: {name} = {found[name]!r} is not a number") from None
+        if not math.isfinite(out[name]):
+            raise FigureError(f"{source}: {name} = {found[name]!r} is not finite")
+    return out
+
+
+def read_figures(log: Path, names: Iterable[str]) -> dict[str, float]:
+    """figures() of a log file, the file named in every message."""
+    if not log.is_file():
+        raise FigureError(f"{log} does not exist")
+    return figures(log.read_text(), names, str(log))

@@ -9,9 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
+from .spice import FigureError, read_figures
+
 T0_C = 27.0
 VDD0 = 1.8
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$", re.M)
 POINT = re.compile(r"^tt_temp_(-?[\d.]+)_vdd_([\d.]+)$")
 # the sign-off rows the model's header states: the worst is the greatest, or with "min" the least
 WORST = {"vref_typical": "both", "supply_current": "max", "tc_box": "max", "line_regulation": "max",
@@ -74,18 +75,10 @@ def worst(rows: dict[str, list[Row]], name: str) -> Row:
 
 
 def read_log(log: Path, names: tuple[str, ...]) -> dict[str, float]:
-    if not log.is_file():
-        raise ModelError(f"runs: {log} does not exist")
-    found = dict(FIGURE.findall(log.read_text()))
-    out = {}
-    for name in names:
-        if name not in found:
-            raise ModelError(f"runs: {log} prints no {name}")
-        try:
-            out[name] = float(found[name])
-        except ValueError:
-            raise ModelError(f"runs: {log}: {name} = {found[name]!r} is not a number") from None
-    return out
+    try:
+        return read_figures(log, names)
+    except FigureError as err:
+        raise ModelError(f"runs: {err}") from None
 
 
 def read_dc(folder: Path) -> list[tuple[float, float, float, float]]:

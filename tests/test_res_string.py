@@ -1,14 +1,21 @@
 """res_string: parameter validation just past each limit, the interdigitated row's centroids, the series links
 and their tracks, the template; the folded string (rows): its split, its 2-D centroids, its series chains; the ratio arithmetic of benches/primitives/res.sp on made-up resistors; and the
-kit's resistor temperature coefficient (stand-in of the tool: row own:res-xhigh-po-tc). ngspice must be on PATH:
-without it these fail, they never skip."""
+kit's resistor temperature coefficient (stand-in of the tool: row own:res-xhigh-po-tc); the lowered bottom-left
+dummy and the bandgap string's substrate nodes in Magic's extraction (marker `magic`). ngspice and magic must be on
+PATH: without them these fail, they never skip."""
 import os
+import re
+import resource
+import subprocess
+from collections import Counter
+from pathlib import Path
 
 import pytest
 
 from bench_lines import marked_lines, run_ngspice
+from pigment_ring import designs, magic
 from pigment_ring.primitives import ResString
-from pigment_ring.primitives.res_string import fold_shares
+from pigment_ring.primitives.res_string import DROP, fold_shares
 
 BANDGAP = dict(w=1.41, l=3.75, resistors=("R1", "R2", "R3", "R4A", "R4B", "R5"), segments=(109, 24, 218, 32, 36, 20))
 FOLDED = dict(w=1.41, l=3.75, resistors=("R1", "R2", "R3", "R4A", "R4B", "R5"), segments=(5, 4, 10, 2, 6, 2), rows=3)
@@ -256,3 +263,114 @@ def test_a_ringless_string_keeps_its_box_and_ties_its_dummies_to_a_frame():
     assert "paint mcon" in ringed.body() and "paint mcon" not in ringless.body()
     with pytest.raises(ValueError, match=r"^ring: 'yes'; allowed: true"):
         ResString(ring="yes")
+
+
+# ---- the lowered bottom-left dummy ------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", [FOLDED, dict(FOLDED, ring=False), dict(FOLDED, ring="nwell"), dict(BANDGAP, rows=3),
+                                  dict(BANDGAP, rows=9), dict(resistors=("R1",), segments=(1,), rows=3)],
+                         ids=["folded", "folded_ringless", "folded_nwell", "bandgap_rows3", "bandgap_rows9",
+                              "one_segment_rows3"])
+def test_the_lowered_segment_is_the_bottom_left_dummy(cell):
+    """Every row begins with a dummy, so no parameter set puts a resistor at the bottom left: the one segment drawn
+    DROP lower is the dummy RD1 (column 0, row 0, both heads on SUB), the rest of the row at its own height."""
+    s = ResString(**cell)
+    first = s.segment_list[0]
+    assert (first.inst, first.resistor, first.col, first.row, first.bottom, first.top) == ("RD1", "D", 0, 0, "SUB",
+                                                                                           "SUB")
+    call = f"magic::gencell sky130::{s.device} x{{}} w {s.w} l {s.l} m 1 nx {{}} guard 0"
+    assert s.row_cells(0, "x") == [f"box 0.000um {-DROP:.3f}um 0.000um {-DROP:.3f}um", call.format("_first", 1),
+                                   f"box {s.pitch:.3f}um 0.000um {s.pitch:.3f}um 0.000um",
+                                   call.format("", s.columns - 1)]
+    assert sum("_first " in ln for ln in s.body()) == 1
+
+
+def test_a_resistor_at_the_bottom_left_is_not_lowered():
+    """The rule on a pattern that no parameter set gives (the string's cached pattern replaced, R3 swapped into
+    the bottom-left place): the resistor segment is drawn with its row, nothing lower."""
+    s = ResString(**FOLDED)
+    patterns = [list(p) for p in ResString(**FOLDED).row_patterns]
+    assert patterns[0][:3] == ["D", "D", "R3"]
+    patterns[0][0], patterns[0][2] = "R3", "D"
+    s.__dict__["row_patterns"] = patterns
+    assert s.row_cells(0, "x") == ["box 0.000um 0.000um 0.000um 0.000um",
+                                   f"magic::gencell sky130::{s.device} x w {s.w} l {s.l} m 1 nx {s.columns} guard 0"]
+    assert s.segment_list[0].resistor == "R3"
+    assert not any("_first" in ln for ln in s.body())
+
+
+# ---- the bandgap string's substrate nodes in Magic's extraction ---------------------------------------------
+
+EXTRACT = """crashbackups stop
+drc off
+if {[catch {
+gds read gds/CELL.gds
+load CELL
+flatten flat
+load flat
+select top cell
+expand
+extract do local
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+extresist simplify off
+port makeall
+extract all
+extresist threshold 0
+extresist tolerance 1e-6
+extresist all
+ext2spice extresist on
+ext2spice -o flat.spice
+} err]} {
+    puts stderr "Tcl error: $err"
+    exit 3
+}
+puts "substrate test: extracted"
+quit -noprompt
+"""
+
+
+def substrate_nets(spice: str) -> Counter:
+    """The res_xhigh_po devices of an extracted netlist by the net on their third (substrate) terminal."""
+    nets = Counter()
+    for line in spice.replace("\n+", " ").splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx" and any("res_xhigh_po" in w for w in words):
+            nets[words[3]] += 1
+    return nets
+
+
+def test_substrate_nets_count_each_third_terminal():
+    spice = ("X0 a b SUB.t1 sky130_fd_pr__res_xhigh_po_1p41 l=3.75\nX1 c d\n+ SUB.t0 sky130_fd_pr__res_xhigh_po_1p41 "
+             "l=3.75\nX2 e f SUB.t1 sky130_fd_pr__res_xhigh_po_1p41 l=3.75\nX3 g h SUB.t9 sky130_fd_pr__nfet_01v8\n"
+             "R0 SUB.t0 SUB.t1 0.5\n")
+    assert substrate_nets(spice) == Counter({"SUB.t1": 2, "SUB.t0": 1})
+
+
+@pytest.mark.magic
+def test_the_bandgap_string_extracts_to_four_substrate_nodes(root, tmp_path):
+    """bandgap_res as designs/bandgap.toml draws it, flattened and extracted with resistance (extresist) as
+    signoff's pex does: its res_xhigh_po devices' substrate terminals lie on 4 nets (151, one a column, with
+    the bottom-left dummy in its row). Two Magic runs, about 6 s."""
+    cell = next(c for c in designs.load(root / "designs" / "bandgap.toml") if c.name == "bandgap_res")
+    for d in ("gds", "mag"):
+        (tmp_path / d).mkdir()
+    draw = tmp_path / "draw.tcl"
+    draw.write_text(magic.script(cell.name, cell.body(), gds_dir="gds", mag_dir="mag"))
+    job = magic.Job(cell.name, draw, [Path(f"gds/{cell.name}.gds")])
+    assert magic.run_one(job, tmp_path, tmp_path / "draw") == []
+    extract = tmp_path / "extract.tcl"
+    extract.write_text(EXTRACT.replace("CELL", cell.name))
+    proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magic.magicrc()), str(extract)],
+                          cwd=tmp_path, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                          preexec_fn=lambda: resource.setrlimit(resource.RLIMIT_NOFILE, (1024, 1024)))
+    said = proc.stdout[-2000:] + proc.stderr[-2000:]
+    assert proc.returncode == 0 and "substrate test: extracted" in proc.stdout, said
+    refused = [ln for ln in proc.stdout.splitlines() if re.search(r"(?i)\berror\b|unknown|usage", ln)]
+    assert not refused, refused
+    assert (tmp_path / "flat.res.ext").is_file() and (tmp_path / "flat.spice").is_file(), said
+    nets = substrate_nets((tmp_path / "flat.spice").read_text())
+    assert sum(nets.values()) == sum(cell.segments) + cell.dummy_count, nets
+    assert len(nets) == 4, sorted(nets.items())

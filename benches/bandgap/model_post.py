@@ -2,9 +2,11 @@
 from __future__ import annotations
 
 import os
-import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from pigment_ring.spice import FigureError, figures  # noqa: E402
 
 PAIRS = {"vref": ("vref_mv", "vref_model_mv"), "idd": ("idd_ua", "idd_model_ua"),
          "iptat": ("iptat_ua", "iptat_model_ua"), "psrr": ("psrr_1khz_db", "psrr_model_1khz_db"),
@@ -18,17 +20,10 @@ class PostError(Exception):
 
 
 def read(text: str) -> dict[str, float]:
-    found = dict(re.findall(r"^(\w+) = (\S+)\s*$", text, re.M))
-    out = {}
-    for block, model in PAIRS.values():
-        for name in (block, model):
-            if name not in found:
-                raise PostError(f"run.log prints no {name}")
-            try:
-                out[name] = float(found[name])
-            except ValueError:
-                raise PostError(f"run.log: {name} = {found[name]!r} is not a number") from None
-    return out
+    try:
+        return figures(text, [name for pair in PAIRS.values() for name in pair], "run.log")
+    except FigureError as err:
+        raise PostError(str(err)) from None
 
 
 def errors(v: dict[str, float]) -> dict[str, float]:

@@ -358,11 +358,11 @@ class ResString:
         return render("res_string.spice.j2", cell=self)
 
     def row_cells(self, row: int, name: str) -> list[str]:
-        """One row of segments by the kit's generator; a folded string's bottom row has its first segment (a dummy)
-        drawn by a call of its own, DROP lower."""
+        """One row of segments by the kit's generator; a folded string's bottom row has its first segment, where
+        that is a dummy, drawn by a call of its own, DROP lower."""
         y = self.row_y(row)
         call = f"magic::gencell sky130::{self.device} {{}} w {self.w} l {self.l} m 1 nx {{}} guard 0"
-        if row or self.rows == 1:
+        if row or self.rows == 1 or self.row_patterns[0][0] != DUMMY:
             return [magic.box(0, y, 0, y), call.format(name, self.columns)]
         return [magic.box(0, y - DROP, 0, y - DROP), call.format(name + "_first", 1),
                 magic.box(self.pitch, y, self.pitch, y), call.format(name, self.columns - 1)]
