@@ -1,7 +1,4 @@
-"""Reading the parameter sets in designs/*.toml into primitives (architecture section 3) and blocks (section 5).
-
-A table with `primitive = "KIND"` is one primitive cell; a table with `block = "KIND"` is one block, whose
-children are named by role (`pnp = "bandgap_pnp"`) as cells of the same file."""
+"""Reading the parameter sets in designs/*.toml into primitives and blocks."""
 from __future__ import annotations
 
 import dataclasses
@@ -24,7 +21,9 @@ def load(path: Path) -> list:
 
 
 def from_tables(data: dict, path: Path) -> list:
-    """Every cell of one design file's tables (path names the file in messages)."""
+    """Every cell of one design file's tables (path names the file in messages). A table with `primitive = "KIND"`
+    is one primitive cell; a table with `block = "KIND"` is one block, whose children are named by role
+    (`pnp = "bandgap_pnp"`) as cells of the same file."""
     cells, blocks = [], []
     for name, table in data.items():
         if not isinstance(table, dict):

@@ -1,17 +1,4 @@
-"""Magic 8.3 Tcl writing and the batch runner of `make views`.
-
-Each cell's Tcl script draws one cell with Magic's sky130 device generators (magic::gencell) and Magic's own
-painting and via procedures, labels its ports on metal in the top cell, and writes build/mag/CELL.mag and
-build/gds/CELL.gds. The runner starts one `magic -dnull -noconsole` process a cell, as many at once as cores,
-each in its own run folder, children before the cells that place them. It fails a cell (design review DR6) on:
-- any line on Magic's stderr (the generators clamp an out-of-range size with only a stderr line and exit 0);
-- any stdout line that says error or warning;
-- a Tcl error (the script body runs inside `catch` and exits 3);
-- a non-zero exit, or a run that never printed its end marker;
-- an output file that this run did not write (missing, or older than the run's start).
-Magic runs under `ulimit -n 1024`, which removes its one start-up warning (RLIMIT_NOFILE), so every warning left
-means something.
-"""
+"""Magic 8.3 Tcl writing and the batch runner of `make views`."""
 from __future__ import annotations
 
 import os
@@ -173,6 +160,7 @@ class Job:
 
 
 def _limit_files():
+    # Cap open files at 1024: Magic then drops its one start-up warning (RLIMIT_NOFILE), so every warning left counts
     resource.setrlimit(resource.RLIMIT_NOFILE, (1024, 1024))
 
 
@@ -189,6 +177,7 @@ def run_one(job: Job, root: Path, run_dir: Path) -> list[str]:
         return [f"{job.cell}: magic is not on PATH"]
     (run_dir / "magic.stdout").write_text(proc.stdout)
     (run_dir / "magic.stderr").write_text(proc.stderr)
+    # Fail on any stderr line: the kit's generators clamp an out-of-range size with only a stderr line and exit 0
     findings = [f"{job.cell}: stderr: {line}" for line in proc.stderr.splitlines() if line.strip()]
     findings += [f"{job.cell}: stdout: {line}" for line in proc.stdout.splitlines() if ERROR_WORDS.search(line)]
     if proc.returncode != 0:

@@ -1,10 +1,4 @@
-"""A picture of a cell's layout: `python -m pigment_ring picture CELL` (make picture CELL=...).
-
-It loads the cell's GDS (build/gds/CELL.gds) in KLayout's standalone LayoutView (klayout.lay, no window),
-loads the kit's layer properties $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp, shows every hierarchy
-level, zooms to fit and saves a PNG WIDTH px wide, its height from the cell's bounding box (width x h / w).
-Each refusal raises PictureError naming the field and its value; nothing falls back to a default.
-"""
+"""A picture of a cell's layout: `python -m pigment_ring picture CELL` (make picture CELL=...)."""
 from __future__ import annotations
 
 import os

@@ -1,31 +1,4 @@
-"""The k and N sizing of the bandgap (architecture section 2, Sizing; design review DR1; review 2, N3).
-
-A CMOS Bandgap Reference Voltage Generator for a CMOS Active Pixel Sensor Imager (Kim, Cho, Kim), section 2,
-equations (1) to (3): dVBE = VT ln(kN), I1 = dVBE / R2, I2 = VBE1 / R3 with R3 = k R1, and
-Vref = k I R4 = (VBE1 / R1 + VT k ln(kN) / R2) R4.
-
-`python -m pigment_ring size` (`make size`):
-1. R2 = VT ln(kN) / I1 at 27 C (i1_ua of designs/bandgap.toml), in segments of the string's res_xhigh_po (one
-   segment simulated at tt, 27 C on the kit's sky130.lib.spice), rounded first: to a whole, even count of at least
-   12 (even, so that the string's one odd count, which its common-centroid row allows, is left to R1 or R4A).
-2. One schematic `.dc temp` (-20 to 85 C, 1 C steps) of the core loop on each model set, the specification's
-   sky130.lib.spice and signoff's libs.tech/combined: an ideal amplifier (Vb = Va), Q1 fed k times the current of R2
-   and Q2, R2 as its segments of the kit's model, so that Q1's VBE is taken at its real, resistor-set current
-   (Q1 carries k I1 whatever R1 is, since R3 = k R1). It gives VBE1(T) and dVBE(T).
-3. With every resistor made of the same segment, equation (3) reads Vref(T) = (n4 / n1) VBE1(T) + k (n4 / n2)
-   dVBE(T) for n1, n2, n4 segments. For each R1 count the box TC on each set; the window of counts whose box TC
-   is within 40 ppm/C (tc_box) on both sets. R3 = k R1.
-4. For each count of the window and one past each end: R4 for vref_target_mv at 27 C on sky130.lib.spice, split
-   into R4A + R4B at the VBIASL tap (vbiasl_target_mv), with at most one odd count in the string; then the
-   counts simulated: the ideal-amplifier core with every resistor as its segments (Vref and box TC), and the
-   block's own schematic (benches/bandgap/dc.sp at 27 C and temp.sp; tt, 1.8 V), on both sets.
-5. The count whose block has the lowest worse box TC of the two sets is chosen.
-6. It refuses (writes nothing, exits 1) when the chosen counts' simulated box TC at tt (core or block) exceeds
-   20 ppm/C on either set; otherwise it writes the counts into designs/bandgap.toml, saying which command wrote
-   them.
-It prints the hand prediction of Vref (equation 3 with VT ln(kN), the rounded counts and VBE1 of the sweep) beside
-ngspice's for the block's schematic and their difference, and the hand and simulated box TC on both model sets.
-"""
+"""The k and N sizing of the bandgap: `python -m pigment_ring size` (make size)."""
 from __future__ import annotations
 
 import dataclasses
@@ -46,7 +19,7 @@ from .spice import render
 K_BOLTZMANN = 1.380649e-23
 Q_ELECTRON = 1.602176634e-19
 TC_ROW_MAX = 40.0            # ppm/C, the locked row tc_box
-TC_WRITE_MAX = 20.0          # ppm/C at tt: above this on either model set the sizing writes nothing (DR1)
+TC_WRITE_MAX = 20.0          # ppm/C at tt: above this on either model set the sizing writes nothing
 SPAN_C = 105.0               # -20 to 85 C
 MODEL_SETS = {
     "sky130.lib.spice": "libs.tech/ngspice/sky130.lib.spice",
@@ -88,7 +61,8 @@ def box_tc_ppm(temps: list[float], values: list[float]) -> float:
 
 
 def r2_segments(i1_ua: float, k: int, n: int, r_segment: float) -> tuple[float, int]:
-    """R2 = VT ln(kN) / I1 at 27 C in ohms, and its count rounded to the nearest even whole number >= 12."""
+    """R2 = VT ln(kN) / I1 at 27 C in ohms, and its count rounded to the nearest even whole number >= 12 (even, so
+    that the string's one odd count, which its common-centroid row allows, is left to R1 or R4A)."""
     r2 = thermal_voltage(27.0) * math.log(k * n) / (i1_ua * 1e-6)
     count = max(R2_MIN_SEGMENTS, 2 * round(r2 / r_segment / 2))
     return r2, count
@@ -300,6 +274,8 @@ def core_deck(bandgap: Bandgap, model_set: str, out: str, n2: int, counts: dict[
 
 
 def sweep(run_dir: Path, bandgap: Bandgap, model_set: str, n2: int) -> Sweep:
+    """The core's `.dc temp` with an ideal amplifier, Q1 fed k times the current of R2 and Q2, so that Q1's VBE is
+    taken at its real, resistor-set current (Q1 carries k I1 whatever R1 is, since R3 = k R1)."""
     folder = run_dir / f"sweep_{model_set}"
     run_deck(folder, core_deck(bandgap, model_set, "sweep.txt", n2, None))
     rows = read_wrdata(folder / "sweep.txt", 3)

@@ -1,15 +1,4 @@
-"""The wiring R and C of named nets in an extracted netlist (signoff's pex of a block, parasitics "rc").
-
-`python -m pigment_ring wiring NETLIST NET...` reads a flat SPICE netlist of Magic's extraction, in which a net's
-wiring is split into pieces named NET and NET__* joined by resistors (R... a b ohms), with capacitors (C... a b
-farads) between pieces of different nets, and prints for each net:
-- wiring_c_ff: the sum of every capacitor with one end on the net's pieces and the other off them (in fF);
-  a capacitor between two pieces of the one net is not counted;
-- wiring_r_ohm: the largest resistance, through the net's own resistor network, from the node NET (where its
-  label is) to any of its pieces (the effective resistance, from the network's Laplacian).
-A net with no node NET, a piece that no resistor path joins to NET, a line that starts with R or C and does not
-parse, or a missing file is an error.
-"""
+"""The wiring R and C of named nets in an extracted netlist: `python -m pigment_ring wiring NETLIST NET...`."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -66,11 +55,15 @@ def read(path: Path) -> tuple[list[Element], list[Element], set[str]]:
 
 
 def pieces(net: str, nodes: set[str]) -> set[str]:
+    """The nodes of one net: Magic's extraction splits a net's wiring into pieces NET and NET__* joined by
+    resistors."""
     return {n for n in nodes if n == net or n.startswith(net + "__")}
 
 
 def wiring(path: Path, net: str) -> tuple[float, float, int]:
-    """(wiring_c_ff, wiring_r_ohm, number of pieces) of one net."""
+    """(wiring_c_ff, wiring_r_ohm, number of pieces) of one net: C sums every capacitor from the net's pieces to
+    another net (one between two pieces of the net is not counted); R is the largest effective resistance, through
+    the net's own resistors, from the node NET (where its label is) to any of its pieces."""
     rs, cs, nodes = read(path)
     own = pieces(net, nodes)
     if net not in own:

@@ -200,7 +200,7 @@ def test_a_filter_that_is_not_a_mim_array_is_refused(bandgap):
         dataclasses.replace(bandgap, filter=bandgap.res)
 
 
-# ---- the PTAT current output (design review DR11) ---------------------------------------------------------------
+# ---- the PTAT current output -----------------------------------------------------------------------------------
 
 def test_ptat_loop_is_joined_as_drawn_in_the_template(bandgap):
     """The loop's pair holds vy (top of R5) at Va, its output mirror feeds vy and sources IPTAT; R5 runs from vy to

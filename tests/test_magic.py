@@ -1,6 +1,4 @@
-"""The batch runner of `make views` against Magic itself (design review DR6), and the kit generator's unit
-geometry that mos_units.py relies on. Every test here runs Magic (marker `magic`); without magic on PATH
-they fail, they never skip."""
+"""The batch runner of `make views` and the kit generator's unit geometry, against Magic itself (marker `magic`)."""
 import os
 import subprocess
 import time

@@ -60,7 +60,7 @@ def test_signed_off_pattern_and_template():
     assert sum(ln[1:4] == ["C", "C", "C"] for ln in devices) == 19
 
 
-# ---- the optional third group Q3 (the bandgap's PTAT loop, design review DR11) --------------------------------
+# ---- the optional third group Q3 (the bandgap's PTAT loop) ---------------------------------------------------
 
 def test_q3_takes_the_tile_places_q2_leaves_with_its_centroid_on_q1():
     a = PnpArray(tile=3, n=5, n3=3)

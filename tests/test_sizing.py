@@ -1,7 +1,4 @@
-"""The sizing script's own arithmetic and rules (pigment_ring/sizing.py; design review DR1, review 2 N3): the hand
-Vref of equation (3) against a value worked on paper, the box TC, the choice of R1 between two model sets, the
-20 ppm/C refusal, R2's rounding, R4's split, and the design file it reads and writes. No ngspice here: the sweeps
-are made-up curves."""
+"""The sizing script's own arithmetic and rules, on made-up sweeps (no ngspice)."""
 import math
 import re
 import shutil
@@ -115,7 +112,7 @@ def test_r2_rounds_to_an_even_count_of_at_least_12():
     assert r2 == pytest.approx(0.025865 * math.log(10) / 0.45e-6, rel=1e-4) and n2 == 12
     assert sizing.r2_segments(0.45, 2, 5, r2 / 16.6)[1] == 16
     assert sizing.r2_segments(0.45, 2, 5, r2 / 17.1)[1] == 18
-    assert sizing.r2_segments(0.45, 2, 5, r2 / 5.0)[1] == 12          # never under 12 (design review DR1)
+    assert sizing.r2_segments(0.45, 2, 5, r2 / 5.0)[1] == 12          # never under 12
 
 
 def test_r4_split_keeps_one_odd_count_in_the_string():

@@ -1,12 +1,4 @@
-"""R1 study of the bandgap (doc/bandgap.md, Sizing): the block's box TC at every corner, 27 C-centred sweep
--20..85 C, VDD 1.8 V, on both model sets (the kit's sky130.lib.spice and signoff's libs.tech/combined), for
-candidate (R2, R1) segment counts at a given segment length. R3 = 2 R1; R4 = R4A + R4B from equation (3) with
-VBE1 = 673.7 mV for 750 mV (R4 only scales Vref, so the TC does not hang on it). It runs benches/bandgap/temp.sp
-through pigment_ring.sizing.block_check, one ngspice run a folder under build/r1_study, 7 at once.
-
-PYTHONPATH=. python3 benches/bandgap/r1_study.py L R2,R1 [R2,R1 ...]   (from the project's root), e.g. 3.75 24,108 24,109 24,110
-Prints one line a candidate and model set: tc_ppm at tt, ss, ff, sf, fs ('nan' where the bench printed none).
-"""
+"""R1 study of the bandgap: the block's box TC at every corner for candidate (R2, R1) segment counts."""
 import dataclasses
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -14,6 +6,10 @@ from pathlib import Path
 
 from pigment_ring import sizing
 
+USAGE = """usage: PYTHONPATH=. python3 benches/bandgap/r1_study.py L R2,R1 [R2,R1 ...]   (from the project's root)
+e.g. 3.75 24,108 24,109 24,110
+Prints one line a candidate and model set: tc_ppm at tt, ss, ff, sf, fs ('nan' where the bench printed none)."""
+# VBE1 only sets R4's split for 750 mV; R4 scales Vref and leaves its TC alone
 VBE1_V = 0.6737
 
 
@@ -25,7 +21,7 @@ def counts(n2: int, n1: int) -> dict[str, int]:
 
 def main(argv: list[str]) -> int:
     if len(argv) < 2:
-        print(__doc__)
+        print(USAGE)
         return 1
     length = float(argv[0])
     candidates = [tuple(int(x) for x in a.split(",")) for a in argv[1:]]

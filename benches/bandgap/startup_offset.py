@@ -1,14 +1,4 @@
-"""Start-up with the amplifier's offset forced (design review DR3, second review case 2, review 2 R4): the bandgap's
-schematic with a voltage source of +5 mV or -5 mV in series with the amplifier pair's Vb input, run through
-benches/bandgap/startup_1ms.sp at every corner, temperature and VDD of the settle rows (5 x 3 x 3 x 2 = 90 runs),
-on signoff's model set (libs.tech/combined). +5 mV here means the pair sees Vb + 5 mV: the loop then holds the
-core's Va 5 mV above Vb.
-
-PYTHONPATH=. python3 benches/bandgap/startup_offset.py [WORKERS]   (from the project's root; runs in build/startup_offset,
-one folder a run)
-Prints one line a run (settle_us and the final Vref) and a last line with the count of runs that did not start
-(settle_us of 200 us, or no figure); exits 1 when any run did not start or printed no figure.
-"""
+"""Start-up with the amplifier's offset forced: startup_1ms on the schematic with +5 mV or -5 mV at the pair's Vb."""
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -21,6 +11,8 @@ PAIR_LINE = "Xamp_pair VBIASU xm va vb tail"
 
 
 def offset_netlist(netlist: str, vos_mv: float) -> str:
+    """The block's netlist with VOS in series with the pair's Vb input: at +5 mV the pair sees Vb + 5 mV, so the
+    loop holds Va 5 mV above Vb."""
     if netlist.count(PAIR_LINE) != 1 or netlist.count("\n.ends bandgap\n") != 1:
         raise SystemExit("startup_offset: the block's netlist no longer has its amplifier pair line as expected")
     out = netlist.replace(PAIR_LINE, "Xamp_pair VBIASU xm va vbos tail")

@@ -1,5 +1,4 @@
-"""The blocks of pigment_ring, composed of the primitives (architecture section 5), by the name a design file gives
-them."""
+"""The blocks of pigment_ring, composed of the primitives, by the name a design file gives them."""
 from .bandgap import Bandgap
 
 BLOCKS = {

@@ -1,1 +1,1 @@
-"""The project's own checks of its drawn layouts (architecture section 4)."""
+"""The project's own checks of its drawn layouts."""

@@ -1,4 +1,4 @@
-"""The layout primitives of pigment_ring (architecture section 3), by the name a design file gives them."""
+"""The layout primitives of pigment_ring, by the name a design file gives them."""
 from .mim_array import MimArray
 from .mirror_pmos_cc import MirrorPmosCC
 from .pair_nmos import PairNmos

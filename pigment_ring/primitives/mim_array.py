@@ -1,19 +1,4 @@
-"""mim_array: cap_mim_m3_1 units in a grid, with optional rings of dummy units (architecture section 3).
-
-The filter capacitor across R4 of the bandgap (architecture section 2; design review DR10 puts it on metal3 and
-metal4 over the other blocks). Every unit is one sky130_fd_pr__cap_mim_m3_1 of w x l um, drawn by the kit's
-generator (magic::gencell, nx 1, ny 1): a capm plate over its metal3 bottom plate, metal4 over the plate through
-via3 (the top plate's contact), and a metal4 strip along the unit's right edge, on the bottom plate through via3.
-
-Grid: units abut in x (their metal3 bottom plates touch and merge, 1.86 um between capm plates; apart, each
-capm would need 1.34 um to its neighbour's metal3, capm.11); rows stand 1.2 um apart (1.6 um between plates, 1.4 um from a plate to the next row's metal3), room for a
-metal4 rail. Rails lie between active rows (above the row where ny = 1), with 2 um stubs down into the top plates
-below and up into those above, and join every top plate (CT); they stay clear of the bottom-plate strips, which
-end inside their unit. Metal3 bridges at both ends of each row gap join the rows'
-bottom plates (CB); none lies under CT's metal4, so the top-plate wiring couples little to CB. dummy_rings rings
-of dummy units surround the nx x ny active units; a dummy's top plate is tied to its own bottom-plate strip by a
-metal4 bridge, so it sits on CB. Ports: CT (metal4), CB (metal3).
-"""
+"""mim_array: cap_mim_m3_1 units in a grid, with optional rings of dummy units."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -122,6 +107,7 @@ class MimArray:
     # ---- geometry (um; the field's lower-left metal3 corner at the origin) -------------------------------
     @property
     def pitch(self) -> tuple[float, float]:
+        # Abut units in x: apart, each capm plate would need 1.34 um to its neighbour's metal3 (capm.11)
         return (round(self.w + 2 * MET3_X, 3), round(self.l + 2 * MET3_Y + ROW_GAP, 3))
 
     def centre(self, col: int, row: int) -> tuple[float, float]:

@@ -186,8 +186,8 @@ def check_size(field_prefix: str, device: str, w: float, l: float) -> dict[str, 
     """Validate a unit's W and L against the kit generator's own minimums, read from sky130A.tcl now, and against
     the kit's model bins, read from its model files (check_bins).
 
-    Magic's generator would clamp a size below its minimum with only a stderr line (design review DR6), so a
-    parameter set outside the range is refused here, naming the field, the value and the allowed range.
+    Magic's generator would clamp a size below its minimum with only a stderr line, so a parameter set outside the
+    range is refused here, naming the field, the value and the allowed range.
     """
     defaults = magic.generator_defaults(device)
     wmin, lmin = float(defaults["wmin"]), float(defaults["lmin"])

@@ -1,26 +1,4 @@
-"""pnp_array: the 1:N PNP array of the bandgap inside ring_pnp (architecture section 3).
-
-The k and N method of A CMOS Bandgap Reference Voltage Generator for a CMOS Active Pixel Sensor Imager (section 2,
-equation 2) sets dVBE = VT ln(kN) between Q1, at k times the current, and N units Q2 in parallel. Every unit is one
-sky130_fd_pr__pnp_05v5_W3p40L3p40 (vertical PNP: p+ emitter, n-well base, p-substrate collector), placed by the
-kit's generator (magic::gencell) at the pitch the generator itself steps its arrays by (xstep, ystep of its
-defaults in sky130A.tcl, read at run time), so neighbouring units share their collector tap ring.
-
-Pattern: a tile x tile block with Q1 at its centre and the N Q2 units round it at offsets that sum to zero, so the
-Q2 centroid is Q1's centre: for even N, pairs of opposite units; for odd N, the three units (+1, 0), (-1, +1),
-(0, -1) and pairs. An optional third group Q3 (n3 units, emitter E3) takes places left in the tile, again with
-its centroid on Q1: for odd n3 the triple opposite Q2's, (-1, 0), (+1, -1), (0, +1), then pairs. The tile's other
-places hold dummies, and dummy_rings rings of dummies surround the tile (3 x 3 tile, N = 5, one ring: 3 + 16
-dummies in a 5 x 5 field; with n3 = 3 the tile is full and the 16 of the ring remain).
-
-Routing: each unit's base ring (li) carries a metal1 pad along its bottom side. Over every tile row metal2 tracks
-run for B (over the pads), E1 (the centre row), E2 and E3, joined by via1 to the active units' pads and emitter
-metal1. Metal3 straps over the right-hand column join each net's tracks between rows. A dummy has a metal1
-bridge from its emitter over its base pad down to its collector ring (mcon on both): emitter and base sit on C,
-so it stays off (VEB = 0) and keeps its base well from floating. The ring (ring_pnp, a p+ tap ring with licon,
-li, mcon and metal1 all round) is joined by li spokes to the units' collector rings. Ports: E1, E2, B, C (E1, E2, E3,
-B, C with a Q3 group).
-"""
+"""pnp_array: the 1:N PNP array of the bandgap inside ring_pnp."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field as dataclass_field

@@ -1,12 +1,4 @@
-"""Guard rings (architecture section 3): ring_nwell, a closed n+ tap ring in n-well, and ring_ptap, a closed
-p+ tap ring on the p-substrate.
-
-Each ring is drawn on a centre-line rectangle with the kit's own procedure (sky130::nwell_draw: n-well, n+ tap
-with licon and li all round; sky130::subconn_guard_draw: p+ tap with licon and li all round), then mcon and
-metal1 all round on top of the li band, and a port label on metal1. A cell that sits inside a ring
-(mirror_pmos_cc, pair_nmos) paints the same shapes into its own top cell through `paint()`; each ring is also a
-cell of its own, signed off alone.
-"""
+"""Guard rings: ring_nwell (a closed n+ tap ring in n-well) and ring_ptap (a closed p+ tap ring on the p-substrate)."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -67,7 +59,8 @@ class RingNwell:
                 (x2 - half, y1 - half, x2 + half, y2 + half)]   # right
 
     def paint(self, x0: float = 0.0, y0: float = 0.0, label: bool = True) -> list[str]:
-        """Tcl lines that paint the ring with its centre line's lower-left corner at (x0, y0)."""
+        """Tcl lines that paint the ring with its centre line's lower-left corner at (x0, y0): the kit's own procedure
+        (tap, licon and li), then mcon and metal1 all round. A cell inside a ring paints it into its own top cell."""
         lines = [magic.box(x0, y0, x0 + self.width, y0 + self.height), self.draw_proc]
         x1, y1, x2, y2 = x0, y0, x0 + self.width, y0 + self.height
         s = END_SHRINK

@@ -87,7 +87,10 @@ kHz.
 
 `PYTHONPATH=. python3 benches/bandgap/startup_offset.py 8` puts +5 mV and -5 mV in series with the pair's Vb input
 of the schematic and runs startup_1ms at every corner, -20 / 27 / 85 C and 1.62 / 1.8 / 1.98 V: 90 runs (C2, DR3,
-R4). On the design of 5e44dc9 (12-unit filter, R4 of 66 segments, the step grid; signoff's models, 2026-12-26, 4 at
+R4). +5 mV means the pair sees Vb + 5 mV, so the loop holds Va 5 mV above Vb. The script writes one folder a run
+under build/startup_offset and exits 1 when a run did not start (settle_us of 200 us, or no figure).
+
+On the design of 5e44dc9 (12-unit filter, R4 of 66 segments, the step grid; signoff's models, 2026-12-26, 4 at
 once beside other runs, 824 s wall, 52.3 core-minutes) all 90 started. The longest settle was 27.35 us (sf, -20 C,
 1.62 V, -5 mV), 26.59 us with +5 mV. The final Vref was 704.2 to 707.5 mV with +5 mV and 770.9 to 774.3 mV with -5
 mV, 6.11 times 5 mV either way. At c6a1c16 (20-unit filter) all 90 had started too.
@@ -125,8 +128,11 @@ of the string is 134.10 kOhm at tt, 27 C, so c I1 = 0.4249 uA against 0.4278 uA 
 
 ## Sizing
 
-You size the string with `make size` (`python -m pigment_ring size`, pigment_ring/sizing.py; DR1, review 2 N3). Its
-`--dry-run` at commit 62a7868, 2026-12-25, printed (shortened):
+You size the string with `make size` (`python -m pigment_ring size`, pigment_ring/sizing.py; DR1, review 2 N3). It
+rounds R2 to an even count of at least 12 segments, sweeps the core with an ideal amplifier from -20 to 85 C on both
+model sets, then simulates the block's schematic for each R1 count within 40 ppm/C on both sets (and one past each
+end) and writes the count with the lowest worse box TC into designs/bandgap.toml. Its `--dry-run` at commit 62a7868,
+2026-12-25, printed (shortened):
 
 - one segment 5.551 kOhm (tt, 27 C, sky130.lib.spice); R2 = VT ln(kN) / I1 = 132.3 kOhm for I1 = 0.45 uA, 23.84
   segments, rounded first to 24;
@@ -156,7 +162,9 @@ The segment is 3.75 um, half the first drawing's 7.5 um (R2 12, where one R1 cou
 that a whole count sits between the two zero-TC points. `benches/bandgap/r1_study.py` on 61309df's design
 (2026-12-25; every corner, 1.8 V, 1 C steps) gave the worst box TC, sky130.lib.spice / combined, in ppm/C: at 3.75
 um R1 108 24.6 / 38.8, R1 109 35.3 / 28.3, R1 110 47.8 / 19.5; at 7.5 um R1 54 26.2 / 38.8. R1 55 at 7.5 um missed
-tc_box at ss on the kit's library (50.0, make tc-kit-lib).
+tc_box at ss on the kit's library (50.0, make tc-kit-lib). You run the study as `PYTHONPATH=. python3
+benches/bandgap/r1_study.py L R2,R1 [R2,R1 ...]` (for example `3.75 24,108 24,109 24,110`); it prints tc_ppm at each
+corner for each candidate on both model sets, with R3 = 2 R1 and R4 split for 750 mV.
 
 `make tc-kit-lib` (in every `.ci/run`, through make test) runs the temp bench on the schematic with the kit's
 sky130.lib.spice, which gives res_xhigh_po its temperature coefficient, and fails above 40 ppm/C (the stand-in of

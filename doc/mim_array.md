@@ -20,7 +20,9 @@ over the other blocks). Module `pigment_ring/primitives/mim_array.py`, template
 
 ## Figures
 
-Run: `signoff run signoff/primitives.toml -v` at commit 1b4dcf0, 2026-12-24 (extracted netlist, C only), tt.
+Run: `signoff run signoff/primitives.toml -v` at commit 1b4dcf0, 2026-12-24 (extracted netlist, C only), tt. The
+bench drives CT with 1 V of AC at 100 kHz and holds CB at 0 V through an ammeter, so it reads only the capacitance
+between the plates, C = |Im I| / (2 pi f).
 
 - Row mim_value (at most 5 %): met, 4.83 % at tt. Measured 3405.0 fF between the plates; hand value 3248.2 fF
   (4 units x 2.0 fF/um2 x (20 + 0.15)^2 um2: the kit's typical capacitance per area and its dw, sw_cap_mim_ca and

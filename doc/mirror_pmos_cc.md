@@ -76,6 +76,9 @@ designs/primitives.toml (W 6 um, L 12 um, A 2, B 4 units); the bench prints the 
 
 drc, lvs, pex and the area are the same as in the run of commit 0ae6c97 (2026-12-24) that this table held before.
 
+The bench sinks 2 uA from branch A's diode (about 1 uA a unit, as in the bandgap), holds DB at V(DA) and reads
+branch B's current: ratio_err_pct = (Iout / (k Iin) - 1) x 100.
+
 The ratio error of the extracted cell is at the level of ngspice's arithmetic: all units have one size and
 orientation and the drains sit at one voltage, and `c` extraction adds no wire resistance, so the row measures
 the wiring (a unit on the wrong drain or missing gives tens of %), not a gradient, which ngspice does not model.

@@ -46,6 +46,9 @@ over a 2-unit tail, rows D D T T D D / D A B B A D / D B A A B D, which proves t
 | bias at balance | 0.50 uA a side (400 kOhm loads, 1 uA tail) | every point |
 | area | pair_nmos 1325.3 um2 (66.6 x 19.9 um); pair_nmos_grid 1485.2 um2 (66.6 x 22.3 um); ring_ptap 212.8 um2 (20.42 x 10.42 um) | signoff's area figures |
 
+The bench sweeps VID from -20 to +20 mV in 10 uV steps, GA at 0.75 V + VID/2 and GB at 0.75 V - VID/2 (near the
+bandgap's Va = Vb), and prints offset_mv, the VID at which V(DA) = V(DB).
+
 The offset's sense was checked once, in a working copy of the bench that is not committed: with 1 mV added to GA's source in a copy
 of the bench, `signoff sim signoff/primitives.toml pair --corner tt` printed offset_mv = -1 at both VDDs (the
 input needed to balance the drains), so the figure has the right size and sign. The 0.38 mV sigma is inside the

@@ -38,7 +38,9 @@ and `ring_pnp.spice.j2`, parameter sets `designs/primitives.toml`, bench `benche
 ## Figures
 
 Run: `signoff run signoff/primitives.toml -v` at commit f7b830e, 2026-12-24 (extracted netlists, C only), and
-`signoff sim signoff/primitives.toml pnp` on the same sources for the printed side figures.
+`signoff sim signoff/primitives.toml pnp` on the same sources for the printed side figures. The bench forces 2 uA
+into E1 and 1 uA into E2 (0.2 uA a Q2 unit), as the bandgap biases them, with B and C on ground, and prints
+dvbe_slope_err_pct, the least-squares slope of V(E1) - V(E2) over the sweep against 198.4 uV/K.
 
 | corner (27 C, 1.8 V; temperature swept -20..85 C in the bench) | dvbe_slope_err_pct (%) | slope (uV/K) | dVBE at 27 C (mV) |
 |---|---|---|---|

@@ -39,7 +39,9 @@ kit's libs.tech/combined models that signoff includes).
 | | 27 | 0.0031 | 118.36 | 236.71 | 29.589 |
 | | 85 | 0.0031 | 118.32 | 236.63 | 29.579 |
 
-(R and segment values from `signoff sim signoff/primitives.toml res` on the same sources.)
+(R and segment values from `signoff sim signoff/primitives.toml res` on the same sources.) The bench forces 1 uA into
+R1_1 and into R3_1, far ends on ground as in the bandgap, and prints ratio_err_pct = |(R3 / R1) / 2 - 1| x 100,
+r1_kohm, r3_kohm and r_segment_kohm = R3 / 8 (one segment with its two heads).
 
 - Row res_ratio (at most 1 %): met at all 15 points, worst 0.0031 % (ss, 27 C).
 - Sheet resistance the bench implies: one segment 29.589 kOhm at 27 C, taken over its drawn 20 / 1.41 squares,
