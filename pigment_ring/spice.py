@@ -2,7 +2,9 @@
 from __future__ import annotations
 
 import math
+import os
 import re
+import subprocess
 from pathlib import Path
 from typing import Iterable
 
@@ -71,3 +73,61 @@ def read_figures(log: Path, names: Iterable[str]) -> dict[str, float]:
     if not log.is_file():
         raise FigureError(f"{log} does not exist")
     return figures(log.read_text(), names, str(log))
+
+
+def bench_text(root: Path, deck: Path) -> str:
+    """A bench deck as ngspice reads it outside signoff: its $ROOT includes pointed at the project."""
+    if not deck.is_file():
+        raise FileNotFoundError(f"bench deck {deck} does not exist")
+    return deck.read_text().replace("$ROOT/", f"{root.resolve()}/")
+
+
+_FALLBACK = re.compile(r"^Note: Starting (dynamic gmin|true gmin|spice3 gmin|source) stepping", re.M)
+
+
+def second_solutions(log: str) -> int:
+    """How many of a run's solves left Newton's method from their start for gmin or source stepping. Source
+    stepping after failed gmin stepping is the same solve."""
+    count, after_gmin = 0, False
+    for line in log.splitlines():
+        m = _FALLBACK.match(line)
+        if m:
+            if m.group(1) != "source" or not after_gmin:
+                count += 1
+            after_gmin = m.group(1) != "source"
+        elif line.startswith("Note: ") and "stepping completed" in line.lower():
+            after_gmin = False
+    return count
+
+
+class CommandError(Exception):
+    """A command bench that cannot give its figures."""
+
+
+def command_setting() -> tuple[Path, str, str]:
+    """What signoff gives a command bench: its run folder, the header deck and the block's netlist."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as err:
+        raise CommandError(f"{err.args[0]} is not set (signoff sets it for a command bench)") from None
+    if not netlist.is_file():
+        raise CommandError(f"SIGNOFF_NETLIST {netlist} does not exist")
+    return folder, header, netlist.read_text()
+
+
+def run_command_deck(folder: Path, deck: str, text: str) -> str:
+    """One deck of a command bench in its run folder under signoff's ngspice settings; its log. ngspice's exit,
+    an error line or a missing run fails."""
+    (folder / deck).write_text(text)
+    try:
+        run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                             stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise CommandError("ngspice is not on PATH") from None
+    log = run.stdout + run.stderr
+    (folder / f"{Path(deck).stem}.log").write_text(log)
+    if run.returncode != 0 or re.search(r"^\s*Error", log, re.M | re.I):
+        raise CommandError(f"ngspice failed (exit {run.returncode}); see {Path(deck).stem}.log")
+    return log

@@ -1,9 +1,4 @@
-"""The arithmetic of the bandgap's benches (benches/bandgap/dc.sp, temp.sp and line.sp): each deck's lines between
-'* figures: begin' and '* figures: end', run by ngspice on made-up values and curves, against hand figures from
-the definitions of ../shared/architecture.md section 1 (operating check, box TC, dVBE slope, line regulation,
-lowest supply); the rail check of dc.sp and line.sp, each deck whole on a stand-in block whose node vy leaves the
-rails (tests/bench_lines.py), and dc.sp on the block's schematic. ngspice must be on PATH: without it these fail,
-they never skip."""
+"""The bandgap's benches: their figure lines on made-up values, the walk on a stand-in block, dc on the schematic."""
 import math
 import re
 from pathlib import Path
@@ -13,6 +8,7 @@ import pytest
 from bench_lines import combined_lib, marked_lines, printed, run_model_deck, run_ngspice, run_on_stand_in
 
 from pigment_ring import designs
+from pigment_ring.spice import bench_text
 from pigment_ring.blocks.bandgap import Bandgap
 
 SLOPE_TARGET = 8.617333e-5 * math.log(10)        # (k/q) ln(kN) for k = 2, N = 5: 198.42 uV/K
@@ -264,72 +260,141 @@ def test_line_one_point_off_the_rails_prints_failing_values(root, tmp_path, vdd)
     assert f["vdd_min_v"] == pytest.approx(10, rel=1e-9)
 
 
-# ---- run the rail check whole -----------------------------------------------------------------------------------
+# ---- run the walk whole ------------------------------------------------------------------------------------------
 
-def probed_nodes(deck: Path) -> list[str]:
-    text = deck.read_text()
-    found = re.findall(r"^set probed = \( (.+) \)$", text, re.M) or re.findall(r"^\s*foreach nd (.+)$", text, re.M)
-    assert found and len(set(found)) == 1, f"{deck.name}: no single list of probed nodes"
-    return found[0].split()
+WALKED = ["dc.sp", "temp.sp", "line.sp", "noise.sp", "ac.sp", "iptat.sp", "zout.sp", "ptat_step.sp", "headroom.sp",
+          "mismatch.sp", "model.sp"]
 
 
-@pytest.mark.parametrize("bench", ["dc.sp", "line.sp", "noise.sp"])
-def test_each_bench_probes_the_nodes_of_temp_sp(root, bench):
-    nodes = probed_nodes(root / "benches" / "bandgap" / "temp.sp")
-    assert len(nodes) == 12 and "xdut.vy" in nodes
-    assert probed_nodes(root / "benches" / "bandgap" / bench) == nodes
+@pytest.mark.parametrize("bench", WALKED)
+def test_each_op_bench_reaches_its_point_by_the_walk(root, bench):
+    """Every deck that starts from an operating point takes the nodesets of start.inc and the anchor; a deck whose
+    analysis solves its own operating point hands the walk's point to it and checks it landed there."""
+    text = (root / "benches" / "bandgap" / bench).read_text()
+    for fragment in ("start.inc", "anchor.inc", "walk.inc"):
+        assert f".include $ROOT/benches/bandgap/{fragment}" in text, f"{bench} lacks {fragment}"
+    assert ".nodeset" not in text and "gmin" not in text
+    if bench not in ("dc.sp", "temp.sp", "line.sp", "iptat.sp"):
+        assert text.index("hand.inc") < text.index("same.inc")
 
 
-def vy(vtop: float, gmin: float) -> float:
-    """The stand-in's vy: gmin across its diode against the rshunt of 1 pS."""
-    return vtop * gmin / (gmin + 1e-12)
+def test_the_walk_checks_every_net_of_the_nodesets(root):
+    """anchor.inc's lists of nets are the nets that start.inc sets."""
+    folder = root / "benches" / "bandgap"
+    start = (folder / "start.inc").read_text()
+    nets = set(re.findall(r"v\((?:xdut\.)?(\w+)\)=\{ns_\1\}", start))
+    anchor = (folder / "anchor.inc").read_text()
+    listed = set()
+    for name in ("walk_top", "walk_inner"):
+        (words,) = re.findall(rf"^set {name} = \( (.+) \)$", anchor, re.M)
+        listed |= set(words.split())
+    assert len(nets) == 21 and listed == nets
 
 
-@pytest.mark.parametrize("vtop,retried,vy_read", [(1.0, 0, vy(1.0, 1e-12)), (4.0, 1, vy(4.0, 1e-13)),
-                                                  (30.0, 1, None), (-4.0, 1, None)])
-def test_dc_off_the_rails_is_solved_again_or_prints_failing_values(root, tmp_path, vtop, retried, vy_read):
-    """At 1.8 V: vy 0.5 V is inside the rails at once; vy 2.0 V is above VDD + 0.1 V and 0.36 V with gmin at
-    1e-13 S, so Vref is read on the second solution (760.36 mV, not 762.00); vy 15 V, then 2.7 V, and -2.0 V, then
-    -0.36 V, stay off the rails with Vref inside its window: the failing values vref 0 mV and idd 1e3 uA. The
-    supply current on the rails is 1.8 V over the stand-in's 1 MOhm and its load's 100 kOhm."""
-    f = run_on_stand_in(tmp_path, root / "benches" / "bandgap" / "dc.sp", 1.8, vtop, 1.8)
-    assert f["retried"] == retried
-    if vy_read is None:
-        assert f["vref_mv"] == 0 and f["idd_ua"] == pytest.approx(1e3, rel=1e-9)
-    else:
-        assert f["vref_mv"] == pytest.approx(760 + vy_read, rel=1e-6)
+@pytest.mark.parametrize("vtop,vdd_at,live", [(1.0, 1.8, True), (4.0, 1.8, False), (-4.0, 1.8, False),
+                                              (4.0, 1.5, True)])
+def test_dc_point_off_the_rails_prints_failing_values(root, tmp_path, vtop, vdd_at, live):
+    """At 27 C, 1.8 V: vy 0.5 V lies inside the rails, so Vref reads 760.5 mV and the supply current 1.8 V over
+    the stand-in's 1 MOhm and its load's 100 kOhm; vy 2.0 V and -2.0 V leave them, and there is no second solve:
+    vref 0 mV and idd 1e3 uA. vy off the rails at 1.5 V, a supply the bench never visits, does not matter."""
+    f = run_on_stand_in(tmp_path, root / "benches" / "bandgap" / "dc.sp", 1.8, vtop, vdd_at)
+    if live:
+        assert f["wild"] == 0
+        assert f["vref_mv"] == pytest.approx(760 + (vtop / 2 if vdd_at == 1.8 else 0), rel=1e-6)
         assert f["idd_ua"] == pytest.approx(1.8 / 1.1, rel=1e-5)
-
-
-@pytest.mark.parametrize("vtop,vdd_at,retried,vy_read", [
-    (1.0, 1.70, 0, vy(1.0, 1e-12)), (4.0, 1.70, 1, vy(4.0, 1e-13)), (30.0, 1.70, 2, None), (30.0, 1.98, 1, None),
-    (30.0, 1.20, 2, None)])
-def test_line_point_off_the_rails_is_solved_again_or_prints_failing_values(root, tmp_path, vtop, vdd_at, retried,
-                                                                            vy_read):
-    """One point of the sweep (vy at vtop / 2 there, 0 V elsewhere): vy 0.5 V at 1.70 V is inside the rails;
-    vy 2.0 V is solved again at 1.70 V with gmin at 1e-13 S (0.36 V), so regulation is 0.36 mV / 0.36 V by hand,
-    not 2.0 mV / 0.36 V; vy 15 V stays off the rails at 1.70 V (then also swept from 1.71 V), at 1.98 V (no point
-    before it) and at 1.20 V (below the window, on the lowest supply's way): 1e3 mV/V and 10 V."""
-    f = run_on_stand_in(tmp_path, root / "benches" / "bandgap" / "line.sp", 1.8, vtop, vdd_at)
-    assert f["retried"] == retried
-    if vy_read is None:
-        assert f["reg_mv_per_v"] == pytest.approx(1e3, rel=1e-9)
-        assert f["vdd_min_v"] == pytest.approx(10, rel=1e-9)
     else:
-        assert f["reg_mv_per_v"] == pytest.approx(vy_read / 0.36, rel=1e-5)
+        assert f["wild"] >= 1
+        assert f["vref_mv"] == 0 and f["idd_ua"] == pytest.approx(1e3, rel=1e-9)
+
+
+@pytest.mark.parametrize("temp,t_at,live", [(85, 40, False), (-20, 40, True), (-20, -5, False), (85, 90, True)])
+def test_dc_point_whose_way_leaves_the_rails_prints_failing_values(root, tmp_path, temp, t_at, live):
+    """The point at 85 C or -20 C is reached from 27 C in 5 C steps: vy off the rails at 40 C fails the point at
+    85 C, which passes through it, and not the point at -20 C; at -5 C it fails -20 C; at 90 C, beyond the way,
+    nothing."""
+    f = run_on_stand_in(tmp_path, root / "benches" / "bandgap" / "dc.sp", 1.8, 4.0, 1.8, t_at, temp)
+    assert (f["wild"] == 0) is live
+    assert (f["vref_mv"] == pytest.approx(760, rel=1e-6)) if live else (f["vref_mv"] == 0)
+
+
+@pytest.mark.parametrize("vtop,live", [(1.0, True), (4.0, False), (-4.0, False)])
+def test_temp_first_solve_off_the_rails_at_one_temperature_prints_failing_tc(root, tmp_path, vtop, live):
+    """vy held at vtop / 2 at 40 C alone: 0.5 V stays on the rails, and the box TC is the 0.5 mV bump over 105 C
+    by hand; 2.0 V or -2.0 V at 40 C leaves them, and the bench prints 1e6 ppm/C, never a passing figure."""
+    f = run_on_stand_in(tmp_path, root / "benches" / "bandgap" / "temp.sp", 1.8, vtop, 1.8, 40)
+    assert f["n"] == 23
+    if live:
+        mean = 0.76 + 0.0005 / 23
+        assert f["tc_ppm"] == pytest.approx(0.0005 / (mean * 105) * 1e6, rel=1e-4)
+    else:
+        assert f["tc_ppm"] == pytest.approx(1e6, rel=1e-9)
+        assert f["dvbe_slope_err_pct"] == pytest.approx(1e3, rel=1e-9)
+
+
+@pytest.mark.parametrize("jump,live", [(0.0099, True), (0.0101, False), (-0.0101, False)])
+def test_temp_jump_of_vref_just_inside_and_past_10_mv_prints_failing_tc(root, tmp_path, jump, live):
+    """Vref steps by `jump` at 60 C alone, every net on the rails: a step of 9.9 mV between neighbouring points is
+    taken as the curve (the box TC by hand), 10.1 mV either way is taken as a false point."""
+    f = run_on_stand_in(tmp_path, root / "benches" / "bandgap" / "temp.sp", 1.8, 0.0, 1.8, 60, jump=jump)
+    if live:
+        mean = 0.76 + jump / 23
+        assert f["tc_ppm"] == pytest.approx(abs(jump) / (mean * 105) * 1e6, rel=1e-4)
+    else:
+        assert f["tc_ppm"] == pytest.approx(1e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("vtop,vdd_at,live", [(1.0, 1.70, True), (5.0, 1.70, False), (5.0, 1.98, False),
+                                              (5.0, 1.20, False), (-5.0, 1.62, False)])
+def test_line_point_off_the_rails_prints_failing_values(root, tmp_path, vtop, vdd_at, live):
+    """One point of the sweep (vy at vtop / 2 there, 0 V elsewhere): vy 0.5 V at 1.70 V lies on the rails, so the
+    regulation is 0.5 mV / 0.36 V by hand and the flat curve runs to 1.00 V; vy 2.5 V at 1.70 V, at 1.98 V (the
+    sweep's start) or at 1.20 V (below the window, on the lowest supply's way), and -2.5 V at 1.62 V, fail both
+    figures: 1e3 mV/V and 10 V."""
+    f = run_on_stand_in(tmp_path, root / "benches" / "bandgap" / "line.sp", 1.8, vtop, vdd_at)
+    if live:
+        assert f["reg_mv_per_v"] == pytest.approx(0.5 / 0.36, rel=1e-4)
         assert f["vdd_min_v"] == pytest.approx(1.00, abs=1e-6)
         assert f["vref_1v8_mv"] == pytest.approx(760, rel=1e-6)
+    else:
+        assert f["reg_mv_per_v"] == pytest.approx(1e3, rel=1e-9)
+        assert f["vdd_min_v"] == pytest.approx(10, rel=1e-9)
+
+
+def test_line_stops_once_vref_leaves_its_band(root, tmp_path):
+    """Vref 20 mV up at 1.30 V alone: the lowest supply is 1.31 V, and the bench stops there, 69 points from
+    1.98 V, instead of sweeping on to 1.00 V."""
+    f = run_on_stand_in(tmp_path, root / "benches" / "bandgap" / "line.sp", 1.8, 0.0, 1.30, jump=0.02)
+    assert f["vdd_min_v"] == pytest.approx(1.31, abs=1e-6)
+    assert f["n"] == 69
+
+
+@pytest.mark.parametrize("nudge,live", [(0.0009, True), (0.0011, False)])
+def test_an_analysis_that_lands_off_the_walk_point_is_caught(root, tmp_path, nudge, live):
+    """same.inc after a stand-in's Vref is moved between the walk and the analysis: 0.9 mV passes, 1.1 mV counts as
+    an analysis that landed on another point."""
+    folder = root / "benches" / "bandgap"
+    deck = tmp_path / "same.sp"
+    deck.write_text("\n".join([
+        "* same.inc on the stand-in", ".options rshunt=1e12", "VDD vdd 0 {vdd}",
+        "XDUT vdd 0 vref iptat vbu vbl bandgap", "VIPTAT iptat iptat_load 0",
+        "XLOAD iptat_load iptat_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+        f".include {folder / 'start.inc'}", ".control", f".include {folder / 'anchor.inc'}",
+        "set walk_to = $walk_temp", f".include {folder / 'walk.inc'}", f".include {folder / 'hand.inc'}",
+        f"alter v.xdut.vnudge dc = {nudge!r}", "op", "set point = $curplot", f".include {folder / 'same.inc'}",
+        "print walk_bad", ".endc", ".end"]))
+    f = run_on_stand_in(tmp_path, deck, 1.8, 0.0, 1.8)
+    assert f["walk_bad"] == (0 if live else 1)
 
 
 def test_dc_on_the_schematic_stays_on_the_rails(tmp_path):
-    """The block's schematic at tt, 27 C, 1.8 V: every probed node exists and lies on the rails at once."""
+    """The block's schematic at tt, 27 C, 1.8 V: every net of the walk exists and lies on the rails."""
     root = Path(__file__).resolve().parent.parent
     (block,) = [c for c in designs.load(root / "designs" / "bandgap.toml") if isinstance(c, Bandgap)]
     (tmp_path / "bandgap.spice").write_text(block.netlist())
     f = printed(run_model_deck(tmp_path, "\n".join([
         "* dc.sp at tt, 27 C, 1.8 V", f".lib {combined_lib()} tt", ".temp 27", ".param vdd=1.8",
-        ".include bandgap.spice", (root / "benches" / "bandgap" / "dc.sp").read_text()])))
-    assert f["retried"] == 0
+        ".include bandgap.spice", bench_text(root, root / "benches" / "bandgap" / "dc.sp")])))
+    assert f["wild"] == 0
     assert 720 < f["vref_mv"] < 780 and 1 < f["idd_ua"] < 20
 
 

@@ -1,63 +1,63 @@
 * bandgap line bench: line regulation and lowest supply over a VDD sweep
-* The kit's resistor model has false solutions with nodes off the rails.
-.title bandgap line bench
 .options klu reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12
 
-VDD vdd 0 1.98
+VDD vdd 0 {vdd}
 XDUT vdd 0 vref iptat vbu vbl bandgap
-XLOAD iptat iptat 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-.nodeset v(xdut.va)=0.70 v(xdut.vb)=0.70 v(xdut.ve2)=0.64 v(vref)=0.76 v(vbl)=0.40 v(xdut.tail)=0.15
-+ v(xdut.nbias)=0.5
-+ v(xdut.su)=0.1 v(xdut.st)=0.1
-+ v(xdut.vy)=0.70 v(xdut.ve3)=0.65 v(xdut.tp)=0.15
+VIPTAT iptat iptat_load 0
+XLOAD iptat_load iptat_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+.include $ROOT/benches/bandgap/start.inc
 
 .control
 set num_threads=1
-set probed = ( vref vbu vbl xdut.va xdut.vb xdut.ve2 xdut.ve3 xdut.vy xdut.gp xdut.xp xdut.xm xdut.su )
-dc VDD 1.98 1.00 -0.01
-set sweep = $curplot
-let vdd_v = v(vdd)
-let vr = v(vref)
-let wild = 0 * vdd_v
-foreach nd $probed
-  let wild = wild + (v($nd) gt vdd_v + 0.1) + (v($nd) lt -0.1)
-end
-let retried = 0
-let i = 0
-while i < length(vr)
-  if wild[i] > 0
-* solve again with smaller gmin
-    let v_at = vdd_v[i]
-    alter vdd dc = $&v_at
-    option gmin = 1e-13
-    op
-    option gmin = 1e-12
-    set point = $curplot
-    setplot $sweep
-    let retried = retried + 1
-    set at = ""
-    let w = 0
-    foreach nd $probed
-      let w = w + ({$point}.v($nd) gt {$point}.v(vdd) + 0.1) + ({$point}.v($nd) lt -0.1)
-    end
-    if (w > 0) and (i > 0)
-* sweep from the point before
-      let v_before = vdd_v[i - 1]
-      dc VDD $&v_before $&v_at -0.01
-      set point = $curplot
-      setplot $sweep
-      let retried = retried + 1
-      set at = "[1]"
-      let w = 0
-      foreach nd $probed
-        let w = w + ({$point}.v($nd)$at gt {$point}.v(vdd)$at + 0.1) + ({$point}.v($nd)$at lt -0.1)
-      end
-    end
-    let wild[i] = w gt 0
-    let vr[i] = {$point}.v(vref)$at
+alterparam vdd = 1.98
+reset
+.include $ROOT/benches/bandgap/anchor.inc
+set walk_to = $walk_temp
+.include $ROOT/benches/bandgap/walk.inc
+setplot $walk
+let first = path_n - 1
+let route_bad = vecmax(path_bad)
+
+* step VDD down until Vref leaves 1 % of its value at 1.8 V
+let x1 = 1.98
+let has2 = 0
+let v_at = 1.98
+let v_ref = 0
+let v_go = 1
+while (v_at gt 1.005) and (v_go gt 0)
+  let v_at = v_at - 0.01
+  set step_vdd = "$&v_at"
+  set step_x = "$&v_at"
+  set step_temp = $walk_temp
+  set step_predict = 1
+  if v_at ge 1.6199
+    set walk_window = 1
+    set walk_jump = 0.01
+  else
+    set walk_window = 0
+    set walk_jump = 10
   end
+.include $ROOT/benches/bandgap/step.inc
+  if abs(v_at - 1.8) lt 0.001
+    let v_ref = s_vref
+  end
+  if (v_at lt 1.6199) and (abs(s_vref - v_ref) gt 0.01 * v_ref)
+    let v_go = 0
+  end
+end
+setplot $walk
+let n = path_n - first
+let vdd_v = vector(n)
+let vr = vector(n)
+let wild = vector(n)
+let i = 0
+while i lt n
+  let vdd_v[i] = path_vdd[first + i]
+  let vr[i] = path_vref[first + i]
+  let wild[i] = path_bad[first + i]
   let i = i + 1
 end
+let wild[0] = wild[0] + route_bad + walk_bad
 * figures: begin
 let n = length(vr)
 let in_line = (vdd_v ge 1.6199) and (vdd_v le 1.9801)
@@ -104,9 +104,10 @@ let vref_1v8_mv = vref_1v8 * 1000
 print reg_mv_per_v
 print vdd_min_v
 print vref_1v8_mv
-print retried
+print n
+
 * write the curve for the datasheet
-setplot $sweep
+setscale vdd_v
 set wr_vecnames
 wrdata curve_vref_vdd.txt vr
 .endc

@@ -1,13 +1,13 @@
 """bandgap loop bench: phase and gain margins of the main loop and the PTAT loop by Tian's injection."""
 from __future__ import annotations
 
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from pigment_ring import spice  # noqa: E402
 
 CELL = "bandgap"
 PORTS = ["VDD", "VSS", "VREF", "IPTAT", "VBIASU", "VBIASL"]
@@ -20,7 +20,7 @@ LOOPS = {
 FREQ = "dec 10 10 1g"
 VREF_WINDOW = (0.675, 0.825)
 FAIL = {"pm_deg": 0.0, "gm_db": 0.0, "ugf_hz": 0.0}
-AC_DECK = Path(__file__).with_name("ac.sp")
+HERE = Path(__file__).resolve().parent
 
 
 class BenchError(Exception):
@@ -156,18 +156,6 @@ def loop_cell(text: str) -> str:
 
 # ---- deck ---------------------------------------------------------------------------------------------------
 
-def nodeset() -> list[str]:
-    """The .nodeset of the ac bench, which starts from the same operating point."""
-    lines, on = [], False
-    for line in AC_DECK.read_text().splitlines():
-        on = line.startswith(".nodeset") or (on and line.startswith("+"))
-        if on:
-            lines.append(line)
-    if not lines:
-        raise BenchError(f"{AC_DECK.name}: no .nodeset")
-    return lines
-
-
 def deck(header: str) -> str:
     runs = []
     for loop in LOOPS:
@@ -181,11 +169,21 @@ def deck(header: str) -> str:
         ".options klu reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12",
         "VDD vdd 0 dc {vdd}",
         f"XDUT vdd 0 vref iptat vbu vbl {CELL}_loop",
-        "XLOAD iptat iptat 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
-        *nodeset(),
+        "VIPTAT iptat iptat_load 0",
+        "XLOAD iptat_load iptat_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+        f".include {HERE / 'start.inc'}",
         ".control",
         "set num_threads=1",
+        f".include {HERE / 'anchor.inc'}",
+        "set walk_to = $walk_temp",
+        f".include {HERE / 'walk.inc'}",
+        f".include {HERE / 'hand.inc'}",
         "op",
+        "set point = $curplot",
+        f".include {HERE / 'same.inc'}",
+        "let wild = vecmax(path_bad) + walk_bad",
+        "echo wild_op = $&wild",
+        "setplot $point",
         "echo vref_op = $&v(vref)",
         *runs,
         ".endc",
@@ -268,28 +266,17 @@ def figures(folder: Path, vref: float) -> dict[str, float]:
 
 def main() -> int:
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    except KeyError as err:
-        print(f"loop.py: {err.args[0]} is not set (signoff sets it for a command bench)", file=sys.stderr)
-        return 2
-    try:
+        folder, header, netlist = spice.command_setting()
         (folder / "loop_cell.spice").write_text(loop_cell(netlist))
-        (folder / "loop.sp").write_text(deck(header))
-        run = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
-        (folder / "loop.log").write_text(run.stdout + run.stderr)
-        if run.returncode != 0 or re.search(r"^\s*Error", run.stdout + run.stderr, re.M | re.I):
-            raise BenchError(f"ngspice failed (exit {run.returncode}); see loop.log")
-        m = re.search(r"^vref_op = (\S+)", run.stdout, re.M)
-        if not m:
-            raise BenchError("the operating point's Vref was not printed; see loop.log")
-        values = figures(folder, float(m.group(1)))
-    except BenchError as err:
+        log = spice.run_command_deck(folder, "loop.sp", deck(header))
+        op = spice.figures(log, ["wild_op", "vref_op"], "loop.log")
+        values = figures(folder, op["vref_op"] if op["wild_op"] < 0.5 else 0.0)
+    except (BenchError, spice.CommandError, spice.FigureError) as err:
         print(f"loop.py: {err}", file=sys.stderr)
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    print(f"second_solutions = {spice.second_solutions(log)}")
     return 0
 
 

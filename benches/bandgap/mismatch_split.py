@@ -1,19 +1,19 @@
 """bandgap mismatch split bench: Vref's mismatch by source, one sample, on either netlist."""
 from __future__ import annotations
 
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from pigment_ring import spice  # noqa: E402
+
 # Branch 3 and branch b end in the cascode units (gates on VBIASL) whose drains sit on VREF and on vb.
 SENSES = {"i3": "VREF", "ib": "vb"}
 CASCODE_GATE = "VBIASL"
-MISMATCH_DECK = Path(__file__).with_name("mismatch.sp")
+HERE = Path(__file__).resolve().parent
 FIGURES = ("vref_mv", "vos_uv", "vos_part_pct", "mirror_part_pct")
 
 
@@ -56,15 +56,7 @@ def sensed_cell(text: str) -> str:
 
 
 def deck(header: str, gain: float) -> str:
-    """mismatch.sp's circuit and .nodeset, the branch currents read from the sense sources."""
-    src = MISMATCH_DECK.read_text().splitlines()
-    nodeset, on = [], False
-    for line in src:
-        on = line.startswith(".nodeset") or (on and line.startswith("+"))
-        if on:
-            nodeset.append(line)
-    if not nodeset:
-        raise BenchError(f"{MISMATCH_DECK.name}: no .nodeset")
+    """mismatch.sp's circuit, the branch currents read from the sense sources."""
     return "\n".join([
         "* bandgap mismatch split, written by benches/bandgap/mismatch_split.py",
         f".include {header}",
@@ -72,11 +64,21 @@ def deck(header: str, gain: float) -> str:
         ".options klu reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12",
         "VDD vdd 0 {vdd}",
         f"XDUT vdd 0 vref iptat vbu vbl {loop.CELL}_split",
-        "XLOAD iptat iptat 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
-        *nodeset,
+        "VIPTAT iptat iptat_load 0",
+        "XLOAD iptat_load iptat_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+        f".include {HERE / 'start.inc'}",
         ".control",
         "set num_threads=1",
+        f".include {HERE / 'anchor.inc'}",
+        "set walk_to = $walk_temp",
+        f".include {HERE / 'walk.inc'}",
+        f".include {HERE / 'hand.inc'}",
         "op",
+        "set point = $curplot",
+        f".include {HERE / 'same.inc'}",
+        "let wild = vecmax(path_bad) + walk_bad",
+        "print wild",
+        "setplot $point",
         f"let gain = {gain!r}",
         "let vref_mv = v(vref) * 1000",
         "let vos_uv = (v(xdut.va) - v(xdut.vb)) * 1e6",
@@ -99,37 +101,28 @@ def offset_gain(root: Path) -> float:
 
 def main() -> int:
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    except KeyError as err:
-        print(f"mismatch_split.py: {err.args[0]} is not set (signoff sets it for a command bench)", file=sys.stderr)
-        return 2
-    try:
+        folder, header, netlist = spice.command_setting()
         (folder / "split_cell.spice").write_text(sensed_cell(netlist))
-        (folder / "split.sp").write_text(deck(header, offset_gain(Path.cwd())))
-        run = subprocess.run(["ngspice", "-b", "split.sp"], cwd=folder, capture_output=True, text=True)
-        (folder / "split.log").write_text(run.stdout + run.stderr)
-        if run.returncode != 0 or re.search(r"^\s*Error", run.stdout + run.stderr, re.M | re.I):
-            raise BenchError(f"ngspice failed (exit {run.returncode}); see split.log")
-        values = figures(run.stdout)
-    except BenchError as err:
+        log = spice.run_command_deck(folder, "split.sp", deck(header, offset_gain(Path.cwd())))
+        values = figures(log)
+    except (BenchError, spice.CommandError) as err:
         print(f"mismatch_split.py: {err}", file=sys.stderr)
         return 1
     for name in FIGURES:
         print(f"{name} = {values[name]:.6g}")
+    print(f"second_solutions = {spice.second_solutions(log)}")
     return 0
 
 
-def figures(stdout: str) -> dict[str, float]:
-    printed = dict(re.findall(r"^(\w+) = (\S+)$", stdout, re.M))
-    missing = [f for f in FIGURES if f not in printed]
-    if missing:
-        raise BenchError(f"no {', '.join(missing)} printed; see split.log")
+def figures(log: str) -> dict[str, float]:
+    """The split's figures; a point off the rails fails them all."""
     try:
-        return {f: float(printed[f]) for f in FIGURES}
-    except ValueError:
-        raise BenchError(f"an unparsed figure among {', '.join(printed[f] for f in FIGURES)}; see split.log") from None
+        values = spice.figures(log, ["wild", *FIGURES], "split.log")
+    except spice.FigureError as err:
+        raise BenchError(str(err)) from None
+    if values["wild"] > 0.5:
+        raise BenchError("the operating point left the rails or its window; see split.log")
+    return {name: values[name] for name in FIGURES}
 
 
 if __name__ == "__main__":

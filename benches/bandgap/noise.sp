@@ -1,16 +1,12 @@
 * bandgap noise bench: Vref's output noise from 10 Hz to 100 kHz
 * The kit's resistors are noiseless in ngspice, so the bench adds their thermal noise.
-.title bandgap noise bench
-.options reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12 keepopinfo
+.options klu reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12 keepopinfo
 
 VDD vdd 0 dc {vdd} ac 1
 XDUT vdd 0 vref iptat vbu vbl bandgap
-XLOAD iptat iptat 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-.nodeset v(xdut.va)=0.70 v(xdut.vb)=0.70 v(xdut.ve2)=0.64 v(vref)=0.76 v(vbl)=0.40 v(xdut.tail)=0.15
-+ v(xdut.nbias)=0.5 v(vbu)={vdd-0.8} v(xdut.xm)={vdd-0.75} v(xdut.pa)={vdd-0.3} v(xdut.pb)={vdd-0.3}
-+ v(xdut.pc)={vdd-0.3}
-+ v(xdut.su)=0.1 v(xdut.st)=0.1
-+ v(xdut.vy)=0.70 v(xdut.ve3)=0.65 v(xdut.gp)={vdd-0.8} v(xdut.xp)={vdd-0.75} v(xdut.tp)=0.15
+VIPTAT iptat iptat_load 0
+XLOAD iptat_load iptat_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+.include $ROOT/benches/bandgap/start.inc
 
 * measure the string's resistors
 XREP rep_r1 0 rep_r2 0 rep_r3 0 rep_r4a 0 rep_r4b 0 rep_r5 0 0 bandgap_res
@@ -37,11 +33,13 @@ GN_R5 xdut.vy xdut.ve3 n_r5 0 1e-6
 
 .control
 set num_threads=1
-set base = $curplot
-set probed = ( vref vbu vbl xdut.va xdut.vb xdut.ve2 xdut.ve3 xdut.vy xdut.gp xdut.xp xdut.xm xdut.su )
+.include $ROOT/benches/bandgap/anchor.inc
+set walk_to = $walk_temp
+.include $ROOT/benches/bandgap/walk.inc
+.include $ROOT/benches/bandgap/hand.inc
 op
 set point = $curplot
-setplot $base
+.include $ROOT/benches/bandgap/same.inc
 let r_r1 = 0.1 / abs({$point}.i(vrep_r1))
 let r_r2 = 0.1 / abs({$point}.i(vrep_r2))
 let r_r3 = 0.1 / abs({$point}.i(vrep_r3))
@@ -61,30 +59,18 @@ alter rn_r4a = $&rn_r4a
 alter rn_r4b = $&rn_r4b
 alter rn_r5 = $&rn_r5
 let r4_kohm = (r_r4a + r_r4b) / 1e3
-* keep noise2 the integrated plot
 destroy $point
-let retried = -1
-* solve again with smaller gmin
-foreach g 1e-12 1e-13
-  let retried = retried + 1
-  option gmin = $g
-  noise v(vref) vdd dec 10 10 100k
-  set integ = $curplot
-  setplot previous
-  set spec = $curplot
-  setplot previous
-  set point = $curplot
-  setplot $base
-  let w = 0
-  foreach nd $probed
-    let w = w + ({$point}.v($nd) gt {$point}.v(vdd) + 0.1) + ({$point}.v($nd) lt -0.1)
-  end
-  if w < 0.5
-    break
-  end
-end
-option gmin = 1e-12
-let wild = w gt 0
+
+* solve without KLU, which ngspice refuses for .noise
+option sparse
+noise v(vref) vdd dec 10 10 100k
+set integ = $curplot
+setplot previous
+set spec = $curplot
+setplot previous
+set point = $curplot
+.include $ROOT/benches/bandgap/same.inc
+let wild = vecmax(path_bad) + walk_bad
 let vref_v = {$point}.v(vref)
 * read 1 kHz, index 20 at dec 10
 let vn_1khz = {$spec}.onoise_spectrum[20]
@@ -102,7 +88,8 @@ let vn_100khz_nv = ok * {$spec}.onoise_spectrum[40] * 1e9
 print vn_10hz_nv
 print vn_100khz_nv
 print r4_kohm
-print retried
+print wild
+
 * write the curve for the datasheet
 setplot $spec
 set wr_vecnames

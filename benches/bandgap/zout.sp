@@ -1,20 +1,25 @@
 * bandgap zout bench: Vref's output impedance and its filter pole
-.title bandgap output impedance bench
 .options klu reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12
 
 VDD vdd 0 dc {vdd}
 XDUT vdd 0 vref iptat vbu vbl bandgap
-XLOAD iptat iptat 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+VIPTAT iptat iptat_load 0
+XLOAD iptat_load iptat_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
 IIN 0 vref dc 0 ac 1
-.nodeset v(xdut.va)=0.70 v(xdut.vb)=0.70 v(xdut.ve2)=0.64 v(vref)=0.76 v(vbl)=0.40 v(xdut.tail)=0.15
-+ v(xdut.nbias)=0.5 v(vbu)={vdd-0.8} v(xdut.xm)={vdd-0.75} v(xdut.pa)={vdd-0.3} v(xdut.pb)={vdd-0.3}
-+ v(xdut.pc)={vdd-0.3}
-+ v(xdut.su)=0.1 v(xdut.st)=0.1
-+ v(xdut.vy)=0.70 v(xdut.ve3)=0.65 v(xdut.gp)={vdd-0.8} v(xdut.xp)={vdd-0.75} v(xdut.tp)=0.15
+
+.include $ROOT/benches/bandgap/start.inc
 
 .control
 set num_threads=1
+.include $ROOT/benches/bandgap/anchor.inc
+set walk_to = $walk_temp
+.include $ROOT/benches/bandgap/walk.inc
+.include $ROOT/benches/bandgap/hand.inc
 op
+set point = $curplot
+.include $ROOT/benches/bandgap/same.inc
+setplot $point
+let wild = vecmax({$walk}.path_bad) + {$walk}.walk_bad
 let vref_v = v(vref)
 let vbu_v = v(vbu)
 let vbl_v = v(vbl)
@@ -23,10 +28,11 @@ ac dec 20 10 10meg
 let vref_v = {$op_plot}.vref_v
 let vbu_v = {$op_plot}.vbu_v
 let vbl_v = {$op_plot}.vbl_v
+let wild = {$op_plot}.wild
 let z = abs(v(vref))
 let f = real(frequency)
 * figures: begin
-let ok = (vref_v ge 0.675) and (vref_v le 0.825)
+let ok = (vref_v ge 0.675) and (vref_v le 0.825) and (wild lt 0.5)
 let z0 = z[0]
 * find the -3 dB point, log-interpolated
 let k = 0
@@ -48,5 +54,6 @@ print zout_pole_khz
 print vref_mv
 print vbu_v
 print vbl_v
+print wild
 .endc
 .end
