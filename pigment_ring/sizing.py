@@ -14,7 +14,7 @@ from pathlib import Path
 
 from . import designs
 from .blocks.bandgap import R2_MIN_SEGMENTS, Bandgap
-from .spice import render
+from .spice import bench_text, render
 
 K_BOLTZMANN = 1.380649e-23
 Q_ELECTRON = 1.602176634e-19
@@ -299,7 +299,7 @@ def block_check(run_dir: Path, root: Path, netlist: str, model_set: str, bench: 
     folder = run_dir / f"block_{bench}_{model_set}_{corner}_{vdd}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "bandgap.spice").write_text(netlist)
-    deck = (root / "benches" / "bandgap" / f"{bench}.sp").read_text()
+    deck = bench_text(root, root / "benches" / "bandgap" / f"{bench}.sp")
     text = "\n".join([f"* benches/bandgap/{bench}.sp on the bandgap's schematic, {corner}, 27 C, {vdd} V "
                       f"(pigment_ring sizing)", models_line(model_set, corner), ".temp 27", f".param vdd={vdd}",
                       ".include bandgap.spice", deck])

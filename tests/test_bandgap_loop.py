@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches" / "bandgap"))
+BENCH = ROOT / "benches" / "bandgap"
+sys.path.insert(0, str(BENCH))
 import loop  # noqa: E402
 
 
@@ -219,16 +220,20 @@ def test_a_missing_or_garbled_wrdata_file_fails(tmp_path):
         loop.read_wrdata(tmp_path / "one.txt")
 
 
-def test_an_operating_point_off_the_window_prints_the_failing_values(tmp_path):
-    t = curve(F, 1000, (1e3, 2e6, 5e6))
-    # a made-up pair of runs that give this T: V(driver) = -T / (T + 1) makes Tv = T; I(probe) near 1 makes Ti
-    # large, so that T from both is T within 1e-6
+def write_runs(folder: Path, t: np.ndarray) -> None:
+    """A made-up pair of runs for each loop that give this T."""
+    # V(driver) = -T / (T + 1) makes Tv = T; I(probe) near 1 makes Ti large, so that T from both is T within 1e-6
     vd = -t / (t + 1)
     ip = np.full_like(t, 1 - 1e-9)
     for loop_name in loop.LOOPS:
         for suffix, vec in (("v", vd), ("i", ip)):
-            (tmp_path / f"{loop_name}_{suffix}.txt").write_text(
+            (folder / f"{loop_name}_{suffix}.txt").write_text(
                 "\n".join(f"{f:.8e} {z.real:.12e} {z.imag:.12e}" for f, z in zip(F, vec)) + "\n")
+
+
+def test_an_operating_point_off_the_window_prints_the_failing_values(tmp_path):
+    t = curve(F, 1000, (1e3, 2e6, 5e6))
+    write_runs(tmp_path, t)
     inside = loop.figures(tmp_path, 0.760)
     assert inside["pm_main_deg"] == pytest.approx(loop.margins(F, t)["pm_deg"], abs=1e-3)
     outside = loop.figures(tmp_path, 0.674)
@@ -238,13 +243,69 @@ def test_an_operating_point_off_the_window_prints_the_failing_values(tmp_path):
 def test_the_script_fails_without_signoffs_environment(tmp_path):
     run = subprocess.run([sys.executable, str(ROOT / "benches" / "bandgap" / "loop.py")], cwd=tmp_path,
                          capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
-    assert run.returncode == 2 and "is not set" in run.stderr
+    assert run.returncode == 1 and "SIGNOFF_DIR is not set" in run.stderr
 
 
-def test_the_deck_starts_from_the_ac_benchs_nodeset():
-    text = (ROOT / "benches" / "bandgap" / "ac.sp").read_text()
-    ac = [ln for ln in text.splitlines() if ln.startswith((".nodeset", "+ v("))]
-    assert ac and "\n".join(ac) in loop.deck("header.spice")
+def test_the_deck_walks_to_its_point_and_prints_wild_op():
+    """The nodesets of start.inc on the circuit; in the control block the anchor, the walk, the hand-over, the
+    operating point and its check against the point reached, then wild_op and Vref before the ac runs."""
+    lines = loop.deck("header.spice").splitlines()
+    at = {name: lines.index(f".include {BENCH / name}")
+          for name in ("start.inc", "anchor.inc", "walk.inc", "hand.inc", "same.inc")}
+    assert all((BENCH / name).is_file() for name in at)
+    order = [at["start.inc"], lines.index(".control"), at["anchor.inc"], at["walk.inc"], at["hand.inc"],
+             lines.index("op"), at["same.inc"], lines.index("echo wild_op = $&wild"),
+             lines.index("echo vref_op = $&v(vref)"), lines.index(f"ac {loop.FREQ}")]
+    assert order == sorted(order)
+    assert not [ln for ln in lines if ln.lower().startswith(".nodeset")]
+
+
+LOOP_LOG = "Note: Simulation executed from .control section\n"
+
+
+def run_main(monkeypatch, capsys, folder: Path, log: str) -> tuple[int, dict[str, float], str]:
+    """loop.main() under a made-up signoff setting whose ngspice run gives `log` and the runs already written."""
+    (folder / "bandgap.spice").write_text(FLAT)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "bandgap.spice"))
+    monkeypatch.setattr(loop.spice, "run_command_deck", lambda where, deck, text: log)
+    code = loop.main()
+    out, err = capsys.readouterr()
+    return code, {k: float(v) for k, v in (ln.split(" = ") for ln in out.splitlines())}, err
+
+
+@pytest.mark.parametrize("wild", [0, 1])
+def test_a_wild_operating_point_prints_the_failing_margins(monkeypatch, capsys, tmp_path, wild):
+    """wild_op = 1 (the walk left the rails or its window, or the operating point is not the point reached) fails
+    every margin with Vref inside its window; wild_op = 0 gives the made-up loops' own."""
+    t = curve(F, 1000, (1e3, 2e6, 5e6))
+    write_runs(tmp_path, t)
+    code, f, _ = run_main(monkeypatch, capsys, tmp_path, f"wild_op = {wild}\nvref_op = 7.6e-01\n" + LOOP_LOG)
+    assert code == 0
+    margins = [f[f"{k}_{name}_{u}"] for name in loop.LOOPS for k, u in (("pm", "deg"), ("gm", "db"), ("ugf", "hz"))]
+    if wild:
+        assert margins == [0.0] * len(margins) and f["vref_op_mv"] == 0
+    else:
+        assert f["pm_main_deg"] == pytest.approx(loop.margins(F, t)["pm_deg"], abs=1e-3)
+        assert min(margins) > 0 and f["vref_op_mv"] == pytest.approx(760)
+    assert f["second_solutions"] == 0
+
+
+def test_the_bench_prints_its_second_solutions(monkeypatch, capsys, tmp_path):
+    write_runs(tmp_path, curve(F, 1000, (1e3, 2e6, 5e6)))
+    log = "Note: Starting dynamic gmin stepping\nwild_op = 0\nvref_op = 7.6e-01\n" + LOOP_LOG
+    code, f, _ = run_main(monkeypatch, capsys, tmp_path, log)
+    assert code == 0 and f["second_solutions"] == 1
+
+
+@pytest.mark.parametrize("log,message", [("vref_op = 7.6e-01\n", "prints no wild_op"),
+                                         ("wild_op = 0\n", "prints no vref_op"),
+                                         ("wild_op = O\nvref_op = 7.6e-01\n", "wild_op = 'O' is not a number")])
+def test_a_log_without_wild_op_or_vref_op_fails(monkeypatch, capsys, tmp_path, log, message):
+    write_runs(tmp_path, curve(F, 1000, (1e3, 2e6, 5e6)))
+    code, f, err = run_main(monkeypatch, capsys, tmp_path, log + LOOP_LOG)
+    assert code == 1 and f == {} and message in err
 
 
 # ---- the main loop's margin against a step ------------------------------------------------------------------
@@ -288,19 +349,24 @@ def test_the_main_loops_margin_against_the_overshoot_of_a_1_mv_step(tmp_path):
     (tmp_path / "loop.sp").write_text(loop.deck(str(header)))
     run = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout[-1500:] + run.stderr[-800:]
-    vref = float(run.stdout.split("vref_op = ")[1].split()[0])
-    pm = loop.figures(tmp_path, vref)["pm_main_deg"]
+    op = loop.spice.figures(run.stdout, ["wild_op", "vref_op"])
+    assert op["wild_op"] == 0
+    pm = loop.figures(tmp_path, op["vref_op"])["pm_main_deg"]
 
     step = startup_offset.offset_netlist(net, 0.0).replace("VOS vbos vb 0.0", "VOS vbos vb pwl(0 0 5u 0 5.01u 1m)")
     (tmp_path / "step_cell.spice").write_text(step)
     (tmp_path / "step.sp").write_text("\n".join([
         "* a 1 mV step at the amplifier's input", f".include {header}", ".include step_cell.spice",
         ".options klu reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12", "VDD vdd 0 dc {vdd}",
-        "XDUT vdd 0 vref iptat vbu vbl bandgap", "XLOAD iptat iptat 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
-        *loop.nodeset(), ".control", "set num_threads=1", "tran 2n 35u 0 50n",
-        "wrdata step.txt v(xdut.va)-v(xdut.vb)", ".endc", ".end"]) + "\n")
+        "XDUT vdd 0 vref iptat vbu vbl bandgap", "VIPTAT iptat iptat_load 0",
+        "XLOAD iptat_load iptat_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1", f".include {BENCH / 'start.inc'}",
+        ".control", "set num_threads=1", f".include {BENCH / 'anchor.inc'}", "set walk_to = $walk_temp",
+        f".include {BENCH / 'walk.inc'}", f".include {BENCH / 'hand.inc'}", "op", "set point = $curplot",
+        f".include {BENCH / 'same.inc'}", "let wild = vecmax(path_bad) + walk_bad", "echo wild_step = $&wild",
+        "tran 2n 35u 0 50n", "wrdata step.txt v(xdut.va)-v(xdut.vb)", ".endc", ".end"]) + "\n")
     run = subprocess.run(["ngspice", "-b", "step.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout[-1500:] + run.stderr[-800:]
+    assert loop.spice.figures(run.stdout, ["wild_step"])["wild_step"] == 0
     data = np.loadtxt(tmp_path / "step.txt")
     t, e = data[:, 0], data[:, 1]
     before, final = np.interp(4.9e-6, t, e), e[-1]

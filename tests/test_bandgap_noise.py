@@ -10,6 +10,7 @@ from bench_lines import STAND_IN, combined_lib, marked_lines, printed, run_model
 
 from pigment_ring import designs
 from pigment_ring.blocks.bandgap import Bandgap
+from pigment_ring.spice import bench_text
 
 K_B = 1.380649e-23
 T_27 = 300.15
@@ -54,8 +55,9 @@ def test_noise_operating_check_just_past_each_limit_and_dead(root, tmp_path, vre
 
 
 def test_noise_point_off_the_rails_prints_the_failing_value(root, tmp_path):
-    """An operating point whose nodes left the rails (wild = 1, after its second solution) prints 1e6 uVrms though
-    Vref lies inside its window; the same point on the rails gives its own figure."""
+    """A walk with a point off the rails, out of its window or after a jump, or a noise analysis whose operating
+    point is not the point reached (wild = 1), prints 1e6 uVrms though Vref lies inside its window; the same point
+    on a clean walk gives its own figure."""
     assert run_figures(root, tmp_path, 0.761, 187.9e-6, 1.2e-6)["vn_uvrms"] == pytest.approx(187.9, rel=1e-6)
     f = run_figures(root, tmp_path, 0.761, 187.9e-6, 1.2e-6, wild=1)
     assert f["vn_uvrms"] == pytest.approx(1e6, rel=1e-9) and f["vn_1khz_nv"] == 0
@@ -68,36 +70,38 @@ def test_noise_figure_lines_without_their_values_fail(root, tmp_path):
                                "print vn_uvrms", ".endc", ".end"])
 
 
-# ---- run the rail check whole -----------------------------------------------------------------------------------
+# ---- run the walk whole -----------------------------------------------------------------------------------
 
 STAND_IN_VN = math.sqrt(8 * K_B * T_27 * 100e3)
 
 
-@pytest.mark.parametrize("vtop,retried,live", [(1.0, 0, True), (4.0, 1, True), (30.0, 1, False)])
-def test_noise_off_the_rails_is_solved_again_or_prints_the_failing_value(root, tmp_path, vtop, retried, live):
-    """The stand-in at 1.8 V: vy 0.5 V is inside the rails at once; vy 2.0 V is above VDD + 0.1 V at the noise
-    analysis's own operating point and 0.36 V with gmin at 1e-13 S; vy 15 V, then 2.7 V, stays off the rails with
-    Vref inside its window: 1e6 uVrms. On the rails, the stand-in's flat 57.6 nV/rtHz (its 100 kOhm at Vref and
+@pytest.mark.parametrize("vtop,t_at,temp,live", [(1.0, None, 27, True), (4.0, None, 27, False),
+                                                  (-4.0, None, 27, False), (4.0, 40, 85, False),
+                                                  (4.0, 40, -20, True)])
+def test_noise_point_off_the_rails_prints_the_failing_value(root, tmp_path, vtop, t_at, temp, live):
+    """The stand-in at 1.8 V: vy 0.5 V lies inside the rails; vy 2.0 V or -2.0 V at the point, or at 40 C on the
+    way to 85 C, leaves them with Vref inside its window, and there is no second solve: 1e6 uVrms. Off the rails at
+    40 C does not touch the way to -20 C. On the rails, the stand-in's flat 57.6 nV/rtHz (its 100 kOhm at Vref and
     R4A's generator, one 100 kOhm of the replica) over 10 Hz to 100 kHz by hand."""
-    f = run_on_stand_in(tmp_path, root / "benches" / "bandgap" / "noise.sp", 1.8, vtop, 1.8)
-    assert f["retried"] == retried
+    f = run_on_stand_in(tmp_path, root / "benches" / "bandgap" / "noise.sp", 1.8, vtop, 1.8, t_at, temp)
     assert f["r4_kohm"] == pytest.approx(200, rel=1e-6)
     if live:
-        assert f["vn_1khz_nv"] == pytest.approx(STAND_IN_VN * 1e9, rel=1e-3)
-        assert f["vn_uvrms"] == pytest.approx(STAND_IN_VN * math.sqrt(100e3 - 10) * 1e6, rel=1e-3)
+        assert f["wild"] == 0
+        assert f["vn_1khz_nv"] == pytest.approx(STAND_IN_VN * 1e9 * math.sqrt((temp + 273.15) / T_27), rel=1e-3)
     else:
+        assert f["wild"] >= 1
         assert f["vn_uvrms"] == pytest.approx(1e6, rel=1e-9) and f["vn_1khz_nv"] == 0
 
 
 def test_noise_on_the_schematic_stays_on_the_rails(tmp_path, bandgap):
-    """The block's schematic at tt, 27 C, 1.8 V: every probed node exists in the noise analysis's operating point
-    and lies on the rails at once; the noise is the block's (some 215 uVrms, doc/bandgap.md)."""
+    """The block's schematic at tt, 27 C, 1.8 V: every net of the walk exists, the walk stays on the rails and the
+    noise analysis lands on the point reached; the noise is the block's, about 235 uVrms."""
     root = Path(__file__).resolve().parent.parent
     (tmp_path / "bandgap.spice").write_text(bandgap.netlist())
     f = printed(run_model_deck(tmp_path, "\n".join([
         "* noise.sp at tt, 27 C, 1.8 V", f".lib {combined_lib()} tt", ".temp 27", ".param vdd=1.8",
-        ".include bandgap.spice", (root / "benches" / "bandgap" / "noise.sp").read_text()])))
-    assert f["retried"] == 0
+        ".include bandgap.spice", bench_text(root, root / "benches" / "bandgap" / "noise.sp")])))
+    assert f["wild"] == 0
     assert 100 < f["vn_uvrms"] < 400
 
 
@@ -105,7 +109,7 @@ def test_ten_points_a_decade_integrate_within_1_percent_of_forty(tmp_path, bandg
     """The bench integrates at dec 10; on the block's schematic at tt, 27 C, 1.8 V the integral lies within 1 % of
     the same run at dec 40."""
     root = Path(__file__).resolve().parent.parent
-    deck = (root / "benches" / "bandgap" / "noise.sp").read_text()
+    deck = bench_text(root, root / "benches" / "bandgap" / "noise.sp")
     assert deck.count(" dec 10 10 100k\n") == 1
     figures = {}
     for points in (10, 40):
@@ -115,6 +119,7 @@ def test_ten_points_a_decade_integrate_within_1_percent_of_forty(tmp_path, bandg
         figures[points] = printed(run_model_deck(folder, "\n".join([
             "* noise.sp at tt, 27 C, 1.8 V", f".lib {combined_lib()} tt", ".temp 27", ".param vdd=1.8",
             ".include bandgap.spice", deck.replace(" dec 10 10 100k\n", f" dec {points} 10 100k\n")])))
+    assert figures[10]["wild"] == 0 and figures[40]["wild"] == 0
     assert figures[10]["vn_uvrms"] == pytest.approx(figures[40]["vn_uvrms"], rel=0.01)
     assert 100 < figures[40]["vn_uvrms"] < 400
 
@@ -286,10 +291,51 @@ def test_budget_of_a_missing_or_garbled_table_fails(budget_module, text, message
 def test_budget_reads_the_benchs_integrated_plot(budget_module, root, tmp_path):
     """noise_budget.py runs the bench with the summary on and prints the plot noise2: the bench's integrated plot,
     R4A's generator 40.7 nV/rtHz at Vref on the stand-in over 10 Hz to 100 kHz by hand."""
-    (tmp_path / "bandgap.spice").write_text(".param vtop=1 vdd_at=1.8\n" + STAND_IN)
+    (tmp_path / "bandgap.spice").write_text(".param vtop=1 vdd_at=1.8 t_at=1e4 jump=0\n" + STAND_IN)
     run_model_deck(tmp_path, budget_module.noise_deck(root, "tt", 27, 1.8))
     devices = budget_module.device_totals((tmp_path / "noise_totals.txt").read_text())
     assert devices["rn_r4a"] == pytest.approx(STAND_IN_VN / math.sqrt(2) * math.sqrt(100e3 - 10), rel=1e-3)
+
+
+def test_budget_deck_is_the_bench_with_its_summary_and_table(budget_module, root):
+    """The bench read as outside signoff (its includes at the project), the summary on its one noise line after the
+    switch to the default solver, and the table printed from the integrated plot before .endc."""
+    deck = budget_module.noise_deck(root, "tt", 27, 1.8)
+    assert "$ROOT" not in deck
+    assert f".include {root.resolve()}/benches/bandgap/start.inc\n" in deck
+    assert "option sparse\nnoise v(vref) vdd dec 10 10 100k 1\n" in deck
+    assert deck.count("noise v(vref) vdd dec 10 10 100k") == 1
+    assert deck.endswith("\nsetplot noise2\nprint all > noise_totals.txt\n.endc\n.end\n")
+
+
+@pytest.mark.parametrize("old,new", [("noise v(vref) vdd dec 10 10 100k\n", "noise v(vref) vdd dec 20 10 100k\n"),
+                                     ("\n.endc\n", "\n"),
+                                     ("\n.endc\n", "\n.endc\n.control\n.endc\n")])
+def test_budget_refuses_a_bench_without_its_noise_line_or_one_endc(budget_module, root, tmp_path, old, new):
+    bench = tmp_path / "benches" / "bandgap"
+    bench.mkdir(parents=True)
+    text = (root / "benches" / "bandgap" / "noise.sp").read_text()
+    assert text.count(old) == 1
+    (bench / "noise.sp").write_text(text.replace(old, new))
+    with pytest.raises(budget_module.BudgetError, match="no longer has its noise line or its .endc"):
+        budget_module.noise_deck(tmp_path, "tt", 27, 1.8)
+
+
+def test_budget_without_the_bench_fails(budget_module, tmp_path):
+    with pytest.raises(FileNotFoundError, match="noise.sp does not exist"):
+        budget_module.noise_deck(tmp_path, "tt", 27, 1.8)
+
+
+def test_budget_on_the_schematic_sums_to_the_benchs_total(budget_module, root, tmp_path, bandgap):
+    """tt, 27 C, 1.8 V: the walk stays clean, the table holds the block's devices and the bench's generators, and
+    their power sums to the bench's vn_uvrms within the budget's 1 %."""
+    (tmp_path / "bandgap.spice").write_text(bandgap.netlist())
+    f = printed(run_model_deck(tmp_path, budget_module.noise_deck(root, "tt", 27, 1.8)))
+    assert f["wild"] == 0 and 100 < f["vn_uvrms"] < 400
+    rows = budget_module.budget(budget_module.device_totals((tmp_path / "noise_totals.txt").read_text()),
+                                f["vn_uvrms"] * 1e-6)
+    groups = {g for g, _, _ in rows}
+    assert {"amp_pair", "mirror", "Q1", "Q2", "R4A thermal (bench generator)"} <= groups
 
 
 def test_budget_refuses_a_garbled_setting(budget_module, root):

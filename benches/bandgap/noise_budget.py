@@ -10,6 +10,7 @@ from pathlib import Path
 
 from pigment_ring import designs, sizing
 from pigment_ring.blocks.bandgap import Bandgap
+from pigment_ring.spice import bench_text
 
 DEFAULT_POINTS = ("tt,27,1.8", "ss,-20,1.8")
 SUMMARY = "noise v(vref) vdd dec 10 10 100k"
@@ -95,7 +96,7 @@ def with_settings(design: Path, settings: list[str]) -> Bandgap:
 
 
 def noise_deck(root: Path, corner: str, temp: float, vdd: float) -> str:
-    deck = (root / "benches" / "bandgap" / "noise.sp").read_text()
+    deck = bench_text(root, root / "benches" / "bandgap" / "noise.sp")
     if deck.count(SUMMARY + "\n") != 1 or deck.count("\n.endc\n") != 1:
         raise BudgetError("benches/bandgap/noise.sp no longer has its noise line or its .endc as expected")
     deck = deck.replace(SUMMARY + "\n", SUMMARY + " 1\n")
