@@ -1,4 +1,4 @@
-# pigment-ring builds (architecture section 7). Every target runs from the project's root.
+# pigment-ring builds. Every target runs from the project's root.
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := primitives bandgap pierce
@@ -83,7 +83,7 @@ veriloga: views
 clean:
 	rm -rf build
 
-# Rings, dummies and centroids in each cell's GDS (architecture section 4).
+# Rings, dummies and centroids in each cell's GDS.
 check-geometry:
 	$(PYTHON) -m pigment_ring check-geometry build/gds
 

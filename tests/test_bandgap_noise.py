@@ -171,7 +171,7 @@ def test_one_segment_with_its_generator_gives_sqrt_4ktr_within_2_percent(tmp_pat
 
 
 def test_without_the_generator_the_kits_segment_is_nearly_silent(tmp_path):
-    """Design review R1: the kit's body is a noiseless B-source; only its heads are heard."""
+    """The kit's body is a noiseless B-source; only its heads are heard."""
     f = segment_noise(tmp_path, False)
     assert f["vn"] < 0.5 * math.sqrt(4 * K_B * T_27 * f["r"])
 

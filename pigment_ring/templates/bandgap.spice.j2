@@ -6,7 +6,7 @@
 * (mirror drains, cascode sources), xm (amplifier load diode), tail (pair sources), nbias (tail mirror diode),
 * su (start node), sd (release sensor's load diode), st (release sensor's tail); the PTAT loop: vy (top of R5, held
 * at Va), ve3 (Q3 emitters, the foot of R5), gp (the output mirror's gates), xp (its load diode), tp (its pair's tail).
-* IPTAT: the PTAT current output, I5 R5 = VBE1 - VBE3 (design review DR11), sourced into the user's load.
+* IPTAT: the PTAT current output, I5 R5 = VBE1 - VBE3, sourced into the user's load.
 .subckt {{ cell.name }} {{ cell.ports | join(" ") }}
 {% for i in cell.instances %}
 {{ i.line }}

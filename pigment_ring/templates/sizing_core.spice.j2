@@ -1,5 +1,5 @@
 * {{ title }}: written by pigment_ring/sizing.py (python -m pigment_ring size) from templates/sizing_core.spice.j2.
-* The bandgap's core with an ideal amplifier and ideal mirrors (design review DR1): Q1 (one {{ pnp }} unit)
+* The bandgap's core with an ideal amplifier and ideal mirrors: Q1 (one {{ pnp }} unit)
 * at Va, Q2 ({{ n }} units) under R2 at Vb, Vb held equal to Va by EVB.
 {% if counts %}
 * Counts R1 {{ counts.R1 }}, R2 {{ counts.R2 }}, R3 {{ counts.R3 }}, R4 {{ counts.R4 }} segments of {{ device }}, l = {{ l }} um, in
