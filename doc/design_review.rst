@@ -3,8 +3,8 @@ Design review findings
 
 This table lists every finding of the plan's reviews, one row each, with its severity, its fix and the test or run
 that covers it. The design review of the plan (DR1 to DR11) and the second reading of the plan (C1 to C3) were held
-before any work began. Review 2 (N1 to N6 and R1 to R5) followed the drawn primitives, and review 3 (V1 to V3 and
-P1 to P4) followed the laid-out and extracted bandgap. ``../shared/design-review.md`` states each finding in full,
+before any work began. Review 2 (N1 to N6 and R1 to R5) followed the drawn primitives, review 3 (V1 to V3 and
+P1 to P4) the laid-out and extracted bandgap, and review 4 (V4, V5) the closure, the views and the datasheet. ``../shared/design-review.md`` states each finding in full,
 and the architecture carries each fix in the section that the fix column names in brackets. N2 and N4 were found
 in the project's own runs and are not in that file.
 
@@ -319,8 +319,7 @@ Findings
      - Covered. The filter went from 20 to 12 units (doc/bandgap.md, Start-up). On the extracted netlist
        settle_ramp_1ms_rc is 37.71 us and settle_ramp_1us_rc 29.53 us at sf_rc_high, -20 C, 1.62 V, and
        supply_current_rc 9.305 uA at ff_rc_low, 85 C, 1.98 V, all met in the run's table (60.47, 42.37 and 9.30
-       before, at 9f85177). signoff's spec check stops at the noise row before it judges them
-       (bandgap:spec:run, a ``tool:`` row), and ``make spec-table`` stands in.
+       before, at 9f85177). signoff's spec check judges them since the lock's noise row names its records (V4).
    * - V2
      - An off switch with two back-to-back PMOS as the hold element and 5 pF left the output at 0.34 to 0.46 V
        against 0.76 V at tt, ff, sf and ss, because junction leakage and gmin at 1e-12 S outweigh a pico-ampere
@@ -372,8 +371,37 @@ Findings
        noise row's out_of_reach cannot come from the project's side.
      - process
      - The locked noise row carries the three attempts as out_of_reach (1).
-     - The locked noise row in signoff/bandgap.limits.toml; its out_of_reach entries reach signoff's spec check,
-       which stops on them (bandgap:spec:run, a ``tool:`` row; the ``.ci/run`` of 43b6238, 2026-12-26).
+     - The locked noise row in signoff/bandgap.limits.toml, whose out_of_reach names the three records in
+       doc/noise/ (V4).
+     - Covered.
+   * - V4
+     - signoff's spec check stopped at the noise row, so the rows after it and two faults went unjudged. The lock's
+       out_of_reach held three sentences where signoff reads the paths of three records ("File name too long"); the
+       project had listed it as a ``tool:`` row, but the fault was the lock's.
+     - process
+     - out_of_reach names three records in the project, one attempt each (1, 8); the false ``tool:`` rows go, and
+       the project's stand-ins (``make spec-table``'s verdict, the fault runs of tests/test_faults.py, the
+       datasheet's own judgement) retire.
+     - doc/noise/current-split.md, largest-capacitor.md and device-sizing.md; ``signoff run
+       signoff/bandgap.toml`` on a clean clone of 3f28892 and on two of 9e84a6e, each with its own extraction
+       (2026-12-26).
+     - Covered. signoff judges every row, notes noise as unmet and recorded as out of reach, and catches
+       r2_scaled_1p3 (tc_box) and startup_deleted (settle_ramp_1ms) itself; ``signoff lock`` passes.
+   * - V5
+     - ``.ci/run`` of dace178 on a clean clone failed at random: tc_box 1e6 ppm/C at sf, 1.8 V, where the temp
+       bench's fresh ``.op`` at 40 C went off the rails and both retries failed. The same deck and netlist passed
+       14 reruns, each after one retry; another extraction needed none.
+     - binding
+     - Every bench reaches each point by continuation from a checked anchor, the first solve is the answer, and a
+       point off the rails fails loudly (8).
+     - The walk of benches/bandgap (start, anchor, step, walk, hand and same), the stand-in tests of
+       tests/test_bandgap_benches.py and test_bandgap_noise.py (a net off the rails at one temperature or VDD, on
+       the way or at the point, a jump of Vref, an analysis that lands elsewhere: each prints the failing figure);
+       the three signoff runs above. On the extraction of ada5172 that gave the false point (tc_box 1e6 ppm/C at
+       sf, 1.8 V) the walk reads 25.228 ppm/C. In the run of 3f28892 every binding row was met at every point and
+       10 of 225 runs needed one second solution, all at the anchor of ss, 27 C, 1.62 V; with the mirror drains'
+       nodesets mended (9e84a6e) both runs met every binding row with no second solution in any of their 225
+       runs, on extractions 8,382 netlist lines apart.
      - Covered.
 
 Measured times (DR7)

@@ -68,7 +68,7 @@ Earlier start-ups, on the schematic (startup_1us unless named, signoff's models,
 ### The filter's settling study
 
 The extracted netlist of the `.ci/run` of d7e1672 at sf_rc_high, -20 C, 1.62 V, filter units taken out by hand, run
-with that commit's start-up decks (before the step grid of Simulator aids):
+with that commit's start-up decks (before the step grid of Settling):
 
 | filter units | settle_ramp_1ms (us) | settle_ramp_1us (us) |
 |---|---|---|
@@ -418,17 +418,16 @@ The loop rows are the project's own (Stability), the others the specification's.
 (2026-12-25; 20-unit filter, R4 of 68 segments) missed settle_ramp_1ms_rc besides the rows missed today, and its
 noise was 253.48 uVrms at the worst point: the 12-unit filter costs about 9 % there and leaves the low-pass near 43
 kHz. The schematic run of every bench at 4cc3f94 (2026-12-25; 20-unit filter, R4 of 68, before comp) met every
-binding row but noise (261.27 uVrms worst, sf, 85 C, 1.98 V); its table is not kept. In the run above one
-temperature point was solved again (temp at sf, 1.8 V, retried = 1; tc_ppm 25.23); no other run retried.
+binding row but noise (261.27 uVrms worst, sf, 85 C, 1.98 V); its table is not kept.
 
-The status column is the one signoff writes into spec/table.md. signoff's own spec check stops at the noise row
-(Findings), so it judged the five rows before noise and none after, and `make spec-table` reads every row's status
-against signoff/pending in its place. The faults r2_scaled_1p3 and startup_deleted need a clean spec run, so signoff
-ends them in 'spec does not run without the fault either'; tests/test_faults.py runs each fault's patch on a copy at
-one point on the schematic. Both were caught by the schematic spec in the `.ci/run` of ce68e9e (2026-12-25):
-r2_scaled_1p3 by tc_box (every point the failing 1e6 ppm/C), startup_deleted by settle_ramp_1ms (all 45 points 200
-us). q2_unit_dropped was caught by lvs:bandgap (Xpnp/XQ2_1 count 5 in the schematic, 4 in the layout). The spec
-check's stop and the two faults stand as `tool:` rows of signoff/pending.
+The benches' walk (Reaching each point) gives the same table. `signoff run signoff/bandgap.toml` on a clean clone
+of commit 3f28892 (2026-12-26) read every figure within 0.1 % of the same run on ada5172, whose decks still solved
+each point afresh, but for one: tc_box at sf, 1.8 V, where ada5172's temp run landed on a false point at 40 C
+(Findings) and printed 1e6 ppm/C, and the walk reads 25.23 ppm/C. The status column is signoff's own: its spec
+check judges every row and notes noise as unmet and recorded as out of reach (doc/noise/). signoff's faults check
+caught r2_scaled_1p3 by tc_box (every point the failing 1e6 ppm/C: Vref leaves its window), startup_deleted by
+settle_ramp_1ms (all 45 points 200 us) and q2_unit_dropped by lvs:bandgap (Xpnp/XQ2_1 count 5 in the schematic, 4
+in the layout).
 
 ## Crossings
 
@@ -499,23 +498,24 @@ second-order margin (76.3 degrees for none) and asks the two within 10 degrees; 
 Each deck in benches/bandgap/ runs the block at the corner, temperature and VDD = {vdd} that signoff sets, VREF
 unloaded, IPTAT into a diode-connected nfet_01v8 of 2/1 um, VBIASU and VBIASL open. You run one with `signoff sim
 signoff/bandgap.toml BENCH` (add `--schematic` for the schematic). The full grid is every corner at -20 / 27 / 85 C
-and 1.62 / 1.8 / 1.98 V. A bench prints its failing values unless Vref lies within 675..825 mV (DR5); dc, line,
-noise and temp also fail a point whose probed nodes leave -0.1 V .. VDD + 0.1 V after a second solution.
+and 1.62 / 1.8 / 1.98 V. A bench prints its failing values unless Vref lies within 675..825 mV, and every bench that
+starts from an operating point reaches it by the walk (Reaching each point), which fails the point on any net off the
+rails.
 
 | bench | prints | points | how |
 |---|---|---|---|
-| dc | vref_mv; idd_ua; retried | vref_typical: tt, 27 C, three VDD; supply_current: the full grid; supply_current_rc: ff_rc_low and fs_rc_low, 85 C, 1.98 V; mismatch_sigma: 40 samples at tt | one .op; fails with 0 mV and 1000 uA |
-| temp | tc_ppm = (max - min) / (mean x 105 C); dvbe_slope_err_pct = abs(slope / 198.4 uV/K - 1) x 100, the least-squares slope of V(va) - V(ve2); retried | tc_box, dvbe_slope: every corner, three VDD | a fresh .op every 5 C from -20 to 85 C; 198.4 uV/K = (k_B / q) ln 10; fails with 1e6 ppm/C and 1e3 % |
-| line | reg_mv_per_v = (max - min of Vref, 1.62 to 1.98 V) / 0.36 V; vdd_min_v, the lowest VDD with Vref within 1 % of its 1.8 V value; retried | line_regulation, lowest_supply: every corner, three temperatures | .dc of VDD from 1.98 to 1.00 V in 10 mV steps; fails with 1e3 mV/V and 10 V |
-| noise | vn_uvrms; vn_1khz_nv (index 20 at dec 10; from a3344e7 to 9f85177 the bench read index 40, 100 kHz); r4_kohm; retried | noise: the full grid | Noise; the default solver (ngspice refuses .noise under KLU); fails with 1e6 uVrms |
-| ac | psrr_1khz_db, psrr_100khz_db: -20 log10 V(VREF) for 1 V of AC on VDD | psrr_1khz: every corner, three temperatures, 1.62 / 1.98 V | .ac dec 20 10 1meg; fails with 0 dB |
+| dc | vref_mv; idd_ua; wild | vref_typical: tt, 27 C, three VDD; supply_current: the full grid; supply_current_rc: ff_rc_low and fs_rc_low, 85 C, 1.98 V; mismatch_sigma: 40 samples at tt | the walk's last point; fails with 0 mV and 1000 uA |
+| temp | tc_ppm = (max - min) / (mean x 105 C); dvbe_slope_err_pct = abs(slope / 198.4 uV/K - 1) x 100, the least-squares slope of V(va) - V(ve2); n, the points | tc_box, dvbe_slope: every corner, three VDD | the walk from 27 C to 85 C and to -20 C, every 5 C and 27 C; 198.4 uV/K = (k_B / q) ln 10; fails with 1e6 ppm/C and 1e3 % |
+| line | reg_mv_per_v = (max - min of Vref, 1.62 to 1.98 V) / 0.36 V; vdd_min_v, the lowest VDD with Vref within 1 % of its 1.8 V value; n, the points | line_regulation, lowest_supply: every corner, three temperatures | the walk to the temperature at 1.98 V, then down in 10 mV steps until Vref leaves its 1 % band (at most to 1.00 V); fails with 1e3 mV/V and 10 V |
+| noise | vn_uvrms; vn_1khz_nv (index 20 at dec 10); r4_kohm; wild | noise: the full grid | Noise; the default solver for .noise alone (ngspice refuses it under KLU); fails with 1e6 uVrms |
+| ac | psrr_1khz_db, psrr_100khz_db: -20 log10 V(VREF) for 1 V of AC on VDD | psrr_1khz: every corner, three temperatures, 1.62 / 1.98 V | .ac dec 20 10 1meg from the walk's point; fails with 0 dB |
 | psrr_tran | psrr_tran_db, ripple_uv | tt, 27 C, 1.8 V (tests/test_bandgap_iptat_psrr.py) | a 10 mV, 1 kHz sine on VDD over 3 ms; the ripple projected on 1 kHz over 1 to 3 ms. On the tree of 4cc3f94: 6.658 uV, 63.534 dB against ac's 63.537 dB (the test allows 1 dB) |
-| iptat | iptat_ua at 27 C, iptat_m20_ua, iptat_85_ua; iptat_tc_ppm = (I(85 C) - I(-20 C)) / (I(27 C) x 105 C); iptat_ptat_err_pct = (slope x 300.15 K / I(27 C) - 1) x 100 | no row (DR11): every corner, three VDD | through a 0 V sense source; one .op at 27 C, then temp's 22; fails with 0 uA, 0 ppm/C and 1e3 % |
+| iptat | iptat_ua at 27 C, iptat_m20_ua, iptat_85_ua; iptat_tc_ppm = (I(85 C) - I(-20 C)) / (I(27 C) x 105 C); iptat_ptat_err_pct = (slope x 300.15 K / I(27 C) - 1) x 100 | no row (DR11): every corner, three VDD | through a 0 V sense source; temp's walk; fails with 0 uA, 0 ppm/C and 1e3 % |
 | ptat_step | ptat_step_na, the step at IPTAT; ptat_undershoot_pct, how far IPTAT swings past its new value, in % of the step | no row (DR11): every corner at 27 C, 1.8 V | 20 nA into vy at 10 us, to 30 us; fails with 0 nA and 1e3 % |
 | startup_1us | settle_us (Settling); vref_final_mv | settle_ramp_1us: the full grid; settle_ramp_1us_rc: ss_rc_high and sf_rc_high at -20 / 27 C, 1.62 V | VDD ramped from 0 V in 1 us, every node from 0 V (uic); a bench switch ties VBIASU and VBIASL to VDD until the ramp ends, so the block's own start-up must leave the zero-current state; .tran to 200 us past the ramp on the step grid |
 | startup_1ms | as startup_1us | settle_ramp_1ms, settle_ramp_1ms_rc: the points of the 1 us rows | as startup_1us with a 1 ms ramp |
-| headroom | the columns of Headroom, vref_mv | no row | one .op; no failing value |
-| mismatch | vref_mv; vos_uv = V(va) - V(vb); vos_part_pct; mirror_part_pct | no row: schematic, tt, 40 samples | one .op a sample (Mismatch) |
+| headroom | the columns of Headroom, vref_mv, wild | no row | the walk's point; no failing value |
+| mismatch | vref_mv; vos_uv = V(va) - V(vb); vos_part_pct; mirror_part_pct | no row: schematic, tt, 40 samples | the walk's point, a sample (Mismatch) |
 | mismatch_split | as mismatch | no row: extracted, tt, 40 samples | a command bench (Mismatch) |
 
 ### Settling
@@ -524,27 +524,6 @@ settle_us is the time from the ramp's end until V(VREF) enters and stays within 
 200 us after the ramp's end, interpolated linearly between the last point outside and the next. If the final value
 lies outside 675..825 mV (no start), or Vref enters only at the last point, the bench prints 200 us. The .control
 block reads no parameters: if you change `.param tramp`, change the .tran line and t_ramp with it.
-
-### Simulator aids
-
-- KLU in every deck but noise.sp, for the extracted netlist's wiring resistors; tight tolerances (Findings) in every
-  deck but the start-up benches.
-- `rshunt=1e12` (0.76 pA at Vref): without it fresh operating points found vb at -3.6 kV (fs, 27 C, 1.8 V) and va at
-  -1.6 MV, and a 1 ms ramp never started (ff, -20 C, 1.98 V). 1e14 was too weak.
-- `.nodeset` near the working point, the start node released, in every deck that starts from an operating point,
-  since fresh .op runs left it at a few points. The start-up benches start from 0 V with `uic`.
-- `method=gear` and `reltol=1e-4` in the start-up benches: under the trapezoidal rule and ngbehavior=hsa a 1 ms ramp
-  (sf, 27 C, 1.98 V, before 6b561d1) jumped to va at -16 kV. The kit's res_xhigh_po resistance factor 1.1228 -
-  0.1228 sqrt(1 + (1.304 |V| Efac)^2) passes zero near 26 V across one segment, so a node thrown far stays there.
-  With gear alone one offset run at 4cc3f94 threw vb to -3.57 kV; reltol 1e-4 mended it.
-- One fresh .op a temperature in temp and iptat: a `.dc temp` sweep jumped at fs, 1.98 V, 25 C to a node at -3.6 kV.
-- Second solutions: a point with a probed node off the rails is solved again with gmin at 1e-13 S, then (temp, line)
-  as a sweep from the point before; `retried` counts them. The false point vy = 4.09 V read tc_box 411.54 ppm/C in
-  the signoff run of 9a96888; in the `.ci/run` of 0640c47 the sweep alone found vy at 4.12 V where gmin found 0.659
-  V, so gmin goes first.
-- 10 mV steps in the line bench: before the start-up existed, its `.dc` sweep fell into the zero-current state at
-  single points (sf, 85 C: 1.53 V in 10 mV steps, 1.76 V in 20 mV steps).
-- signoff notes that resistors and capacitors were typical in every run (no corner sets res or cap).
 
 The start-up benches' step grid holds steps of up to 20 us while the biases are held, then puts breakpoints every 2
 us for 80 us after the release (a PWL source VGRID into 1 kOhm). The study, on the extracted netlist of the
@@ -570,26 +549,62 @@ Without the grid (largest step 20 us throughout) the 1 ms deck read 37.74 us, wi
 and 38.22, all short. A block that settles later than 80 us after the release is judged on coarser steps, but misses
 the row by far.
 
+### Reaching each point
+
+Every bench that starts from an operating point reaches it by a walk, the same on every extraction, and never
+solves a point twice:
+
+1. The anchor: a fresh `.op` at 27 C and the point's VDD from nodesets on all 21 nets of the block
+   (benches/bandgap/start.inc, near the working point at tt).
+2. Steps of at most 5 C to the point's temperature (the line bench then steps VDD in 10 mV). Each step sets every
+   nodeset on the value predicted from the last two points, resets the circuit and solves it afresh (step.inc).
+3. Each point is checked: every net within -0.1 V .. VDD + 0.1 V, Vref within 675..825 mV and within 10 mV of the
+   point before (the line bench checks these two only from 1.62 to 1.98 V).
+4. Where the bench's analysis solves its own operating point (noise, ac, loop, zout, model, ptat_step, headroom,
+   mismatch), hand.inc sets the nodesets on the point reached, and same.inc checks that the analysis landed within
+   1 mV of it on every net.
+
+A failed check gives the bench's failing values, and `wild` counts it. `second_solutions`, printed by
+benches/bandgap/solutions.py after each run, counts the solves that left Newton's method from their start for gmin
+or source stepping (ngspice's notes in run.log); the aim is none.
+
+You need the walk because signoff runs ngspice with `ngbehavior=hsa`, under which every point of a `.dc` sweep is
+solved from ngspice's junction start, not from the point before, and a fresh `.op` lands on a false point now and
+then. Magic splits the wiring differently on each extraction, so which point goes wrong changes from run to run.
+
+- `rshunt=1e12` (0.76 pA at Vref): without it fresh operating points found vb at -3.6 kV (fs, 27 C, 1.8 V) and va at
+  -1.6 MV, and a 1 ms ramp never started (ff, -20 C, 1.98 V). 1e14 was too weak.
+- The kit's res_xhigh_po resistance factor 1.1228 - 0.1228 sqrt(1 + (1.304 |V| Efac)^2) passes zero near 26 V
+  across one segment, so a node thrown far stays there. Every solve starts from nodesets on every net near its
+  answer, so no first solve gets there.
+- `method=gear` and `reltol=1e-4` in the start-up benches: under the trapezoidal rule and ngbehavior=hsa a 1 ms ramp
+  (sf, 27 C, 1.98 V, before 6b561d1) jumped to va at -16 kV. With gear alone one offset run at 4cc3f94 threw vb to
+  -3.57 kV; reltol 1e-4 mended it. The start-up benches start from 0 V with `uic`.
+- KLU in every deck; the noise runs switch to the default solver for `.noise` alone, which ngspice refuses under KLU.
+  Tight tolerances (Findings) in every deck but the start-up benches.
+- signoff notes that resistors and capacitors were typical in every run (no corner sets res or cap).
+
 ## Bench times
 
-Inside signoff's run of the `.ci/run` of 43b6238 (2026-12-26) against that of d7e1672 (2026-12-25), eight at a time,
-from each run folder's files, in seconds of wall time a run (about its core time, one thread each):
+Inside `signoff run signoff/bandgap.toml` on a clean clone of commit 3f28892 (2026-12-26, the walk; its last
+minutes beside a second run) against the `.ci/run` of 43b6238 (the fresh `.op` decks), eight at a time, from each
+run folder's files, in seconds of wall time a run (about its core time, one thread each):
 
-| bench | runs | median | worst | sum | d7e1672: median, worst, sum |
+| bench | runs | median | worst | sum | 43b6238: median, worst, sum |
 |---|---|---|---|---|---|
-| dc | 87 | 3 | 4 | 266 | 3, 7, 369 |
-| temp | 15 | 15 | 90 | 416 | 24, 135, 568 |
-| line | 15 | 85 | 203 | 1,379 | 123, 354, 2,359 |
-| noise | 45 | 10 | 11 | 451 | 18, 33, 868 |
-| ac | 30 | 4 | 5 | 127 | 6, 7, 179 |
-| loop | 30 | 8 | 9 | 243 | 13, 14, 381 |
-| startup_1us | 49 | 20 | 25 | 985 | 35, 55, 1,977 |
-| startup_1ms | 49 | 23 | 29 | 1,154 | 47, 71, 2,625 |
+| dc | 87 | 3.5 | 17 | 478 | 3, 4, 266 |
+| temp | 15 | 15 | 19 | 240 | 15, 90, 416 |
+| line | 15 | 51 | 59 | 752 | 85, 203, 1,379 |
+| noise | 45 | 19 | 34 | 790 | 10, 11, 451 |
+| ac | 30 | 12 | 24 | 344 | 4, 5, 127 |
+| loop | 30 | 11 | 13 | 287 | 8, 9, 243 |
+| model | 3 | 11 | 13 | 30 | 10, 12 |
+| startup_1us | 49 | 17 | 26 | 829 | 20, 25, 985 |
+| startup_1ms | 49 | 18 | 26 | 924 | 23, 29, 1,154 |
 
-The bandgap's spec took 680 s against 1,217 s, its faults 438 s against 1,094 s (startup_deleted's 45 runs of the 1
-ms bench on the dead block, two at a time, 424 s against 1,078 s), pex 48 s, drc 22 s, lvs 11 s; the tests took 105
-s on eight workers (573 tests). The step grid halves the start-up benches' timepoints, and the string's n-well
-halves KLU's fill-in, which every KLU bench feels, and the default solver of noise too.
+A walk to -20 or 85 C costs 10 or 12 solves of about half a second each (the reset and the nodesets), so the
+benches at one point (dc, noise, ac, loop) grow, and temp and line, whose fresh solves fell into gmin stepping, get
+shorter. The spec took 638 s against 680 s, the faults 307 s against 438 s, now with r2_scaled_1p3's 15 temp runs.
 
 Earlier measurements, whose layouts and decks are gone:
 
@@ -616,21 +631,22 @@ Earlier measurements, whose layouts and decks are gone:
   reltol of 1e-3 the core's solution moved by up to 0.7 mV from point to point.
 - signoff applies a planted fault's patch to the committed tree, not to the working copy: a fault patch written
   against uncommitted changes does not apply (startup_deleted in the run on the working tree after b9df35d).
-- tool: signoff's spec check stops with OSError(36, 'File name too long') at the noise row: it reads the locked
-  row's out_of_reach entries, the three attempts' texts (Noise), as paths of files. A configuration of the same
-  limits file with made-up benches showed it in 5 minutes, and a pending row for the error item (bandgap:spec:run)
-  turns the check from ERROR to OPEN. signoff then judges no row after noise, though spec/table.md gives each its
-  status.
+- The lock's noise row once held three sentences in out_of_reach, where signoff reads the paths of three records,
+  and signoff's spec check stopped at the noise row with 'File name too long', judging no row after it and neither
+  fault that needs a clean spec. The lock now names doc/noise/current-split.md, largest-capacitor.md and
+  device-sizing.md, and signoff judges every row and runs every fault itself.
+- A fresh `.op` under signoff's `ngbehavior=hsa` lands on a false point now and then, and which point depends on the
+  extraction (Reaching each point). In signoff's run on a clean clone of ada5172 (2026-12-26) the temp run at sf,
+  1.8 V solved 40 C onto a point with a net off the rails; its gmin retry and its sweep from 35 C landed there again,
+  and it printed 1e6 ppm/C. The walk on the same extracted netlist reads 25.228 ppm/C with no second solution. That
+  run's line bench fell into gmin stepping in 12 of its 15 runs, 29 times at sf, 85 C.
 
 ## Open
 
-In signoff/pending: the noise row, out of reach (Noise); the stretch rows mismatch_sigma, psrr_1khz and area; and
-the `tool:` rows of signoff's spec check, which stops at the noise row, so that signoff judges
-neither the rows after noise (`make spec-table` reads them) nor the faults r2_scaled_1p3 and startup_deleted.
+In signoff/pending: the noise row, out of reach (Noise and doc/noise/), and the stretch rows mismatch_sigma,
+psrr_1khz and area.
 
 Not run: IPTAT on the kit's sky130.lib.spice. The schematic figures of PTAT output IPTAT, Sizing, Noise, Headroom
 and Mismatch (its schematic column) predate comp, the 12-unit filter and R4 of 66 segments and were not rerun on
-today's design, but for the offset runs (Start-up) and make tc-kit-lib's pass (Sizing). The line bench still falls
-into gmin stepping at a few points under hsa, and its runs stay over the 15 s budget of architecture section 9;
-temp's worst run and the loop bench are over theirs too (Bench times).
-
+today's design, but for the offset runs (Start-up) and make tc-kit-lib's pass (Sizing). The line, temp, noise and
+loop benches stay over their per-run budgets (Bench times).
