@@ -530,6 +530,10 @@ time (/usr/bin/time).
      - 2658 s wall, 223.2 core-minutes (13233 s user, 158 s system); pytest 191 s, the bandgap run: spec 1252 s,
        faults 1044 s, pex 64 s, drc 28 s, lvs 13 s
      - under 160 core-minutes: over
+   * - ``.ci/run`` whole, clean clone, empty HOME (commit 344fd15, 2026-12-26; the walk)
+     - 1133 s wall, 105.8 core-minutes (6207 s user, 143 s system); pytest 62 s (738 tests); the bandgap run:
+       spec 588 s, faults 338 s; every binding row met, no second solution in its 225 op-based runs
+     - under 200 core-minutes
    * - ``.ci/run`` whole, clean clone, empty HOME (commit ce68e9e, 2026-12-25)
      - 1159 s wall, 73.0 core-minutes (4312 s user, 67 s system)
      - under 160 core-minutes
