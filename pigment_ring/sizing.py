@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import tomllib
+from collections.abc import Callable
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -27,6 +28,8 @@ MODEL_SETS = {
 }
 SPEC_SET = "sky130.lib.spice"      # the specification's model set
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+VREF_MV_MIN, VREF_MV_MAX = 675.0, 825.0   # the dc bench's window: it prints 0 outside it
+R4_RUNS_MAX = 6              # dc runs the R4 choice may take
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
 
 
@@ -135,25 +138,109 @@ def refuse_above(tc_by_set: dict[str, float], limit: float = TC_WRITE_MAX) -> No
             f"{m} ({v:.2f} ppm/C)" for m, v in sorted(over.items())) + "; designs/bandgap.toml is left as it was")
 
 
+def odd_others(others: dict[str, int]) -> int:
+    """How many of the other resistors' counts are odd; more than one breaks the string's fold."""
+    odd = sum(c % 2 for c in others.values())
+    if odd > 1:
+        raise SizingError(f"counts {others} hold {odd} odd counts; allowed: at most one in the string")
+    return odd
+
+
+def r4_parts(n4: int, vref_target: float, vbiasl_target: float, odd: int) -> tuple[int, int] | None:
+    """R4A and R4B for R4 = n4 segments: R4B nearest the VBIASL tap (ties: the smaller R4B), the string keeping at
+    most one odd count (odd: the other resistors' odd counts); None when no split keeps it."""
+    splits = [(round(abs(n4b / n4 * vref_target - vbiasl_target), 9), n4b) for n4b in range(1, n4)
+              if odd + (n4 - n4b) % 2 + n4b % 2 <= 1]
+    if not splits:
+        return None
+    n4b = min(splits)[1]
+    return n4 - n4b, n4b
+
+
 def r4_split(vref_per_r4_segment: float, vref_target: float, vbiasl_target: float,
              others: dict[str, int]) -> tuple[int, int]:
     """R4A and R4B counts: R4 = R4A + R4B nearest to vref_target / vref_per_r4_segment, R4B nearest to the VBIASL
     tap, with at most one odd count in the whole string (others: the other resistors' counts)."""
-    odd_others = sum(c % 2 for c in others.values())
-    if odd_others > 1:
-        raise SizingError(f"counts {others} hold {odd_others} odd counts; allowed: at most one in the string")
+    odd = odd_others(others)
     ideal = vref_target / vref_per_r4_segment
     best = None
     for n4 in range(max(2, math.floor(ideal) - 2), math.ceil(ideal) + 3):
-        for n4b in range(1, n4):
-            n4a = n4 - n4b
-            if odd_others + n4a % 2 + n4b % 2 > 1:
-                continue
-            key = (round(abs(n4 * vref_per_r4_segment - vref_target), 9),
-                   round(abs(n4b / n4 * vref_target - vbiasl_target), 9), n4)
-            if best is None or key < best[0]:
-                best = (key, n4a, n4b)
+        parts = r4_parts(n4, vref_target, vbiasl_target, odd)
+        if parts is None:
+            continue
+        key = (round(abs(n4 * vref_per_r4_segment - vref_target), 9),
+               round(abs(parts[1] / n4 * vref_target - vbiasl_target), 9), n4)
+        if best is None or key < best[0]:
+            best = (key, *parts)
     return best[1], best[2]
+
+
+# ---- R4 from the block's simulated Vref -----------------------------------------------------------------------
+
+def block_vref_mv(figs: dict[str, float], where: str) -> float:
+    """The dc bench's vref_mv; missing, not a number or outside the bench's window fails."""
+    if "vref_mv" not in figs:
+        raise SizingError(f"the block's dc bench printed no vref_mv for {where}")
+    v = figs["vref_mv"]
+    if not (isinstance(v, (int, float)) and math.isfinite(v) and VREF_MV_MIN <= v <= VREF_MV_MAX):
+        raise SizingError(f"the block's dc bench for {where}: vref_mv = {v!r}; allowed: {VREF_MV_MIN:.0f} to "
+                          f"{VREF_MV_MAX:.0f} mV (the bench prints 0 for a point it could not reach)")
+    return float(v)
+
+
+def nearest_r4(vref_mv: dict[int, float], target_mv: float) -> int:
+    """The R4 count whose simulated Vref (mV) is nearest the target; on a tie, the smaller count."""
+    if not vref_mv:
+        raise SizingError("choose R4: no simulated Vref given")
+    return min(vref_mv, key=lambda n4: (round(abs(vref_mv[n4] - target_mv), 6), n4))
+
+
+def search_r4(run: Callable[[int], dict[str, float]], hand_n4: int, step: int, target_mv: float,
+              runs_max: int = R4_RUNS_MAX) -> tuple[int, dict[int, float]]:
+    """The R4 count, a multiple of step, whose Vref on the block's dc bench (run(n4): its figures) is nearest
+    target_mv, and the Vref (mV) of each count run. Vref rises with R4, nearly in proportion: the hand count's run
+    gives the estimate, and a count whose neighbour towards the target has run and lies further is the nearest."""
+    vref: dict[int, float] = {}
+
+    def sim(n4: int) -> float:
+        if n4 not in vref:
+            if len(vref) >= runs_max:
+                raise SizingError(f"choose R4: no count settled nearest {target_mv:.0f} mV in {runs_max} runs ("
+                                  + ", ".join(f"R4 {c} {v:.2f} mV" for c, v in sorted(vref.items())) + ")")
+            vref[n4] = block_vref_mv(run(n4), f"R4 {n4}")
+        return vref[n4]
+
+    estimate = hand_n4 * target_mv / sim(hand_n4)
+    sim(max(2, step * round(estimate / step)))
+    while True:
+        ordered = sorted(vref.items())
+        # check Vref rises with R4
+        for (c0, v0), (c1, v1) in zip(ordered, ordered[1:]):
+            if not v1 > v0:
+                raise SizingError(f"choose R4: simulated Vref does not rise with R4: R4 {c0} {v0:.2f} mV, "
+                                  f"R4 {c1} {v1:.2f} mV")
+        best = nearest_r4(vref, target_mv)
+        if vref[best] == target_mv:
+            return best, vref
+        toward = best + step if vref[best] < target_mv else best - step
+        if toward < 2 or toward in vref:
+            return best, vref
+        sim(toward)
+
+
+def file_lines(design: Path, resistors: tuple[str, ...], held: dict[str, int], chosen: dict[str, int],
+               hand_mv: float, sim_mv: dict[str, float], chosen_sim_mv: float) -> list[str]:
+    """The design file's counts with their hand and simulated Vref, and a line for each resistor whose count
+    differs from the choice (sim_mv: Vref of the file's counts by model set, the specification's first)."""
+    lines = [f"size: {design} holds " + ", ".join(f"{r} {held[r]}" for r in resistors)
+             + f"; Vref at tt, 27 C, 1.8 V: hand (equation 3) {hand_mv:.2f} mV, the block's schematic "
+             + ", ".join(f"{v:.2f} mV ({m})" for m, v in sim_mv.items())]
+    for r in resistors:
+        if held[r] != chosen[r]:
+            lines.append(f"size: {r} differs from the choice: {design} holds {held[r]}, the script chooses "
+                         f"{chosen[r]}; simulated Vref ({SPEC_SET}) {sim_mv[SPEC_SET]:.2f} mV with the file's "
+                         f"counts, {chosen_sim_mv:.2f} mV with the script's")
+    return lines
 
 
 # ---- the design file ------------------------------------------------------------------------------------------
@@ -422,23 +509,83 @@ def size(root: Path, design: Path, run_dir: Path, workers: int = 2, write: bool 
             f"{m} {sweeps_tc(sweeps, m, k, n1, n2):.2f} / {results[('core', n1, m)][1]:.2f} / "
             f"{block_tc[n1][m]:.2f}" for m in MODEL_SETS))
     n1 = min(candidates, key=lambda c: (round(max(block_tc[c].values()), 9), round(sum(block_tc[c].values()), 9), c))
-    counts = candidates[n1]
+    ranked = candidates[n1]
     core_tc = {m: results[("core", n1, m)][1] for m in MODEL_SETS}
-    lines.append(f"size: chosen R1 {n1} (R3 = k R1 {k * n1}): the lowest worse block TC of the two model sets; "
-                 f"R4 = R4A + R4B = {counts['R4A']} + {counts['R4B']} segments for {bandgap.vref_target_mv:.0f} mV, "
-                 f"VBIASL tap at {counts['R4B'] / (counts['R4A'] + counts['R4B']) * bandgap.vref_target_mv:.0f} mV")
-    hand = hand_vref(vbe1, 27.0, k, n, n1, n2, counts["R4A"] + counts["R4B"])
-    lines.append("size: Vref at tt, 27 C, 1.8 V (mV):")
+    vref_t, vbiasl_t = bandgap.vref_target_mv / 1e3, bandgap.vbiasl_target_mv / 1e3
+    odd = odd_others({r: c for r, c in ranked.items() if r not in ("R4A", "R4B")})
+    step = 2 if odd else 1
+    hand_n4 = ranked["R4A"] + ranked["R4B"]
+    dc_runs = {(tuple(ranked[r] for r in bandgap.res.resistors), m): results[("dc", n1, m)] for m in MODEL_SETS}
+
+    def with_r4(n4: int) -> dict[str, int]:
+        parts = r4_parts(n4, vref_t, vbiasl_t, odd)
+        if parts is None:
+            raise SizingError(f"R4 {n4}: no R4A + R4B split keeps at most one odd count in the string")
+        return {**ranked, "R4A": parts[0], "R4B": parts[1]}
+
+    def dc_of(c: dict[str, int], m: str, folder: str) -> dict[str, float]:
+        key = (tuple(c[r] for r in bandgap.res.resistors), m)
+        if key not in dc_runs:
+            dc_runs[key] = block_check(run_dir / folder, root, block_of(c).netlist(), m, "dc")
+        return dc_runs[key]
+
+    n4, sim_r4 = search_r4(lambda c: dc_of(with_r4(c), SPEC_SET, f"R4_{c}"), hand_n4, step,
+                           bandgap.vref_target_mv)
+    counts = with_r4(n4)
+    held = dict(bandgap.segments)
+
+    # run the chosen and the file's counts
+    jobs: dict = {}
+    for c, folder in ((counts, f"R4_{n4}"), (held, "file")):
+        for m in MODEL_SETS:
+            key = (tuple(c[r] for r in bandgap.res.resistors), m)
+            if key not in dc_runs and key not in jobs:
+                jobs[key] = ("dc", c, m, folder)
+    if n4 != hand_n4:
+        jobs.update({("core", m): ("core", counts, m, f"R4_{n4}") for m in MODEL_SETS})
+
+    def check_run(j):
+        what, c, m, folder = j
+        if what == "core":
+            return core_check(run_dir / folder, bandgap, m, c)
+        return block_check(run_dir / folder, root, block_of(c).netlist(), m, "dc")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        done = dict(zip(jobs, pool.map(check_run, jobs.values())))
+    dc_runs.update({key: r for key, r in done.items() if jobs[key][0] == "dc"})
+    core_at = {m: done[("core", m)] if n4 != hand_n4 else results[("core", n1, m)] for m in MODEL_SETS}
+    block_mv = {m: block_vref_mv(dc_of(counts, m, ""), f"the chosen counts on {m}") for m in MODEL_SETS}
+    held_mv = {m: block_vref_mv(dc_of(held, m, ""), f"the counts of {design} on {m}") for m in MODEL_SETS}
+
+    lines.append(f"size: chosen R1 {n1} (R3 = k R1 {k * n1}): the lowest worse block TC of the two model sets")
+    parity = (f"even, {next(r for r, c in ranked.items() if r not in ('R4A', 'R4B') and c % 2)} being the string's "
+              "one odd count" if odd else "any count")
+    lines.append(f"size: R4 = R4A + R4B: equation (3) gives {hand_n4} segments for {bandgap.vref_target_mv:.0f} mV; "
+                 f"the script takes the count ({parity}) whose Vref on the block's schematic ({SPEC_SET}) is nearest "
+                 f"{bandgap.vref_target_mv:.0f} mV. Vref at tt, 27 C, 1.8 V (mV), hand (equation 3) / simulated:")
+    for c in sorted(sim_r4):
+        cc = with_r4(c)
+        lines.append(f"  R4 {c} = {cc['R4A']} + {cc['R4B']}: {hand_vref(vbe1, 27.0, k, n, n1, n2, c) * 1e3:.2f} / "
+                     f"{sim_r4[c]:.2f}")
+    lines.append(f"size: chosen R4 = R4A + R4B = {counts['R4A']} + {counts['R4B']} = {n4} segments, simulated Vref "
+                 f"{block_mv[SPEC_SET]:.2f} mV, the nearest {bandgap.vref_target_mv:.0f} mV; VBIASL tap at "
+                 f"{counts['R4B'] / n4 * block_mv[SPEC_SET]:.0f} mV")
+    hand = hand_vref(vbe1, 27.0, k, n, n1, n2, n4)
+    lines.append("size: Vref at tt, 27 C, 1.8 V (mV) of the chosen counts:")
     lines.append(f"  hand, equation (3) with VT ln(kN), these counts and VBE1 = {vbe1 * 1e3:.2f} mV of the sweep "
                  f"({SPEC_SET}): {hand * 1e3:.2f}")
     for m in MODEL_SETS:
-        dc = results[("dc", n1, m)]
-        lines.append(f"  ngspice, {m}: ideal-amplifier core {results[('core', n1, m)][0] * 1e3:.2f}; the block's "
-                     f"schematic {dc['vref_mv']:.2f} (hand - block {hand * 1e3 - dc['vref_mv']:+.2f} mV, "
-                     f"{(hand * 1e3 / dc['vref_mv'] - 1) * 100:+.2f} %), supply {dc.get('idd_ua', float('nan')):.3f} uA")
-    lines.append("size: box TC at tt of the chosen counts (ppm/C): " + "; ".join(
+        dc = dc_of(counts, m, "")
+        lines.append(f"  ngspice, {m}: ideal-amplifier core {core_at[m][0] * 1e3:.2f}; the block's "
+                     f"schematic {block_mv[m]:.2f} (hand - block {hand * 1e3 - block_mv[m]:+.2f} mV, "
+                     f"{(hand * 1e3 / block_mv[m] - 1) * 100:+.2f} %), supply {dc.get('idd_ua', float('nan')):.3f} uA")
+    lines.append("size: box TC at tt of the chosen counts (ppm/C"
+                 + (f"; with R4 {hand_n4}, as ranked: R4 scales the core's Vref, not its TC" if n4 != hand_n4 else "")
+                 + "): " + "; ".join(
         f"{m}: hand {sweeps_tc(sweeps, m, k, n1, n2):.2f}, ideal-amplifier core {core_tc[m]:.2f}, the block's "
         f"schematic {block_tc[n1][m]:.2f}" for m in MODEL_SETS))
+    held_hand = hand_vref(vbe1, 27.0, k, n, held["R1"], held["R2"], held["R4A"] + held["R4B"])
+    lines += file_lines(design, bandgap.res.resistors, held, counts, held_hand * 1e3,
+                        held_mv, block_mv[SPEC_SET])
     sim_tc = {m: max(core_tc[m], block_tc[n1][m]) for m in MODEL_SETS}
     try:
         refuse_above(sim_tc)

@@ -130,6 +130,135 @@ def test_r4_split_refuses_a_string_with_two_odd_counts_already():
         sizing.r4_split(0.75 / 33.0, 0.75, 0.32, {"R1": 55, "R2": 13, "R3": 110})
 
 
+def test_r4_parts_takes_r4b_nearest_the_tap():
+    # R4 66 with R1 odd: both parts even; R4B 36 puts the tap at 409.1 mV against 34's 386.4 (target 400)
+    assert sizing.r4_parts(66, 0.75, 0.40, 1) == (30, 36)
+    # R4 67 with no odd count elsewhere: R4B 36 (402.99 mV) beside R4A 31
+    assert sizing.r4_parts(67, 0.75, 0.40, 0) == (31, 36)
+    # R4 67 with R1 odd: no split keeps one odd count
+    assert sizing.r4_parts(67, 0.75, 0.40, 1) is None
+
+
+# ---- R4 from the block's simulated Vref --------------------------------------------------------------------------
+
+def made_up_dc(vref_of, log=None):
+    """A stand-in of the block's dc bench: vref_of(n4) in mV, each count's run logged."""
+    def run(n4):
+        if log is not None:
+            log.append(n4)
+        return {"vref_mv": vref_of(n4), "idd_ua": 7.8}
+    return run
+
+
+def test_r4_proportional_vref_takes_the_nearest_count():
+    # 11.2224 mV a segment: R4 68 763.12 mV, 66 740.68; estimate 68 x 750 / 763.12 = 66.8 -> 66, whose neighbour
+    # towards 750 (68) has run, so two runs settle it
+    log = []
+    n4, vref = sizing.search_r4(made_up_dc(lambda n4: 11.2224 * n4, log), 68, 2, 750.0)
+    assert n4 == 66 and sorted(log) == [66, 68]
+    assert vref[66] == pytest.approx(740.68, abs=0.01)
+    # any count allowed: 66.8 -> 67 (751.90 mV), then 66 (740.68) to confirm it
+    assert sizing.search_r4(made_up_dc(lambda n4: 11.2224 * n4), 68, 1, 750.0)[0] == 67
+
+
+def test_r4_walks_on_when_vref_is_not_proportional():
+    # 700 mV at 60 and 5 mV a segment: the estimate 64 (720 mV) is short, the walk runs 66, 68 and 70 (750 mV)
+    log = []
+    n4, _ = sizing.search_r4(made_up_dc(lambda n4: 700 + 5 * (n4 - 60), log), 60, 2, 750.0)
+    assert n4 == 70 and log == [60, 64, 66, 68, 70]
+
+
+def test_r4_that_settles_in_no_allowed_run_count_fails():
+    with pytest.raises(sizing.SizingError, match="no count settled nearest 750 mV in 6 runs"):
+        sizing.search_r4(made_up_dc(lambda n4: 700 + 1 * (n4 - 60)), 60, 2, 750.0)
+    # the walk above takes five runs: a limit of five settles it, four fails
+    assert sizing.search_r4(made_up_dc(lambda n4: 700 + 5 * (n4 - 60)), 60, 2, 750.0, runs_max=5)[0] == 70
+    with pytest.raises(sizing.SizingError, match=r"in 4 runs \(R4 60 700.00 mV, R4 64 720.00 mV"):
+        sizing.search_r4(made_up_dc(lambda n4: 700 + 5 * (n4 - 60)), 60, 2, 750.0, runs_max=4)
+
+
+@pytest.mark.parametrize("vref,chosen", [({66: 745.0, 68: 755.0}, 66),             # a tie: the smaller count
+                                         ({66: 749.996, 68: 750.005}, 66),         # near-ties, either way
+                                         ({66: 749.995, 68: 750.004}, 68),
+                                         ({66: 740.0, 68: 760.001}, 66),
+                                         ({66: 739.999, 68: 760.0}, 68)])
+def test_r4_nearest_count_in_either_order(vref, chosen):
+    assert sizing.nearest_r4(vref, 750.0) == chosen
+    assert sizing.nearest_r4(dict(reversed(vref.items())), 750.0) == chosen
+
+
+def test_r4_search_on_a_tie_takes_the_smaller_count():
+    # 68 at 755 mV: the estimate 67.5 rounds to 68, its neighbour 66 runs at 745 mV, a tie
+    n4, vref = sizing.search_r4(made_up_dc({66: 745.0, 68: 755.0}.__getitem__), 68, 2, 750.0)
+    assert n4 == 66 and vref == {66: 745.0, 68: 755.0}
+
+
+@pytest.mark.parametrize("value", [675.0, 825.0])
+def test_simulated_vref_at_the_bench_window_edges_is_taken(value):
+    assert sizing.block_vref_mv({"vref_mv": value}, "R4 66") == value
+
+
+@pytest.mark.parametrize("value", [674.99, 825.01, 0.0, float("nan"), float("inf"), "740.7"])
+def test_simulated_vref_garbled_or_off_the_window_fails(value):
+    with pytest.raises(sizing.SizingError, match=r"R4 66: vref_mv = .*; allowed: 675 to 825 mV"):
+        sizing.block_vref_mv({"vref_mv": value}, "R4 66")
+
+
+def test_simulated_vref_missing_fails():
+    with pytest.raises(sizing.SizingError, match="printed no vref_mv for R4 66"):
+        sizing.block_vref_mv({"idd_ua": 7.8}, "R4 66")
+
+
+@pytest.mark.parametrize("bad_at", [68, 66])
+def test_r4_search_with_a_failed_run_fails(bad_at):
+    # the dc bench prints vref_mv 0 for a point it could not reach: at the hand count, or at the check run
+    def run(n4):
+        return {"vref_mv": 0.0} if n4 == bad_at else {"vref_mv": 11.2224 * n4}
+    with pytest.raises(sizing.SizingError, match=rf"R4 {bad_at}: vref_mv = 0.0"):
+        sizing.search_r4(run, 68, 2, 750.0)
+
+
+def test_r4_search_with_no_vref_printed_fails():
+    with pytest.raises(sizing.SizingError, match="printed no vref_mv for R4 68"):
+        sizing.search_r4(lambda n4: {}, 68, 2, 750.0)
+
+
+def test_r4_search_where_vref_falls_with_r4_fails():
+    with pytest.raises(sizing.SizingError, match="does not rise with R4: R4 68 740.00 mV, R4 70 730.00 mV"):
+        sizing.search_r4(made_up_dc({68: 740.0, 70: 730.0}.__getitem__), 68, 2, 750.0)
+
+
+# ---- the file's counts against the choice ------------------------------------------------------------------------
+
+RESISTORS = ("R1", "R2", "R3", "R4A", "R4B", "R5")
+HELD = {"R1": 109, "R2": 24, "R3": 218, "R4A": 30, "R4B": 36, "R5": 20}
+HELD_MV = {"sky130.lib.spice": 740.68, "combined": 740.68}
+
+
+def test_file_counts_that_differ_from_the_choice_are_named():
+    chosen = {**HELD, "R4A": 32}
+    lines = sizing.file_lines("designs/bandgap.toml", RESISTORS, HELD, chosen, 737.46, HELD_MV, 763.12)
+    assert lines[0] == ("size: designs/bandgap.toml holds R1 109, R2 24, R3 218, R4A 30, R4B 36, R5 20; Vref at tt, "
+                        "27 C, 1.8 V: hand (equation 3) 737.46 mV, the block's schematic 740.68 mV (sky130.lib.spice), "
+                        "740.68 mV (combined)")
+    assert lines[1:] == ["size: R4A differs from the choice: designs/bandgap.toml holds 30, the script chooses 32; "
+                         "simulated Vref (sky130.lib.spice) 740.68 mV with the file's counts, 763.12 mV with the "
+                         "script's"]
+
+
+def test_file_counts_that_differ_in_two_resistors_give_two_lines():
+    chosen = {**HELD, "R1": 108, "R3": 216}
+    lines = sizing.file_lines("d.toml", RESISTORS, HELD, chosen, 737.46, HELD_MV, 745.0)
+    assert [line.split(":")[1] for line in lines[1:]] == [" R1 differs from the choice", " R3 differs from the choice"]
+    assert "holds 109, the script chooses 108" in lines[1] and "holds 218, the script chooses 216" in lines[2]
+
+
+def test_file_counts_that_agree_with_the_choice_give_no_difference_line():
+    lines = sizing.file_lines("designs/bandgap.toml", RESISTORS, HELD, dict(HELD), 737.46, HELD_MV, 740.68)
+    assert len(lines) == 1 and "differs" not in lines[0]
+    assert "hand (equation 3) 737.46 mV, the block's schematic 740.68 mV" in lines[0]
+
+
 # ---- the design file -----------------------------------------------------------------------------------------
 
 def test_missing_design_file_fails_with_a_clear_message(tmp_path):

@@ -131,28 +131,41 @@ of the string is 134.10 kOhm at tt, 27 C, so c I1 = 0.4249 uA against 0.4278 uA 
 You size the string with `make size` (`python -m pigment_ring size`, pigment_ring/sizing.py; DR1, review 2 N3). It
 rounds R2 to an even count of at least 12 segments, sweeps the core with an ideal amplifier from -20 to 85 C on both
 model sets, then simulates the block's schematic for each R1 count within 40 ppm/C on both sets (and one past each
-end) and writes the count with the lowest worse box TC into designs/bandgap.toml. Its `--dry-run` at commit 62a7868,
-2026-12-25, printed (shortened):
+end) and takes the count with the lowest worse box TC. R4 (= R4A + R4B) it takes from the block's simulated Vref: it
+runs benches/bandgap/dc.sp on the schematic (tt, 27 C, 1.8 V, sky130.lib.spice) at equation (3)'s count for 750 mV,
+scales that count in proportion to the simulated Vref, runs the result, and runs its neighbour towards 750 mV unless
+it has run already; Vref rises with R4, so the count nearest 750 mV of the runs is the nearest of all (a tie: the
+smaller). R4B stays nearest the VBIASL tap, and the string keeps its one odd count. A vref_mv that is missing, not a
+number or outside the bench's 675 to 825 mV fails the run. It then prints the hand and simulated Vref of the counts
+designs/bandgap.toml holds, and a line for each resistor whose count there differs from its choice. It writes its
+counts into designs/bandgap.toml unless a simulated box TC at tt is above 20 ppm/C on either model set.
+
+`python3 -m pigment_ring size --dry-run` on 2026-12-26, at commit ab6048a with uncommitted changes in the tree (these
+of sizing.py and its tests among them), printed in 3 min 38 s (shortened):
 
 - one segment 5.551 kOhm (tt, 27 C, sky130.lib.spice); R2 = VT ln(kN) / I1 = 132.3 kOhm for I1 = 0.45 uA, 23.84
   segments, rounded first to 24;
 - zero-TC R1 from equation (3) on the core's `.dc temp` sweep: 107.74 segments on sky130.lib.spice, 109.97 on
-  combined; box TC at tt, 1.8 V (ppm/C), hand / ideal-amplifier core / the block's schematic:
+  combined; box TC at tt, 1.8 V (ppm/C), hand / ideal-amplifier core / the block's schematic, each R1 with
+  equation (3)'s R4:
 
 | R1 | sky130.lib.spice | combined |
 |---|---|---|
-| 107 | 16.45 / 16.46 / 19.69 | 41.21 / 41.64 / 45.41 |
-| 108 | 12.82 / 12.81 / 11.61 | 29.61 / 29.99 / 33.47 |
-| 109 | 21.22 / 21.20 / 19.19 | 19.82 / 20.15 / 23.32 |
-| 110 | 31.84 / 31.83 / 28.99 | 12.87 / 12.66 / 14.92 |
-| 111 | 44.67 / 44.65 / 40.72 | 20.50 / 20.21 / 18.53 |
+| 107 | 16.45 / 16.46 / 19.95 | 41.21 / 41.64 / 45.80 |
+| 108 | 12.82 / 12.81 / 11.79 | 29.61 / 29.99 / 33.82 |
+| 109 | 21.22 / 21.20 / 18.79 | 19.82 / 20.15 / 23.59 |
+| 110 | 31.84 / 31.83 / 28.54 | 12.87 / 12.66 / 15.14 |
+| 111 | 44.67 / 44.65 / 40.22 | 20.50 / 20.21 / 18.20 |
 
-- chosen R1 109 (the lowest worse block TC of the two sets), R3 218, R4 = 32 + 36 for 750 mV;
-- Vref at tt, 27 C, 1.8 V: hand 759.80 mV, the block's schematic 763.00 mV (sky130.lib.spice) and 762.94 mV
-  (combined);
-- **refused**: R1 109's simulated TC at tt, 21.20 ppm/C (core, sky130.lib.spice) and 23.32 (block, combined), is
-  above the 20 ppm/C rule, so it writes nothing and exits 1. designs/bandgap.toml holds the counts by hand, saying
-  so, with R4A two short of them (Mismatch).
+- chosen R1 109 (the lowest worse block TC of the two sets), R3 218;
+- R4, Vref at tt, 27 C, 1.8 V, hand (equation 3) / the block's schematic on sky130.lib.spice: 68 = 32 + 36
+  (equation 3's count) 759.80 / 763.12 mV; 66 = 30 + 36, 737.46 / 740.68 mV. R4 must be even, R1 being the
+  string's odd count: it chose 66, 9.32 mV under 750 against 68's 13.12 over; VBIASL tap at 404 mV;
+- designs/bandgap.toml's counts (R1 109, R2 24, R3 218, R4A 30, R4B 36, R5 20): hand 737.46 mV, the block's
+  schematic 740.68 mV on both model sets. They are its choice, so it printed no line of difference;
+- **refused**: R1 109's simulated TC at tt, 21.20 ppm/C (core, sky130.lib.spice) and 23.59 (block, combined), is
+  above the 20 ppm/C rule, so it writes nothing and exits 1. These TC figures are of R4 68, as ranked; R4 scales
+  the core's Vref, not its TC. designs/bandgap.toml holds the counts by hand, saying so.
 
 No count meets 20 ppm/C on both sets: they put the zero-TC R1 2.1 % apart, and the TC grows by about 10 ppm/C a
 segment away from it, because under combined res_xhigh_po has no temperature coefficient (N3). This is the
