@@ -46,7 +46,7 @@ def values_csv(spec, settle=(12.0, 30.0)):
 def samples(folder, n, seed=1):
     for k, v in enumerate(np.random.default_rng(seed).normal(742, 8, n), 1):
         (folder / f"tt_temp_27_vdd_1.8_sample_{k}").mkdir(parents=True)
-        (folder / f"tt_temp_27_vdd_1.8_sample_{k}" / "run.log").write_text(f"vref_mv = {v:.6f}\nretried = 0\n")
+        (folder / f"tt_temp_27_vdd_1.8_sample_{k}" / "run.log").write_text(f"vref_mv = {v:.6f}\nwild = 0\n")
 
 
 @pytest.fixture

@@ -8,7 +8,7 @@ def samples(tmp_path, values, text="vref_mv = {v}\n"):
     for i, v in enumerate(values, 1):
         d = tmp_path / f"tt_temp_27.0_vdd_1.8_sample_{i}"
         d.mkdir()
-        (d / "run.log").write_text("No. of Data Rows : 1\n" + text.format(v=v) + "retried = 0\n")
+        (d / "run.log").write_text("No. of Data Rows : 1\n" + text.format(v=v) + "wild = 0\n")
     (tmp_path / "tt_temp_27.0_vdd_1.8").mkdir()
     return tmp_path
 
@@ -46,7 +46,7 @@ def test_a_sample_without_its_log_fails(tmp_path):
         mc.read_samples(tmp_path)
 
 
-@pytest.mark.parametrize("text, message", [("retried = 0\n", "0 times"), ("vref_mv = nan\n", "not finite"),
+@pytest.mark.parametrize("text, message", [("wild = 0\n", "0 times"), ("vref_mv = nan\n", "not finite"),
                                            ("vref_mv = 7.5e2x\n", "not a number"),
                                            ("vref_mv = {v}\nvref_mv = {v}\n", "2 times")])
 def test_a_garbled_log_fails(tmp_path, text, message):

@@ -9,7 +9,7 @@ LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 No. of Data Rows : 1
 vref_mv = 7.2960818129e+02
 idd_ua = 7.6152095212e+00
-retried = 0.0000000000e+00
+wild = 0.0000000000e+00
 """
 
 
