@@ -19,14 +19,14 @@ Vref = k I R4 = (VBE1 / R1 + VT k ln(kN) / R2) R4, k = 2, N = 5 (equation 3).
 | role | cell (designs/bandgap.toml) | what |
 |---|---|---|
 | Q1, Q2, Q3 | bandgap_pnp (pnp_array, n3 = 3) | kit PNP 3 x 3 tile: Q1 at the centre, five Q2 units and the three Q3 units (the PTAT loop's, emitter E3) round it, each group's centroid on Q1; one outer ring of 16 dummies |
-| R1, R2, R3 = k R1, R4 = R4A + R4B, R5 | bandgap_res (res_string, rows = 3) | res_xhigh_po, w 1.41 um, l 3.75 um segments: 109, 24, 218, 30 + 36, 20, folded into 3 rows (outer rows 36 8 72 10 12 6, middle row 37 8 74 10 12 8), every resistor's centroid at the string's centre |
+| R1, R2, R3 = k R1, R4 = R4A + R4B, R5 | bandgap_res (res_string, rows = 3) | res_xhigh_po, w 1.41 um, l 3.75 um segments: 109, 24, 218, 34 + 32, 20, folded into 3 rows, the tap VBIASL between R4A and R4B near 360 mV, every resistor's centroid at the string's centre |
 | MP1a, MP2a, MP3a | bandgap_mirror (mirror_pmos_cc) | pfet_01v8_lvt 6/12 um units 2 : 1 : 2, gates on VBIASU |
 | MP1b, MP2b, MP3b | bandgap_cascode (mirror_pmos_cc, sources a branch) | the same units, gates on VBIASL |
 | amplifier pair | bandgap_amp_pair (pair_nmos) | nfet_01v8 8/4 um, 2 units a side, Va and Vb straight on the gates (no level shifter, DR8) |
 | amplifier load | bandgap_amp_load (mirror_pmos_cc) | pfet_01v8_lvt 1.35/20 um, 2 units a side, diode on the Vb side |
 | amplifier tail | bandgap_amp_tail (pair_nmos) | an NMOS 1:1 mirror of 8/4 um units, side A the diode |
 | tail bias | bandgap_amp_bias (mirror_pmos_cc) | one pfet_01v8_lvt 3/12 um unit on VBIASU into the tail diode |
-| filter | bandgap_filter (mim_array) | 12 cap_mim_m3_1 units of 20 x 20 um (drawn 6 x 2 over the string), about 9.6 pF from VREF to VSS, across R4 (tau about 3.7 us), no dummy ring; 4,800 um2 of plate (Start-up) |
+| filter | bandgap_filter (mim_array) | 12 cap_mim_m3_1 units of 22 x 20 um (drawn 6 x 2 over the string), about 10.6 pF from VREF to VSS, across R4 (tau about 3.9 us), no dummy ring; 5,280 um2 of plate (Start-up) |
 | compensation | bandgap_comp (mirror_pmos_cc) | 8 pfet_01v8_lvt units of 6/12 um, gate on VBIASU, drain, source and well on VDD: about 4.8 pF at the amplifier's output (Stability) |
 | release sensor | bandgap_su_sense (pair_nmos with its tail row) | nfet_01v8 4/2 um, 2 units a side: Vb on side A, Q2's emitter (ve2) on side B; 4 tail units on nbias, about 1 uA |
 | sensor load | bandgap_su_load (mirror_pmos_cc) | pfet_01v8_lvt 1.35/20 um, 2 units on the start node (A) against 1 on the diode (B) |
@@ -79,9 +79,13 @@ with that commit's start-up decks (before the step grid of Settling):
 | 8 | 27.91 | |
 | 6 | 22.14 | |
 
-Settling follows R4 C nearly in proportion, so the block takes 12 units: about 6 us under the 45 us that the settle
+Settling follows R4 C nearly in proportion, so the block took 12 units: about 6 us under the 45 us that the settle
 rows' margin asks there. The noise row, out of reach in any case (Noise), gives up the low-pass from about 26 to 43
-kHz.
+kHz. When VBIASL moved to 360 mV (The stretch rows), noise's worst point rose from 275.22 to 275.81 uVrms, so the
+units grew to 22 x 20 um (10 % more capacitance): 270.66 uVrms at sf, 85 C, 1.98 V and settle_ramp_1ms_rc 40.66 us
+at sf_rc_high, -20 C, 1.62 V on the extracted netlist (`signoff sim` on the tree of 0e39c34, 2026-12-26). Fourteen
+units of 20 x 20 um gave 267.36 uVrms and 42.80 us. The units grow in x: a field 4 um taller moved the routing tracks
+over it into the amplifier's shelf, and both DRC decks found metal3 spacing errors there (the layout of 0457ca0).
 
 ### With the amplifier's offset forced
 
@@ -140,8 +144,8 @@ number or outside the bench's 675 to 825 mV fails the run. It then prints the ha
 designs/bandgap.toml holds, and a line for each resistor whose count there differs from its choice. It writes its
 counts into designs/bandgap.toml unless a simulated box TC at tt is above 20 ppm/C on either model set.
 
-`python3 -m pigment_ring size --dry-run` on 2026-12-26, at commit ab6048a with uncommitted changes in the tree (these
-of sizing.py and its tests among them), printed in 3 min 38 s (shortened):
+`python3 -m pigment_ring size --dry-run` on 2026-12-26 at commit 0457ca0 (VBIASL at 360 mV; the new notes under
+doc/stretch/ not yet committed) printed in 4 min 22 s, beside a sign-off run (shortened):
 
 - one segment 5.551 kOhm (tt, 27 C, sky130.lib.spice); R2 = VT ln(kN) / I1 = 132.3 kOhm for I1 = 0.45 uA, 23.84
   segments, rounded first to 24;
@@ -151,19 +155,20 @@ of sizing.py and its tests among them), printed in 3 min 38 s (shortened):
 
 | R1 | sky130.lib.spice | combined |
 |---|---|---|
-| 107 | 16.45 / 16.46 / 19.95 | 41.21 / 41.64 / 45.80 |
-| 108 | 12.82 / 12.81 / 11.79 | 29.61 / 29.99 / 33.82 |
-| 109 | 21.22 / 21.20 / 18.79 | 19.82 / 20.15 / 23.59 |
-| 110 | 31.84 / 31.83 / 28.54 | 12.87 / 12.66 / 15.14 |
-| 111 | 44.67 / 44.65 / 40.22 | 20.50 / 20.21 / 18.20 |
+| 107 | 16.45 / 16.46 / 19.96 | 41.21 / 41.64 / 45.81 |
+| 108 | 12.82 / 12.81 / 11.80 | 29.61 / 29.99 / 33.83 |
+| 109 | 21.22 / 21.20 / 18.79 | 19.82 / 20.15 / 23.61 |
+| 110 | 31.84 / 31.83 / 28.53 | 12.87 / 12.66 / 15.16 |
+| 111 | 44.67 / 44.65 / 40.21 | 20.50 / 20.21 / 18.20 |
 
 - chosen R1 109 (the lowest worse block TC of the two sets), R3 218;
-- R4, Vref at tt, 27 C, 1.8 V, hand (equation 3) / the block's schematic on sky130.lib.spice: 68 = 32 + 36
-  (equation 3's count) 759.80 / 763.12 mV; 66 = 30 + 36, 737.46 / 740.68 mV. R4 must be even, R1 being the
-  string's odd count: it chose 66, 9.32 mV under 750 against 68's 13.12 over; VBIASL tap at 404 mV;
-- designs/bandgap.toml's counts (R1 109, R2 24, R3 218, R4A 30, R4B 36, R5 20): hand 737.46 mV, the block's
+- R4, Vref at tt, 27 C, 1.8 V, hand (equation 3) / the block's schematic on sky130.lib.spice: 68 = 36 + 32
+  (equation 3's count) 759.80 / 763.12 mV; 66 = 34 + 32, 737.46 / 740.68 mV. R4 must be even, R1 being the
+  string's odd count: it chose 66, 9.32 mV under 750 against 68's 13.12 over; R4B 32 puts the VBIASL tap at
+  359 mV, nearest the 360 mV target;
+- designs/bandgap.toml's counts (R1 109, R2 24, R3 218, R4A 34, R4B 32, R5 20): hand 737.46 mV, the block's
   schematic 740.68 mV on both model sets. They are its choice, so it printed no line of difference;
-- **refused**: R1 109's simulated TC at tt, 21.20 ppm/C (core, sky130.lib.spice) and 23.59 (block, combined), is
+- **refused**: R1 109's simulated TC at tt, 21.20 ppm/C (core, sky130.lib.spice) and 23.61 (block, combined), is
   above the 20 ppm/C rule, so it writes nothing and exits 1. These TC figures are of R4 68, as ranked; R4 scales
   the core's Vref, not its TC. designs/bandgap.toml holds the counts by hand, saying so.
 
@@ -274,6 +279,19 @@ fs, 85 C. At 1.5 V MP1a leaves saturation at ss and sf, -20 C, yet Vref stays wi
 1.41 V (sf) there, since the three mirror units leave saturation alike. The tail's least margin is at fs, 85 C, with
 the wide pair of R5 (W/L 4 a unit).
 
+VBIASL sets the split between the two thin margins: a lower tap lifts pc and the mirror row's drains away from
+VDD's edge and takes the same from branch 3's cascode. The same bench on the tree of ab6048a (2026-12-26, the
+block with its start-up and comp; the tap moved in designs/bandgap.toml), at 1.62 V, in mV:
+
+| R4A, R4B (VBIASL) | MP1a margin, sf, -20 C | MP1a margin, sf, 85 C | MP3b margin, fs, 85 C | MP3b margin, ff, 85 C | psrr_1khz at sf, -20 C (schematic) |
+|---|---|---|---|---|---|
+| 30, 36 (405 mV) | 23 | 73 | 38 | | 50.6 dB |
+| 34, 32 (360 mV), the design | 63 | 111 | 1 | 55 | 55.6 dB |
+| 36, 30 (337 mV) | 82 | 130 | -18 | 36 | 57.5 dB |
+| 40, 26 (292 mV) | 120 | 168 | -55 | -1 | 60.5 dB |
+
+The design takes 360 mV, the lowest tap that keeps MP3b saturated at every corner at 1.62 V.
+
 ## Mismatch
 
 `benches/bandgap/mismatch.sp` splits Vref's mismatch at each sample (DR9): the amplifier's offset as the loop holds
@@ -328,7 +346,7 @@ Shelves from the bottom, each a row of stacks or shared-ring groups centred on t
 
 | shelf | children (left to right; a stack bottom to top) | height |
 |---|---|---|
-| 0 | the resistor string, 3 rows, in its n-well, with the filter MIM (6 x 2 units, 131.2 x 42.0 um) over its middle | 60.9 um |
+| 0 | the resistor string, 3 rows, in its n-well, with the filter MIM (6 x 2 units, 143.2 x 42.0 um) over its middle | 60.9 um |
 | 1 | ring_amp (amp_tail, amp_pair, ptat_pair), the PNP field in its own ring on the centre line, ring_start (su_switch, su_sense above it) | 34.5 um |
 | 2 | ring_mirror (mirror, cascode, then comp, su_pullup and amp_bias stacked) | 24.3 um |
 | 3 | ring_loads (amp_load under ptat_load, su_load under ptat_out) | 19.9 um |
@@ -398,34 +416,38 @@ Ohm, vb 205.0 fF and 249.4 Ohm, VREF 905.4 fF and 133.5 Ohm, VBIASU 200.5 fF and
 
 ## Figures on the extracted netlist
 
-The `.ci/run` on a clean clone of commit 43b6238 (2026-12-26: the 12-unit filter, R4 of 66 segments, the string in
-its n-well, the start-up benches' step grid): signoff's extraction with parasitics rc, signoff's libs.tech/combined
-models, every point each row names. The tt column is at 27 C and 1.8 V (tc_box and dvbe_slope: tt, 1.8 V; line rows:
-tt, 27 C; psrr_1khz and the loop rows: tt, 27 C, 1.62 V). The `.ci/run` of 03e5ce5 (2026-12-26, the same design)
-wrote the same spec/table.md; its spec/values.csv, read against this run's, differs by under 0.003 % at every point,
-and is the input of the Verilog-A model (doc/views.md).
+`signoff run signoff/bandgap.toml` on a clean clone of commit 0e39c34 (2026-12-26: VBIASL at 360 mV, the filter of
+12 units of 22 x 20 um, R4 of 66 segments, the string in its n-well, the benches' walk): signoff's extraction with
+parasitics rc (8,972 wiring resistors), signoff's libs.tech/combined models, every point each row names. The tt
+column is at 27 C and 1.8 V (tc_box and dvbe_slope: tt, 1.8 V; line rows: tt, 27 C; psrr_1khz and the loop rows: tt,
+27 C, 1.62 V). Every one of its 225 operating-point runs reached its point with no second solution.
 
 | row | figure | tt | worst | where | limit | status |
 |---|---|---|---|---|---|---|
-| vref_typical | dc.vref_mv | 741.75 mV | 741.70 (741.79 the most) | tt, 27 C, 1.62 V | 720..780 mV | met |
-| tc_box | temp.tc_ppm | 28.73 ppm/C | 34.36 (25.13 the least) | fs, 1.62 V | <= 40 | met |
-| dvbe_slope | temp.dvbe_slope_err_pct | 1.443 % | 1.455 % | sf, 1.62 V | <= 5 % | met |
-| line_regulation | line.reg_mv_per_v | 0.265 mV/V | 0.656 mV/V (0.207 the least) | fs, 85 C | <= 5 mV/V | met |
-| supply_current | dc.idd_ua | 7.756 uA | 7.969 uA (7.489 the least) | ff, 85 C, 1.98 V | <= 10 uA | met |
-| noise | noise.vn_uvrms | 229.67 uVrms | 275.22 (200.50 the least) | sf, 85 C, 1.98 V | <= 80 uVrms | missed at all 45 points (out of reach) |
-| settle_ramp_1us | startup_1us.settle_us | 17.34 us | 25.06 us (3.98 the least) | sf, -20 C, 1.62 V | <= 50 us | met, all 45 points started |
-| settle_ramp_1ms | startup_1ms.settle_us | 23.42 us | 30.53 us (12.82 the least) | sf, -20 C, 1.62 V | <= 50 us | met |
-| settle_ramp_1us_rc | startup_1us.settle_us | | 29.53 us (26.32 the least) | sf_rc_high, -20 C, 1.62 V | <= 50 us | met |
-| settle_ramp_1ms_rc | startup_1ms.settle_us | | 37.71 us (34.86 the least) | sf_rc_high, -20 C, 1.62 V | <= 50 us | met, 7.3 us under the 45 us of the settle margin |
-| supply_current_rc | dc.idd_ua | | 9.305 uA (9.055 the least) | ff_rc_low, 85 C, 1.98 V | <= 10 uA | met |
-| loop_pm_main | loop.pm_main_deg | 64.61 deg | 58.07 (69.58 the most) | sf, -20 C, 1.98 V | >= 45 deg | met |
-| loop_gm_main | loop.gm_main_db | 13.66 dB | 12.16 (15.33 the most) | sf, -20 C, 1.98 V | >= 10 dB | met |
-| loop_pm_ptat | loop.pm_ptat_deg | 54.20 deg | 51.11 (55.85 the most) | sf, -20 C, 1.62 V | >= 45 deg | met |
-| loop_gm_ptat | loop.gm_ptat_db | 24.09 dB | 23.16 (25.10 the most) | sf, -20 C, 1.62 V | >= 10 dB | met |
-| psrr_1khz (stretch) | ac.psrr_1khz_db | 55.16 dB | 49.03 dB (58.97 the most) | sf, -20 C, 1.62 V | >= 50 dB | missed |
-| lowest_supply (stretch) | line.vdd_min_v | 1.25 V | 1.41 V (1.15 the least) | sf, -20 C | <= 1.5 V | met |
-| mismatch_sigma (stretch) | sigma / mean of dc.vref_mv | 1.629 % | | tt, 40 samples | <= 1 % | missed; 1.366 % over 500 samples (Mismatch) |
-| area (stretch) | bandgap.area_um2 | | 43,136 um2 | | <= 30,000 | missed |
+| vref_typical | dc.vref_mv | 741.77 mV | 741.72 (741.81 the most) | tt, 27 C, 1.62 V | 720..780 mV | met |
+| tc_box | temp.tc_ppm | 28.66 ppm/C | 34.57 (25.05 the least) | fs, 1.62 V | <= 40 | met |
+| dvbe_slope | temp.dvbe_slope_err_pct | 1.444 % | 1.454 % | sf, 1.62 V | <= 5 % | met |
+| line_regulation | line.reg_mv_per_v | 0.252 mV/V | 0.703 mV/V (0.206 the least) | fs, 85 C | <= 5 mV/V | met |
+| supply_current | dc.idd_ua | 7.754 uA | 7.968 uA (7.487 the least) | ff, 85 C, 1.98 V | <= 10 uA | met |
+| noise | noise.vn_uvrms | 225.60 uVrms | 270.66 (197.09 the least) | sf, 85 C, 1.98 V | <= 80 uVrms | missed at all 45 points (out of reach) |
+| settle_ramp_1us | startup_1us.settle_us | 17.92 us | 25.75 us (3.76 the least) | sf, -20 C, 1.62 V | <= 50 us | met, all 45 points started |
+| settle_ramp_1ms | startup_1ms.settle_us | 25.60 us | 32.71 us (16.56 the least) | sf, -20 C, 1.62 V | <= 50 us | met |
+| settle_ramp_1us_rc | startup_1us.settle_us | | 30.26 us (27.38 the least) | sf_rc_high, -20 C, 1.62 V | <= 50 us | met |
+| settle_ramp_1ms_rc | startup_1ms.settle_us | | 40.66 us (37.51 the least) | sf_rc_high, -20 C, 1.62 V | <= 50 us | met, 4.3 us under the 45 us of the settle margin |
+| supply_current_rc | dc.idd_ua | | 9.304 uA (9.054 the least) | ff_rc_low, 85 C, 1.98 V | <= 10 uA | met |
+| loop_pm_main | loop.pm_main_deg | 64.03 deg | 57.95 (69.34 the most) | sf, -20 C, 1.98 V | >= 45 deg | met |
+| loop_gm_main | loop.gm_main_db | 13.61 dB | 12.14 (15.31 the most) | sf, -20 C, 1.98 V | >= 10 dB | met |
+| loop_pm_ptat | loop.pm_ptat_deg | 54.18 deg | 51.28 (55.81 the most) | sf, -20 C, 1.62 V | >= 45 deg | met |
+| loop_gm_ptat | loop.gm_ptat_db | 24.17 dB | 23.32 (25.16 the most) | sf, -20 C, 1.62 V | >= 10 dB | met |
+| psrr_1khz (stretch) | ac.psrr_1khz_db | 56.58 dB | 53.06 dB (59.51 the most) | fs, 85 C, 1.98 V | >= 50 dB | met |
+| lowest_supply (stretch) | line.vdd_min_v | 1.21 V | 1.38 V (1.15 the least) | sf, -20 C | <= 1.5 V | met |
+| mismatch_sigma (stretch) | sigma / mean of dc.vref_mv | 1.470 % | | tt, 40 samples | <= 1 % | missed (The stretch rows) |
+| area (stretch) | bandgap.area_um2 | | 43,136 um2 | | <= 30,000 | missed (The stretch rows) |
+
+Before VBIASL moved, in the `.ci/run` of 43b6238 (the 9.6 pF filter, VBIASL at 405 mV), the worst points were:
+psrr_1khz 49.03 dB at sf, -20 C, 1.62 V (missed), noise 275.22 uVrms, settle_ramp_1ms_rc 37.71 us, settle_ramp_1ms
+30.53 us, settle_ramp_1us 25.06 us, settle_ramp_1us_rc 29.53 us, line_regulation 0.656 mV/V, tc_box 34.36 ppm/C and
+lowest_supply 1.41 V; the other rows' worst points lay within 0.7 % of today's.
 
 The loop rows are the project's own (Stability), the others the specification's. The `.ci/run` of d7e1672
 (2026-12-25; 20-unit filter, R4 of 68 segments) missed settle_ramp_1ms_rc besides the rows missed today, and its
@@ -441,6 +463,37 @@ check judges every row and notes noise as unmet and recorded as out of reach (do
 caught r2_scaled_1p3 by tc_box (every point the failing 1e6 ppm/C: Vref leaves its window), startup_deleted by
 settle_ramp_1ms (all 45 points 200 us) and q2_unit_dropped by lvs:bandgap (Xpnp/XQ2_1 count 5 in the schematic, 4
 in the layout).
+
+## The stretch rows
+
+Three stretch rows missed at the `.ci/run` of 43b6238: mismatch_sigma (1.629 % at 40 samples, 1.366 % over make
+mc's 500), psrr_1khz (49.03 dB at sf, -20 C, 1.62 V) and area (43,136 um2). Each lever and its price, from schematic
+runs on the tree of ab6048a (2026-12-26; mismatch over 200 samples at tt, 27 C, 1.8 V; supply rejection and loop at
+sf, -20 C and 85 C, 1.62 and 1.98 V) and the extracted runs named:
+
+| row | lever | gain | price |
+|---|---|---|---|
+| psrr_1khz | VBIASL 405 to 360 mV (R4A 30 to 34, R4B 36 to 32; R4 and Vref unchanged) | 49.03 to 53.09 dB at sf, -20 C, 1.62 V, extracted | branch 3's cascode (MP3b) keeps 1 mV over its vdsat at fs, 85 C, 1.62 V (38 before); noise's worst point 275.22 to 275.81 uVrms, won back by a filter 10 % larger |
+| psrr_1khz | comp 8 to 6 units | +1.1 dB, extracted | main loop gain margin 12.2 to 10.7 dB at sf, -20 C, 1.98 V |
+| psrr_1khz | amplifier tail 1.5 times (amp_bias w 4.5 um) | +1.6 dB | gain margin -3.3 dB, +0.25 uA |
+| mismatch_sigma | input pair 2 or 3 times the area | 1.436 to 1.376 % (2 times) | area; phase margin -8 deg |
+| mismatch_sigma | mirrors 10/20 um with the pair at 16/4 um | 1.436 to 0.983 % | supply rejection back near 50 dB; the mirror ring over the 15 um latch-up reach; about +40 % mirror area |
+| mismatch_sigma | mirrors 6/20 um with the pair at 24/4 um | 0.913 % | MP1a out of saturation at sf, 1.62 V, supply rejection 42.7 dB, gain margin 10.0 dB (schematic) |
+| area | 7.5 um segments | string 18,065 to 11,295 um2 | block 45,678 um2 (the mirror shelf holds the width); R1's resolution costs tc_box |
+| area | 7.5 um segments and a restacked floorplan | 38,127 um2 (undrawn) | a new sizing and routing; still over 30,000 |
+
+The supply path: on the schematic at sf, -20 C, 1.62 V each child's VDD pin driven alone (superposition at 1 kHz)
+gives the amplifier's load and tail bias together -52.1 dB at 111 deg, the mirror and comp together -58.7 dB at 21
+deg and the rest -73.6 dB, summing to the bench's -50.6 dB, while the main loop still has 39.1 dB of gain at 1 kHz
+(the loop bench, 41.8 dB at DC). At 10 Hz the first two cancel (-60.5 dB at 179 deg and -59.3 dB at 0 deg) to
+-75.6 dB. With MP1a 23 mV over its vdsat the mirror's output resistance is low at that corner, and the cancellation
+is lost as the loop's phase turns; with 63 mV the rejection at 1 kHz is 55.6 dB on the schematic.
+
+The block takes the first lever alone: psrr_1khz is met at no cost in area or current, and every binding row keeps
+its margin. Mismatch and area stay missed, each with three recorded attempts (doc/stretch/): every mismatch lever
+that reaches 0.9 % gives back the supply rejection and area, and below about 0.9 % the mirror's ratio error is held
+by the lvt models' 20.2 um length and the supply current (the bound in mismatch-mirror-overdrive.md); the area
+needs the mirror family drawn in more than one row.
 
 ## Crossings
 
