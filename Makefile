@@ -74,10 +74,11 @@ crossings: views
 
 # The bandgap's Verilog-A model (views/bandgap.va, committed) from the extracted block: the dc bench at tt over
 # -20..85 C and 1.62..1.98 V, the iptat, noise, ac and zout benches at tt, 27 C, 1.8 V, and the sign-off run's
-# spec/values.csv (make signoff first). Not part of make test.
+# spec/values.csv (make signoff first). Not part of make test. The point runs' sim exits non-zero because noise misses
+# its row; the generator fails on any run whose figures are missing.
 veriloga: views
 	$(SIGNOFF) sim signoff/bandgap.toml dc --corner tt --samples 0 --at temp=-20,0,27,50,85 --at vdd=1.62,1.8,1.98 --out build/veriloga/dc -j $(JOBS)
-	$(SIGNOFF) sim signoff/bandgap.toml iptat noise ac zout --corner tt --samples 0 --at temp=27 --at vdd=1.8 --out build/veriloga/point -j $(JOBS)
+	-$(SIGNOFF) sim signoff/bandgap.toml iptat noise ac zout --corner tt --samples 0 --at temp=27 --at vdd=1.8 --out build/veriloga/point -j $(JOBS)
 	$(PYTHON) -m pigment_ring veriloga --runs build/veriloga --values build/signoff/bandgap/spec/values.csv --out views/bandgap.va
 
 clean:

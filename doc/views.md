@@ -81,10 +81,11 @@ behaviour. The model has no corners, no mismatch and no start-up: it is the bloc
 
 ### The model against the block
 
-The generator's inputs: the `.ci/run` of 03e5ce5 (its spec/values.csv) and the runs of `make veriloga` on the
-same design at commit b8dd4f5 (2026-12-26; the dc runs 15 points, the others one each), written by the generator
-of 884df7d. Its fit holds Vref within 0.016 mV of the 15 dc points; rout 371.9 kOhm, the filter pole 37.55 kHz (cf
-11.40 pF with the wiring), cc 0.549 pF, the noise pole 97.08 kHz.
+The generator's inputs: `signoff run signoff/bandgap.toml` on a clean clone of commit 0e39c34 (its
+spec/values.csv) and the runs of `make veriloga` in the same clone (2026-12-26; the dc runs 15 points, the others
+one each). Its fit holds Vref within 0.015 mV of the 15 dc points; rout 371.9 kOhm, the filter 12.29 pF with the
+wiring (10.6 pF drawn), cc 0.511 pF, the noise pole 96.88 kHz. The model before it (commit 884df7d, from the
+`.ci/run` of 03e5ce5) had the 9.6 pF filter: cf 11.40 pF, cc 0.549 pF.
 
 A first form of the model drew the supply coupling as `I(VDD, VREF) <+ cc * ddt(V(VDD, VSS))`. Compiled by
 OpenVAF and run in ngspice-45, that loaded VREF as if cf were cc smaller: the model alone, with 1 A of AC into
