@@ -309,7 +309,10 @@ the cascode drains; on the schematic it gives mismatch.sp's figures (tests/test_
 | Vref, all | 1.629 | 1.366 | 0.90 |
 
 Extracted: `signoff sim signoff/bandgap.toml mismatch_split --corner tt --samples 40` at commit 15cb5e6 (2026-12-26,
-104 s wall at -j 4, 4.1 core-minutes; mean Vref 743.14 mV), the same draws as the mismatch_sigma row. Schematic:
+104 s wall at -j 4, 4.1 core-minutes; mean Vref 743.14 mV), the same draws as the mismatch_sigma row. The same run on
+the design of 0e39c34 (VBIASL at 360 mV, clean clone, 65 s wall at -j 8, 3.5 core-minutes) gives offset 0.610 %,
+mirror ratio 0.841 %, the rest 0.546 % and Vref 1.470 %: the tap leaves the split as it was, within the spread of 40
+draws (the device order, and so each device's draw, moved with the string's new counts). Schematic:
 `signoff sim signoff/bandgap.toml mismatch --schematic --corner tt --samples 40` at af9b29b (the core before the
 start-up, 2026-12-25; mean 761.01 mV). Every part is over its budget. The columns are different draws of different
 designs; their offset and mirror parts lie 15 and 19 % apart, one to two standard errors (about 11 %) of a 40-sample
@@ -326,7 +329,8 @@ count, R1's). Both runs at -j 3 on the 8-core machine, 2026-12-26:
 | design | nominal Vref (mV) | mean (mV) | sigma (mV) | sigma / mean | inside 720..780 mV | lowest, highest (mV) | run |
 |---|---|---|---|---|---|---|---|
 | R4 68 (tree of df60e54) | 764.14 | 764.715 | 10.313 | 1.349 % | 461 of 500 (92.2 %) | 733.05, 799.25 | 758 s wall, 28.5 core-minutes |
-| R4 66, the design (tree of ac8d228) | 741.77 | 741.561 | 10.127 | 1.366 % | 490 of 500 (98.0 %) | 692.53, 789.94 | 659 s wall, 30.1 core-minutes |
+| R4 66 (tree of ac8d228) | 741.77 | 741.561 | 10.127 | 1.366 % | 490 of 500 (98.0 %) | 692.53, 789.94 | 659 s wall, 30.1 core-minutes |
+| VBIASL at 360 mV, the 10.6 pF filter, the design (clean clone of 0e39c34, at -j 8) | 741.77 | 741.652 | 9.851 | 1.328 % | 496 of 500 (99.2 %) | 714.49, 770.40 | 201 s wall, 21.4 core-minutes |
 
 The mismatch_sigma row's 40 samples draw each device's mismatch in the netlist's device order, which R4's two fewer
 segments changed: 1.274 % at R4 68 (`.ci/run` of d7e1672) and today's figure are two draws of what the 500 samples
