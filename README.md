@@ -71,12 +71,13 @@ output IPTAT and a compensation capacitor at the amplifier's output. `make views
 child a subcell placed by the module's floorplan, the MOS children inside four shared guard rings, the nets
 routed on metal3 and metal4 over the children, the filter MIM over the folded resistor string; `make picture`
 draws its PNG. `signoff run signoff/bandgap.toml` passes its drc (Magic and KLayout), lvs, LEF and pex
-(parasitics rc, 8,774 wiring resistors) and simulates every row on the extracted netlist: every binding row is
+(parasitics rc, 8,972 wiring resistors) and simulates every row on the extracted netlist: every binding row is
 met at every point but noise, which is out of reach by analysis. Its spec check judges every row: it prints the
 noise row as unmet and recorded as out of reach, with its three records in `doc/noise/`: `current-split.md`,
-`largest-capacitor.md` and `device-sizing.md`. The noise row, the stretch rows that miss (the area,
-43,136 um2 against 30,000; `.ci/run` on a clean clone of commit 43b6238, 2026-12-26), the Pierce amplifier and
-those `tool:` rows stand in `signoff/pending`. Its datasheet is `doc/datasheet/bandgap.md`; its hand-over views,
+`largest-capacitor.md` and `device-sizing.md`. The noise row, the stretch rows that miss
+(mismatch_sigma, 1.47 % at 40 samples, and the area, 43,136 um2 against 30,000, each with three recorded attempts
+in doc/stretch/; the signoff run of commit 0e39c34, 2026-12-26), the Pierce amplifier and those `tool:` rows stand
+in `signoff/pending`; psrr_1khz is met since VBIASL moved to 360 mV. Its datasheet is `doc/datasheet/bandgap.md`; its hand-over views,
 the xschem symbol `views/bandgap.sym`, the LEF `views/bandgap.lef` and the Verilog-A model `views/bandgap.va`, are
 in `doc/views.md`. Figures and the runs that made them:
 `doc/bandgap.md`, `doc/mirror_pmos_cc.md`, `doc/pair_nmos.md`, `doc/pnp_array.md`, `doc/res_string.md`,
