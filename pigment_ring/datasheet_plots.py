@@ -193,13 +193,13 @@ def plot_line(spec: Path, out: Path) -> tuple[str, str]:
     fig, (ax,) = new_figure()
     ax.axvspan(*VDD_BAND, color="tab:green", alpha=0.12, label=f"{VDD_BAND[0]}..{VDD_BAND[1]} V")
     for temp in TEMPS:
-        d = read_curve(spec / "line" / folder_of(f"tt temp={temp}") / "curve_vref_vdd.txt", ("v-sweep", "vr"))
+        d = read_curve(spec / "line" / folder_of(f"tt temp={temp}") / "curve_vref_vdd.txt", ("vdd_v", "vr"))
         ax.plot(d[:, 0], d[:, 1] * 1e3, label=f"{temp} C")
     dress(ax, "VDD (V)", "Vref (mV)", "Vref against VDD at tt")
     return save(fig, out / "vref_vdd.png"), (
-        f"Vref against VDD at tt and {', '.join(str(t) for t in TEMPS[:-1])} and {TEMPS[-1]} C, swept from "
-        f"{d[:, 0].max():.2f} V down to {d[:, 0].min():.2f} V; the shaded band is the supply range "
-        f"{VDD_BAND[0]} to {VDD_BAND[1]} V.")
+        f"Vref against VDD at tt and {', '.join(str(t) for t in TEMPS[:-1])} and {TEMPS[-1]} C, swept down in 10 mV "
+        f"steps from {d[:, 0].max():.2f} V until Vref leaves 1 % of its value at 1.8 V ({d[:, 0].min():.2f} V at "
+        f"{TEMPS[-1]} C); the shaded band is the supply range {VDD_BAND[0]} to {VDD_BAND[1]} V.")
 
 
 def plot_noise(spec: Path, out: Path) -> tuple[str, str]:

@@ -58,7 +58,7 @@ def run(tmp_path):
                (t, 0.742 + 0.001 * k - 2e-6 * (t - 40) ** 2))
     v = np.linspace(1.98, 1.0, 50)
     for temp in (-20, 27, 85):
-        wrdata(spec / "line" / f"tt_temp_{temp}" / "curve_vref_vdd.txt", ("v-sweep", "vr"),
+        wrdata(spec / "line" / f"tt_temp_{temp}" / "curve_vref_vdd.txt", ("vdd_v", "vr"),
                (v, 0.742 * np.clip((v - 1.0) / 0.4, 0, 1) + 1e-3 * v))
     wrdata(spec / "noise" / "tt_temp_27_vdd_1.8" / "curve_noise.txt", ("frequency", "onoise_spectrum"),
            (F_NOISE, 700e-9 * np.sqrt(1 + 300 / F_NOISE)))
