@@ -36,8 +36,19 @@ Vref = k I R4 = (VBE1 / R1 + VT k ln(kN) / R2) R4, k = 2, N = 5 (equation 3).
 | PTAT loop load | bandgap_ptat_load (mirror_pmos_cc) | pfet_01v8_lvt 1.35/20 um, 2 units a side, diode on the vy side |
 | PTAT output mirror | bandgap_ptat_out (mirror_pmos_cc) | pfet_01v8_lvt 1.5/12 um, 2 units a branch: Y into vy (R5 into Q3), O out of the port IPTAT |
 
-VBIASL is the tap between R4A and R4B (k I R4B, about 0.40 V), so the cascode bias comes from the core and takes no
-current of its own. The ports are VDD VSS VREF IPTAT VBIASU VBIASL, in that order (doc/views.md, Pins). IPTAT
+VBIASL is the tap between R4A and R4B (k I R4B, about 0.36 V), so the cascode bias comes from the core and takes no
+current of its own.
+
+The block's inner nets, which the benches probe as xdut.NET:
+
+| net | what |
+|---|---|
+| va, vb | Q1's emitter with R1 (branch a); branch b with R2 and R3 |
+| ve2, ve3 | Q2's emitters (the foot of R2); Q3's emitters (the foot of R5) |
+| pa, pb, pc | the mirror's drains, the cascodes' sources |
+| xm, tail, nbias | the amplifier's load diode, its pair's sources, its tail mirror's diode |
+| su, sd, st | the start node, the release sensor's load diode, its tail |
+| vy, gp, xp, tp | the PTAT loop: the top of R5 (held at Va), the output mirror's gates, its load diode, its pair's tail | The ports are VDD VSS VREF IPTAT VBIASU VBIASL, in that order (doc/views.md, Pins). IPTAT
 sources the PTAT current into your load (a diode-connected NMOS in every bench).
 
 ## Start-up
