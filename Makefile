@@ -5,7 +5,7 @@ CONFIGS := primitives bandgap pierce
 CELL ?= bandgap
 JOBS ?= $(shell nproc)
 
-.PHONY: lef-view views check-geometry signoff test bandgap size tc-kit-lib clean pending picture mc crossings veriloga datasheet
+.PHONY: lef-view views check-geometry signoff test bandgap size tc-kit-lib clean pending picture mc crossings veriloga datasheet pierce-system
 
 # Empties build/{netlists,tcl,mag,gds}, renders every netlist and draws every cell of designs/*.toml with Magic.
 views:
@@ -80,6 +80,11 @@ veriloga: views
 	$(SIGNOFF) sim signoff/bandgap.toml dc --corner tt --samples 0 --at temp=-20,0,27,50,85 --at vdd=1.62,1.8,1.98 --out build/veriloga/dc -j $(JOBS)
 	-$(SIGNOFF) sim signoff/bandgap.toml iptat noise ac zout --corner tt --samples 0 --at temp=27 --at vdd=1.8 --out build/veriloga/point -j $(JOBS)
 	$(PYTHON) -m pigment_ring veriloga --runs build/veriloga --values build/signoff/bandgap/spec/values.csv --out views/bandgap.va
+
+# The Pierce system run: osc.sp with the bandgap's schematic feeding IBIAS against the benches' PTAT source, at tt,
+# 27 C, 1.8 V; fails when amp_vpp differs by more than 5 %. About 70 minutes on two cores. Not part of make test.
+pierce-system:
+	$(PYTHON) benches/pierce/system.py --out build/pierce-system
 
 clean:
 	rm -rf build

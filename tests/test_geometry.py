@@ -193,6 +193,8 @@ def test_every_cell_that_views_draws_passes(tmp_path, root, monkeypatch):
     monkeypatch.chdir(tmp_path)
     assert views(tmp_path, tmp_path / "designs", tmp_path / "build", None) == 0
     for cell in designs.load_all(tmp_path / "designs"):
+        if not getattr(cell, "drawn", True):
+            continue
         gds = tmp_path / "build" / "gds" / f"{cell.name}.gds"
         if getattr(cell, "roles", None):
             findings = geometry.check_block(cell.name, cell, gds)     # a block: its children in place
@@ -201,7 +203,7 @@ def test_every_cell_that_views_draws_passes(tmp_path, root, monkeypatch):
         assert findings == [], findings
     # the bandgap with its PNP array moved onto the amplifier's tail pair (a copy of its GDS): two children overlap,
     # and a child's box holds devices that are not its own
-    block = next(c for c in designs.load_all(tmp_path / "designs") if getattr(c, "roles", None))
+    block = next(c for c in designs.load_all(tmp_path / "designs") if c.name == "bandgap")
     layout = kdb.Layout()
     layout.read(str(tmp_path / "build" / "gds" / "bandgap.gds"))
     top = layout.cell("bandgap")

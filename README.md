@@ -20,6 +20,7 @@ section 2, redrawn for sky130A, with a Pierce oscillator amplifier. `../shared/a
     make mc                      # 500 mismatch samples of the extracted bandgap at tt: mean, sigma, 720..780 mV share
     make crossings               # the bandgap at every process corner with passives typical, high and low
     make veriloga                # views/bandgap.va, the Verilog-A model, from the extracted block's runs
+    make pierce-system           # the Pierce amplifier fed by the bandgap against its benches' PTAT source
 
 A new user gets the bandgap's datasheet from the first and third commands: on a clean clone of commit bd314b6
 with an empty HOME (2026-12-26, the 8-core machine), `pip install -e '.[test]'` took 6.6 s and `make bandgap` 23.1
