@@ -63,7 +63,7 @@ the margin row, where |Rneg| is about 1.35 kOhm, so that the envelope grows at a
 /s. gm / I came from simulation at the corners of the margin row: the four gm units' gm and current at the
 operating point gave 541 uS at 20.6 uA at tt, -20 C (26.2 /V) and 570 uS at 29.2 uA at 85 C (19.5 /V), 1.8 V; 56
 IPTAT makes up for gm / I falling with temperature. The bias bench at every point of the rows (on the schematic,
-`signoff sim signoff/pierce.toml bias --schematic`, the tree of this note's commit):
+`signoff sim signoff/pierce.toml bias --schematic`, the tree of commit 5ca772d, 2026-12-26):
 
 | corner | supply current at -20 / 27 / 85 C, 1.62 V (uA) | gm at -20 / 27 / 85 C, 1.62 V (uS) | XOUT's DC level at 27 C (V) |
 |---|---|---|---|
@@ -109,10 +109,18 @@ waveforms. You run one point with `signoff sim signoff/pierce.toml osc --schemat
 
 ## Figures on the schematic
 
+`signoff run signoff/pierce.toml` on the tree of commit 5ca772d (2026-12-26, 8 cores): 12.4 minutes wall, 81
+core-minutes; spec 406 s for 35 osc points and 30 negr points, the fault 338 s. One osc point (its two runs) took
+about 74 s of one core, a negr point under a second. The fault pierce_gm_deleted was caught: amp_vpp 0 V at all 30
+points.
+
 | row | limit | worst point | figure |
 |---|---|---|---|
 | oscillates | amp_vpp >= 0.3 V | ss, -20 C, 1.62 V | 0.494 V (30 values from 0.494 to 0.598 V) |
 | negative_resistance_margin (stretch) | >= 5 x R1 | sf, -20 C, 1.62 V | 8.90 x (30 values from 8.90 to 9.62) |
+
+At slow and cold, ss, -20 C, 1.62 V, amp_vpp is 0.494 V, the row's worst point; at fast and hot on the low supply,
+ff, 85 C, 1.62 V, 0.589 V. In both runs of every point the motional swing grew over the 1,000 cycles.
 
 Not yet measured: startup_time and phase_noise_1khz (their benches come with the layout), and every row on the
 extracted netlist.
