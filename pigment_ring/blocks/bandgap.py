@@ -5,8 +5,8 @@ from dataclasses import dataclass
 from fractions import Fraction
 
 from .. import magic
-from .layout import (GAP, INNER_GAP, PITCH, Pin, Place, Router, SharedRing, check_floorplan, grow, ring_margin,
-                     ring_round)
+from .layout import (PITCH, Group, Pin, Place, Router, SharedRing, check_floorplan, grow, outline,
+                     place_shelves)
 from ..primitives import MimArray, MirrorPmosCC, PairNmos, PnpArray, ResString
 from ..primitives.params import check_name
 from ..spice import render
@@ -39,14 +39,6 @@ ROLES = {
 }
 
 
-@dataclass(frozen=True)
-class Group:
-    """Ringless children inside one shared ring: n (n+ tap in n-well) or p (p+ tap), stacks left to right."""
-    name: str
-    kind: str
-    stacks: tuple[tuple[str, ...], ...]
-
-
 # The floorplan: shelves from the bottom, each a row of stacks (roles from the bottom) or shared-ring groups left
 # to right, centred on the block's centre line, GAP apart. The filter MIM lies over the resistor string (OVER).
 FLOORPLAN = (
@@ -64,12 +56,6 @@ STUB = 10.0              # the filter's plate stubs reach this far out of its fi
 NET_ORDER = ("VREF", "va", "vb", "ve2", "ve3", "vy", "VBIASU", "VBIASL", "pa", "pb", "pc", "xm", "tail", "nbias",
              "su", "sd", "gp", "xp", "IPTAT", "VDD", "VSS")
 STRAP = 2.0              # width of the VDD and VSS trunks (under 3 um, so the plain metal4 spacing holds)
-
-
-def outline(places: list[Place], rings: tuple[SharedRing, ...] = ()) -> tuple[float, float, float, float]:
-    """The box round every child's box and every shared ring."""
-    boxes = [p.box for p in places] + [r.box for r in rings]
-    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
 
 
 @dataclass(frozen=True)
@@ -259,67 +245,13 @@ class Bandgap:
     def plan(self) -> tuple[list[Place], tuple[SharedRing, ...]]:
         """Every child's place by FLOORPLAN with the filter over the string, and the shared rings; refused if two
         come too close or a child leaves its ring."""
-        def stack_size(stack, gap):
-            cells = [getattr(self, role) for role in stack]
-            w = max(c.bbox[2] - c.bbox[0] for c in cells)
-            h = sum(c.bbox[3] - c.bbox[1] for c in cells) + gap * (len(cells) - 1)
-            return round(w, 3), round(h, 3)
-
-        shelves, y = [], 0.0
-        for shelf in FLOORPLAN:
-            items = []
-            for item in shelf:
-                if isinstance(item, Group):
-                    sizes = [stack_size(s, INNER_GAP) for s in item.stacks]
-                    m = ring_margin(item.kind)
-                    w = sum(sw for sw, _ in sizes) + INNER_GAP * (len(sizes) - 1) + 2 * m
-                    h = max(sh for _, sh in sizes) + 2 * m
-                    items.append((item, round(w, 3), round(h, 3)))
-                else:
-                    items.append((item, *stack_size(item, GAP)))
-            width = sum(w for _, w, _ in items) + GAP * (len(items) - 1)
-            height = max(h for _, _, h in items)
-            shelves.append((items, width, height, y))
-            y = round(y + height + GAP, 3)
-
-        def place_stack(stack, x, y0, w, gap):
-            out, yy = [], y0
-            for role in stack:
-                cell = getattr(self, role)
-                cw = cell.bbox[2] - cell.bbox[0]
-                out.append(Place(role, cell, magic.snap(x + (w - cw) / 2), magic.snap(yy)))
-                yy = round(yy + cell.bbox[3] - cell.bbox[1] + gap, 3)
-            return out
-
-        out, rings = [], []
-        for items, width, height, y0 in shelves:
-            x = magic.snap(-width / 2)
-            for item, w, h in items:
-                if isinstance(item, Group):
-                    m = ring_margin(item.kind)
-                    xx, members = round(x + m, 3), []
-                    for stack in item.stacks:
-                        sw, _ = stack_size(stack, INNER_GAP)
-                        members += place_stack(stack, xx, round(y0 + m, 3), sw, INNER_GAP)
-                        xx = round(xx + sw + INNER_GAP, 3)
-                    out += members
-                    rings.append(ring_round(item.name, item.kind, members))
-                else:
-                    out += place_stack(item, x, y0, w, GAP)
-                x = round(x + w + GAP, 3)
+        out, rings = place_shelves(self, FLOORPLAN)
         res = next(p for p in out if p.role == "res")
         fw, fh = self.filter.bbox[2], self.filter.bbox[3]
         rx1, ry1, rx2, ry2 = res.box
         out.append(Place("filter", self.filter, magic.snap((rx1 + rx2) / 2 - fw / 2), magic.snap((ry1 + ry2) / 2 - fh / 2)))
-        # a MOS child needs a tap for its well or substrate: its own ring, or the shared ring it sits in
-        for p in out:
-            inside = any(p.role in r.roles for r in rings)
-            if isinstance(p.cell, (MirrorPmosCC, PairNmos)) and p.cell.ring == inside:
-                raise ValueError(f"{p.role}: ring {str(p.cell.ring).lower()} but placed "
-                                 f"{'inside' if inside else 'outside'} a shared ring; allowed: ring = "
-                                 f"{str(not inside).lower()} {'inside' if inside else 'outside'} one")
-        check_floorplan(out, OVER, rings=tuple(rings))
-        return out, tuple(rings)
+        check_floorplan(out, OVER, rings=rings)
+        return out, rings
 
     def places(self) -> list[Place]:
         return self.plan()[0]

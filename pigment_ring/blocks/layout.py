@@ -140,6 +140,83 @@ def ring_round(name: str, kind: str, places: list[Place]) -> SharedRing:
     return SharedRing(name, kind, tuple(p.role for p in places), line)
 
 
+@dataclass(frozen=True)
+class Group:
+    """Ringless children inside one shared ring: n (n+ tap in n-well) or p (p+ tap), stacks left to right."""
+    name: str
+    kind: str
+    stacks: tuple[tuple[str, ...], ...]
+
+
+def outline(places: list[Place], rings: tuple[SharedRing, ...] = ()) -> tuple[float, float, float, float]:
+    """The box round every child's box and every shared ring."""
+    boxes = [p.box for p in places] + [r.box for r in rings]
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def place_shelves(block, floorplan) -> tuple[list[Place], tuple[SharedRing, ...]]:
+    """Every child of the floorplan placed, and the shared rings. The floorplan is shelves from the bottom, each a
+    row of stacks (roles from the bottom) or Groups left to right, centred on the block's centre line, GAP apart.
+    A MOS child must sit in a shared ring exactly when it has no ring of its own."""
+    from ..primitives import MirrorPmosCC, PairNmos
+
+    def stack_size(stack, gap):
+        cells = [getattr(block, role) for role in stack]
+        w = max(c.bbox[2] - c.bbox[0] for c in cells)
+        h = sum(c.bbox[3] - c.bbox[1] for c in cells) + gap * (len(cells) - 1)
+        return round(w, 3), round(h, 3)
+
+    shelves, y = [], 0.0
+    for shelf in floorplan:
+        items = []
+        for item in shelf:
+            if isinstance(item, Group):
+                sizes = [stack_size(s, INNER_GAP) for s in item.stacks]
+                m = ring_margin(item.kind)
+                w = sum(sw for sw, _ in sizes) + INNER_GAP * (len(sizes) - 1) + 2 * m
+                h = max(sh for _, sh in sizes) + 2 * m
+                items.append((item, round(w, 3), round(h, 3)))
+            else:
+                items.append((item, *stack_size(item, GAP)))
+        width = sum(w for _, w, _ in items) + GAP * (len(items) - 1)
+        height = max(h for _, _, h in items)
+        shelves.append((items, width, height, y))
+        y = round(y + height + GAP, 3)
+
+    def place_stack(stack, x, y0, w, gap):
+        out, yy = [], y0
+        for role in stack:
+            cell = getattr(block, role)
+            cw = cell.bbox[2] - cell.bbox[0]
+            out.append(Place(role, cell, magic.snap(x + (w - cw) / 2), magic.snap(yy)))
+            yy = round(yy + cell.bbox[3] - cell.bbox[1] + gap, 3)
+        return out
+
+    out, rings = [], []
+    for items, width, height, y0 in shelves:
+        x = magic.snap(-width / 2)
+        for item, w, h in items:
+            if isinstance(item, Group):
+                m = ring_margin(item.kind)
+                xx, members = round(x + m, 3), []
+                for stack in item.stacks:
+                    sw, _ = stack_size(stack, INNER_GAP)
+                    members += place_stack(stack, xx, round(y0 + m, 3), sw, INNER_GAP)
+                    xx = round(xx + sw + INNER_GAP, 3)
+                out += members
+                rings.append(ring_round(item.name, item.kind, members))
+            else:
+                out += place_stack(item, x, y0, w, GAP)
+            x = round(x + w + GAP, 3)
+    for p in out:
+        inside = any(p.role in r.roles for r in rings)
+        if isinstance(p.cell, (MirrorPmosCC, PairNmos)) and p.cell.ring == inside:
+            raise ValueError(f"{p.role}: ring {str(p.cell.ring).lower()} but placed "
+                             f"{'inside' if inside else 'outside'} a shared ring; allowed: ring = "
+                             f"{str(not inside).lower()} {'inside' if inside else 'outside'} one")
+    return out, tuple(rings)
+
+
 def ring_margin(kind: str) -> float:
     """From the children inside a shared ring to the ring's outer edge."""
     return round(RING_GAP + (NWELL_HALF if kind == "n" else PSDM_HALF), 3)

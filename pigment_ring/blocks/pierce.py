@@ -3,7 +3,9 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+from .. import magic
 from .bandgap import Instance
+from .layout import PITCH, Group, Pin, Place, Router, SharedRing, check_floorplan, outline, place_shelves
 from ..primitives import MirrorPmosCC, PairNmos, ResString
 from ..primitives.params import check_name
 from ..spice import render
@@ -22,6 +24,17 @@ ROLES = {
     "rf": (ResString, "the feedback resistor Rf, one resistor RF"),
 }
 
+# The floorplan: shelves from the bottom. Rf in its own ring beside the gm row, the NMOS mirror above them, the
+# PMOS source, its cascode and their bias at the top.
+FLOORPLAN = (
+    (("rf",), Group("ring_gm", "p", (("gm",),))),
+    (Group("ring_nmos", "p", (("nref", "nout"),)),),
+    (Group("ring_pmos", "n", (("cbias", "cascode", "source"),)),),
+)
+# the order in which nets are routed: the crystal's pins first, the supplies last
+NET_ORDER = ("XIN", "XOUT", "pa", "pb", "pg", "pc", "IBIAS", "VDD", "VSS")
+STRAP = 2.0              # width of the VDD and VSS trunks
+
 
 @dataclass(frozen=True)
 class Pierce:
@@ -33,8 +46,9 @@ class Pierce:
     nref: PairNmos
     nout: PairNmos
     rf: ResString
-    drawn = False
+    drawn = True
     lef = False
+    over = {}                         # no child lies over another
     roles = tuple(ROLES)
 
     def __post_init__(self):
@@ -117,3 +131,75 @@ class Pierce:
     def netlist(self) -> str:
         """The children's subcircuits, then the block's: one file that LVS and the benches read whole."""
         return "".join(child.netlist() + "\n" for child in self.children) + self.subckt()
+
+    # ---- layout -------------------------------------------------------------------------------------------
+    def plan(self) -> tuple[list[Place], tuple[SharedRing, ...]]:
+        """Every child's place by FLOORPLAN and the shared rings; refused if two come too close or a child leaves
+        its ring."""
+        places, rings = place_shelves(self, FLOORPLAN)
+        check_floorplan(places, {}, rings=rings)
+        return places, rings
+
+    def places(self) -> list[Place]:
+        return self.plan()[0]
+
+    def rings(self) -> tuple[SharedRing, ...]:
+        return self.plan()[1]
+
+    @property
+    def outline(self) -> tuple[float, float, float, float]:
+        return outline(*self.plan())
+
+    def nets(self) -> dict[str, list[tuple[str, str]]]:
+        """Each block net with its (role, port) pins, in the instances' order."""
+        out: dict[str, list[tuple[str, str]]] = {}
+        for inst in self.instances:
+            for port in inst.cell.ports:
+                out.setdefault(inst.nets[port], []).append((inst.inst, port))
+        return out
+
+    def routing(self, plan=None) -> tuple[list[str], dict]:
+        """The Tcl lines of every net's wiring, and the block's port pins (its trunks)."""
+        placed, rings = plan or self.plan()
+        places = {p.role: p for p in placed}
+        obstacles3 = [r for p in placed for r in p.metal()]
+        ox1, oy1, ox2, oy2 = outline(placed, rings)
+        tracks = [round(oy1 + 1.0 + i * PITCH, 3) for i in range(int((oy2 - oy1 - 2.0) / PITCH) + 1)]
+        router = Router(obstacles3=obstacles3, obstacles4=[], track_ys=tracks)
+        pins: dict[str, list[Pin]] = {}
+        for net, ends in self.nets().items():
+            for role, port in ends:
+                if port in places[role].cell.pins():
+                    layer, rect = places[role].pin(port)
+                    pins.setdefault(net, []).append(Pin(f"{role} {port}", layer, rect))
+        for ring in rings:
+            layer, rect = ring.pin()
+            pins.setdefault("VDD" if ring.kind == "n" else "VSS", []).append(Pin(ring.name, layer, rect))
+        unknown = [n for n in pins if len(pins[n]) > 1 and n not in NET_ORDER]
+        if unknown:
+            raise ValueError(f"nets: {unknown} have no place in NET_ORDER; allowed: {list(NET_ORDER)}")
+        lines, trunks = [], {}
+        for net in NET_ORDER:
+            route = router.route(net, pins.get(net, []), STRAP if net in ("VDD", "VSS") else 0.4,
+                                 port=net in self.ports)
+            lines += route.tcl()
+            x1, x2 = route.trunk_x
+            w = route.trunk_width
+            trunks[net] = ("metal4", (magic.snap(x1), magic.snap(route.trunk_y - w / 2), magic.snap(x2),
+                                      magic.snap(route.trunk_y + w / 2)))
+        return lines, trunks
+
+    def body(self) -> list[str]:
+        lines = ["# the children, each drawn by its own primitive, placed by the floorplan"]
+        plan = self.plan()
+        placed, rings = plan
+        for p in placed:
+            lines += p.tcl()
+        for ring in rings:
+            lines += ring.tcl()
+        wiring, trunks = self.routing(plan)
+        lines += ["# the wiring: a metal3 column from each pin to its net's metal4 trunk"] + wiring
+        return lines + magic.port_labels(self.ports, trunks)
+
+    def tcl(self) -> str:
+        return magic.script(self.name, self.body(), children=tuple(c.name for c in self.children))
