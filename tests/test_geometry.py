@@ -283,8 +283,7 @@ def test_folded_string_passes_and_fails_off_centre_in_y(tmp_path, monkeypatch):
     """The folded string drawn by Magic passes; drawn with every segment in the bottom row (the two rows above it
     dummies only, template and layout agreeing), the resistors' centroids still coincide but lie one row pitch
     below the grid's centre (and half a segment pitch right of it: the bottom row's odd padding dummy, on its left,
-    has no row above to mirror it, and less the half of DROP by which the bottom-left dummy lowers the grid's
-    bottom line): FAIL centre."""
+    has no row above to mirror it; the bottom-left dummy, DROP lower, stays on its row's line): FAIL centre."""
     from pigment_ring.primitives import ResString, res_string
     cell = ResString(**FOLDED)
     assert check_cell(cell.name, geometry.expect(cell), draw(tmp_path / "ok", cell)) == []
@@ -293,7 +292,7 @@ def test_folded_string_passes_and_fails_off_centre_in_y(tmp_path, monkeypatch):
     assert set(cell.row_patterns[1]) == set(cell.row_patterns[2]) == {"D"}
     findings = check_cell(cell.name, geometry.expect(cell), draw(tmp_path / "low", cell))
     assert kinds(findings) == ["centre"], findings
-    assert f"by ({cell.pitch / 2:+.4f}, {res_string.DROP / 2 - cell.row_pitch:+.4f}) um" in findings[0], findings
+    assert f"by ({cell.pitch / 2:+.4f}, {-cell.row_pitch:+.4f}) um" in findings[0], findings
 
 
 @pytest.mark.magic

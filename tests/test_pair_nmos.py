@@ -138,3 +138,20 @@ def test_ringless_patterns_and_templates_by_dummies():
         assert ("SUB" in cell.pins()) == cell.framed
     assert not none.framed and rows.framed and ends.framed
     assert "sky130::subconn_guard_draw" in PairNmos().body()
+
+
+def test_drop_lowers_the_bottom_left_dummy_alone():
+    from pigment_ring.primitives.pair_nmos import DROP
+    p = PairNmos(units=4, ring=False, dummies="ends", drop=True)
+    first, *rest = p.unit_list
+    assert first.branch == "D" and p.unit_origin(first) == (0.0, -DROP)
+    assert all(p.unit_origin(u) == p.origin(u.col, u.row) for u in rest)
+    assert f"box 0.000um {-DROP:.3f}um 0.000um {-DROP:.3f}um" in p.body()
+    assert p.low_middle == round(p.geometry.height / 2 - DROP, 3)
+
+
+def test_drop_without_dummies_is_refused():
+    with pytest.raises(ValueError, match=r"^drop: true with dummies 'none'"):
+        PairNmos(ring=False, dummies="none", drop=True)
+    with pytest.raises(ValueError, match=r"^drop: 1; allowed: true"):
+        PairNmos(ring=False, dummies="ends", drop=1)

@@ -41,7 +41,7 @@ def test_validation_names_field_value_and_range(field, value, allowed):
 
 def test_nwell_ring_draws_the_well_round_the_string_and_drops_one_dummy():
     """ring = "nwell": an n+ tap ring round an n-well that covers the string, on SUB; a folded string's bottom-left
-    dummy alone is drawn DROP lower, a one-row string not at all."""
+    dummy alone is drawn DROP lower, a one-row string in a p-tap ring not at all."""
     from pigment_ring.primitives.res_string import DROP
     from pigment_ring.primitives.rings import RingNwell
     s = ResString(ring="nwell", **FOLDED)
@@ -52,6 +52,23 @@ def test_nwell_ring_draws_the_well_round_the_string_and_drops_one_dummy():
     assert body[first - 1] == f"box 0.000um {-DROP:.3f}um 0.000um {-DROP:.3f}um" and " nx 1 " in body[first]
     assert sum(" nx 1 " in ln for ln in body) == 1
     assert not any("_first" in ln for ln in ResString().body())
+
+
+def test_one_row_string_in_its_nwell_drops_its_first_dummy_beside_a_licon_gap():
+    """A one-row string in its n-well draws its first dummy ROW_DROP lower and its ring leaves the licons off both
+    upright sides within SIDE_GAP of that dummy's middle (the n+ tap and li repainted there)."""
+    from pigment_ring.primitives.res_string import ROW_DROP
+    from pigment_ring.primitives.rings import SIDE_GAP
+    s = ResString(ring="nwell")
+    assert s.drop == ROW_DROP and ResString(ring=False).drop == 0.0
+    body = s.body()
+    first = body.index(next(ln for ln in body if "_segments_first " in ln))
+    assert body[first - 1] == f"box 0.000um {-ROW_DROP:.3f}um 0.000um {-ROW_DROP:.3f}um"
+    x1, y1, x2, _ = s.ring_box
+    yc = s.centre_y - ROW_DROP
+    gaps = [body[i - 1] for i, ln in enumerate(body) if ln == "erase nsc"]
+    assert gaps == [magic.box(round(x - 0.085, 3), round(yc - SIDE_GAP, 3), round(x + 0.085, 3),
+                              round(yc + SIDE_GAP, 3)) for x in (x1, x2)]
 
 
 def test_smallest_length_and_widths_pass():

@@ -94,6 +94,7 @@ class SharedRing:
     kind: str
     roles: tuple[str, ...]
     line: tuple[float, float, float, float]
+    gap_y: float | None = None
 
     def __post_init__(self):
         if self.kind not in ("n", "p"):
@@ -129,23 +130,30 @@ class SharedRing:
                  f"{', '.join(self.roles)}"]
         if self.kind == "n":
             lines += [magic.box(*self.box), "paint nwell"]
-        return lines + self.shape.paint(self.line[0], self.line[1], label=False)
+        lines += self.shape.paint(self.line[0], self.line[1], label=False)
+        if self.gap_y is not None:
+            lines += self.shape.side_gap(self.line[0], self.line[1], self.gap_y)
+        return lines
 
 
-def ring_round(name: str, kind: str, places: list[Place]) -> SharedRing:
-    """The shared ring round these placed children, RING_GAP outside their boxes."""
+def ring_round(name: str, kind: str, places: list[Place], gap: bool = False) -> SharedRing:
+    """The shared ring round these placed children, RING_GAP outside their boxes; with gap, its upright sides carry
+    no licon beside the middle of the lowest unit inside it."""
     boxes = [p.box for p in places]
     line = (magic.snap(min(b[0] for b in boxes) - RING_GAP), magic.snap(min(b[1] for b in boxes) - RING_GAP),
             magic.snap(max(b[2] for b in boxes) + RING_GAP), magic.snap(max(b[3] for b in boxes) + RING_GAP))
-    return SharedRing(name, kind, tuple(p.role for p in places), line)
+    low = [round(p.origin[1] + p.cell.low_middle, 3) for p in places if hasattr(p.cell, "low_middle")]
+    return SharedRing(name, kind, tuple(p.role for p in places), line, min(low) if gap and low else None)
 
 
 @dataclass(frozen=True)
 class Group:
-    """Ringless children inside one shared ring: n (n+ tap in n-well) or p (p+ tap), stacks left to right."""
+    """Ringless children inside one shared ring: n (n+ tap in n-well) or p (p+ tap), stacks left to right. With
+    gap, the ring leaves the licons off its upright sides beside the middle of its lowest unit."""
     name: str
     kind: str
     stacks: tuple[tuple[str, ...], ...]
+    gap: bool = False
 
 
 def outline(places: list[Place], rings: tuple[SharedRing, ...] = ()) -> tuple[float, float, float, float]:
@@ -204,7 +212,7 @@ def place_shelves(block, floorplan) -> tuple[list[Place], tuple[SharedRing, ...]
                     members += place_stack(stack, xx, round(y0 + m, 3), sw, INNER_GAP)
                     xx = round(xx + sw + INNER_GAP, 3)
                 out += members
-                rings.append(ring_round(item.name, item.kind, members))
+                rings.append(ring_round(item.name, item.kind, members, item.gap))
             else:
                 out += place_stack(item, x, y0, w, GAP)
             x = round(x + w + GAP, 3)

@@ -27,9 +27,9 @@ ROLES = {
 # The floorplan: shelves from the bottom. Rf in its own ring beside the gm row, the NMOS mirror above them, the
 # PMOS source, its cascode and their bias at the top.
 FLOORPLAN = (
-    (("rf",), Group("ring_gm", "p", (("gm",),))),
-    (Group("ring_nmos", "p", (("nref", "nout"),)),),
-    (Group("ring_pmos", "n", (("cbias", "cascode", "source"),)),),
+    (("rf",), Group("ring_gm", "p", (("gm",),), gap=True)),
+    (Group("ring_nmos", "p", (("nref", "nout"),), gap=True),),
+    (Group("ring_pmos", "n", (("cbias", "cascode", "source"),), gap=True),),
 )
 # the order in which nets are routed: the crystal's pins first, the supplies last
 NET_ORDER = ("XIN", "XOUT", "pa", "pb", "pg", "pc", "IBIAS", "VDD", "VSS")

@@ -1,6 +1,7 @@
 """The geometry check of rings, dummies and centroids."""
 from __future__ import annotations
 
+import statistics
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -16,7 +17,7 @@ GDS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "
        "nsdm": (93, 44), "psdm": (94, 20)}
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 GRID_STEP = 0.005        # um: the manufacturing grid; members of a group this far apart fail
-SAME_LINE = 0.01         # um: unit centres closer than this share a row or a column
+SAME_LINE = 0.15         # um: unit centres closer than this share a row or a column
 
 
 @dataclass
@@ -213,12 +214,13 @@ def flat(region: kdb.Region) -> kdb.Region:
 
 
 def lines_of(values: list[float]) -> list[float]:
-    """The distinct rows (or columns) among unit centres, from the lowest."""
-    out: list[float] = []
+    """The distinct rows (or columns) among unit centres, from the lowest: each the median of its members."""
+    lines: list[list[float]] = []
     for v in sorted(values):
-        if not out or v - out[-1] > SAME_LINE:
-            out.append(v)
-    return out
+        if not lines or v - lines[-1][-1] > SAME_LINE:
+            lines.append([])
+        lines[-1].append(v)
+    return [statistics.median(line) for line in lines]
 
 
 def band_holes(kind: str, tap: kdb.Region, nwell: kdb.Region, psdm: kdb.Region) -> list[kdb.Polygon]:

@@ -205,6 +205,11 @@ class MirrorPmosCC:
         x1, y1, x2, y2 = self.guard.sides(-RING_CLEARANCE, -RING_CLEARANCE, MET1_HALF)[0]
         return (x1, y1, round(x2, 3), round(y1 + self.guard.height + 2 * MET1_HALF, 3))
 
+    @property
+    def low_middle(self) -> float:
+        """The height of the middle of the lowest row's units."""
+        return round(self.origin(0, 0)[1] + self.geometry.height / 2, 3)
+
     def unit_centre(self, unit: Unit) -> tuple[float, float]:
         x, y = self.origin(unit.col, unit.row)
         return (x + self.geometry.width / 2, y + self.geometry.height / 2)

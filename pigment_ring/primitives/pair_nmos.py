@@ -21,6 +21,7 @@ STRAP_PITCH = 0.8        # metal3 0.4 wide, 0.4 apart (rule 0.3)
 DUMMY = "D"
 TAIL_UNITS = (0, 2, 4)
 LATCHUP_MAX = 15.0       # LU.2: every n-diffusion within 15 um of a p-tap; the ring is the only tap here
+DROP = 0.1               # lower the first dummy
 
 
 @dataclass(frozen=True)
@@ -34,6 +35,7 @@ class PairNmos:
     sub_port: str = "SUB"
     ring: bool = True
     dummies: str = "rows"
+    drop: bool = False
     geometry: UnitGeometry = field(init=False, repr=False, compare=False)
 
     def __post_init__(self):
@@ -49,6 +51,11 @@ class PairNmos:
             raise ValueError(f"tail_units: {self.tail_units!r}; allowed: {', '.join(map(str, TAIL_UNITS))} "
                              f"(centred in one row of four)")
         check_ring_dummies(self.ring, self.dummies, "p-tap")
+        if not isinstance(self.drop, bool):
+            raise ValueError(f"drop: {self.drop!r}; allowed: true (the bottom-left dummy {DROP} um lower) or false")
+        if self.drop and self.dummies == "none":
+            raise ValueError("drop: true with dummies 'none'; allowed: with dummies 'ends' or 'rows' (the bottom-left "
+                             "unit a dummy)")
         if self.dummies == "none" and (self.units > 2 or self.tail_units == 2):
             raise ValueError(f"dummies: 'none' with units {self.units} and tail_units {self.tail_units}; allowed: "
                              f"units 2 and tail_units 0 or 4 (more rows join their tracks over the end dummies, and "
@@ -169,6 +176,18 @@ class PairNmos:
         x1, y1, x2, _ = self.guard.sides(-RING_CLEARANCE, -RING_CLEARANCE, MET1_HALF)[0]
         return (x1, y1, round(x2, 3), round(y1 + self.guard.height + 2 * MET1_HALF, 3))
 
+    def unit_origin(self, unit: Unit) -> tuple[float, float]:
+        """Where a unit is drawn: its grid origin, the bottom-left dummy DROP lower with drop = true."""
+        x, y = self.origin(unit.col, unit.row)
+        if self.drop and (unit.col, unit.row) == (0, 0):
+            return (x, round(y - DROP, 3))
+        return (x, y)
+
+    @property
+    def low_middle(self) -> float:
+        """The height of the middle of the lowest unit (the bottom-left one)."""
+        return round(self.unit_origin(self.unit_list[0])[1] + self.geometry.height / 2, 3)
+
     def unit_centre(self, unit: Unit) -> tuple[float, float]:
         x, y = self.origin(unit.col, unit.row)
         return (x + self.geometry.width / 2, y + self.geometry.height / 2)
@@ -240,7 +259,7 @@ class PairNmos:
         ring_left, ring_right = -c, round(aw + c, 3)
         lines = ["# units, drawn by the kit's generator"]
         for u in self.unit_list:
-            x, y = self.origin(u.col, u.row)
+            x, y = self.unit_origin(u)
             lines += [magic.box(x, y, x, y), gencell_call(self.device, u.inst, self.w, self.l)]
         if self.ring:
             lines.append("# the ring (p+ tap, licon, li, mcon, metal1 all round)")
@@ -252,7 +271,7 @@ class PairNmos:
         for u in self.unit_list:
             if u.branch != DUMMY:
                 continue
-            lines += dummy_ties(g, *self.origin(u.col, u.row))
+            lines += dummy_ties(g, *self.unit_origin(u))
         for row, pattern in enumerate(self.row_patterns):
             if set(pattern) == {DUMMY}:
                 lines += dummy_row_rails(g, self.origin(0, row)[1], ring_left, ring_right)

@@ -34,6 +34,7 @@ NWELL = "nwell"
 # a folded string's bottom-left dummy sits this much lower than its row: Magic's extresist then takes the substrate
 # tile under the string as north-south and joins each row's substrate terminals into one node (a column's otherwise)
 DROP = 0.005
+ROW_DROP = 0.1           # lower a lone row's dummy
 
 
 @dataclass(frozen=True)
@@ -357,14 +358,25 @@ class ResString:
     def netlist(self) -> str:
         return render("res_string.spice.j2", cell=self)
 
+    @property
+    def drop(self) -> float:
+        """How far the bottom-left dummy sits below its row: DROP in a folded string, ROW_DROP in a one-row string in
+        its n-well (whose ring's upright sides then carry no licon beside that dummy's middle)."""
+        if self.row_patterns[0][0] != DUMMY:
+            return 0.0
+        if self.rows > 1:
+            return DROP
+        return ROW_DROP if self.ring == NWELL else 0.0
+
     def row_cells(self, row: int, name: str) -> list[str]:
-        """One row of segments by the kit's generator; a folded string's bottom row has its first segment, where
-        that is a dummy, drawn by a call of its own, DROP lower."""
+        """One row of segments by the kit's generator; the bottom row's first segment, where the string drops it,
+        drawn by a call of its own, drop lower."""
         y = self.row_y(row)
         call = f"magic::gencell sky130::{self.device} {{}} w {self.w} l {self.l} m 1 nx {{}} guard 0"
-        if row or self.rows == 1 or self.row_patterns[0][0] != DUMMY:
+        if row or not self.drop:
             return [magic.box(0, y, 0, y), call.format(name, self.columns)]
-        return [magic.box(0, y - DROP, 0, y - DROP), call.format(name + "_first", 1),
+        low = round(y - self.drop, 3)
+        return [magic.box(0, low, 0, low), call.format(name + "_first", 1),
                 magic.box(self.pitch, y, self.pitch, y), call.format(name, self.columns - 1)]
 
     def body(self) -> list[str]:
@@ -380,6 +392,8 @@ class ResString:
         if self.ring == NWELL:
             lines.append("# the n-well under the string and its ring (n+ tap, licon, li, mcon, metal1 all round)")
             lines += self.guard.paint(x1, y1, label=False)
+            if self.rows == 1 and self.drop:
+                lines += self.guard.side_gap(x1, y1, round(self.centre_y - self.drop, 3))
         elif self.ring:
             lines.append("# the ring (p+ tap, licon, li, mcon, metal1 all round)")
             lines += self.guard.paint(x1, y1, label=False)

@@ -14,6 +14,7 @@ NWELL_HALF = 0.265
 PSDM_HALF = 0.21          # p+ implant about the centre line of a p-tap ring (tap 0.085 plus 0.125)
 END_SHRINK = 0.3          # contacts stop this far from each corner, as in sky130::guard_ring_draw
 MIN_SIDE = 0.6            # sky130::nwell_draw refuses a smaller centre-line box
+SIDE_GAP = 0.4            # keep licons this far
 
 
 @dataclass(frozen=True)
@@ -24,6 +25,7 @@ class RingNwell:
     height: float
     port: str = "NW"
     draw_proc = "sky130::nwell_draw"
+    tap_layers = ("nsc", "nsd")
     outer_half = NWELL_HALF
     template = "ring_nwell.spice.j2"
 
@@ -78,6 +80,16 @@ class RingNwell:
                       f"label {self.port} c metal1", f"port {self.port} make 1"]
         return lines
 
+    def side_gap(self, x0: float, y0: float, y: float) -> list[str]:
+        """Tcl lines that take the licons off both upright sides within SIDE_GAP of height y, keeping tap and li."""
+        contact, tap = self.tap_layers
+        y_lo, y_hi = max(y - SIDE_GAP, y0 + END_SHRINK), min(y + SIDE_GAP, y0 + self.height - END_SHRINK)
+        lines = []
+        for x in (x0, x0 + self.width):
+            lines += [magic.box(round(x - LI_HALF, 3), round(y_lo, 3), round(x + LI_HALF, 3), round(y_hi, 3)),
+                      f"erase {contact}", f"paint {tap}", "paint li"]
+        return lines
+
     def frame(self, x0: float = 0.0, y0: float = 0.0) -> list[str]:
         """Tcl lines of the ring's metal1 alone: a frame for a cell's dummies inside a block's shared ring."""
         lines = ["# a metal1 frame for the dummies where the ring would be"]
@@ -100,5 +112,6 @@ class RingPtap(RingNwell):
     """A closed p+ tap ring on the p-substrate round a centre-line rectangle of width x height (um)."""
     port: str = "SUB"
     draw_proc = "sky130::subconn_guard_draw"
+    tap_layers = ("psc", "psd")
     outer_half = PSDM_HALF
     template = "ring_ptap.spice.j2"
