@@ -58,16 +58,21 @@ def ends(run: Run, period: float, cycles: int = CYCLES) -> tuple[float, float]:
             window_pp(run.t, run.motional, t1 - cycles * period, t1, period))
 
 
-def amp_vpp(large: Run, small: Run, period: float) -> dict[str, float]:
+def amp_vpp(large: Run, small: Run | None, period: float) -> dict[str, float]:
     """The osc bench's figures: amp_vpp is V(XOUT)'s swing over the last cycles of the large run, and 0 unless the
-    motional swing over the last cycles exceeds that over the first in both runs."""
+    motional swing over the last cycles exceeds that over the first in both runs. The small run may be missing
+    (None) only where the large one does not grow."""
     lf, ll = ends(large, period)
-    sf, sl = ends(small, period)
     t1 = float(large.t[-1])
     swing = window_pp(large.t, large.vout, t1 - CYCLES * period, t1, period)
+    out = {"swing_vpp": swing, "grow_large": ll / lf if lf > 0 else 0.0}
+    if small is None:
+        if ll > lf:
+            raise WaveformError("the large run grows but the small run is missing")
+        return {"amp_vpp": 0.0, **out, "small_run": 0.0}
+    sf, sl = ends(small, period)
     grows = ll > lf and sl > sf
-    return {"amp_vpp": swing if grows else 0.0, "swing_vpp": swing, "grow_large": ll / lf if lf > 0 else 0.0,
-            "grow_small": sl / sf if sf > 0 else 0.0}
+    return {"amp_vpp": swing if grows else 0.0, **out, "grow_small": sl / sf if sf > 0 else 0.0, "small_run": 1.0}
 
 
 def envelope(t: np.ndarray, x: np.ndarray, period: float) -> tuple[np.ndarray, np.ndarray]:
@@ -115,3 +120,89 @@ def growth_rate(t: np.ndarray, x: np.ndarray, period: float, start: float, stop:
     if pick.sum() < 3:
         raise WaveformError(f"{int(pick.sum())} cycles from {start * 1e3:.3f} to {stop * 1e3:.3f} ms; allowed: >= 3")
     return float(np.polyfit(starts[pick], np.log(swings[pick]), 1)[0])
+
+
+def exponential_growth(t: np.ndarray, x: np.ndarray, period: float, steady: float,
+                       low: float = 0.01, high: float = 0.2) -> float:
+    """The growth rate of a start-up's envelope from the last cycle under low times the steady swing to the first
+    cycle after it over high times the steady swing."""
+    starts, swings = envelope(t, x, period)
+    below = np.nonzero(swings < low * steady)[0]
+    if not len(below):
+        raise WaveformError(f"the swing never lies under {low} x {steady:.4g} V; no exponential part to fit")
+    begin = below[-1] + 1
+    above = np.nonzero(swings[begin:] >= high * steady)[0]
+    if not len(above):
+        raise WaveformError(f"the swing never reaches {high} x {steady:.4g} V after {starts[begin] * 1e3:.3f} ms")
+    return growth_rate(t, x, period, float(starts[begin]), float(starts[begin + above[0]]))
+
+
+def read_raw(path: Path, names: tuple[str, ...]) -> dict[str, np.ndarray]:
+    """Real vectors of an ngspice binary rawfile (write with filetype=binary), time first, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: not written")
+    data = path.read_bytes()
+    mark = data.find(b"Binary:\n")
+    if mark < 0:
+        raise WaveformError(f"{path}: no Binary: section (a binary rawfile is expected)")
+    header = data[:mark].decode("ascii", "replace").splitlines()
+    try:
+        nvars = int(next(ln.split(":")[1] for ln in header if ln.startswith("No. Variables")))
+        npoints = int(next(ln.split(":")[1] for ln in header if ln.startswith("No. Points")))
+        start = header.index("Variables:") + 1
+    except (StopIteration, ValueError):
+        raise WaveformError(f"{path}: a header without its variables or points") from None
+    if any("complex" in ln for ln in header if ln.startswith("Flags")):
+        raise WaveformError(f"{path}: complex data; allowed: a real (transient) rawfile")
+    variables = [header[start + i].split()[1].lower() for i in range(nvars)]
+    values = np.frombuffer(data, dtype="<f8", offset=mark + len("Binary:\n"))
+    if values.size != nvars * npoints:
+        raise WaveformError(f"{path}: {values.size} values for {nvars} variables x {npoints} points")
+    table = values.reshape(npoints, nvars)
+    if not np.all(np.isfinite(table)):
+        raise WaveformError(f"{path}: a value that is not finite")
+    out = {}
+    for name in names:
+        if name.lower() not in variables:
+            raise WaveformError(f"{path}: no vector {name}; it holds {', '.join(variables)}")
+        out[name] = table[:, variables.index(name.lower())].copy()
+    return out
+
+
+def rising_crossings(t: np.ndarray, x: np.ndarray, level: float) -> np.ndarray:
+    """The times at which x rises through level, by linear interpolation between samples."""
+    below = x[:-1] < level
+    k = np.nonzero(below & (x[1:] >= level))[0]
+    if len(k) < 2:
+        raise WaveformError(f"{len(k)} rising crossings of {level:.4g}; allowed: 2 or more")
+    return t[k] + (level - x[k]) * (t[k + 1] - t[k]) / (x[k + 1] - x[k])
+
+
+def phase_psd(crossings: np.ndarray, segment_s: float) -> tuple[np.ndarray, np.ndarray, float]:
+    """One-sided PSD (rad^2/Hz) of the phase from successive crossing times: the crossings' deviation from a
+    parabola in the cycle count (the mean period and a steady drift), in radians of the mean period; Welch's average
+    of Hann-windowed segments of segment_s, half overlapped. A segment keeps its mean, which the window would take
+    from the first bin along with it. Returns frequency, PSD and the mean frequency."""
+    k = np.arange(len(crossings))
+    slope = np.polyfit(k, crossings, 1)[0]
+    phase = 2 * np.pi * (crossings - np.polyval(np.polyfit(k, crossings, 2), k)) / slope
+    n = int(round(segment_s / slope))
+    if n < 8 or len(phase) < n:
+        raise WaveformError(f"{len(phase)} cycles for segments of {n}; allowed: a record of at least one segment")
+    window = np.hanning(n)
+    power = []
+    for i in range(0, len(phase) - n + 1, n // 2):
+        seg = phase[i:i + n]
+        power.append(np.abs(np.fft.rfft(seg * window)) ** 2)
+    psd = 2 * slope * np.mean(power, axis=0) / (window ** 2).sum()
+    return np.fft.rfftfreq(n, slope), psd, 1 / slope
+
+
+def phase_noise_dbc(crossings: np.ndarray, offset: float, segment_s: float) -> float:
+    """L(offset) = S_phi / 2 in dBc/Hz at the bin nearest offset."""
+    f, psd, _ = phase_psd(crossings, segment_s)
+    i = int(np.argmin(np.abs(f - offset)))
+    if i == 0 or abs(f[i] - offset) > 0.5 * (f[1] - f[0]):
+        raise WaveformError(f"no bin at {offset:.4g} Hz with segments of {segment_s * 1e3:.3f} ms")
+    return float(10 * np.log10(psd[i] / 2))

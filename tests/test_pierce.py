@@ -46,8 +46,8 @@ def test_the_netlist_holds_every_child_and_the_ports(pierce):
 
 def test_rf_is_at_least_2_mohm(pierce):
     assert pierce.rf_ohm >= 2e6
-    with pytest.raises(ValueError, match=r"rf: 13 segments of 100.0 um, about 1.92 MOhm; allowed: >= 2 MOhm"):
-        with_child(pierce, "rf", segments=(13,))
+    with pytest.raises(ValueError, match=r"rf: 6 segments of 200.0 um, about 1.78 MOhm; allowed: >= 2 MOhm"):
+        with_child(pierce, "rf", segments=(6,))
 
 
 def test_the_source_diode_has_fewer_units(pierce):
@@ -66,6 +66,15 @@ def test_the_cascode_repeats_the_source(pierce):
 def test_the_nmos_mirror_is_one_size(pierce):
     with pytest.raises(ValueError, match=r"nout: w 3.0, l 12.0; allowed: those of nref, w 2.0, l 12.0"):
         with_child(pierce, "nout", w=3.0)
+
+
+def test_each_shared_ring_leaves_its_side_licons_off_beside_its_lowest_unit(pierce):
+    places, rings = pierce.plan()
+    by_role = {p.role: p for p in places}
+    for ring in rings:
+        low = min(by_role[r].origin[1] + by_role[r].cell.low_middle for r in ring.roles)
+        assert ring.gap_y == round(low, 3)
+        assert sum(ln.startswith("erase ") for ln in ring.tcl()) == 2
 
 
 def test_a_child_of_the_wrong_kind_is_refused(pierce):
@@ -225,3 +234,99 @@ def test_the_amplifier_current_is_56_times_iptat(tmp_path, root, pierce, temp):
     out = printed(run_model_deck(tmp_path, text))
     iptat = 0.4278e-6 * (temp + 273.15) / 300.15
     assert out["iamp"] == pytest.approx(56 * iptat, rel=0.03)
+
+
+# ---- the start-up against negr ---------------------------------------------------------------------------------
+
+def test_the_startup_growth_against_negr(tmp_path, root, pierce):
+    """tt, 27 C, 1.8 V: startup.sp cut to 0.6 ms; the envelope's growth over 0.2 to 0.6 ms (after Rf has settled
+    XIN) against (|Rneg| - R1) / (2 L1) from negr.sp, within 10 %."""
+    (tmp_path / "cell.spice").write_text(pierce.netlist())
+    text = bench_deck(root, pierce, "startup.sp")
+    assert "tran 5n 6m 0 5n" in text
+    run_model_deck(tmp_path, text.replace("tran 5n 6m 0 5n", "tran 5n 0.6m 0 5n"))
+    wave = oscillator.read_raw(tmp_path / "startup.raw", ("time", "v(xout)"))
+    growth = oscillator.growth_rate(wave["time"], wave["v(xout)"], PERIOD, 0.2e-3, 0.6e-3)
+    out = printed(run_model_deck(tmp_path / "negr", bench_deck(root, pierce, "negr.sp").replace(
+        ".include cell.spice", f".include {tmp_path / 'cell.spice'}")))
+    l1 = 1 / ((2 * math.pi * 4e6) ** 2 * 12e-15)
+    assert growth == pytest.approx((out["rneg_ohm"] - 150) / (2 * l1), rel=0.10)
+
+
+# ---- the phase-noise arithmetic and the trnoise sizing -----------------------------------------------------------
+
+def made_up_crossings(sigma, n=400000, f0=4e6, seed=3):
+    """Crossings of a 4 MHz carrier whose phase is white noise of rms sigma (rad): S_phi = 2 sigma^2 / f0."""
+    rng = np.random.default_rng(seed)
+    return (np.arange(n) + sigma * rng.standard_normal(n) / (2 * math.pi)) / f0
+
+
+def test_white_phase_noise_of_made_up_crossings():
+    sigma = 1e-4
+    want = 10 * math.log10(sigma ** 2 / 4e6)
+    assert oscillator.phase_noise_dbc(made_up_crossings(sigma), 1e3, 1e-3) == pytest.approx(want, abs=1.5)
+
+
+def test_the_phase_noise_grows_with_the_noise():
+    low = oscillator.phase_noise_dbc(made_up_crossings(1e-4), 1e3, 1e-3)
+    high = oscillator.phase_noise_dbc(made_up_crossings(1e-3), 1e3, 1e-3)
+    assert high - low == pytest.approx(20, abs=0.5)
+
+
+def test_too_short_a_record_fails():
+    with pytest.raises(oscillator.WaveformError, match="allowed: a record of at least one segment"):
+        oscillator.phase_noise_dbc(made_up_crossings(1e-4, n=1000), 1e3, 1e-3)
+    with pytest.raises(oscillator.WaveformError, match="rising crossings"):
+        oscillator.rising_crossings(np.arange(10.0), np.zeros(10), 0.5)
+
+
+def load_pn():
+    import importlib.util
+    here = Path(__file__).resolve().parent.parent / "benches" / "pierce"
+    spec = importlib.util.spec_from_file_location("pn_bench", here / "pn.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_the_sizing_splits_white_and_flicker():
+    pn = load_pn()
+    s = pn.sizing(1e-21 + 1e-18 / 1e3, 1e-21 + 1e-18 / 4e6, 2.5e-18)
+    assert s["si_white"] == pytest.approx(1e-21, rel=1e-9)
+    assert s["si_flicker"] == pytest.approx(1e-18, rel=1e-9)
+    x = math.pi * 4e6 * 25e-9
+    assert s["pn_na"] == pytest.approx(math.sqrt(1e-21 / (50e-9 * (math.sin(x) / x) ** 4)), rel=1e-9)
+    assert s["pn_namp"] == pytest.approx(math.sqrt(math.pi * 1e-18), rel=1e-9)
+    with pytest.raises(Exception, match="allowed: both positive"):
+        pn.sizing(1e-22, 1e-21, 2.5e-18)
+    with pytest.raises(Exception, match="sv_r1 = 0"):
+        pn.sizing(1e-21, 1e-22, 0)
+
+
+def test_trnoise_sizing_against_noise_at_r1(tmp_path, root, pierce):
+    """R1's density from pn_noise.sp's .noise against the PSD of the trnoise source that pn.py sizes from it, over
+    3 to 5 MHz of a 4 ms run, within 5 %."""
+    (tmp_path / "cell.spice").write_text(pierce.netlist())
+    dens = printed(run_model_deck(tmp_path, bench_deck(root, pierce, "pn_noise.sp")))
+    vn = load_pn().sizing(dens["si_1k"], dens["si_4meg"], dens["sv_r1"])["xtal_vn"]
+    run_model_deck(tmp_path / "tn", "\n".join([
+        "* trnoise of R1", f"VN a 0 dc 0 trnoise({vn:.6e} 25n 0 0)", "RL a 0 1", ".control", "set filetype=binary",
+        "tran 5n 4m 0 5n", "write tn.raw v(a)", ".endc", ".end"]))
+    wave = oscillator.read_raw(tmp_path / "tn" / "tn.raw", ("time", "v(a)"))
+    grid = np.arange(0, 4e-3, 5e-9)
+    x = np.interp(grid, wave["time"], wave["v(a)"])
+    seg = 1 << 14
+    window = np.hanning(seg)
+    psd = np.mean([np.abs(np.fft.rfft((x[i:i + seg] - x[i:i + seg].mean()) * window)) ** 2
+                   for i in range(0, len(x) - seg, seg // 2)], axis=0) * 2 * 5e-9 / (window ** 2).sum()
+    f = np.fft.rfftfreq(seg, 5e-9)
+    band = (f > 3e6) & (f < 5e6)
+    assert psd[band].mean() == pytest.approx(dens["sv_r1"], rel=0.05)
+    assert dens["sv_r1"] == pytest.approx(4 * 1.380649e-23 * 300.15 * 150, rel=0.01)
+
+
+def test_a_large_run_that_decays_needs_no_small_run():
+    f = oscillator.amp_vpp(made_up(grow(-500, 0.3)), None, PERIOD)
+    assert f["amp_vpp"] == 0.0 and f["small_run"] == 0.0
+    with pytest.raises(oscillator.WaveformError, match="the small run is missing"):
+        oscillator.amp_vpp(made_up(grow(2000, 0.3)), None, PERIOD)

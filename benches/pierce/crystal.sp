@@ -17,3 +17,15 @@ R1 m2 XB {xtal_r1}
 C0 XA XB {xtal_c0}
 IK XA m1 pwl(0 {xtal_im0} 1p 0)
 .ends crystal
+
+* The same crystal with R1's thermal noise as a transient source in series (the phase-noise bench)
+.param xtal_vn = 0
+.param xtal_nt = 25n
+.subckt crystal_pn XA XB
+L1 XA m1 {xtal_l1}
+C1 m1 m2 {xtal_c1}
+VN m2 m3 dc 0 trnoise({xtal_vn} {xtal_nt} 0 0)
+R1 m3 XB {xtal_r1}
+C0 XA XB {xtal_c0}
+IK XA m1 pwl(0 {xtal_im0} 1p 0)
+.ends crystal_pn

@@ -19,10 +19,15 @@ set wr_singlescale
 tran 5n 250u 0 5n
 let vr1 = v(xq.m2) - v(xout)
 wrdata osc_large.txt v(xout) vr1
-alterparam osc_vpp = 1m
-reset
-tran 5n 250u 0 5n
-let vr1 = v(xq.m2) - v(xout)
-wrdata osc_small.txt v(xout) vr1
+* the small run only where the large one grows: otherwise amp_vpp is 0 whatever it gives
+meas tran first_pp pp vr1 from=0 to=5u
+meas tran last_pp pp vr1 from=245u to=250u
+if last_pp > first_pp
+  alterparam osc_vpp = 1m
+  reset
+  tran 5n 250u 0 5n
+  let vr1 = v(xq.m2) - v(xout)
+  wrdata osc_small.txt v(xout) vr1
+end
 .endc
 .end
