@@ -253,7 +253,7 @@ def test_the_startup_growth_against_negr(tmp_path, root, pierce):
     assert growth == pytest.approx((out["rneg_ohm"] - 150) / (2 * l1), rel=0.10)
 
 
-# ---- the phase-noise arithmetic and the trnoise sizing -----------------------------------------------------------
+# ---- the phase-noise arithmetic and the noise waveforms ---------------------------------------------------------
 
 def made_up_crossings(sigma, n=400000, f0=4e6, seed=3):
     """Crossings of a 4 MHz carrier whose phase is white noise of rms sigma (rad): S_phi = 2 sigma^2 / f0."""
@@ -295,25 +295,46 @@ def test_the_sizing_splits_white_and_flicker():
     assert s["si_white"] == pytest.approx(1e-21, rel=1e-9)
     assert s["si_flicker"] == pytest.approx(1e-18, rel=1e-9)
     x = math.pi * 4e6 * 25e-9
-    assert s["pn_na"] == pytest.approx(math.sqrt(1e-21 / (50e-9 * (math.sin(x) / x) ** 4)), rel=1e-9)
-    assert s["pn_namp"] == pytest.approx(math.sqrt(math.pi * 1e-18), rel=1e-9)
+    assert s["amp_sigma"] == pytest.approx(math.sqrt(1e-21 / (50e-9 * (math.sin(x) / x) ** 4)), rel=1e-9)
     with pytest.raises(Exception, match="allowed: both positive"):
         pn.sizing(1e-22, 1e-21, 2.5e-18)
     with pytest.raises(Exception, match="sv_r1 = 0"):
         pn.sizing(1e-21, 1e-22, 0)
 
 
-def test_trnoise_sizing_against_noise_at_r1(tmp_path, root, pierce):
-    """R1's density from pn_noise.sp's .noise against the PSD of the trnoise source that pn.py sizes from it, over
-    3 to 5 MHz of a 4 ms run, within 5 %."""
+def test_the_flicker_waveform_has_its_density():
+    """1/f of 1e-18 A^2 over 2.5 ms of samples: the density at 10 to 20 kHz within 15 %, 4 seeds averaged."""
+    pn = load_pn()
+    n = int(round(2.5e-3 / pn.NT))
+    seg = 1 << 15
+    window = np.hanning(seg)
+    got = []
+    for seed in range(4):
+        x = pn.waveform(0.0, 1e-18, np.random.default_rng(seed), n)
+        psd = np.mean([np.abs(np.fft.rfft(x[i:i + seg] * window)) ** 2 for i in range(0, n - seg, seg // 2)],
+                      axis=0) * 2 * pn.NT / (window ** 2).sum()
+        f = np.fft.rfftfreq(seg, pn.NT)
+        band = (f >= 1e4) & (f <= 2e4)
+        got.append(np.mean(psd[band] * f[band]))
+    assert np.mean(got) == pytest.approx(1e-18, rel=0.15)
+
+
+def test_noise_waveform_against_noise_at_r1(tmp_path, root, pierce):
+    """R1's density from pn_noise.sp's .noise against the PSD of the waveform that pn.py writes for it, played by
+    ngspice's filesource as pn.sp plays it, over 3 to 5 MHz, within 5 %."""
+    pn = load_pn()
     (tmp_path / "cell.spice").write_text(pierce.netlist())
     dens = printed(run_model_deck(tmp_path, bench_deck(root, pierce, "pn_noise.sp")))
-    vn = load_pn().sizing(dens["si_1k"], dens["si_4meg"], dens["sv_r1"])["xtal_vn"]
+    sizes = pn.sizing(dens["si_1k"], dens["si_4meg"], dens["sv_r1"])
+    (tmp_path / "tn").mkdir()
+    pn.write_waveforms(tmp_path / "tn", sizes, 1)
     run_model_deck(tmp_path / "tn", "\n".join([
-        "* trnoise of R1", f"VN a 0 dc 0 trnoise({vn:.6e} 25n 0 0)", "RL a 0 1", ".control", "set filetype=binary",
-        "tran 5n 4m 0 5n", "write tn.raw v(a)", ".endc", ".end"]))
+        "* R1's waveform", "ARN %vd([a 0]) r1_noise", "RL a 0 1",
+        '.model r1_noise filesource (file="r1_noise.txt" amploffset=[0] amplscale=[1] timeoffset=0 timescale=1',
+        "+ timerelative=false amplstep=false)", ".control", "set filetype=binary", "tran 5n 2.4m 0 5n",
+        "write tn.raw v(a)", ".endc", ".end"]))
     wave = oscillator.read_raw(tmp_path / "tn" / "tn.raw", ("time", "v(a)"))
-    grid = np.arange(0, 4e-3, 5e-9)
+    grid = np.arange(0, 2.4e-3, 5e-9)
     x = np.interp(grid, wave["time"], wave["v(a)"])
     seg = 1 << 14
     window = np.hanning(seg)

@@ -18,14 +18,16 @@ C0 XA XB {xtal_c0}
 IK XA m1 pwl(0 {xtal_im0} 1p 0)
 .ends crystal
 
-* The same crystal with R1's thermal noise as a transient source in series (the phase-noise bench)
-.param xtal_vn = 0
-.param xtal_nt = 25n
+* The same crystal with R1's thermal noise in series, a waveform that benches/pierce/pn.py writes to r1_noise.txt
 .subckt crystal_pn XA XB
 L1 XA m1 {xtal_l1}
 C1 m1 m2 {xtal_c1}
-VN m2 m3 dc 0 trnoise({xtal_vn} {xtal_nt} 0 0)
+ARN %vd([nv 0]) r1_noise
+RNV nv 0 1
+EVN m2 m3 nv 0 1
 R1 m3 XB {xtal_r1}
 C0 XA XB {xtal_c0}
 IK XA m1 pwl(0 {xtal_im0} 1p 0)
 .ends crystal_pn
+.model r1_noise filesource (file="r1_noise.txt" amploffset=[0] amplscale=[1] timeoffset=0 timescale=1
++ timerelative=false amplstep=false)

@@ -15,7 +15,8 @@ CB xout 0 {xtal_cpin}
 .control
 set num_threads=1
 set wr_singlescale
-* 1,000 cycles, steps at most a fiftieth of a period
+* 1,000 cycles, steps at most a fiftieth of a period; keep only what is written
+save v(xout) v(xq.m2)
 tran 5n 250u 0 5n
 let vr1 = v(xq.m2) - v(xout)
 wrdata osc_large.txt v(xout) vr1

@@ -1,4 +1,4 @@
-"""Pierce pn bench: trnoise sources sized from pn_noise.sp, pn.sp's steady run, its phase noise at 1 kHz."""
+"""Pierce pn bench: noise waveforms sized from pn_noise.sp, pn.sp's steady run, its phase noise at 1 kHz."""
 from __future__ import annotations
 
 import math
@@ -15,7 +15,8 @@ from pigment_ring import oscillator, spice  # noqa: E402
 sys.path.insert(0, str(HERE))
 from osc import deck  # noqa: E402
 
-NT = 25e-9                    # trnoise's sample time (crystal.sp's xtal_nt): white to 20 MHz
+NT = 25e-9                    # the waveforms' sample time: white to 20 MHz
+LENGTH = 2.5e-3               # pn.sp's transient
 SETTLE = 0.5e-3               # the start of the record
 SEGMENT = 1e-3                # Welch's segment: 1 kHz bins
 OFFSET = 1e3
@@ -23,14 +24,12 @@ R1 = 150.0
 CPIN = 16e-12
 W0 = 2 * math.pi * 4.000e6
 K_B = 1.380649e-23
-TRAN = "tran 5n 2.5m 0 5n"
 
 
 def sizing(si_1k: float, si_4meg: float, sv_r1: float) -> dict[str, float]:
-    """trnoise's parameters from the densities: the amplifier's current noise at 1 kHz and 4 MHz split into white
-    W and 1/f K (S = W + K / f), R1's voltage noise white. White noise of rms NA sampled every NT and interpolated
-    linearly has the density 2 NA^2 NT sinc(f NT)^4, which the sizing makes exact at 4 MHz; ngspice's 1/f noise of
-    amplitude NAMP has NAMP^2 / (pi f)."""
+    """The waveforms' sizes from the densities: the amplifier's current noise at 1 kHz and 4 MHz split into white W
+    and 1/f K (S = W + K / f), R1's voltage noise white. Samples of rms sigma every NT, interpolated linearly, have
+    the density 2 sigma^2 NT sinc(f NT)^4, which the sizing makes exact at 4 MHz."""
     for name, value in (("si_1k", si_1k), ("si_4meg", si_4meg), ("sv_r1", sv_r1)):
         if not value > 0 or not math.isfinite(value):
             raise spice.FigureError(f"{name} = {value!r}; allowed: a positive density")
@@ -41,8 +40,30 @@ def sizing(si_1k: float, si_4meg: float, sv_r1: float) -> dict[str, float]:
                                 f"{k:.4g}; allowed: both positive (the density falls from 1 kHz to 4 MHz)")
     x = math.pi * 4e6 * NT
     held = 2 * NT * (math.sin(x) / x) ** 4
-    return {"pn_na": math.sqrt(white / held), "pn_namp": math.sqrt(math.pi * k), "xtal_vn": math.sqrt(sv_r1 / held),
-            "si_white": white, "si_flicker": k}
+    return {"amp_sigma": math.sqrt(white / held), "r1_sigma": math.sqrt(sv_r1 / held), "si_white": white,
+            "si_flicker": k}
+
+
+def waveform(sigma: float, flicker: float, rng: np.random.Generator, n: int) -> np.ndarray:
+    """n samples every NT: white of rms sigma, plus 1/f noise of density flicker / f shaped in frequency."""
+    x = sigma * rng.standard_normal(n)
+    if flicker > 0:
+        f = np.fft.rfftfreq(n, NT)
+        scale = np.zeros_like(f)
+        scale[1:] = np.sqrt(n * flicker / f[1:] / (2 * NT) / 2)
+        spectrum = scale * (rng.standard_normal(len(f)) + 1j * rng.standard_normal(len(f)))
+        x = x + np.fft.irfft(spectrum, n)
+    return x
+
+
+def write_waveforms(folder: Path, sizes: dict[str, float], seed: int) -> None:
+    rng = np.random.default_rng(seed)
+    n = int(round(LENGTH / NT)) + 2
+    t = NT * np.arange(n)
+    amp = waveform(sizes["amp_sigma"], sizes["si_flicker"], rng, n)
+    r1 = waveform(sizes["r1_sigma"], 0.0, rng, n)
+    np.savetxt(folder / "amp_noise.txt", np.c_[t, amp], fmt="%.9e")
+    np.savetxt(folder / "r1_noise.txt", np.c_[t, r1], fmt="%.9e")
 
 
 def figures(raw: Path, sizes: dict[str, float], sv_r1: float, temp: float) -> dict[str, float]:
@@ -61,6 +82,15 @@ def figures(raw: Path, sizes: dict[str, float], sv_r1: float, temp: float) -> di
             "noise_factor_db": 10 * math.log10(noise_factor), "swing_vpp": float(v.max() - v.min())}
 
 
+def seed() -> int:
+    """signoff's seed, empty outside mismatch runs: then 1."""
+    text = os.environ.get("SIGNOFF_SEED", "").strip()
+    try:
+        return int(text) if text else 1
+    except ValueError:
+        raise spice.CommandError(f"SIGNOFF_SEED = {text!r} is not a whole number") from None
+
+
 def main() -> int:
     try:
         folder, header, netlist = spice.command_setting()
@@ -71,11 +101,8 @@ def main() -> int:
         log = spice.run_command_deck(folder, "pn_noise.sp", deck("pn_noise.sp", header))
         dens = spice.figures(log, ["si_1k", "si_4meg", "sv_r1"], "pn_noise.log")
         sizes = sizing(dens["si_1k"], dens["si_4meg"], dens["sv_r1"])
-        text = deck("pn.sp", header)
-        if TRAN not in text:
-            raise spice.CommandError(f"pn.sp lost its line {TRAN!r}")
-        alter = "".join(f"alterparam {p} = {sizes[p]:.6e}\n" for p in ("pn_na", "pn_namp", "xtal_vn"))
-        spice.run_command_deck(folder, "pn.sp", text.replace(TRAN, alter + "reset\n" + TRAN))
+        write_waveforms(folder, sizes, seed())
+        spice.run_command_deck(folder, "pn.sp", deck("pn.sp", header))
         values = {**figures(folder / "pn.raw", sizes, dens["sv_r1"], temp), **dens,
                   **{k: sizes[k] for k in ("si_white", "si_flicker")}}
     except (spice.CommandError, spice.FigureError, oscillator.WaveformError, FileNotFoundError) as err:
