@@ -18,13 +18,18 @@ views:
 lef-view: views
 	cp build/lef/bandgap.lef views/bandgap.lef
 
-# signoff run on each configuration; its full report goes to build/signoff-NAME.out and its last line is printed.
-# A FAIL or ERROR verdict fails the target; OPEN (all that failed is pending) does not.
+# signoff run on each configuration, the three at once: the Pierce's at its usual priority, since its start-up runs
+# are the longest, the others niced into the cores it leaves. Each full report goes to build/signoff-NAME.out, then
+# its last line is printed. A FAIL or ERROR verdict fails the target; OPEN (all that failed is pending) does not.
 signoff:
 	@mkdir -p build
-	@status=0; for c in $(CONFIGS); do \
-	  $(SIGNOFF) run signoff/$$c.toml -v > build/signoff-$$c.out 2>&1 || status=1; \
+	@for c in $(CONFIGS); do \
+	  if [ $$c = pierce ]; then nice=""; else nice="nice -n 10"; fi; \
+	  ( $$nice $(SIGNOFF) run signoff/$$c.toml -v > build/signoff-$$c.out 2>&1; echo $$? > build/signoff-$$c.rc ) & \
+	done; wait; \
+	status=0; for c in $(CONFIGS); do \
 	  echo "== signoff run signoff/$$c.toml"; cat build/signoff-$$c.out; \
+	  [ "$$(cat build/signoff-$$c.rc)" = 0 ] || status=1; \
 	done; \
 	echo "== verdicts"; for c in $(CONFIGS); do tail -n 1 build/signoff-$$c.out; done; exit $$status
 
