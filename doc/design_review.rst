@@ -543,9 +543,19 @@ time (/usr/bin/time).
    * - ``make size`` (the sizing script; commit 62a7868)
      - about 2 to 3 minutes wall with 6 workers
      - not in ``.ci/run``
-   * - ``signoff run signoff/pierce.toml``
-     - about 1 s: nothing to simulate yet
-     - 30 core-minutes
+   * - ``signoff run signoff/pierce.toml`` on the schematic (the tree of commit 5ca772d, 2026-12-26)
+     - 12.4 minutes wall, 81 core-minutes: spec 406 s (35 osc points, each two 250 us runs, about 74 s of one core;
+       30 negr points under a second each), the gm fault 338 s
+     - Pierce: under 40 core-minutes: over
+   * - one osc point on the extracted Pierce (its two 250 us runs; the working tree of commit 4f65fd1, 8 at once)
+     - 120 to 156 s, median 140 s (30 points)
+     - Pierce: 60 runs of 1,000 cycles within 40 core-minutes with the rest: over (about 70 core-minutes for the 30 points)
+   * - one startup run on the extracted Pierce (6 ms at 5 ns steps; the tree of commit d00eacd, 5 at once beside the pn run)
+     - about 33 minutes each (6 ms; 5.25 ms since, about 29)
+     - Pierce: 5 transients of about 10 ms within the 40 core-minutes: over
+   * - the pn run on the extracted Pierce (2.5 ms, tt; the tree of commit d00eacd)
+     - 13.7 minutes wall, 13.3 core-minutes with its .noise
+     - Pierce: one run within the 40 core-minutes: over
    * - ``.ci/run`` whole, clean clone, empty HOME (commit da86b30)
      - 64.1 s wall, 3.2 core-minutes (192 s CPU)
      - under 160 core-minutes

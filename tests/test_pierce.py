@@ -243,8 +243,8 @@ def test_the_startup_growth_against_negr(tmp_path, root, pierce):
     XIN) against (|Rneg| - R1) / (2 L1) from negr.sp, within 10 %."""
     (tmp_path / "cell.spice").write_text(pierce.netlist())
     text = bench_deck(root, pierce, "startup.sp")
-    assert "tran 5n 6m 0 5n" in text
-    run_model_deck(tmp_path, text.replace("tran 5n 6m 0 5n", "tran 5n 0.6m 0 5n"))
+    assert "tran 5n 5.25m 0 5n" in text
+    run_model_deck(tmp_path, text.replace("tran 5n 5.25m 0 5n", "tran 5n 0.6m 0 5n"))
     wave = oscillator.read_raw(tmp_path / "startup.raw", ("time", "v(xout)"))
     growth = oscillator.growth_rate(wave["time"], wave["v(xout)"], PERIOD, 0.2e-3, 0.6e-3)
     out = printed(run_model_deck(tmp_path / "negr", bench_deck(root, pierce, "negr.sp").replace(

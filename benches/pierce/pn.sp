@@ -14,7 +14,7 @@ ANA %vd([na 0]) amp_noise
 + timerelative=false amplstep=false)
 RNA na 0 1
 GNA xout 0 na 0 1
-.param osc_vpp = 0.85
+.param osc_vpp = 0.89
 .param xtal_im0 = {xtal_w * osc_vpp * (xtal_cpin / 2 + xtal_c0)}
 
 .control

@@ -14,10 +14,10 @@ CB xout 0 {xtal_cpin}
 .control
 set num_threads=1
 set filetype=binary
-* steps at most a fiftieth of a period; 6 ms, past the row's 5 ms, so a start not settled by the end fails it;
-* keep only what is written (every node over 6 ms would fill the memory)
+* steps at most a fiftieth of a period; 5.25 ms, past the row's 5 ms, so a start not settled by the end fails it;
+* keep only what is written (every node over the run would fill the memory)
 save v(xout)
-tran 5n 6m 0 5n
+tran 5n 5.25m 0 5n
 write startup.raw v(xout)
 .endc
 .end

@@ -77,13 +77,19 @@ met at every point but noise, which is out of reach by analysis. Its spec check 
 noise row as unmet and recorded as out of reach, with its three records in `doc/noise/`: `current-split.md`,
 `largest-capacitor.md` and `device-sizing.md`. The noise row, the stretch rows that miss
 (mismatch_sigma, 1.47 % at 40 samples, and the area, 43,136 um2 against 30,000, each with three recorded attempts
-in doc/stretch/; the signoff run of commit 0e39c34, 2026-12-26), the Pierce amplifier and those `tool:` rows stand
-in `signoff/pending`; psrr_1khz is met since VBIASL moved to 360 mV. Its datasheet is `doc/datasheet/bandgap.md`; its hand-over views,
+in doc/stretch/; the signoff run of commit 0e39c34, 2026-12-26), and those `tool:` rows stand in `signoff/pending`; psrr_1khz is met since VBIASL moved to 360 mV. Its datasheet is `doc/datasheet/bandgap.md`; its hand-over views,
 the xschem symbol `views/bandgap.sym`, the LEF `views/bandgap.lef` and the Verilog-A model `views/bandgap.va`, are
 in `doc/views.md`. Figures and the runs that made them:
 `doc/bandgap.md`, `doc/mirror_pmos_cc.md`, `doc/pair_nmos.md`, `doc/pnp_array.md`, `doc/res_string.md`,
 `doc/mim_array.md`;
 the review table of the plan's findings: `doc/design_review.rst`.
+
+The Pierce amplifier (`pigment_ring/blocks/pierce.py`, `designs/pierce.toml`) drives a 4 MHz crystal, whose model
+its benches hold (`benches/pierce/crystal.sp`): an NMOS gm stage, a cascoded PMOS source of 56 times the bandgap's
+IPTAT through NMOS and PMOS mirrors, and a 2.07 MOhm Rf, every part a primitive. `make views` draws it; `signoff
+run signoff/pierce.toml` passes its drc, lvs and pex (989 wiring resistors) and judges its rows on the extracted
+netlist: oscillates is met at all 30 points (0.481 V at worst against 0.3 V), and the planted fault
+pierce_gm_deleted fails it. Its stretch rows, their figures and its datasheet are in `doc/pierce.md`.
 
 ## Drawing your own cells
 
