@@ -82,6 +82,13 @@ def bench_text(root: Path, deck: Path) -> str:
     return deck.read_text().replace("$ROOT/", f"{root.resolve()}/")
 
 
+def command_deck(root: Path, deck: Path, header: str, cell: str = "cell.spice") -> str:
+    """A bench deck as a command bench runs it: its title, signoff's header and the cell's netlist, then the rest
+    of the deck with its $ROOT includes pointed at the project."""
+    lines = bench_text(root, deck).splitlines()
+    return "\n".join([lines[0], f".include {header}", f".include {cell}", *lines[1:]]) + "\n"
+
+
 _FALLBACK = re.compile(r"^Note: Starting (dynamic gmin|true gmin|spice3 gmin|source) stepping", re.M)
 
 

@@ -56,3 +56,14 @@ def test_a_file_gives_its_figures_and_is_named_in_each_message(tmp_path):
 def test_a_missing_file_fails(tmp_path):
     with pytest.raises(FigureError, match=f"^{re.escape(str(tmp_path / 'run.log'))} does not exist$"):
         read_figures(tmp_path / "run.log", ("vref_mv",))
+
+
+def test_a_command_deck_keeps_its_title_and_includes_the_cell(tmp_path):
+    from pigment_ring.spice import command_deck
+    deck = tmp_path / "b.sp"
+    deck.write_text("* my bench\n.include $ROOT/x.inc\n.end\n")
+    text = command_deck(tmp_path, deck, "/h/header.spice").splitlines()
+    assert text == ["* my bench", ".include /h/header.spice", ".include cell.spice", f".include {tmp_path.resolve()}/x.inc",
+                    ".end"]
+    with pytest.raises(FileNotFoundError, match="does not exist"):
+        command_deck(tmp_path, tmp_path / "none.sp", "/h/header.spice")

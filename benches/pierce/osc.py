@@ -18,10 +18,7 @@ STARTUP_POINT = (27.0, 1.8)
 
 
 def deck(bench: str, header: str) -> str:
-    """A bench of this folder under signoff's header, on the cell's netlist in cell.spice."""
-    body = spice.bench_text(ROOT, HERE / bench).splitlines()
-    return "\n".join([f"* pierce {Path(bench).stem}, run by benches/pierce/osc.py", f".include {header}",
-                      ".include cell.spice", *body[1:]]) + "\n"
+    return spice.command_deck(ROOT, HERE / bench, header)
 
 
 def startup(folder: Path, header: str) -> dict[str, float]:

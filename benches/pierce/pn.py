@@ -12,8 +12,6 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 from pigment_ring import oscillator, spice  # noqa: E402
-sys.path.insert(0, str(HERE))
-from osc import deck  # noqa: E402
 
 NT = 25e-9                    # the waveforms' sample time: white to 20 MHz
 LENGTH = 2.5e-3               # pn.sp's transient
@@ -98,11 +96,11 @@ def main() -> int:
         if not math.isfinite(temp):
             raise spice.CommandError("SIGNOFF_TEMP is not set as a number")
         (folder / "cell.spice").write_text(netlist)
-        log = spice.run_command_deck(folder, "pn_noise.sp", deck("pn_noise.sp", header))
+        log = spice.run_command_deck(folder, "pn_noise.sp", spice.command_deck(ROOT, HERE / "pn_noise.sp", header))
         dens = spice.figures(log, ["si_1k", "si_4meg", "sv_r1"], "pn_noise.log")
         sizes = sizing(dens["si_1k"], dens["si_4meg"], dens["sv_r1"])
         write_waveforms(folder, sizes, seed())
-        spice.run_command_deck(folder, "pn.sp", deck("pn.sp", header))
+        spice.run_command_deck(folder, "pn.sp", spice.command_deck(ROOT, HERE / "pn.sp", header))
         values = {**figures(folder / "pn.raw", sizes, dens["sv_r1"], temp), **dens,
                   **{k: sizes[k] for k in ("si_white", "si_flicker")}}
     except (spice.CommandError, spice.FigureError, oscillator.WaveformError, FileNotFoundError) as err:

@@ -5,8 +5,8 @@ from dataclasses import dataclass
 from fractions import Fraction
 
 from .. import magic
-from .layout import (PITCH, Group, Pin, Place, Router, SharedRing, check_floorplan, grow, outline,
-                     place_shelves)
+from .layout import (PITCH, Block, Group, Pin, Place, Router, SharedRing, block_pins, check_floorplan, grow,
+                     outline, place_shelves, route_nets)
 from ..primitives import MimArray, MirrorPmosCC, PairNmos, PnpArray, ResString
 from ..primitives.params import check_name
 from ..spice import render
@@ -71,7 +71,7 @@ class Instance:
 
 
 @dataclass(frozen=True)
-class Bandgap:
+class Bandgap(Block):
     name: str
     pnp: PnpArray
     res: ResString
@@ -253,24 +253,6 @@ class Bandgap:
         check_floorplan(out, OVER, rings=rings)
         return out, rings
 
-    def places(self) -> list[Place]:
-        return self.plan()[0]
-
-    def rings(self) -> tuple[SharedRing, ...]:
-        return self.plan()[1]
-
-    @property
-    def outline(self) -> tuple[float, float, float, float]:
-        return outline(*self.plan())
-
-    def nets(self) -> dict[str, list[tuple[str, str]]]:
-        """Each block net with its (role, port) pins, in the instances' order."""
-        out: dict[str, list[tuple[str, str]]] = {}
-        for inst in self.instances:
-            for port in inst.cell.ports:
-                out.setdefault(inst.nets[port], []).append((inst.inst, port))
-        return out
-
     def routing(self, plan: tuple[list[Place], tuple[SharedRing, ...]] | None = None) -> tuple[list[str], dict]:
         """The Tcl lines of every net's wiring, and the block's port pins (its trunks); `plan` is plan()."""
         placed, rings = plan or self.plan()
@@ -298,43 +280,9 @@ class Bandgap:
         lines += ["# the filter's bottom plate: a metal3 stub left of the field",
                   magic.box(*cb.rect), "paint metal3"]
         router.obstacles4.append(ct.rect)
-        pins: dict[str, list[Pin]] = {}
-        for net, ends in self.nets().items():
-            for role, port in ends:
-                if role == "filter":
-                    pins.setdefault(net, []).append(ct if port == "CT" else cb)
-                elif port in places[role].cell.pins():
-                    layer, rect = places[role].pin(port)
-                    pins.setdefault(net, []).append(Pin(f"{role} {port}", layer, rect))
-        # each shared ring on its supply: the n-well rings on VDD, the p-tap rings on VSS
-        for ring in rings:
-            layer, rect = ring.pin()
-            pins.setdefault("VDD" if ring.kind == "n" else "VSS", []).append(Pin(f"{ring.name}", layer, rect))
-        unknown = [n for n in pins if len(pins[n]) > 1 and n not in NET_ORDER]
-        if unknown:
-            raise ValueError(f"nets: {unknown} have no place in NET_ORDER; allowed: {list(NET_ORDER)}")
-        trunks = {}
-        for net in NET_ORDER:
-            route = router.route(net, pins.get(net, []), STRAP if net in ("VDD", "VSS") else 0.4,
-                                 port=net in self.ports)
-            lines += route.tcl()
-            x1, x2 = route.trunk_x
-            w = route.trunk_width
-            trunks[net] = ("metal4", (magic.snap(x1), magic.snap(route.trunk_y - w / 2), magic.snap(x2),
-                                      magic.snap(route.trunk_y + w / 2)))
-        return lines, trunks
-
-    def body(self) -> list[str]:
-        lines = ["# the children, each drawn by its own primitive, placed by the floorplan"]
-        plan = self.plan()
-        placed, rings = plan
-        for p in placed:
-            lines += p.tcl()
-        for ring in rings:
-            lines += ring.tcl()
-        wiring, trunks = self.routing(plan)
-        lines += ["# the wiring: a metal3 column from each pin to its net's metal4 trunk"] + wiring
-        return lines + magic.port_labels(self.ports, trunks)
+        pins = block_pins(self.nets(), places, rings, given={("filter", "CT"): ct, ("filter", "CB"): cb})
+        wiring, trunks = route_nets(router, pins, NET_ORDER, self.ports, STRAP)
+        return lines + wiring, trunks
 
     def tcl(self) -> str:
         return magic.script(self.name, self.body(), children=tuple(c.name for c in self.children), lef_dir="build/lef")

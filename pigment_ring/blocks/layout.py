@@ -496,3 +496,74 @@ class Router:
             return trial
         raise ValueError(f"net {net}: no free trunk and columns for its {len(pins)} pins "
                          f"({', '.join(p.where for p in pins)}) after {len(tried)} tracks")
+
+
+# ---- a block's wiring and drawing -------------------------------------------------------------------------------
+def block_pins(nets: dict, places: dict, rings, given: dict | None = None) -> dict[str, list[Pin]]:
+    """Each net's pins: the children's ports that have a pin, or the pin `given` for a (role, port), and each
+    shared ring on its supply, the n-well rings on VDD and the p-tap rings on VSS."""
+    given = given or {}
+    pins: dict[str, list[Pin]] = {}
+    for net, ends in nets.items():
+        for role, port in ends:
+            if (role, port) in given:
+                pins.setdefault(net, []).append(given[(role, port)])
+            elif port in places[role].cell.pins():
+                layer, rect = places[role].pin(port)
+                pins.setdefault(net, []).append(Pin(f"{role} {port}", layer, rect))
+    for ring in rings:
+        layer, rect = ring.pin()
+        pins.setdefault("VDD" if ring.kind == "n" else "VSS", []).append(Pin(f"{ring.name}", layer, rect))
+    return pins
+
+
+def route_nets(router: Router, pins: dict[str, list[Pin]], order: tuple[str, ...], ports: list[str],
+               strap: float) -> tuple[list[str], dict]:
+    """Every net routed in `order` (the supplies' trunks `strap` wide), its Tcl lines, and the ports' trunks."""
+    unknown = [n for n in pins if len(pins[n]) > 1 and n not in order]
+    if unknown:
+        raise ValueError(f"nets: {unknown} have no place in NET_ORDER; allowed: {list(order)}")
+    lines, trunks = [], {}
+    for net in order:
+        route = router.route(net, pins.get(net, []), strap if net in ("VDD", "VSS") else 0.4, port=net in ports)
+        lines += route.tcl()
+        x1, x2 = route.trunk_x
+        w = route.trunk_width
+        trunks[net] = ("metal4", (magic.snap(x1), magic.snap(route.trunk_y - w / 2), magic.snap(x2),
+                                  magic.snap(route.trunk_y + w / 2)))
+    return lines, trunks
+
+
+class Block:
+    """What a block of children drawn by a floorplan shares: its places, rings and outline from plan(), its nets
+    from instances, and its body from routing()."""
+
+    def places(self) -> list[Place]:
+        return self.plan()[0]
+
+    def rings(self) -> tuple[SharedRing, ...]:
+        return self.plan()[1]
+
+    @property
+    def outline(self) -> tuple[float, float, float, float]:
+        return outline(*self.plan())
+
+    def nets(self) -> dict[str, list[tuple[str, str]]]:
+        """Each block net with its (role, port) pins, in the instances' order."""
+        out: dict[str, list[tuple[str, str]]] = {}
+        for inst in self.instances:
+            for port in inst.cell.ports:
+                out.setdefault(inst.nets[port], []).append((inst.inst, port))
+        return out
+
+    def body(self) -> list[str]:
+        lines = ["# the children, each drawn by its own primitive, placed by the floorplan"]
+        plan = self.plan()
+        placed, rings = plan
+        for p in placed:
+            lines += p.tcl()
+        for ring in rings:
+            lines += ring.tcl()
+        wiring, trunks = self.routing(plan)
+        lines += ["# the wiring: a metal3 column from each pin to its net's metal4 trunk"] + wiring
+        return lines + magic.port_labels(self.ports, trunks)

@@ -5,7 +5,8 @@ from dataclasses import dataclass
 
 from .. import magic
 from .bandgap import Instance
-from .layout import PITCH, Group, Pin, Place, Router, SharedRing, check_floorplan, outline, place_shelves
+from .layout import (PITCH, Block, Group, Place, Router, SharedRing, block_pins, check_floorplan, outline,
+                     place_shelves, route_nets)
 from ..primitives import MirrorPmosCC, PairNmos, ResString
 from ..primitives.params import check_name
 from ..spice import render
@@ -37,7 +38,7 @@ STRAP = 2.0              # width of the VDD and VSS trunks
 
 
 @dataclass(frozen=True)
-class Pierce:
+class Pierce(Block):
     name: str
     gm: PairNmos
     source: MirrorPmosCC
@@ -140,24 +141,6 @@ class Pierce:
         check_floorplan(places, {}, rings=rings)
         return places, rings
 
-    def places(self) -> list[Place]:
-        return self.plan()[0]
-
-    def rings(self) -> tuple[SharedRing, ...]:
-        return self.plan()[1]
-
-    @property
-    def outline(self) -> tuple[float, float, float, float]:
-        return outline(*self.plan())
-
-    def nets(self) -> dict[str, list[tuple[str, str]]]:
-        """Each block net with its (role, port) pins, in the instances' order."""
-        out: dict[str, list[tuple[str, str]]] = {}
-        for inst in self.instances:
-            for port in inst.cell.ports:
-                out.setdefault(inst.nets[port], []).append((inst.inst, port))
-        return out
-
     def routing(self, plan=None) -> tuple[list[str], dict]:
         """The Tcl lines of every net's wiring, and the block's port pins (its trunks)."""
         placed, rings = plan or self.plan()
@@ -166,40 +149,7 @@ class Pierce:
         ox1, oy1, ox2, oy2 = outline(placed, rings)
         tracks = [round(oy1 + 1.0 + i * PITCH, 3) for i in range(int((oy2 - oy1 - 2.0) / PITCH) + 1)]
         router = Router(obstacles3=obstacles3, obstacles4=[], track_ys=tracks)
-        pins: dict[str, list[Pin]] = {}
-        for net, ends in self.nets().items():
-            for role, port in ends:
-                if port in places[role].cell.pins():
-                    layer, rect = places[role].pin(port)
-                    pins.setdefault(net, []).append(Pin(f"{role} {port}", layer, rect))
-        for ring in rings:
-            layer, rect = ring.pin()
-            pins.setdefault("VDD" if ring.kind == "n" else "VSS", []).append(Pin(ring.name, layer, rect))
-        unknown = [n for n in pins if len(pins[n]) > 1 and n not in NET_ORDER]
-        if unknown:
-            raise ValueError(f"nets: {unknown} have no place in NET_ORDER; allowed: {list(NET_ORDER)}")
-        lines, trunks = [], {}
-        for net in NET_ORDER:
-            route = router.route(net, pins.get(net, []), STRAP if net in ("VDD", "VSS") else 0.4,
-                                 port=net in self.ports)
-            lines += route.tcl()
-            x1, x2 = route.trunk_x
-            w = route.trunk_width
-            trunks[net] = ("metal4", (magic.snap(x1), magic.snap(route.trunk_y - w / 2), magic.snap(x2),
-                                      magic.snap(route.trunk_y + w / 2)))
-        return lines, trunks
-
-    def body(self) -> list[str]:
-        lines = ["# the children, each drawn by its own primitive, placed by the floorplan"]
-        plan = self.plan()
-        placed, rings = plan
-        for p in placed:
-            lines += p.tcl()
-        for ring in rings:
-            lines += ring.tcl()
-        wiring, trunks = self.routing(plan)
-        lines += ["# the wiring: a metal3 column from each pin to its net's metal4 trunk"] + wiring
-        return lines + magic.port_labels(self.ports, trunks)
+        return route_nets(router, block_pins(self.nets(), places, rings), NET_ORDER, self.ports, STRAP)
 
     def tcl(self) -> str:
         return magic.script(self.name, self.body(), children=tuple(c.name for c in self.children))
