@@ -168,6 +168,20 @@ def test_start_up_and_filter_are_joined_as_drawn_in_the_template(bandgap):
     assert lines["su_load"] == "Xsu_load su sd sd VDD VDD bandgap_su_load"
     assert lines["su_pullup"] == "Xsu_pullup su VREF VBIASU VDD bandgap_su_pullup"
     assert lines["su_switch"] == "Xsu_switch VBIASU VBIASU su su VSS VSS bandgap_su_switch"
+    assert lines["su_kick"] == "Xsu_kick VDD su VDD VDD bandgap_su_kick"
+
+
+@pytest.mark.parametrize("units", [(1, 2), (2, 2)])
+def test_a_kick_of_two_branches_is_refused(bandgap, units):
+    two = dataclasses.replace(bandgap.su_kick, branches=("K", "L"), units=units)
+    with pytest.raises(ValueError, match=r"^su_kick: branches \['K', 'L'\]; allowed: one branch"):
+        dataclasses.replace(bandgap, su_kick=two)
+
+
+def test_a_kick_that_is_not_lvt_is_refused(bandgap):
+    plain = dataclasses.replace(bandgap.su_kick, device="sky130_fd_pr__pfet_01v8")
+    with pytest.raises(ValueError, match=r"^su_kick: device 'sky130_fd_pr__pfet_01v8'; allowed: "):
+        dataclasses.replace(bandgap, su_kick=plain)
 
 
 def test_a_sensor_without_its_tail_row_is_refused(bandgap):

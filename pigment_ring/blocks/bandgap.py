@@ -31,6 +31,8 @@ ROLES = {
     "su_load": (MirrorPmosCC, "the release sensor's lvt mirror load, more units on the output than on the diode"),
     "su_pullup": (MirrorPmosCC, "the start-up's pull-up: one long PMOS unit from VBIASU, gate on VREF"),
     "su_switch": (PairNmos, "the start-up switch: NMOS units from VBIASU to VSS, gates on the start node"),
+    "su_kick": (MirrorPmosCC, "the start node's kick: lvt PMOS gate capacitance from the start node to VDD (drain, "
+                              "source and well)"),
     "ptat_pair": (PairNmos, "the PTAT loop's NMOS pair on Va and vy, with its tail row on the amplifier's tail bias"),
     "ptat_load": (MirrorPmosCC, "the PTAT loop's lvt mirror load"),
     "ptat_out": (MirrorPmosCC, "the PTAT loop's lvt output mirror: branch Y into vy (R5 and Q3), branch O to IPTAT"),
@@ -46,7 +48,7 @@ FLOORPLAN = (
     (Group("ring_amp", "p", (("amp_tail",), ("amp_pair",), ("ptat_pair",))), ("pnp",),
      Group("ring_start", "p", (("su_switch", "su_sense"),))),
     (Group("ring_mirror", "n", (("mirror",), ("cascode",), ("comp", "su_pullup", "amp_bias"))),),
-    (Group("ring_loads", "n", (("amp_load", "ptat_load"), ("su_load", "ptat_out"))),),
+    (Group("ring_loads", "n", (("amp_load", "ptat_load"), ("su_load", "ptat_out", "su_kick"))),),
 )
 OVER = {"filter": ("res",)}
 MIM_CLEAR = 1.2          # metal3 of the block's wiring stays this far (plus its spacing) from the MIM's field, so
@@ -86,6 +88,7 @@ class Bandgap(Block):
     su_load: MirrorPmosCC
     su_pullup: MirrorPmosCC
     su_switch: PairNmos
+    su_kick: MirrorPmosCC
     ptat_pair: PairNmos
     ptat_load: MirrorPmosCC
     ptat_out: MirrorPmosCC
@@ -105,7 +108,7 @@ class Bandgap(Block):
             if not isinstance(child, cls):
                 raise ValueError(f"{role}: {getattr(child, 'name', child)!r} is not a {cls.__name__} cell; allowed: "
                                  f"{what}")
-        for role in ("mirror", "cascode", "amp_load", "amp_bias", "ptat_load", "ptat_out", "comp"):
+        for role in ("mirror", "cascode", "amp_load", "amp_bias", "ptat_load", "ptat_out", "comp", "su_kick"):
             cell = getattr(self, role)
             if cell.device != LVT:
                 raise ValueError(f"{role}: device {cell.device!r}; allowed: {LVT} (the bandgap's "
@@ -137,6 +140,9 @@ class Bandgap(Block):
         if len(self.comp.branches) != 1:
             raise ValueError(f"comp: branches {list(self.comp.branches)}; allowed: one branch (a capacitor: drain, "
                              f"source and well on VDD, gate on VBIASU)")
+        if len(self.su_kick.branches) != 1:
+            raise ValueError(f"su_kick: branches {list(self.su_kick.branches)}; allowed: one branch (a capacitor: "
+                             f"drain, source and well on VDD, gate on the start node)")
         if len(self.amp_bias.branches) != 1:
             raise ValueError(f"amp_bias: branches {list(self.amp_bias.branches)}; allowed: one branch")
         for role in ("su_sense", "ptat_pair"):
@@ -199,6 +205,7 @@ class Bandgap(Block):
         pload_a, pload_b = self.ptat_load.branches
         out_y, out_o = self.ptat_out.branches
         (cap,) = self.comp.branches
+        (kick,) = self.su_kick.branches
         res = {"R1_1": "va", "R1_2": "VSS", "R2_1": "vb", "R2_2": "ve2", "R3_1": "vb", "R3_2": "VSS",
                "R4A_1": "VREF", "R4A_2": "VBIASL", "R4B_1": "VBIASL", "R4B_2": "VSS", "R5_1": "vy", "R5_2": "ve3",
                "SUB": "VSS"}
@@ -231,6 +238,7 @@ class Bandgap(Block):
             Instance("ptat_out", self.ptat_out, {f"D{out_y}": "vy", f"D{out_o}": "IPTAT", "G": "gp", "S": "VDD",
                                                  "NW": "VDD"}),
             Instance("comp", self.comp, {f"D{cap}": "VDD", "G": "VBIASU", "S": "VDD", "NW": "VDD"}),
+            Instance("su_kick", self.su_kick, {f"D{kick}": "VDD", "G": "su", "S": "VDD", "NW": "VDD"}),
         ]
 
     # ---- views --------------------------------------------------------------------------------------------
