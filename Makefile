@@ -5,7 +5,7 @@ CONFIGS := primitives bandgap pierce
 CELL ?= bandgap
 JOBS ?= $(shell nproc)
 
-.PHONY: lef-view views check-geometry signoff test bandgap size tc-kit-lib clean pending picture mc crossings veriloga datasheet pierce-system
+.PHONY: lef-view views check-geometry signoff test bandgap size tc-kit-lib clean pending picture mc crossings restart veriloga datasheet pierce-system
 
 # Empties build/{netlists,tcl,mag,gds}, renders every netlist and draws every cell of designs/*.toml with Magic.
 views:
@@ -76,6 +76,15 @@ CROSSINGS := tt,ss,ff,sf,fs,tt_rc_high,ss_rc_high,ff_rc_high,sf_rc_high,fs_rc_hi
 crossings: views
 	$(SIGNOFF) sim benches/bandgap/crossings.toml dc --corner $(CROSSINGS) --samples 0 --at temp=-20,27,85 --at vdd=1.62,1.98 --out build/crossings -j $(JOBS)
 	$(SIGNOFF) sim benches/bandgap/crossings.toml startup_1us startup_1ms --corner tt_rc_high,ss_rc_high,ff_rc_high,sf_rc_high,fs_rc_high --samples 0 --at temp=-20,27 --at vdd=1.62 --out build/crossings-startup -j $(JOBS)
+
+# The restart study: the restart benches on the extracted bandgap, the supply off for 5 or 20 us and back in 1 us,
+# or off for 5 us and back in 1 ms, at every corner, -20 / 27 / 85 C and 1.62 / 1.8 / 1.98 V, then with passives
+# high at every process corner, -20 / 27 C, 1.62 V. The project's restart rows name its worst points. Not part of
+# make test.
+restart: views
+	$(SIGNOFF) sim signoff/bandgap.toml restart_1us --corner tt,ss,ff,sf,fs --samples 0 --at temp=-20,27,85 --at vdd=1.62,1.8,1.98 --at toff=5u,20u --out build/restart/1us -j $(JOBS)
+	$(SIGNOFF) sim signoff/bandgap.toml restart_1ms --corner tt,ss,ff,sf,fs --samples 0 --at temp=-20,27,85 --at vdd=1.62,1.8,1.98 --at toff=5u --out build/restart/1ms -j $(JOBS)
+	$(SIGNOFF) sim benches/bandgap/crossings.toml restart_1us restart_1ms --corner tt_rc_high,ss_rc_high,ff_rc_high,sf_rc_high,fs_rc_high --samples 0 --at temp=-20,27 --at vdd=1.62 --at toff=5u --out build/restart/rc -j $(JOBS)
 
 # The bandgap's Verilog-A model (views/bandgap.va, committed) from the extracted block: the dc bench at tt over
 # -20..85 C and 1.62..1.98 V, the iptat, noise, ac and zout benches at tt, 27 C, 1.8 V, and the sign-off run's

@@ -146,12 +146,13 @@ def main(argv: list[str] | None = None) -> int:
     d.add_argument("--out", default="doc/datasheet")
     d.add_argument("--run-commit", default=None, help="the commit whose tree the run was made from, when not this one")
     d.add_argument("--iptat", default=None, help="the iptat bench's run folders (default: the run's spec/iptat)")
+    d.add_argument("--restart", default="build/restart", help="make restart's runs (the page says when absent)")
     args = parser.parse_args(argv)
     if args.command == "datasheet":
         from . import datasheet
         return datasheet.run(Path(args.run), Path(args.limits), Path(args.config), Path(args.mc),
                              Path(args.design), Path(args.out), run_commit=args.run_commit,
-                             iptat_dir=Path(args.iptat) if args.iptat else None)
+                             iptat_dir=Path(args.iptat) if args.iptat else None, restart_dir=Path(args.restart))
     if args.command == "veriloga":
         from . import veriloga
         return veriloga.run(Path(args.runs), Path(args.values), Path(args.out))

@@ -31,6 +31,8 @@ PINS = {
 }
 IPTAT_FIGURES = (("iptat_ua", "IPTAT at 27 C", "uA"),
                  ("iptat_tc_ppm", "its temperature coefficient, (I(85 C) - I(-20 C)) / (I(27 C) x 105 C)", "ppm/C"))
+RESTART_BENCHES = (("restart_1us", "back in 1 us"), ("restart_1ms", "back in 1 ms"))
+RESTART_FIGURES = ("settle_us", "overshoot_pct", "cold_overshoot_pct")
 VIEWS = ("views/bandgap.sym", "views/bandgap.lef", "views/bandgap.va")
 COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
 STATUS = re.compile(r"(not measured|met|missed)( on the schematic)?( \(stretch\))?")
@@ -105,17 +107,22 @@ def read_specs(limits: Path, config: Path) -> tuple[list[Spec], dict]:
     return specs, data
 
 
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
+         "t": 1e12}
+SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt]?)$", re.I)
+
+
 def point(where: str) -> tuple[str, dict[str, float]]:
-    """The corner and the key=value settings of a values.csv `where`."""
+    """The corner and the key=value settings of a values.csv `where`; a setting may carry a SPICE scale (5u)."""
     words = where.replace(",", " ").split()
     keys = {}
     for w in words[1:]:
         key, eq, value = w.partition("=")
         if eq:
-            try:
-                keys[key] = float(value)
-            except ValueError:
-                raise DatasheetError(f"values: where {where!r}: {key} = {value!r} is not a number") from None
+            m = SPICE_NUMBER.match(value)
+            if not m:
+                raise DatasheetError(f"values: where {where!r}: {key} = {value!r} is not a number")
+            keys[key] = float(m.group(1)) * SCALE[m.group(2).lower()]
     return (words[0] if words else ""), keys
 
 
@@ -318,7 +325,8 @@ def description(design: Path) -> list[str]:
             f"    Vref = k I R4,   I = VBE1 / R3 + VT ln(kN) / R2,   R3 = k R1,   k = {b.k},   N = {b.n}", "",
             f"R1 to R5 are one res_xhigh_po string of {string} segments, so Vref rests on ratios of "
             f"segment counts. A start-up senses dVBE across R2 and pulls the mirrors' gates (VBIASU) towards VSS "
-            f"until the core runs; it needs no clock and no precharge. A filter of {f.nx * f.ny} MIM units "
+            f"until the core runs; it needs no clock and no precharge, and a capacitor from its start node to VDD "
+            f"kicks it with every rise of the supply, so the block starts again after a short power-off. A filter of {f.nx * f.ny} MIM units "
             f"({f.w:g} x {f.l:g} um) from VREF to VSS, across R4, low-passes Vref inside the block. A second, small "
             f"loop holds the top of R5 at Q1's emitter over Q3 ({b.pnp.n3} PNP units), so its current is VT over "
             f"a resistor of the string, PTAT; a 1:1 mirror sources it out of IPTAT.", ""], b.ports
@@ -426,6 +434,41 @@ def iptat(judged: list[Judged], run: Path, folder: Path | None = None) -> list[s
     return lines + [""]
 
 
+def worst(figures: list[Row]) -> str:
+    """The greatest figure and its point; the first of equal ones."""
+    top = max(figures, key=lambda f: f.value)
+    return f"{num(top.value)} ({top.where})"
+
+
+def restart(folder: Path | None) -> list[str]:
+    lines = ["## Start-up after a power-off", "",
+             "The rows restart_1us and restart_1ms of Electrical characteristics hold the block at their worst points: "
+             "the supply falls to 0 V in 1 us, stays off for toff and returns. Overshoot is Vref's peak over its "
+             "final value, in the first start from 0 V with nothing held and after the return; no row bounds it.", ""]
+    if folder is None or not folder.exists():
+        return lines + [f"make restart was not given (no {folder}): `make restart` runs both benches at every corner "
+                        f"and point, and `make datasheet` then adds their worst figures here.", ""]
+    lines += [f"`make restart` ({folder}), the worst figure of each bench and its point:", "",
+              "| bench | points | settle_us, greatest | overshoot after the return (%), greatest | overshoot in the "
+              "first start (%), greatest |", "|---|---|---|---|---|"]
+    for bench, what in RESTART_BENCHES:
+        logs = sorted(folder.glob(f"**/spec/{bench}/*/run.log"))
+        if not logs:
+            raise DatasheetError(f"restart: {folder} holds no run of {bench}")
+        figures: dict[str, list[Row]] = {name: [] for name in RESTART_FIGURES}
+        for log in logs:
+            try:
+                found = veriloga.read_log(log, RESTART_FIGURES)
+            except veriloga.ModelError as err:
+                raise DatasheetError(f"restart: {err}") from None
+            where = re.sub(r"_(temp|toff|vdd)_", r" \1=", log.parent.name)
+            for name in RESTART_FIGURES:
+                figures[name].append(Row(where, found[name], "us" if name == "settle_us" else "%"))
+        lines.append(f"| {bench} ({what}) | {len(logs)} | {worst(figures['settle_us'])} | "
+                     f"{worst(figures['overshoot_pct'])} | {worst(figures['cold_overshoot_pct'])} |")
+    return lines + [""]
+
+
 def mismatch(mc_dir: Path | None) -> list[str]:
     lines = ["## Mismatch", "",
              "At 40 fixed-seed samples, tt, 27 C, 1.8 V, sigma/mean of Vref is the row mismatch_sigma of Electrical "
@@ -501,7 +544,8 @@ def curves(made: list[tuple[str, str]]) -> list[str]:
 
 
 def page(run: Path, limits: Path, config: Path, mc_dir: Path | None, design: Path, out: Path,
-         root: Path, run_commit: str | None = None, iptat_dir: Path | None = None) -> tuple[str, list[Judged], int]:
+         root: Path, run_commit: str | None = None, iptat_dir: Path | None = None,
+         restart_dir: Path | None = None) -> tuple[str, list[Judged], int]:
     specs, data = read_specs(limits, config)
     values_path = run / "spec" / "values.csv"
     try:
@@ -516,16 +560,18 @@ def page(run: Path, limits: Path, config: Path, mc_dir: Path | None, design: Pat
     text, ports = description(design)
     parts = (header(run, report, report_path, root, run_commit, config) + text + pins(ports, design) + conditions(data, limits)
              + characteristics(judged, values_path, table, root, out) + iptat(judged, run, iptat_dir)
-             + mismatch(mc_dir) + area(root, out) + views(root))
+             + restart(restart_dir) + mismatch(mc_dir) + area(root, out) + views(root))
     out.mkdir(parents=True, exist_ok=True)
     made = plots(run, out, mc_dir if mc_dir is not None and mc_dir.exists() else None)
     return "\n".join(parts + curves(made)).rstrip() + "\n", judged, len(made)
 
 
 def run(run_dir: Path, limits: Path, config: Path, mc_dir: Path | None, design: Path, out: Path,
-        root: Path = Path("."), run_commit: str | None = None, iptat_dir: Path | None = None) -> int:
+        root: Path = Path("."), run_commit: str | None = None, iptat_dir: Path | None = None,
+        restart_dir: Path | None = None) -> int:
     try:
-        text, judged, made = page(run_dir, limits, config, mc_dir, design, out, root, run_commit, iptat_dir)
+        text, judged, made = page(run_dir, limits, config, mc_dir, design, out, root, run_commit, iptat_dir,
+                                  restart_dir)
     except DatasheetError as err:
         print(f"datasheet: FAIL {err}")
         return 1

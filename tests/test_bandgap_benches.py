@@ -455,3 +455,86 @@ def test_settle_final_value_just_past_and_inside_the_operating_window(root, tmp_
 def test_settle_lines_without_a_waveform_fail(root, tmp_path):
     with pytest.raises(RuntimeError, match="did not run"):
         run_figures(root, tmp_path, "startup_1us.sp", [T_SETTLE, "let t_ramp = 1e-6"], ["settle_us"])
+
+
+# ---- restart_1us.sp and restart_1ms.sp: settle_us after a power-off ------------------------------------------
+
+T_RESTART = "let t = vector(3071) * 1e-7"        # 0 to 307 us in 0.1 us steps
+RESTART_TIMES = ["let t_fall = 100e-6", "let t_ret = 107e-6"]   # the fall starts at 100 us, the return ends at 107
+SETTLED = "0.76 * ((t le 100e-6) + (t ge 107e-6))"               # settled before the fall and from the return on
+RESTART_FIGURES = ["settle_us", "overshoot_pct", "cold_overshoot_pct"]
+
+
+def run_restart(root, tmp_path, vr: str, bench: str = "restart_1us.sp") -> dict[str, float]:
+    return run_figures(root, tmp_path, bench, [T_RESTART, *RESTART_TIMES, f"let vr = {vr}"], RESTART_FIGURES)
+
+
+def after_return(tau_us: float) -> str:
+    """0.76 V before the fall, 0 V while off, then 0.76 (1 - 0.5 exp(-(t - 107 us) / tau)) from the return on."""
+    return (f"0.76 * (t le 100e-6) + 0.76 * (1 - 0.5 * exp(-(t - 107e-6) / {tau_us * 1e-6!r})) * (t ge 107e-6)")
+
+
+@pytest.mark.parametrize("bench", ["restart_1us.sp", "restart_1ms.sp"])
+def test_restart_inside_the_band_from_the_return_is_zero(root, tmp_path, bench):
+    """Outside while off (before the return ends), inside from the return's end on: 0 us."""
+    assert run_restart(root, tmp_path, SETTLED, bench)["settle_us"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("tau_us", [5.0, 12.0])
+def test_restart_slow_exponential_against_hand(root, tmp_path, tau_us):
+    """|vr / final - 1| = 0.01 at tau ln 50 after the return's end: 19.560 us for tau = 5 us, 46.944 us for 12 us."""
+    f = run_restart(root, tmp_path, after_return(tau_us))
+    assert f["settle_us"] == pytest.approx(tau_us * math.log(50), abs=0.02)
+
+
+@pytest.mark.parametrize("tau_us,meets", [(50.1 / math.log(50), False), (49.9 / math.log(50), True)])
+def test_restart_just_past_and_inside_50_us(root, tmp_path, tau_us, meets):
+    settle = run_restart(root, tmp_path, after_return(tau_us))["settle_us"]
+    assert (settle <= 50) is meets, settle
+
+
+@pytest.mark.parametrize("before,same", [(1.0011, False), (1.0009, True), (0.9989, False), (0.9991, True)])
+def test_restart_first_start_just_past_and_inside_its_01_pct(root, tmp_path, before, same):
+    """Vref before the fall 0.11 % over or under the final value (the first start not settled, or the return landing
+    elsewhere) prints the window, 200 us; 0.09 % gives the return's own figure, 0 here."""
+    vr = f"0.76 * {before!r} * (t le 100e-6) + 0.76 * (t ge 107e-6)"
+    settle = run_restart(root, tmp_path, vr)["settle_us"]
+    assert settle == pytest.approx(0 if same else 200, abs=1e-6)
+
+
+@pytest.mark.parametrize("final,live", [(0.6749, False), (0.6751, True), (0.8249, True), (0.8251, False)])
+def test_restart_final_value_just_past_and_inside_the_operating_window(root, tmp_path, final, live):
+    vr = f"{final!r} * ((t le 100e-6) + (t ge 107e-6))"
+    assert run_restart(root, tmp_path, vr)["settle_us"] == pytest.approx(0 if live else 200, abs=1e-6)
+
+
+def test_restart_that_never_stays_inside_prints_the_window(root, tmp_path):
+    """vr rings +-2 % at 1 MHz from the return to the end; the first start was settled at the same mean."""
+    vr = "0.76 * (t le 100e-6) + 0.76 * (1 + 0.02 * sin(2 * pi * t / 1e-6)) * (t ge 107e-6)"
+    assert run_restart(root, tmp_path, vr)["settle_us"] == pytest.approx(200, abs=1e-6)
+
+
+def test_restart_dead_after_the_return_prints_the_window(root, tmp_path):
+    assert run_restart(root, tmp_path, "0.76 * (t le 100e-6)")["settle_us"] == pytest.approx(200, abs=1e-6)
+
+
+@pytest.mark.parametrize("cold,warm", [(4.0, 10.0), (10.0, 4.0)])
+def test_restart_overshoots_each_taken_on_its_own_side_of_the_fall(root, tmp_path, cold, warm):
+    """A bump of cold % at 5 us in the first start and warm % at 110 us after the return, either the larger: each
+    figure takes its own peak over the final 0.76 V."""
+    vr = (f"{SETTLED} * (1 + {cold / 100!r} * (t gt 4.95e-6) * (t lt 5.05e-6)"
+          f" + {warm / 100!r} * (t gt 109.95e-6) * (t lt 110.05e-6))")
+    f = run_restart(root, tmp_path, vr)
+    assert f["cold_overshoot_pct"] == pytest.approx(cold, abs=1e-6)
+    assert f["overshoot_pct"] == pytest.approx(warm, abs=1e-6)
+
+
+def test_restart_lines_without_a_waveform_fail(root, tmp_path):
+    with pytest.raises(RuntimeError, match="did not run"):
+        run_figures(root, tmp_path, "restart_1us.sp", [T_RESTART, *RESTART_TIMES], RESTART_FIGURES)
+
+
+def test_restart_lines_without_the_return_time_fail(root, tmp_path):
+    with pytest.raises(RuntimeError, match="did not run"):
+        run_figures(root, tmp_path, "restart_1us.sp", [T_RESTART, "let t_fall = 100e-6", f"let vr = {SETTLED}"],
+                    RESTART_FIGURES)

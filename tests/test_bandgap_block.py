@@ -178,6 +178,26 @@ def test_a_kick_of_two_branches_is_refused(bandgap, units):
         dataclasses.replace(bandgap, su_kick=two)
 
 
+def test_kick_capacitance_against_hand(bandgap, tmp_path):
+    """The kick's capacitance from the start node at its running level (0.15 V, VDD 1.8 V, inverted), from .ac at
+    1 MHz, against W L Cox with the lvt model's oxide, 3.9 eps0 / 4.23 nm = 8.16 fF/um2: 0.980 pF for 6/20 um."""
+    pdk = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    kick = bandgap.su_kick
+    hand_pf = kick.w * kick.l * sum(kick.units) * 3.9 * 8.854e-12 / 4.23e-9
+    (tmp_path / "kick.spice").write_text(kick.netlist())
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (tmp_path / "kick.sp").write_text("\n".join([
+        "* the kick's capacitance at the start node's running level", f".lib {pdk} tt", ".include kick.spice",
+        "VDD vdd 0 1.8", "VG g 0 dc 0.15 ac 1", f"X1 vdd g vdd vdd {kick.name}",
+        ".control", "set num_threads=1", "ac lin 1 1meg 1meg",
+        "let c_pf = abs(imag(i(vg))) / (2 * pi * 1e6) * 1e12", "print c_pf", ".endc", ".end", ""]))
+    proc = subprocess.run(["ngspice", "-b", "kick.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = dict(re.findall(r"^(\w+) = (\S+)$", proc.stdout, re.M))
+    assert proc.returncode == 0 and "c_pf" in found, proc.stdout[-1500:] + proc.stderr[-800:]
+    assert hand_pf == pytest.approx(0.980, abs=0.001)
+    assert float(found["c_pf"]) == pytest.approx(hand_pf, rel=0.10)
+
+
 def test_a_kick_that_is_not_lvt_is_refused(bandgap):
     plain = dataclasses.replace(bandgap.su_kick, device="sky130_fd_pr__pfet_01v8")
     with pytest.raises(ValueError, match=r"^su_kick: device 'sky130_fd_pr__pfet_01v8'; allowed: "):

@@ -335,3 +335,74 @@ def test_the_committed_page_gives_the_figures_of_its_run():
         want = max(values[name]) if kind == "max" else min(values[name])
         assert any(abs(v - want) <= 5e-5 * abs(want) for v in shown), (name, shown, want)
     assert "missed, out of reach" in next(ln for ln in page if ln.startswith("| noise |"))
+
+
+# ---- a point's settings ----------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("where,keys", [
+    ("tt temp=-20 toff=5u vdd=1.62", {"temp": -20.0, "toff": 5e-6, "vdd": 1.62}),
+    ("ss_rc_high temp=27 toff=20U vdd=1.8", {"temp": 27.0, "toff": 20e-6, "vdd": 1.8}),
+    ("ff cload=1.5meg rload=2k", {"cload": 1.5e6, "rload": 2e3}),
+    ("fs temp=85 vdd=1.98", {"temp": 85.0, "vdd": 1.98}),
+])
+def test_a_points_settings_take_spice_scales(where, keys):
+    corner, got = datasheet.point(where)
+    assert corner == where.split()[0]
+    assert got == pytest.approx(keys, rel=1e-12)
+
+
+@pytest.mark.parametrize("value", ["5x", "u5", "5uu", "", "1e"])
+def test_a_garbled_setting_fails(value):
+    with pytest.raises(datasheet.DatasheetError, match=rf"toff = '{value}' is not a number"):
+        datasheet.point(f"tt temp=27 toff={value} vdd=1.8")
+
+
+def test_the_typical_figure_of_a_row_with_a_third_setting_is_at_27_c_and_1_8_v():
+    """Two tt figures of a restart row at -20 and 27 C: the one at 27 C, nearer tt's 27 C, is typical, in either
+    order."""
+    rows = [datasheet.Row("tt temp=-20 toff=5u vdd=1.8", 30.0, "us"),
+            datasheet.Row("tt temp=27 toff=5u vdd=1.8", 20.0, "us")]
+    for order in (rows, rows[::-1]):
+        assert datasheet.typical(order).value == 20.0
+
+
+# ---- make restart's runs ---------------------------------------------------------------------------------------
+
+def write_restart(folder: Path, bench: str, point: str, settle: float, after: float, cold: float) -> None:
+    run = folder / "x" / "spec" / bench / point
+    run.mkdir(parents=True)
+    run.joinpath("run.log").write_text(f"settle_us = {settle}\novershoot_pct = {after}\ncold_overshoot_pct = {cold}\n"
+                                       f"vref_final_mv = 741.9\n")
+
+
+def test_restart_without_make_restarts_runs_says_so(tmp_path):
+    text = "\n".join(datasheet.restart(tmp_path / "absent"))
+    assert "make restart was not given" in text
+
+
+@pytest.mark.parametrize("first", [0, 1])
+def test_restart_takes_each_figures_greatest_in_either_order(tmp_path, first):
+    """Two points, each the greatest of one figure and the least of the others, written in either order."""
+    points = [("ss_temp_-20_toff_5u_vdd_1.62", 28.5, 0.0, 0.1), ("ff_temp_85_toff_5u_vdd_1.98", 17.5, 26.4, 35.8)]
+    for bench in ("restart_1us", "restart_1ms"):
+        for point, settle, after, cold in (points if first == 0 else points[::-1]):
+            write_restart(tmp_path, bench, point, settle, after, cold)
+    lines = datasheet.restart(tmp_path)
+    row = next(ln for ln in lines if ln.startswith("| restart_1us "))
+    assert row == ("| restart_1us (back in 1 us) | 2 | 28.5 (ss temp=-20 toff=5u vdd=1.62) | 26.4 (ff temp=85 toff=5u "
+                   "vdd=1.98) | 35.8 (ff temp=85 toff=5u vdd=1.98) |")
+
+
+def test_restart_log_without_a_figure_fails(tmp_path):
+    write_restart(tmp_path, "restart_1us", "tt_temp_27_toff_5u_vdd_1.8", 20.0, 1.0, 2.0)
+    write_restart(tmp_path, "restart_1ms", "tt_temp_27_toff_5u_vdd_1.8", 0.0, 0.0, 2.0)
+    log = tmp_path / "x" / "spec" / "restart_1ms" / "tt_temp_27_toff_5u_vdd_1.8" / "run.log"
+    log.write_text("settle_us = 0\novershoot_pct = 0\n")
+    with pytest.raises(datasheet.DatasheetError, match="cold_overshoot_pct"):
+        datasheet.restart(tmp_path)
+
+
+def test_restart_folder_without_one_bench_fails(tmp_path):
+    write_restart(tmp_path, "restart_1us", "tt_temp_27_toff_5u_vdd_1.8", 20.0, 1.0, 2.0)
+    with pytest.raises(datasheet.DatasheetError, match="holds no run of restart_1ms"):
+        datasheet.restart(tmp_path)

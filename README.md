@@ -19,6 +19,7 @@ section 2, redrawn for sky130A, with a Pierce oscillator amplifier. `../shared/a
     make lef-view                # copies the bandgap's LEF (written by make views) to views/, to be committed
     make mc                      # 500 mismatch samples of the extracted bandgap at tt: mean, sigma, 720..780 mV share
     make crossings               # the bandgap at every process corner with passives typical, high and low
+    make restart                 # the bandgap started again after a short power-off, at every corner and point
     make veriloga                # views/bandgap.va, the Verilog-A model, from the extracted block's runs
     make pierce-system           # the Pierce amplifier fed by the bandgap against its benches' PTAT source
 
@@ -67,8 +68,8 @@ off, and that matched groups share one centroid (at the unit grid's centre where
 
 Every primitive of the library is drawn; the rings' lvs rows and the project's own `tool:` rows stay open in
 `signoff/pending`. The bandgap (`pigment_ring/blocks/bandgap.py`, `designs/bandgap.toml`) is made of the
-primitives only: its core, its start-up (released by the voltage across R2), its MIM filter, its PTAT current
-output IPTAT and a compensation capacitor at the amplifier's output. `make views` draws it whole with Magic, every
+primitives only: its core, its start-up (released by the voltage across R2, its start node kicked by each rise of
+the supply), its MIM filter, its PTAT current output IPTAT and a compensation capacitor at the amplifier's output. `make views` draws it whole with Magic, every
 child a subcell placed by the module's floorplan, the MOS children inside four shared guard rings, the nets
 routed on metal3 and metal4 over the children, the filter MIM over the folded resistor string; `make picture`
 draws its PNG. `signoff run signoff/bandgap.toml` passes its drc (Magic and KLayout), lvs, LEF and pex

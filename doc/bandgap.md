@@ -32,6 +32,7 @@ Vref = k I R4 = (VBE1 / R1 + VT k ln(kN) / R2) R4, k = 2, N = 5 (equation 3).
 | sensor load | bandgap_su_load (mirror_pmos_cc) | pfet_01v8_lvt 1.35/20 um, 2 units on the start node (A) against 1 on the diode (B) |
 | start pull-up | bandgap_su_pullup (mirror_pmos_cc) | one pfet_01v8 0.9/20 um unit from VBIASU to the start node, gate on VREF |
 | start switch | bandgap_su_switch (pair_nmos) | nfet_01v8 1.5/20 um, 4 units from VBIASU to VSS, gates on the start node |
+| start kick | bandgap_su_kick (mirror_pmos_cc) | one pfet_01v8_lvt 6/20 um unit, gate on the start node, drain, source and well on VDD: about 1 pF once inverted (Restart) |
 | PTAT loop amplifier | bandgap_ptat_pair (pair_nmos with its tail row) | nfet_01v8 4/4 um, 2 units a side: Va on side A, vy (the top of R5) on side B; 2 tail units on nbias, about 0.25 uA |
 | PTAT loop load | bandgap_ptat_load (mirror_pmos_cc) | pfet_01v8_lvt 1.35/20 um, 2 units a side, diode on the vy side |
 | PTAT output mirror | bandgap_ptat_out (mirror_pmos_cc) | pfet_01v8_lvt 1.5/12 um, 2 units a branch: Y into vy (R5 into Q3), O out of the port IPTAT |
@@ -61,7 +62,9 @@ The sensor pair on Vb and ve2 has its tail on the amplifier's tail bias, so it r
 its 2:1 load lets the start node fall only once Vb - ve2 exceeds n VT ln 2 (about 20 mV at -20 C, 28 mV at 85 C).
 While the node is high the switch pulls VBIASU, the mirror gates, towards VSS. In the zero-current state VREF is at
 0 V and VBIASU near VDD, so the pull-up (gate on VREF) holds the node high; once the core runs its VSG, VBIASU -
-VREF, is about 0.2 V at tt, 1.8 V, and it is off. There is no precharge (R2).
+VREF, is about 0.2 V at tt, 1.8 V, and it is off. The kick, a PMOS gate capacitance from the start node to VDD,
+lifts the node with every rise of the supply, whatever state a power-off left VBIASU and VREF in (Restart). There is
+no precharge (R2).
 
 Earlier start-ups, on the schematic (startup_1us unless named, signoff's models, 2026-12-25; runs not kept):
 
@@ -109,6 +112,62 @@ On the design of 5e44dc9 (12-unit filter, R4 of 66 segments, the step grid; sign
 once beside other runs, 824 s wall, 52.3 core-minutes) all 90 started. The longest settle was 27.35 us (sf, -20 C,
 1.62 V, -5 mV), 26.59 us with +5 mV. The final Vref was 704.2 to 707.5 mV with +5 mV and 770.9 to 774.3 mV with -5
 mV, 6.11 times 5 mV either way. At c6a1c16 (20-unit filter) all 90 had started too.
+
+### Restart
+
+A supply that is switched off and back on is a start from zero current too, but not from the state the settle
+rows hold. The restart benches (Benches) start the block, let it settle, drop the supply to 0 V in 1 us, hold it
+off for toff and bring it back in 1 us (restart_1us) or 1 ms (restart_1ms), with nothing held.
+
+Without the kick the block was late, on the extracted netlist of 265857b (a first form of the restart benches with
+the same supply and figure, signoff's models, 2026-12-27):
+
+| point | restart_1us, toff 5 us | restart_1us, toff 20 us | restart_1ms, toff 5 us | restart_1ms, toff 20 us |
+|---|---|---|---|---|
+| tt, -20 C, 1.62 V | 93.1 us | 61.1 us | | |
+| ss, -20 C, 1.62 V | 145.7 us | 84.0 us | 81.7 us | 69.9 us |
+| sf, -20 C, 1.62 V | 124.1 us | | | |
+
+The fall drags VBIASU below VSS through comp and the mirror gates, until junctions hold it near -0.47 V (ss,
+-20 C). It recovers only to about -0.34 V in 5 us off, so the return lifts it to 1.19 V at 1.62 V, where a cold start
+lands near VDD. VREF still holds about 0.19 V on the filter after 5 us off. The pull-up (source on VBIASU, gate on
+VREF) then has about 1.0 V of VSG, near its threshold, and the start node stood at 0.17 V when the supply was back.
+Worse, the switch that the node turns on pulls down VBIASU, the pull-up's own supply, so the node crept to about
+0.5 V and stayed there while the core came up over some 100 us. A 1 ms return gives the same stall, since VBIASU
+lags the slow supply by 0.4 to 0.6 V. The schematic shows less of it (ss, -20 C, 1.62 V: 37.9 and 26.1 us for toff
+5 and 20 us), where VBIASU and the node land higher on the return (1.29 and 0.34 V).
+
+The kick is a capacitor from the start node to VDD. Any rise of the supply lifts the node by the capacitor's share
+of the step, whatever VBIASU and VREF hold, and a 1 ms ramp lifts it as well, since nothing drains the node while
+the core is off. Once the core runs, the sensor holds the node near 0.15 V and the kick carries no current. Its
+size trades the slow corners' start against the fast corners' overshoot, since a start node kicked high holds the
+switch on until the sensor has discharged the kick too. Sizes tried on the extracted netlist of 265857b, each added
+by hand as one device (restart_1us; overshoot is VREF's peak over its final value at the first start, no hold, and
+after the return):
+
+| kick | ss, -20 C, 1.62 V, toff 5 us | ss_rc_high, same point | ff, 85 C, 1.98 V: overshoot first / after return | fs, 85 C, 1.98 V: overshoot |
+|---|---|---|---|---|
+| none | 145.7 us | | 5.2 / 0.0 % | 13.2 / 0.0 % |
+| 0.3 pF, ideal | 40.7 us | | 11.8 / 0.0 % | |
+| 0.5 pF, ideal | 19.9 us | 23.3 us | 24.7 / 8.3 % | 28.7 / 7.3 % |
+| 1 pF, ideal | 3.3 us | | 56.6 / 47.4 % | |
+| lvt 6/12 um | 55.1 us | | | |
+| lvt 6/16 um | 31.2 us | 34.7 us | 27.0 / 14.7 % | 31.7 / 15.1 % |
+| lvt 6/20 um (the block's) | 24.2 us | 28.2 us | 35.8 / 26.4 % | 39.7 / 26.0 % |
+| lvt 2 x 6/12 um | 21.4 us | | 43.6 / 36.8 % | 47.0 / 36.1 % |
+
+A MOS kick gives less than its 0.98 pF of oxide: at VDD = 0 the node sits about 0.2 V below VSS and the
+device is depleted, so it couples little until the supply has risen past its threshold. Halving the switch (two of
+its four units) cut the unkicked ss point to 84.6 us but barely moved the overshoot with a kick (20.3 / 10.9 % at
+ff with 0.5 pF). The block takes one 6/20 um unit, which leaves about 16 us of the 45 us settle margin at the
+slowest restart point and puts VREF up to about 1.0 V for a few microseconds at the fast, hot corners. No
+row bounds that overshoot; the datasheet states it. At ss_rc_high, -20 C, 1.62 V the settle time hardly depends on
+the time off (6/20 um by hand): 26.5, 26.6, 27.1, 28.2, 29.1, 29.3, 29.3 and 29.0 us for toff 0, 1, 2, 5, 10, 20, 50
+and 200 us, and the 1 ms return settles before its ramp ends.
+
+The kick also speeds the held starts of the settle rows, whose start node it lifts during the ramp:
+settle_ramp_1ms_rc's worst point went from 40.66 us (sf_rc_high, -20 C) to 29.44 us (sf_rc_high, 27 C) (Figures on
+the extracted netlist).
 
 ## PTAT output IPTAT
 
@@ -431,11 +490,12 @@ Ohm, vb 205.0 fF and 249.4 Ohm, VREF 905.4 fF and 133.5 Ohm, VBIASU 200.5 fF and
 
 ## Figures on the extracted netlist
 
-`signoff run signoff/bandgap.toml` on a clean clone of commit 0e39c34 (2026-12-26: VBIASL at 360 mV, the filter of
-12 units of 22 x 20 um, R4 of 66 segments, the string in its n-well, the benches' walk): signoff's extraction with
-parasitics rc (8,972 wiring resistors), signoff's libs.tech/combined models, every point each row names. The tt
+`signoff run signoff/bandgap.toml` on the tree of commit 20afbda (2026-12-27: the kick, VBIASL at 360 mV, the filter
+of 12 units of 22 x 20 um, R4 of 66 segments, the string in its n-well, the benches' walk): signoff's extraction with
+parasitics rc (8,929 wiring resistors), signoff's libs.tech/combined models, every point each row names. The tt
 column is at 27 C and 1.8 V (tc_box and dvbe_slope: tt, 1.8 V; line rows: tt, 27 C; psrr_1khz and the loop rows: tt,
-27 C, 1.62 V). Every one of its 225 operating-point runs reached its point with no second solution.
+27 C, 1.62 V). Every one of its 195 walked runs printed second_solutions = 0. The spec took 1,171 s and the faults
+584 s on 8 cores with nothing else running.
 
 | row | figure | tt | worst | where | limit | status |
 |---|---|---|---|---|---|---|
@@ -444,20 +504,30 @@ column is at 27 C and 1.8 V (tc_box and dvbe_slope: tt, 1.8 V; line rows: tt, 27
 | dvbe_slope | temp.dvbe_slope_err_pct | 1.444 % | 1.454 % | sf, 1.62 V | <= 5 % | met |
 | line_regulation | line.reg_mv_per_v | 0.252 mV/V | 0.703 mV/V (0.206 the least) | fs, 85 C | <= 5 mV/V | met |
 | supply_current | dc.idd_ua | 7.754 uA | 7.968 uA (7.487 the least) | ff, 85 C, 1.98 V | <= 10 uA | met |
-| noise | noise.vn_uvrms | 225.60 uVrms | 270.66 (197.09 the least) | sf, 85 C, 1.98 V | <= 80 uVrms | missed at all 45 points (out of reach) |
-| settle_ramp_1us | startup_1us.settle_us | 17.92 us | 25.75 us (3.76 the least) | sf, -20 C, 1.62 V | <= 50 us | met, all 45 points started |
-| settle_ramp_1ms | startup_1ms.settle_us | 25.60 us | 32.71 us (16.56 the least) | sf, -20 C, 1.62 V | <= 50 us | met |
-| settle_ramp_1us_rc | startup_1us.settle_us | | 30.26 us (27.38 the least) | sf_rc_high, -20 C, 1.62 V | <= 50 us | met |
-| settle_ramp_1ms_rc | startup_1ms.settle_us | | 40.66 us (37.51 the least) | sf_rc_high, -20 C, 1.62 V | <= 50 us | met, 4.3 us under the 45 us of the settle margin |
+| noise | noise.vn_uvrms | 225.61 uVrms | 270.67 (197.10 the least) | sf, 85 C, 1.98 V | <= 80 uVrms | missed at all 45 points (out of reach) |
+| settle_ramp_1us | startup_1us.settle_us | 17.64 us | 22.31 us (4.15 the least) | fs, 85 C, 1.98 V | <= 50 us | met, all 45 points started |
+| settle_ramp_1ms | startup_1ms.settle_us | 23.91 us | 25.04 us (21.17 the least) | fs, 85 C, 1.98 V | <= 50 us | met |
+| settle_ramp_1us_rc | startup_1us.settle_us | | 21.82 us (18.01 the least) | ss_rc_high, -20 C, 1.62 V | <= 50 us | met |
+| settle_ramp_1ms_rc | startup_1ms.settle_us | | 29.44 us (27.47 the least) | sf_rc_high, 27 C, 1.62 V | <= 50 us | met, 15.6 us under the 45 us of the settle margin |
 | supply_current_rc | dc.idd_ua | | 9.304 uA (9.054 the least) | ff_rc_low, 85 C, 1.98 V | <= 10 uA | met |
-| loop_pm_main | loop.pm_main_deg | 64.03 deg | 57.95 (69.34 the most) | sf, -20 C, 1.98 V | >= 45 deg | met |
-| loop_gm_main | loop.gm_main_db | 13.61 dB | 12.14 (15.31 the most) | sf, -20 C, 1.98 V | >= 10 dB | met |
-| loop_pm_ptat | loop.pm_ptat_deg | 54.18 deg | 51.28 (55.81 the most) | sf, -20 C, 1.62 V | >= 45 deg | met |
-| loop_gm_ptat | loop.gm_ptat_db | 24.17 dB | 23.32 (25.16 the most) | sf, -20 C, 1.62 V | >= 10 dB | met |
-| psrr_1khz (stretch) | ac.psrr_1khz_db | 56.58 dB | 53.06 dB (59.51 the most) | fs, 85 C, 1.98 V | >= 50 dB | met |
+| restart_1us | restart_1us.settle_us | | 23.89 us (18.37 the least) | ss, -20 C, 1.62 V, toff 20 us | <= 50 us | met (the project's row) |
+| restart_1ms | restart_1ms.settle_us | | 0 us at all 5 points | -20 C, 1.62 V, toff 5 us | <= 50 us | met (the project's row) |
+| restart_1us_rc | restart_1us.settle_us | | 28.67 us (24.44 the least) | ss_rc_high, -20 C, 1.62 V, toff 20 us | <= 50 us | met (the project's row) |
+| restart_1ms_rc | restart_1ms.settle_us | | 0 us at both points | -20 C, 1.62 V, toff 5 us | <= 50 us | met (the project's row) |
+| loop_pm_main | loop.pm_main_deg | 64.02 deg | 57.93 (69.34 the most) | sf, -20 C, 1.98 V | >= 45 deg | met |
+| loop_gm_main | loop.gm_main_db | 13.68 dB | 12.32 (15.42 the most) | sf, -20 C, 1.98 V | >= 10 dB | met |
+| loop_pm_ptat | loop.pm_ptat_deg | 54.22 deg | 51.32 (55.85 the most) | sf, -20 C, 1.62 V | >= 45 deg | met |
+| loop_gm_ptat | loop.gm_ptat_db | 24.20 dB | 23.35 (25.19 the most) | sf, -20 C, 1.62 V | >= 10 dB | met |
+| psrr_1khz (stretch) | ac.psrr_1khz_db | 56.50 dB | 53.01 dB (59.41 the most) | fs, 85 C, 1.98 V | >= 50 dB | met |
 | lowest_supply (stretch) | line.vdd_min_v | 1.21 V | 1.38 V (1.15 the least) | sf, -20 C | <= 1.5 V | met |
-| mismatch_sigma (stretch) | sigma / mean of dc.vref_mv | 1.470 % | | tt, 40 samples | <= 1 % | missed (The stretch rows) |
+| mismatch_sigma (stretch) | sigma / mean of dc.vref_mv | 1.318 % | | tt, 40 samples | <= 1 % | missed (The stretch rows) |
 | area (stretch) | bandgap.area_um2 | | 43,136 um2 | | <= 30,000 | missed (The stretch rows) |
+
+The kick adds a device to the block, so signoff's fixed seed draws other mismatch samples: the 40 samples give
+1.318 % here against 1.470 % in the signoff run on a clean clone of 0e39c34 (2026-12-26), a new draw, not a better
+design. The DC rows read within 0.01 % of that run at every worst point. In that run the settle rows' worst points were 25.75 us
+(settle_ramp_1us, sf, -20 C, 1.62 V), 32.71 us (settle_ramp_1ms, the same point), 30.26 us and 40.66 us (the `_rc`
+rows, sf_rc_high, -20 C, 1.62 V), and psrr_1khz 53.06 dB.
 
 Before VBIASL moved, in the `.ci/run` of 43b6238 (the 9.6 pF filter, VBIASL at 405 mV), the worst points were:
 psrr_1khz 49.03 dB at sf, -20 C, 1.62 V (missed), noise 275.22 uVrms, settle_ramp_1ms_rc 37.71 us, settle_ramp_1ms
@@ -595,6 +665,8 @@ rails.
 | ptat_step | ptat_step_na, the step at IPTAT; ptat_undershoot_pct, how far IPTAT swings past its new value, in % of the step | no row (DR11): every corner at 27 C, 1.8 V | 20 nA into vy at 10 us, to 30 us; fails with 0 nA and 1e3 % |
 | startup_1us | settle_us (Settling); vref_final_mv | settle_ramp_1us: the full grid; settle_ramp_1us_rc: ss_rc_high and sf_rc_high at -20 / 27 C, 1.62 V | VDD ramped from 0 V in 1 us, every node from 0 V (uic); a bench switch ties VBIASU and VBIASL to VDD until the ramp ends, so the block's own start-up must leave the zero-current state; .tran to 200 us past the ramp on the step grid |
 | startup_1ms | as startup_1us | settle_ramp_1ms, settle_ramp_1ms_rc: the points of the 1 us rows | as startup_1us with a 1 ms ramp |
+| restart_1us | settle_us (Settling, from the return's end); overshoot_pct and cold_overshoot_pct, VREF's peak over its final value after the return and in the first start; vref_before_mv, vref_final_mv; vbu_min_v, vref_return_v, su_return_v | restart_1us, restart_1us_rc (the project's rows): -20 C, 1.62 V, toff 5 and 20 us, the five corners and ss_rc_high, sf_rc_high; make restart: every point | VDD up in 1 us from 0 V (uic) with nothing held, down in 1 us at 100 us, off for toff, back in 1 us; the step grid after the return; 200 us unless VREF before the fall lies within 0.1 % of the final value |
+| restart_1ms | as restart_1us | restart_1ms, restart_1ms_rc: toff 5 us at the points of the 1 us rows | as restart_1us with the supply back in 1 ms |
 | headroom | the columns of Headroom, vref_mv, wild | no row | the walk's point; no failing value |
 | mismatch | vref_mv; vos_uv = V(va) - V(vb); vos_part_pct; mirror_part_pct | no row: schematic, tt, 40 samples | the walk's point, a sample (Mismatch) |
 | mismatch_split | as mismatch | no row: extracted, tt, 40 samples | a command bench (Mismatch) |
@@ -682,6 +754,17 @@ run folder's files, in seconds of wall time a run (about its core time, one thre
 | model | 3 | 11 | 13 | 30 | 10, 12 |
 | startup_1us | 49 | 17 | 26 | 829 | 20, 25, 985 |
 | startup_1ms | 49 | 18 | 26 | 924 | 23, 29, 1,154 |
+
+The restart benches, inside `signoff run signoff/bandgap.toml` on the tree of 20afbda (2026-12-27, eight at a time):
+
+| bench | runs | median | worst | sum |
+|---|---|---|---|---|
+| restart_1us | 14 | 45 | 48 | 626 |
+| restart_1ms | 7 | 51 | 57 | 358 |
+
+Each runs about 300 us (restart_1us) or 1.3 ms (restart_1ms) of transient with the first start in it. In the same run
+the other benches took longer than in the table above (medians: dc 4.0, temp 27, line 89, noise 33, ac 15,
+startup_1us 28 and startup_1ms 32 s), and the spec took 1,171 s, the faults 584 s.
 
 A walk to -20 or 85 C costs 10 or 12 solves of about half a second each (the reset and the nodesets), so the
 benches at one point (dc, noise, ac, loop) grow, and temp and line, whose fresh solves fell into gmin stepping, get
