@@ -115,12 +115,12 @@ picture:
 
 # The bandgap's datasheet, doc/datasheet/bandgap.md (generated; python -m pigment_ring datasheet): the layout picture,
 # the iptat bench on the extracted block at every corner and VDD (it has no row), then the page from the sign-off run
-# in build/signoff/bandgap, its curves and make mc's samples (the page says when make mc was not run), and a copy of
-# the run's tables in doc/datasheet/run/, committed with the page. Needs make views and the sign-off run first.
+# in build/signoff/bandgap, its curves, make mc's samples and make restart's runs (the page says when either was not
+# run), and a copy of the run's tables in doc/datasheet/run/, committed with the page. Needs make views and the sign-off run first.
 datasheet:
 	mkdir -p doc/datasheet
 	$(PYTHON) -m pigment_ring picture bandgap --width 1000 --out doc/datasheet/bandgap_layout.png
 	$(SIGNOFF) sim signoff/bandgap.toml iptat --corner tt,ss,ff,sf,fs --samples 0 --at vdd=1.62,1.8,1.98 --out build/datasheet -j $(JOBS)
-	$(PYTHON) -m pigment_ring datasheet --mc build/mc/spec/dc --iptat build/datasheet/spec/iptat
+	$(PYTHON) -m pigment_ring datasheet --mc build/mc/spec/dc --iptat build/datasheet/spec/iptat --restart build/restart
 	mkdir -p doc/datasheet/run
 	cp build/signoff/bandgap/spec/values.csv build/signoff/bandgap/spec/table.md doc/datasheet/run/

@@ -103,12 +103,20 @@ over it into the amplifier's shelf, and both DRC decks found metal3 spacing erro
 
 ### With the amplifier's offset forced
 
-`PYTHONPATH=. python3 benches/bandgap/startup_offset.py 8` puts +5 mV and -5 mV in series with the pair's Vb input
-of the schematic and runs startup_1ms at every corner, -20 / 27 / 85 C and 1.62 / 1.8 / 1.98 V: 90 runs (C2, DR3,
-R4). +5 mV means the pair sees Vb + 5 mV, so the loop holds Va 5 mV above Vb. The script writes one folder a run
-under build/startup_offset and exits 1 when a run did not start (settle_us of 200 us, or no figure).
+`PYTHONPATH=. python3 benches/bandgap/startup_offset.py 8 BENCH` puts +5 mV and -5 mV in series with the pair's Vb
+input of the schematic and runs BENCH (startup_1ms unless named; startup_1us, restart_1us with toff 5 us, or
+restart_1ms) at every corner, -20 / 27 / 85 C and 1.62 / 1.8 / 1.98 V: 90 runs (C2, DR3, R4). +5 mV means the pair
+sees Vb + 5 mV, so the loop holds Va 5 mV above Vb. The script writes one folder a run under
+build/startup_offset/BENCH and exits 1 when a run did not start (settle_us of 200 us, or no figure).
 
-On the design of 5e44dc9 (12-unit filter, R4 of 66 segments, the step grid; signoff's models, 2026-12-26, 4 at
+With the kick (the design of 20afbda, signoff's models, 2026-12-27, 8 at a time) all 90 runs of each bench started:
+
+| bench | wall | longest settle, +5 mV | longest settle, -5 mV | final Vref, +5 / -5 mV |
+|---|---|---|---|---|
+| startup_1ms | 10.2 min | 22.38 us (fs, 85 C, 1.98 V) | 21.63 us (fs, 85 C, 1.98 V) | 704.2 to 707.5 / 770.9 to 774.3 mV |
+| restart_1us | 9.1 min | 24.25 us (ss, -20 C, 1.62 V) | 24.77 us (ss, -20 C, 1.62 V) | the same |
+
+Before the kick, on the design of 5e44dc9 (12-unit filter, R4 of 66 segments, the step grid; signoff's models, 2026-12-26, 4 at
 once beside other runs, 824 s wall, 52.3 core-minutes) all 90 started. The longest settle was 27.35 us (sf, -20 C,
 1.62 V, -5 mV), 26.59 us with +5 mV. The final Vref was 704.2 to 707.5 mV with +5 mV and 770.9 to 774.3 mV with -5
 mV, 6.11 times 5 mV either way. At c6a1c16 (20-unit filter) all 90 had started too.
@@ -164,6 +172,22 @@ slowest restart point and puts VREF up to about 1.0 V for a few microseconds at 
 row bounds that overshoot; the datasheet states it. At ss_rc_high, -20 C, 1.62 V the settle time hardly depends on
 the time off (6/20 um by hand): 26.5, 26.6, 27.1, 28.2, 29.1, 29.3, 29.3 and 29.0 us for toff 0, 1, 2, 5, 10, 20, 50
 and 200 us, and the 1 ms return settles before its ramp ends.
+
+`make restart` on the design of 20afbda (2026-12-27, signoff's extraction and models, eight at a time, 20 minutes
+wall) ran restart_1us at every corner, -20 / 27 / 85 C, 1.62 / 1.8 / 1.98 V and toff 5 and 20 us (90 runs),
+restart_1ms with toff 5 us at the same 45 points, and both with passives high at every process corner, -20 and 27 C,
+1.62 V, toff 5 us (20 runs). Every run started and met 50 us:
+
+| bench | runs | settle, greatest | overshoot after the return, greatest | overshoot in the first start, greatest |
+|---|---|---|---|---|
+| restart_1us | 90 | 23.89 us (ss, -20 C, 1.62 V, toff 20 us) | 28.4 % (fs, 85 C, 1.98 V, toff 20 us) | 40.7 % (fs, 85 C, 1.98 V) |
+| restart_1ms | 45 | 0 us at every point | 0.07 % (sf, 1.62 V) | 40.7 % (fs, 85 C, 1.98 V) |
+| restart_1us, passives high | 10 | 27.42 us (ss_rc_high, -20 C) | | |
+| restart_1ms, passives high | 10 | 0 us at every point | | |
+
+The settle time is greatest cold and at 1.62 V, at ss and sf, where the project's rows sit; the overshoot is greatest
+hot and at 1.98 V, at fs and ff, where the settle time is under 20 us. The 1 ms return brings the block up during its
+ramp, so VREF is inside its band when the ramp ends.
 
 The kick also speeds the held starts of the settle rows, whose start node it lifts during the ramp:
 settle_ramp_1ms_rc's worst point went from 40.66 us (sf_rc_high, -20 C) to 29.44 us (sf_rc_high, 27 C) (Figures on
