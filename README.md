@@ -73,12 +73,14 @@ the supply), its MIM filter, its PTAT current output IPTAT and a compensation ca
 child a subcell placed by the module's floorplan, the MOS children inside four shared guard rings, the nets
 routed on metal3 and metal4 over the children, the filter MIM over the folded resistor string; `make picture`
 draws its PNG. `signoff run signoff/bandgap.toml` passes its drc (Magic and KLayout), lvs, LEF and pex
-(parasitics rc, 8,972 wiring resistors) and simulates every row on the extracted netlist: every binding row is
-met at every point but noise, which is out of reach by analysis. Its spec check judges every row: it prints the
+(parasitics rc, 8,929 wiring resistors) and simulates every row on the extracted netlist: every binding row is
+met at every point but noise, which is out of reach by analysis, and so are the project's restart rows, the block
+started again after a short power-off (doc/bandgap.md, Restart). Its spec check judges every row: it prints the
 noise row as unmet and recorded as out of reach, with its three records in `doc/noise/`: `current-split.md`,
 `largest-capacitor.md` and `device-sizing.md`. The noise row, the stretch rows that miss
-(mismatch_sigma, 1.47 % at 40 samples, and the area, 43,136 um2 against 30,000, each with three recorded attempts
-in doc/stretch/; the signoff run of commit 0e39c34, 2026-12-26), and those `tool:` rows stand in `signoff/pending`; psrr_1khz is met since VBIASL moved to 360 mV. Its datasheet is `doc/datasheet/bandgap.md`; its hand-over views,
+(mismatch_sigma, 1.318 % at 40 samples, and the area, 43,136 um2 against 30,000, each with three recorded attempts
+in doc/stretch/; the signoff run of the tree of 20afbda, 2026-12-27), and those `tool:` rows stand in
+`signoff/pending`; psrr_1khz is met since VBIASL moved to 360 mV. Its datasheet is `doc/datasheet/bandgap.md`; its hand-over views,
 the xschem symbol `views/bandgap.sym`, the LEF `views/bandgap.lef` and the Verilog-A model `views/bandgap.va`, are
 in `doc/views.md`. Figures and the runs that made them:
 `doc/bandgap.md`, `doc/mirror_pmos_cc.md`, `doc/pair_nmos.md`, `doc/pnp_array.md`, `doc/res_string.md`,
