@@ -425,10 +425,11 @@ count, R1's). Both runs at -j 3 on the 8-core machine, 2026-12-26:
 | R4 68 (tree of df60e54) | 764.14 | 764.715 | 10.313 | 1.349 % | 461 of 500 (92.2 %) | 733.05, 799.25 | 758 s wall, 28.5 core-minutes |
 | R4 66 (tree of ac8d228) | 741.77 | 741.561 | 10.127 | 1.366 % | 490 of 500 (98.0 %) | 692.53, 789.94 | 659 s wall, 30.1 core-minutes |
 | VBIASL at 360 mV, the 10.6 pF filter, the design (clean clone of 0e39c34, at -j 8) | 741.77 | 741.652 | 9.851 | 1.328 % | 496 of 500 (99.2 %) | 714.49, 770.40 | 201 s wall, 21.4 core-minutes |
+| the kick, the design (tree of db0278f, the design of 20afbda, at -j 8, 2026-12-27) | 741.77 | 741.277 | 10.309 | 1.391 % | 498 of 500 (99.6 %) | 714.67, 772.41 | 6.0 minutes wall with make views and the extraction |
 
 The mismatch_sigma row's 40 samples draw each device's mismatch in the netlist's device order, which R4's two fewer
 segments changed: 1.274 % at R4 68 (`.ci/run` of d7e1672) and today's figure are two draws of what the 500 samples
-put at 1.35 to 1.37 %.
+put at 1.35 to 1.37 %. The kick adds a device, so it draws other samples again (1.318 % at 40, 1.391 % at 500).
 
 ## Layout
 
