@@ -9,8 +9,9 @@ behind each row, with the runs that back today's figures. Its code is `pigment_r
 `pigment_ring/templates/bandgap.spice.j2`, its parameters `designs/bandgap.toml`, its sign-off
 `signoff/bandgap.toml`, its benches `benches/bandgap/`.
 
-On the extracted netlist every binding row is met at every point but noise, which is out of reach (Noise). The
-stretch rows area, mismatch_sigma and psrr_1khz are missed (Figures on the extracted netlist).
+On the extracted netlist every binding row is met at every point but noise, which is out of reach (Noise), and so
+are the project's restart rows, the block started again after a short power-off (Restart). The stretch rows area and
+mismatch_sigma are missed (Figures on the extracted netlist).
 
 ## Circuit
 
@@ -125,7 +126,10 @@ mV, 6.11 times 5 mV either way. At c6a1c16 (20-unit filter) all 90 had started t
 
 A supply that is switched off and back on is a start from zero current too, but not from the state the settle
 rows hold. The restart benches (Benches) start the block, let it settle, drop the supply to 0 V in 1 us, hold it
-off for toff and bring it back in 1 us (restart_1us) or 1 ms (restart_1ms), with nothing held.
+off for toff and bring it back in 1 us (restart_1us) or 1 ms (restart_1ms), with nothing held. The settle rows'
+benches hold VBIASL at VDD through the ramp, and VBIASL is the tap of R4, so the hold charges the filter towards VDD
+through R4A (VREF reaches about 1.6 V by the end of a 1 ms ramp to 1.62 V, as the datasheet's start-up curve shows).
+Those rows time a fall onto Vref from above; the restart benches time a rise from whatever a power-off leaves.
 
 Without the kick the block was late, on the extracted netlist of 265857b (a first form of the restart benches with
 the same supply and figure, signoff's models, 2026-12-27):
@@ -832,8 +836,11 @@ Earlier measurements, whose layouts and decks are gone:
 
 ## Open
 
-In signoff/pending: the noise row, out of reach (Noise and doc/noise/), and the stretch rows mismatch_sigma,
-psrr_1khz and area.
+In signoff/pending: the noise row, out of reach (Noise and doc/noise/), and the stretch rows mismatch_sigma and area.
+
+No row bounds Vref's overshoot at a start, up to 40.7 % in the first start at fs, 85 C, 1.98 V (Restart). Not run
+with the kick: a supply that dips without reaching 0 V, and a fall slower than 1 us (before the kick a 1 ms fall
+gave 36.4 us at ss, -20 C, 1.62 V on the extracted block, against 145.5 us for a 1 us fall).
 
 Not run: IPTAT on the kit's sky130.lib.spice. The schematic figures of PTAT output IPTAT, Sizing, Noise, Headroom
 and Mismatch (its schematic column) predate comp, the 12-unit filter and R4 of 66 segments and were not rerun on
