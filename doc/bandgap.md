@@ -193,6 +193,10 @@ The settle time is greatest cold and at 1.62 V, at ss and sf, where the project'
 hot and at 1.98 V, at fs and ff, where the settle time is under 20 us. The 1 ms return brings the block up during its
 ramp, so VREF is inside its band when the ramp ends.
 
+At ss, -20 C, 1.62 V, toff 5 us, with restart_1us's supply changed by hand in the deck on make restart's extraction,
+a dip to 0.3, 0.5 or 0.9 V instead of 0 V settles in 22.4, 18.0 and 16.9 us, and a fall in 1 ms instead of 1 us in
+17.9 us. No other point of these was run.
+
 The kick also speeds the held starts of the settle rows, whose start node it lifts during the ramp:
 settle_ramp_1ms_rc's worst point went from 40.66 us (sf_rc_high, -20 C) to 29.44 us (sf_rc_high, 27 C) (Figures on
 the extracted netlist).
@@ -838,9 +842,8 @@ Earlier measurements, whose layouts and decks are gone:
 
 In signoff/pending: the noise row, out of reach (Noise and doc/noise/), and the stretch rows mismatch_sigma and area.
 
-No row bounds Vref's overshoot at a start, up to 40.7 % in the first start at fs, 85 C, 1.98 V (Restart). Not run
-with the kick: a supply that dips without reaching 0 V, and a fall slower than 1 us (before the kick a 1 ms fall
-gave 36.4 us at ss, -20 C, 1.62 V on the extracted block, against 145.5 us for a 1 us fall).
+No row bounds Vref's overshoot at a start, up to 40.7 % in the first start at fs, 85 C, 1.98 V (Restart). A
+supply that dips without reaching 0 V, and a slower fall, were run at one point only (Restart).
 
 Not run: IPTAT on the kit's sky130.lib.spice. The schematic figures of PTAT output IPTAT, Sizing, Noise, Headroom
 and Mismatch (its schematic column) predate comp, the 12-unit filter and R4 of 66 segments and were not rerun on
