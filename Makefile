@@ -36,13 +36,13 @@ signoff:
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending
 
-# The README's test command, and what .ci/run calls; the tests run on JOBS workers (pytest-xdist).
+# The README's test command, and what .ci/run calls; the tests run on JOBS workers (pytest-xdist). tc-kit-lib runs
+# beside the sign-off runs, each target's output printed whole when it ends.
 test:
 	$(PYTHON) -m pytest -q -n $(JOBS)
 	$(MAKE) views
 	$(MAKE) check-geometry
-	$(MAKE) signoff
-	$(MAKE) tc-kit-lib
+	$(MAKE) -j 2 --output-sync=target signoff tc-kit-lib
 	$(MAKE) pending
 
 # The bandgap's k and N sizing (pigment_ring/sizing.py): prints hand and simulated Vref and box TC on both model

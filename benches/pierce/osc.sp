@@ -1,6 +1,6 @@
 * Pierce osc bench: the oscillator from its operating point, the motional current preset for 0.3 Vpp, then 1 mVpp
 .include $ROOT/benches/pierce/crystal.sp
-.options reltol=1e-3 vntol=1e-7 abstol=1e-13
+.options klu reltol=1e-3 vntol=1e-7 abstol=1e-13
 
 VDD vdd 0 dc {vdd}
 XDUT vdd 0 xin xout ibias pierce

@@ -1,6 +1,6 @@
 * Pierce startup bench: a 1 us VDD ramp from zero, the motional current preset for 10 uVpp at XOUT
 .include $ROOT/benches/pierce/crystal.sp
-.options reltol=1e-3 vntol=1e-7 abstol=1e-13
+.options klu reltol=1e-3 vntol=1e-7 abstol=1e-13
 
 VDD vdd 0 pwl(0 0 1u {vdd})
 XDUT vdd 0 xin xout ibias pierce

@@ -189,8 +189,10 @@ restart_1ms with toff 5 us at the same 45 points, and both with passives high at
 | restart_1us, passives high | 10 | 27.42 us (ss_rc_high, -20 C) | | |
 | restart_1ms, passives high | 10 | 0 us at every point | | |
 
-The settle time is greatest cold and at 1.62 V, at ss and sf, where the project's rows sit; the overshoot is greatest
-hot and at 1.98 V, at fs and ff, where the settle time is under 20 us. The 1 ms return brings the block up during its
+The settle time is greatest cold and at 1.62 V, at ss and sf, and after 20 us off rather than 5 at every such point
+(ss: 23.89 against 23.38 us; ss_rc_high in the signoff run: 28.67 against 27.42 us), so the project's rows sit there;
+the signoff run of 20afbda above also held restart_1us at toff 5 us and restart_1ms at every corner. The overshoot is
+greatest hot and at 1.98 V, at fs and ff, where the settle time is under 20 us. The 1 ms return brings the block up during its
 ramp, so VREF is inside its band when the ramp ends.
 
 At ss, -20 C, 1.62 V, toff 5 us, with restart_1us's supply changed by hand in the deck on make restart's extraction,
@@ -698,8 +700,8 @@ rails.
 | ptat_step | ptat_step_na, the step at IPTAT; ptat_undershoot_pct, how far IPTAT swings past its new value, in % of the step | no row (DR11): every corner at 27 C, 1.8 V | 20 nA into vy at 10 us, to 30 us; fails with 0 nA and 1e3 % |
 | startup_1us | settle_us (Settling); vref_final_mv | settle_ramp_1us: the full grid; settle_ramp_1us_rc: ss_rc_high and sf_rc_high at -20 / 27 C, 1.62 V | VDD ramped from 0 V in 1 us, every node from 0 V (uic); a bench switch ties VBIASU and VBIASL to VDD until the ramp ends, so the block's own start-up must leave the zero-current state; .tran to 200 us past the ramp on the step grid |
 | startup_1ms | as startup_1us | settle_ramp_1ms, settle_ramp_1ms_rc: the points of the 1 us rows | as startup_1us with a 1 ms ramp |
-| restart_1us | settle_us (Settling, from the return's end); overshoot_pct and cold_overshoot_pct, VREF's peak over its final value after the return and in the first start; vref_before_mv, vref_final_mv; vbu_min_v, vref_return_v, su_return_v | restart_1us, restart_1us_rc (the project's rows): -20 C, 1.62 V, toff 5 and 20 us, the five corners and ss_rc_high, sf_rc_high; make restart: every point | VDD up in 1 us from 0 V (uic) with nothing held, down in 1 us at 100 us, off for toff, back in 1 us; the step grid after the return; 200 us unless VREF before the fall lies within 0.1 % of the final value |
-| restart_1ms | as restart_1us | restart_1ms, restart_1ms_rc: toff 5 us at the points of the 1 us rows | as restart_1us with the supply back in 1 ms |
+| restart_1us | settle_us (Settling, from the return's end); overshoot_pct and cold_overshoot_pct, VREF's peak over its final value after the return and in the first start; vref_before_mv, vref_final_mv; vbu_min_v, vref_return_v, su_return_v | the project's rows at -20 C, 1.62 V: restart_1us at the five corners, toff 20 us; restart_1us_rc at ss_rc_high and sf_rc_high, toff 5 and 20 us; make restart: every point | VDD up in 1 us from 0 V (uic) with nothing held, down in 1 us at 100 us, off for toff, back in 1 us; the step grid after the return; 200 us unless VREF before the fall lies within 0.1 % of the final value |
+| restart_1ms | as restart_1us | the project's rows at -20 C, 1.62 V, toff 5 us: restart_1ms at ss and sf, restart_1ms_rc at ss_rc_high and sf_rc_high; make restart: every point | as restart_1us with the supply back in 1 ms |
 | headroom | the columns of Headroom, vref_mv, wild | no row | the walk's point; no failing value |
 | mismatch | vref_mv; vos_uv = V(va) - V(vb); vos_part_pct; mirror_part_pct | no row: schematic, tt, 40 samples | the walk's point, a sample (Mismatch) |
 | mismatch_split | as mismatch | no row: extracted, tt, 40 samples | a command bench (Mismatch) |

@@ -217,6 +217,12 @@ The Pierce's benches cost about 70 (osc) + 35 (the fault) + 145 (start-up, 5.25 
 six times the budget; `make signoff` runs the Pierce beside the niced bandgap so that the start-up runs set the
 wall time.
 
+The osc and startup decks solve with KLU, as pn does. On the extracted cell of the `.ci/run` of 71ac765 (2026-12-27,
+the machine otherwise idle, one run at a time against the same deck without KLU) osc at ff, -20 C, 1.62 V took 132
+against 197 s, and the first 0.4 ms of startup at tt 86 against 130 s. first_pp and last_pp of the osc run, and
+V(XOUT)'s swing and mean over 0.35 to 0.4 ms of the startup run, read the same to 7 digits. That machine ran these
+decks about 1.3 times slower than the runs above.
+
 ## Figures on the schematic
 
 Before the layout, `signoff run signoff/pierce.toml` on the tree of commit 5ca772d (2026-12-26, 8 cores) judged the
