@@ -223,6 +223,11 @@ against 197 s, and the first 0.4 ms of startup at tt 86 against 130 s. first_pp 
 V(XOUT)'s swing and mean over 0.35 to 0.4 ms of the startup run, read the same to 7 digits. That machine ran these
 decks about 1.3 times slower than the runs above.
 
+In the `.ci/run` of 7860a7f (2026-12-27, with KLU, beside the bandgap and the primitives) an osc point took 165 s
+(median of 30), a startup run 27.0 to 27.8 minutes, pn 1,174 s and the fault 351 s, and the Pierce's rows read as
+before KLU: oscillates 0.481 V, margin 8.686 x, start-up 3.301 ms, phase noise -85.38 dBc/Hz. Without KLU, in the
+`.ci/run` of 71ac765 on the same machine, an osc point took 251 s and a startup run about 32 minutes.
+
 ## Figures on the schematic
 
 Before the layout, `signoff run signoff/pierce.toml` on the tree of commit 5ca772d (2026-12-26, 8 cores) judged the
