@@ -797,11 +797,11 @@ The restart benches, inside `signoff run signoff/bandgap.toml` on the tree of 20
 | restart_1us | 14 | 45 | 48 | 626 |
 | restart_1ms | 7 | 51 | 57 | 358 |
 
-Each runs about 300 us (restart_1us) or 1.3 ms (restart_1ms) of transient with the first start in it. In the
-`.ci/run` of 7860a7f (2026-12-27, niced beside the Pierce) restart_1us took 48.6 s (median of 9 runs with the
-kick's fault's 4) and restart_1ms 55.9 s (median of 4). In the same run
+Each runs about 300 us (restart_1us) or 1.3 ms (restart_1ms) of transient with the first start in it. In that run
 the other benches took longer than in the table above (medians: dc 4.0, temp 27, line 89, noise 33, ac 15,
-startup_1us 28 and startup_1ms 32 s), and the spec took 1,171 s, the faults 584 s.
+startup_1us 28 and startup_1ms 32 s), and the spec took 1,171 s, the faults 584 s. In the `.ci/run` of 7860a7f
+(2026-12-27, niced beside the Pierce) restart_1us took 48.6 s (median of its 9 runs) and restart_1ms 55.9 s (median
+of 4).
 
 A walk to -20 or 85 C costs 10 or 12 solves of about half a second each (the reset and the nodesets), so the
 benches at one point (dc, noise, ac, loop) grow, and temp and line, whose fresh solves fell into gmin stepping, get
