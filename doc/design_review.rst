@@ -403,6 +403,12 @@ Findings
        nodesets mended (9e84a6e) both runs met every binding row with no second solution in any of their 225
        runs, on extractions 8,382 netlist lines apart.
      - Covered.
+   * - M1
+     - Statements on IPTAT's TC, the model's accuracy and the Pierce's bias held only on signoff's models.
+     - process
+     - Documents name the model set.
+     - Runs on sky130.lib.spice (doc/bandgap.md, doc/views.md).
+     - Covered.
 
 Measured times (DR7)
 --------------------

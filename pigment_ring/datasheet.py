@@ -34,6 +34,11 @@ IPTAT_FIGURES = (("iptat_ua", "IPTAT at 27 C", "uA"),
 RESTART_BENCHES = (("restart_1us", "back in 1 us"), ("restart_1ms", "back in 1 ms"))
 RESTART_FIGURES = ("settle_us", "overshoot_pct", "cold_overshoot_pct")
 VIEWS = ("views/bandgap.sym", "views/bandgap.lef", "views/bandgap.va")
+MODELS_ROW = ("| models | every simulated figure here is on signoff's libs.tech/combined models, which give res_xhigh_po "
+              "no temperature coefficient; tc_box is also held on the kit's sky130.lib.spice by `make tc-kit-lib` |")
+IPTAT_MODELS = ("These figures are on signoff's models, where res_xhigh_po has no temperature coefficient. On the kit's "
+                "sky130.lib.spice R5 falls with temperature, so IPTAT rises faster than PTAT (doc/bandgap.md, PTAT "
+                "output IPTAT, gives its figures).")
 COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
 STATUS = re.compile(r"(not measured|met|missed)( on the schematic)?( \(stretch\))?")
 
@@ -376,7 +381,7 @@ def conditions(data: dict, limits: Path) -> list[str]:
             f"| temperature | {min(temp):g} to {max(temp):g} C |",
             f"| process | {', '.join(process)} |",
             "| passives | typical" + (f"; the rows ending in _rc cross them with the process ({rc})" if rc else "")
-            + " |", ""]
+            + " |", MODELS_ROW, ""]
 
 
 def characteristics(judged: list[Judged], values: Path, table: Path, root: Path, out: Path) -> list[str]:
@@ -403,7 +408,8 @@ def iptat(judged: list[Judged], run: Path, folder: Path | None = None) -> list[s
     lines = ["## IPTAT", ""]
     rows = [j.spec.name for j in judged if j.spec.figure.startswith("iptat.") and j.figures]
     if rows:
-        return lines + [f"IPTAT's figures are the rows {', '.join(rows)} of Electrical characteristics.", ""]
+        return lines + [f"IPTAT's figures are the rows {', '.join(rows)} of Electrical characteristics.", "",
+                        IPTAT_MODELS, ""]
     folder = folder or run / "spec" / "iptat"
     if not folder.is_dir():
         return lines + [f"The run holds no IPTAT figures: the iptat bench has no row, and {folder} does not exist. "
@@ -431,7 +437,7 @@ def iptat(judged: list[Judged], run: Path, folder: Path | None = None) -> list[s
     for name, what, unit in IPTAT_FIGURES:
         low, typ, high = cells(figures[name], None, None)
         lines.append(f"| {what} | {low} | {typ} | {high} | {unit} |")
-    return lines + [""]
+    return lines + ["", IPTAT_MODELS, ""]
 
 
 def worst(figures: list[Row]) -> str:
@@ -515,7 +521,10 @@ def views(root: Path) -> list[str]:
             "  build/gds/bandgap.gds from `make views`; signoff checks that it matches the layout.",
             "- `views/bandgap.va`, the Verilog-A model (`make veriloga`): `make views` compiles it to "
             "build/osdi/bandgap.osdi.\n  In ngspice, `pre_osdi build/osdi/bandgap.osdi`, `.model bgmodel bandgap`, "
-            "`N1 VDD VSS VREF IPTAT VBIASU VBIASL bgmodel`; the model_ rows give how closely it follows the block.",
+            "`N1 VDD VSS VREF IPTAT VBIASU VBIASL bgmodel`.\n  It follows the block as signoff's models simulate it, "
+            "and the model_ rows compare the two on those models.\n  Against the block on the kit's sky130.lib.spice "
+            "its IPTAT and supply current over temperature\n  do not follow it within those rows: the block's rise "
+            "faster.",
             "", "doc/views.md tells each in full.", ""]
 
 

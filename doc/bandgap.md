@@ -227,10 +227,26 @@ ptat_step --schematic` on the tree after 68081fa:
 | sf | 0.4279 | 0.3616 | 0.5107 | 3318.1 | -0.43 | 19.82 | 12.6 |
 | fs | 0.4274 | 0.3613 | 0.5093 | 3298.9 | -0.93 | 19.78 | 12.0 |
 
-An ideal PTAT current gives 3332 ppm/C and 0 %. signoff's models give res_xhigh_po no temperature coefficient
-(own:res-xhigh-po-tc), so these show the VT part only; on sky130.lib.spice the string falls about 14 % from -20 to
-85 C and IPTAT would rise that much more (not run). After a 20 nA step into vy the output settles 12 to 13 % past
-its new value once, then stays. The hand check (tests/test_bandgap_iptat_psrr.py, tree of 4cc3f94): R2 on a replica
+An ideal PTAT current gives 3332 ppm/C and 0 %. iptat.sp on the schematic of 2e0c610 (2026-12-27) gives the same
+figures to 0.1 ppm/C. signoff's models give res_xhigh_po no temperature coefficient (own:res-xhigh-po-tc), so these
+show the VT part only. After a 20 nA step into vy the output settles 12 to 13 % past its new value once, then stays.
+
+On the kit's sky130.lib.spice IPTAT is not PTAT: the string, R5 with it, falls about 14 % from -20 to 85 C, so
+IPTAT rises about 42 % faster than PTAT. iptat.sp on the schematic of 2e0c610 through pigment_ring/sizing.py's
+block check (the path make tc-kit-lib takes), 2026-12-27, VDD 1.8 V:
+
+| corner | IPTAT at 27 C (uA) | at -20 C | at 85 C | iptat_tc_ppm (ppm/C) | iptat_ptat_err_pct (%) |
+|---|---|---|---|---|---|
+| tt | 0.4303 | 0.3393 | 0.5529 | 4726.8 | 42.12 |
+| ss | 0.4301 | 0.3391 | 0.5527 | 4729.5 | 42.21 |
+| ff | 0.4301 | 0.3391 | 0.5525 | 4724.3 | 42.06 |
+| sf | 0.4310 | 0.3399 | 0.5537 | 4725.5 | 42.07 |
+| fs | 0.4295 | 0.3386 | 0.5513 | 4715.1 | 41.84 |
+
+At 1.62 and 1.98 V the coefficient lies within 1.4 ppm/C of these, 4714.0 to 4730.1 ppm/C over the 15 points. On
+the extracted netlist of 2e0c610 at tt, 1.8 V (the model bench's runs of doc/views.md, On the kit's models) IPTAT is
+0.3363, 0.4261 and 0.5469 uA at -20, 27 and 85 C, 4709.2 ppm/C, against 0.3581, 0.4236 and 0.5054 uA on signoff's
+models. The hand check (tests/test_bandgap_iptat_psrr.py, tree of 4cc3f94): R2 on a replica
 of the string is 134.10 kOhm at tt, 27 C, so c I1 = 0.4249 uA against 0.4278 uA simulated (+0.7 %; the test allows 5
 %).
 
@@ -849,7 +865,8 @@ In signoff/pending: the noise row, out of reach (Noise and doc/noise/), and the 
 No row bounds Vref's overshoot at a start, up to 40.7 % in the first start at fs, 85 C, 1.98 V (Restart). A
 supply that dips without reaching 0 V, and a slower fall, were run at one point only (Restart).
 
-Not run: IPTAT on the kit's sky130.lib.spice. The schematic figures of PTAT output IPTAT, Sizing, Noise, Headroom
-and Mismatch (its schematic column) predate comp, the 12-unit filter and R4 of 66 segments and were not rerun on
-today's design, but for the offset runs (Start-up) and make tc-kit-lib's pass (Sizing). The line, temp, noise and
-loop benches stay over their per-run budgets (Bench times).
+IPTAT on the kit's sky130.lib.spice is not PTAT: it rises about 42 % faster (PTAT output IPTAT), and no row bounds
+its temperature coefficient. The schematic figures of ptat_step (PTAT output IPTAT), Sizing, Noise, Headroom and
+Mismatch (its schematic column) predate comp, the 12-unit filter and R4 of 66 segments and were not rerun on today's
+design, but for the offset runs (Start-up) and make tc-kit-lib's pass (Sizing). The line, temp, noise and loop
+benches stay over their per-run budgets (Bench times).

@@ -37,7 +37,7 @@ Every bench includes `benches/pierce/crystal.sp`, which holds the crystal once:
 | VSS | ground and substrate |
 | XIN | the gm stage's gates; the crystal's first terminal |
 | XOUT | the gm stage's drains and the source's output; the crystal's second terminal |
-| IBIAS | sinks the bias current, 0.43 uA at 27 C from the bandgap's IPTAT, into a diode-connected NMOS near 0.63 V |
+| IBIAS | sinks the bias current, 0.43 uA at 27 C from the bandgap's IPTAT, into a diode-connected NMOS near 0.63 V; the benches' PTAT source matches IPTAT on signoff's models only (Bias in the benches) |
 
 ## Characteristics
 
@@ -132,7 +132,10 @@ plus the bias branches' 10 IPTAT. gm moves 8 % over the rows' points while the c
 The benches feed IBIAS from `benches/pierce/ptat.inc`: a PTAT current source, 0.4278 uA x T / 300.15 K, from a
 supply of its own, so the VDD source carries the amplifier's current alone. Its value is the bandgap's IPTAT at tt,
 27 C from the iptat bench (doc/bandgap.md, PTAT output IPTAT), where the five corners lie within 0.1 % of it and the
-slope within 1 % of PTAT.
+slope within 1 % of PTAT on signoff's libs.tech/combined models only, which give res_xhigh_po no temperature
+coefficient. On the kit's sky130.lib.spice the bandgap's IPTAT is lower when cold and higher when hot than this
+source: on the extracted bandgap of 2e0c610 at tt, 1.8 V, 6.8 % below it at -20 C and 7.1 % above it at 85 C. The
+Pierce's rows were not run on that bias.
 
 The bias chain (tests/test_pierce.py, tt, 1.8 V): the gm stage's current against 56 times the source.
 

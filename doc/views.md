@@ -115,6 +115,9 @@ with the extraction):
 | PSRR at 1 kHz, block (dB) | 58.14 | 57.63 | 56.82 | |
 | PSRR at 1 kHz, model minus block (dB) | 0.42 | 0.03 | 0.74 | 3 (27 C) |
 
+The model follows the block as signoff's libs.tech/combined models simulate it, which give res_xhigh_po no
+temperature coefficient, and the model_ rows compare the two on those models alone (On the kit's models).
+
 The kit's resistor model has no thermal noise; the noise bench adds it with generators of its own (doc/bandgap.md,
 Noise) and gives 1850.4 nV/rtHz at 1 kHz, which the model takes. model.sp runs the block without those
 generators, so its block figure lacks the resistors' share: the 1.5 % at 27 C is that share, not the model's
@@ -126,3 +129,22 @@ ripple coupling give back their densities and PSRR, the worst and typical figure
 the rows, a missing, garbled or short values.csv or run log fails with its field named, and the written model
 compiles with OpenVAF and gives its Vref in ngspice at 27 and 85 C. OpenVAF here reports its version as
 `OpenVAF-reloaded unknown`.
+
+### On the kit's models
+
+On the kit's sky130.lib.spice the string's resistors fall with temperature, and the model's IPTAT and supply current
+over temperature do not follow the block's within the model_ rows: the block's rise faster. Its Vref, too, parts
+from the model's by more than model_vref allows. The nine runs of model.sp at tt, -20, 27 and 85 C, 1.62, 1.8 and
+1.98 V (`signoff sim signoff/bandgap.toml model` on the tree of 2e0c610, 2026-12-27), each deck run again with its
+model lines replaced by `.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt`, at 1.8 V:
+
+| figure | -20 C | 27 C | 85 C | row's limit |
+|---|---|---|---|---|
+| Vref, model minus block (mV) | +1.01 | -0.01 | -1.52 | 0.5 |
+| supply current, block (uA) | 7.068 | 7.779 | 8.509 | |
+| supply current, model against block | +7.31 % | -0.66 % | -7.08 % | 2 % |
+| IPTAT, block (uA) | 0.3363 | 0.4261 | 0.5469 | |
+| IPTAT, model against block | +6.38 % | -0.58 % | -7.67 % | 2 % |
+
+At 1.62 and 1.98 V the distances lie within 0.1 mV and 0.1 % of these. On signoff's models the same nine runs gave
+at most 0.013 mV, 0.48 % and 0.13 %.

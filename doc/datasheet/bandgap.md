@@ -35,6 +35,7 @@ Every row holds over these, unless its conditions name fewer.
 | temperature | -20 to 85 C |
 | process | tt, ss, ff, sf, fs |
 | passives | typical; the rows ending in _rc cross them with the process (resistors high, capacitors high: ss_rc_high, sf_rc_high; resistors low, capacitors low: ff_rc_low, fs_rc_low) |
+| models | every simulated figure here is on signoff's libs.tech/combined models, which give res_xhigh_po no temperature coefficient; tc_box is also held on the kit's sky130.lib.spice by `make tc-kit-lib` |
 
 ## Electrical characteristics
 
@@ -80,6 +81,8 @@ From the iptat bench's 15 points in build/datasheet/spec/iptat (each sweeps -20 
 | IPTAT at 27 C | 0.42315 | 0.42363 | 0.42379 | uA |
 | its temperature coefficient, (I(85 C) - I(-20 C)) / (I(27 C) x 105 C) | 3294.8 | 3311 | 3315.4 | ppm/C |
 
+These figures are on signoff's models, where res_xhigh_po has no temperature coefficient. On the kit's sky130.lib.spice R5 falls with temperature, so IPTAT rises faster than PTAT (doc/bandgap.md, PTAT output IPTAT, gives its figures).
+
 ## Start-up after a power-off
 
 The rows restart_1us and restart_1ms of Electrical characteristics hold the block at their worst points: the supply falls to 0 V in 1 us, stays off for toff and returns. Overshoot is Vref's peak over its final value, in the first start from 0 V with nothing held and after the return; no row bounds it.
@@ -116,7 +119,10 @@ The block is 296.24 x 145.61 um (SIZE of views/bandgap.lef); its area is the row
 - `views/bandgap.lef`, the LEF abstract: read it into your place-and-route tool with the block's GDS,
   build/gds/bandgap.gds from `make views`; signoff checks that it matches the layout.
 - `views/bandgap.va`, the Verilog-A model (`make veriloga`): `make views` compiles it to build/osdi/bandgap.osdi.
-  In ngspice, `pre_osdi build/osdi/bandgap.osdi`, `.model bgmodel bandgap`, `N1 VDD VSS VREF IPTAT VBIASU VBIASL bgmodel`; the model_ rows give how closely it follows the block.
+  In ngspice, `pre_osdi build/osdi/bandgap.osdi`, `.model bgmodel bandgap`, `N1 VDD VSS VREF IPTAT VBIASU VBIASL bgmodel`.
+  It follows the block as signoff's models simulate it, and the model_ rows compare the two on those models.
+  Against the block on the kit's sky130.lib.spice its IPTAT and supply current over temperature
+  do not follow it within those rows: the block's rise faster.
 
 doc/views.md tells each in full.
 
