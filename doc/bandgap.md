@@ -230,6 +230,8 @@ ptat_step --schematic` on the tree after 68081fa:
 An ideal PTAT current gives 3332 ppm/C and 0 %. iptat.sp on the schematic of 2e0c610 (2026-12-27) gives the same
 figures to 0.1 ppm/C. signoff's models give res_xhigh_po no temperature coefficient (own:res-xhigh-po-tc), so these
 show the VT part only. After a 20 nA step into vy the output settles 12 to 13 % past its new value once, then stays.
+The hand check (tests/test_bandgap_iptat_psrr.py, tree of 4cc3f94): R2 on a replica of the string is 134.10 kOhm at
+tt, 27 C, so c I1 = 0.4249 uA against 0.4278 uA simulated (+0.7 %; the test allows 5 %).
 
 On the kit's sky130.lib.spice IPTAT is not PTAT: the string, R5 with it, falls about 14 % from -20 to 85 C, so
 IPTAT rises about 42 % faster than PTAT. iptat.sp on the schematic of 2e0c610 through pigment_ring/sizing.py's
@@ -243,12 +245,10 @@ block check (the path make tc-kit-lib takes), 2026-12-27, VDD 1.8 V:
 | sf | 0.4310 | 0.3399 | 0.5537 | 4725.5 | 42.07 |
 | fs | 0.4295 | 0.3386 | 0.5513 | 4715.1 | 41.84 |
 
-At 1.62 and 1.98 V the coefficient lies within 1.4 ppm/C of these, 4714.0 to 4730.1 ppm/C over the 15 points. On
+At 1.62 and 1.98 V the coefficient lies within 1.5 ppm/C of these, 4714.0 to 4730.1 ppm/C over the 15 points. On
 the extracted netlist of 2e0c610 at tt, 1.8 V (the model bench's runs of doc/views.md, On the kit's models) IPTAT is
 0.3363, 0.4261 and 0.5469 uA at -20, 27 and 85 C, 4709.2 ppm/C, against 0.3581, 0.4236 and 0.5054 uA on signoff's
-models. The hand check (tests/test_bandgap_iptat_psrr.py, tree of 4cc3f94): R2 on a replica
-of the string is 134.10 kOhm at tt, 27 C, so c I1 = 0.4249 uA against 0.4278 uA simulated (+0.7 %; the test allows 5
-%).
+models.
 
 ## Sizing
 
