@@ -522,9 +522,9 @@ def views(root: Path) -> list[str]:
             "- `views/bandgap.va`, the Verilog-A model (`make veriloga`): `make views` compiles it to "
             "build/osdi/bandgap.osdi.\n  In ngspice, `pre_osdi build/osdi/bandgap.osdi`, `.model bgmodel bandgap`, "
             "`N1 VDD VSS VREF IPTAT VBIASU VBIASL bgmodel`.\n  It follows the block as signoff's models simulate it, "
-            "and the model_ rows compare the two on those models.\n  Against the block on the kit's sky130.lib.spice "
-            "its IPTAT and supply current over temperature\n  do not follow it within those rows: the block's rise "
-            "faster.",
+            "and the model_ rows compare the two on those models.\n  On the kit's sky130.lib.spice the block's IPTAT "
+            "and supply current rise faster with temperature than the model's,\n  beyond those rows, and its Vref "
+            "parts from the model's by more than model_vref allows.",
             "", "doc/views.md tells each in full.", ""]
 
 

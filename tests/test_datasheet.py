@@ -318,7 +318,7 @@ def test_iptat_logs_and_make_mc_samples_are_read_when_present(tmp_path, capsys):
     assert "| IPTAT at 27 C | 0.4101 | 0.4236 | 0.4236 | uA |" in page
     assert "IPTAT rises faster than PTAT" in page.split("## IPTAT")[1].split("##")[0]
     assert "| models | every simulated figure here is on signoff's libs.tech/combined models" in page
-    assert "the block's rise faster" in page.split("## Views")[1]
+    assert "rise faster with temperature than the model's" in page.split("## Views")[1]
     assert "| 500 | 745.00 | 5.005 | 0.672 % | 500 (100.0 %) |" in page
 
 

@@ -227,11 +227,12 @@ ptat_step --schematic` on the tree after 68081fa:
 | sf | 0.4279 | 0.3616 | 0.5107 | 3318.1 | -0.43 | 19.82 | 12.6 |
 | fs | 0.4274 | 0.3613 | 0.5093 | 3298.9 | -0.93 | 19.78 | 12.0 |
 
-An ideal PTAT current gives 3332 ppm/C and 0 %. iptat.sp on the schematic of 2e0c610 (2026-12-27) gives the same
-figures to 0.1 ppm/C. signoff's models give res_xhigh_po no temperature coefficient (own:res-xhigh-po-tc), so these
-show the VT part only. After a 20 nA step into vy the output settles 12 to 13 % past its new value once, then stays.
-The hand check (tests/test_bandgap_iptat_psrr.py, tree of 4cc3f94): R2 on a replica of the string is 134.10 kOhm at
-tt, 27 C, so c I1 = 0.4249 uA against 0.4278 uA simulated (+0.7 %; the test allows 5 %).
+An ideal PTAT current gives 3332 ppm/C and 0 %. iptat.sp on the schematic of 2e0c610 (2026-12-27) gives the iptat
+columns again, the coefficient to 0.1 ppm/C. signoff's models give res_xhigh_po no temperature coefficient
+(own:res-xhigh-po-tc), so these show the VT part only. After a 20 nA step into vy the output settles 12 to 13 % past
+its new value once, then stays. The hand check (tests/test_bandgap_iptat_psrr.py, tree of 4cc3f94): R2 on a replica
+of the string is 134.10 kOhm at tt, 27 C, so c I1 = 0.4249 uA against 0.4278 uA simulated (+0.7 %; the test allows 5
+%).
 
 On the kit's sky130.lib.spice IPTAT is not PTAT: the string, R5 with it, falls about 14 % from -20 to 85 C, so
 IPTAT rises about 42 % faster than PTAT. iptat.sp on the schematic of 2e0c610 through pigment_ring/sizing.py's

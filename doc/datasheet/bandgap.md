@@ -121,8 +121,8 @@ The block is 296.24 x 145.61 um (SIZE of views/bandgap.lef); its area is the row
 - `views/bandgap.va`, the Verilog-A model (`make veriloga`): `make views` compiles it to build/osdi/bandgap.osdi.
   In ngspice, `pre_osdi build/osdi/bandgap.osdi`, `.model bgmodel bandgap`, `N1 VDD VSS VREF IPTAT VBIASU VBIASL bgmodel`.
   It follows the block as signoff's models simulate it, and the model_ rows compare the two on those models.
-  Against the block on the kit's sky130.lib.spice its IPTAT and supply current over temperature
-  do not follow it within those rows: the block's rise faster.
+  On the kit's sky130.lib.spice the block's IPTAT and supply current rise faster with temperature than the model's,
+  beyond those rows, and its Vref parts from the model's by more than model_vref allows.
 
 doc/views.md tells each in full.
 
